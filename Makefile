@@ -1,0 +1,37 @@
+CONFIG := signoff/robslip.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: all model lane blocks skip channel slicer test unit tables plots clean
+
+all: model
+
+model:
+	$(MAKE) -C model
+
+# the lane at one corner, schematic
+lane: model
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+blocks: model
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+skip channel slicer:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+unit: model
+	$(MAKE) -C model test
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	signoff run $(CONFIG)
+
+tables:
+	$(PYTHON) tables/generate.py
+
+plots:
+	$(PYTHON) doc/plots/channel_loss.py
+
+clean:
+	$(MAKE) -C model clean
+	rm -rf build

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only
+the requirements and the plan. Each finding below has a failing case that was worked through by
+hand. The fixes are part of the first cut. The last column names the test or run that covers the
+case, or says plainly that the part is not built yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain selector between ck2 and ck2b, switched by a synchronised select at a ck2 edge,
+       needs the select after ck2b falls when skp rises but before ck2b falls when skp falls.
+       One direction always leaves a runt of 30 to 75 ps at slow, which can toggle the ck4
+       divider.
+     - serious
+     - skip_sel is a break-before-make switch. Each enable is a flip-flop on the falling edge of
+       the clock it gates, so it changes inside a 1 ns low phase, and each toggle stretches one
+       low phase to 2 ns.
+     - skip deck, toggles in both directions at several phases, every corner (rows skip_slip and
+       skip_pulse). The lane toggles skp once each way while settling.
+   * - R2
+     - With a replica delay in the divided clock, ck2s reached the first demux stage inside the
+       window where both 1 Gb/s streams change, at slow.
+     - serious
+     - Replica removed. A capture budget is written for each stage at slow and fast, with at
+       least 150 ps of setup and hold.
+     - doc/timing.rst from the block decks. The blocks bench that prints setup and hold of each
+       stage at every corner is not built yet.
+   * - R3
+     - The deskew sweep ended at code 127 and wrote the centre in one step, removing up to
+       1.9 ns of clock delay in one cycle, so clock phases shrank to 0.15 ns. A reset, an
+       override or a binary carry can do the same.
+     - serious
+     - dly resets to 127 and only steps down one code per word clock. The settle, resets and
+       overrides only increase the delay, through one limiter. A one-code change, carries
+       included, never shortens a phase by more than 30 ps.
+     - benches/blocks/deskew_carry.sp steps across the 63 to 64 carry with the clock running.
+       The logic and its assertion are not built yet.
+   * - R4
+     - With the far die's clock driver off the sequencer never leaves reset and the register
+       port, synchronous to the received clock, cannot be read.
+     - serious
+     - Register port, reset synchroniser, time-outs and a clock-present detector run on the
+       host's 100 MHz clk_cfg.
+     - Not built yet (logic).
+   * - R5
+     - The receiver could only select its own die's transmit pattern, so a late or early far die
+       broke deskew or alignment.
+     - serious
+     - The transmitter sends the training word from reset until its own register selects PRBS7.
+       Deskew passes a code on any period-16 rotation of the training word. Two copies of the
+       logic run with their own reset times in the model.
+     - Not built yet (logic, model).
+   * - R6
+     - At fast a passing run can touch code 0 while the next one ends past code 127, so no run
+       lies wholly inside the range and deskew fails on a good lane.
+     - moderate
+     - Runs touching either end count at their seen width, and the widest run wins.
+     - Not built yet (logic).
+   * - R7
+     - latency_ns must be the worst of 16 alignments, but one lane measures only one alignment.
+     - serious
+     - The lane toggles skp through all four skip states, and the tree outputs are replayed
+       through the Verilated logic under both swap settings and both half-word phases.
+     - Not built yet (logic). The first lane toggles skp once each way.
+   * - R8
+     - Kind models runs no DRC, LVS or extraction, so the drawn block could not be signed off as
+       drawn.
+     - serious
+     - The drawn block gets its own analog configuration and locked limits, and its layout key
+       makes every lane simulate the extracted block.
+     - Not built yet (layout).
+   * - R9
+     - Block simulations repeated in every lane and faults aimed at lane rows made a CI run
+       take two waves on 8 cores.
+     - moderate
+     - Faults aim at the short benches, and the 128 codes run in one transient.
+     - CI wall time in the README's results table.
+   * - R10
+     - A fixed threshold on the received clock costs 14 ps of duty cycle per 10 mV of error at
+       slow, where the clock crosses at 0.7 to 1.4 mV/ps.
+     - moderate
+     - clk_rx takes its threshold from the clock pad's own mean through a res_high_po and MIM
+       low-pass, with an input pair sized for 4 mV at 3 sigma.
+     - benches/blocks/clk_rx_check.sp at every corner, including a pad swing 20% smaller and
+       larger. The mismatch row is not built yet.
+   * - R11
+     - A .noise run of the whole clock path has either no gain or an unbounded one, so the
+       jitter figure had no source.
+     - moderate
+     - Noise is found stage by stage at each trip point and divided by each edge slope.
+     - Not built yet (model).
+   * - R12
+     - The logic has at least 33 output bits, and only 16 were to be checked after reset.
+     - minor
+     - Raised to 48 in the limits. The reset test checks every output bit.
+     - Not built yet (logic).
+   * - R13
+     - Without tracking the driver reaches 75 ohm at slow against a 59.5 ohm termination, which
+       moves mid-swing 14 mV away from vref = vddq/4.
+     - moderate
+     - Most of each driver leg is res_high_po, so driver and termination move together.
+     - benches/blocks/tx_driver_check.sp and benches/blocks/vref_check.sp at every corner.
+   * - R14
+     - MIM units of 1 um give a slow to fast delay ratio per code of about 3.1, beyond the 2.8
+       that 900 ps at fast and 20 ps at slow allow.
+     - minor
+     - MIM units of at least 1.6 um.
+     - delay_step and delay_range rows at every corner (blocks bench).
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Data reaches the slicers directly while the clock passes about 2 ns of clk_rx, deskew
+       and clk_buf. A lane trained at -40 C and 1.89 V that warms to 105 C at 1.71 V moves its
+       clock by 6 to 10%, more than the 115 ps left each side of the eye centre, and nothing
+       retrains it.
+     - serious
+     - The deskew loop keeps tracking while data runs, from an edge sampler, in single-code
+       steps through the same limiter as training.
+     - Not built yet (logic, model). Listed in signoff/pending as tracking.
+   * - R16
+     - A training word that starts in the middle of a sweep leaves a single passing run cut at
+       the sweep's start, so deskew settles near the eye's edge, about 50 ps from it at fast.
+     - serious
+     - A settle point is accepted only when two consecutive full sweeps find the same run edges
+       within a few codes.
+     - Not built yet (logic). Listed in signoff/pending as settle_check.
+   * - R17
+     - The pattern generator and tx_word run on the received clock, so a 100 ppm offset
+       between the dies loses or repeats a word every 80 us, and every receive skip moves
+       tx_word by 1 ns against the serialiser's load edge.
+     - serious
+     - The pattern generator and tx_word run on a 125 MHz clock from the transmit serialiser,
+       and their controls are synchronised into it. The model runs the two dies at different
+       rates and phases.
+     - Not built yet (logic, model). Listed in signoff/pending as tx_clock.
+   * - R18
+     - A delay bench that changes code every 2 ns lets an edge travel partly under one code and
+       partly under the next, which hides a large carry step.
+     - moderate
+     - Each code is held until the line has emptied and settled, and only edges that enter and
+       leave under that one code are measured.
+     - benches/blocks/deskew_codes.sp, run by the blocks bench at every corner (rows
+       delay_step and delay_range).
