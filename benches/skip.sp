@@ -1,0 +1,145 @@
+skip bench: ck2s slip and shortest phase over skp toggles
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock source and buffer
+vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
+rck ck_src ck_in 50
+xbuf ck_in ck ckb vdd vss clk_buf
+* two slicers, the retiming latch and wire on ck besides div2
+cload_ck ck vss 35f
+cload_ckb ckb vss 40f
+
+* divider and switch
+xdiv ck ck2 ck2b vdd vss div2
+xsel ck2 ck2b skp ck2s vdd vss skip_sel
+
+* ck2s tree buffer, two demux12 on ck2s_p, the ck4 divider on ck2s_n
+xbuf2 ck2s ck2s_p ck2s_n vdd vss clk_buf
+cload_ck2s_p ck2s_p vss 40f
+xdiv4 ck2s_n ck4 ck4b vdd vss div2
+cload_ck4 ck4 vss 40f
+cload_ck4b ck4b vss 5f
+
+* skp from logic, rising and falling in turn
+* toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.9 (typical).
+* phases 0.20 0.50 0.802 0.801 1.20 1.50 0.864 0.859 1.85 1.85 0.950 0.956, where each pair near
+* 0.80, 0.86 and 0.95 straddles the synchroniser sampling point at fast, typical and slow within 2 ps.
+vskp skp_src 0 pwl(
++ 0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.782n 0 34.822n {vdd}
++ 46.781n {vdd} 46.821n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.844n 0
++ 82.884n {vdd} 94.839n {vdd} 94.879n 0 107.830n 0 107.870n {vdd} 119.830n {vdd}
++ 119.870n 0 130.930n 0 130.970n {vdd} 142.936n {vdd} 142.976n 0)
+rskp skp_src skp 1k
+
+* start state: ck low, ck2 low, skp low, ena set, ck2s_n high
+.ic v(xdiv.m)=0 v(xdiv.mb)={vdd} v(xdiv.s)=0 v(xdiv.sb)={vdd}
+.ic v(xsel.sync1_m)={vdd} v(xsel.sync1_s)=0 v(xsel.sync2_m)={vdd} v(xsel.sync2_s)=0
+.ic v(xsel.ena_m)={vdd} v(xsel.ena_s)=0 v(xsel.enb_m)=0 v(xsel.enb_s)={vdd}
+.ic v(xdiv4.m)=0 v(xdiv4.mb)={vdd} v(xdiv4.s)={vdd} v(xdiv4.sb)=0
+
+.control
+save v(vdd) v(ck) v(skp) v(ck2s) v(ck2s_p)
+tran 10p 165n 0 10p
+
+* crossings of ck2s and skp
+let half = v(vdd)[0] / 2
+let tv = time
+let yv = v(ck2s)
+let sv = v(skp)
+let points = length(tv)
+let rise_t = vector(200)
+let cross_t = vector(400)
+let skp_t = vector(50)
+let rises = 0
+let crossings = 0
+let toggles = 0
+let i = 1
+while i < points
+  let y0 = yv[i-1] - half
+  let y1 = yv[i] - half
+  if y0 * y1 lt 0
+    let tc = tv[i-1] + y0 * (tv[i] - tv[i-1]) / (y0 - y1)
+    let cross_t[crossings] = tc
+    let crossings = crossings + 1
+    if y1 gt 0
+      let rise_t[rises] = tc
+      let rises = rises + 1
+    end
+  end
+  let s0 = sv[i-1] - half
+  let s1 = sv[i] - half
+  if s0 * s1 lt 0
+    let skp_t[toggles] = tv[i-1] + s0 * (tv[i] - tv[i-1]) / (s0 - s1)
+    let toggles = toggles + 1
+  end
+  let i = i + 1
+end
+
+* shortest phase
+let min_pulse = 1
+let j = 1
+while j < crossings
+  let width = cross_t[j] - cross_t[j-1]
+  if width lt min_pulse
+    let min_pulse = width
+  end
+  let j = j + 1
+end
+let min_pulse_ns = min_pulse * 1e9
+
+* slip of each toggle, from the stretched periods before the next toggle
+* a toggle with no stretch prints 0 and one with two prints about 4
+let skips_seen = 0
+let k = 0
+while k lt toggles
+  let start = skp_t[k]
+  let stop = tv[points-1]
+  if k lt toggles - 1
+    let stop = skp_t[k+1]
+  end
+  let extra = 0
+  let j = 1
+  while j < rises
+    let period = rise_t[j] - rise_t[j-1]
+    if (period gt 2.5e-9) and (rise_t[j] gt start) and (rise_t[j] le stop)
+      let extra = extra + period - 2e-9
+      let skips_seen = skips_seen + 1
+      let latency_ns = (rise_t[j] - start) * 1e9
+      echo "latency_ns = $&latency_ns"
+    end
+    let j = j + 1
+  end
+  let slip_ui = extra / 0.5e-9
+  echo "slip_ui = $&slip_ui"
+  let k = k + 1
+end
+
+* ck rise to ck2s rise, on ck2 before the first toggle and on ck2b before the second
+let m = 0
+while m lt 2
+  let pick = 0
+  let j = 0
+  while j < rises
+    if rise_t[j] lt skp_t[m]
+      let pick = rise_t[j]
+    end
+    let j = j + 1
+  end
+  let td_ck = pick - 0.95e-9
+  meas tran ck_rise_time when v(ck)=$&half rise=1 td=$&td_ck
+  meas tran ck2s_p_rise_time when v(ck2s_p)=$&half rise=1 td=$&pick
+  let ck2s_delay_ps = (pick - ck_rise_time) * 1e12
+  let ck2s_p_delay_ps = (ck2s_p_rise_time - ck_rise_time) * 1e12
+  echo "ck2s_delay_ps = $&ck2s_delay_ps"
+  echo "ck2s_p_delay_ps = $&ck2s_p_delay_ps"
+  let m = m + 1
+end
+
+let skips_applied = toggles
+echo "skips_applied = $&skips_applied"
+echo "skips_seen = $&skips_seen"
+echo "min_pulse_ns = $&min_pulse_ns"
+.endc
+.end
