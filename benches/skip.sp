@@ -15,9 +15,13 @@ cload_ckb ckb vss 40f
 xdiv ck ck2 ck2b vdd vss div2
 xsel ck2 ck2b skp ck2s vdd vss skip_sel
 
-* ck2s tree buffer, two demux12 on ck2s_p, the ck4 divider on ck2s_n
+* first demux stage on ck2s, the ck4 divider behind a buffer on ck2s_n
+vdata data_src 0 0
+rdata data_src data 1k
+xdm_even data ck2s qe0 qe1 vdd vss demux12
+xdm_odd data ck2s qo0 qo1 vdd vss demux12
 xbuf2 ck2s ck2s_p ck2s_n vdd vss clk_buf
-cload_ck2s_p ck2s_p vss 40f
+cload_ck2s_p ck2s_p vss 2f
 xdiv4 ck2s_n ck4 ck4b vdd vss div2
 cload_ck4 ck4 vss 40f
 cload_ck4b ck4b vss 5f

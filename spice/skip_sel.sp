@@ -109,13 +109,14 @@ xpb3_n pass_b ck2b pass_b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.43
 xpb4_n pass_b1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output nand
-* both stack orders so either input sees the same delay, 2 um pull-up into clk_buf and 30 um of wire
-xout1_p ck2s pass_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xout2_p ck2s pass_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xout3_n ck2s pass_a out_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout4_n out_a pass_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout5_n ck2s pass_b out_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout6_n out_b pass_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both stack orders so either input sees the same delay
+* 4 um pull-up: two demux12 clocks, the ck4 buffer and 100 um of wire, about 35 fF
+xout1_p ck2s pass_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout2_p ck2s pass_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout3_n ck2s pass_a out_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout4_n out_a pass_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout5_n ck2s pass_b out_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout6_n out_b pass_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 * clock phases run past three flops, about 30 um
@@ -159,7 +160,7 @@ cw_pass_a pass_a vss 1f
 cw_pass_b pass_b vss 1f
 cw_out_a out_a vss 0.3f
 cw_out_b out_b vss 0.3f
-* output to the clk_buf input, about 30 um
-cw_ck2s ck2s vss 3f
+* output to the first demux stage and the ck4 buffer, about 100 um
+cw_ck2s ck2s vss 10f
 
 .ends skip_sel
