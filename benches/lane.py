@@ -62,6 +62,14 @@ def tool(name):
     return str(path)
 
 
+def measure(name, *arguments):
+    result = subprocess.run([tool(name), *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name} failed: " + result.stderr.strip())
+    return {key: float(value)
+            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+
+
 # ngspice
 
 ERROR_PATTERN = re.compile(r"(?i)(^error|\berror:|fatal|aborted|timestep too small|"
@@ -115,6 +123,10 @@ def crossings(time, wave, level, direction):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = wave[index], wave[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def integral(time, wave):
+    return float(np.sum(np.diff(time) * (wave[1:] + wave[:-1]) / 2))
 
 
 # stimuli
@@ -267,22 +279,19 @@ def clock_to_data_phase(env, code, name):
     return np.mod(phase, UI), cpu
 
 
-def deskew_code(env):
-    """Place the sampling edge at mid-UI from two codes at the corner; the logic does not exist yet."""
-    first, cpu0 = clock_to_data_phase(env, 0, "deskew_code0")
-    last, cpu1 = clock_to_data_phase(env, CODES - 1, "deskew_code127")
-    return first, last, cpu0 + cpu1
-
-
-def choose_code(first, last, measured_range):
-    slope = measured_range / (CODES - 1)
+def choose_code(first, code_delays):
+    """The code nearest mid-range whose added delay puts the rising clock at mid-UI."""
+    added = code_delays - code_delays[0]
     best = None
-    for turns in range(-4, 8):
-        wanted = UI / 2 - first + turns * UI
-        code = round(wanted / slope)
-        if 0 <= code < CODES:
-            if best is None or abs(code - CODES // 2) < abs(best - CODES // 2):
-                best = code
+    for turns in range(0, 12):
+        wanted = np.mod(UI / 2 - first, UI) + turns * UI
+        if wanted > added[-1] + UI / 4:
+            break
+        code = int(np.argmin(np.abs(added - wanted)))
+        if abs(added[code] - wanted) > UI / 8:
+            continue
+        if best is None or abs(code - CODES // 2) < abs(best - CODES // 2):
+            best = code
     if best is None:
         raise BenchError("no deskew code places the sample at mid-UI")
     return best
@@ -301,7 +310,7 @@ def run_block_deck(env, relative, figures):
     text += body + "\n"
     name = path.stem
     output, _ = run_ngspice(env, name, text)
-    values = {}
+    values = {"output": output}
     for wanted in figures:
         found = re.findall(rf"^{wanted}\s*=\s*(\S+)", output, re.MULTILINE)
         if not found:
@@ -313,31 +322,24 @@ def run_block_deck(env, relative, figures):
 def blocks(env):
     delays = run_block_deck(env, "benches/blocks/deskew_codes.sp",
                             ("delay_step_ps", "delay_range_ps", "delay_min_ps"))
-    for name, value in delays.items():
-        figure(name, value)
+    for name in ("delay_step_ps", "delay_range_ps", "delay_min_ps"):
+        figure(name, delays[name])
+    rows = re.findall(r"^code (\d+) rise (\S+) ps fall (\S+) ps", delays["output"], re.MULTILINE)
+    if [int(code) for code, _, _ in rows] != list(range(CODES)):
+        raise BenchError("deskew_codes did not print the delay of every code")
+    delays["rising"] = np.array([float(rise) for _, rise, _ in rows]) * 1e-12
     return delays
 
 
 # the lane
 
-def lane(env, delays):
-    first, last, cpu = deskew_code(env)
-    code = choose_code(first, last, delays["delay_range_ps"] * 1e-12)
-    say(f"deskew code {code} set from a transistor measurement of the clock path at this corner "
-        f"(code 0 puts the rising clock {first * 1e12:.0f} ps after a data crossing); "
-        "the logic's training loop does not exist yet")
-    figure("deskew_code", code)
+LANE_SAVES = (["v(pad_d)", "v(xrx.vref)", "v(ck4)", "v(xrx.ck2s)", "v(xrx.ck)"] +
+              [f"v(q{bit})" for bit in range(8)] +
+              ["i(vdd_tx)", "i(vddq_tx)", "i(vdd_rx)", "i(vddq_rx)"])
 
-    words = int(np.ceil(PRBS_BITS_MIN / 8)) + 2
-    stop = COMPARE_FROM + words * 8 * UI + FLUSH
-    bit_count = int(round((stop - START) / UI)) + 4
-    data_levels = [int(bit) for bit in prbs_bits(bit_count)]
 
-    outputs = [f"v(q{bit})" for bit in range(8)]
-    saves = (["v(pad_d)", "v(xrx.vref)", "v(ck4)", "v(xrx.ck2s)"] + outputs +
-             ["i(vdd_tx)", "i(vddq_tx)", "i(vdd_rx)", "i(vddq_rx)"])
-    text = lane_deck(env, data_levels, code, SKIP_TIMES, stop, saves, "lane.dat")
-    _, lane_cpu = run_ngspice(env, "lane", text)
+def analyse_lane(env, stop):
+    saves = LANE_SAVES
     data = read_columns(env["dir"] / "lane.dat", len(saves) + 1)
     time = data[:, 0]
     column = {name: data[:, index + 1] for index, name in enumerate(saves)}
@@ -345,8 +347,8 @@ def lane(env, delays):
 
     # skips seen on the skipped clock
     rises = crossings(time, column["v(xrx.ck2s)"], vdd / 2, +1)
-    periods = np.diff(rises)
-    stretched = int(np.sum(periods > 2.5 * CLOCK_PERIOD))
+    rises = rises[rises > SKIP_TIMES[0] - CLOCK_PERIOD]
+    stretched = int(np.sum(np.diff(rises) > 2.5 * CLOCK_PERIOD))
     figure("skips_applied", len(SKIP_TIMES))
     figure("skips_seen", stretched)
     if stretched != len(SKIP_TIMES):
@@ -364,28 +366,29 @@ def lane(env, delays):
             received.append("1" if level > vdd / 2 else "0")
     bits_file = env["dir"] / "received.bits"
     bits_file.write_text("".join(received) + "\n")
-    result = subprocess.run([tool("prbs_compare"), "--bits", str(bits_file)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("prbs_compare failed: " + result.stderr.strip())
-    compared = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    figure("prbs_bits", float(compared["prbs_bits"]))
-    figure("prbs_errors", float(compared["prbs_errors"]))
+    compared = measure("prbs_compare", "--bits", str(bits_file))
+    figure("prbs_bits", compared["prbs_bits"])
+    figure("prbs_errors", compared["prbs_errors"])
 
     # eye at the slicer input over the same bits
     eye_file = env["dir"] / "slicer_input.dat"
     np.savetxt(eye_file, np.column_stack([time, column["v(pad_d)"] - column["v(xrx.vref)"]]),
-               fmt="%.6e")
+               fmt=("%.12e", "%.6e"))
     eye_from = COMPARE_FROM - 12e-9
     eye_to = eye_from + np.floor((stop - 1e-9 - eye_from) / UI) * UI
-    result = subprocess.run([tool("eye_measure"), "--ui", f"{UI:.6e}", "--from", f"{eye_from:.6e}",
-                             "--to", f"{eye_to:.6e}", str(eye_file)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("eye_measure failed: " + result.stderr.strip())
-    eye = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    figure("eye_height_mv", float(eye["eye_height_mv"]))
-    figure("eye_width_ui", float(eye["eye_width_ui"]))
+    eye = measure("eye_measure", "--ui", f"{UI:.6e}", "--from", f"{eye_from:.6e}",
+                  "--to", f"{eye_to:.6e}", str(eye_file))
+    figure("eye_height_mv", eye["eye_height_mv"])
+    figure("eye_width_ui", eye["eye_width_ui"])
+
+    # where the slicers sample against the eye centre
+    edges = np.concatenate([crossings(time, column["v(xrx.ck)"], vdd / 2, +1),
+                            crossings(time, column["v(xrx.ck)"], vdd / 2, -1)])
+    edges = edges[(edges >= eye_from) & (edges <= eye_to)]
+    turns = np.exp(2j * np.pi * (edges - eye_from) / UI)
+    sample_phase = np.angle(np.mean(turns)) / (2 * np.pi)
+    offset = np.mod(sample_phase - eye["eye_center_ui"] + 0.5, 1.0) - 0.5
+    figure("sample_offset_ui", offset)
 
     # energy from every supply over the compare window
     window = (time >= eye_from) & (time <= eye_to)
@@ -393,10 +396,28 @@ def lane(env, delays):
                 "i(vddq_rx)": env["vddq"]}
     total = 0.0
     for name, volts in supplies.items():
-        power = -volts * np.trapz(column[name][window], time[window]) / (eye_to - eye_from)
+        power = -volts * integral(time[window], column[name][window]) / (eye_to - eye_from)
         figure("power_" + name[2:-1] + "_mw", power * 1e3)
         total += power
     figure("energy_pj_per_bit", total * UI * 1e12)
+
+
+def lane(env, delays):
+    first, cpu = clock_to_data_phase(env, 0, "deskew_code0")
+    code = choose_code(first, delays["rising"])
+    say(f"deskew code {code} set from transistor measurements at this corner: code 0 puts the "
+        f"rising clock {first * 1e12:.0f} ps after a data crossing, and the code table of "
+        "deskew_codes gives the delay to add; the logic's training loop does not exist yet")
+    figure("deskew_code", code)
+
+    words = int(np.ceil(PRBS_BITS_MIN / 8)) + 2
+    stop = COMPARE_FROM + words * 8 * UI + FLUSH
+    bit_count = int(round((stop - START) / UI)) + 4
+    data_levels = [int(bit) for bit in prbs_bits(bit_count)]
+
+    text = lane_deck(env, data_levels, code, SKIP_TIMES, stop, LANE_SAVES, "lane.dat")
+    _, lane_cpu = run_ngspice(env, "lane", text)
+    analyse_lane(env, stop)
 
     simulated_bits = (stop - START) / UI
     figure("lane_cpu_s", lane_cpu)
