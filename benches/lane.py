@@ -320,10 +320,12 @@ def run_block_deck(env, relative, figures):
 
 
 def blocks(env):
-    delays = run_block_deck(env, "benches/blocks/deskew_codes.sp",
-                            ("delay_step_ps", "delay_range_ps", "delay_min_ps"))
-    for name in ("delay_step_ps", "delay_range_ps", "delay_min_ps"):
+    names = ("delay_step_ps", "delay_range_ps", "delay_min_ps", "code_hold_margin_ps")
+    delays = run_block_deck(env, "benches/blocks/deskew_codes.sp", names)
+    for name in names:
         figure(name, delays[name])
+    if delays["code_hold_margin_ps"] < 0:
+        raise BenchError("deskew_codes changed code before its slowest edge left the line")
     rows = re.findall(r"^code (\d+) rise (\S+) ps fall (\S+) ps", delays["output"], re.MULTILINE)
     if [int(code) for code, _, _ in rows] != list(range(CODES)):
         raise BenchError("deskew_codes did not print the delay of every code")

@@ -46,7 +46,8 @@ Findings on the plan
        overrides only increase the delay, through one limiter. A one-code change, carries
        included, never shortens a phase by more than 30 ps.
      - benches/blocks/deskew_carry.sp steps across the 63 to 64 carry with the clock running.
-       The logic and its assertion are not built yet.
+       It still loses 57 ps of a phase at slow (schematic), so the case is open and listed in
+       signoff/pending as deskew_carry. The logic and its assertion are not built yet.
    * - R4
      - With the far die's clock driver off the sequencer never leaves reset and the register
        port, synchronous to the received clock, cannot be read.
@@ -162,5 +163,7 @@ Findings of the second review
      - moderate
      - Each code is held until the line has emptied and settled, and only edges that enter and
        leave under that one code are measured.
-     - benches/blocks/deskew_codes.sp, run by the blocks bench at every corner (rows
-       delay_step and delay_range).
+     - benches/blocks/deskew_codes.sp holds each code 6 ns and measures edges that enter 1.1 ns
+       after the change. It prints the time left after the slowest edge has left the line, and
+       the blocks bench fails when that is negative. Run at every corner (rows delay_step and
+       delay_range).

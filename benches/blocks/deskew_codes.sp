@@ -96,6 +96,8 @@ while c < codes
   let c = c + 1
 end
 let range_min = min(range_rise, range_fall)
+* time left in each hold after the slowest measured edge has left the line
+let hold_margin = hold*1e12 - 1100 - max(rise_ps[codes-1], fall_ps[codes-1])
 let delay_first = max(rise_ps[0], fall_ps[0])
 
 * line power at code 64, clock running
@@ -117,6 +119,7 @@ echo "delay_range_ps = $&range_min"
 echo "delay_min_ps = $&delay_first"
 echo "nonmonotonic_codes = $&falling_codes"
 echo "dnl_max_ps = $&dnl_max"
+echo "code_hold_margin_ps = $&hold_margin"
 echo "power_mid_uw = $&power_uw"
 .endc
 

@@ -15,3 +15,5 @@ Every bit is now spread evenly along the line. Each of the 32 loaded stages has 
 ## Open
 
 With the spread placement the shortest phase in deskew_carry at slow is 442 ps, a loss of 58 ps against the 30 ps allowed, at the change from 64 to 63. deskew_codes at slow gives a largest step of 23.4 ps against the 20 ps aimed for. The residue is expected to come from units that are switched off while their stage is high, since their floating plate is driven below ground at the next falling edge and the off switch conducts, so for one edge they still load the stage.
+
+A probe of the carry deck at slow confirms that the plates go below ground. At the change from 64 to 63 every dly6 plate on a stage that was high reached -0.66 to -0.77 V and its off switch conducted tens of microamperes, while most plates on low stages stayed above -0.16 V. This load is not what shortens the phase, however. Single edges followed through the line at slow show that the edges in flight at a change arrive early, by up to 50 ps against the steady delay of either code (2494 to 2523 ps, against 2543 ps at code 63 and 2563 ps at code 64), and a load held for one more edge could only make them late. Two fixes failed at slow. Shorting each off plate to its stage through a PMOS left the plates going below ground and cut the shortest phase in the same window from 459 ps to 404 ps. A latch for each stage and bit, open while its stage is low, made the edges in flight late by 30 to 60 ps instead, because a stage whose latch turns over just before its edge has old and new units partly on together. Its clock load also added about 580 ps to the delay at code 63 and upset the duty cycle (steady phase 395 ps in deskew_carry). A line of 16 stages with eight units each, built from the present stage inverter, stops passing the 1 GHz clock at code 127 at slow, so the line cannot be shortened that far with this stage.
