@@ -75,6 +75,11 @@ input of this run, and `doc/channel_loss.png` the package model.
 | div2 | spice/div2.sp | static divide-by-two with matched complementary outputs |
 | skip_sel | spice/skip_sel.sp | two-flip-flop synchroniser and break-before-make clock switch |
 
+The skip follows the skip circuit without retiming at the clock rate of "A 2.488 Gb/s 1:4/1:16
+Demultiplexer: an Experience on the Design of High-Speed Digital GaAs ICs" (F. S. Correra,
+T. Abrão), section III. Here the selector is break-before-make, with each enable clocked on the
+falling edge of the clock that it gates, so both directions of skp give one clean 2 UI slip.
+
 `spice/tx_slice.sp` and `spice/rx_slice.sp` connect the blocks. The package is the project's own
 model, `benches/package_trace.sp`: two coupled RLGC ladders of 24 sections with skin and
 dielectric branches, 2.5 dB at 1 GHz, k = 0.08 and 6% capacitive coupling, and 150 fF of pad and
