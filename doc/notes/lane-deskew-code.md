@@ -12,4 +12,4 @@ The bench now reads the delay of every code from the same corner's deskew_codes 
 
 ## Simulation cost
 
-The first lane deck asked for a 2 ps output step. ngspice then caps its internal step at that value, and the lane cost about 9 CPU seconds per bit. With a 20 ps output step the time step is set by the truncation error, and the lane costs about 2 CPU seconds per bit with the same results.
+The first lane deck asked for a 2 ps output step. ngspice then caps its internal step at that value, and the first 10 ns of the lane at typical took 187 CPU seconds. With a 20 ps output step the time step is set by the truncation error, and the same 10 ns took 68 CPU seconds. The two runs were not compared wave for wave. The whole lane now costs about 2 CPU seconds per simulated bit.
