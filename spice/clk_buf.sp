@@ -2,6 +2,7 @@
 
 * input split
 * the always-on transmission gate stands in for the inverter that makes inb, so both chains start together
+* into 2 fF at tt the gate takes 25 and 29 ps and the inverter 31 and 30 ps (tgate_delay_tt.tsv and inverter_delay_tt.tsv, wn 0.42, 2 fF)
 xn0 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp0 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt in vdd b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -13,7 +14,7 @@ xna1 a1 inb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 
 xpa1 a1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xna2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* near 50 and 55 ps into 50 fF for the 3.36/6.72 cell (inverter_delay_tt.tsv)
+* 46 and 55 ps into 50 fF for the 3.36/6.72 cell at tt (inverter_delay_tt.tsv, wn 3.36, 50 fF)
 xna3 ck a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xpa3 ck a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 

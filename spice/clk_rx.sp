@@ -7,6 +7,7 @@ xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bias
 * about 30 uA at typical, mirrored 10x into the tail
+* 30 uA in the 1 um diode puts |vgs| near 1.1 V (gmid_pfet_01v8_tt.tsv, l 0.15, |vgs| 1.1, 31.5 uA/um)
 xrb pbias vss vss sky130_fd_pr__res_high_po w=0.5 l=45
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -14,7 +15,7 @@ xpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd
 * input pair
 * the pair sits in its own n-well tied to tail, because with the bulk at vdd a 0.36 um pfet_01v8 needs over 1.2 V of vsg
 * wl 14.4 um2 gives 1.3 mV sigma of offset with a_vt 5 mV um, 4 mV at 3 sigma
-* 125 uA over 40 um, 3.1 uA/um and gm/id near 10 (gmid_pfet_01v8_tt.tsv, l 0.3, |vgs| 1.025)
+* 125 uA over 40 um is 3.1 uA/um, gm/id 9.8 at |vgs| 1.025 (gmid_pfet_01v8_tt.tsv, l 0.3, 3.23 uA/um)
 xp1 da pad tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.36 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xp2 db ref tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.36 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xn1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

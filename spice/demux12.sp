@@ -1,6 +1,6 @@
 .subckt demux12 d ck q0 q1 vdd vss
 
-* falling-edge clock, min size: one dff ck pin, 3 fF with wire
+* falling-edge clock, min size: one dff ck pin, 3 fF with wire, 46 ps at ss (inverter_delay_ss.tsv, wn 0.42, nearest load 2 fF)
 xckf_p ckf ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xckf_n ckf ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

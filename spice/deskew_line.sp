@@ -48,7 +48,7 @@ cw_h6 h6 vss 1f
 cw_g6 g6 vss 35f
 
 * input buffer
-* small gate on the clk_rx output (3.4 fF at tt), drives the first stage
+* small gate on the clk_rx output (3.4 fF at tt), drives the first stage in 43 ps at ss (inverter_delay_ss.tsv, nearest wn 0.84, 5 fF)
 xn0 s0 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp0 s0 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 cw_s0 s0 vss 1.5f

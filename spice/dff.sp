@@ -1,14 +1,14 @@
 .subckt dff d ck q qb vdd vss
 
 * local clocks
-* ckn 1.5x min: 7 fF of ckp input, gates and wire; ckp 1.5x min: 5 fF of gates
+* 1.5x min: ckn carries 7 fF (ckp input, gates and wire) and ckp 5 fF of gates, 43 ps at ss (inverter_delay_ss.tsv, nearest wn 0.84, 5 fF)
 xckn_p ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xckn_n ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xckp_p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xckp_n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * master gate, open while ck low
-* 1.5x min: m1 carries about 5 fF of gates and wire
+* 1.5x min: m1 carries about 5 fF of gates and wire, 42 ps at ss (tgate_delay_ss.tsv, nearest wn 0.84, 5 fF)
 xmg_n d ckn m1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xmg_p d ckp m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -36,7 +36,7 @@ xsf_p2 s1 ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xsf_n2 s1 ckn sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsf_n1 sfn s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output buffers, 2x min: 15 fF in 66 ps tt, 78 ps slow (inverter sweep)
+* output buffers, 0.84/1.68 for 15 fF: 82 ps at tt and 97 ps at ss on the 20 fF entry (inverter_delay_tt.tsv and inverter_delay_ss.tsv, wn 0.84)
 xq_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xq_n q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqb_p qb s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

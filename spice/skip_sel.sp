@@ -8,7 +8,7 @@
 
 * local clocks
 * equal first inverters on ck2 and ck2b, since any load difference becomes a duty error after a skip
-* 0.84/1.68: about 10 fF of tg gates in 61 ps at ss (inverter_delay_ss.tsv)
+* 0.84/1.68: about 10 fF of tg gates in 61 ps at ss (inverter_delay_ss.tsv, wn 0.84, 10 fF)
 xc2n_p c2n ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc2n_n c2n ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2p_p c2p c2n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -19,7 +19,8 @@ xc2bp_p c2bp c2bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 a
 xc2bp_n c2bp c2bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * synchroniser on ck2 rise
-* min flops: each enable has a whole 1 ns phase to settle
+* min flops: each enable has a whole 1 ns phase to settle, and a 0.42 tg or inverter into 2 fF
+* takes 44 or 46 ps at ss (tgate_delay_ss.tsv and inverter_delay_ss.tsv, wn 0.42, 2 fF)
 xskpn_p skpn skp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xskpn_n skpn skp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsync1_tgm_n skpn c2n sync1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,13 +3,14 @@
 * default code: en7..en0 = 00111111
 
 * data and its complement
-* light load on din
+* light load on din, 12 fF on din_n in 40 to 61 ps at ss (inverter_delay_ss.tsv, wn 1.68 to 0.84, 10 fF)
 xmia_p din_n din vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmia_n din_n din vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* eight nand inputs and 100 um of wire
+* eight nand inputs and 100 um of wire, near 50 fF in 61 and 66 ps at ss (inverter_delay_ss.tsv, wn 3.36, 50 fF)
 xmib_p data din_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmib_n data din_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * always-on pass gate in place of xmia, so data and data_b cross together
+* 35 and 39 ps into 10 fF at ss, within 5 ps of the inverter (tgate_delay_ss.tsv and inverter_delay_ss.tsv, wn 1.68, 10 fF)
 xmtg_n din vdd din_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtg_p din vss din_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as xmib
@@ -29,6 +30,7 @@ xmup0_pb nand_up0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmup0_na nand_up0 data stack_up0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup0_nb stack_up0 en0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * strong pmos because the pad rises only once xmup is well on but falls as soon as it turns off
+* about 30 fF on gate_up, rising in 38 to 66 ps at ss (inverter_delay_ss.tsv, wn 3.36, 20 and 50 fF)
 xmup0_ip gate_up0 nand_up0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmup0_in gate_up0 nand_up0 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmdn0_pa nand_dn0 data_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
