@@ -1,14 +1,9 @@
 channel: 6 mm coupled package pair, insertion loss and crosstalk at 1 GHz
 
-.include $ROOT/benches/package_trace.sp
+.include $ROOT/benches/package_ports.sp
 
 * data line driven, clock line quiet
 vsrc src 0 dc 0 ac 1 pulse(0 1 100p 40p 40p 10n 20n)
-rsrc src in_d 50
-rload out_d 0 50
-rnear in_c 0 50
-rfar out_c 0 50
-xpkg in_d in_c out_d out_c 0 package_pair
 
 .control
 ac lin 1 1e9 1e9

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "benches" / "package_trace.sp"
+PORTS = ROOT / "benches" / "package_ports.sp"
 
 FREQUENCY_STEP = 10e6
 FREQUENCY_POINTS = 2000
@@ -15,14 +15,9 @@ EDGE = 40e-12
 WIDTH = 500e-12
 
 DECK = """channel pulse and ac response
-.include {model}
+.include {ports}
 
 vsrc src 0 dc 0 ac 1 pulse(0 1 {start} {edge} {edge} {flat} 100n)
-rsrc src in_d 50
-rload out_d 0 50
-rnear in_c 0 50
-rfar out_c 0 50
-xpkg in_d in_c out_d out_c 0 package_pair
 
 .control
 set wr_singlescale
@@ -44,7 +39,7 @@ def responses(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("channel")
     deck = DECK.format(
-        model=MODEL,
+        ports=PORTS,
         start=PULSE_START,
         edge=EDGE,
         flat=WIDTH - EDGE,

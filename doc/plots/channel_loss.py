@@ -1,4 +1,4 @@
-# generates doc/channel_loss.png from an ngspice ac run of benches/package_trace.sp
+# generates doc/channel_loss.png from an ngspice ac run of benches/package_trace.sp through benches/package_ports.sp
 import shutil
 import subprocess
 import sys
@@ -12,18 +12,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-MODEL = ROOT / "benches" / "package_trace.sp"
+PORTS = ROOT / "benches" / "package_ports.sp"
 OUTPUT = ROOT / "doc" / "channel_loss.png"
 
 DECK = f"""channel loss and crosstalk
-.include {MODEL}
+.include {PORTS}
 
 vsrc src 0 dc 0 ac 1
-rsrc src in_d 50
-rload out_d 0 50
-rnear in_c 0 50
-rfar out_c 0 50
-xpkg in_d in_c out_d out_c 0 package_pair
 
 .control
 set wr_singlescale
