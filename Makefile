@@ -2,7 +2,7 @@ CONFIG := signoff/robslip.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all model lane blocks skip channel slicer test unit tables plots clean
+.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test
 
 all: model
 
@@ -25,6 +25,9 @@ unit: model
 
 test: unit
 	signoff run $(CONFIG)
+
+rtl reset-test train-test:
+	$(MAKE) -C rtl $@
 
 tables:
 	$(PYTHON) tables/generate.py

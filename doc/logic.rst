@@ -1,0 +1,531 @@
+Logic
+=====
+
+The logic in ``rtl/`` turns the 8 bits that the tree delivers at 250 MHz into 16-bit words at
+125 MHz, trains the lane (deskew, then word alignment), checks PRBS7 once the lane is up, makes
+the local transmit pattern and holds the register block. It is synthesisable SystemVerilog with
+one module a file. ``rtl/files.f`` lists the files in compile order, package first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Module
+     - Clock
+     - Function
+   * - robslip_logic
+     -
+     - Top. Reset synchronisers, the training phase, the clock-present heartbeat and every
+       crossing between clocks
+   * - rx_word
+     - clk_hw
+     - Swap bit, half-word phase, word register and word_clk
+   * - rotation_match
+     - word_clk
+     - Which of the 16 rotations of the training word a word equals
+   * - deskew
+     - word_clk
+     - Sweep of the deskew code, run choice, two-sweep acceptance and the step to the centre
+   * - dly_limiter
+     - word_clk
+     - Single path of every deskew code to the dly port
+   * - align
+     - word_clk
+     - Rotation match, swap, half and skp corrections, confirmation
+   * - prbs_checker, word_counter
+     - word_clk
+     - Self-synchronising PRBS7 check and the saturating error count
+   * - seq, clock_monitor
+     - clk_cfg
+     - Sequencer, time-outs, retries, retrain timer and clock-present detector
+   * - regs
+     - clk_cfg
+     - Register port
+   * - tx_pattern, prbs_generator
+     - clk_tx
+     - Transmit pattern
+   * - sync_level, sync_pulse, sync_handshake, sync_reset
+     -
+     - Two-flop synchroniser, toggle pulse synchroniser, req/ack handshake for multi-bit values,
+       reset synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 6 14 62
+
+   * - Port
+     - Dir
+     - Width
+     - Domain
+     - Meaning
+   * - clk_hw
+     - in
+     - 1
+     -
+     - ck4 inverted, 250 MHz, from the far die's forwarded clock. May be absent or stop
+   * - tree_q
+     - in
+     - 8
+     - clk_hw
+     - Tree outputs q0 to q7, q0 the earliest bit
+   * - clk_cfg
+     - in
+     - 1
+     -
+     - Host configuration clock, 100 MHz, always running
+   * - rst_n
+     - in
+     - 1
+     - async
+     - Active low. Asserts at once, releases through a synchroniser in each domain
+   * - cfg_write, cfg_addr, cfg_wdata
+     - in
+     - 1, 4, 16
+     - clk_cfg
+     - Register write strobe, address (read and write) and write data
+   * - clk_tx
+     - in
+     - 1
+     -
+     - 125 MHz word clock of the local transmit serialiser
+   * - rdata
+     - out
+     - 16
+     - clk_cfg
+     - Register at cfg_addr, one clk_cfg cycle after the address
+   * - tx_word
+     - out
+     - 16
+     - clk_tx
+     - Word for the local serialiser, tx_word[0] sent first
+   * - skp
+     - out
+     - 1
+     - word_clk
+     - To skip_sel. Each toggle is one slip of 2 UI
+   * - dly
+     - out
+     - 7
+     - word_clk
+     - Deskew code, 127 from reset
+   * - en
+     - out
+     - 8
+     - clk_cfg
+     - Local driver legs, 8'b0011_1111 from reset (six legs, 50 ohm)
+   * - word
+     - out
+     - 16
+     - clk_hw
+     - Received word, word[0] the earliest bit. Changes with the rising edge of word_clk
+   * - word_clk
+     - out
+     - 1
+     - clk_hw
+     - 125 MHz word clock, a register output
+   * - up
+     - out
+     - 1
+     - clk_cfg
+     - Lane trained and aligned
+   * - fail
+     - out
+     - 1
+     - clk_cfg
+     - A time-out or an absent forwarded clock was seen. Clears when the lane next comes up
+
+word_clk registers change only at rising edges of clk_hw, so skp and dly move with clk_hw as
+well. Register writes in the first two clk_cfg cycles after rst_n rises are lost, while the
+clk_cfg reset synchroniser releases.
+
+Registers
+---------
+
+Every register is 16 bits on clk_cfg. Bits not listed read 0, and addresses 11 to 15 read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 6 76
+
+   * - Addr
+     - Name
+     - Access
+     - Fields
+   * - 0
+     - control
+     - rw
+     - [0] train: writing 1 starts a retraining from deskew, reads 0. [2:1] pattern: 0 training
+       word, 1 PRBS7, 2 and 3 zeros. [3] retrain timer enable. [4] dly override enable.
+       [5] clear error count, reads 0
+   * - 1
+     - status
+     - ro
+     - [0] up. [1] fail. [2] clock present. [3] retrain due. [4] deskew time-out seen.
+       [5] align time-out seen. [8:6] sequencer state: 0 reset, 1 wait clock, 2 deskew,
+       3 align, 4 up
+   * - 2
+     - codes
+     - ro
+     - [6:0] dly. [8:7] slips, skp toggles since reset modulo 4. [9] swap. [10] half
+   * - 3
+     - errors
+     - ro
+     - PRBS7 checker errors while the lane is up, saturating at 65535
+   * - 4
+     - retries
+     - ro
+     - Time-outs since reset, saturating
+   * - 5
+     - driver
+     - rw
+     - [7:0] en, reset 8'b0011_1111
+   * - 6
+     - dly_set
+     - rw
+     - [6:0] override code, reset 127
+   * - 7
+     - timer
+     - rw
+     - Retrain-due period in units of 1024 clk_cfg cycles, 0 off
+   * - 8
+     - run
+     - ro
+     - [6:0] low and [14:8] high code of the accepted run
+   * - 9
+     - deskew_time
+     - ro
+     - Word clocks from the start of deskew to the centre code reached, saturating
+   * - 10
+     - align_time
+     - ro
+     - Word clocks from the start of alignment to aligned, saturating at 255
+
+Status bits 4 and 5 stay set until a train write or reset. The codes, run and time registers
+and the error count are copied from the word clock through a handshake, so they lag by a few
+clk_cfg cycles and keep their last value while the forwarded clock is stopped.
+
+Clocks and resets
+-----------------
+
+There are three clock inputs and one internal clock. clk_hw samples tree_q. rx_word divides it
+by two to make word_clk, which is a register output and clocks the deskew, alignment and PRBS
+logic. The two are synchronous: word and word_clk change at the same clk_hw edge, and the word
+clock logic reads a copy of word taken one clk_hw cycle after each load (word_slow), which holds
+for 4 ns on either side of the next rising edge of word_clk. swap and half go back to rx_word
+through clk_hw registers. The training logic has 8 ns a stage, since some stages hold an 8-bit
+compare or add that does not fit in a 250 MHz cycle of the slow Liberty corner. A change of half
+stretches one word clock period to three clk_hw cycles. No period is ever shorter than two.
+
+rst_n resets every register asynchronously, so every output is known as soon as it falls, with
+or without clocks. Each of clk_hw, clk_cfg and clk_tx has a reset synchroniser for the release.
+The word clock registers use the clk_hw reset, whose release comes at least two clk_hw cycles
+before the first rising edge of word_clk, because word_clk is held low in reset.
+
+The sequencer runs on clk_cfg, so a missing forwarded clock cannot stop it. Every crossing is
+listed below. No multi-bit value crosses without a handshake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 14 40
+
+   * - Signal
+     - From
+     - To
+     - Method
+   * - Train request (train_toggle)
+     - clk_cfg
+     - word_clk
+     - Toggle through a two-flop synchroniser. The toggle seen (epoch) returns through a
+       two-flop synchroniser as the acknowledge
+   * - Clear error count
+     - clk_cfg
+     - word_clk
+     - Toggle pulse synchroniser
+   * - dly override enable and code, 8 bits
+     - clk_cfg
+     - word_clk
+     - Handshake
+   * - Transmit pattern, 2 bits
+     - clk_cfg
+     - clk_tx
+     - Handshake
+   * - Status: epoch, phase, dly, slips, swap, half, run, deskew_time, align_time, errors,
+       68 bits
+     - word_clk
+     - clk_cfg
+     - Handshake, resampled as fast as it runs
+   * - Heartbeat, bit 3 of a clk_hw counter
+     - clk_hw
+     - clk_cfg
+     - Two-flop synchroniser
+   * - word (as word_slow), swap, half
+     - clk_hw, word_clk
+     - word_clk, clk_hw
+     - Synchronous, retimed as above
+
+The handshake holds a sample until the destination has taken it, then takes the next one, so
+a value changing on the source side is always carried whole.
+
+Received words
+--------------
+
+rx_word takes the 8 tree bits at each rising edge of clk_hw. With swap at 1 it holds q7 of the
+last tree word and sends {q6..q0, held q7}, which delays the stream by one bit. The word register
+loads {this tree word, the last tree word} at every second clk_hw edge, and word_clk rises at
+the same edge. half chooses which pair of tree words forms a word: a change of half holds the
+word beat for one clk_hw cycle, so the pairs move 8 UI later and word_clk is stretched, never
+shortened. word_valid marks the cycle after each load, from the second load after reset. Inside
+the top it is unused; it serves replays of rx_word on recorded tree outputs.
+
+A received word W at rotation r of the training word T has W[i] = T[(i + r) mod 16], so word[0]
+holds bit r of T. Each correction moves the word boundary later in the stream: one slip (a
+toggle of skp) by 2 bits, a change of half by 8 bits, and a change of swap by one bit earlier
+(0 to 1) or later (1 to 0). From the reset state (swap 0, no slips, half 0), a word at rotation
+r is corrected by
+
+* swap = r mod 2,
+* slips = ((16 - r + swap) mod 16) / 2 mod 4,
+* half = 1 when (16 - r + swap) mod 16 is 8 or more,
+
+which is (r - swap + 2 slips + 8 half) mod 16 = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - r
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - swap
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+   * - slips
+     - 0
+     - 0
+     - 3
+     - 3
+     - 2
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - 3
+     - 3
+     - 2
+     - 2
+     - 1
+     - 1
+   * - half
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+After a later training the corrections are added to the settings already in place: the slips
+add up, half and swap change only where needed.
+
+Training word
+-------------
+
+The training word is 16'hF688, sent bit 0 first as 0001000101101111. It has eight ones, 16
+distinct rotations and cyclic runs of 3, 1, 3, 1, 1, 2, 1 and 4 equal bits, so every run length
+from one to four appears and none is longer. Among the 16-bit words that meet these rules (2,752
+in an exhaustive search), it is one of the 256 whose distinct rotations all differ from one
+another in at least 8 bits, which is the most that any of them reaches. A few wrong bits
+therefore make a word match no rotation rather than the wrong one. tb/train_test.sv checks these
+properties on the word in robslip_pkg.
+
+Training sequence
+-----------------
+
+After reset the sequencer waits for the forwarded clock and then starts training by itself.
+Each training runs deskew and then alignment on the word clock and reports its phase back
+through the status handshake. The sequencer ignores status from before its latest train
+request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - State
+     - Leaves when
+   * - reset
+     - the next clk_cfg cycle
+   * - wait clock
+     - the clock is present; training starts from deskew
+   * - deskew
+     - deskew has accepted a run and reached its centre (to align), or the deskew time-out of
+       4,000 clk_cfg cycles (40 us) expires (fail, retry from deskew)
+   * - align
+     - four clean training words (to up), or the align time-out of 200 clk_cfg cycles (2 us)
+       expires (fail, retry from deskew)
+   * - up
+     - a train write (to deskew)
+
+In every state but reset, an absent clock sets fail and returns to wait clock, and in deskew
+and align a train write restarts deskew. A time-out sets fail and its status bit, counts in the
+retries register and restarts deskew, which moves dly back to 127 (an increase). fail clears
+when the lane reaches up.
+
+The clock counts as absent after 64 clk_cfg cycles with no change of the heartbeat, which toggles
+every 32 ns while clk_hw runs, and as present again after four changes. The retrain timer runs
+only in up, with control[3] set and a nonzero period. It sets status[3] and nothing else,
+because it cannot switch the far die's pattern. A train write clears the flag.
+
+Deskew
+~~~~~~
+
+The sweep starts at code 127 and steps down one code at a time to 0. Each code holds for 9
+words: the first settles and the next 8 are checked. A code passes when its 8 words are all the
+same rotation of the training word, which is the received stream repeating with period 16.
+Words are counted as they enter the logic, and a new code reaches dly one word clock later, so
+the settle word is the second word loaded after dly changes. The first word checked was sampled
+at least 12 ns after the change, which leaves room for the slicer and tree latency.
+
+The passing codes form runs, one for each UI of delay. At the end of a sweep:
+
+* a complete run (touching neither code 0 nor code 127) is a candidate when its width is within
+  2 codes of the widest complete run, and the candidate at the lowest codes wins;
+* a run touching code 0 or 127 counts at the width seen and wins only when it is at least 3 codes
+  wider than every complete run; of two such runs the one at code 0 wins unless the one at
+  code 127 is more than 2 codes wider.
+
+A run is accepted when two sweeps running choose runs whose low and high codes both agree within
+2 codes. Otherwise the sweep repeats from code 127 until the deskew time-out. After acceptance
+the code steps up one code a word clock to the centre, (low + high) / 2, and deskew finishes
+two words after dly has reached it.
+
+With control[4] set, a training skips the sweeps and settles at the dly_set code. Setting it
+while a sweep runs does the same.
+
+All deskew codes, overrides and resets included, pass dly_limiter: an increase is taken at once,
+a decrease is one code a word clock. Outside synthesis, robslip_logic asserts that dly never
+falls by more than one code in two clk_hw cycles and never falls in two cycles running.
+
+Alignment
+~~~~~~~~~
+
+Alignment starts when deskew finishes, and align_time counts word clocks from then. align needs
+the same rotation on two words running. It then sets swap and half and makes the first skp
+toggle in the same word clock, with the rest of the slips one at a time, 3 word clocks apart.
+Because the words reach the alignment logic two word clocks after they are loaded, it drops the
+next three words after a change of swap or half, and five after the last toggle, so the first
+word it checks was sampled at least 3.5 word clocks after that toggle. Four words equal to the
+training word then make the lane up. A word that is not the training word sends alignment back
+to the rotation match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corrections
+     - align_time (word clocks)
+   * - none
+     - 6
+   * - swap or half only
+     - 9
+   * - one slip
+     - 11
+   * - two slips
+     - 14
+   * - three slips
+     - 17
+
+These are the counts that tb/train_test.sv printed for the 16 offsets of an ideal bit source
+(run with ``make -C rtl train-test``, RTL only). The limit is 64.
+
+Transmit pattern and PRBS
+-------------------------
+
+tx_pattern sends the training word from reset. The pattern field reaches clk_tx through a
+handshake. PRBS7 is x^7 + x^6 + 1 in Fibonacci form, as in the link model: each new bit is
+state[6] xor state[5], shifted in at state[0], and is also the output bit. A word carries 16
+consecutive bits, tx_word[0] first. The generator starts from state 7'h7F the first time PRBS7 is
+selected after reset, so the first word is 0000001000001100 in sending order, and it holds its
+state while another pattern is sent.
+
+The checker tests each received bit against the bits 6 and 7 before it, so it needs no seed and
+no alignment. One wrong bit on the line counts three times, once for itself and once in each of
+the two later bits that use it. It counts only in up, and a change of pattern on the line counts
+errors until it has passed, so the host clears the count after switching the far die to PRBS7.
+
+Verification
+------------
+
+``rtl/Makefile`` holds the targets, run from the repository root as ``make -C rtl TARGET``.
+Results go to ``build/rtl/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Target
+     - What it runs
+   * - rtl
+     - ``verilator --lint-only -Wall`` (one waiver, on word_valid in the top), Yosys
+       ``read_slang`` and generic ``synth``, and ``verilator --cc``
+   * - reset-test
+     - tb/reset_test.sv in Icarus (``iverilog -g2012``). It pulls rst_n low with no clock ever
+       run and with every input unknown, again while the clocks run, and again after stopping
+       every clock. Each of the 67 output bits is checked for X or Z after each. It prints
+       ``reset_unknown_bits`` and ``reset_checked_bits`` and exits non-zero on any unknown
+   * - train-test
+     - tb/train_test.sv in Verilator (``train-test-icarus`` runs it in Icarus). An ideal bit
+       source stands in for the lane, with a pass window that repeats every UI of dly codes and
+       random bits outside it. It trains from all 16 offsets and checks the word, the dly
+       centre, the corrections against the table above and align_time, and adds cases for runs
+       at either end, 28 and 60 codes a UI, the training word starting mid-sweep, the PRBS7
+       generator and checker, the dly override, the registers and retrain timer, a far die
+       that never sends the training word, and the forwarded clock stopping and absent from
+       reset. It also counts any dly decrease faster than the limit
+
+The closed-loop cases with the real lane belong to the link model.
+
+Verilator and event simulators differ at time zero. A register with an asynchronous reset resets
+on the falling edge of its reset, and word_clk does not run during reset, so the word clock
+registers reset only if rst_hw_n falls in the simulation. Verilator starts every signal at 0 and
+sees no such edge unless it is given ``--x-initial-edge``, or unless rst_n starts high with
+clk_hw running for two cycles and then falls. Without either, dly starts at 0 instead of 127 and
+the dly assertion fires at the first clk_hw edge after reset.
