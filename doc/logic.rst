@@ -425,7 +425,11 @@ Words are counted as they enter the logic, and a new code reaches dly one word c
 the settle word is the second word loaded after dly changes. The first word checked was sampled
 at least 12 ns after the change, which leaves room for the slicer and tree latency.
 
-The passing codes form runs, one for each UI of delay. At the end of a sweep:
+The passing codes form runs, one for each UI of delay. A run is a range of consecutive passing
+codes that see the same rotation, so it ends at a failing code, at code 0, or where the rotation
+changes. The last rule matters when the eye is nearly a UI wide: a code whose samples fall on the
+crossings can still pass the training word, and without it the runs either side would merge and
+the centre would land on the crossings. At the end of a sweep:
 
 * a complete run (touching neither code 0 nor code 127) is a candidate when its width is within
   2 codes of the widest complete run, and the candidate at the lowest codes wins;

@@ -62,6 +62,7 @@ module deskew (
   logic [6:0] last_code;
   logic       in_run;
   logic [6:0] run_top;
+  logic [15:0] run_word;
   logic       finish;
   logic       finish_end;
   logic [6:0] finish_low;
@@ -149,6 +150,7 @@ module deskew (
       last_code       <= '0;
       in_run          <= 1'b0;
       run_top         <= '0;
+      run_word        <= '0;
       finish          <= 1'b0;
       finish_end      <= 1'b0;
       finish_low      <= '0;
@@ -237,15 +239,28 @@ module deskew (
       end
 
       // codes arrive from 127 down, so a run ends at the first failing
-      // code below it or at code 0
+      // code below it, at code 0, or where the rotation changes. With an eye
+      // nearly a UI wide, a code on the crossings can still pass the training
+      // word, and only the change of rotation separates the runs either side.
       judge_2 <= judge_1;
       if (judge_1) begin
-        finish      <= code_pass ? result_code == 7'd0 : in_run;
-        finish_end  <= result_code == 7'd0;
-        finish_low  <= code_pass ? 7'd0 : last_code;
-        finish_high <= in_run ? run_top : 7'd0;
-        if (code_pass && !in_run)
-          run_top <= result_code;
+        if (code_pass && in_run && first_word != run_word) begin
+          finish      <= 1'b1;
+          finish_end  <= result_code == 7'd0;
+          finish_low  <= last_code;
+          finish_high <= run_top;
+          run_top     <= result_code;
+          run_word    <= first_word;
+        end else begin
+          finish      <= code_pass ? result_code == 7'd0 : in_run;
+          finish_end  <= result_code == 7'd0;
+          finish_low  <= code_pass ? 7'd0 : last_code;
+          finish_high <= in_run ? run_top : 7'd0;
+          if (code_pass && !in_run) begin
+            run_top  <= result_code;
+            run_word <= first_word;
+          end
+        end
         in_run    <= code_pass;
         last_code <= result_code;
       end
