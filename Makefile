@@ -2,7 +2,7 @@ CONFIG := signoff/robslip.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test
+.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic
 
 all: model
 
@@ -28,6 +28,16 @@ test: unit
 
 rtl reset-test train-test:
 	$(MAKE) -C rtl $@
+
+model-speed: model
+	$(MAKE) -C model model-speed
+
+# model parameters at the three corners, from the blocks bench
+params: model
+	$(PYTHON) benches/make_params.py
+
+logic: model
+	signoff sim $(CONFIG) logic
 
 tables:
 	$(PYTHON) tables/generate.py

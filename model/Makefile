@@ -3,9 +3,9 @@ CXXFLAGS = -std=c++17 -O2 -Wall -Wextra
 AR = ar
 
 BIN = bin
-OBJ = bin/obj
+OBJ = $(BIN)/obj
 
-LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp
+LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp
 TOOLS = eye_measure prbs_compare prbs_gen
 TEST_SOURCES = $(wildcard tests/*.cpp)
 
@@ -15,12 +15,34 @@ TOOL_BINARIES = $(TOOLS:%=$(BIN)/%)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=$(OBJ)/%.o)
 TEST_RUNNER = $(BIN)/model_tests
 
-.PHONY: all test clean
+# the logic, verilated once whole and once as rx_word alone
+RTL = ../rtl
+RTL_FILES = $(addprefix $(RTL)/,$(shell cat $(RTL)/files.f 2>/dev/null))
+VERILATOR = verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+VERILATOR_FLAGS = --cc --build -j 1 --assert -Wno-fatal --x-assign unique --x-initial unique \
+                  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "-s"
+VERILATED_INCLUDES = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-all: $(TOOL_BINARIES)
+LOGIC_DIR = $(OBJ)/vlogic
+LOGIC_LIBRARIES = $(LOGIC_DIR)/Vrobslip_logic__ALL.a $(LOGIC_DIR)/libverilated.a
+RX_WORD_DIR = $(OBJ)/vrx_word
+RX_WORD_LIBRARIES = $(RX_WORD_DIR)/Vrx_word__ALL.a $(RX_WORD_DIR)/libverilated.a
 
-test: $(TOOL_BINARIES) $(TEST_RUNNER)
+LINK_OBJECTS = $(OBJ)/link.o $(OBJ)/cases.o $(OBJ)/robslip_link.o
+LANE_WORDS_OBJECTS = $(OBJ)/lane_words.o
+
+.PHONY: all test clean model-speed
+
+all: $(TOOL_BINARIES) $(BIN)/robslip_link $(BIN)/lane_words
+
+test: all $(TEST_RUNNER)
 	$(TEST_RUNNER) $(BIN)
+
+# simulated bits per CPU second on one training and PRBS7 run
+SPEED_PARAMETERS = ../tests/cases/params_typical.txt
+model-speed: $(BIN)/robslip_link
+	$(BIN)/robslip_link --params $(SPEED_PARAMETERS) --speed
 
 $(LIBRARY): $(LIBRARY_OBJECTS)
 	rm -f $@
@@ -31,6 +53,27 @@ $(TOOL_BINARIES): $(BIN)/%: $(OBJ)/%.o $(LIBRARY)
 
 $(TEST_RUNNER): $(TEST_OBJECTS) $(LIBRARY)
 	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(LOGIC_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
+	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
+	@mkdir -p $(LOGIC_DIR)
+	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
+
+$(RX_WORD_LIBRARIES) &: $(RTL)/rx_word.sv
+	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
+	@mkdir -p $(RX_WORD_DIR)
+	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(RX_WORD_DIR) --top-module rx_word $(RTL)/rx_word.sv
+
+$(LINK_OBJECTS): CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
+$(LINK_OBJECTS): | $(LOGIC_LIBRARIES)
+$(LANE_WORDS_OBJECTS): CXXFLAGS += -I$(RX_WORD_DIR) $(VERILATED_INCLUDES)
+$(LANE_WORDS_OBJECTS): | $(RX_WORD_LIBRARIES)
+
+$(BIN)/robslip_link: $(LINK_OBJECTS) $(LIBRARY) $(LOGIC_LIBRARIES)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+$(BIN)/lane_words: $(LANE_WORDS_OBJECTS) $(LIBRARY) $(RX_WORD_LIBRARIES)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(OBJ)/%.o: %.cpp
 	@mkdir -p $(dir $@)

@@ -33,7 +33,8 @@ long parse_integer(const std::string& text, const std::string& what)
     return value;
 }
 
-CommandLine::CommandLine(int argc, char** argv, const std::set<std::string>& options)
+CommandLine::CommandLine(int argc, char** argv, const std::set<std::string>& options,
+                         const std::set<std::string>& flags)
 {
     for (int i = 1; i < argc; ++i) {
         std::string argument = argv[i];
@@ -43,6 +44,11 @@ CommandLine::CommandLine(int argc, char** argv, const std::set<std::string>& opt
         }
         if (argument.size() < 2 || argument.compare(0, 2, "--") != 0) {
             positional_.push_back(argument);
+            continue;
+        }
+        if (flags.count(argument) != 0) {
+            if (!flags_.insert(argument).second)
+                throw UsageError("option " + argument + " given twice");
             continue;
         }
         if (options.count(argument) == 0)

@@ -18,10 +18,12 @@ long parse_integer(const std::string& text, const std::string& what);
 
 class CommandLine {
 public:
-    CommandLine(int argc, char** argv, const std::set<std::string>& options);
+    CommandLine(int argc, char** argv, const std::set<std::string>& options,
+                const std::set<std::string>& flags = {});
 
     bool help() const { return help_; }
     bool has(const std::string& option) const;
+    bool flag(const std::string& name) const { return flags_.count(name) != 0; }
     std::string text(const std::string& option) const;
     double number(const std::string& option) const;
     double number(const std::string& option, double fallback) const;
@@ -32,6 +34,7 @@ public:
 private:
     std::map<std::string, std::string> values_;
     std::vector<std::string> positional_;
+    std::set<std::string> flags_;
     bool help_ = false;
 };
 

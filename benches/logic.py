@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+MODEL = ROOT / "model"
+LINK = MODEL / "bin" / "robslip_link"
+CORNERS = ("typical", "slow", "fast")
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def figure(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def work_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def rtl_files():
+    listing = RTL / "files.f"
+    if not listing.is_file():
+        raise BenchError(f"{listing} is missing")
+    names = [line.strip() for line in listing.read_text().splitlines() if line.strip()]
+    files = [RTL / name for name in names]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError("files.f names missing files: " + ", ".join(missing))
+    return files
+
+
+def check_model_built():
+    # a binary older than the logic or the model sources would test something else
+    if not LINK.is_file():
+        raise BenchError(f"{LINK} is not built (make model)")
+    sources = rtl_files() + list(MODEL.glob("*.cpp")) + list(MODEL.glob("*.hpp"))
+    built = LINK.stat().st_mtime
+    stale = [path.name for path in sources if path.stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{LINK} is older than {', '.join(sorted(stale))} (make model)")
+
+
+def reset_test(folder):
+    image = folder / "reset_test.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in rtl_files()]
+        + [str(ROOT / "tb" / "reset_test.sv")],
+        capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError("iverilog failed: " + compile_run.stderr.strip())
+
+    # $fatal on unknown bits still prints both counts first, so the row judges them
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset_test.log").write_text(run.stdout + run.stderr)
+    found = dict(FIGURE.findall(run.stdout))
+    if "reset_unknown_bits" not in found or "reset_checked_bits" not in found:
+        raise BenchError(f"the reset test printed no counts (exit {run.returncode}); see reset_test.log")
+    return int(found["reset_unknown_bits"]), int(found["reset_checked_bits"])
+
+
+def link_cases(folder, corner):
+    parameters = ROOT / "tests" / "cases" / f"params_{corner}.txt"
+    if not parameters.is_file():
+        raise BenchError(f"{parameters} is missing (make params)")
+    run = subprocess.run([str(LINK), "--params", str(parameters), "--cases"],
+                         capture_output=True, text=True)
+    (folder / f"cases_{corner}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"robslip_link --cases at {corner} could not run every case: "
+                         + run.stderr.strip())
+
+    found = dict(FIGURE.findall(run.stdout))
+    if "cases" not in found or "failures" not in found:
+        raise BenchError(f"robslip_link --cases at {corner} printed no totals")
+    verdicts = [line for line in run.stdout.splitlines() if line.startswith(("pass ", "FAIL "))]
+    if len(verdicts) != int(found["cases"]):
+        raise BenchError(f"{corner}: {len(verdicts)} case lines for {found['cases']} cases")
+    for line in verdicts:
+        print(f"{corner} {line}", flush=True)
+    failed = sum(line.startswith("FAIL ") for line in verdicts)
+    if failed != int(found["failures"]):
+        raise BenchError(f"{corner}: {failed} failed lines for {found['failures']} failures")
+    return int(found["cases"]), failed
+
+
+def main():
+    try:
+        folder = work_folder()
+        check_model_built()
+        unknown, checked = reset_test(folder)
+
+        cases = 0
+        failures = 0
+        for corner in CORNERS:
+            ran, failed = link_cases(folder, corner)
+            cases += ran
+            failures += failed
+
+        figure("cases", cases)
+        figure("failures", failures)
+        figure("reset_unknown_bits", unknown)
+        figure("reset_checked_bits", checked)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"logic.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+#pragma once
+
+#include "prbs.hpp"
+
+#include <cstdint>
+#include <istream>
+#include <string>
+#include <vector>
+
+namespace robslip {
+
+constexpr double logic_clock_insertion_s = 1e-9;
+
+// one falling edge of ck4 in the transistor lane
+struct Strobe {
+    double time = 0.0;
+    int skip_state = 0;
+    std::uint8_t q = 0;
+};
+
+std::vector<Strobe> read_strobes(std::istream& input, const std::string& source);
+std::vector<Strobe> read_strobes_file(const std::string& path);
+
+// a word as the word register takes it, at a rising edge of clk_hw
+struct WordEvent {
+    double time = 0.0;
+    std::uint16_t word = 0;
+};
+
+struct Alignment {
+    bool found = false;
+    int framing = -1;
+    long first_bit = -1;
+    std::size_t words = 0;
+    double latency_s = 0.0;
+};
+
+struct LatencySettings {
+    double pad_start_s = 0.0;
+    double ui_s = 0.0;
+    std::size_t settle_words = 2;
+    std::size_t minimum_words = 2;
+    double maximum_latency_s = 40e-9;
+};
+
+std::uint16_t sent_word(const Bits& sent, long first_bit);
+
+// a word matches only within the maximum latency, which is well short of a PRBS7 period
+// every word after the settling ones must be a sent word at one framing, each 16 bits after the last
+Alignment align_words(const std::vector<WordEvent>& words, const Bits& sent, const LatencySettings& settings);
+
+// words after the settling ones equal to the sent word at the given framing
+std::size_t aligned_word_count(const std::vector<WordEvent>& words, const Bits& sent, int framing,
+                               const LatencySettings& settings);
+
+}

@@ -1,8 +1,186 @@
 # Link model
 
-The model folder contains the C++ measurement library of the link and its command-line tools. The library (`bin/librobslip_model.a`) holds the eye measurement and the PRBS7 generator and checker. The bit-by-bit link model will be built on the same library. Only the C++17 standard library is used.
+The model runs the link bit by bit around two Verilated copies of the logic (`rtl/robslip_logic.sv`), one for each die. Each die sends to the other over its own lane, so a run holds two lanes, A to B and B to A. The channel, clock path, slicers and tree come from the parameter file that the blocks bench writes at one corner (`tests/cases/params_<corner>.txt`, `make params`). The same folder holds the measurements that the lane bench uses: the eye, PRBS7 and the latency replay.
 
-`make -C model` builds the library and the tools into `model/bin/`. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails.
+`make -C model` builds the library (`bin/librobslip_model.a`), the tools and two Verilator builds of the logic into `model/bin/`: the whole top for `robslip_link`, and `rx_word` alone for `lane_words`. Only the C++17 standard library and the Verilator runtime are used. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails. `make -C model model-speed` runs one training and PRBS7 run on the typical parameter file and prints `bits_per_cpu_second`.
+
+## Timing at the source
+
+Each die has its own UI, `UI_X = ui_s * (1 + ppm * 1e-6)`, and its own source origin `S_X = start_s + tx_origin`. Bit `i` of die X starts at its source at
+
+    t_i = S_X + i * UI_X
+
+and forwarded-clock edge `n` leaves at the same time `t_n`, rising for odd `n`. The rising edges of clk_tx are at `S_X + (W + 16 k) * UI_X`, where `W` is the die's word framing (0 to 15). The serialiser takes tx_word just before each rising edge and sends it bit 0 first as bits `W + 16 k` to `W + 16 k + 15`. Bits before the first word are 0.
+
+## Slicer input
+
+The slicer input of a lane (pad_d - vref) at time `t` is
+
+    v(t) = L + s_tx * sum_i b_i * pulse(t - t_i - pulse_start_s) + s_tx * crosstalk(t)
+
+    s_tx = vddq_tx / vddq_v,   s_rx = vddq_rx / vddq_v
+    L = (level_zero_v + vref_v) * s_tx - vref_v * s_rx
+
+where `b_i` are the far die's bits and `pulse` is `pulse_v` interpolated linearly on its step. The pad levels follow the sending die's vddq and vref the receiving die's, so `L` carries the rail mismatch. With both rails at the corner's value, `L` is `level_zero_v`, and vref's error from mid-swing is already in `level_zero_v` and `pulse_v`. `crosstalk(t)` is `crosstalk_v` repeated every two of the far die's UIs, with sample 0 at a rising source edge. A slicer decides 1 when `v(t_s) - slicer_offset_v > 0`.
+
+## Clock path and slicer sampling
+
+Source edge `n` of the far die is sampled by the near die's slicers at
+
+    t_s(n) = t_n + D(n) + d(n, c) + drift(c, T, V) + shift + slicer_aperture_s
+
+    D(n) = clock_rise_delay_s for odd n, clock_fall_delay_s for even n
+    d(n, c) = code_delay_s[c] or code_delay_fall_s[c], times a case's code scale
+    drift(c, T, V) = (T - temp_c) * (a0 + c/127 * (a127 - a0)) + (V - vdd_v) * (b0 + c/127 * (b127 - b0))
+
+where `a0`, `a127` are `drift_temp_s_per_c_code0` and `_code127`, and `b0`, `b127` the vdd drifts. `T`, `V` and `shift` are the near die's temperature, supply and an added clock-path delay, which a case can ramp linearly in time. The code `c` for edge `n` is the last value of dly that appeared at or before `t_n + clock_rise_delay_s`, so a change of dly takes effect from the clk_hw edge at which it appears.
+
+## Tree and strobes
+
+Strobe `m` of the near die takes its q0 from source edge `e_m = tree_strobe_edge + 8 m + 2 s`, where `s` is the number of slips taken so far, and `q_j` is the decision of edge `e_m + j`. It comes at
+
+    t_e_m + (tree_strobe_s - tree_strobe_edge * ui_s) + code_delay_s[c] + drift + shift
+
+which is `start_s + tree_strobe_s + 8 UI m + 2 UI s` with no code, drift or shift. `tree_strobe_s` and the clock delays must therefore be measured at code 0, as the blocks bench states in the file's header. clk_hw rises at each strobe, with tree_q applied there, and falls 4 UI later. A toggle of skp that appears at a clk_hw edge at time `t` moves every strobe later than `t + skip_latency_s` by 2 UI and two edges. `skip_slip_ui` must be within 0.25 UI of 2.
+
+While the far die's forwarded clock is off, its edges are missing and the near die gets no strobes. The dividers hold their state, so edge indices above count only the edges that arrive, and a gap removes whole clock periods.
+
+## Events and the host
+
+A run is one event loop in time order over both dies' clk_cfg (100 MHz, own phase), clk_tx (125 MHz at the die's own rate and phase), clk_hw and reset pins. Each edge sets the input, evaluates that die's top once and records its outputs. Each die has its own Verilator context. Every flop starts at 1 before the reset pin falls, so each synchronised reset inside the logic gets a falling edge and resets the flops it drives. Verilator acts on an asynchronous reset only at its edge, and with a random start a synchronised reset that began low left those flops at their random values (dly at a random code, which the RTL's own assertion then flagged as a fall from 127).
+
+Each die has a scripted host on clk_cfg. It writes registers when a case asks and reads status, codes, errors, retries, run, deskew time, align time and control in turn, one a cycle, so each value is at most 80 ns old. Writes wait until the die has been out of reset for four clk_cfg cycles.
+
+Every run is checked as below. The training-word and PRBS7 checks compare the far die's sent words with the near die's received words and use no part of the logic.
+
+| Check | Rule |
+|---|---|
+| Training words | Every word after both dies are up equals the far die's training word, with no rotation |
+| PRBS7 | After the patterns change to PRBS7 and the errors are cleared, each received word is compared with the word the far die sent, at the lag at which the first checked word fits best among the last eight sent |
+| Errors register | The logic's own checker count, read after the run, must be 0 |
+| One code a word clock | dly at every clk_hw edge never falls by more than one code, nor twice in two edges running |
+| RTL assertions | Any `$error` from the Verilated logic |
+| Strobe order | A strobe never comes before the previous edge of clk_hw |
+
+The last three fail any case.
+
+## Cases
+
+Die A sends to die B in every case. Unless stated, both dies leave reset at 100 ns at the corner's supplies and temperature, a run trains until both are up (60 us at most), checks 200 ns of training words, then switches both dies to PRBS7 and checks 4,096 bits each way. The default pass rule is: both up, training words and PRBS7 error-free both ways, the logic's error count 0, and alignment within 64 word clocks on both lanes.
+
+| Case | Setup | Pass rule |
+|---|---|---|
+| offset_0 to offset_15 | Die A's word framing 0 to 15, die B's 5 W + 3 modulo 16 | Default |
+| align_no_training_word | Die A sends PRBS7 from its reset | B never up within 130 us, fail set, 2 or more retries |
+| align_skip_stuck | B's skip circuit ignores skp, at a framing that needs a slip (found by one training run) | As above, and the align time-out seen |
+| deskew_no_eye | Die A's serialiser output held at 0 | As above, and the deskew time-out seen |
+| clock_absent_from_reset | Die A's forwarded clock off from 0 to 15 us | At 14 us B's status shows fail and no clock, not up; then the default |
+| clock_stops_mid_training | Die A's forwarded clock off from 8 to 16 us | As above at 15 us |
+| far_die_late, far_die_early | Die A, or die B, leaves reset at 2.1 us | Default |
+| reset_mid_training | B's reset pin low from 8 to 8.2 us | Default |
+| eye_at_code_0, eye_at_code_127 | B's code delays scaled to a range of 1.6 UI and its clock path shifted, in steps of 1% of a UI, until no run lies wholly inside the range and the run cut by that end is the widest by 4 codes | Default, and the accepted run within 2 codes of that run at both edges, with dly at its centre within 2 codes |
+| training_word_mid_sweep | Die A sends zeros from reset and the training word once B's first sweep reaches the centre of the run it should pick | Default after training, with the accepted run and code within 2 codes of the expected run |
+| two_equal_runs, four_equal_runs | B's code delays scaled to a range of 2.6 or 4.6 UI and the clock shifted until exactly two or four runs lie inside it and the cut runs are narrower | Default, and the accepted run is the lowest complete run within 2 codes |
+| dies_100ppm_phase_0 to _3 | Die A at -50 ppm, die B at +50 ppm, B's clk_tx and clk_cfg at four phases | Default |
+| rails_apart | Die A's vddq 5% low, die B's 5% high | Default |
+| timer_during_prbs | Retrain timer at 1,024 clk_cfg cycles on both dies, 25 us of PRBS7 | Default, retrain due set on both, up never dropped |
+| dly_override | After training, B's dly_set is written 12 codes below its trained code (not below its run's low edge + 2) with the override on | dly reaches the code in 1 us with B up, then the default |
+| retrain_after_drift | After training, B's clock path slews over 2 us until its samples sit on the eye's crossings | Errors seen in 4 us; after A is set to the training word and B's train bit written, B up again and the default |
+| drift_across_range | Both dies at -40 C and 1.89 V, trained, then ramped to 105 C and 1.71 V over 40 us on the corner's drift coefficients, with no retraining | Trained and error-free at -40 C; the case reports the temperature, vdd and clock-path drift at the first error on each lane, or none |
+
+The expected runs of the eye, run and mid-sweep cases come from the model alone. For each code, 64 edges of a repeated training word, sent at die A's framing in the case, are decided on the superposition of the pulse, and a code passes when the decisions form a rotation of the training word. The framing matters near the crossings, where it decides which edge meets which transition. The expected run is the lowest complete run within 2 codes of the widest, or the widest run cut by an end when no complete run comes within 2 codes of it. The training word is read from die A's tx_word in reset.
+
+A case that fails stays in the list and is printed with its reason.
+
+## robslip_link
+
+```
+bin/robslip_link --params FILE --case NAME
+bin/robslip_link --params FILE --case lane --offset W [--record FOLDER]
+bin/robslip_link --params FILE --offsets | --cases | --speed
+bin/robslip_link --list
+```
+
+| Mode | Output |
+|---|---|
+| `--case NAME` | The case's figures for each lane (prefixes `a_to_b_` and `b_to_a_`), then `pass NAME: reason` or `FAIL NAME: reason`. Exit 1 when the case fails |
+| `--case lane --offset W` | The lane bench's case: the default run with die A's word framing W and die A's source origin at `start_s`. Prints the figures of the lane into B without a prefix and the model eye at B's trained code |
+| `--offsets` | The 16 offset cases, each with its codes and `align_word_clocks`, then `offsets_aligned`, `corrections_distinct` (distinct swap + 2 slips + 8 half among the aligned ones), `deskew_word_clocks` and `align_word_clocks`, the worst of both lanes. Exit 1 when an offset fails |
+| `--cases` | A line per case, `pass` or `FAIL` with its reason, then `cases` and `failures`. Exit 1 only when a case could not run |
+| `--speed` | offset_5 with `simulated_us`, `simulated_bits` (both directions), `cpu_s` and `bits_per_cpu_second` |
+
+| Figure | Meaning |
+|---|---|
+| `deskew_code` | B's dly after training, from its codes register |
+| `slips`, `swap`, `half` | B's codes register |
+| `word_clk_parity` | Parity of `m + floor(s / 4)` at the last rise of B's word_clk, where `m` is the strobe index and `s` the slips taken. It is the parity of the strobe index that a lane which applied only `slips` toggles would see, since four slips move the strobes by one |
+| `run_low`, `run_high` | The accepted run, from the run register |
+| `align_word_clocks`, `deskew_word_clocks` | B's align and deskew time registers |
+| `retries`, `checker_errors` | B's retry and error registers |
+| `prbs_errors`, `prbs_bits` | The model's PRBS7 check of the lane into B |
+| `eye_height_mv`, `eye_width_ui`, `eye_center_ui` | The model eye of the lane into B |
+| `sample_offset_ui` | Sampling instant less the eye centre, mean of both edges, in UI. `sample_offset_rise_ui` and `sample_offset_fall_ui` are the two edges alone |
+
+`--record FOLDER` writes B's tree outputs as `strobes.txt` (one line a strobe, its time, the slips taken modulo 4 and q0 to q7) and the bits die A sent as `sent.txt`, in the form that `lane_words` reads.
+
+## Model eye
+
+The model eye is taken from the superposition `v(t)` of the lane into B, with crosstalk and both rails at the corner's value, on a 1 ps grid. The bits are PRBS7 from seed 0x7F. The window starts 16 UI after bit 0, at a bit boundary at the source, and covers two PRBS7 periods (254 UI). It is measured by `measure_eye` with a threshold of 0 V, as the lane measures its transistor eye. The sampling instants of both edges at the trained code, aperture included, are folded onto the UI from the window's start and averaged on the circle. Note that the lane's own `sample_offset_ui` uses the ck crossings without the aperture.
+
+## Latency and the lane replay
+
+`lane_words` replays the tree outputs of the transistor lane through a Verilator build of `rx_word` and finds where the words align and how long they take.
+
+```
+bin/lane_words --params FILE --strobes FILE --bits FILE --pad-start T --code C [--settle N]
+               [--swap S --half H --parity P --slips K --framing W]
+```
+
+| Input | Form |
+|---|---|
+| `--params` | The corner's parameter file, for `start_s`, `ui_s` and `tree_strobe_s` |
+| `--strobes` | One line per falling edge of ck4: time in s, skip state 0 to 3, q0 to q7 as 8 characters of 0 and 1. Times must increase, the record must start in state 0, and each change of state is one toggle (the state rises by 1 modulo 4) |
+| `--bits` | The bits sent, bit 0 first, as 0 and 1 characters |
+| `--pad-start` | Time at the RX pad of the start of bit 0 |
+| `--code` | The deskew code the lane ran at, whose delay is taken off the strobe times before they are counted |
+| `--settle` | Words skipped at the start of each replay, 1 by default |
+
+The record is cut into runs of strobes in one skip state. For each of the first four runs (0 to 3 toggles), each swap and each half phase, `rx_word` is reset 4 strobes before the run, its reset is released 1 to 3 strobes later so that word_clk rises at strobes whose index has the half phase's parity, and the words it takes inside the run are kept. The strobe index counts as in the model, `round((t - code_delay_s[C] - start_s - tree_strobe_s - 2 UI T) / 8 UI) + floor(T / 4)` for a strobe at `t` after `T` toggles.
+
+The kept words align at framing `F` when every word after the settling ones equals the sent word starting at bit `p`, `p` rises by 16 from word to word, and `F = p mod 16`. The first word's `p` is the latest position whose bits had all reached the pad before the word was taken and whose latency is under 40 ns, well short of a PRBS7 period. The latency of a word is
+
+    latency = t_word + 1 ns - (pad_start + p * UI)
+
+where `t_word` is the clk_hw edge at which the word register takes it and 1 ns is the assumed clock insertion of the logic. An alignment's latency is its worst word.
+
+| Result | Meaning |
+|---|---|
+| `slipsT_swapS_halfH_framing`, `slipsT_swapS_halfH_latency_ns` | Each alignment found |
+| `alignments` | Distinct framings found. The tool exits 1 unless it is 16 |
+| `latency_ns` | Worst latency of all alignments found |
+| `aligned_words` | With `--swap`, `--half`, `--parity`, `--slips` and `--framing`: words after settling, in the run after `slips` toggles, equal to the sent word at framing W |
+| `replayed_words` | The words after settling in that run |
+
+A missing or garbled file, a skip state that jumps, or a record that does not start in state 0 fails with exit 1.
+
+## Parameters
+
+The parameter file is read by `read_parameters` (`parameters.hpp`). Every key of the contract must be present once with a number (or `corner`, a name), the first line must be a comment, and unknown keys are ignored. Lists must have their lengths: `pulse_v` 12 UI or more at a step of at most 5 ps, `crosstalk_v` one clock period, the two code tables 128 values starting at 0. `tree_strobe_edge` must be a whole number.
+
+| Key | Used for |
+|---|---|
+| `vdd_v`, `vddq_v`, `temp_c` | Reference of the drift terms and of the rail scaling |
+| `ui_s`, `start_s` | Source timing, the eye window, the strobe index |
+| `level_zero_v`, `pulse_step_s`, `pulse_start_s`, `pulse_v` | Slicer input |
+| `crosstalk_step_s`, `crosstalk_v` | Slicer input |
+| `vref_v` | Rail scaling |
+| `clock_rise_delay_s`, `clock_fall_delay_s`, `code_delay_s`, `code_delay_fall_s` | Sampling instants |
+| `drift_*` | Drift terms |
+| `slicer_aperture_s`, `slicer_offset_v` | Sampling instant and decision |
+| `tree_strobe_s`, `tree_strobe_edge` | Strobe times and the edge of each q |
+| `skip_latency_s`, `skip_slip_ui` | Skips |
+
+`midswing_v`, `vref_error_v`, `duty_cycle_error_pct`, `slicer_clk_to_q_s`, `slicer_clk_to_q_small_s` and `tree_latency_s` are read and checked but do not enter the model. The decisions are instantaneous, with no noise, jitter or metastability, so the model's bit errors come from the eye and the timing alone.
 
 ## Eye measurement
 
@@ -74,4 +252,6 @@ The tool fails with status 1 on a missing or empty file, on any other character,
 
 ## Tests
 
-The tests in `tests/` build their inputs in the test. Piecewise-linear NRZ waveforms with known levels, edge times, offsets and jitter give the expected height, width and centre, and PRBS records with known rotations and flipped bits give the expected counts. The tools are run on files written to a temporary folder, so option parsing and the failure cases are covered as well.
+The tests in `tests/` build their inputs in the test, and none reads a file from `tests/cases/`. Piecewise-linear NRZ waveforms with known levels, edge times, offsets and jitter give the expected height, width and centre, and PRBS records with known rotations and flipped bits give the expected counts. The tools are run on files written to a temporary folder, so option parsing and the failure cases are covered as well.
+
+The link model's tests use a synthetic parameter file made in `tests/synthetic_parameters.cpp`: a trapezoid pulse of known height and edge, a sine of crosstalk, a code step of 15 ps and a known tree strobe. From these the sampled bit of each edge, the strobe times, the eye's height, width and centre, the code runs and the accepted run are known by hand. The latency tests build strobe records from a known mapping of edges to sent bits, with known times, so the framing and the latency of every alignment are known. The model's own tree outputs, written with `--record`, are replayed through `lane_words` at the codes the logic found, and every replayed word must be a sent word at die A's framing.
