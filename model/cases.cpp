@@ -785,6 +785,12 @@ const std::vector<std::pair<std::string, CaseFunction>>& registry()
 
 }
 
+int unaligned_word_clocks()
+{
+    constexpr double word_clock_s = 8e-9;
+    return static_cast<int>(std::lround(training_limit_s / word_clock_s));
+}
+
 std::vector<std::string> case_names()
 {
     std::vector<std::string> names;

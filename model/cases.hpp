@@ -55,4 +55,7 @@ CaseResult run_lane_case(const Parameters& parameters, int framing, const std::s
 constexpr std::size_t checked_bits = 4096;
 constexpr int align_limit_word_clocks = 64;
 
+// word clocks in one case's training time, which bounds an alignment that never finished
+int unaligned_word_clocks();
+
 }

@@ -115,7 +115,7 @@ double Lane::next_strobe()
     double time = strobe_time(present_);
     while (!toggles_.empty() && time > toggles_.front() && time != never) {
         toggles_.pop_front();
-        present_ += 2;
+        present_ += std::lround(p_.skip_slip_ui);
         ++slips_;
         time = strobe_time(present_);
     }

@@ -182,6 +182,21 @@ int main(int argc, char** argv)
         std::vector<Segment> segments = segments_of(strobes);
         Replay replay{p, strobes, static_cast<int>(code)};
 
+        // the trained alignment alone, as the lane applied it
+        if (chosen) {
+            auto segment = std::find_if(segments.begin(), segments.end(),
+                                        [&](const Segment& s) { return s.toggles == slips; });
+            if (segment == segments.end())
+                throw std::runtime_error("no strobes after " + std::to_string(slips) + " toggles");
+            std::vector<WordEvent> words = replay.words(*segment, swap, half, static_cast<int>(parity));
+            if (words.empty())
+                throw std::runtime_error("word_clk never rose at the given parity");
+            std::printf("aligned_words = %zu\n", aligned_word_count(words, sent, static_cast<int>(framing), settings));
+            std::printf("replayed_words = %zu\n",
+                        words.size() > settings.settle_words ? words.size() - settings.settle_words : 0);
+            return 0;
+        }
+
         // every skip state under both swaps and both half phases; the half phase is the parity of the strobe
         // at which word_clk rises, whatever the half input did to reach it
         std::set<int> framings;
@@ -208,18 +223,6 @@ int main(int argc, char** argv)
         }
 
         int status = 0;
-        if (chosen) {
-            auto segment = std::find_if(segments.begin(), segments.end(),
-                                        [&](const Segment& s) { return s.toggles == slips; });
-            if (segment == segments.end())
-                throw std::runtime_error("no strobes after " + std::to_string(slips) + " toggles");
-            std::vector<WordEvent> words = replay.words(*segment, swap, half, static_cast<int>(parity));
-            if (words.empty())
-                throw std::runtime_error("word_clk never rose at the given parity");
-            std::printf("aligned_words = %zu\n", aligned_word_count(words, sent, static_cast<int>(framing), settings));
-            std::printf("replayed_words = %zu\n",
-                        words.size() > settings.settle_words ? words.size() - settings.settle_words : 0);
-        }
         std::printf("alignments = %zu\n", framings.size());
         if (worst >= 0.0)
             std::printf("latency_ns = %.4f\n", worst * 1e9);

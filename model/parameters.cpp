@@ -211,8 +211,10 @@ Parameters read_parameters(std::istream& input, const std::string& source)
         throw reader.error("code_delay_fall_s", "must have 128 values");
     if (std::fabs(p.code_delay_s[0]) > 1e-15 || std::fabs(p.code_delay_fall_s[0]) > 1e-15)
         throw reader.error("code_delay_s", "is counted from code 0, so its first value must be 0");
-    if (std::fabs(p.skip_slip_ui - 2.0) > 0.25)
-        throw reader.error("skip_slip_ui", "is not a slip of 2 UI, which the tree mapping assumes");
+    // the tree moves by whole clock edges, so a slip must be close to a whole number of UI
+    double whole = std::round(p.skip_slip_ui);
+    if (std::fabs(p.skip_slip_ui - whole) > 0.25 || whole < 0.0 || whole > 4.0)
+        throw reader.error("skip_slip_ui", "is not a whole slip of 0 to 4 UI");
     return p;
 }
 

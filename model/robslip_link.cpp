@@ -46,6 +46,7 @@ int run_offsets(const robslip::Parameters& p)
     int worst_deskew = -1;
     int failed = 0;
     bool broke = false;
+    bool unaligned = false;
     std::set<int> corrections;
     for (int framing = 0; framing < 16; ++framing) {
         std::string name = "offset_" + std::to_string(framing);
@@ -76,12 +77,23 @@ int run_offsets(const robslip::Parameters& p)
         }
         if (result.pass)
             corrections.insert(swap + 2 * slips + 8 * half);
+        else
+            unaligned = true;
+    }
+
+    // an offset that never aligned took longer than its whole run, so the worst is at least that
+    if (unaligned) {
+        std::printf("some offsets never aligned: align_word_clocks is the length of a run in word clocks\n");
+        worst = std::max(worst, robslip::unaligned_word_clocks());
     }
     std::printf("offsets_aligned = %d\n", 16 - failed);
     std::printf("corrections_distinct = %zu\n", corrections.size());
     std::printf("deskew_word_clocks = %d\n", worst_deskew);
     std::printf("align_word_clocks = %d\n", worst);
-    return failed == 0 && !broke ? 0 : 1;
+    // a case that could not run is no figure: exit 2, apart from offsets that ran and failed (exit 1)
+    if (broke)
+        return 2;
+    return failed == 0 ? 0 : 1;
 }
 
 int run_all(const robslip::Parameters& p)

@@ -78,9 +78,19 @@ TEST_CASE(parameters_garbled_values_fail)
     CHECK_THROWS(parse(replaced(good, "tree_strobe_edge = 28", "tree_strobe_edge = 28.5")));
     CHECK_THROWS(parse(replaced(good, "code_delay_s = 0", "code_delay_s = 1e-12")));
     CHECK_THROWS(parse(replaced(good, "code_delay_s = ", "code_delay_s = 0 ")));
-    CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 1.0")));
+    CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 1.5")));
+    CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 5.0")));
+    CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = -1.0")));
     CHECK_THROWS(parse(replaced(good, "# generated", "generated")));
     CHECK_THROWS(parse(""));
+}
+
+TEST_CASE(parameters_slip_in_whole_ui)
+{
+    // a skip circuit that slips by another whole number of UI is modelled as it is
+    std::string good = synthetic::parameter_file();
+    CHECK_NEAR(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 0.02")).skip_slip_ui, 0.02, 1e-12);
+    CHECK_NEAR(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 3.9")).skip_slip_ui, 3.9, 1e-12);
 }
 
 TEST_CASE(parameters_short_pulse_fails)

@@ -41,7 +41,7 @@ Strobe `m` of the near die takes its q0 from source edge `e_m = tree_strobe_edge
 
     t_e_m + (tree_strobe_s - tree_strobe_edge * ui_s) + code_delay_s[c] + drift + shift
 
-which is `start_s + tree_strobe_s + 8 UI m + 2 UI s` with no code, drift or shift. `tree_strobe_s` and the clock delays must therefore be measured at code 0, as the blocks bench states in the file's header. clk_hw rises at each strobe, with tree_q applied there, and falls 4 UI later. A toggle of skp that appears at a clk_hw edge at time `t` moves every strobe later than `t + skip_latency_s` by 2 UI and two edges. `skip_slip_ui` must be within 0.25 UI of 2.
+which is `start_s + tree_strobe_s + 8 UI m + 2 UI s` with no code, drift or shift. `tree_strobe_s` and the clock delays must therefore be measured at code 0, as the blocks bench states in the file's header. clk_hw rises at each strobe, with tree_q applied there, and falls 4 UI later. A toggle of skp that appears at a clk_hw edge at time `t` moves every strobe later than `t + skip_latency_s` by `skip_slip_ui` rounded to whole edges, which is 2 UI in a working skip circuit. `skip_slip_ui` must be within 0.25 UI of a whole number from 0 to 4, so a skip circuit that slips by another amount is modelled as it is, and the logic then fails to align some offsets.
 
 While the far die's forwarded clock is off, its edges are missing and the near die gets no strobes. The dividers hold their state, so edge indices above count only the edges that arrive, and a gap removes whole clock periods.
 
@@ -105,7 +105,7 @@ bin/robslip_link --list
 |---|---|
 | `--case NAME` | The case's figures for each lane (prefixes `a_to_b_` and `b_to_a_`), then `pass NAME: reason` or `FAIL NAME: reason`. Exit 1 when the case fails |
 | `--case lane --offset W` | The lane bench's case: the default run with die A's word framing W and die A's source origin at `start_s`. Prints the figures of the lane into B without a prefix and the model eye at B's trained code |
-| `--offsets` | The 16 offset cases, each with its codes and `align_word_clocks`, then `offsets_aligned`, `corrections_distinct` (distinct swap + 2 slips + 8 half among the aligned ones), `deskew_word_clocks` and `align_word_clocks`, the worst of both lanes. Exit 1 when an offset fails |
+| `--offsets` | The 16 offset cases, each with its codes and `align_word_clocks`, then `offsets_aligned`, `corrections_distinct` (distinct swap + 2 slips + 8 half among the aligned ones), `deskew_word_clocks` and `align_word_clocks`, the worst of both lanes. An offset that never aligned counts as the length of its run (7,500 word clocks). Exit 1 when an offset fails, 2 when a case could not run |
 | `--cases` | A line per case, `pass` or `FAIL` with its reason, then `cases` and `failures`. Exit 1 only when a case could not run |
 | `--speed` | offset_5 with `simulated_us`, `simulated_bits` (both directions), `cpu_s` and `bits_per_cpu_second` |
 
@@ -158,7 +158,7 @@ where `t_word` is the clk_hw edge at which the word register takes it and 1 ns i
 | `slipsT_swapS_halfH_framing`, `slipsT_swapS_halfH_latency_ns` | Each alignment found |
 | `alignments` | Distinct framings found. The tool exits 1 unless it is 16 |
 | `latency_ns` | Worst latency of all alignments found |
-| `aligned_words` | With `--swap`, `--half`, `--parity`, `--slips` and `--framing`: words after settling, in the run after `slips` toggles, equal to the sent word at framing W |
+| `aligned_words` | With `--swap`, `--half`, `--parity`, `--slips` and `--framing`: words after settling, in the run after `slips` toggles, equal to the sent word at framing W. In this form the tool prints only `aligned_words` and `replayed_words` and looks for no other alignment |
 | `replayed_words` | The words after settling in that run |
 
 A missing or garbled file, a skip state that jumps, or a record that does not start in state 0 fails with exit 1.
