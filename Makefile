@@ -2,7 +2,7 @@ CONFIG := signoff/robslip.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic
+.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed
 
 all: model
 
@@ -38,6 +38,10 @@ params: model
 
 logic: model
 	signoff sim $(CONFIG) logic
+
+# the short block decks at the crossed corners, outside CI
+crossed:
+	$(PYTHON) benches/crossed.py
 
 tables:
 	$(PYTHON) tables/generate.py
