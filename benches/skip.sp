@@ -11,9 +11,12 @@ xbuf ck_in ck ckb vdd vss clk_buf
 cload_ck ck vss 35f
 cload_ckb ckb vss 40f
 
-* divider and switch
+* divider and switch, with the rx_slice wire on their outputs
 xdiv ck ck2 ck2b vdd vss div2
 xsel ck2 ck2b skp ck2s vdd vss skip_sel
+cw_ck2 ck2 vss 4f
+cw_ck2b ck2b vss 4f
+cw_ck2s ck2s vss 15f
 
 * first demux stage on ck2s, the ck4 divider behind a buffer on ck2s_n
 vdata data_src 0 0
@@ -22,19 +25,21 @@ xdm_even data ck2s qe0 qe1 vdd vss demux12
 xdm_odd data ck2s qo0 qo1 vdd vss demux12
 xbuf2 ck2s ck2s_p ck2s_n vdd vss clk_buf
 cload_ck2s_p ck2s_p vss 2f
+cw_ck2s_n ck2s_n vss 6f
 xdiv4 ck2s_n ck4 ck4b vdd vss div2
 cload_ck4 ck4 vss 40f
 cload_ck4b ck4b vss 5f
 
 * skp from logic, rising and falling in turn
 * toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.9 (typical).
-* phases 0.20 0.50 0.802 0.801 1.20 1.50 0.864 0.859 1.85 1.85 0.950 0.956, where each pair near
-* 0.80, 0.86 and 0.95 straddles the synchroniser sampling point at fast, typical and slow within 2 ps.
-vskp skp_src 0 pwl(
-+ 0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.782n 0 34.822n {vdd}
-+ 46.781n {vdd} 46.821n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.844n 0
-+ 82.884n {vdd} 94.839n {vdd} 94.879n 0 107.830n 0 107.870n {vdd} 119.830n {vdd}
-+ 119.870n 0 130.930n 0 130.970n {vdd} 142.936n {vdd} 142.976n 0)
+* phases 0.20 0.50 0.820 0.814 1.20 1.50 0.888 0.886 1.85 1.85 0.978 0.984, where each pair near
+* 0.82, 0.89 and 0.98 sits within 1 ps of the synchroniser sampling point at fast, typical and slow,
+* for a rising and a falling skp. the points move with the load on ck2 and the skip_sel sizes,
+* so the phases must be set again after either changes.
+vskp skp_src 0 pwl(0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.800n 0 34.840n {vdd}
++ 46.794n {vdd} 46.834n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.868n 0
++ 82.908n {vdd} 94.866n {vdd} 94.906n 0 107.830n 0 107.870n {vdd} 119.830n {vdd} 119.870n 0
++ 130.958n 0 130.998n {vdd} 142.964n {vdd} 143.004n 0)
 rskp skp_src skp 1k
 
 * start state: ck low, ck2 low, skp low, ena set, ck2s_n high
@@ -44,7 +49,7 @@ rskp skp_src skp 1k
 .ic v(xdiv4.m)=0 v(xdiv4.mb)={vdd} v(xdiv4.s)={vdd} v(xdiv4.sb)=0
 
 .control
-save v(vdd) v(ck) v(skp) v(ck2s) v(ck2s_p)
+save v(vdd) v(ck) v(skp) v(ck2s)
 tran 10p 165n 0 10p
 
 * crossings of ck2s and skp
@@ -133,13 +138,20 @@ while m lt 2
   end
   let td_ck = pick - 0.95e-9
   meas tran ck_rise_time when v(ck)=$&half rise=1 td=$&td_ck
-  meas tran ck2s_p_rise_time when v(ck2s_p)=$&half rise=1 td=$&pick
   let ck2s_delay_ps = (pick - ck_rise_time) * 1e12
-  let ck2s_p_delay_ps = (ck2s_p_rise_time - ck_rise_time) * 1e12
   echo "ck2s_delay_ps = $&ck2s_delay_ps"
-  echo "ck2s_p_delay_ps = $&ck2s_p_delay_ps"
   let m = m + 1
 end
+
+* ck2s edges, 20-80%, in steady running before the first toggle
+let low = 0.2 * v(vdd)[0]
+let high = 0.8 * v(vdd)[0]
+meas tran ck2s_rise trig v(ck2s) val=$&low rise=1 td=4n targ v(ck2s) val=$&high rise=1 td=4n
+meas tran ck2s_fall trig v(ck2s) val=$&high fall=1 td=4n targ v(ck2s) val=$&low fall=1 td=4n
+let ck2s_rise_ps = ck2s_rise * 1e12
+let ck2s_fall_ps = ck2s_fall * 1e12
+echo "ck2s_rise_ps = $&ck2s_rise_ps"
+echo "ck2s_fall_ps = $&ck2s_fall_ps"
 
 let skips_applied = toggles
 echo "skips_applied = $&skips_applied"

@@ -56,6 +56,20 @@ let delay_500 = results[8]
 let duty_error_500 = results[9]
 let power_500 = results[10]
 let input_duty_error_500 = results[11]
+* 20-80% edges where the chains split, inverter (inb) and pass gate (b0), from the last run
+let low = 0.4*mean(v(half))
+let high = 1.6*mean(v(half))
+set low = $&low
+set high = $&high
+meas tran inb_rise trig v(xdut.inb) val=$low rise=1 td=10n targ v(xdut.inb) val=$high rise=1 td=10n
+meas tran inb_fall trig v(xdut.inb) val=$high fall=1 td=10n targ v(xdut.inb) val=$low fall=1 td=10n
+meas tran b0_rise trig v(xdut.b0) val=$low rise=1 td=10n targ v(xdut.b0) val=$high rise=1 td=10n
+meas tran b0_fall trig v(xdut.b0) val=$high fall=1 td=10n targ v(xdut.b0) val=$low fall=1 td=10n
+let split_inb_rise = 1e12*inb_rise
+let split_inb_fall = 1e12*inb_fall
+let split_b0_rise = 1e12*b0_rise
+let split_b0_fall = 1e12*b0_fall
+
 echo "skew_rise_ps = $&skew_rise"
 echo "skew_fall_ps = $&skew_fall"
 echo "delay_ps = $&delay"
@@ -68,5 +82,9 @@ echo "delay_500_ps = $&delay_500"
 echo "duty_error_500_pct = $&duty_error_500"
 echo "power_500_mw = $&power_500"
 echo "input_duty_error_500_pct = $&input_duty_error_500"
+echo "split_inb_rise_ps = $&split_inb_rise"
+echo "split_inb_fall_ps = $&split_inb_fall"
+echo "split_b0_rise_ps = $&split_b0_rise"
+echo "split_b0_fall_ps = $&split_b0_fall"
 .endc
 .end

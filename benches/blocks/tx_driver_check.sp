@@ -57,6 +57,10 @@ set v80 = $&v80
 set vdhalf = $&vdhalf
 set vq = $&vq
 set vd = $&vd
+let vd20 = 0.2*v(vdd)
+let vd80 = 0.8*v(vdd)
+set vd20 = $&vd20
+set vd80 = $&vd80
 alter vdin dc = 0
 
 tran 1p 15n
@@ -74,6 +78,23 @@ let delay_rise_ps = 1e12*tdr
 let delay_fall_ps = 1e12*tdf
 let skew_ps = 1e12*(tdr - tdf)
 
+* complement split over one 1010 stretch: 20-80% edges of the inverter (din_n) and the
+* pass gate (din_d), and data_b against data at mid-swing
+meas tran tnr trig v(xdut.din_n) val=$vd20 rise=1 td=10.2n targ v(xdut.din_n) val=$vd80 rise=1 td=10.2n
+meas tran tnf trig v(xdut.din_n) val=$vd80 fall=1 td=10.2n targ v(xdut.din_n) val=$vd20 fall=1 td=10.2n
+meas tran tpr trig v(xdut.din_d) val=$vd20 rise=1 td=10.2n targ v(xdut.din_d) val=$vd80 rise=1 td=10.2n
+meas tran tpf trig v(xdut.din_d) val=$vd80 fall=1 td=10.2n targ v(xdut.din_d) val=$vd20 fall=1 td=10.2n
+meas tran tar when v(xdut.data)=$vdhalf rise=1 td=10.2n
+meas tran tbf when v(xdut.data_b)=$vdhalf fall=1 td=10.2n
+meas tran taf when v(xdut.data)=$vdhalf fall=1 td=10.2n
+meas tran tbr when v(xdut.data_b)=$vdhalf rise=1 td=10.2n
+let din_n_rise_ps = 1e12*tnr
+let din_n_fall_ps = 1e12*tnf
+let din_d_rise_ps = 1e12*tpr
+let din_d_fall_ps = 1e12*tpf
+let complement_skew_rise_ps = 1e12*(tbf - tar)
+let complement_skew_fall_ps = 1e12*(tbr - taf)
+
 * supply power over four periods of 1010
 meas tran iq avg i(vq) from=11n to=15n
 meas tran id avg i(vdd) from=11n to=15n
@@ -89,6 +110,12 @@ echo "skew_ps = $&skew_ps"
 echo "power_mw = $&power_mw"
 echo "power_vddq_mw = $&power_vddq_mw"
 echo "power_vdd_mw = $&power_vdd_mw"
+echo "din_n_rise_ps = $&din_n_rise_ps"
+echo "din_n_fall_ps = $&din_n_fall_ps"
+echo "din_d_rise_ps = $&din_d_rise_ps"
+echo "din_d_fall_ps = $&din_d_fall_ps"
+echo "complement_skew_rise_ps = $&complement_skew_rise_ps"
+echo "complement_skew_fall_ps = $&complement_skew_fall_ps"
 .endc
 
 .end

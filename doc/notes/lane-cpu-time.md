@@ -1,0 +1,47 @@
+# Lane simulation time
+
+The first typical run of `signoff sim signoff/robslip.toml lane` took 945 CPU seconds for the 366 bits of its lane deck, 2.58 s a bit, on a machine shared with about six other jobs. The deck holds about 1150 MOSFETs and 6864 circuit equations. The MOSFETs are spread over the blocks as follows.
+
+| Block | Instances | MOSFETs |
+|---|---|---|
+| demux12 | 6 | 384 |
+| tx_driver | 2 | 248 |
+| deskew_line | 1 | 224, now 192 |
+| skip_sel | 1 | 96 |
+| div2 | 2 | 64 |
+| clk_buf | 2 | 48 |
+| strongarm, sr_latch, dlatch | 5 | 64 |
+| clk_rx | 1 | 26 |
+
+## Where the time goes
+
+The first 30 ns of that lane deck were run with `rusage all` and one change at a time (typical, schematic). Times are CPU seconds.
+
+| Run | Timepoints | Iterations | Load | Factor | Solve | Total |
+|---|---|---|---|---|---|---|
+| as run (SPARSE 1.3) | 2116 | 9031 | 89.4 | 36.6 | 20.2 | 157.4 |
+| option klu | 2112 | 9005 | 73.8 | 8.5 | 2.6 | 99.0 |
+| klu, tran maximum step 60 ps | 1906 | 8497 | 72.6 | 7.7 | 2.4 | 97.0 |
+| klu, option bypass=1 | 2109 | 9091 | 58.0 | 8.1 | 2.5 | 82.4 |
+| klu, bypass, deskew units merged | 2109 | 9091 | 51.9 | 7.3 | 2.3 | 73.8 |
+| klu, bypass, deskew merged, driver legs merged | 2117 | 9118 | 38.5 | 5.1 | 1.7 | 54.1 |
+
+ngspice 45 is built with KLU but the lane deck runs on SPARSE 1.3, which spends over a third of the time in factoring and solving the matrix. With KLU the device evaluation is three quarters of the time, so the cost follows the MOSFET count, and the demux tree, the two drivers and the deskew line carry most of it. The time step is set by the truncation error and not by the 20 ps maximum step. A 60 ps maximum step removes a tenth of the points but doubles the rejected ones and saves 2%. Each point takes about 4.3 Newton iterations.
+
+## Changes and their figures
+
+The deskew line now switches the two dly6 units of each stage as one m=2 unit, which removes 32 MOSFETs and 32 nodes with their inner nodes. The whole lane deck was rerun with the analysis of `benches/lane.py` at the commit before these changes, on the same shared machine.
+
+| Run | eye_height_mv | eye_width_ui | sample_offset_ui | energy_pj_per_bit | prbs_errors | lane_cpu_s | cpu_s_per_bit |
+|---|---|---|---|---|---|---|---|
+| first signoff run | 163.721 | 0.9711 | -0.019684 | 6.3308 | 0 | 945 | 2.58 |
+| refactored cells | 163.721 | 0.9711 | -0.0196835 | 6.33077 | 0 | 863 | 2.36 |
+| refactored cells, klu | 163.734 | 0.9711 | -0.0197192 | 6.33071 | 0 | 513 | 1.40 |
+| refactored cells, klu, bypass | 163.340 | 0.9711 | -0.0197783 | 6.33048 | 0 | 430 | 1.17 |
+| refactored cells, klu, driver legs merged | 163.694 | 0.9711 | -0.0196424 | 6.33081 | 0 | 438 | 1.20 |
+
+The refactored cells give the same figures as the first run. KLU changes only the pivot order, and the eye height moves by 0.013 mV. Device bypass skips the evaluation of devices whose voltages have not moved, and it moves the eye height by 0.38 mV, so it is not used. CPU times on this machine vary by about 10% between runs with the load of the other jobs.
+
+## Driver legs
+
+In the lane the six enabled legs of each tx_driver are identical and driven alike, and so are the two disabled ones, so one leg at m=6 and one at m=2, with the enable nets joined through 167 ohm and 500 ohm in place of six and two 1 kohm sources, is the same circuit. It removes 168 MOSFETs and gives the figures in the last row. The merge has to be made where the enables are tied, in tx_slice and the lane deck, since the tx_driver cell keeps one enable pin per leg. Note that ngspice here refuses m= on an instance of a subcircuit without parameters, and with a parameter it ignores m= for the kit devices nested inside (a tx_leg at m=6 gave the pad level of a single leg), so a merged leg must carry the multiplier on each device.
