@@ -14,17 +14,33 @@ from pathlib import Path
 
 import numpy as np
 
+import params
+
 UI = 0.5e-9
 CLOCK_PERIOD = 2 * UI
 SOURCE_EDGE = 40e-12
 START = 1e-9
 CODES = 128
 
-# skp toggles while the lane settles, one in each direction
-SKIP_TIMES = (12e-9, 24e-9)
-COMPARE_FROM = 44e-9
+# far die's word framing: sent words start at bit FRAMING + 16k
+FRAMING = 5
+
+# PRBS run: the trained slips while settling, then the compared bits
+TOGGLE_FIRST = 14e-9
+TOGGLE_SPACING = 8e-9
+REPLAY_FROM = 8e-9
+COMPARE_FROM = 40e-9
 PRBS_BITS_MIN = 254
 FLUSH = 4e-9
+
+# latency run: four skip states of 12 strobes or more, so that each leaves at least three words
+# after two settling words under every swap and half phase; the last state needs the skip's own
+# latency as well
+LATENCY_FROM = 16e-9
+LATENCY_STATE_FIRST = 64e-9
+LATENCY_STATE = 48e-9
+LATENCY_TAIL = 12e-9
+LATENCY_SETTLE_WORDS = 2
 
 ROOT = Path.cwd()
 MODEL_BIN = ROOT / "model" / "bin"
@@ -149,6 +165,9 @@ START_STATES = {
 }
 
 
+CLOCK_FILTER = "xrx.xclkrx.ref"
+
+
 def stated_nodes(cell):
     text = (ROOT / "spice" / f"{cell}.sp").read_text()
     found = re.search(r"state nodes for \.ic:\s*([\w ]+)", text)
@@ -157,7 +176,12 @@ def stated_nodes(cell):
     return found.group(1).split()
 
 
-def start_state():
+def start_state(pad_mean):
+    """Divider and switch states, and clk_rx's threshold filter at the clock pad's mean.
+
+    Started from 0 V, the filter gives the first forwarded edges as runts that div2 may or may not
+    count, which moves every tree bit by two edges; from the pad's mean every edge gives a whole
+    ck pulse, so the tree counts them from the start as the model does."""
     lines = []
     for instance, (cell, levels) in START_STATES.items():
         if sorted(stated_nodes(cell)) != sorted(levels):
@@ -165,6 +189,7 @@ def start_state():
         for node, level in levels.items():
             value = "{vdd}" if level else "0"
             lines.append(f".ic v({instance}.{node})={value}")
+    lines.append(f".ic v({CLOCK_FILTER})={pad_mean:.6g}")
     return "\n".join(lines)
 
 
@@ -199,7 +224,7 @@ def static_sources(names, levels):
     return "\n".join(lines)
 
 
-def lane_deck(env, data_levels, code, skip_times, stop, saves, datafile):
+def lane_deck(env, data_levels, code, skip_times, stop, saves, datafile, reference):
     clock_levels = [index % 2 for index in range(len(data_levels))]
     en_names = [f"en{bit}" for bit in range(8)]
     dly_names = [f"dly{bit}" for bit in range(7)]
@@ -240,13 +265,14 @@ xchannel tx_d tx_c pad_d pad_c 0 package_pair
 xrx pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
 
-{start_state()}
+{start_state(reference)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+* klu halves the cost of the long transient; it moved the eye by 0.013 mV against the default solver
+option noinit klu
 save {' '.join(saves)}
 tran 20p {stop:.4e}
 wrdata {datafile} {' '.join(saves)}
@@ -254,47 +280,6 @@ quit
 .endc
 .end
 """
-
-
-# deskew code from the clock path at this corner
-
-def clock_to_data_phase(env, code, name):
-    """Mean phase of the slicer clock's rising edge after a data crossing, in s."""
-    levels = [index % 2 for index in range(60)]
-    stop = START + 58 * UI
-    saves = ["v(pad_d)", "v(xrx.vref)", "v(xrx.ck)"]
-    text = lane_deck(env, levels, code, (), stop, saves, f"{name}.dat")
-    _, cpu = run_ngspice(env, name, text)
-    data = read_columns(env["dir"] / f"{name}.dat", 4)
-    time = data[:, 0]
-    keep = time > stop - 10e-9
-    data_cross = np.concatenate([crossings(time[keep], data[keep, 1] - data[keep, 2], 0.0, +1),
-                                 crossings(time[keep], data[keep, 1] - data[keep, 2], 0.0, -1)])
-    clock_rise = crossings(time[keep], data[keep, 3], env["vdd"] / 2, +1)
-    if len(data_cross) < 8 or len(clock_rise) < 4:
-        raise BenchError(f"{name}: the clock path or data path did not toggle")
-    reference = np.sort(data_cross)[0]
-    phases = np.mod(clock_rise - reference, UI)
-    phase = np.angle(np.mean(np.exp(2j * np.pi * phases / UI))) / (2 * np.pi) * UI
-    return np.mod(phase, UI), cpu
-
-
-def choose_code(first, code_delays):
-    """The code nearest mid-range whose added delay puts the rising clock at mid-UI."""
-    added = code_delays - code_delays[0]
-    best = None
-    for turns in range(0, 12):
-        wanted = np.mod(UI / 2 - first, UI) + turns * UI
-        if wanted > added[-1] + UI / 4:
-            break
-        code = int(np.argmin(np.abs(added - wanted)))
-        if abs(added[code] - wanted) > UI / 8:
-            continue
-        if best is None or abs(code - CODES // 2) < abs(best - CODES // 2):
-            best = code
-    if best is None:
-        raise BenchError("no deskew code places the sample at mid-UI")
-    return best
 
 
 # block simulations
@@ -319,7 +304,7 @@ def run_block_deck(env, relative, figures):
     return values
 
 
-def blocks(env):
+def deskew_codes(env):
     names = ("delay_step_ps", "delay_range_ps", "delay_min_ps", "code_hold_margin_ps")
     delays = run_block_deck(env, "benches/blocks/deskew_codes.sp", names)
     for name in names:
@@ -330,7 +315,47 @@ def blocks(env):
     if [int(code) for code, _, _ in rows] != list(range(CODES)):
         raise BenchError("deskew_codes did not print the delay of every code")
     delays["rising"] = np.array([float(rise) for _, rise, _ in rows]) * 1e-12
+    delays["falling"] = np.array([float(fall) for _, _, fall in rows]) * 1e-12
     return delays
+
+
+def model_parameters(env):
+    """Block measurements at this corner; returns the model's parameter file and the code table."""
+    try:
+        return params.measure(env, sys.modules[__name__], lambda: deskew_codes(env))
+    except params.MeasureError as error:
+        raise BenchError(str(error)) from error
+
+
+def align_offsets(env, parameter_file):
+    """The model with the logic at this corner, trained from each of the 16 offsets."""
+    result = subprocess.run([tool("robslip_link"), "--params", str(parameter_file), "--offsets"],
+                            capture_output=True, text=True)
+    (env["dir"] / "model_offsets.log").write_text(result.stdout + result.stderr)
+
+    # an offset that never aligns is a figure, the length of its run; a model that stops is a failure
+    values = {key: float(value)
+              for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    names = ("offsets_aligned", "align_word_clocks", "deskew_word_clocks")
+    missing = [name for name in names if name not in values]
+    if missing or result.returncode not in (0, 1):
+        raise BenchError("the model's offsets failed: " + (result.stderr.strip() or result.stdout[-400:]))
+    if result.returncode == 1 and values["offsets_aligned"] == 16:
+        raise BenchError("the model's offsets failed with every offset aligned: " + result.stderr.strip())
+    for name in names:
+        figure(name, values[name])
+
+
+def blocks(env):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameter_file, delays = model_parameters(env)
+    say(f"model parameters written to {parameter_file}")
+
+    align_offsets(env, parameter_file)
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("blocks_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+    return parameter_file, delays
 
 
 # the lane
@@ -340,23 +365,127 @@ LANE_SAVES = (["v(pad_d)", "v(xrx.vref)", "v(ck4)", "v(xrx.ck2s)", "v(xrx.ck)"] 
               ["i(vdd_tx)", "i(vddq_tx)", "i(vdd_rx)", "i(vddq_rx)"])
 
 
-def analyse_lane(env, stop):
-    saves = LANE_SAVES
-    data = read_columns(env["dir"] / "lane.dat", len(saves) + 1)
-    time = data[:, 0]
-    column = {name: data[:, index + 1] for index, name in enumerate(saves)}
-    vdd = env["vdd"]
+def trained_state(env, parameter_file):
+    """Train the model's two dies at this corner; the lane applies what the logic found."""
+    result = subprocess.run([tool("robslip_link"), "--params", str(parameter_file), "--case", "lane",
+                             "--offset", str(FRAMING)], capture_output=True, text=True)
+    (env["dir"] / "model_lane.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("the model's lane case failed: " + (result.stderr.strip() or result.stdout[-400:]))
+    values = {key: float(value)
+              for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    wanted = ("up", "deskew_code", "slips", "swap", "half", "word_clk_parity", "eye_height_mv",
+              "eye_width_ui", "align_word_clocks")
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise BenchError("the model's lane case printed no " + ", ".join(missing))
+    if values["up"] != 1:
+        raise BenchError("the model's lane case did not come up")
+    trained = {name: int(values[name]) for name in ("deskew_code", "slips", "swap", "half", "word_clk_parity")}
+    for name, value in trained.items():
+        figure(name, value)
+    figure("model_eye_height_mv", values["eye_height_mv"])
+    figure("model_eye_width_ui", values["eye_width_ui"])
+    trained["eye_height_mv"] = values["eye_height_mv"]
+    trained["eye_width_ui"] = values["eye_width_ui"]
+    return trained
 
-    # skips seen on the skipped clock
+
+def toggle_times(count, first):
+    return tuple(first + index * TOGGLE_SPACING for index in range(count))
+
+
+def run_side_by_side(env, decks):
+    """Run ngspice decks at once, one thread each; returns each run's CPU seconds."""
+    running = []
+    for name, text in decks:
+        (env["dir"] / f"{name}.sp").write_text(text)
+        log = (env["dir"] / f"{name}.log").open("w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=env["dir"], stdout=log,
+                                   stderr=subprocess.STDOUT)
+        running.append((name, process, log))
+    cpu = {}
+    failures = []
+    for name, process, log in running:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        cpu[name] = usage.ru_utime + usage.ru_stime
+        output = (env["dir"] / f"{name}.log").read_text(errors="replace")
+        found = ERROR_PATTERN.search(output)
+        if process.returncode != 0 or found:
+            reason = found.group(0) if found else f"exit {process.returncode}"
+            failures.append(f"ngspice run {name} failed ({reason}); see {env['dir'] / (name + '.log')}")
+    if failures:
+        raise BenchError("; ".join(failures))
+    return cpu
+
+
+def lane_columns(env, name):
+    data = read_columns(env["dir"] / f"{name}.dat", len(LANE_SAVES) + 1)
+    return data[:, 0], {saved: data[:, index + 1] for index, saved in enumerate(LANE_SAVES)}
+
+
+def slips_seen(time, column, vdd, toggles):
+    """Times at which ck2s shows each stretched low phase (the end of the stretch)."""
     rises = crossings(time, column["v(xrx.ck2s)"], vdd / 2, +1)
-    rises = rises[rises > SKIP_TIMES[0] - CLOCK_PERIOD]
-    stretched = int(np.sum(np.diff(rises) > 2.5 * CLOCK_PERIOD))
-    figure("skips_applied", len(SKIP_TIMES))
-    figure("skips_seen", stretched)
-    if stretched != len(SKIP_TIMES):
-        raise BenchError(f"{len(SKIP_TIMES)} skips applied but {stretched} seen on ck2s")
+    rises = rises[rises > toggles[0] - CLOCK_PERIOD] if toggles else rises[:0]
+    gaps = np.diff(rises)
+    return rises[1:][gaps > 2.5 * CLOCK_PERIOD]
 
-    # words read on the falling edge of ck4
+
+def strobe_record(time, column, vdd, slips, start, path):
+    """ck4 falling edges from start on: time, skip state and q0..q7 as the logic takes them."""
+    strobes = crossings(time, column["v(ck4)"], vdd / 2, -1)
+    strobes = strobes[(strobes > start) & (strobes < time[-1] - 0.5e-9)]
+    lines = []
+    for strobe in strobes:
+        state = int(np.sum(slips < strobe)) % 4
+        bits = "".join("1" if np.interp(strobe, time, column[f"v(q{bit})"]) > vdd / 2 else "0"
+                       for bit in range(8))
+        lines.append(f"{strobe:.6e} {state} {bits}")
+    path.write_text("\n".join(lines) + "\n")
+    return strobes
+
+
+def pad_start(time, column, bits):
+    """Time at the RX pad of the start of bit 0, from the data crossings against vref."""
+    wave = column["v(pad_d)"] - column["v(xrx.vref)"]
+    found = np.sort(np.concatenate([crossings(time, wave, 0.0, +1), crossings(time, wave, 0.0, -1)]))
+    changes = np.array([START + index * UI for index in range(1, len(bits)) if bits[index] != bits[index - 1]])
+    if len(found) < 16 or len(changes) < 16:
+        raise BenchError("too few data crossings at the pad to place bit 0")
+
+    # each crossing belongs to the latest change of the sent bits before it, within a few UI
+    best = None
+    for lag in np.arange(0.0, 4 * UI, UI / 50):
+        late = found[found > START + lag + UI]
+        nearest = np.abs(late[:, None] - (changes[None, :] + lag)).min(axis=1)
+        score = np.mean(nearest)
+        if best is None or score < best[0]:
+            best = (score, lag)
+    score, lag = best
+    if score > UI / 8:
+        raise BenchError(f"the pad crossings do not follow the bits sent ({score * 1e12:.0f} ps apart)")
+    late = found[found > START + lag + UI]
+    index = np.abs(late[:, None] - (changes[None, :] + lag)).argmin(axis=1)
+    return START + float(np.median(late - changes[index]))
+
+
+def lane_words(env, parameter_file, strobes, bits_file, start, code, *choice):
+    arguments = ["--params", str(parameter_file), "--strobes", str(strobes), "--bits", str(bits_file),
+                 "--pad-start", f"{start:.6e}", "--code", str(code), *choice]
+    result = subprocess.run([tool("lane_words"), *arguments], capture_output=True, text=True)
+    name = "lane_words_" + ("trained" if "--swap" in choice else "latency")
+    (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("lane_words failed: " + result.stderr.strip())
+    return {key: float(value)
+            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+
+
+def compare_prbs(env, time, column, stop):
+    vdd = env["vdd"]
     strobes = crossings(time, column["v(ck4)"], vdd / 2, -1)
     strobes = strobes[(strobes > COMPARE_FROM) & (strobes < stop - 0.5e-9)]
     if len(strobes) * 8 < PRBS_BITS_MIN:
@@ -372,11 +501,15 @@ def analyse_lane(env, stop):
     figure("prbs_bits", compared["prbs_bits"])
     figure("prbs_errors", compared["prbs_errors"])
 
-    # eye at the slicer input over the same bits
+
+def eye_and_energy(env, time, column, stop):
+    vdd = env["vdd"]
+
+    # eye at the slicer input over the compared bits
     eye_file = env["dir"] / "slicer_input.dat"
     np.savetxt(eye_file, np.column_stack([time, column["v(pad_d)"] - column["v(xrx.vref)"]]),
                fmt=("%.12e", "%.6e"))
-    eye_from = COMPARE_FROM - 12e-9
+    eye_from = COMPARE_FROM - 8e-9
     eye_to = eye_from + np.floor((stop - 1e-9 - eye_from) / UI) * UI
     eye = measure("eye_measure", "--ui", f"{UI:.6e}", "--from", f"{eye_from:.6e}",
                   "--to", f"{eye_to:.6e}", str(eye_file))
@@ -392,7 +525,7 @@ def analyse_lane(env, stop):
     offset = np.mod(sample_phase - eye["eye_center_ui"] + 0.5, 1.0) - 0.5
     figure("sample_offset_ui", offset)
 
-    # energy from every supply over the compare window
+    # energy from every supply over the same window
     window = (time >= eye_from) & (time <= eye_to)
     supplies = {"i(vdd_tx)": vdd, "i(vddq_tx)": env["vddq"], "i(vdd_rx)": vdd,
                 "i(vddq_rx)": env["vddq"]}
@@ -402,29 +535,83 @@ def analyse_lane(env, stop):
         figure("power_" + name[2:-1] + "_mw", power * 1e3)
         total += power
     figure("energy_pj_per_bit", total * UI * 1e12)
+    return eye
 
 
-def lane(env, delays):
-    first, cpu = clock_to_data_phase(env, 0, "deskew_code0")
-    code = choose_code(first, delays["rising"])
-    say(f"deskew code {code} set from transistor measurements at this corner: code 0 puts the "
-        f"rising clock {first * 1e12:.0f} ps after a data crossing, and the code table of "
-        "deskew_codes gives the delay to add; the logic's training loop does not exist yet")
-    figure("deskew_code", code)
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(model - transistors) / transistors
 
+
+def lane(env, delays, parameter_file):
+    trained = trained_state(env, parameter_file)
+    code = trained["deskew_code"]
+    slips = trained["slips"]
+
+    # the PRBS run takes the model's slips while it settles; the latency run starts from none
+    # and steps through all four skip states
+    prbs_toggles = toggle_times(slips, TOGGLE_FIRST)
+    latency_toggles = tuple(LATENCY_STATE_FIRST + index * LATENCY_STATE for index in range(3))
     words = int(np.ceil(PRBS_BITS_MIN / 8)) + 2
-    stop = COMPARE_FROM + words * 8 * UI + FLUSH
+    prbs_stop = COMPARE_FROM + words * 8 * UI + FLUSH
+    latency_stop = LATENCY_STATE_FIRST + 3 * LATENCY_STATE + LATENCY_TAIL
+    stop = max(prbs_stop, latency_stop)
     bit_count = int(round((stop - START) / UI)) + 4
-    data_levels = [int(bit) for bit in prbs_bits(bit_count)]
+    sent = prbs_bits(bit_count)
+    data_levels = [int(bit) for bit in sent]
+    bits_file = env["dir"] / "sent.bits"
+    bits_file.write_text(sent + "\n")
 
-    text = lane_deck(env, data_levels, code, SKIP_TIMES, stop, LANE_SAVES, "lane.dat")
-    _, lane_cpu = run_ngspice(env, "lane", text)
-    analyse_lane(env, stop)
+    reference = float(params.read_parameters(parameter_file)["midswing_v"])
+    cpu = run_side_by_side(env, [
+        ("lane", lane_deck(env, data_levels, code, prbs_toggles, prbs_stop, LANE_SAVES, "lane.dat",
+                           reference)),
+        ("lane_skips", lane_deck(env, data_levels, code, latency_toggles, latency_stop, LANE_SAVES,
+                                 "lane_skips.dat", reference)),
+    ])
+    vdd = env["vdd"]
 
-    simulated_bits = (stop - START) / UI
-    figure("lane_cpu_s", lane_cpu)
-    figure("cpu_s_per_bit", lane_cpu / simulated_bits)
-    figure("deskew_cpu_s", cpu)
+    # PRBS run: errors, eye, energy and the trained alignment
+    time, column = lane_columns(env, "lane")
+    seen = slips_seen(time, column, vdd, prbs_toggles)
+    figure("skips_applied", len(prbs_toggles))
+    figure("skips_seen", len(seen))
+    if len(seen) != len(prbs_toggles):
+        raise BenchError(f"{len(prbs_toggles)} skips applied but {len(seen)} seen on ck2s")
+    compare_prbs(env, time, column, prbs_stop)
+    eye = eye_and_energy(env, time, column, prbs_stop)
+    start = pad_start(time, column, data_levels)
+    figure("pad_delay_ps", (start - START) * 1e12)
+    record = env["dir"] / "strobes_prbs.txt"
+    strobe_record(time, column, vdd, seen, REPLAY_FROM, record)
+    aligned = lane_words(env, parameter_file, record, bits_file, start, code,
+                         "--swap", str(trained["swap"]), "--half", str(trained["half"]),
+                         "--parity", str(trained["word_clk_parity"]), "--slips", str(slips),
+                         "--framing", str(FRAMING))
+    figure("aligned_words", aligned["aligned_words"])
+    figure("replayed_words", aligned["replayed_words"])
+
+    # latency run: all 16 alignments replayed through the logic's word register
+    time, column = lane_columns(env, "lane_skips")
+    seen = slips_seen(time, column, vdd, latency_toggles)
+    if len(seen) != len(latency_toggles):
+        raise BenchError(f"{len(latency_toggles)} skips applied but {len(seen)} seen on ck2s")
+    record = env["dir"] / "strobes_skips.txt"
+    strobe_record(time, column, vdd, seen, LATENCY_FROM, record)
+    latency = lane_words(env, parameter_file, record, bits_file, pad_start(time, column, data_levels), code,
+                         "--settle", str(LATENCY_SETTLE_WORDS))
+    figure("alignments", latency["alignments"])
+    figure("latency_ns", latency["latency_ns"])
+
+    # model against transistors at this corner
+    figure("eye_height_error_pct", error_pct(trained["eye_height_mv"], eye["eye_height_mv"]))
+    figure("eye_width_error_pct", error_pct(trained["eye_width_ui"], eye["eye_width_ui"]))
+
+    simulated_bits = (prbs_stop + latency_stop - 2 * START) / UI
+    total_cpu = sum(cpu.values())
+    figure("lane_cpu_s", total_cpu)
+    figure("cpu_s_per_bit", total_cpu / simulated_bits)
 
 
 def main():
@@ -433,9 +620,9 @@ def main():
         return 2
     try:
         env = environment()
-        delays = blocks(env)
+        parameter_file, delays = blocks(env)
         if sys.argv[1] == "lane":
-            lane(env, delays)
+            lane(env, delays, parameter_file)
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1

@@ -35,8 +35,8 @@ Findings on the plan
      - serious
      - Replica removed. A capture budget is written for each stage at slow and fast, with at
        least 150 ps of setup and hold.
-     - doc/timing.rst from the block decks. The blocks bench that prints setup and hold of each
-       stage at every corner is not built yet.
+     - The blocks bench prints the setup and hold of each tree capture at the smallest slicer
+       input at every corner (tree_margin_ps), and doc/timing.rst keeps the budget.
    * - R3
      - The deskew sweep ended at code 127 and wrote the centre in one step, removing up to
        1.9 ns of clock delay in one cycle, so clock phases shrank to 0.15 ns. A reset, an
@@ -47,14 +47,17 @@ Findings on the plan
        included, never shortens a phase by more than 30 ps.
      - benches/blocks/deskew_carry.sp steps across the 63 to 64 carry with the clock running.
        It still loses 57 ps of a phase at slow (schematic), so the case is open and listed in
-       signoff/pending as deskew_carry. The logic and its assertion are not built yet.
+       signoff/pending as deskew_carry. The logic's dly_limiter passes every source, an RTL
+       assertion and the model's own monitor fail any larger decrease (logic bench), and the
+       planted fault limiter_jumps is caught by the logic bench.
    * - R4
      - With the far die's clock driver off the sequencer never leaves reset and the register
        port, synchronous to the received clock, cannot be read.
      - serious
      - Register port, reset synchroniser, time-outs and a clock-present detector run on the
        host's 100 MHz clk_cfg.
-     - Not built yet (logic).
+     - Logic bench cases clock_absent_from_reset and clock_stops_mid_training, each ending in
+       the fail flag with the clock absent, then training again when it returns.
    * - R5
      - The receiver could only select its own die's transmit pattern, so a late or early far die
        broke deskew or alignment.
@@ -62,19 +65,22 @@ Findings on the plan
      - The transmitter sends the training word from reset until its own register selects PRBS7.
        Deskew passes a code on any period-16 rotation of the training word. Two copies of the
        logic run with their own reset times in the model.
-     - Not built yet (logic, model).
+     - Logic bench cases far_die_late, far_die_early, reset_mid_training and
+       align_no_training_word.
    * - R6
      - At fast a passing run can touch code 0 while the next one ends past code 127, so no run
        lies wholly inside the range and deskew fails on a good lane.
      - moderate
      - Runs touching either end count at their seen width, and the widest run wins.
-     - Not built yet (logic).
+     - Logic bench cases eye_at_code_0 and eye_at_code_127.
    * - R7
      - latency_ns must be the worst of 16 alignments, but one lane measures only one alignment.
      - serious
      - The lane toggles skp through all four skip states, and the tree outputs are replayed
        through the Verilated logic under both swap settings and both half-word phases.
-     - Not built yet (logic). The first lane toggles skp once each way.
+     - Lane bench: a second transistor run beside the PRBS run steps through all four skip
+       states, and lane_words replays its tree outputs through the Verilated rx_word (row
+       latency).
    * - R8
      - Kind models runs no DRC, LVS or extraction, so the drawn block could not be signed off as
        drawn.
@@ -106,13 +112,15 @@ Findings on the plan
      - The logic has at least 33 output bits, and only 16 were to be checked after reset.
      - minor
      - Raised to 48 in the limits. The reset test checks every output bit.
-     - Not built yet (logic).
+     - Icarus reset test in the logic bench, 67 output bits (rows reset_unknown and
+       reset_checked).
    * - R13
      - Without tracking the driver reaches 75 ohm at slow against a 59.5 ohm termination, which
        moves mid-swing 14 mV away from vref = vddq/4.
      - moderate
      - Most of each driver leg is res_high_po, so driver and termination move together.
-     - benches/blocks/tx_driver_check.sp and benches/blocks/vref_check.sp at every corner.
+     - benches/blocks/tx_driver_check.sp and benches/blocks/vref_check.sp at every corner, and
+       the blocks bench prints vref_error_mv at every corner for the model.
    * - R14
      - MIM units of 1 um give a slow to fast delay ratio per code of about 3.1, beyond the 2.8
        that 900 ps at fast and 20 ps at slow allow.
@@ -138,16 +146,20 @@ Findings of the second review
        clock by 6 to 10%, more than the 115 ps left each side of the eye centre, and nothing
        retrains it.
      - serious
-     - The deskew loop keeps tracking while data runs, from an edge sampler, in single-code
-       steps through the same limiter as training.
-     - Not built yet (logic, model). Listed in signoff/pending as tracking.
+     - The drift of the clock path is measured and the datasheet states the change allowed
+       between trainings and the retraining time. The host retrains by register. Continuous
+       tracking (edge samplers on a second line, single-code steps while data runs) is the first
+       addition beyond the specification.
+     - Logic bench case drift_across_range reports where errors begin, and the blocks bench
+       prints the clock path's drift at every corner (doc/corners.rst). Tracking is listed in
+       signoff/pending.
    * - R16
      - A training word that starts in the middle of a sweep leaves a single passing run cut at
        the sweep's start, so deskew settles near the eye's edge, about 50 ps from it at fast.
      - serious
-     - A settle point is accepted only when two consecutive full sweeps find the same run edges
-       within a few codes.
-     - Not built yet (logic). Listed in signoff/pending as settle_check.
+     - A settle point is accepted only when two consecutive sweeps choose the same run with
+       both edges within 2 codes.
+     - Logic bench case training_word_mid_sweep.
    * - R17
      - The pattern generator and tx_word run on the received clock, so a 100 ppm offset
        between the dies loses or repeats a word every 80 us, and every receive skip moves
@@ -156,7 +168,7 @@ Findings of the second review
      - The pattern generator and tx_word run on a 125 MHz clock from the transmit serialiser,
        and their controls are synchronised into it. The model runs the two dies at different
        rates and phases.
-     - Not built yet (logic, model). Listed in signoff/pending as tx_clock.
+     - Logic bench cases dies_100ppm_phase_0 to dies_100ppm_phase_3.
    * - R18
      - A delay bench that changes code every 2 ns lets an edge travel partly under one code and
        partly under the next, which hides a large carry step.
@@ -167,3 +179,52 @@ Findings of the second review
        after the change. It prints the time left after the slowest edge has left the line, and
        the blocks bench fails when that is negative. Run at every corner (rows delay_step and
        delay_range).
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The alignment count started at the first training word, so it took in two deskew
+       sweeps, about 2,400 word clocks against the 64 allowed.
+     - serious
+     - The count starts when align begins, with deskew accepted and its code reached. Deskew
+       time is a figure of its own.
+     - align_word_clocks in the blocks bench (row align_word_clocks), and deskew_word_clocks
+       beside it.
+   * - R20
+     - A retrain timer firing while the far die sends PRBS7 restarts deskew, no code passes,
+       and a working link goes down for good.
+     - serious
+     - The timer only sets a retrain-due status bit. Only a register write retrains.
+     - Logic bench case timer_during_prbs.
+   * - R21
+     - Passing runs repeat every UI with equal widths, so two sweeps can pick runs a UI apart
+       and the two-sweep check rejects a good lane.
+     - moderate
+     - Among complete runs within 2 codes of the widest, the lowest wins, and both sweeps must
+       choose it.
+     - Logic bench cases two_equal_runs and four_equal_runs.
+   * - R22
+     - A lane of about 530 bits at 2.4 CPU s a bit, after the block simulations, passes 30
+       minutes of CI.
+     - moderate
+     - Each corner's lane runs as two transistor runs side by side, the PRBS run and the skip
+       states for the latency replay.
+     - CI wall time and CPU per bit in the README's results table.
+   * - R23
+     - vref follows the receiving die's vddq and the swing the sending die's, so with the rails
+       at opposite ends of their 5% the threshold is 12.5 mV off.
+     - moderate
+     - Carried as a margin term in the model and the datasheet, and run at the crossed corners.
+       A threshold from the received clock's low-passed mean is the recorded alternative.
+     - Logic bench case rails_apart, and the rails-apart crossing in doc/corners.rst.
+

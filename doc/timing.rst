@@ -2,112 +2,140 @@ Capture timing of the tree
 ==========================
 
 The 1:8 tree has three captures: the first demux stage on both edges of ck2s, the second stage on
-both edges of ck4, and the logic on the falling edge of ck4. Each needs at least 150 ps of setup
-and of hold at the slow and fast corners, after the aperture of the capturing cell. The budget
-below is built from first-cut block simulations of the schematic, each named with its deck. Times
-are in ns from the rising edge of ck at the slicers. The lane itself has not yet printed these
-margins. That is the job of the blocks bench, which does not measure them yet.
+both edges of ck4, and the logic on the falling edge of ck4. The first two must keep at least
+150 ps of setup and of hold at every corner, beyond the window that demux12 itself needs. The
+blocks bench measures them at each corner on the schematic and prints the worst of each stage
+(``tree_setup_first_ps``, ``tree_hold_first_ps``, ``tree_setup_second_ps``,
+``tree_hold_second_ps``) and the smallest of the four (``tree_margin_ps``). It says so when
+``tree_margin_ps`` is under 150 ps, but no row holds it yet.
 
-Streams into the first stage
-----------------------------
+Measured margins
+----------------
 
-The odd slicer decides at the falling edge of ck and its SR latch changes a clk-to-q later. The
-even slicer decides at the rising edge, and its decision waits in the retiming latch, which opens
-at the falling edge. Both 1 Gb/s streams therefore change at the falling edge plus one clk-to-q.
+The figures are from ``make params`` (blocks bench at each corner, schematic). Each is the worst
+capture of its stage. The logic's capture is given with no window subtracted.
 
 .. list-table::
    :header-rows: 1
+   :widths: 46 18 18 18
 
-   * - Delay
+   * - Capture
+     - Typical
      - Slow
      - Fast
-     - Source
-   * - StrongARM and SR latch, clk-to-q at 10 mV (100 mV)
-     - 0.392 (0.291)
-     - 0.248 (0.189)
-     - benches/blocks/slicer_check.sp
-   * - dlatch, ck-to-q
-     - 0.300
-     - 0.177
-     - benches/blocks/tree_check.sp
-   * - Streams change, after the rising edge of ck
-     - 0.79 to 0.89
-     - 0.68 to 0.75
-     -
-   * - Stable window, after the rising edge of ck
-     - -0.11 to 0.79
-     - -0.25 to 0.68
-     -
+   * - First stage, setup (ps)
+     - 476
+     - 487
+     - 465
+   * - First stage, hold (ps)
+     - 274
+     - 170
+     - 348
+   * - Second stage, setup (ps)
+     - 1210
+     - 1242
+     - 1187
+   * - Second stage, hold (ps)
+     - 702
+     - 609
+     - 747
+   * - tree_margin_ps
+     - 274
+     - 170
+     - 348
+   * - Logic on the falling edge of ck4, setup (ps)
+     - 1666
+     - 1575
+     - 1732
+   * - Logic on the falling edge of ck4, hold (ps)
+     - 2265
+     - 2344
+     - 2214
 
-First stage
------------
+Every capture keeps at least the 150 ps that the budget requires at every corner. The smallest
+margin is the hold of the first stage at slow, 170 ps.
 
-ck2s is made from ck by div2 and skip_sel and drives the first stage directly. Both of its edges
-follow rising edges of ck. A buffered copy of ck2s was 0.29 ns later at slow and put the capture
-only 0.15 ns before the streams change, so the buffer now serves the ck4 divider alone.
+How they are measured
+---------------------
+
+Every stream and every stage output changes a fixed delay after the clock edge that launches it.
+Both 1 Gb/s streams change after the falling edge of ck, since the odd slicer decides there and
+the retiming latch passes the even decision then. The first-stage outputs change after the rising
+edge of ck2s, and the tree outputs after the rising edge of ck4. The receiver run of the blocks
+bench (``doc/model_parameters.rst``) holds each bit at 10 mV or 100 mV beyond the slicer's
+threshold, two bits of each stream small and two large in turn, so it sees the latest change of
+each stream (after a small input) and the earliest (after a large one).
+
+For every capture edge after START + 14 ns, the setup margin is the time from the latest possible
+change before the edge to the edge, less the setup that demux12 needs at its pins. The hold margin
+is the time from the edge to the earliest possible next change, less the hold that demux12 needs.
+The capture run finds that window by bisection at the pins of two demux12 cells on a 500 MHz
+clock, for rising and falling data, and the second stage uses the same window. The logic's own
+flip-flop is not in the netlist, so its capture is given without any window subtracted.
+
+Times in the tree
+-----------------
+
+Delays are from the receiver run, windows of demux12 from the capture run, in ps.
 
 .. list-table::
    :header-rows: 1
+   :widths: 46 18 18 18
 
    * - Item
+     - Typical
      - Slow
      - Fast
-     - Source
-   * - ck2s after the rising edge of ck
-     - 0.407
-     - 0.245
-     - benches/skip.sp (ck2s_delay_ps)
-   * - demux12 aperture, rising capture, setup / hold
-     - 0.025 / 0.029
-     - 0.013 / 0.012
-     - benches/blocks/tree_check.sp
-   * - demux12 aperture, falling capture, setup / hold
-     - -0.035 / 0.085
-     - -0.027 / 0.024
-     - benches/blocks/tree_check.sp
-   * - Setup margin, worse edge
-     - 0.49
-     - 0.48
-     -
-   * - Hold margin, worse edge
-     - 0.30
-     - 0.41
-     -
+   * - ck2s rise after the rising edge of ck
+     - 337
+     - 435
+     - 265
+   * - ck2s fall after the rising edge of ck
+     - 321
+     - 413
+     - 253
+   * - Even stream change after the falling edge of ck
+     - 157 to 216
+     - 199 to 280
+     - 127 to 170
+   * - Odd stream change after the falling edge of ck
+     - 237 to 351
+     - 290 to 436
+     - 186 to 275
+   * - First-stage outputs change after the rising edge of ck2s
+     - 180 to 246
+     - 244 to 328
+     - 134 to 185
+   * - ck4 rise after the falling edge of ck2s
+     - 478
+     - 601
+     - 398
+   * - ck4 fall after the falling edge of ck2s
+     - 424
+     - 545
+     - 340
+   * - Tree outputs change after the rising edge of ck4
+     - 214 to 279
+     - 288 to 370
+     - 158 to 208
+   * - demux12 setup / hold needed, rising capture
+     - 2 / 1
+     - 8 / 4
+     - 1 / 0
+   * - demux12 setup / hold needed, falling capture
+     - -57 / 70
+     - -73 / 112
+     - -46 / 45
 
-Second stage and the logic
---------------------------
+The falling capture needs its window about 60 ps to 90 ps after the falling edge of ck2s at the
+pins, since it samples on the output of its own clock inverter.
 
-The ck4 divider toggles at the falling edge of ck2s, through the inverting side of clk_buf, so ck4
-lands about half way through the 2 ns that each first-stage output holds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Slow
-     - Fast
-     - Source
-   * - First-stage outputs change, after the rising edge of ck2s
-     - 0.31 to 0.33
-     - 0.18 to 0.19
-     - benches/blocks/tree_check.sp
-   * - ck4 after the falling edge of ck2s (clk_buf, then div2 at about 45 fF)
-     - 0.60
-     - 0.39
-     - benches/blocks/clk_buf_check.sp, benches/blocks/div2_check.sp
-   * - Setup margin, worse edge (ck4 at 1.60 and 1.39 after the rising edge of ck2s)
-     - 1.24
-     - 1.19
-     -
-   * - Hold margin, worse edge
-     - 0.62
-     - 0.77
-     -
-   * - Logic capture on the falling edge of ck4, setup / hold
-     - 1.67 / 2.33
-     - 1.81 / 2.19
-     - half a ck4 period against the stage-two clk-to-q
+The tightest capture is the falling-edge capture of the even stream at slow. ck2s falls about
+0.41 ns after the rising edge of ck there, less than 0.1 ns before ck falls, while the even stream
+leaves the retiming latch at least 0.2 ns after ck falls and the falling capture of demux12 needs
+0.12 ns of hold. Before the output nand of skip_sel was widened, ck2s fell later and this capture
+kept 148 ps (``doc/notes/tree-first-stage-hold.md``).
 
 A skip stretches one low phase of ck2s to 2 ns. The first-stage outputs then change 1 ns later
 than usual, and the next ck4 edge follows the next falling edge of ck2s, so the margins above hold
-across a skip.
+across a skip. The receiver run has no skip, so this rests on that reasoning alone.

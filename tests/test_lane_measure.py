@@ -32,26 +32,80 @@ def test_crossings_level_matters():
     assert len(lane.crossings(time, ramp, 0.5, -1)) == 0
 
 
-def test_choose_code_linear_table():
-    table = np.arange(lane.CODES) * 10e-12 + 1e-9
-    code = lane.choose_code(100e-12, table)
-    added = table[code] - table[0]
-    assert np.mod(100e-12 + added, lane.UI) == pytest.approx(lane.UI / 2, abs=5e-12)
-    assert code == 65
+def nrz(bits, delay, stop, step=2e-12, edge=60e-12, swing=0.2):
+    """Slicer input for the bits sent from START, each edge delayed and centred on its boundary."""
+    time = np.arange(0.0, stop, step)
+    wave = np.full(time.shape, -swing / 2)
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        middle = lane.START + index * lane.UI + delay
+        ramp = np.clip((time - middle) / edge + 0.5, 0.0, 1.0)
+        wave += (ramp if bits[index] else -ramp) * swing
+    if bits[0]:
+        wave += swing
+    return time, {"v(pad_d)": wave + 0.125, "v(xrx.vref)": np.full(time.shape, 0.125)}
 
 
-def test_choose_code_follows_a_bent_table():
-    steps = np.linspace(8e-12, 20e-12, lane.CODES - 1)
-    table = np.concatenate([[0.0], np.cumsum(steps)])
-    first = 300e-12
-    code = lane.choose_code(first, table)
-    assert np.mod(first + table[code], lane.UI) == pytest.approx(lane.UI / 2, abs=12e-12)
+def prbs(count):
+    """PRBS7 from seed 0x7F, bit 0 first."""
+    state, bits = 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
 
 
-def test_choose_code_fails_without_range():
-    table = np.zeros(lane.CODES)
+def test_pad_start_known_delay():
+    bits = prbs(120)
+    for delay in (230e-12, 730e-12):
+        time, column = nrz(bits, delay, lane.START + 60e-9)
+        assert lane.pad_start(time, column, bits) == pytest.approx(lane.START + delay, abs=3e-12)
+
+
+def test_pad_start_sees_a_one_ui_shift():
+    bits = prbs(120)
+    time, column = nrz(bits, 230e-12, lane.START + 60e-9)
+    shifted = bits[1:] + bits[:1]
+    assert lane.pad_start(time, column, shifted) == pytest.approx(lane.START + 230e-12 + lane.UI, abs=3e-12)
+
+
+def test_pad_start_fails_without_crossings_or_on_other_bits():
+    bits = prbs(120)
+    time, column = nrz([0] * 120, 230e-12, lane.START + 60e-9)
     with pytest.raises(lane.BenchError):
-        lane.choose_code(100e-12, table)
+        lane.pad_start(time, column, bits)
+    time, column = nrz(bits, 230e-12, lane.START + 60e-9)
+    other = [1 - bit if index % 5 == 0 else bit for index, bit in enumerate(bits)]
+    with pytest.raises(lane.BenchError):
+        lane.pad_start(time, column, other)
+
+
+def test_slips_seen_on_stretched_low_phases():
+    # ck2s at 500 MHz whose low phase is stretched by 1 ns after 20 ns and after 40 ns
+    step = 2e-12
+    time = np.arange(0.0, 60e-9, step)
+    rises = []
+    when = 1e-9
+    while when < 60e-9:
+        rises.append(when)
+        when += 2e-9 + (1e-9 if len(rises) in (10, 20) else 0.0)
+    wave = np.zeros(time.shape)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + 1e-9)] = 1.8
+    seen = lane.slips_seen(time, {"v(xrx.ck2s)": wave}, 1.8, (15e-9, 35e-9))
+    assert len(seen) == 2
+    assert seen == pytest.approx([rises[10], rises[20]], abs=2 * step)
+    assert len(lane.slips_seen(time, {"v(xrx.ck2s)": wave}, 1.8, ())) == 0
+
+
+def test_model_error_in_either_order():
+    assert lane.error_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert lane.error_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert lane.error_pct(100.0, 80.0) == pytest.approx(25.0)
+    with pytest.raises(lane.BenchError):
+        lane.error_pct(100.0, 0.0)
 
 
 def test_read_columns_fails_on_missing_or_garbled(tmp_path):

@@ -1,0 +1,328 @@
+Link model parameters
+=====================
+
+The link model takes the behaviour of the transistor blocks from one parameter file per corner.
+The blocks bench (``python3 benches/lane.py blocks``, which signoff runs at each corner) makes
+the file on the schematic netlists with the corner's models, supplies and temperature, and writes
+it as ``params.txt`` in its run folder. The lane bench runs the same measurements before its own
+transient. ``make params`` (``benches/make_params.py``) runs the blocks bench at typical, slow and
+fast, one corner after the other, and keeps each file as ``tests/cases/params_<corner>.txt``.
+
+The measurements are made by ``benches/params.py``. Its runs go two at a time beside the deskew
+code run (``benches/blocks/deskew_codes.sp``), each ngspice on one thread.
+
+File format
+-----------
+
+The file is plain text with one ``name = value`` or ``name = v1 v2 ...`` a line, and ``#``
+starts a comment. Its first line is a comment that names the generator and the corner. Every key
+below appears exactly once, in SI units. The bench reads the file back as the model does before
+it reports success, and ``make params`` checks each copy again.
+
+Parameters
+----------
+
+The bench clock source sends edge n at START + n UI (odd edges rise), and the bench data source
+launches bit i at START + i UI. Both have 40 ps edges behind 50 ohm. "Slicer input" is pad_d less
+vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Key
+     - Meaning
+     - Run
+   * - corner, vdd_v, vddq_v, temp_c
+     - the corner's name, supplies and temperature
+     - signoff
+   * - ui_s, start_s
+     - 0.5 ns and START (1 ns)
+     - fixed
+   * - level_zero_v
+     - slicer input with the data held at 0, mean of the last four clock periods of a 25 ns run
+     - channel_zero
+   * - pulse_step_s, pulse_start_s, pulse_v
+     - response to a single 1 (bit 8) less the run with the data held at 0, from the start of
+       the bit's UI at the source, 16 UI at 5 ps
+     - channel_pulse, channel_zero
+   * - crosstalk_step_s, crosstalk_v
+     - one clock period of the slicer input with the data held at 0, less level_zero_v, the mean
+       of the last four periods, sample 0 at a rising source edge, 5 ps
+     - channel_zero
+   * - midswing_v, vref_v, vref_error_v
+     - mean of the settled 0 and 1 levels of pad_d, vref, and vref less mid-swing
+     - levels
+   * - clock_rise_delay_s, clock_fall_delay_s
+     - source edge to ck at the slicers (vdd/2), deskew code 0, mean of the edges after
+       START + 12 ns
+     - receiver
+   * - duty_cycle_error_pct
+     - 100 (clock_fall_delay_s - clock_rise_delay_s) / 2 UI
+     - receiver
+   * - code_delay_s, code_delay_fall_s
+     - delay of each of the 128 codes less that of code 0, rising and falling edges
+     - deskew_codes
+   * - drift_temp_s_per_c_code0, drift_temp_s_per_c_code127
+     - slope of the clock path's delay with temperature, codes 0 and 127
+     - clock_hot, clock_cold_high, clock_cold_low
+   * - drift_vdd_s_per_v_code0, drift_vdd_s_per_v_code127
+     - slope of the clock path's delay with the receiving die's vdd, codes 0 and 127
+     - clock_cold_high, clock_cold_low
+   * - slicer_aperture_s
+     - effective sampling instant less the ck crossing that makes the slicer decide, mean of the
+       two slicers
+     - slicer_vernier
+   * - slicer_offset_v
+     - slicer input at which the decision changes, relative to vref's dc value, mean of the two
+       slicers, with no mismatch
+     - slicer_ramp
+   * - slicer_clk_to_q_s, slicer_clk_to_q_small_s
+     - ck crossing to the SR latch output (vdd/2), worst of both slicers and both directions, at
+       100 mV and 10 mV beyond the slicer's threshold
+     - receiver
+   * - tree_strobe_s, tree_strobe_edge
+     - first falling edge of ck4 after START + 20 ns less START, with no slips, and the source
+       edge whose decision q0 holds there
+     - receiver
+   * - skip_latency_s, skip_slip_ui
+     - skp crossing to the first strobe that moves, mean of four toggles, and the mean slip
+     - skip
+   * - tree_latency_s
+     - ck crossing of q0's edge to the last change of q0 before its strobe, worst strobe
+     - receiver
+
+Runs
+----
+
+Each run is an ngspice deck that ``benches/params.py`` writes into the run folder under the name
+in the table. Except where stated, every block is the schematic subcircuit that signoff supplies,
+and each is loaded by its next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Circuit and stimulus
+   * - levels
+     - Operating points of tx_slice, the package pair, both rx_term and vref_div, with the data
+       and clock sources low and then high. A third rx_term driven through 50 ohm gives the
+       termination's share of a source, which sets the levels of the bench sources at the pad in
+       the other runs.
+   * - channel_zero, channel_pulse
+     - tx_slice with the clock running, package pair, both rx_term, vref_div, clk_rx on the clock
+       pad (its output loaded by a kit inverter of the deskew line's input size) and both
+       StrongARM slicers on pad_d and vref. The slicers are held in reset, so their kickback stays
+       out of the channel response; it is part of the slicer offset.
+   * - slicer_ramp
+     - A bench clock through a kit inverter pair and clk_buf drives both slicers, their SR
+       latches, the retiming latch and div2. The data reaches the pad through 50 ohm with rx_term,
+       the package's 150 fF and the wire, and vref comes from vref_div. Each slicer sees vref + x
+       and vref - x in turn, so half its decisions are 1. x is held at -4 mV for 40 ns while the
+       kickback on vref settles, then ramps to +4 mV over 32 ns. The offset is resolved to
+       0.25 mV.
+   * - slicer_vernier
+     - The same circuit. Every bit changes by 200 mV around the slicer's threshold, and the step
+       before each decision moves by 3 ps from one decision to the next, from 20 ps before to
+       100 ps after the expected ck crossing. The step's crossing at the pad is compared with the
+       measured ck crossing. The even slicer sees rising steps and the odd one falling steps.
+   * - clock_hot, clock_cold_high, clock_cold_low
+     - tx_slice, package pair, both rx_term, vref_div and clk_rx, then two copies of the deskew
+       line, one at code 0 and one at code 127, each with clk_buf, both slicers, the retiming
+       latch and div2. The runs are at the corner's temperature plus 10 C with its supply, and
+       minus 10 C with the receiving die's vdd 20 mV above and below it. The transmitting die
+       stays at the corner's supply. Delays are taken from the clock pad's crossing at its
+       mid-level, since the transmitter's own drift is shared with the data.
+   * - skip
+     - A bench clock through a kit inverter pair and clk_buf, div2, skip_sel, the ck2s buffer and
+       the ck4 divider, with the capacitive loads of ``benches/skip.sp``, from the lane's start
+       state. skp toggles four times, 10 ns apart, which puts each toggle 1 ns later in the ck4
+       period than the one before.
+   * - capture
+     - Two demux12 cells on a 500 MHz clock from a kit inverter pair, their data through an
+       inverter like the retiming latch's output. A bisection of nine steps inside one ngspice
+       run finds the setup and hold that each capture edge needs at the pins, for rising and
+       falling data. The same window is used for the second stage.
+   * - receiver
+     - The lane's netlist (tx_slice, package pair, rx_slice) from the lane's start state (the
+       dividers, skip_sel and clk_rx's threshold filter) at deskew code 0, with the data driven
+       at the receiving pad through 50 ohm and the package's 150 fF. The package's data line ends in its own rx_term. Each bit is held around
+       its expected sampling instant at 10 mV or 100 mV beyond the slicer's threshold, two bits of
+       each stream small and two large in turn, on a PRBS7 phase chosen so that both streams,
+       all four first-stage outputs and q0 change under every divider phase. It runs to
+       START + 24.4 ns.
+   * - deskew_codes
+     - ``benches/blocks/deskew_codes.sp``, unchanged, which also gives the bench's delay_step_ps
+       and delay_range_ps rows.
+
+Conditions and limits
+---------------------
+
+Every transient uses a 20 ps output step, as the lane does. ngspice then limits its internal step
+to 20 ps, and the clock path's delay depends on it: at slow the clock-path run at code 0 gave a
+ck edge 13.5 ps later with a 20 ps step than with 10 ps, and 17 ps later than with 5 ps. The
+parameters share this error with the lane.
+
+The threshold filter of clk_rx starts at 0 V with the clock pad low and settles with a time
+constant of about 2.5 ns to about 0.5 mV below the pad's mean (channel_zero, typical). The clock-path
+runs start the filter at the mean found in channel_zero and start the clock at once. Their operating
+point needs a 1 Tohm shunt on every node to converge at the cold corner, which moved the delays by
+under 2 ps in a comparison at fast. At code 0 the off units of the deskew line float, and the
+line's delay still creeps by a few picoseconds at the end of these runs. The creep is shared by
+the runs of each difference.
+
+The receiver run starts from the lane's start state, which sets the threshold filter to the data
+pad's mean (``doc/notes/lane-clock-start.md``). The filter droops while the clock source is idle
+before START + 0.5 ns, so the clock delays come from the edges after START + 12 ns. The data moves
+single ck edges there by a few picoseconds, through the slicers' clock loads, and the bench prints
+the largest move.
+
+Supply drift dominates. At typical the clock path moves by 18 ps per 10 mV of vdd at code 0 and
+by 34 ps at code 127, against 0.3 ps per degree. Earlier forms of the difference at typical (four
+runs, or three runs with 5 C steps) gave temperature slopes within 0.12 ps per degree of each
+other and of the final ones, which is the accuracy of these small slopes.
+
+Results
+-------
+
+The figures below are from ``make params`` on the schematic netlists, three runs of the blocks
+bench (the same decks gave the same figures in a repeat run). The bench also prints them, under
+the names in ``benches/params.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - clock_rise_delay_s (ps)
+     - 2100.8
+     - 3671.0
+     - 1647.8
+   * - clock_fall_delay_s (ps)
+     - 2106.0
+     - 3669.0
+     - 1669.4
+   * - duty_cycle_error_pct
+     - 0.52
+     - -0.20
+     - 2.16
+   * - midswing_v (mV)
+     - 124.5
+     - 115.9
+     - 134.2
+   * - vref_v (mV)
+     - 125.00
+     - 118.75
+     - 131.25
+   * - vref_error_v (mV)
+     - 0.52
+     - 2.86
+     - -2.99
+   * - level_zero_v (mV)
+     - -125.0
+     - -118.8
+     - -131.2
+   * - peak of pulse_v (mV)
+     - 218.2
+     - 208.0
+     - 228.1
+   * - crosstalk_v, peak to peak (mV)
+     - 3.37
+     - 3.69
+     - 3.03
+   * - drift_temp_s_per_c_code0 (ps per C)
+     - 0.33
+     - 0.09
+     - 0.46
+   * - drift_temp_s_per_c_code127 (ps per C)
+     - -0.31
+     - -1.64
+     - 0.23
+   * - drift_vdd_s_per_v_code0 (ps per 10 mV)
+     - -17.8
+     - -22.5
+     - -13.4
+   * - drift_vdd_s_per_v_code127 (ps per 10 mV)
+     - -33.8
+     - -47.9
+     - -22.4
+   * - slicer_offset_v (mV)
+     - -0.12
+     - -0.75
+     - 0.12
+   * - slicer_aperture_s (ps)
+     - 48.5
+     - 50.9
+     - 39.8
+   * - slicer_clk_to_q_s (ps)
+     - 269.0
+     - 326.7
+     - 215.7
+   * - slicer_clk_to_q_small_s (ps)
+     - 351.2
+     - 436.2
+     - 275.3
+   * - tree_strobe_s (ns)
+     - 20.344
+     - 21.128
+     - 23.742
+   * - tree_strobe_edge
+     - 21
+     - 19
+     - 29
+   * - skip_latency_s (ns)
+     - 10.03
+     - 8.32
+     - 9.82
+   * - skip_slip_ui
+     - 2.0000
+     - 2.0000
+     - 2.0000
+   * - tree_latency_s (ns)
+     - 6.02
+     - 6.37
+     - 5.81
+
+At slow the temperature slope at code 127 is negative and five times that at typical, and the
+supply slopes are the largest. The receiver run's clock delays differ from the clock-path runs'
+mean by up to 10 ps (at slow), from the real tree loads, the data and the shunt.
+
+CPU time
+--------
+
+The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
+seconds, shared machine). In the bench they run two at a time beside deskew_codes, which takes
+longer on its own, so they add CPU time but little wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Runs
+     - Typical
+     - Slow
+     - Fast
+   * - receiver
+     - 93
+     - 70
+     - 107
+   * - clock_hot, clock_cold_high, clock_cold_low
+     - 117
+     - 96
+     - 136
+   * - the other ten runs
+     - 70
+     - 63
+     - 75
+   * - all of ``benches/params.py``
+     - 280
+     - 229
+     - 318
+   * - whole blocks bench with deskew_codes and the model (blocks_cpu_s)
+     - 595
+     - 554
+     - 753

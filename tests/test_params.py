@@ -1,0 +1,369 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lane  # noqa: E402
+import params  # noqa: E402
+
+UI = lane.UI
+START = lane.START
+
+
+def square(edges, stop, step=1e-12, edge=20e-12, high=1.0):
+    """A wave toggling at the given times, starting low, with linear edges."""
+    time = np.arange(0.0, stop, step)
+    wave = np.zeros_like(time)
+    level = 0.0
+    for when in edges:
+        target = high - level
+        ramp = np.clip((time - when + edge / 2) / edge, 0.0, 1.0)
+        wave = wave + (target - level) * ramp
+        level = target
+    return time, wave
+
+
+def source_edges(count, start=START):
+    return [start + n * UI for n in range(1, count + 1)]
+
+
+# sources
+
+def test_steps_centres_each_edge_and_skips_repeats():
+    text = params.steps([(1e-9, 1.0), (1.5e-9, 1.0), (2e-9, 0.0)], 0.0, 40e-12)
+    values = [float(item) for item in text[4:-1].split()]
+    assert values == pytest.approx([0, 0, 0.98e-9, 0, 1.02e-9, 1, 1.98e-9, 1, 2.02e-9, 0])
+
+
+def test_steps_refuses_overlapping_edges():
+    with pytest.raises(params.MeasureError):
+        params.steps([(1e-9, 1.0), (1.01e-9, 0.0)], 0.0, 40e-12)
+
+
+def test_clock_changes_rise_on_odd_edges():
+    changes = params.clock_changes(lane, START + 3 * UI, high=1.0)
+    assert changes[0] == (pytest.approx(START + UI), 1.0)
+    assert changes[1] == (pytest.approx(START + 2 * UI), 0.0)
+
+
+def test_prbs7_matches_the_model():
+    assert "".join(map(str, params.prbs7(0x7F, 16))) == "0000001000001100"
+    bits = params.prbs7(1, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+# channel
+
+def test_pulse_response_known_shape_on_different_grids():
+    bit = 8
+    launch = START + bit * UI
+    zero_time = np.arange(0, 14e-9, 7e-12)
+    pulse_time = np.arange(0, 14e-9, 3e-12)
+    crosstalk = lambda t: 0.004 * np.sin(2 * np.pi * t / (2 * UI))
+    shape = lambda t: 0.2 * np.exp(-((t - launch - 0.7e-9) / 0.2e-9) ** 2)
+    zero = (zero_time, -0.125 + crosstalk(zero_time))
+    pulse = (pulse_time, -0.125 + crosstalk(pulse_time) + shape(pulse_time))
+    response, residue = params.pulse_response(lane, zero, pulse, bit)
+    grid = launch + np.arange(len(response)) * params.PULSE_STEP
+    assert len(response) == params.PULSE_UIS * 100 + 1
+    assert np.max(np.abs(response - shape(grid))) < 2e-4
+    assert np.argmax(response) * params.PULSE_STEP == pytest.approx(0.7e-9, abs=5e-12)
+    assert residue < 1e-4
+
+
+def test_pulse_response_fails_on_short_runs():
+    time = np.arange(0, 6e-9, 5e-12)
+    with pytest.raises(params.MeasureError):
+        params.pulse_response(lane, (time, time * 0), (time, time * 0), 8)
+
+
+def test_crosstalk_starts_at_a_rising_source_edge():
+    time = np.arange(0, 20e-9, 1e-12)
+    period = 2 * UI
+    phase = np.mod(time - START - UI, period)
+    spike = 0.01 * np.exp(-((phase - 100e-12) / 10e-12) ** 2)
+    level, periodic, spread = params.crosstalk(lane, time, -0.125 + spike)
+    assert np.argmax(periodic) == 20
+    assert len(periodic) == 200
+    assert level == pytest.approx(-0.125 + np.mean(spike), abs=2e-5)
+    assert np.mean(periodic) == pytest.approx(0.0, abs=1e-9)
+    assert spread < 1e-6
+
+
+def test_crosstalk_fails_on_too_few_periods():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(params.MeasureError):
+        params.crosstalk(lane, time, time * 0)
+
+
+# clock path
+
+def clock_stage(delay_rise, delay_fall, count, start=START):
+    edges = []
+    for n, when in enumerate(source_edges(count, start), start=1):
+        edges.append(when + (delay_rise if n % 2 else delay_fall))
+    return edges
+
+
+@pytest.mark.parametrize("rise, fall", [(1.40e-9, 1.45e-9), (1.45e-9, 1.40e-9)])
+def test_clock_path_delays_through_a_long_stage(rise, fall):
+    count = 30
+    stop = START + (count + 4) * UI
+    time, pad = square(clock_stage(0.3e-9, 0.32e-9, count), stop, high=0.25)
+    _, receiver = square(clock_stage(0.7e-9, 0.8e-9, count), stop)
+    _, ck = square(clock_stage(0.7e-9 + rise, 0.8e-9 + fall, count), stop)
+    wave = {"v(pad_c)": pad, "v(ckr)": receiver, "v(ck0)": ck}
+    result = params.clock_path(lane, time, wave, 0.125, 1.0, 1, START, stop)[0]
+    assert result["rise"] == pytest.approx(0.7e-9 + rise, abs=0.5e-12)
+    assert result["fall"] == pytest.approx(0.8e-9 + fall, abs=0.5e-12)
+    assert result["pad_rise"] == pytest.approx(0.4e-9 + rise, abs=0.5e-12)
+    assert result["pad_fall"] == pytest.approx(0.48e-9 + fall, abs=0.5e-12)
+
+
+def test_pad_edges_fail_on_a_missing_edge():
+    edges = source_edges(12)
+    del edges[4:6]
+    time, pad = square([when + 0.3e-9 for when in edges], START + 9e-9)
+    with pytest.raises(params.MeasureError):
+        params.pad_edges(lane, time, pad, 0.5, START)
+
+
+def test_settled_delays_refuse_a_creeping_clock():
+    edges = {n: START + n * UI + 1e-9 + n * 1e-12 for n in range(1, 20)}
+    with pytest.raises(params.MeasureError):
+        params.settled_delays(lane, edges, lambda n: START + n * UI, (0, 1), 2e-12)
+    steady = {n: START + n * UI + 1e-9 + (n % 2) * 5e-12 for n in range(1, 20)}
+    result = params.settled_delays(lane, steady, lambda n: START + n * UI, (0, 1), 2e-12)
+    assert result["rise"] == pytest.approx(1.005e-9)
+    assert result["fall"] == pytest.approx(1e-9)
+
+
+def test_drift_signs_and_scale():
+    def run(pad_rise, pad_fall):
+        return [{"pad_rise": pad_rise, "pad_fall": pad_fall},
+                {"pad_rise": 2 * pad_rise, "pad_fall": 2 * pad_fall}]
+    # +1 ps per degree, -0.5 ps per mV (rise) and -0.4 ps per mV (fall)
+    step = params.DRIFT_TEMP
+    supply = params.DRIFT_VDD * 1e3
+    runs = {"hot": run(1e-9 + step * 1e-12, 1e-9 + step * 1e-12),
+            "cold_high": run(1e-9 - step * 1e-12 - supply * 0.5e-12, 1e-9 - step * 1e-12 - supply * 0.4e-12),
+            "cold_low": run(1e-9 - step * 1e-12 + supply * 0.5e-12, 1e-9 - step * 1e-12 + supply * 0.4e-12)}
+    slopes = params.drift(runs)
+    assert slopes[(0, "temp")] == pytest.approx(1e-12)
+    assert slopes[(127, "temp")] == pytest.approx(2e-12)
+    assert slopes[(0, "vdd")] == pytest.approx(-0.45e-9)
+    assert slopes[(127, "vdd")] == pytest.approx(-0.9e-9)
+
+
+# slicers
+
+@pytest.mark.parametrize("even, odd", [(1.3e-3, -0.7e-3), (-0.7e-3, 1.3e-3)])
+def test_ramp_offsets_known_thresholds(even, odd):
+    plan, _ = params.ramp_plan(lane, 0.28e-9)
+    decided = {}
+    for n, (phase, x) in plan.items():
+        offset = even if n % 2 else odd
+        level = x if phase == "up" else -x
+        decided[n] = int(level > offset)
+    offsets = params.ramp_offsets(plan, decided)
+    step = params.RAMP_SPAN / (params.RAMP_TIME / (4 * UI))
+    assert offsets["even"] == pytest.approx(even, abs=step / 2)
+    assert offsets["odd"] == pytest.approx(odd, abs=step / 2)
+
+
+def test_ramp_offsets_fail_when_the_sweep_misses():
+    plan, _ = params.ramp_plan(lane, 0.28e-9)
+    with pytest.raises(params.MeasureError):
+        params.ramp_offsets(plan, {n: 1 for n in plan})
+
+
+@pytest.mark.parametrize("even, odd", [(45e-12, 55e-12), (55e-12, 45e-12)])
+def test_aperture_from_a_vernier(even, odd):
+    delays = {"rise": 0.25e-9, "fall": 0.27e-9}
+    plan = params.vernier_plan(3)
+    edges = {n: START + n * UI + (delays["rise"] if n % 2 else delays["fall"]) for n in plan}
+    changes = sorted((edges[n] + plan[n], n % 2) for n in plan)
+    time, pad = square([when for when, _ in changes], max(edges.values()) + 1e-9, high=0.2)
+    thresholds = {"even": 0.1, "odd": 0.1}
+    decided = {}
+    for n in plan:
+        instant = edges[n] + (even if n % 2 else odd)
+        before = np.interp(instant, time, pad) > 0.1
+        decided[n] = int(before)
+    new_level = {n: n % 2 for n in plan}
+    result = params.aperture(lane, time, pad, edges, decided, plan, thresholds, new_level)
+    assert result["even"] == pytest.approx(even, abs=params.VERNIER_STEP)
+    assert result["odd"] == pytest.approx(odd, abs=params.VERNIER_STEP)
+
+
+# skip
+
+def test_skip_moves_latency_and_slip():
+    toggles = [6e-9, 16e-9]
+    strobes = [2.5e-9 + 4e-9 * k for k in range(4)]
+    strobes += [strobes[-1] + 5e-9]
+    strobes += [strobes[-1] + 4e-9, strobes[-1] + 9e-9]
+    latencies, slips = params.skip_moves(lane, np.array(toggles), np.array(strobes))
+    assert latencies == pytest.approx([strobes[4] - 6e-9, strobes[6] - 16e-9])
+    assert slips == pytest.approx([2.0, 2.0])
+
+
+def test_skip_moves_fail_on_a_missing_or_partial_move():
+    strobes = np.array([2.5e-9 + 4e-9 * k for k in range(8)])
+    with pytest.raises(params.MeasureError):
+        params.skip_moves(lane, np.array([6e-9]), strobes)
+    partial = strobes.copy()
+    partial[5:] += 0.3e-9
+    with pytest.raises(params.MeasureError):
+        params.skip_moves(lane, np.array([6e-9]), partial)
+
+
+# capture window
+
+def test_capture_requirements_correct_for_pin_delays():
+    clock_delay = 60e-12
+    data_delay = 40e-12
+    found = 25e-12
+    lines = []
+    for index, (cell, *_rest) in enumerate(params.CAPTURE_EVENTS):
+        lines.append(f"capture{index} = {found + 0.5e-12:.6e} {found - 0.5e-12:.6e} 1 1")
+    output = "\n".join(lines)
+    source_clock = [1e-9 + k * 1e-9 for k in range(8)]
+    time, ck_src = square(source_clock, 9e-9)
+    _, ck = square([when + clock_delay for when in source_clock], 9e-9)
+    waves = {"v(ck_src)": ck_src, "v(ck)": ck}
+    for suffix, sign in (("su", -1), ("ho", +1)):
+        steps = []
+        for cell, clock, event_sign, before, after, _, _ in params.CAPTURE_EVENTS:
+            if (cell == "setup") == (suffix == "su"):
+                steps.append(params.CAPTURE_CLOCK[clock] + event_sign * found)
+        steps.insert(2, params.CAPTURE_MID)
+        _, data = square(steps, 9e-9)
+        _, data_src = square([1e-12] + steps, 9e-9)
+        _, pin = square([when + data_delay for when in steps], 9e-9)
+        waves[f"v(d{suffix}_src)"] = data_src
+        waves[f"v(d_{suffix})"] = pin
+    needed = params.capture_requirements(lane, output, time, waves, 1.0)
+    assert needed[("setup", "rise")] == pytest.approx(found + clock_delay - data_delay, abs=1e-12)
+    assert needed[("hold", "fall")] == pytest.approx(found + data_delay - clock_delay, abs=1e-12)
+
+
+def test_capture_requirements_fail_on_a_missing_search():
+    with pytest.raises(params.MeasureError):
+        params.capture_requirements(lane, "capture0 = 1e-11 0 1 1", np.zeros(3), {}, 1.0)
+    with pytest.raises(params.MeasureError):
+        text = "\n".join(f"capture{i} = 1e-11 0 1 0" for i in range(8))
+        params.capture_requirements(lane, text, np.zeros(3), {}, 1.0)
+
+
+# tree
+
+def test_capture_margins_unequal_window_both_orders():
+    launches = np.arange(0, 20e-9, 1e-9)
+    captures = np.arange(0.7e-9, 18e-9, 1e-9)
+    setup, hold = params.capture_margins(launches, 0.2e-9, 0.3e-9, captures, 30e-12, 60e-12)
+    assert setup == pytest.approx(0.7e-9 - 0.3e-9 - 30e-12)
+    assert hold == pytest.approx(1.2e-9 - 0.7e-9 - 60e-12)
+    setup, hold = params.capture_margins(launches, 0.2e-9, 0.3e-9, captures, 60e-12, 30e-12)
+    assert setup == pytest.approx(0.7e-9 - 0.3e-9 - 60e-12)
+    assert hold == pytest.approx(1.2e-9 - 0.7e-9 - 30e-12)
+
+
+def test_strobe_edges_find_and_check_the_mapping():
+    pattern = params.prbs7(5, 80)
+    words = [pattern[n:n + 8] for n in (17, 25, 33)]
+    assert params.strobe_edges(pattern, words, 0) == [17, 25, 33]
+    with pytest.raises(params.MeasureError):
+        params.strobe_edges(pattern, [pattern[17:25], pattern[27:35]], 0)
+    with pytest.raises(params.MeasureError):
+        params.strobe_edges(pattern, [[1] * 8, [1] * 8], 0)
+
+
+def test_edge_map_unequal_rise_and_fall_delays():
+    delays = {"rise": 2.10e-9, "fall": 2.16e-9}
+    edges = [START + n * UI + (delays["rise"] if n % 2 else delays["fall"]) for n in range(1, 40)]
+    time, ck = square(edges, 25e-9)
+    mapped = params.edge_map(lane, time, ck, 1.0, delays, 10e-9)
+    for n, when in mapped.items():
+        assert when == pytest.approx(START + n * UI + (delays["rise"] if n % 2 else delays["fall"]), abs=1e-12)
+    late = {"rise": 2.10e-9 - 0.2e-9, "fall": 2.16e-9}
+    with pytest.raises(params.MeasureError):
+        params.edge_map(lane, time, ck, 1.0, late, 10e-9)
+
+
+def test_change_delays_by_class():
+    trigger = np.arange(1e-9, 10e-9, 1e-9)
+    changes = [trigger[k] + (0.3e-9 if k % 2 else 0.2e-9) for k in range(len(trigger))]
+    time, wave = square(changes, 11e-9)
+    found = params.change_delays(lane, time, wave, trigger, 1.0, 0.0,
+                                 lambda cause: "slow" if round(cause * 1e9) % 2 == 0 else "fast")
+    assert np.allclose(found["slow"], 0.3e-9, atol=1e-12)
+    assert np.allclose(found["fast"], 0.2e-9, atol=1e-12)
+
+
+def test_tree_pattern_covers_every_phase():
+    sample = lambda n: START + n * UI + 2.1e-9
+    stop = START + 24.4e-9
+    pattern, seed = params.tree_pattern(lane, sample, stop)
+    windows = {name: params.tree_window(lane, sample, stop, seen) for name, seen in params.TREE_SEEN.items()}
+    assert params.covers(pattern, windows)
+    assert not params.covers([0] * len(pattern), windows)
+    for n in windows["q0"]:
+        assert sample(n) <= stop - params.TREE_SEEN["q0"]
+
+
+# the parameter file
+
+def complete_values():
+    values = {key: 1.0 for key in params.KEYS}
+    values.update({"corner": "typical", "ui_s": UI, "pulse_step_s": 5e-12, "crosstalk_step_s": 5e-12,
+                   "pulse_v": np.linspace(0, 0.2, 1601), "crosstalk_v": np.zeros(200),
+                   "code_delay_s": np.arange(128) * 1e-11, "code_delay_fall_s": np.arange(128) * 1e-11,
+                   "tree_strobe_edge": 25})
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    params.write_parameters(path, complete_values(), ["generated by a test"])
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# generated")
+    read = params.read_parameters(path)
+    assert read["corner"] == "typical"
+    assert read["tree_strobe_edge"] == 25
+    assert read["code_delay_s"][127] == pytest.approx(1.27e-9)
+    keys = [line.split("=")[0].strip() for line in path.read_text().splitlines()[1:]]
+    assert keys == list(params.KEYS)
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "garbled", "header", "short", "codes"])
+def test_parameter_file_errors(tmp_path, change):
+    path = tmp_path / "params.txt"
+    params.write_parameters(path, complete_values(), ["generated by a test"])
+    lines = path.read_text().splitlines()
+    if change == "missing":
+        lines = [line for line in lines if not line.startswith("vref_v ")]
+    elif change == "twice":
+        lines.append(lines[3])
+    elif change == "garbled":
+        lines = [line.replace("= 1", "= 1.0x") if line.startswith("vdd_v") else line for line in lines]
+    elif change == "header":
+        lines = lines[1:]
+    elif change == "short":
+        lines = [("pulse_v = " + " ".join(["0"] * 100)) if line.startswith("pulse_v") else line
+                 for line in lines]
+    elif change == "codes":
+        lines = [line.rsplit(" ", 1)[0] if line.startswith("code_delay_s") else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(params.MeasureError):
+        params.read_parameters(path)
+
+
+def test_write_parameters_refuses_missing_values(tmp_path):
+    values = complete_values()
+    del values["skip_latency_s"]
+    with pytest.raises(params.MeasureError):
+        params.write_parameters(tmp_path / "params.txt", values, ["generated by a test"])

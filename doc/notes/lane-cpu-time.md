@@ -45,3 +45,7 @@ The refactored cells give the same figures as the first run. KLU changes only th
 ## Driver legs
 
 In the lane the six enabled legs of each tx_driver are identical and driven alike, and so are the two disabled ones, so one leg at m=6 and one at m=2, with the enable nets joined through 167 ohm and 500 ohm in place of six and two 1 kohm sources, is the same circuit. It removes 168 MOSFETs and gives the figures in the last row. The merge has to be made where the enables are tied, in tx_slice and the lane deck, since the tx_driver cell keeps one enable pin per leg. Note that ngspice here refuses m= on an instance of a subcircuit without parameters, and with a parameter it ignores m= for the kit devices nested inside (a tx_leg at m=6 gave the pad level of a single leg), so a merged leg must carry the multiplier on each device.
+
+## Fix
+
+The lane deck of `benches/lane.py` now sets `option klu`. The driver legs stay separate, since merging them would change the netlist that the lane simulates away from the cell's own. Each corner's lane also runs as two transient runs side by side (the PRBS run and the skip states of the latency replay), one ngspice thread each.
