@@ -1159,7 +1159,7 @@ def receiver_results(bench, time, wave, vdd, pattern, clock, needed, stop):
     phases = np.diff(np.sort(np.concatenate([bench.crossings(time, wave["v(xrx.ck)"], vdd / 2, +1),
                                              bench.crossings(time, wave["v(xrx.ck)"], vdd / 2, -1)])))
     delays = settled_delays(bench, edges, lambda n: source_time(bench, n),
-                            (bench.START + TREE_CLOCK_FROM, stop), 3e-12)
+                            (bench.START + TREE_CLOCK_FROM, stop), CLOCK_CREEP)
 
     # strobe mapping
     strobes = bench.crossings(time, wave["v(ck4)"], vdd / 2, -1)

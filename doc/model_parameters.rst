@@ -186,9 +186,10 @@ other and of the final ones, which is the accuracy of these small slopes.
 Results
 -------
 
-The figures below are from ``make params`` on the schematic netlists, three runs of the blocks
-bench (the same decks gave the same figures in a repeat run). The bench also prints them, under
-the names in ``benches/params.py``.
+The figures below are from one ``make params`` run on the schematic netlists of commit d217035
+with the lane's start state described above, three runs of the blocks bench. That run took the
+clock delays from the edges after START + 17 ns, and a repeat run of the same decks gave the same
+figures. The bench also prints them, under the names in ``benches/params.py``.
 
 .. list-table::
    :header-rows: 1

@@ -12,8 +12,9 @@ blocks bench measures them at each corner on the schematic and prints the worst 
 Measured margins
 ----------------
 
-The figures are from ``make params`` (blocks bench at each corner, schematic). Each is the worst
-capture of its stage. The logic's capture is given with no window subtracted.
+The figures are from one ``make params`` run (blocks bench at each corner, schematic netlists of
+commit d217035). Each is the worst capture of its stage. The logic's capture is given with no
+window subtracted.
 
 .. list-table::
    :header-rows: 1
