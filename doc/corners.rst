@@ -257,5 +257,41 @@ Not run
 Clock path drift
 ----------------
 
-The drift of the clock path at each process corner is taken from the blocks bench and is not
-yet given here.
+Data reaches the slicers straight from the pad, while the clock passes clk_rx, the deskew line
+and clk_buf, about 2.1 ns at typical. The blocks bench measures that path's drift about each
+locked corner from the clock pad's crossing, at codes 0 and 127, and the model interpolates by
+code. The figures below are from the parameter files of ``make params`` (schematic), each named in
+its first line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ps per C, code 0
+     - ps per C, code 127
+     - ps per 10 mV of vdd, code 0
+     - ps per 10 mV of vdd, code 127
+   * - typical
+     - 0.33
+     - -0.31
+     - -17.8
+     - -33.8
+   * - slow
+     - 0.09
+     - -1.64
+     - -22.5
+     - -47.9
+   * - fast
+     - 0.46
+     - 0.23
+     - -13.4
+     - -22.4
+
+The supply term dominates. Trained at -40 C and 1.89 V and carried without retraining towards
+105 C and 1.71 V (both moving together over 40 us), the model with the logic (logic bench case
+drift_across_range) first makes errors at 38.3 C and 1.793 V with the typical parameters, at
+58.3 C and 1.768 V with the fast ones, and at 48.6 C and 1.780 V with the slow ones, after 237 to
+277 ps of clock path drift. A trained lane therefore holds for a supply change of about 95 mV
+together with about 80 C, and must be retrained by register beyond that. Deskew
+and alignment take about 2,400 word clocks (19 us). Continuous tracking is the first addition
+beyond the specification and is listed in signoff/pending.

@@ -6,8 +6,11 @@ rail. A low-swing NMOS-over-NMOS driver sends 2 Gb/s NRZ data and its half-rate 
 both clock edges with two StrongARM comparators and deserialises it through a transistor 1:2
 flip-flop tree to 8 bits at 250 MHz. Word alignment slips the 500 MHz divided clock by 2 UI with
 a skip circuit (a break-before-make choice between ck2 and its complement), so the deserialiser
-keeps one fixed, short latency for every alignment. The final 8:16 step, the bit swap and the
-training loops belong to the logic, which is not built yet.
+keeps one fixed, short latency for every alignment. The logic (SystemVerilog in `rtl/`) makes the
+final 8:16 step with its bit swap and half-word phase, trains the deskew code and the alignment, and
+checks PRBS7. A bit-by-bit C++ model in `model/` runs two dies, each around its own Verilated copy
+of the logic, with every parameter taken from block simulations at the corner being run, and the
+transistor lane then applies the codes that the logic found on the model.
 
 ```
  TX die                     package (coupled pair)                 RX die
@@ -22,41 +25,43 @@ training loops belong to the logic, which is not built yet.
 
 ## Results
 
-Every figure is from a transistor-level schematic simulation in ngspice with the SKY130 models
-(no layout is extracted yet), at the typical corner (tt, 1.8 V, 0.5 V, 27 C) unless stated.
+Every figure is either from a transistor-level schematic simulation in ngspice with the SKY130
+models (no layout is extracted yet) or from the model with the logic, as the table says. The run
+is `bash .ci/run` on a clean clone of commit RUNCOMMIT, which ran `make test` and then
+`signoff run signoff/robslip.toml` on 8 cores. Its verdict was SIGNOFF OPEN: the rows that wait for
+the flow and the drawn block, and the open items, are listed in `signoff/pending`.
 
-The run is `bash .ci/run` on a clean clone of commit 3603c50, which ran `make test` and then
-`signoff run signoff/robslip.toml` on 8 cores. Its verdict was SIGNOFF OPEN: every row below is
-met, and the rows that wait for the logic and the model are listed in `signoff/pending`.
+RESULTS_TABLE
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 |
-| Eye height at the slicer input (lane) | 163.7 mV | 168.3 mV | 159.1 mV | at least 100 mV at slow |
-| Eye width at the slicer input (lane) | 0.971 UI | 0.965 UI | 0.954 UI | at least 0.55 UI at slow |
-| Energy per bit, every supply (lane) | 6.33 pJ | 5.54 pJ | 6.77 pJ | at most 14 pJ at typical |
-| Deskew code used, sample offset from the eye centre (lane) | 82, -0.020 UI | 58, -0.014 UI | 48, +0.005 UI | |
-| CPU time of the lane transient (lane) | 2.01 s/bit | 1.77 s/bit | 2.37 s/bit | |
-| Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps |
-| Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps |
-| Skip slip, 12 toggles (skip) | 1.9993 to 2.0007 UI | 1.9992 to 2.0008 UI | 1.9994 to 2.0007 UI | 1.95 to 2.05 UI |
-| Shortest phase of ck2s across skips (skip) | 0.994 ns | 0.988 ns | 0.999 ns | at least 0.4 ns |
-| Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.5 to 18.3 mV | | | within 25 mV |
-| Package loss at 1 GHz (channel, model of the trace) | 2.50 dB | | | 2.4 to 2.6 dB |
-| CI wall time, `bash .ci/run` | 27.0 min | | | |
+Each corner's lane runs two transistor transients side by side. The PRBS run settles for 40 ns,
+in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
+PRBS7 (taken at any rotation) and replays its tree outputs through the Verilated rx_word under the
+trained swap and half-word phase, counting 16-bit words equal to those sent with no rotation. The
+latency run steps skp through all four skip states, and `lane_words` replays each under both swap
+settings and both half-word phases, so the latency row is the worst of all 16 alignments (1 ns of
+logic clock insertion is assumed). A short run proves no low error rate, and ngspice's devices
+add no noise in a transient. The model's eye is measured on its own superposition of the
+transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
-The lane simulates 366 bits a corner (183 ns): 44 ns of settling in which skp rises at 12 ns and
-falls at 24 ns, then 35 words of the 1:8 tree read on the falling edge of ck4, of which 280 bits
-are compared with the PRBS7 sent, at any rotation. A short run proves no low error rate, and
-ngspice's devices add no noise in a transient. The deskew code is not yet found by the logic: the
-bench measures the clock path at code 0 against the data crossings at its own corner and adds the
-delay that the deskew code table of the same corner gives, to place the sample at mid-UI. The
-sample offset checks that placement against the eye centre of the lane itself.
+The logic bench runs its 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner. The
+cases cover every offset, alignment and deskew that never succeed, the forwarded clock absent and
+stopping, the far die late and early, reset in mid-training, the eye at either end of the code
+range, the training word starting mid-sweep, two and four equal runs, the dies 100 ppm apart, the
+retrain timer during PRBS7, an override, retraining after a drift, and a drift across the supply
+and temperature range without retraining, which reports where errors begin. `make model-speed`
+gave 1.86 million simulated bits per CPU second on its fixed case (model, typical parameters).
 
-Energy counts the transmit pre-drivers and legs of both drivers (vdd and vddq), the whole
-receiver with its clock path, and the reference divider. At typical the transmit side takes
-5.9 mW and the receive side 6.7 mW. `doc/eye_typical.png` and `doc/eye_slow.png` show the slicer
-input of this run, and `doc/channel_loss.png` the package model.
+Three planted faults, each a patch applied to a copy by signoff, are caught in the final run:
+
+| Fault | Patch | Check that fails |
+|---|---|---|
+| vref divider strung from the wrong end | tests/faults/vref_wrong_tap.patch | align_word_clocks (blocks bench, model with the logic) |
+| slicer input device on inn narrower than on inp | tests/faults/slicer_pair_width.patch | slicer_offset (slicer bench) |
+| deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
+
+`doc/corners.rst` gives the crossed corners, run once outside CI with `make crossed`.
+`doc/eye_typical.png` and `doc/eye_slow.png` show the slicer input of the first lane, and
+`doc/channel_loss.png` the package model.
 
 ## Blocks
 
@@ -80,6 +85,18 @@ Demultiplexer: an Experience on the Design of High-Speed Digital GaAs ICs" (F. S
 T. Abrão), section III. Here the selector is break-before-make, with each enable clocked on the
 falling edge of the clock that it gates, so both directions of skp give one clean 2 UI slip.
 
+| Logic | File | Function |
+|---|---|---|
+| robslip_logic | rtl/robslip_logic.sv | top: three clocks (clk_hw, clk_cfg, clk_tx) and their synchronisers |
+| rx_word | rtl/rx_word.sv | bit swap, half-word phase, 16-bit word register and word_clk |
+| deskew | rtl/deskew.sv, rtl/dly_limiter.sv | sweeps, run choice, two-sweep acceptance, one-code-per-word-clock decrease limit |
+| align | rtl/align.sv | rotation match, swap, half-word phase and up to three slips |
+| seq, regs | rtl/seq.sv, rtl/regs.sv | sequencer with time-outs and clock-present detector, register block on clk_cfg |
+| tx_pattern, prbs | rtl/tx_pattern.sv, rtl/prbs_generator.sv, rtl/prbs_checker.sv | training word, PRBS7 on clk_tx, self-synchronising checker |
+
+`doc/logic.rst` gives the ports, registers and training sequence, and `model/README.md` the
+model's equations and cases.
+
 `spice/tx_slice.sp` and `spice/rx_slice.sp` connect the blocks. The package is the project's own
 model, `benches/package_trace.sp`: two coupled RLGC ladders of 24 sections with skin and
 dielectric branches, 2.5 dB at 1 GHz, k = 0.08 and 6% capacitive coupling, and 150 fF of pad and
@@ -96,13 +113,17 @@ make lane     # the whole transistor lane at the typical corner (about 20 minute
 make test     # unit tests, then signoff run signoff/robslip.toml
 ```
 
-`make lane CORNER=slow` runs another corner, and `make skip`, `make channel`, `make slicer` and
-`make blocks` run one bench. The figures of a run are printed and kept, with its decks and logs,
+`make lane CORNER=slow` runs another corner, and `make skip`, `make channel`, `make slicer`,
+`make blocks` and `make logic` run one bench. `make params` writes the model's parameter files
+from the blocks bench at the three corners, `make model-speed` times the model, `make rtl` lints
+and synthesises the logic, `make reset-test` and `make train-test` run its own testbenches, and
+`make crossed` runs the short block decks at the crossed corners. The figures of a run are printed and kept, with its decks and logs,
 under `build/signoff/`. `bash .ci/run` installs what the tests use, runs `make test`, fails unless
 the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints `signoff/pending`.
 
-The project needs these tools, which it does not install: ngspice 45 with the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every bench at the
+The project needs these tools: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator 5,
+Icarus Verilog and Yosys (`.ci/run` installs any of these four that is missing from Debian's
+packages), and `signoff`, the project's sign-off command, which it does not install. signoff runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/robslip.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
@@ -111,8 +132,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` wi
 
 | Bench | File | Figures |
 |---|---|---|
-| lane | benches/lane.py lane | the whole lane on transistors: prbs_errors, prbs_bits, eye_height_mv, eye_width_ui, energy_pj_per_bit |
-| blocks | benches/lane.py blocks | deskew line over all 128 codes: delay_step_ps, delay_range_ps |
+| lane | benches/lane.py lane | as blocks, then the model's training at this corner and the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
+| blocks | benches/lane.py blocks, benches/params.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks) |
+| logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |
 | channel | benches/channel.sp | loss_db, fext_db, next_db |
@@ -123,6 +145,8 @@ sign-off.
 ## Documents
 
 `doc/design_review.rst` keeps the review of the plan, `doc/timing.rst` the capture budget of the
-tree, and `doc/notes/` one note for each design failure met, with its cause and fix.
+tree, `doc/logic.rst` the logic, `doc/model_parameters.rst` the model's parameters and the runs
+that measure them, `doc/corners.rst` the crossed corners and the clock path's drift, and
+`doc/notes/` one note for each design failure met, with its cause and fix.
 `doc/channel_loss.png` is generated by `doc/plots/channel_loss.py`, and the eye plots by
 `doc/plots/eye.py` from a lane run's folder.
