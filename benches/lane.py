@@ -29,7 +29,11 @@ FRAMING = 5
 TOGGLE_FIRST = 14e-9
 TOGGLE_SPACING = 8e-9
 REPLAY_FROM = 8e-9
-COMPARE_FROM = 40e-9
+COMPARE_FROM = 50e-9
+
+# the last slip, about 10 ns after its toggle, and the tree's own latency of about 6 ns must
+# both be over before the compared bits start
+SLIP_SETTLE = 8e-9
 PRBS_BITS_MIN = 254
 FLUSH = 4e-9
 
@@ -579,6 +583,8 @@ def lane(env, delays, parameter_file):
     figure("skips_seen", len(seen))
     if len(seen) != len(prbs_toggles):
         raise BenchError(f"{len(prbs_toggles)} skips applied but {len(seen)} seen on ck2s")
+    if len(seen) and seen[-1] > COMPARE_FROM - SLIP_SETTLE:
+        raise BenchError(f"the last slip came at {seen[-1] * 1e9:.1f} ns, too close to the compared bits")
     compare_prbs(env, time, column, prbs_stop)
     eye = eye_and_energy(env, time, column, prbs_stop)
     start = pad_start(time, column, data_levels)
