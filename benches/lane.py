@@ -82,18 +82,32 @@ def tool(name):
     return str(path)
 
 
+def printed_values(text, names=None):
+    """The "name = value" lines of a tool's output, the last of each name, or only those in
+    `names`; a value that is not a number fails."""
+    values = {}
+    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.MULTILINE):
+        if names is not None and key not in names:
+            continue
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise BenchError(f"{key} = {value} is not a number") from None
+    return values
+
+
 def measure(name, *arguments):
     result = subprocess.run([tool(name), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"{name} failed: " + result.stderr.strip())
-    return {key: float(value)
-            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    return printed_values(result.stdout)
 
 
 # ngspice
 
 ERROR_PATTERN = re.compile(r"(?i)(^error|\berror:|fatal|aborted|timestep too small|"
-                           r"singular matrix|could not find|unknown subckt|no such vector)",
+                           r"singular matrix|could not find|unknown subckt|no such vector|"
+                           r"source stepping failed|transient op failed)",
                            re.MULTILINE)
 
 
@@ -169,7 +183,10 @@ START_STATES = {
 }
 
 
+# clk_rx at the pad's mean, its output low as the dividers' states assume
+CLOCK_PAD = "pad_c"
 CLOCK_FILTER = "xrx.xclkrx.ref"
+CLOCK_RECEIVER = ("xrx.xclkrx", "clk_rx", {"p1": 1, "n1": 0})
 
 
 def stated_nodes(cell):
@@ -180,20 +197,29 @@ def stated_nodes(cell):
     return found.group(1).split()
 
 
+def state_lines(instance, cell, levels):
+    if sorted(stated_nodes(cell)) != sorted(levels):
+        raise BenchError(f"the state nodes of {cell} changed")
+    return [f".ic v({instance}.{node})={'{vdd}' if level else '0'}" for node, level in levels.items()]
+
+
+def clock_receiver_state(instance=CLOCK_RECEIVER[0]):
+    _, cell, levels = CLOCK_RECEIVER
+    return "\n".join(state_lines(instance, cell, levels))
+
+
 def start_state(pad_mean):
-    """Divider and switch states, and clk_rx's threshold filter at the clock pad's mean.
+    """Divider and switch states, and the clock pad and clk_rx's threshold filter at the pad's mean.
 
     Started from 0 V, the filter gives the first forwarded edges as runts that div2 may or may not
-    count, which moves every tree bit by two edges; from the pad's mean every edge gives a whole
-    ck pulse, so the tree counts them from the start as the model does."""
+    count, which moves every tree bit by two edges. With the pad and the filter at the pad's mean
+    in the operating point, clk_rx's coupling capacitors also start charged as they run, so every
+    edge gives a whole ck pulse and the tree counts them from the start as the model does."""
     lines = []
     for instance, (cell, levels) in START_STATES.items():
-        if sorted(stated_nodes(cell)) != sorted(levels):
-            raise BenchError(f"the state nodes of {cell} changed")
-        for node, level in levels.items():
-            value = "{vdd}" if level else "0"
-            lines.append(f".ic v({instance}.{node})={value}")
-    lines.append(f".ic v({CLOCK_FILTER})={pad_mean:.6g}")
+        lines += state_lines(instance, cell, levels)
+    lines.append(f".ic v({CLOCK_PAD})={pad_mean:.6g} v({CLOCK_FILTER})={pad_mean:.6g}")
+    lines.append(clock_receiver_state())
     return "\n".join(lines)
 
 
@@ -300,11 +326,11 @@ def run_block_deck(env, relative, figures):
     name = path.stem
     output, _ = run_ngspice(env, name, text)
     values = {"output": output}
+    printed = printed_values(output, figures)
     for wanted in figures:
-        found = re.findall(rf"^{wanted}\s*=\s*(\S+)", output, re.MULTILINE)
-        if not found:
+        if wanted not in printed:
             raise BenchError(f"{relative} printed no {wanted}")
-        values[wanted] = float(found[-1])
+        values[wanted] = printed[wanted]
     return values
 
 
@@ -338,8 +364,7 @@ def align_offsets(env, parameter_file):
     (env["dir"] / "model_offsets.log").write_text(result.stdout + result.stderr)
 
     # an offset that never aligns is a figure, the length of its run; a model that stops is a failure
-    values = {key: float(value)
-              for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    values = printed_values(result.stdout)
     names = ("offsets_aligned", "align_word_clocks", "deskew_word_clocks")
     missing = [name for name in names if name not in values]
     if missing or result.returncode not in (0, 1):
@@ -376,8 +401,7 @@ def trained_state(env, parameter_file):
     (env["dir"] / "model_lane.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("the model's lane case failed: " + (result.stderr.strip() or result.stdout[-400:]))
-    values = {key: float(value)
-              for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    values = printed_values(result.stdout)
     wanted = ("up", "deskew_code", "slips", "swap", "half", "word_clk_parity", "eye_height_mv",
               "eye_width_ui", "align_word_clocks")
     missing = [name for name in wanted if name not in values]
@@ -484,8 +508,7 @@ def lane_words(env, parameter_file, strobes, bits_file, start, code, *choice):
     (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("lane_words failed: " + result.stderr.strip())
-    return {key: float(value)
-            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    return printed_values(result.stdout)
 
 
 def compare_prbs(env, time, column, stop):

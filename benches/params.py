@@ -21,7 +21,7 @@ CROSSTALK_PERIODS = 4
 DRIFT_TEMP = 10.0
 DRIFT_VDD = 0.02
 CLOCK_START = -0.45e-9
-CLOCK_STOP = 11.5e-9
+CLOCK_STOP = 15.5e-9
 # the off units of the deskew line float, and at code 0 the line still creeps by a few ps at
 # the end of these runs; the creep is common to both runs of each difference
 CLOCK_CREEP = 10e-12
@@ -156,15 +156,16 @@ def levels_deck(bench, env):
 {bench.preamble(env)}
 {transmitter(bench, "dc 0", "dc 0")}
 xchannel tx_d tx_c pad_d pad_c 0 package_pair
+vdd_rx vdd_rx 0 {{vdd}}
 vddq_rx vddq_rx 0 {{vddq}}
-xterm_d pad_d 0 rx_term
-xterm_c pad_c 0 rx_term
+xterm_d pad_d vdd_rx 0 rx_term
+xterm_c pad_c vdd_rx 0 rx_term
 xvref vddq_rx vref 0 vref_div
 
 * termination against a 50 ohm source
 vprobe probe_src 0 dc 1
 rprobe probe_src probe 50
-xterm_probe probe 0 rx_term
+xterm_probe probe vdd_rx 0 rx_term
 
 .control
 op
@@ -186,6 +187,21 @@ quit
 """
 
 
+def receiving_die(supply):
+    """Termination, vref and clk_rx on the receiving die, with the wire on both pads."""
+    return f"""* receiving die: termination, vref, and the loads on both pads
+vdd_rx vdd_rx 0 {supply}
+vddq_rx vddq_rx 0 {{vddq}}
+xterm_d pad_d vdd_rx 0 rx_term
+xterm_c pad_c vdd_rx 0 rx_term
+xvref vddq_rx vref 0 vref_div
+xclkrx pad_c ckr vdd_rx 0 clk_rx
+cw_pad_d pad_d 0 15f
+cw_pad_c pad_c 0 10f
+cw_vref vref 0 15f
+cw_ckr ckr 0 5f"""
+
+
 def channel_deck(bench, env, name, data_levels, stop, saves):
     vdd = env["vdd"]
     data = steps([(bench.START + index * bench.UI, vdd * level)
@@ -197,18 +213,8 @@ def channel_deck(bench, env, name, data_levels, stop, saves):
 {transmitter(bench, data, clock)}
 xchannel tx_d tx_c pad_d pad_c 0 package_pair
 
-* receiving die: termination, vref, and the loads on both pads
-vdd_rx vdd_rx 0 {{vdd}}
-vddq_rx vddq_rx 0 {{vddq}}
-xterm_d pad_d 0 rx_term
-xterm_c pad_c 0 rx_term
-xvref vddq_rx vref 0 vref_div
-xclkrx pad_c ckr vdd_rx 0 clk_rx
-{inverter("line_in", "ckr", "line_s0", "vdd_rx", 0.84, 1.9)}cw_pad_d pad_d 0 15f
-cw_pad_c pad_c 0 10f
-cw_vref vref 0 15f
-cw_ckr ckr 0 5f
-cw_line_s0 line_s0 0 1.5f
+{receiving_die("{vdd}")}
+{inverter("line_in", "ckr", "line_s0", "vdd_rx", 0.84, 1.9)}cw_line_s0 line_s0 0 1.5f
 
 * slicers held in reset, so that their kickback stays out of the channel response
 {hold}
@@ -264,22 +270,14 @@ def clock_deck(bench, env, name, codes, temp, vdd_rx, reference, stop):
 {transmitter(bench, "dc 0", clock)}
 xchannel tx_d tx_c pad_d pad_c 0 package_pair
 
-* receiving die
-vdd_rx vdd_rx 0 {{vdd_rx}}
-vddq_rx vddq_rx 0 {{vddq}}
-xterm_d pad_d 0 rx_term
-xterm_c pad_c 0 rx_term
-xvref vddq_rx vref 0 vref_div
-xclkrx pad_c ckr vdd_rx 0 clk_rx
-cw_pad_d pad_d 0 15f
-cw_pad_c pad_c 0 10f
-cw_vref vref 0 15f
-cw_ckr ckr 0 5f
+{receiving_die("{vdd_rx}")}
 {chr(10).join(tails)}
 
-* the threshold filter of clk_rx starts where it settles, and the clock starts at once,
-* so that the filter has no idle time to droop and the edges settle within a few periods
-.ic v(xclkrx.ref)={reference:.6g}
+* the clock pad and the threshold filter of clk_rx start at the pad's mean, so that the filter
+* and the coupling capacitors behind the input pair start charged as they run, and the clock
+* starts at once, so that the filter has no idle time to droop
+.ic v(pad_c)={reference:.6g} v(xclkrx.ref)={reference:.6g}
+{bench.clock_receiver_state("xclkrx")}
 {chr(10).join(states)}
 
 * with the filter held off its dc value the operating point can fail to converge at the cold
@@ -310,7 +308,7 @@ cw_ckb ckb 0 20f
 * data at the pad through 50 ohm, with the termination and the package's pad capacitance
 vdat dat_src 0 {data}
 rdat dat_src pad_d 50
-xterm pad_d 0 rx_term
+xterm pad_d vdd_rx 0 rx_term
 cpad pad_d 0 150f
 cw_pad_d pad_d 0 15f
 xvref vddq_rx vref 0 vref_div
@@ -369,7 +367,7 @@ def receiver_deck(bench, env, name, data, stop, saves, pad_mean):
 {transmitter(bench, "dc 0", clock)}
 * the package's data line ends in a termination of its own
 xchannel tx_d tx_c pad_dx pad_c 0 package_pair
-xterm_dx pad_dx 0 rx_term
+xterm_dx pad_dx vdd_rx 0 rx_term
 
 vdd_rx vdd_rx 0 {{vdd}}
 vddq_rx vddq_rx 0 {{vddq}}
@@ -593,6 +591,9 @@ def pad_edges(bench, time, pad, middle, start):
     pairs = []
     for direction, parity in ((+1, 1), (-1, 0)):
         for crossing in bench.crossings(time, pad, middle, direction):
+            # the pad leaves its start state at its mean within a few ps, before any source edge
+            if crossing < start + bench.UI:
+                continue
             n = int(np.floor((crossing - start) / bench.UI))
             if n % 2 != parity:
                 raise MeasureError(f"pad crossing at {crossing * 1e9:.3f} ns has the wrong direction")

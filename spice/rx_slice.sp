@@ -5,8 +5,8 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq vdd vss
 
 * termination and threshold
-xterm_d pad_d vss rx_term
-xterm_c pad_c vss rx_term
+xterm_d pad_d vdd vss rx_term
+xterm_c pad_c vdd vss rx_term
 xvref vddq vref vss vref_div
 
 * forwarded clock path

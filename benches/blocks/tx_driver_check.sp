@@ -28,8 +28,8 @@ vpad pad pkg_d 0
 xpkg pkg_d pkg_c rx_d rx_c 0 package_pair
 rquiet pkg_c 0 50
 vterm rx_d rx_t 0
-xterm rx_t 0 rx_term
-xterm_c rx_c 0 rx_term
+xterm rx_t vdd 0 rx_term
+xterm_c rx_c vdd 0 rx_term
 
 .control
 * dc levels with din held low, then high

@@ -25,8 +25,8 @@ xdrv din en0 en1 en2 en3 en4 en5 en6 en7 pad vddq vdd 0 tx_driver
 .include $ROOT/benches/package_trace.sp
 xpkg pad pkg_c rx_d rx_c 0 package_pair
 rquiet pkg_c 0 50
-xterm rx_d 0 rx_term
-xterm_c rx_c 0 rx_term
+xterm rx_d vdd 0 rx_term
+xterm_c rx_c vdd 0 rx_term
 
 * device under test
 xdut vddq vref 0 vref_div

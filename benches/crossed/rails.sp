@@ -35,8 +35,8 @@ xtx din ckin en0 en1 en2 en3 en4 en5 en6 en7 tx_d tx_c vddq_tx vdd_tx 0 tx_slice
 xpkg tx_d tx_c pad_d pad_c 0 package_pair
 
 * termination and threshold as in rx_slice
-xterm_d pad_d 0 rx_term
-xterm_c pad_c 0 rx_term
+xterm_d pad_d vdd_rx 0 rx_term
+xterm_c pad_c vdd_rx 0 rx_term
 xvref vddq_rx vref 0 vref_div
 cw_pad_d pad_d 0 15f
 cw_pad_c pad_c 0 10f
