@@ -361,7 +361,10 @@ rskp skp_src skp 200
 
 
 def receiver_deck(bench, env, name, data, stop, saves, pad_mean):
-    clock = steps(clock_changes(bench, stop), 0.0, bench.SOURCE_EDGE)
+    lead_start = bench.START - bench.LEAD_PERIODS * bench.CLOCK_PERIOD
+    clock = steps([(when + bench.LEAD, level) for when, level in clock_changes(bench, stop, lead_start)],
+                  0.0, bench.SOURCE_EDGE)
+    data = bench.delayed(data, bench.LEAD)
     return f"""robslip receiver from the lane's start state at {env['SIGNOFF_CORNER']}
 {bench.preamble(env)}
 {transmitter(bench, "dc 0", clock)}
@@ -386,7 +389,7 @@ xrx pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
 
 {bench.start_state(pad_mean)}
 
-{control(saves, stop, f"{name}.dat")}"""
+{control(saves, bench.LEAD + stop, f"{name}.dat")}"""
 
 
 # demux12 capture window, found by bisection inside one ngspice run
@@ -526,8 +529,10 @@ def printed(output, names):
     return values
 
 
-def columns(bench, path, names):
+def columns(bench, path, names, led=False):
     data = bench.read_columns(path, len(names) + 1)
+    if led:
+        data = bench.led_columns(data)
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
@@ -880,7 +885,10 @@ TREE_SEEN = {"stream": 1.5e-9, "stage": 4e-9, "q0": 8.5e-9}
 
 
 def tree_window(bench, sample, stop, seen):
-    return [n for n in range(8, 400) if bench.START + TREE_SETTLED <= sample(n) <= stop - seen]
+    # a UI inside the settled clock, since the edge map takes ck crossings from START +
+    # TREE_SETTLED and the sampling instant lies an aperture after its crossing
+    return [n for n in range(8, 400)
+            if bench.START + TREE_SETTLED + bench.UI <= sample(n) <= stop - seen]
 
 
 def covers(pattern, windows):
@@ -991,13 +999,13 @@ RECEIVER_SAVES = (["v(pad_c)", "v(xrx.ck)", "v(xrx.even_l)", "v(xrx.even)", "v(x
                    "v(xrx.eb)", "v(xrx.oa)", "v(xrx.ob)", "v(ck4)"] + [f"v(q{bit})" for bit in range(8)])
 
 
-def simulate(bench, env, name, text, names):
+def simulate(bench, env, name, text, names, led=False):
     output, _ = bench.run_ngspice(env, name, text)
     if re.search(r"source stepping failed|transient op failed", output, re.IGNORECASE):
         raise MeasureError(f"the operating point of {name} did not converge")
     if names is None:
         return output
-    time, wave = columns(bench, env["dir"] / f"{name}.dat", names)
+    time, wave = columns(bench, env["dir"] / f"{name}.dat", names, led)
     return output, time, wave
 
 
@@ -1146,7 +1154,8 @@ def receiver(bench, env, levels, clock, slicer, needed):
     data = bit_source(bench, levels_by_edge, sample, levels["termination_gain"], bench.SOURCE_EDGE)
     pad_mean = (levels["pad_d_low"] + levels["pad_d_high"]) / 2
     _, time, wave = simulate(bench, env, "receiver", receiver_deck(bench, env, "receiver", data, stop,
-                                                                   RECEIVER_SAVES, pad_mean), RECEIVER_SAVES)
+                                                                   RECEIVER_SAVES, pad_mean), RECEIVER_SAVES,
+                           led=True)
     result = receiver_results(bench, time, wave, vdd, pattern, clock, needed, stop)
     result["seed"] = seed
     return result

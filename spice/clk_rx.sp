@@ -13,7 +13,7 @@ xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrb pbias vss vss sky130_fd_pr__res_high_po w=0.5 l=36
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20 fingers of the reference at l 0.5, so 430 uA at typical
-* the tail sits 0.57 V lower in vds than the diode, which costs 4.5% of the ratio (19.1 at typical, 18.9 to 19.3 over corners)
+* the tail sits about 0.6 V lower in vds than the diode, which costs about 6% of the ratio (18.8 at typical, 18.7 to 19.0 over corners)
 xpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * input pair
