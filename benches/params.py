@@ -885,10 +885,7 @@ TREE_SEEN = {"stream": 1.5e-9, "stage": 4e-9, "q0": 8.5e-9}
 
 
 def tree_window(bench, sample, stop, seen):
-    # a UI inside the settled clock, since the edge map takes ck crossings from START +
-    # TREE_SETTLED and the sampling instant lies an aperture after its crossing
-    return [n for n in range(8, 400)
-            if bench.START + TREE_SETTLED + bench.UI <= sample(n) <= stop - seen]
+    return [n for n in range(8, 400) if bench.START + TREE_SETTLED <= sample(n) <= stop - seen]
 
 
 def covers(pattern, windows):
@@ -1162,8 +1159,10 @@ def receiver(bench, env, levels, clock, slicer, needed):
 
 
 def receiver_results(bench, time, wave, vdd, pattern, clock, needed, stop):
+    # the edge map starts a UI early, since each sampling instant of the pattern's windows lies an
+    # aperture after its ck crossing
     settled = bench.START + TREE_SETTLED
-    edges = edge_map(bench, time, wave["v(xrx.ck)"], vdd, clock, settled)
+    edges = edge_map(bench, time, wave["v(xrx.ck)"], vdd, clock, settled - bench.UI)
 
     # shortest phase of ck from the start, where the dividers may count a runt or not
     phases = np.diff(np.sort(np.concatenate([bench.crossings(time, wave["v(xrx.ck)"], vdd / 2, +1),
