@@ -100,8 +100,13 @@ Results
 -------
 
 All figures are from schematic netlists, from the runs of ``benches/crossed.py`` made for this
-page. A full run of every crossing and deck takes about 5,000 CPU seconds. Figures printed for
-information only are left out here and are kept in ``build/crossed/results.csv``.
+page. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
+alone (``--deck tx_driver_check vref_check`` and ``--deck rails``), made with the six-leg rx_term
+described in ``doc/notes/vref_div-crossed-passives.md``. The ``clk_rx_duty`` and
+``clk_rx_check`` rows are from a run of those two decks at the four crossings on commit 22cb515,
+with the coupled clk_rx and the six-leg rx_term. The other decks use neither block. A full
+run of every crossing and deck takes about 5,000 CPU seconds. Figures printed for information only
+are left out here and are kept in ``build/crossed/results.csv``.
 
 =====================  ===============  ====================  ========  =====================  ========  ======
 Crossing               Deck             Figure                Value     Limit                  Margin    Result
@@ -110,101 +115,99 @@ ss_cold                skip             slip_ui               2.001     1.95 to 
 ss_cold                skip             min_pulse_ns          0.9822    >= 0.4                 0.5822    pass
 ss_cold                skip             skips_missed          0         = 0 (target)           0         pass
 ss_cold                slicer           offset_mv             0.1172    within ±25             24.88     pass
-ss_cold                clk_rx_duty      duty_error_pct        -7.773    within ±2 (target)     -5.773    FAIL
-ss_cold                clk_rx_duty      duty_error_ck_pct     --        none                   --        void
+ss_cold                clk_rx_duty      duty_error_pct        1.797     within ±2 (target)     0.2029    pass
 ss_cold                deskew_codes     delay_step_ps         28.3      <= 30                  1.7       pass
 ss_cold                deskew_codes     delay_range_ps        2519      >= 500                 2019      pass
 ss_cold                deskew_codes     code_hold_margin_ps   888.3     >= 0 (target)          888.3     pass
 ss_cold                deskew_codes     nonmonotonic_codes    0         = 0 (target)           0         pass
 ss_cold                deskew_carry     phase_loss_ps         75.89     <= 30 (target)         -45.89    FAIL
-ss_cold                clk_rx_check     duty_error_pct        -9.017    within ±2 (target)     -7.017    FAIL
-ss_cold                clk_rx_check     duty_error_small_pct  -8.207    within ±2 (target)     -6.207    FAIL
-ss_cold                clk_rx_check     duty_error_large_pct  -10.27    within ±2 (target)     -8.275    FAIL
+ss_cold                clk_rx_check     duty_error_pct        1.345     within ±2 (target)     0.655     pass
+ss_cold                clk_rx_check     duty_error_small_pct  2.195     within ±2 (target)     -0.1945   FAIL
+ss_cold                clk_rx_check     duty_error_large_pct  0.681     within ±2 (target)     1.319     pass
 ss_cold                tree_check       wrong_bits            0         = 0 (target)           0         pass
-ss_cold                tx_driver_check  rout_ohm              55.1      45 to 55 (target)      -0.1013   FAIL
-ss_cold                tx_driver_check  rout_to_rterm_pct     -0.6484   within ±10 (target)    9.352     pass
-ss_cold                vref_check       vref_error_mv         0.2567    within ±5 (target)     4.743     pass
+ss_cold                tx_driver_check  rout_ohm              55.1      45 to 55 (target)      -0.099    FAIL
+ss_cold                tx_driver_check  rout_to_rterm_pct     1.533     within ±10 (target)    8.467     pass
+ss_cold                vref_check       vref_error_mv         1.546     within ±5 (target)     3.454     pass
 ff_hot_low             skip             slip_ui               2.001     1.95 to 2.05           0.04946   pass
 ff_hot_low             skip             min_pulse_ns          0.9864    >= 0.4                 0.5864    pass
 ff_hot_low             skip             skips_missed          0         = 0 (target)           0         pass
 ff_hot_low             slicer           offset_mv             -0.8203   within ±25             24.18     pass
-ff_hot_low             clk_rx_duty      duty_error_pct        3.174     within ±2 (target)     -1.174    FAIL
-ff_hot_low             clk_rx_duty      duty_error_ck_pct     --        none                   --        void
+ff_hot_low             clk_rx_duty      duty_error_pct        -0.416    within ±2 (target)     1.584     pass
 ff_hot_low             deskew_codes     delay_step_ps         11.6      <= 30                  18.4      pass
 ff_hot_low             deskew_codes     delay_range_ps        1091      >= 500                 591       pass
 ff_hot_low             deskew_codes     code_hold_margin_ps   2680      >= 0 (target)          2680      pass
 ff_hot_low             deskew_codes     nonmonotonic_codes    0         = 0 (target)           0         pass
 ff_hot_low             deskew_carry     phase_loss_ps         36.2      <= 30 (target)         -6.2      FAIL
-ff_hot_low             clk_rx_check     duty_error_pct        2.59      within ±2 (target)     -0.59     FAIL
-ff_hot_low             clk_rx_check     duty_error_small_pct  3.005     within ±2 (target)     -1.005    FAIL
-ff_hot_low             clk_rx_check     duty_error_large_pct  2.237     within ±2 (target)     -0.237    FAIL
+ff_hot_low             clk_rx_check     duty_error_pct        -0.121    within ±2 (target)     1.879     pass
+ff_hot_low             clk_rx_check     duty_error_small_pct  0.043     within ±2 (target)     1.957     pass
+ff_hot_low             clk_rx_check     duty_error_large_pct  -0.223    within ±2 (target)     1.777     pass
 ff_hot_low             tree_check       wrong_bits            0         = 0 (target)           0         pass
-ff_hot_low             tx_driver_check  rout_ohm              47.41     45 to 55 (target)      2.41      pass
-ff_hot_low             tx_driver_check  rout_to_rterm_pct     6.434     within ±10 (target)    3.566     pass
-ff_hot_low             vref_check       vref_error_mv         4.447     within ±5 (target)     0.5532    pass
+ff_hot_low             tx_driver_check  rout_ohm              47.42     45 to 55 (target)      2.415     pass
+ff_hot_low             tx_driver_check  rout_to_rterm_pct     0.77      within ±10 (target)    9.23      pass
+ff_hot_low             vref_check       vref_error_mv         1.202     within ±5 (target)     3.798     pass
 ff_passives_high       skip             slip_ui               2.001     1.95 to 2.05           0.04939   pass
 ff_passives_high       skip             min_pulse_ns          0.9888    >= 0.4                 0.5888    pass
 ff_passives_high       skip             skips_missed          0         = 0 (target)           0         pass
 ff_passives_high       slicer           offset_mv             0.4297    within ±25             24.57     pass
-ff_passives_high       clk_rx_duty      duty_error_pct        1.686     within ±2 (target)     0.3139    pass
+ff_passives_high       clk_rx_duty      duty_error_pct        -0.07575  within ±2 (target)     1.924     pass
 ff_passives_high       deskew_codes     delay_step_ps         15.4      <= 30                  14.6      pass
 ff_passives_high       deskew_codes     delay_range_ps        1514      >= 500                 1014      pass
 ff_passives_high       deskew_codes     code_hold_margin_ps   2467      >= 0 (target)          2467      pass
 ff_passives_high       deskew_codes     nonmonotonic_codes    0         = 0 (target)           0         pass
 ff_passives_high       deskew_carry     phase_loss_ps         49        <= 30 (target)         -19       FAIL
-ff_passives_high       clk_rx_check     duty_error_pct        0.8155    within ±2 (target)     1.185     pass
-ff_passives_high       clk_rx_check     duty_error_small_pct  1.529     within ±2 (target)     0.471     pass
-ff_passives_high       clk_rx_check     duty_error_large_pct  0.1505    within ±2 (target)     1.85      pass
+ff_passives_high       clk_rx_check     duty_error_pct        -0.9415   within ±2 (target)     1.058     pass
+ff_passives_high       clk_rx_check     duty_error_small_pct  -0.406    within ±2 (target)     1.594     pass
+ff_passives_high       clk_rx_check     duty_error_large_pct  -1.33     within ±2 (target)     0.6705    pass
 ff_passives_high       tree_check       wrong_bits            0         = 0 (target)           0         pass
 ff_passives_high       tx_driver_check  rout_ohm              50.92     45 to 55 (target)      4.079     pass
-ff_passives_high       tx_driver_check  rout_to_rterm_pct     -8.521    within ±10 (target)    1.479     pass
-ff_passives_high       vref_check       vref_error_mv         -5.073    within ±5 (target)     -0.07308  FAIL
+ff_passives_high       tx_driver_check  rout_to_rterm_pct     -2.686    within ±10 (target)    7.314     pass
+ff_passives_high       vref_check       vref_error_mv         -1.018    within ±5 (target)     3.982     pass
 ss_passives_low        skip             slip_ui               2.001     1.95 to 2.05           0.04928   pass
 ss_passives_low        skip             min_pulse_ns          0.978     >= 0.4                 0.578     pass
 ss_passives_low        skip             skips_missed          0         = 0 (target)           0         pass
 ss_passives_low        slicer           offset_mv             0.4297    within ±25             24.57     pass
-ss_passives_low        clk_rx_duty      duty_error_pct        -0.09988  within ±2 (target)     1.9       pass
+ss_passives_low        clk_rx_duty      duty_error_pct        -0.1144   within ±2 (target)     1.886     pass
 ss_passives_low        deskew_codes     delay_step_ps         15.6      <= 30                  14.4      pass
 ss_passives_low        deskew_codes     delay_range_ps        1432      >= 500                 932.2     pass
 ss_passives_low        deskew_codes     code_hold_margin_ps   1945      >= 0 (target)          1945      pass
 ss_passives_low        deskew_codes     nonmonotonic_codes    0         = 0 (target)           0         pass
 ss_passives_low        deskew_carry     phase_loss_ps         37.98     <= 30 (target)         -7.98     FAIL
-ss_passives_low        clk_rx_check     duty_error_pct        -0.647    within ±2 (target)     1.353     pass
-ss_passives_low        clk_rx_check     duty_error_small_pct  -0.626    within ±2 (target)     1.374     pass
-ss_passives_low        clk_rx_check     duty_error_large_pct  -0.833    within ±2 (target)     1.167     pass
+ss_passives_low        clk_rx_check     duty_error_pct        -0.053    within ±2 (target)     1.947     pass
+ss_passives_low        clk_rx_check     duty_error_small_pct  0.201     within ±2 (target)     1.799     pass
+ss_passives_low        clk_rx_check     duty_error_large_pct  -0.274    within ±2 (target)     1.726     pass
 ss_passives_low        tree_check       wrong_bits            0         = 0 (target)           0         pass
-ss_passives_low        tx_driver_check  rout_ohm              49        45 to 55 (target)      3.997     pass
-ss_passives_low        tx_driver_check  rout_to_rterm_pct     10.4      within ±10 (target)    -0.3984   FAIL
-ss_passives_low        vref_check       vref_error_mv         6.59      within ±5 (target)     -1.59     FAIL
-rails_typical_equal    rails            threshold_error_mv    0.5195    within ±5 (target)     4.48      pass
-rails_typical_tx_low   rails            threshold_error_mv    12.63     within ±17.5 (budget)  4.871     pass
-rails_typical_tx_high  rails            threshold_error_mv    -11.51    within ±17.5 (budget)  5.988     pass
-rails_slow_equal       rails            threshold_error_mv    2.861     within ±5 (target)     2.139     pass
-rails_slow_tx_low      rails            threshold_error_mv    15.36     within ±17.5 (budget)  2.139     pass
-rails_slow_tx_high     rails            threshold_error_mv    -8.092    within ±17.5 (budget)  9.408     pass
-rails_fast_equal       rails            threshold_error_mv    -2.99     within ±5 (target)     2.01      pass
-rails_fast_tx_low      rails            threshold_error_mv    9.356     within ±17.5 (budget)  8.144     pass
-rails_fast_tx_high     rails            threshold_error_mv    -15.49    within ±17.5 (budget)  2.01      pass
+ss_passives_low        tx_driver_check  rout_ohm              49.02     45 to 55 (target)      4.017     pass
+ss_passives_low        tx_driver_check  rout_to_rterm_pct     -0.4782   within ±10 (target)    9.522     pass
+ss_passives_low        vref_check       vref_error_mv         0.4378    within ±5 (target)     4.562     pass
+rails_typical_equal    rails            threshold_error_mv    0.1935    within ±5 (target)     4.806     pass
+rails_typical_tx_low   rails            threshold_error_mv    12.34     within ±17.5 (budget)  5.165     pass
+rails_typical_tx_high  rails            threshold_error_mv    -11.87    within ±17.5 (budget)  5.628     pass
+rails_slow_equal       rails            threshold_error_mv    0.5364    within ±5 (target)     4.464     pass
+rails_slow_tx_low      rails            threshold_error_mv    13.04     within ±17.5 (budget)  4.464     pass
+rails_slow_tx_high     rails            threshold_error_mv    -10.7     within ±17.5 (budget)  6.797     pass
+rails_fast_equal       rails            threshold_error_mv    -1.361    within ±5 (target)     3.639     pass
+rails_fast_tx_low      rails            threshold_error_mv    10.85     within ±17.5 (budget)  6.648     pass
+rails_fast_tx_high     rails            threshold_error_mv    -13.86    within ±17.5 (budget)  3.639     pass
 =====================  ===============  ====================  ========  =====================  ========  ======
 
 Threshold with the rails apart
 ------------------------------
 
 The threshold moves by the difference of the two rails divided by four, as the plan expects. The
-shift from the equal-rails case is 12.1 mV and -12.0 mV at typical, 12.5 mV and -11.0 mV at slow,
-and 12.4 mV and -12.5 mV at fast. With the error of equal rails added, the worst case is
--15.5 mV at fast with the sending die at 0.525 V, inside the 17.5 mV that the budget holds.
+shift from the equal-rails case is 12.1 mV and -12.1 mV at typical, 12.5 mV and -11.2 mV at slow,
+and 12.2 mV and -12.5 mV at fast. With the error of equal rails added, the worst case is
+-13.9 mV at fast with the sending die at 0.525 V, inside the 17.5 mV that the budget holds.
 
 Failures
 --------
 
-**clk_rx duty cycle (ss_cold, ff_hot_low).** At ss_cold ``clk_rx_check`` gives -9.0% (-8.2% and
--10.3% at the small and large swing) and ``clk_rx_duty`` -7.8% at the clk_rx output, against 2%.
-At ff_hot_low the figures are +2.6% (+3.0%, +2.2%) and +3.2%. The locked slow and fast corners
-give -1.0% and +0.9% through this script. At the cold end the tail current of the input pair
-falls to about half of its typical value. The failure also shows at tt at -40 C (-2.8%), so it is
-set by temperature and supply rather than by the passives. The runs and the cause are in
-``doc/notes/clk_rx-crossed-corners.md``.
+**clk_rx duty cycle (ss_cold, ff_hot_low), mended.** The first cut of clk_rx gave -9.0% at
+ss_cold and +2.6% at ff_hot_low in ``clk_rx_check``, against 2%, because its tail current fell to
+about half at the cold end (``doc/notes/clk_rx-crossed-corners.md``). The redesign for mismatch
+couples the pair into self-biased inverters, so the duty cycle no longer follows the tail current.
+It gives 1.8% at ss_cold in ``clk_rx_duty`` and is within 1.4% at every other crossing and swing,
+except the pad swing 20% below nominal at ss_cold, 2.2%. That case is a swing margin on top of a
+crossing, and at the same crossing the clock reaches ck at -0.7%.
 
 **Deskew line phase loss (every crossing).** ``deskew_carry`` loses 76 ps of a clock phase at
 ss_cold, 36 ps at ff_hot_low, 49 ps at ff_passives_high and 38 ps at ss_passives_low, against
@@ -212,16 +215,19 @@ ss_cold, 36 ps at ff_hot_low, 49 ps at ff_passives_high and 38 ps at ss_passives
 ``doc/notes/deskew_line-carry.md`` records a loss of 58 ps, and it is listed in
 ``signoff/pending`` as ``deskew_carry``. ss_cold is the worst case found so far.
 
-**vref against mid-swing (ff_passives_high, ss_passives_low).** ``vref_check`` gives -5.07 mV at
-ff_passives_high and +6.59 mV at ss_passives_low, against 5 mV. The driver is 8.5% below and
-10.4% above the termination there, the latter also missing the 10% tracking target by 0.4%. The
-driver's NMOS and its poly move apart when process and passives cross.
-``doc/notes/vref_div-crossed-passives.md`` gives the cause and the options.
+**vref against mid-swing (ff_passives_high, ss_passives_low), mended.** With a termination of
+res_high_po alone, ``vref_check`` gave -5.07 mV at ff_passives_high and +6.59 mV at
+ss_passives_low, against 5 mV, and the driver was 10.4% above the termination at
+ss_passives_low. The driver's NMOS and its poly move apart when process and passives cross. Each
+rx_term leg now carries an always-on NMOS under its poly, as the driver legs do, and vref stays
+within 1.6 mV of mid-swing and the driver within 3.6% of the termination at every crossing and
+locked corner. ``doc/notes/vref_div-crossed-passives.md`` gives the cause, the fix and the figures
+before and after.
 
 **Driver impedance against 50 ohm (ss_cold).** ``tx_driver_check`` gives 55.1 ohm, 0.1 ohm over
 the 55 ohm target. The driver is built to track the termination rather than a fixed 50 ohm, and
 through this script the locked slow and fast corners give 61.1 ohm and 39.6 ohm, so the 50 ohm
-target holds at typical only. Against the termination (55.5 ohm) it is within 0.7%.
+target holds at typical only. Against the termination (54.3 ohm) it is 1.5% high.
 
 No specification row failed at a crossing. ``delay_step_ps`` at ss_cold (28.3 ps) has the least
 margin, 1.7 ps.
@@ -233,9 +239,9 @@ No short deck prints the capture margins of the tree. Taken as in ``doc/timing.r
 crossing's own ``slicer_check``, ``tree_check`` and ``skip`` runs, the first stage keeps at least
 0.455 ns of setup and 0.274 ns of hold at every crossing (ss_cold 0.455 and 0.305,
 ff_hot_low 0.524 and 0.326, ff_passives_high 0.502 and 0.390, ss_passives_low 0.513 and 0.274).
-This arithmetic takes the falling edge of ck at half a period. At ss_cold the clk_rx duty-cycle
-error would move that edge about 80 ps earlier and take the hold margin to about 0.23 ns, which
-still exceeds 150 ps. The receiver run of the blocks bench, which measures these margins on the
+This arithmetic takes the falling edge of ck at half a period. The largest duty-cycle error at ck
+over the crossings, -1.7% at ss_passives_low in ``clk_rx_duty``, moves that edge 17 ps earlier,
+which leaves 0.257 ns of hold there. The receiver run of the blocks bench, which measures these margins on the
 slice, was not run at the crossings.
 
 Not run
@@ -258,7 +264,7 @@ Clock path drift
 ----------------
 
 Data reaches the slicers straight from the pad, while the clock passes clk_rx, the deskew line
-and clk_buf, about 2.1 ns at typical. The blocks bench measures that path's drift about each
+and clk_buf, about 1.9 ns at typical. The blocks bench measures that path's drift about each
 locked corner from the clock pad's crossing, at codes 0 and 127, and the model interpolates by
 code. The figures below are from the parameter files of ``make params`` (schematic), each named in
 its first line.
@@ -272,26 +278,26 @@ its first line.
      - ps per 10 mV of vdd, code 0
      - ps per 10 mV of vdd, code 127
    * - typical
-     - 0.33
-     - -0.31
-     - -17.8
-     - -33.8
+     - 0.35
+     - -0.24
+     - -16.3
+     - -32.3
    * - slow
-     - 0.09
-     - -1.64
-     - -22.5
-     - -47.9
+     - 0.18
+     - -1.50
+     - -21.0
+     - -46.8
    * - fast
-     - 0.46
-     - 0.23
-     - -13.4
-     - -22.4
+     - 0.57
+     - 0.36
+     - -11.0
+     - -20.3
 
 The supply term dominates. Trained at -40 C and 1.89 V and carried without retraining towards
 105 C and 1.71 V (both moving together over 40 us), the model with the logic (logic bench case
-drift_across_range) first makes errors at 38.3 C and 1.793 V with the typical parameters, at
-58.3 C and 1.768 V with the fast ones, and at 48.6 C and 1.780 V with the slow ones, after 237 to
-277 ps of clock path drift. A trained lane therefore holds for a supply change of about 95 mV
-together with about 80 C, and must be retrained by register beyond that. Deskew
-and alignment take about 2,400 word clocks (19 us). Continuous tracking is the first addition
-beyond the specification and is listed in signoff/pending.
+drift_across_range, parameter files of commit 0bf1058) first makes errors at 58.4 C and 1.768 V
+with the typical parameters, at 60.7 C and 1.765 V with the fast ones, and at 34.7 C and 1.797 V
+with the slow ones, after 242 to 261 ps of clock path drift. A trained lane therefore holds for a
+supply change of about 90 mV together with about 75 C, and must be retrained by register beyond
+that. Deskew and alignment take about 2,400 word clocks (19 us). Continuous tracking is the first
+addition beyond the specification and is listed in signoff/pending.

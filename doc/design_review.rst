@@ -99,9 +99,12 @@ Findings on the plan
        slow, where the clock crosses at 0.7 to 1.4 mV/ps.
      - moderate
      - clk_rx takes its threshold from the clock pad's own mean through a res_high_po and MIM
-       low-pass, with an input pair sized for 4 mV at 3 sigma.
-     - benches/blocks/clk_rx_check.sp at every corner, including a pad swing 20% smaller and
-       larger. The mismatch row is not built yet.
+       low-pass. Its pair is coupled through MIM into self-biased inverters, so the pair's
+       offset and the inverters' threshold mismatch do not move the crossing (the first cut,
+       with a pair sized for 4 mV at 3 sigma, measured 4.8% at 1 sigma).
+     - Project rows clk_rx_duty (nominal, every corner) and clk_rx_duty_mismatch (10 samples,
+       within 2% at 3 sigma) on benches/clk_rx_duty.sp, benches/blocks/clk_rx_check.sp with a
+       pad swing 20% smaller and larger, and the crossed corners in doc/corners.rst.
    * - R11
      - A .noise run of the whole clock path has either no gain or an unbounded one, so the
        jitter figure had no source.
@@ -118,9 +121,11 @@ Findings on the plan
      - Without tracking the driver reaches 75 ohm at slow against a 59.5 ohm termination, which
        moves mid-swing 14 mV away from vref = vddq/4.
      - moderate
-     - Most of each driver leg is res_high_po, so driver and termination move together.
-     - benches/blocks/tx_driver_check.sp and benches/blocks/vref_check.sp at every corner, and
-       the blocks bench prints vref_error_mv at every corner for the model.
+     - Most of each driver leg is res_high_po, so driver and termination move together. Each
+       termination leg carries an always-on NMOS of the same share as the driver legs, so the
+       ratio also holds where the transistors and the passives cross.
+     - benches/blocks/tx_driver_check.sp and benches/blocks/vref_check.sp at every corner and
+       crossing, and the blocks bench prints vref_error_mv at every corner for the model.
    * - R14
      - MIM units of 1 um give a slow to fast delay ratio per code of about 3.1, beyond the 2.8
        that 900 ps at fast and 20 ps at slow allow.

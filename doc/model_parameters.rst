@@ -164,19 +164,21 @@ to 20 ps, and the clock path's delay depends on it: at slow the clock-path run a
 ck edge 13.5 ps later with a 20 ps step than with 10 ps, and 17 ps later than with 5 ps. The
 parameters share this error with the lane.
 
-The threshold filter of clk_rx starts at 0 V with the clock pad low and settles with a time
-constant of about 2.5 ns to about 0.5 mV below the pad's mean (channel_zero, typical). The clock-path
-runs start the filter at the mean found in channel_zero and start the clock at once. Their operating
-point needs a 1 Tohm shunt on every node to converge at the cold corner, which moved the delays by
-under 2 ps in a comparison at fast. At code 0 the off units of the deskew line float, and the
-line's delay still creeps by a few picoseconds at the end of these runs. The creep is shared by
-the runs of each difference.
+The operating point of the clock-path runs holds the clock pad and clk_rx's threshold filter at the
+pad's mean found in channel_zero, and p1 and n1 of clk_rx at a low ck_out, so that the filter and
+the coupling capacitors behind the input pair start at their running charge
+(``doc/notes/clk_rx-coupling-start.md``). The clock starts at once, and the delays are taken from
+the last 4.2 ns of 15.5 ns runs. Their operating point needs a 1 Tohm shunt on every node to
+converge at the cold corner, which moved the delays by under 2 ps in a comparison at fast. At code 0
+the off units of the deskew line float, and the line's delay still creeps by a few picoseconds at
+the end of these runs. The creep is shared by the runs of each difference.
 
-The receiver run starts from the lane's start state, which sets the threshold filter to the data
-pad's mean (``doc/notes/lane-clock-start.md``). The filter droops while the clock source is idle
-before START + 0.5 ns, so the clock delays come from the edges after START + 12 ns. The data moves
-single ck edges there by a few picoseconds, through the slicers' clock loads, and the bench prints
-the largest move.
+The receiver run starts from the lane's start state, with the same clk_rx state at the data pad's
+mean (``doc/notes/lane-clock-start.md``), and leads with four clock periods, as the lane does, so
+that the forwarded clock runs from the first moment. Its clock delays come from the edges after
+START + 12 ns. The data moves single ck edges there by a few picoseconds, through the slicers'
+clock loads, and the bench prints the largest move. The tree measurement picks a phase of PRBS7
+whose toggles fall at least a UI after START + 8 ns, where the edge map of ck begins.
 
 Supply drift dominates. At typical the clock path moves by 18 ps per 10 mV of vdd at code 0 and
 by 34 ps at code 127, against 0.3 ps per degree. Earlier forms of the difference at typical (four
@@ -186,10 +188,10 @@ other and of the final ones, which is the accuracy of these small slopes.
 Results
 -------
 
-The figures below are from one ``make params`` run on the schematic netlists of commit d217035
-with the lane's start state described above, three runs of the blocks bench. That run took the
-clock delays from the edges after START + 17 ns, and a repeat run of the same decks gave the same
-figures. The bench also prints them, under the names in ``benches/params.py``.
+The figures below are from one ``make params`` run on the schematic netlists of commit 0bf1058,
+three runs of the blocks bench, one at each corner in a clone of its own. The files in
+``tests/cases/`` name the run in their first line. The bench also prints these figures, under the
+names in ``benches/params.py``.
 
 .. list-table::
    :header-rows: 1
@@ -200,80 +202,80 @@ figures. The bench also prints them, under the names in ``benches/params.py``.
      - Slow
      - Fast
    * - clock_rise_delay_s (ps)
-     - 2100.8
-     - 3671.0
-     - 1647.8
+     - 1911.1
+     - 3458.3
+     - 1490.1
    * - clock_fall_delay_s (ps)
-     - 2106.0
-     - 3669.0
-     - 1669.4
+     - 1902.0
+     - 3444.7
+     - 1490.6
    * - duty_cycle_error_pct
-     - 0.52
-     - -0.20
-     - 2.16
+     - -0.91
+     - -1.37
+     - 0.06
    * - midswing_v (mV)
-     - 124.5
-     - 115.9
-     - 134.2
+     - 124.8
+     - 118.2
+     - 132.6
    * - vref_v (mV)
      - 125.00
      - 118.75
      - 131.25
    * - vref_error_v (mV)
-     - 0.52
-     - 2.86
-     - -2.99
+     - 0.19
+     - 0.54
+     - -1.36
    * - level_zero_v (mV)
      - -125.0
      - -118.8
-     - -131.2
+     - -131.3
    * - peak of pulse_v (mV)
-     - 218.2
-     - 208.0
-     - 228.1
+     - 219.0
+     - 212.5
+     - 225.1
    * - crosstalk_v, peak to peak (mV)
-     - 3.37
-     - 3.69
-     - 3.03
+     - 3.60
+     - 3.80
+     - 2.95
    * - drift_temp_s_per_c_code0 (ps per C)
-     - 0.33
-     - 0.09
-     - 0.46
+     - 0.35
+     - 0.18
+     - 0.57
    * - drift_temp_s_per_c_code127 (ps per C)
-     - -0.31
-     - -1.64
-     - 0.23
+     - -0.24
+     - -1.50
+     - 0.36
    * - drift_vdd_s_per_v_code0 (ps per 10 mV)
-     - -17.8
-     - -22.5
-     - -13.4
+     - -16.3
+     - -21.0
+     - -11.0
    * - drift_vdd_s_per_v_code127 (ps per 10 mV)
-     - -33.8
-     - -47.9
-     - -22.4
+     - -32.3
+     - -46.8
+     - -20.3
    * - slicer_offset_v (mV)
-     - -0.12
-     - -0.75
      - 0.12
+     - 0.12
+     - 0.25
    * - slicer_aperture_s (ps)
-     - 48.5
-     - 50.9
+     - 48.7
+     - 51.2
      - 39.8
    * - slicer_clk_to_q_s (ps)
-     - 269.0
-     - 326.7
-     - 215.7
+     - 268.8
+     - 324.5
+     - 214.6
    * - slicer_clk_to_q_small_s (ps)
-     - 351.2
-     - 436.2
-     - 275.3
+     - 347.7
+     - 434.2
+     - 275.8
    * - tree_strobe_s (ns)
-     - 20.344
-     - 21.128
-     - 23.742
+     - 20.154
+     - 21.914
+     - 23.585
    * - tree_strobe_edge
      - 21
-     - 19
+     - 21
      - 29
    * - skip_latency_s (ns)
      - 10.03
@@ -284,19 +286,22 @@ figures. The bench also prints them, under the names in ``benches/params.py``.
      - 2.0000
      - 2.0000
    * - tree_latency_s (ns)
-     - 6.02
+     - 6.01
      - 6.37
      - 5.81
 
-At slow the temperature slope at code 127 is negative and five times that at typical, and the
-supply slopes are the largest. The receiver run's clock delays differ from the clock-path runs'
-mean by up to 10 ps (at slow), from the real tree loads, the data and the shunt.
+At slow the temperature slope at code 127 is negative and about six times that at typical, and the
+supply slopes are the largest. In the run of commit d217035 the receiver run's clock delays
+differed from the clock-path runs' mean by up to 10 ps (at slow), from the real tree loads, the data
+and the shunt. That difference was not measured again.
 
 CPU time
 --------
 
 The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
-seconds, shared machine). In the bench they run two at a time beside deskew_codes, which takes
+seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
+receiver run gained its lead of four clock periods. In the ``make params`` run above the bench
+printed blocks_cpu_s = 267, 244 and 312 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
 longer on its own, so they add CPU time but little wall time.
 
 .. list-table::

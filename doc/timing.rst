@@ -6,14 +6,14 @@ both edges of ck4, and the logic on the falling edge of ck4. The first two must 
 150 ps of setup and of hold at every corner, beyond the window that demux12 itself needs. The
 blocks bench measures them at each corner on the schematic and prints the worst of each stage
 (``tree_setup_first_ps``, ``tree_hold_first_ps``, ``tree_setup_second_ps``,
-``tree_hold_second_ps``) and the smallest of the four (``tree_margin_ps``). It says so when
-``tree_margin_ps`` is under 150 ps, but no row holds it yet.
+``tree_hold_second_ps``) and the smallest of the four (``tree_margin_ps``), which the project
+row tree_margin holds at 150 ps.
 
 Measured margins
 ----------------
 
 The figures are from one ``make params`` run (blocks bench at each corner, schematic netlists of
-commit d217035). Each is the worst capture of its stage. The logic's capture is given with no
+commit 0bf1058). Each is the worst capture of its stage. The logic's capture is given with no
 window subtracted.
 
 .. list-table::
@@ -25,36 +25,36 @@ window subtracted.
      - Slow
      - Fast
    * - First stage, setup (ps)
-     - 476
-     - 487
-     - 465
+     - 495
+     - 505
+     - 486
    * - First stage, hold (ps)
-     - 274
-     - 170
-     - 348
+     - 256
+     - 153
+     - 322
    * - Second stage, setup (ps)
-     - 1210
+     - 1212
      - 1242
-     - 1187
+     - 1186
    * - Second stage, hold (ps)
-     - 702
+     - 704
      - 609
-     - 747
+     - 748
    * - tree_margin_ps
-     - 274
-     - 170
-     - 348
+     - 256
+     - 153
+     - 322
    * - Logic on the falling edge of ck4, setup (ps)
-     - 1666
-     - 1575
-     - 1732
+     - 1665
+     - 1572
+     - 1736
    * - Logic on the falling edge of ck4, hold (ps)
-     - 2265
-     - 2344
-     - 2214
+     - 2268
+     - 2343
+     - 2210
 
 Every capture keeps at least the 150 ps that the budget requires at every corner. The smallest
-margin is the hold of the first stage at slow, 170 ps.
+margin is the hold of the first stage at slow, 153 ps.
 
 How they are measured
 ---------------------
@@ -88,37 +88,37 @@ Delays are from the receiver run, windows of demux12 from the capture run, in ps
      - Slow
      - Fast
    * - ck2s rise after the rising edge of ck
-     - 337
+     - 336
      - 435
-     - 265
+     - 266
    * - ck2s fall after the rising edge of ck
-     - 321
-     - 413
-     - 253
+     - 320
+     - 412
+     - 255
    * - Even stream change after the falling edge of ck
-     - 157 to 216
-     - 199 to 280
+     - 156 to 217
+     - 191 to 280
      - 127 to 170
    * - Odd stream change after the falling edge of ck
-     - 237 to 351
-     - 290 to 436
-     - 186 to 275
+     - 235 to 348
+     - 282 to 434
+     - 185 to 276
    * - First-stage outputs change after the rising edge of ck2s
-     - 180 to 246
+     - 181 to 247
      - 244 to 328
-     - 134 to 185
+     - 135 to 186
    * - ck4 rise after the falling edge of ck2s
      - 478
      - 601
-     - 398
+     - 395
    * - ck4 fall after the falling edge of ck2s
-     - 424
+     - 423
      - 545
-     - 340
+     - 338
    * - Tree outputs change after the rising edge of ck4
-     - 214 to 279
-     - 288 to 370
-     - 158 to 208
+     - 214 to 280
+     - 288 to 371
+     - 157 to 208
    * - demux12 setup / hold needed, rising capture
      - 2 / 1
      - 8 / 4
@@ -135,7 +135,9 @@ The tightest capture is the falling-edge capture of the even stream at slow. ck2
 0.41 ns after the rising edge of ck there, less than 0.1 ns before ck falls, while the even stream
 leaves the retiming latch at least 0.2 ns after ck falls and the falling capture of demux12 needs
 0.12 ns of hold. Before the output nand of skip_sel was widened, ck2s fell later and this capture
-kept 148 ps (``doc/notes/tree-first-stage-hold.md``).
+kept 148 ps (``doc/notes/tree-first-stage-hold.md``). With the first cut of clk_rx the capture
+kept 170 ps. The coupled clk_rx is centred on its own output, so the clock reaches ck with a
+duty-cycle error of -1.37% at slow in place of +0.10%, and ck falls about 14 ps earlier.
 
 A skip stretches one low phase of ck2s to 2 ns. The first-stage outputs then change 1 ns later
 than usual, and the next ck4 edge follows the next falling edge of ck2s, so the margins above hold

@@ -96,9 +96,9 @@ Three planted faults, each a patch applied to a copy by signoff, are caught in t
 | Block | File | Function |
 |---|---|---|
 | tx_driver | spice/tx_driver.sp | pre-driver and eight NMOS-over-NMOS legs on vddq, most of each leg res_high_po; the default code (six legs) gives 50 ohm |
-| rx_term | spice/rx_term.sp | five res_high_po units in parallel, 50 ohm to ground |
+| rx_term | spice/rx_term.sp | six legs of one res_high_po unit over an always-on NMOS, as in the driver legs, 50 ohm to ground |
 | vref_div | spice/vref_div.sp | res_high_po 3:1 divider, vref = vddq/4, 7.7 pF of MIM |
-| clk_rx | spice/clk_rx.sp | PMOS-input receiver with its threshold taken from the clock pad's own mean |
+| clk_rx | spice/clk_rx.sp | PMOS pair against the clock pad's own mean, coupled through MIM into self-biased inverters so that offset and threshold mismatch leave the duty cycle |
 | deskew_line | spice/deskew_line.sp | inverter stages loaded by binary groups of identical switched MIM units, 128 codes |
 | clk_buf | spice/clk_buf.sp | complementary clocks with matched edges |
 | strongarm | spice/strongarm.sp | PMOS-input StrongARM, evaluates while clk is low |
@@ -163,6 +163,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` wi
 | lane | benches/lane.py lane | as blocks, then the model's training at this corner and the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
 | blocks | benches/lane.py blocks, benches/params.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks) |
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
+| clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
 | skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |
 | channel | benches/channel.sp | loss_db, fext_db, next_db |

@@ -19,4 +19,13 @@ At the cold end the tail current collapses. An operating point with the pad at i
 
 ## Fix
 
-Not made here. The block is being reworked for its offset under mismatch, and that work must also hold the nominal duty cycle at ss and -40 C with 1.71 V and at ff and 105 C.
+The redesign for mismatch (doc/notes/clk_rx-duty-cycle.md) replaced the pair, its loads and the comparators. Its bias diode and tail run at l 0.5 with the tail 20 fingers of the diode, which gives 18.7 to 19.0 times the reference over the locked corners and 18.3 times (280 uA in the tail) at ss, 1.71 V and -40 C in an operating point with the pad and ref at vddq/4, and the coupling removes the pair's DC balance from the crossing, so the duty cycle no longer follows the tail current. `python3 benches/crossed.py --only ss_cold ff_hot_low ff_passives_high ss_passives_low --deck clk_rx_duty clk_rx_check` (schematic, commit 22cb515, with the six-leg termination) gives:
+
+| Corner | clk_rx_check, nominal / small / large swing (%) | clk_rx_duty at ckr (%) | clk_rx_duty at ck (%) |
+|---|---|---|---|
+| ss, 1.71 V, -40 C, res/cap high | +1.35 / +2.20 / +0.68 | +1.80 | -0.70 |
+| ff, 1.71 V, 105 C, res/cap low | -0.12 / +0.04 / -0.22 | -0.42 | -0.69 |
+| ff, 1.89 V, -40 C, res/cap high | -0.94 / -0.41 / -1.33 | -0.08 | -0.43 |
+| ss, 1.71 V, 105 C, res/cap low | -0.05 / +0.20 / -0.27 | -0.11 | -1.71 |
+
+Every figure is within the 2% target except the pad swing 20% below nominal at ss and -40 C, which is 0.2% over. At its nominal swing that crossing is within 2% at clk_rx's output and -0.7% at ck. In runs with the earlier five-unit termination (same command, --only ss_cold ff_hot_low typical --deck clk_rx_duty), narrowing the output driver's PMOS from 4.5 um to 4 um and 3.5 um brought the nominal figure at ss and -40 C to 1.30% and 0.77%, but moved ck at typical to -1.6% and -2.2%, so 4.5 um was kept.
