@@ -27,30 +27,28 @@ transistor lane then applies the codes that the logic found on the model.
 
 Every figure is either from a transistor-level schematic simulation in ngspice with the SKY130
 models (no layout is extracted yet) or from the model with the logic, as the table says. The
-figures are from `bash .ci/run` on a clean clone of commit a4f42c9 (8 cores, 1914 s for the
-specification's benches), whose verdict was SIGNOFF FAIL: the fast lane counted 3 PRBS7 errors,
-all in its first compared word, because its third trained slip took effect at 40.0 ns, the start
-of the compared bits. The next commit starts the comparison at 50 ns and fails the bench when a
-slip comes within 8 ns of it, and the fast lane figures below are from
-`signoff sim signoff/robslip.toml lane --corner fast` on that commit. The CI run of the final
-commit is the landing run; its wall time is not recorded here.
+figures are from `bash .ci/run` on a clean clone of commit 6493de3 with an empty HOME (8 cores,
+1385 s of wall time in all, 913 s for the specification's benches and 426 s for the faults), whose
+verdict was SIGNOFF OPEN with only the flow's rows open.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0 of 272 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic |
-| Words equal to those sent, trained alignment (lane) | 17 | 18 | 17 | at least 8 | schematic and logic |
-| Latency, worst of 16 alignments (lane) | 13.43 ns | 13.64 ns | 13.29 ns | at most 24 ns | schematic and logic |
-| Eye height at the slicer input (lane) | 164.0 mV | 166.5 mV | 155.3 mV | at least 100 mV at slow | schematic |
-| Eye width at the slicer input (lane) | 0.971 UI | 0.967 UI | 0.956 UI | at least 0.55 UI at slow | schematic |
-| Model eye height, error against the lane | 168.1 mV, 2.5% | 168.5 mV, 1.2% | 163.2 mV, 5.1% | within 20% | model |
-| Model eye width, error against the lane | 0.976 UI, 0.5% | 0.968 UI, 0.04% | 0.948 UI, 0.8% | within 20% | model |
-| Energy per bit, every supply (lane) | 5.93 pJ | 5.23 pJ | 6.72 pJ | at most 14 pJ at typical | schematic |
-| Trained deskew code, slips | 36, 2 | 26, 2 | 41, 3 | | model with the logic |
+| PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic |
+| Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic and logic |
+| Latency, worst of 16 alignments (lane) | 13.44 ns | 13.64 ns | 13.31 ns | at most 24 ns | schematic and logic |
+| Eye height at the slicer input (lane) | 166.6 mV | 170.3 mV | 157.5 mV | at least 100 mV at slow | schematic |
+| Eye width at the slicer input (lane) | 0.973 UI | 0.972 UI | 0.959 UI | at least 0.55 UI at slow | schematic |
+| Model eye height, error against the lane | 168.6 mV, 1.2% | 173.1 mV, 1.6% | 159.2 mV, 1.0% | within 20% | model |
+| Model eye width, error against the lane | 0.970 UI, 0.3% | 0.972 UI, 0.01% | 0.961 UI, 0.2% | within 20% | model |
+| Energy per bit, every supply (lane) | 6.20 pJ | 5.43 pJ | 7.11 pJ | at most 14 pJ at typical | schematic |
+| Trained deskew code, slips | 53, 2 | 39, 1 | 64, 3 | | model with the logic |
 | Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 | 17 | at most 64 | model with the logic |
-| Deskew time (blocks) | 2372 word clocks | 2362 | 2377 | | model with the logic |
-| Tree capture margin, smallest (blocks) | 274 ps | 170 ps | 348 ps | at least 150 ps (project row) | schematic |
-| Clock path duty-cycle error, nominal (blocks) | 0.64% | 0.10% | 2.12% | within 2% (plan) | schematic |
-| vref error from mid-swing (blocks) | 0.52 mV | 2.86 mV | -2.99 mV | within 5 mV (plan) | schematic |
+| Deskew time (blocks) | 2389 word clocks | 2375 | 2400 | | model with the logic |
+| Tree capture margin, smallest (blocks) | 256 ps | 153 ps | 322 ps | at least 150 ps (project row) | schematic |
+| clk_rx duty-cycle error, nominal (clk_rx_duty) | -0.12% | 0.13% | 0.04% | within 2% (project row) | schematic |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.76% to 0.42% | | | within 2% (project row) | schematic |
+| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -0.91% | -1.37% | 0.06% | | schematic |
+| vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (plan) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
 | Skip slip, 12 toggles (skip) | 1.9994 to 2.0006 UI | 1.9993 to 2.0007 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | schematic |
@@ -59,7 +57,7 @@ commit is the landing run; its wall time is not recorded here.
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients | 1.52 s/bit | 1.29 s/bit | 1.70 s/bit | | |
+| CPU time of the lane transients | 0.87 s/bit | 0.75 s/bit | 1.10 s/bit | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
