@@ -185,10 +185,11 @@ START_STATES = {
 
 # clk_rx couples its pair into self-biased inverters, which recentre within about 0.5 ns while the
 # pad is still, so the forwarded clock must run from the first moment of a run. The lane and
-# receiver runs lead with four clock periods, which bring every divider back to its start state,
-# and their times are read back by LEAD.
-LEAD_PERIODS = 4
-LEAD = LEAD_PERIODS * CLOCK_PERIOD - (START + UI) + 50e-12
+# receiver runs open with a run-in of four clock periods, which bring every divider back to its
+# start state, from a first edge 50 ps into the run, and their times are read back by RUN_IN.
+RUN_IN_PERIODS = 4
+RUN_IN_FIRST_EDGE = 50e-12
+RUN_IN = RUN_IN_PERIODS * CLOCK_PERIOD - (START + UI) + RUN_IN_FIRST_EDGE
 
 # clk_rx at the pad's mean, its output low as the dividers' states assume
 CLOCK_PAD = "pad_c"
@@ -221,7 +222,7 @@ def start_state(pad_mean):
     Started from 0 V, the filter gives the first forwarded edges as runts that div2 may or may not
     count, which moves every tree bit by two edges. With the pad and the filter at the pad's mean
     in the operating point, clk_rx's coupling capacitors also start charged as they run, so every
-    edge of the lead gives a whole ck pulse and the tree counts them as the model does."""
+    edge of the run-in gives a whole ck pulse and the tree counts them as the model does."""
     lines = []
     for instance, (cell, levels) in START_STATES.items():
         lines += state_lines(instance, cell, levels)
@@ -243,11 +244,11 @@ def prbs_bits(count):
 
 def pwl(levels, vdd, first=0):
     """Bit levels at UI spacing, levels[0] in UI `first` from START, 40 ps edges centred on each
-    boundary, LEAD later in the run."""
+    boundary, RUN_IN later in the run."""
     points = [(0.0, levels[0] * vdd)]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            middle = LEAD + START + (first + index) * UI
+            middle = RUN_IN + START + (first + index) * UI
             if middle - SOURCE_EDGE / 2 <= 0:
                 raise BenchError("a source edge falls before the start of the run")
             points.append((middle - SOURCE_EDGE / 2, levels[index - 1] * vdd))
@@ -255,23 +256,10 @@ def pwl(levels, vdd, first=0):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def delayed(text, delay):
-    """A pwl(...) source text with every point after the first one `delay` later."""
-    found = re.fullmatch(r"pwl\(([^)]*)\)", text.strip())
-    if not found:
-        raise BenchError(f"not a pwl source: {text[:40]}")
-    values = found.group(1).split()
-    if len(values) % 2 or not values:
-        raise BenchError(f"odd pwl source: {text[:40]}")
-    pairs = [(values[index], values[index + 1]) for index in range(0, len(values), 2)]
-    moved = [pairs[0]] + [(f"{float(when) + delay:.6e}", level) for when, level in pairs[1:]]
-    return "pwl(" + " ".join(f"{when} {level}" for when, level in moved) + ")"
-
-
-def led_columns(data):
-    """Time and columns of a run that led by LEAD, from the start of its unled time."""
-    data = data[data[:, 0] >= LEAD]
-    data[:, 0] -= LEAD
+def run_in_columns(data):
+    """The columns of a run with a run-in, from the end of the run-in, timed as the other runs."""
+    data = data[data[:, 0] >= RUN_IN]
+    data[:, 0] -= RUN_IN
     return data
 
 
@@ -285,7 +273,7 @@ def static_sources(names, levels):
 
 
 def lane_deck(env, data_levels, code, skip_times, stop, saves, datafile, reference):
-    clock_levels = [index % 2 for index in range(-2 * LEAD_PERIODS, len(data_levels))]
+    clock_levels = [index % 2 for index in range(-2 * RUN_IN_PERIODS, len(data_levels))]
     en_names = [f"en{bit}" for bit in range(8)]
     dly_names = [f"dly{bit}" for bit in range(7)]
     code_levels = [(code >> bit) & 1 for bit in range(7)]
@@ -293,9 +281,9 @@ def lane_deck(env, data_levels, code, skip_times, stop, saves, datafile, referen
     skp_points = [(0.0, 0.0)]
     level = 0.0
     for when in skip_times:
-        skp_points.append((LEAD + when - SOURCE_EDGE / 2, level))
+        skp_points.append((RUN_IN + when - SOURCE_EDGE / 2, level))
         level = env["vdd"] - level
-        skp_points.append((LEAD + when + SOURCE_EDGE / 2, level))
+        skp_points.append((RUN_IN + when + SOURCE_EDGE / 2, level))
     skp = " ".join(f"{t:.5e} {v:.4g}" for t, v in skp_points)
 
     return f"""robslip lane at {env['SIGNOFF_CORNER']}
@@ -309,7 +297,7 @@ vddq_rx vddq_rx 0 {{vddq}}
 * bench sources, 40 ps edges through 50 ohm
 vdin din_src 0 pwl({pwl(data_levels, env['vdd'])})
 rdin din_src din 50
-vckin ckin_src 0 pwl({pwl(clock_levels, env['vdd'], -2 * LEAD_PERIODS)})
+vckin ckin_src 0 pwl({pwl(clock_levels, env['vdd'], -2 * RUN_IN_PERIODS)})
 rckin ckin_src ckin 50
 
 * driver code and deskew code, static
@@ -334,7 +322,7 @@ set wr_vecnames
 * klu halves the cost of the long transient; it moved the eye by 0.013 mV against the default solver
 option noinit klu
 save {' '.join(saves)}
-tran 20p {LEAD + stop:.4e}
+tran 20p {RUN_IN + stop:.4e}
 wrdata {datafile} {' '.join(saves)}
 quit
 .endc
@@ -480,7 +468,7 @@ def run_side_by_side(env, decks):
 
 
 def lane_columns(env, name):
-    data = led_columns(read_columns(env["dir"] / f"{name}.dat", len(LANE_SAVES) + 1))
+    data = run_in_columns(read_columns(env["dir"] / f"{name}.dat", len(LANE_SAVES) + 1))
     return data[:, 0], {saved: data[:, index + 1] for index, saved in enumerate(LANE_SAVES)}
 
 

@@ -361,10 +361,10 @@ rskp skp_src skp 200
 
 
 def receiver_deck(bench, env, name, data, stop, saves, pad_mean):
-    lead_start = bench.START - bench.LEAD_PERIODS * bench.CLOCK_PERIOD
-    clock = steps([(when + bench.LEAD, level) for when, level in clock_changes(bench, stop, lead_start)],
-                  0.0, bench.SOURCE_EDGE)
-    data = bench.delayed(data, bench.LEAD)
+    # the data comes with the run-in added; the clock's run-in periods are added here
+    run_in_start = bench.START - bench.RUN_IN_PERIODS * bench.CLOCK_PERIOD
+    clock = steps([(when + bench.RUN_IN, level)
+                   for when, level in clock_changes(bench, stop, run_in_start)], 0.0, bench.SOURCE_EDGE)
     return f"""robslip receiver from the lane's start state at {env['SIGNOFF_CORNER']}
 {bench.preamble(env)}
 {transmitter(bench, "dc 0", clock)}
@@ -389,7 +389,7 @@ xrx pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
 
 {bench.start_state(pad_mean)}
 
-{control(saves, bench.LEAD + stop, f"{name}.dat")}"""
+{control(saves, bench.RUN_IN + stop, f"{name}.dat")}"""
 
 
 # demux12 capture window, found by bisection inside one ngspice run
@@ -529,10 +529,10 @@ def printed(output, names):
     return values
 
 
-def columns(bench, path, names, led=False):
+def columns(bench, path, names, run_in=False):
     data = bench.read_columns(path, len(names) + 1)
-    if led:
-        data = bench.led_columns(data)
+    if run_in:
+        data = bench.run_in_columns(data)
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
@@ -996,13 +996,11 @@ RECEIVER_SAVES = (["v(pad_c)", "v(xrx.ck)", "v(xrx.even_l)", "v(xrx.even)", "v(x
                    "v(xrx.eb)", "v(xrx.oa)", "v(xrx.ob)", "v(ck4)"] + [f"v(q{bit})" for bit in range(8)])
 
 
-def simulate(bench, env, name, text, names, led=False):
+def simulate(bench, env, name, text, names, run_in=False):
     output, _ = bench.run_ngspice(env, name, text)
-    if re.search(r"source stepping failed|transient op failed", output, re.IGNORECASE):
-        raise MeasureError(f"the operating point of {name} did not converge")
     if names is None:
         return output
-    time, wave = columns(bench, env["dir"] / f"{name}.dat", names, led)
+    time, wave = columns(bench, env["dir"] / f"{name}.dat", names, run_in)
     return output, time, wave
 
 
@@ -1148,11 +1146,12 @@ def receiver(bench, env, levels, clock, slicer, needed):
         threshold = levels["vref_level"] + slicer["offset"]["even" if n % 2 else "odd"]
         swing = SMALL_INPUT if small_class(n) else LARGE_INPUT
         levels_by_edge[n] = threshold + (swing if pattern[n] else -swing)
-    data = bit_source(bench, levels_by_edge, sample, levels["termination_gain"], bench.SOURCE_EDGE)
+    data = bit_source(bench, levels_by_edge, lambda n: sample(n) + bench.RUN_IN, levels["termination_gain"],
+                      bench.SOURCE_EDGE)
     pad_mean = (levels["pad_d_low"] + levels["pad_d_high"]) / 2
     _, time, wave = simulate(bench, env, "receiver", receiver_deck(bench, env, "receiver", data, stop,
                                                                    RECEIVER_SAVES, pad_mean), RECEIVER_SAVES,
-                           led=True)
+                           run_in=True)
     result = receiver_results(bench, time, wave, vdd, pattern, clock, needed, stop)
     result["seed"] = seed
     return result

@@ -174,7 +174,7 @@ the off units of the deskew line float, and the line's delay still creeps by a f
 the end of these runs. The creep is shared by the runs of each difference.
 
 The receiver run starts from the lane's start state, with the same clk_rx state at the data pad's
-mean (``doc/notes/lane-clock-start.md``), and leads with four clock periods, as the lane does, so
+mean (``doc/notes/lane-clock-start.md``), and opens with a run-in of four clock periods, as the lane does, so
 that the forwarded clock runs from the first moment. Its clock delays come from the edges after
 START + 12 ns. The data moves single ck edges there by a few picoseconds, through the slicers'
 clock loads, and the bench prints the largest move. The tree measurement picks a phase of PRBS7
@@ -300,7 +300,7 @@ CPU time
 
 The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
 seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
-receiver run gained its lead of four clock periods. In the ``make params`` run above the bench
+receiver run gained its run-in of four clock periods. In the ``make params`` run above the bench
 printed blocks_cpu_s = 267, 244 and 312 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
 longer on its own, so they add CPU time but little wall time.
 

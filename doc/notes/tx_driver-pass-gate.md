@@ -28,4 +28,4 @@ The same deck was run with other widths of xmtg_n and xmtg_p.
 | 1.5 / 3 | -0.8 / 7.3 / -6.1 | -23.9 |
 | 2 / 4 | -0.8 / 7.9 / -6.4 | -33.1 |
 
-A wider gate makes din_d faster than din_n and data_b leads by more, and a narrower one makes it lag. The present size gives the smallest complement skew, and no other size narrows the spread of pad skew over the corners (12.4 ps), so it is kept.
+A wider gate makes din_d faster than din_n and data_b crosses earlier by more, and a narrower one makes it cross late. The present size gives the smallest complement skew, and no other size narrows the spread of pad skew over the corners (12.4 ps), so it is kept.

@@ -44,6 +44,6 @@ The termination now follows the driver rather than a fixed 50 ohm, so the receiv
 | ff_passives_high | 212.7 | 204.5 |
 | ss_passives_low | 166.0 | 178.1 |
 
-The blocks bench at typical (`signoff sim signoff/robslip.toml blocks --corner typical`, schematic, run with the five-unit and the six-leg rx_term) moves vref_error_mv from 0.52 to 0.19 mV, midswing_mv from 124.48 to 124.81 mV and pulse_peak_mv from 218.2 to 218.7 mV. The duty-cycle error goes from 0.637% to 0.649%, the clock path delay falls by 2.6 ps and the smallest tree margin (first-stage hold) from 273.6 to 269.7 ps. The model's eye from those parameters (`robslip_link --case lane`) is 168.1 mV and 0.976 UI before and 168.6 mV and 0.975 UI after. Later runs of the lane at typical, slow and fast (`signoff sim signoff/robslip.toml lane --corner CORNER`, schematic, with the six-leg rx_term, the coupled clk_rx and the receiver's lead of four clock periods, before the last change to the tree measurement) gave 0 PRBS7 errors in 280 bits at each corner, eye heights of 166.6, 170.3 and 157.5 mV at the slicer input, and vref errors of 0.19, 0.54 and -1.36 mV in their blocks runs.
+The blocks bench at typical (`signoff sim signoff/robslip.toml blocks --corner typical`, schematic, run with the five-unit and the six-leg rx_term) moves vref_error_mv from 0.52 to 0.19 mV, midswing_mv from 124.48 to 124.81 mV and pulse_peak_mv from 218.2 to 218.7 mV. The duty-cycle error goes from 0.637% to 0.649%, the clock path delay falls by 2.6 ps and the smallest tree margin (first-stage hold) from 273.6 to 269.7 ps. The model's eye from those parameters (`robslip_link --case lane`) is 168.1 mV and 0.976 UI before and 168.6 mV and 0.975 UI after. Later runs of the lane at typical, slow and fast (`signoff sim signoff/robslip.toml lane --corner CORNER`, schematic, with the six-leg rx_term, the coupled clk_rx and the receiver's run-in of four clock periods, before the last change to the tree measurement) gave 0 PRBS7 errors in 280 bits at each corner, eye heights of 166.6, 170.3 and 157.5 mV at the slicer input, and vref errors of 0.19, 0.54 and -1.36 mV in their blocks runs.
 
 The pull-down leg against the termination, which sets the match at the low level, was not measured.
