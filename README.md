@@ -27,9 +27,10 @@ transistor lane then applies the codes that the logic found on the model.
 
 Every figure is either from a transistor-level schematic simulation in ngspice with the SKY130
 models (no layout is extracted yet) or from the model with the logic, as the table says. The
-figures are from `bash .ci/run` on a clean clone of commit 6493de3 with an empty HOME (8 cores,
-1385 s of wall time in all, 913 s for the specification's benches and 426 s for the faults), whose
-verdict was SIGNOFF OPEN with only the flow's rows open.
+figures are from `bash .ci/run` on a clean clone of commit 089398d with an empty HOME (8 cores,
+1284 s of wall time in all, 902 s for the specification's benches and 354 s for the faults), whose
+verdict was SIGNOFF OPEN with only the flow's rows open. An earlier run on commit 6493de3 gave the
+same figures.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -57,7 +58,7 @@ verdict was SIGNOFF OPEN with only the flow's rows open.
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients | 0.87 s/bit | 0.75 s/bit | 1.10 s/bit | | |
+| CPU time of the lane transients | 0.79 s/bit | 0.71 s/bit | 1.04 s/bit | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
