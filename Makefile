@@ -1,30 +1,36 @@
 CONFIG := signoff/robslip.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all model lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed
+.PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed
 
 all: model
 
 model:
 	$(MAKE) -C model
 
+# the drawn clock block, build/gds/div2.gds and build/gds/skip_sel.gds
+layout:
+	$(PYTHON) layout/clock.py
+
 # the lane at one corner, schematic
-lane: model
+lane: model layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-blocks: model
+blocks: model layout
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-skip channel slicer:
+skip channel slicer: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit: model
 	$(MAKE) -C model test
 	$(PYTHON) -m pytest -q tests
 
-test: unit
-	signoff run $(CONFIG)
+# every configuration, whole, even when one fails
+test: unit layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 rtl reset-test train-test:
 	$(MAKE) -C rtl $@
@@ -33,21 +39,23 @@ model-speed: model
 	$(MAKE) -C model model-speed
 
 # model parameters at the three corners, from the blocks bench
-params: model
+params: model layout
 	$(PYTHON) benches/make_params.py
 
-logic: model
+logic: model layout
 	signoff sim $(CONFIG) logic
 
 # the short block decks at the crossed corners, outside CI
-crossed:
+crossed: layout
+	signoff extract signoff/clock.toml div2 skip_sel
 	$(PYTHON) benches/crossed.py
 
 tables:
 	$(PYTHON) tables/generate.py
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/layout_clock.py
 
 clean:
 	$(MAKE) -C model clean

@@ -71,7 +71,7 @@ xsr_even sep sen even_l even_lb vdd_load 0 sr_latch
 xrt_even even_l ckb even evenb vdd_load 0 dlatch
 xsa_odd pad_d vref ck sop son vdd_load 0 strongarm
 xsr_odd sop son odd oddb vdd_load 0 sr_latch
-xdiv2 ck ck2 ck2b vdd_load 0 div2
+xdiv2 ck ckb ck2 ck2b vdd_load 0 div2
 cw_sep sep 0 2f
 cw_sen sen 0 2f
 cw_sop sop 0 2f

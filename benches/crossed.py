@@ -21,6 +21,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 CELLS = ("tx_driver", "rx_term", "vref_div", "clk_rx", "deskew_line", "clk_buf", "strongarm",
          "sr_latch", "dlatch", "dff", "demux12", "div2", "skip_sel")
 
+# drawn cells, simulated as extracted (make crossed runs signoff extract first)
+DRAWN = ("div2", "skip_sel")
+
 # ngspice start-up, as for the project's benches
 SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue",
              "set numdgt=10")
@@ -208,11 +211,12 @@ def header(corner, kit=KIT):
 
 
 def cells_netlist():
-    parts = ["* cells of robslip, written by benches/crossed.py from spice/"]
+    parts = ["* cells of robslip, written by benches/crossed.py from spice/ and build/extracted/"]
     for cell in CELLS:
-        path = ROOT / "spice" / f"{cell}.sp"
+        folder = "build/extracted" if cell in DRAWN else "spice"
+        path = ROOT / folder / f"{cell}.sp{'ice' if cell in DRAWN else ''}"
         if not path.is_file():
-            raise CrossedError(f"spice/{cell}.sp is missing")
+            raise CrossedError(f"{path.relative_to(ROOT)} is missing")
         parts.append(f"* {cell}\n" + path.read_text())
     return "\n".join(parts) + "\n"
 

@@ -235,7 +235,7 @@ xclkbuf ckd ck ckb vdd 0 clk_buf
 cw_ckd ckd 0 5f
 cw_ck ck 0 20f
 cw_ckb ckb 0 20f
-{SLICERS.format(ck="ck", ckb="ckb", vdd="vdd")}xdiv2 ck ck2 ck2b vdd 0 div2
+{SLICERS.format(ck="ck", ckb="ckb", vdd="vdd")}xdiv2 ck ckb ck2 ck2b vdd 0 div2
 cload_ck2 ck2 0 {CK2_LOAD}
 cload_ck2b ck2b 0 {CK2_LOAD}
 .ends clock_tail
@@ -314,7 +314,7 @@ cw_pad_d pad_d 0 15f
 xvref vddq_rx vref 0 vref_div
 cw_vref vref 0 15f
 
-{SLICERS.format(ck="ck", ckb="ckb", vdd="vdd_rx")}xdiv2 ck ck2 ck2b vdd_rx 0 div2
+{SLICERS.format(ck="ck", ckb="ckb", vdd="vdd_rx")}xdiv2 ck ckb ck2 ck2b vdd_rx 0 div2
 cload_ck2 ck2 0 {CK2_LOAD}
 cload_ck2b ck2b 0 {CK2_LOAD}
 {divider_state(bench, "xdiv2")}
@@ -338,17 +338,17 @@ cload_ck ck 0 35f
 cload_ckb ckb 0 40f
 
 * dividers and the switch, wired as in rx_slice
-xdiv2 ck ck2 ck2b vdd_rx 0 div2
+xdiv2 ck ckb ck2 ck2b vdd_rx 0 div2
 xskip ck2 ck2b skp ck2s vdd_rx 0 skip_sel
 xck2buf ck2s ck2p ck2n vdd_rx 0 clk_buf
-xdiv4 ck2n ck4 ck4b vdd_rx 0 div2
+xdiv4 ck2n ck2p ck4 ck4b vdd_rx 0 div2
 cw_ck2 ck2 0 4f
 cw_ck2b ck2b 0 4f
 cw_ck2p ck2p 0 2f
 cw_ck2n ck2n 0 6f
 cw_skp skp 0 10f
 * two and four demux12 clock pins with their wire, as in benches/skip.sp
-cload_ck2s ck2s 0 35f
+cload_ck2s ck2s 0 45f
 cload_ck4 ck4 0 40f
 
 * skip control from the logic

@@ -12,11 +12,11 @@ cload_ck ck vss 35f
 cload_ckb ckb vss 40f
 
 * divider and switch, with the rx_slice wire on their outputs
-xdiv ck ck2 ck2b vdd vss div2
+xdiv ck ckb ck2 ck2b vdd vss div2
 xsel ck2 ck2b skp ck2s vdd vss skip_sel
 cw_ck2 ck2 vss 4f
 cw_ck2b ck2b vss 4f
-cw_ck2s ck2s vss 15f
+cw_ck2s ck2s vss 25f
 
 * first demux stage on ck2s, the ck4 divider behind a buffer on ck2s_n
 vdata data_src 0 0
@@ -26,7 +26,7 @@ xdm_odd data ck2s qo0 qo1 vdd vss demux12
 xbuf2 ck2s ck2s_p ck2s_n vdd vss clk_buf
 cload_ck2s_p ck2s_p vss 2f
 cw_ck2s_n ck2s_n vss 6f
-xdiv4 ck2s_n ck4 ck4b vdd vss div2
+xdiv4 ck2s_n ck2s_p ck4 ck4b vdd vss div2
 cload_ck4 ck4 vss 40f
 cload_ck4b ck4b vss 5f
 
@@ -49,21 +49,31 @@ rskp skp_src skp 1k
 .ic v(xdiv4.m)=0 v(xdiv4.mb)={vdd} v(xdiv4.s)={vdd} v(xdiv4.sb)=0
 
 .control
-save v(vdd) v(ck) v(skp) v(ck2s)
+save v(vdd) v(ck) v(skp) v(ck2s) v(ck2) v(ck2b)
 tran 10p 165n 0 10p
 
-* crossings of ck2s and skp
+* crossings of ck2s, skp, ck2 and ck2b
 let half = v(vdd)[0] / 2
 let tv = time
 let yv = v(ck2s)
 let sv = v(skp)
+let av = v(ck2)
+let bv = v(ck2b)
 let points = length(tv)
 let rise_t = vector(200)
 let cross_t = vector(400)
 let skp_t = vector(50)
+let ck2_rise_t = vector(200)
+let ck2_fall_t = vector(200)
+let ck2b_rise_t = vector(200)
+let ck2b_fall_t = vector(200)
 let rises = 0
 let crossings = 0
 let toggles = 0
+let ck2_rises = 0
+let ck2_falls = 0
+let ck2b_rises = 0
+let ck2b_falls = 0
 let i = 1
 while i < points
   let y0 = yv[i-1] - half
@@ -82,6 +92,30 @@ while i < points
   if s0 * s1 lt 0
     let skp_t[toggles] = tv[i-1] + s0 * (tv[i] - tv[i-1]) / (s0 - s1)
     let toggles = toggles + 1
+  end
+  let a0 = av[i-1] - half
+  let a1 = av[i] - half
+  if a0 * a1 lt 0
+    let ta = tv[i-1] + a0 * (tv[i] - tv[i-1]) / (a0 - a1)
+    if a1 gt 0
+      let ck2_rise_t[ck2_rises] = ta
+      let ck2_rises = ck2_rises + 1
+    else
+      let ck2_fall_t[ck2_falls] = ta
+      let ck2_falls = ck2_falls + 1
+    end
+  end
+  let b0 = bv[i-1] - half
+  let b1 = bv[i] - half
+  if b0 * b1 lt 0
+    let tb = tv[i-1] + b0 * (tv[i] - tv[i-1]) / (b0 - b1)
+    if b1 gt 0
+      let ck2b_rise_t[ck2b_rises] = tb
+      let ck2b_rises = ck2b_rises + 1
+    else
+      let ck2b_fall_t[ck2b_falls] = tb
+      let ck2b_falls = ck2b_falls + 1
+    end
   end
   let i = i + 1
 end
@@ -152,6 +186,49 @@ let ck2s_rise_ps = ck2s_rise * 1e12
 let ck2s_fall_ps = ck2s_fall * 1e12
 echo "ck2s_rise_ps = $&ck2s_rise_ps"
 echo "ck2s_fall_ps = $&ck2s_fall_ps"
+
+* ck2 against ck2b at the skip_sel inputs, past the first two ck2 periods
+* each ck2 edge takes the nearest opposite ck2b edge, searched forward from the last one
+let settle = 4e-9
+let skew_max = 0
+let skew_edges = 0
+let pass = 0
+while pass < 2
+  if pass eq 0
+    let edge_t = ck2_rise_t
+    let edges = ck2_rises
+    let other_t = ck2b_fall_t
+    let others = ck2b_falls
+  else
+    let edge_t = ck2_fall_t
+    let edges = ck2_falls
+    let other_t = ck2b_rise_t
+    let others = ck2b_rises
+  end
+  let p = 0
+  let j = 0
+  while j < edges
+    let te = edge_t[j]
+    while (p < others - 1) and (abs(other_t[p+1] - te) le abs(other_t[p] - te))
+      let p = p + 1
+    end
+    if te gt settle
+      let skew = abs(other_t[p] - te)
+      if skew gt skew_max
+        let skew_max = skew
+      end
+      let skew_edges = skew_edges + 1
+    end
+    let j = j + 1
+  end
+  let pass = pass + 1
+end
+let ck2_skew_ps = skew_max * 1e12
+if skew_edges gt 0
+  echo "ck2_skew_ps = $&ck2_skew_ps"
+else
+  echo "no ck2 edge after the first two periods, so ck2_skew_ps is not printed"
+end
 
 let skips_applied = toggles
 echo "skips_applied = $&skips_applied"

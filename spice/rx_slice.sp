@@ -22,12 +22,12 @@ xsa_odd pad_d vref ck sop son vdd vss strongarm
 xsr_odd sop son odd oddb vdd vss sr_latch
 
 * divided and skipped clocks
-xdiv2 ck ck2 ck2b vdd vss div2
+xdiv2 ck ckb ck2 ck2b vdd vss div2
 xskip ck2 ck2b skp ck2s vdd vss skip_sel
 * ck2s drives the first stage directly, so its edges sit mid-way in the 1 Gb/s streams at slow.
-* the buffer only inverts ck2s for the ck4 divider, and its in-phase output is unused.
+* the buffer gives the ck4 divider both phases of ck2s, so that it toggles on the falling edge.
 xck2buf ck2s ck2p ck2n vdd vss clk_buf
-xdiv4 ck2n ck4 ck4b vdd vss div2
+xdiv4 ck2n ck2p ck4 ck4b vdd vss div2
 
 * first stage at 500 MHz
 xdm_even even ck2s ea eb vdd vss demux12
@@ -56,7 +56,7 @@ cw_even even vss 8f
 cw_odd odd vss 8f
 cw_ck2 ck2 vss 4f
 cw_ck2b ck2b vss 4f
-cw_ck2s ck2s vss 15f
+cw_ck2s ck2s vss 25f
 cw_ck2p ck2p vss 2f
 cw_ck2n ck2n vss 6f
 cw_ck4 ck4 vss 20f

@@ -8,19 +8,20 @@
 
 * local clocks
 * equal first inverters on ck2 and ck2b, since any load difference becomes a duty error after a skip
-* 0.84/1.68: about 10 fF of tg gates in 61 ps at ss (inverter_delay_ss.tsv, wn 0.84, 10 fF)
-xc2n_p c2n ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2n_n c2n ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2p_p c2p c2n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2p_n c2p c2n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2bn_p c2bn ck2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2bn_n c2bn ck2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2bp_p c2bp c2bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2bp_n c2bp c2bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* c2n and c2p run past three flops, 31 fF of drawn wire and 6 fF of tg gates each (extracted).
+* 1.26/2.52 and 2.52/5.04 bring c2p within 250 ps of a ck2 edge at ss, and keep 3.8 um of gate on ck2.
+xc2n_p c2n ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xc2n_n c2n ck2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xc2p_p c2p c2n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xc2p_n c2p c2n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xc2bn_p c2bn ck2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xc2bn_n c2bn ck2b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xc2bp_p c2bp c2bn vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xc2bp_n c2bp c2bn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * synchroniser on ck2 rise
-* min flops: each enable has a whole 1 ns phase to settle, and a 0.42 tg or inverter into 2 fF
-* takes 44 or 46 ps at ss (tgate_delay_ss.tsv and inverter_delay_ss.tsv, wn 0.42, 2 fF)
+* min flops: sk has a whole ck2 period to reach the nors, which min devices meet with 5 to 8 fF of
+* drawn wire on each inner node and 14 to 16 fF on sk and skn (extracted)
 xskpn_p skpn skp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xskpn_n skpn skp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsync1_tgm_n skpn c2n sync1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,42 +58,47 @@ xsync2_tfs_n sk c2n sync2_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xsync2_tfs_p sk c2p sync2_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enables, ena_d = not (sk or enb) and enb_d = not (skn or ena)
-xena_d1_p ena_d1 sk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xena_d2_p ena_d enb ena_d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xena_d3_n ena_d sk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_d4_n ena_d enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_tgm_n ena_d c2p ena_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_tgm_p ena_d c2n ena_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the cleared enable must reach the other flop within the 1 ns phase between the two clocks' falling
+* edges: c2p, the slave tg, the output inverter, the far nor and the master tg. ena, ena_d and their
+* twins each carry 11 to 13 fF of drawn wire, so the nor is 1.68/3.36 stacks, the output inverter
+* 1.68/3.36, and the slave and master tgs 0.84 and 1.26 um. with min devices that path took 1.5 ns
+* at ss and each rising skp slipped 6 UI (skip.sp, extracted).
+xena_d1_p ena_d1 sk vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xena_d2_p ena_d enb ena_d1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xena_d3_n ena_d sk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xena_d4_n ena_d enb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xena_tgm_n ena_d c2p ena_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xena_tgm_p ena_d c2n ena_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xena_im_p ena_mx ena_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xena_im_n ena_mx ena_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_fm_p ena_mf ena_mx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_fm_n ena_mf ena_mx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_tfm_n ena_mf c2n ena_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_tfm_p ena_mf c2p ena_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_tgs_n ena_mx c2n ena_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_tgs_p ena_mx c2p ena_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xena_is_p ena ena_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xena_is_n ena ena_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xena_tgs_n ena_mx c2n ena_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xena_tgs_p ena_mx c2p ena_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xena_is_p ena ena_s vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xena_is_n ena ena_s vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xena_fs_p ena_fb ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_fs_n ena_fb ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_tfs_n ena_fb c2p ena_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xena_tfs_p ena_fb c2n ena_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_d1_p enb_d1 skn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenb_d2_p enb_d ena enb_d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenb_d3_n enb_d skn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_d4_n enb_d ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_tgm_n enb_d c2bp enb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_tgm_p enb_d c2bn enb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenb_d1_p enb_d1 skn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xenb_d2_p enb_d ena enb_d1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xenb_d3_n enb_d skn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xenb_d4_n enb_d ena vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xenb_tgm_n enb_d c2bp enb_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xenb_tgm_p enb_d c2bn enb_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xenb_im_p enb_mx enb_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenb_im_n enb_mx enb_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_fm_p enb_mf enb_mx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_fm_n enb_mf enb_mx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_tfm_n enb_mf c2bn enb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_tfm_p enb_mf c2bp enb_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_tgs_n enb_mx c2bn enb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_tgs_p enb_mx c2bp enb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_is_p enb enb_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenb_is_n enb enb_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenb_tgs_n enb_mx c2bn enb_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenb_tgs_p enb_mx c2bp enb_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenb_is_p enb enb_s vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xenb_is_n enb enb_s vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xenb_fs_p enb_fb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_fs_n enb_fb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenb_tfs_n enb_fb c2bp enb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,50 +127,5 @@ xout3_n ck2s pass_a out_a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as
 xout4_n out_a pass_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xout5_n ck2s pass_b out_b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xout6_n out_b pass_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* wire estimates
-* clock phases run past three flops, about 30 um
-cw_c2n c2n vss 3f
-cw_c2p c2p vss 3f
-* local nets 3 to 10 um
-cw_c2bn c2bn vss 1f
-cw_c2bp c2bp vss 1f
-cw_skpn skpn vss 0.5f
-cw_sync1_m sync1_m vss 0.5f
-cw_sync1_mx sync1_mx vss 0.5f
-cw_sync1_mf sync1_mf vss 0.5f
-cw_sync1_s sync1_s vss 0.5f
-cw_sync2_m sync2_m vss 0.5f
-cw_sync2_mx sync2_mx vss 0.5f
-cw_sync2_mf sync2_mf vss 0.5f
-cw_sync2_s sync2_s vss 0.5f
-cw_ena_m ena_m vss 0.5f
-cw_ena_mx ena_mx vss 0.5f
-cw_ena_mf ena_mf vss 0.5f
-cw_ena_s ena_s vss 0.5f
-cw_enb_m enb_m vss 0.5f
-cw_enb_mx enb_mx vss 0.5f
-cw_enb_mf enb_mf vss 0.5f
-cw_enb_s enb_s vss 0.5f
-cw_sync1 sync1 vss 0.8f
-cw_sync1_fb sync1_fb vss 0.5f
-cw_skn skn vss 1f
-cw_sk sk vss 1f
-cw_ena ena vss 1.5f
-cw_ena_fb ena_fb vss 0.5f
-cw_enb enb vss 1.5f
-cw_enb_fb enb_fb vss 0.5f
-cw_ena_d1 ena_d1 vss 0.3f
-cw_ena_d ena_d vss 0.8f
-cw_enb_d1 enb_d1 vss 0.3f
-cw_enb_d enb_d vss 0.8f
-cw_pass_a1 pass_a1 vss 0.3f
-cw_pass_b1 pass_b1 vss 0.3f
-cw_pass_a pass_a vss 1f
-cw_pass_b pass_b vss 1f
-cw_out_a out_a vss 0.3f
-cw_out_b out_b vss 0.3f
-* output to the first demux stage and the ck4 buffer, about 100 um
-cw_ck2s ck2s vss 10f
 
 .ends skip_sel

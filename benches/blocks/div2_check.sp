@@ -13,7 +13,7 @@ rck1 src1 in1 50
 xbuf1 in1 ck1 ckb1 vdd vss clk_buf
 cload_ck1 ck1 vss 35f
 cload_ckb1 ckb1 vss 40f
-xdut1 ck1 q1 qb1 vdut1 vss div2
+xdut1 ck1 ckb1 q1 qb1 vdut1 vss div2
 xsel q1 qb1 vss ck2s vdd vss skip_sel
 cload_ck2s ck2s vss 10f
 
@@ -23,7 +23,7 @@ vck2 src2 0 pulse(0 {vdd} 0.5n 40p 40p 0.96n 2n)
 rck2 src2 in2 50
 xbuf2 in2 ck2_p ck2 vdd vss clk_buf
 cload_ck2_p ck2_p vss 40f
-xdut2 ck2 q2 qb2 vdut2 vss div2
+xdut2 ck2 ck2_p q2 qb2 vdut2 vss div2
 cload_q2 q2 vss 40f
 cload_qb2 qb2 vss 40f
 
