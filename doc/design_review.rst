@@ -233,3 +233,32 @@ Findings of the third review
        A threshold from the received clock's low-passed mean is the recorded alternative.
      - Logic bench case rails_apart, and the rails-apart crossing in doc/corners.rst.
 
+
+Findings on the drawn clock block
+---------------------------------
+
+The change reviewed: div2 takes ck and ckb from clk_buf in place of its own phase inverters, the ck4
+divider takes both outputs of the clk_buf on ck2s, and div2 and skip_sel are resized for their
+drawn wiring (doc/notes/div2-drawn-clock-path.md, doc/notes/skip_sel-drawn-enable-handover.md).
+The review was given the requirements, the plan and that change, and no code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The first stage's hold falls one for one with the high phase of ck, because div2 toggles on
+       the rising edge and both streams change after the falling edge. The 167 ps of hold at
+       slow carry the clock path's nominal duty-cycle error, but clk_rx may add up to 2% (20 ps)
+       under mismatch, which leaves about 147 ps against the 150 ps rule, and less on the ck2s
+       falling capture if that edge comes later.
+     - moderate
+     - Not made yet. The capture sits early in the window (about 480 ps of setup at slow), so a
+       delay of about 60 ps on both streams ahead of the first stage would centre it. Listed
+       with the clock path's duty-cycle terms as clock_duty in signoff/pending.
+     - tree_margin in the blocks bench at every corner, nominal duty cycle only.
