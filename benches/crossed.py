@@ -117,7 +117,8 @@ def info(name):
 
 DECKS = [
     Deck("skip", "benches/skip.sp", "div2, skip_sel",
-         (row("slip_ui", 1.95, 2.05), row("min_pulse_ns", 0.4), info("ck2s_delay_ps"),
+         (row("slip_ui", 1.95, 2.05), row("min_pulse_ns", 0.4), target("ck2_skew_ps", None, 10),
+          info("ck2s_delay_ps"),
           target("skips_missed", 0, 0))),
     Deck("slicer", "benches/slicer.sp", "strongarm", (row("offset_mv", -25, 25),)),
     # the last ck fall can land past the end of the run where the clock path is slow, which

@@ -31,15 +31,17 @@ cload_ck4 ck4 vss 40f
 cload_ck4b ck4b vss 5f
 
 * skp from logic, rising and falling in turn
-* toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.9 (typical).
-* phases 0.20 0.50 0.820 0.814 1.20 1.50 0.888 0.886 1.85 1.85 0.978 0.984, where each pair near
-* 0.82, 0.89 and 0.98 sits within 1 ps of the synchroniser sampling point at fast, typical and slow,
-* for a rising and a falling skp. the points move with the load on ck2 and the skip_sel sizes,
-* so the phases must be set again after either changes.
-vskp skp_src 0 pwl(0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.800n 0 34.840n {vdd}
-+ 46.794n {vdd} 46.834n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.868n 0
-+ 82.908n {vdd} 94.866n {vdd} 94.906n 0 107.830n 0 107.870n {vdd} 119.830n {vdd} 119.870n 0
-+ 130.958n 0 130.998n {vdd} 142.964n {vdd} 143.004n 0)
+* toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.80, 0.87 and 0.98 at fast,
+* typical and slow.
+* phases 0.20 0.50 0.707 0.652 1.20 1.50 0.736 0.676 1.65 1.65 0.753 0.692, where the pairs
+* 0.707 0.652, 0.736 0.676 and 0.753 0.692 sit within 1 ps of the synchroniser sampling point at
+* fast, typical and slow, for a rising and a falling skp. the other phases stay 100 ps clear of
+* every ck2 edge. the points move with the load on ck2 and the skip_sel sizes, so the phases must
+* be set again after either changes.
+vskp skp_src 0 pwl(0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.687n 0 34.727n {vdd}
++ 46.632n {vdd} 46.672n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.716n 0
++ 82.756n {vdd} 94.656n {vdd} 94.696n 0 107.630n 0 107.670n {vdd} 119.630n {vdd} 119.670n 0
++ 130.733n 0 130.773n {vdd} 142.672n {vdd} 142.712n 0)
 rskp skp_src skp 1k
 
 * start state: ck low, ck2 low, skp low, ena set, ck2s_n high

@@ -44,7 +44,8 @@ CELLS = {
     "skip_sel": {
         "outer": [("xskpn_p", "xskpn_n")] + [
             (f"xsync{k}_{stage}_p", f"xsync{k}_{stage}_n")
-            for k in (1, 2) for stage in ("tgm", "tfm", "im", "fm", "tgs", "tfs", "is", "fs")],
+            for k in (1, 2) for stage in ("tgm", "tfm", "im", "fm", "tgs", "tfs", "is", "fs")] + [
+            ("xc2sp_p", "xc2sp_n"), ("xc2sn_p", "xc2sn_n")],
         "left": [(f"xena_{stage}_p", f"xena_{stage}_n")
                  for stage in ("tgm", "tfm", "im", "fm", "tgs", "tfs", "is", "fs")] + [
             ("xc2p_p", "xc2p_n"), ("xc2n_p", "xc2n_n"), ("xpa1_p", "xpa3_n"), ("xpa2_p", "xpa4_n"),
@@ -55,8 +56,8 @@ CELLS = {
                   "xc2p": "xc2bp", "xc2n": "xc2bn", "xpa1": "xpb1", "xpa2": "xpb2", "xpa3": "xpb3",
                   "xpa4": "xpb4", "xout1": "xout2", "xout3": "xout5", "xout4": "xout6"},
         "rows": [["vss"], ["ck2", "ck2b"], ["vss"], ["c2n", "c2bn"], ["c2p", "c2bp"], ["vss"],
-                 ["pass_a"], ["pass_b"], ["vss"]],
-        "pairs": [("ck2", "ck2b"), ("c2n", "c2p"), ("c2bn", "c2bp"), ("pass_a", "pass_b")],
+                 ["c2sn", "pass_a"], ["c2sp", "pass_b"], ["vss"]],
+        "pairs": [("ck2", "ck2b"), ("c2n", "c2p"), ("c2bn", "c2bp"), ("c2sn", "c2sp"), ("pass_a", "pass_b")],
     },
 }
 RAILS = ("vdd", "vss")
@@ -229,14 +230,19 @@ def build(name, spec):
         return track + sum(abs(track_y[row_of[net]] - pin_y(d, t)) for d, t, _ in channel[net])
 
     # matched pairs: the shorter net's track grows toward the mirror line until the lengths agree,
-    # so that twins stay mirror images
+    # so that twins stay mirror images, or away from it where a neighbour in its row is in the way
     axis = (len(spec["outer"]) * SLOT + width) / 2
     for a, b in spec["pairs"]:
         short, long = sorted((a, b), key=length)
         grow = length(long) - length(short)
         middle = sum(span[short]) / 2
-        left, right = (0, grow) if middle < axis - SLOT else (grow, 0) if middle > axis + SLOT else (grow / 2, grow / 2)
-        span[short] = [span[short][0] - left, span[short][1] + right]
+        toward = (0, grow) if middle < axis - SLOT else (grow, 0) if middle > axis + SLOT else (grow / 2, grow / 2)
+        others = [n for n in rows[row_of[short]] if n not in RAILS and n != short]
+        for left, right in (toward, toward[::-1]):
+            grown = [span[short][0] - left, span[short][1] + right]
+            if all(apart(grown, span[n]) for n in others):
+                break
+        span[short] = grown
         if abs(length(a) - length(b)) > 0.01:
             sys.exit(f"layout: {name}: {a} and {b} differ by {length(a) - length(b):.3f} um")
     for row in rows:

@@ -16,6 +16,7 @@ slip_ui = 2.00065
 slip_ui = 1.99936
 ck_rise_time        =  8.682456e-09
 ck2s_delay_ps = 244.713
+ck2_skew_ps = 6.2
 skips_applied = 12
 skips_seen = 12
 min_pulse_ns = 0.998956
@@ -97,6 +98,13 @@ def test_skip_log_gives_rows():
     assert rows["min_pulse_ns"]["margin"] == pytest.approx(0.598956)
     assert rows["skips_missed"]["value"] == 0
     assert rows["ck2s_delay_ps"]["result"] == "info"
+    assert rows["ck2_skew_ps"]["result"] == "pass"
+
+
+def test_wide_crossing_skew_fails():
+    log = SKIP_LOG.replace("ck2_skew_ps = 6.2", "ck2_skew_ps = 12.4")
+    rows = {row["figure"]: row for row in crossed.results_of(SKIP, CORNER, log)}
+    assert rows["ck2_skew_ps"]["result"] == "FAIL"
 
 
 def test_missed_skip_fails():
