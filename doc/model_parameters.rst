@@ -188,7 +188,8 @@ other and of the final ones, which is the accuracy of these small slopes.
 Results
 -------
 
-The figures below are from one ``make params`` run on the schematic netlists of commit 0bf1058,
+The figures below are from one ``make params`` run on commit 6975992, schematic netlists with div2
+and skip_sel extracted,
 three runs of the blocks bench, one at each corner in a clone of its own. The files in
 ``tests/cases/`` name the run in their first line. The bench also prints these figures, under the
 names in ``benches/params.py``.
@@ -202,17 +203,17 @@ names in ``benches/params.py``.
      - Slow
      - Fast
    * - clock_rise_delay_s (ps)
-     - 1911.1
-     - 3458.3
-     - 1490.1
+     - 1923.6
+     - 3468.8
+     - 1500.2
    * - clock_fall_delay_s (ps)
-     - 1902.0
-     - 3444.7
-     - 1490.6
+     - 1910.2
+     - 3455.2
+     - 1497.7
    * - duty_cycle_error_pct
-     - -0.91
-     - -1.37
-     - 0.06
+     - -1.34
+     - -1.36
+     - -0.24
    * - midswing_v (mV)
      - 124.8
      - 118.2
@@ -238,57 +239,57 @@ names in ``benches/params.py``.
      - 3.80
      - 2.95
    * - drift_temp_s_per_c_code0 (ps per C)
-     - 0.35
-     - 0.18
-     - 0.57
+     - 0.40
+     - 0.19
+     - 0.47
    * - drift_temp_s_per_c_code127 (ps per C)
-     - -0.24
-     - -1.50
-     - 0.36
+     - -0.20
+     - -1.54
+     - 0.41
    * - drift_vdd_s_per_v_code0 (ps per 10 mV)
-     - -16.3
-     - -21.0
-     - -11.0
+     - -16.4
+     - -21.3
+     - -10.4
    * - drift_vdd_s_per_v_code127 (ps per 10 mV)
-     - -32.3
-     - -46.8
-     - -20.3
+     - -32.4
+     - -46.9
+     - -20.0
    * - slicer_offset_v (mV)
+     - -0.12
+     - 0.00
      - 0.12
-     - 0.12
-     - 0.25
    * - slicer_aperture_s (ps)
-     - 48.7
-     - 51.2
-     - 39.8
+     - 51.7
+     - 52.4
+     - 42.7
    * - slicer_clk_to_q_s (ps)
-     - 268.8
-     - 324.5
-     - 214.6
+     - 270.8
+     - 327.2
+     - 216.2
    * - slicer_clk_to_q_small_s (ps)
-     - 347.7
-     - 434.2
-     - 275.8
+     - 352.1
+     - 438.2
+     - 276.7
    * - tree_strobe_s (ns)
-     - 20.154
-     - 21.914
-     - 23.585
+     - 20.116
+     - 21.853
+     - 23.536
    * - tree_strobe_edge
      - 21
      - 21
      - 29
    * - skip_latency_s (ns)
-     - 10.03
-     - 8.32
-     - 9.82
+     - 10.99
+     - 9.26
+     - 10.77
    * - skip_slip_ui
-     - 2.0000
-     - 2.0000
-     - 2.0000
+     - 2.0002
+     - 2.0001
+     - 1.9999
    * - tree_latency_s (ns)
-     - 6.01
-     - 6.37
-     - 5.81
+     - 5.89
+     - 6.22
+     - 5.70
 
 At slow the temperature slope at code 127 is negative and about six times that at typical, and the
 supply slopes are the largest. In the run of commit d217035 the receiver run's clock delays
@@ -301,7 +302,7 @@ CPU time
 The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
 seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
 receiver run gained its run-in of four clock periods. In the ``make params`` run above the bench
-printed blocks_cpu_s = 267, 244 and 312 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
+printed blocks_cpu_s = 317, 287 and 385 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
 longer on its own, so they add CPU time but little wall time.
 
 .. list-table::

@@ -12,8 +12,8 @@ row tree_margin holds at 150 ps.
 Measured margins
 ----------------
 
-The figures are from one ``make params`` run (blocks bench at each corner, schematic netlists of
-commit 0bf1058). Each is the worst capture of its stage. The logic's capture is given with no
+The figures are from one ``make params`` run (blocks bench at each corner, commit 6975992,
+schematic netlists with div2 and skip_sel extracted). Each is the worst capture of its stage. The logic's capture is given with no
 window subtracted.
 
 .. list-table::
@@ -25,36 +25,36 @@ window subtracted.
      - Slow
      - Fast
    * - First stage, setup (ps)
-     - 495
-     - 505
-     - 486
+     - 475
+     - 484
+     - 462
    * - First stage, hold (ps)
-     - 256
-     - 153
-     - 322
+     - 263
+     - 167
+     - 336
    * - Second stage, setup (ps)
-     - 1212
-     - 1242
-     - 1186
+     - 1129
+     - 1136
+     - 1123
    * - Second stage, hold (ps)
-     - 704
-     - 609
-     - 748
+     - 739
+     - 672
+     - 794
    * - tree_margin_ps
-     - 256
-     - 153
-     - 322
+     - 263
+     - 167
+     - 336
    * - Logic on the falling edge of ck4, setup (ps)
-     - 1665
-     - 1572
-     - 1736
+     - 1737
+     - 1651
+     - 1789
    * - Logic on the falling edge of ck4, hold (ps)
-     - 2268
-     - 2343
-     - 2210
+     - 2197
+     - 2267
+     - 2158
 
 Every capture keeps at least the 150 ps that the budget requires at every corner. The smallest
-margin is the hold of the first stage at slow, 153 ps.
+margin is the hold of the first stage at slow, 167 ps.
 
 How they are measured
 ---------------------
@@ -88,37 +88,37 @@ Delays are from the receiver run, windows of demux12 from the capture run, in ps
      - Slow
      - Fast
    * - ck2s rise after the rising edge of ck
-     - 336
-     - 435
-     - 266
+     - 316
+     - 417
+     - 241
    * - ck2s fall after the rising edge of ck
      - 320
-     - 412
-     - 255
+     - 410
+     - 249
    * - Even stream change after the falling edge of ck
-     - 156 to 217
-     - 191 to 280
-     - 127 to 170
+     - 170 to 229
+     - 203 to 295
+     - 137 to 182
    * - Odd stream change after the falling edge of ck
-     - 235 to 348
-     - 282 to 434
-     - 185 to 276
+     - 240 to 352
+     - 284 to 438
+     - 189 to 277
    * - First-stage outputs change after the rising edge of ck2s
-     - 181 to 247
-     - 244 to 328
-     - 135 to 186
+     - 186 to 252
+     - 252 to 335
+     - 138 to 189
    * - ck4 rise after the falling edge of ck2s
-     - 478
-     - 601
-     - 395
+     - 382
+     - 488
+     - 306
    * - ck4 fall after the falling edge of ck2s
-     - 423
-     - 545
-     - 338
+     - 371
+     - 476
+     - 289
    * - Tree outputs change after the rising edge of ck4
-     - 214 to 280
-     - 288 to 371
-     - 157 to 208
+     - 190 to 255
+     - 256 to 337
+     - 142 to 193
    * - demux12 setup / hold needed, rising capture
      - 2 / 1
      - 8 / 4
@@ -137,7 +137,12 @@ leaves the retiming latch at least 0.2 ns after ck falls and the falling capture
 0.12 ns of hold. Before the output nand of skip_sel was widened, ck2s fell later and this capture
 kept 148 ps (``doc/notes/tree-first-stage-hold.md``). With the first cut of clk_rx the capture
 kept 170 ps. The coupled clk_rx is centred on its own output, so the clock reaches ck with a
-duty-cycle error of -1.37% at slow in place of +0.10%, and ck falls about 14 ps earlier.
+duty-cycle error of -1.37% at slow in place of +0.10%, and ck falls about 14 ps earlier. With div2
+and skip_sel drawn and extracted, div2 takes ck and ckb from clk_buf in place of its own phase
+inverters (``doc/notes/div2-drawn-clock-path.md``), ck2s rises 417 ps after ck at slow against 435 ps on
+the schematic, and the capture keeps 167 ps. It still falls one for one with the high phase of ck,
+so a duty-cycle error beyond the nominal one, such as clk_rx's under mismatch, comes off it
+(``doc/design_review.rst``, R24).
 
 A skip stretches one low phase of ck2s to 2 ns. The first-stage outputs then change 1 ns later
 than usual, and the next ck4 edge follows the next falling edge of ck2s, so the margins above hold
