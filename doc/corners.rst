@@ -100,7 +100,8 @@ Results
 -------
 
 All figures are from schematic netlists, from the runs of ``benches/crossed.py`` made for this
-page. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
+page, except the ``skip`` rows, which are from a run on commit 6975992 with div2 and skip_sel
+extracted. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
 alone (``--deck tx_driver_check vref_check`` and ``--deck rails``), made with the six-leg rx_term
 described in ``doc/notes/vref_div-crossed-passives.md``. The ``clk_rx_duty`` and
 ``clk_rx_check`` rows are from a run of those two decks at the four crossings on commit 22cb515,
@@ -111,8 +112,9 @@ are left out here and are kept in ``build/crossed/results.csv``.
 =====================  ===============  ====================  ========  =====================  ========  ======
 Crossing               Deck             Figure                Value     Limit                  Margin    Result
 =====================  ===============  ====================  ========  =====================  ========  ======
-ss_cold                skip             slip_ui               2.001     1.95 to 2.05           0.04909   pass
-ss_cold                skip             min_pulse_ns          0.9822    >= 0.4                 0.5822    pass
+ss_cold                skip             slip_ui               2.001     1.95 to 2.05           0.04925   pass
+ss_cold                skip             min_pulse_ns          0.983     >= 0.4                 0.583     pass
+ss_cold                skip             ck2_skew_ps           14.15     <= 10 (target)         -4.155    FAIL
 ss_cold                skip             skips_missed          0         = 0 (target)           0         pass
 ss_cold                slicer           offset_mv             0.1172    within ±25             24.88     pass
 ss_cold                clk_rx_duty      duty_error_pct        1.797     within ±2 (target)     0.2029    pass
@@ -128,8 +130,9 @@ ss_cold                tree_check       wrong_bits            0         = 0 (tar
 ss_cold                tx_driver_check  rout_ohm              55.1      45 to 55 (target)      -0.099    FAIL
 ss_cold                tx_driver_check  rout_to_rterm_pct     1.533     within ±10 (target)    8.467     pass
 ss_cold                vref_check       vref_error_mv         1.546     within ±5 (target)     3.454     pass
-ff_hot_low             skip             slip_ui               2.001     1.95 to 2.05           0.04946   pass
-ff_hot_low             skip             min_pulse_ns          0.9864    >= 0.4                 0.5864    pass
+ff_hot_low             skip             slip_ui               2.001     1.95 to 2.05           0.04934   pass
+ff_hot_low             skip             min_pulse_ns          0.9941    >= 0.4                 0.5941    pass
+ff_hot_low             skip             ck2_skew_ps           5.853     <= 10 (target)         4.147     pass
 ff_hot_low             skip             skips_missed          0         = 0 (target)           0         pass
 ff_hot_low             slicer           offset_mv             -0.8203   within ±25             24.18     pass
 ff_hot_low             clk_rx_duty      duty_error_pct        -0.416    within ±2 (target)     1.584     pass
@@ -145,8 +148,9 @@ ff_hot_low             tree_check       wrong_bits            0         = 0 (tar
 ff_hot_low             tx_driver_check  rout_ohm              47.42     45 to 55 (target)      2.415     pass
 ff_hot_low             tx_driver_check  rout_to_rterm_pct     0.77      within ±10 (target)    9.23      pass
 ff_hot_low             vref_check       vref_error_mv         1.202     within ±5 (target)     3.798     pass
-ff_passives_high       skip             slip_ui               2.001     1.95 to 2.05           0.04939   pass
-ff_passives_high       skip             min_pulse_ns          0.9888    >= 0.4                 0.5888    pass
+ff_passives_high       skip             slip_ui               2.001     1.95 to 2.05           0.04948   pass
+ff_passives_high       skip             min_pulse_ns          0.9917    >= 0.4                 0.5917    pass
+ff_passives_high       skip             ck2_skew_ps           1.512     <= 10 (target)         8.488     pass
 ff_passives_high       skip             skips_missed          0         = 0 (target)           0         pass
 ff_passives_high       slicer           offset_mv             0.4297    within ±25             24.57     pass
 ff_passives_high       clk_rx_duty      duty_error_pct        -0.07575  within ±2 (target)     1.924     pass
@@ -162,8 +166,9 @@ ff_passives_high       tree_check       wrong_bits            0         = 0 (tar
 ff_passives_high       tx_driver_check  rout_ohm              50.92     45 to 55 (target)      4.079     pass
 ff_passives_high       tx_driver_check  rout_to_rterm_pct     -2.686    within ±10 (target)    7.314     pass
 ff_passives_high       vref_check       vref_error_mv         -1.018    within ±5 (target)     3.982     pass
-ss_passives_low        skip             slip_ui               2.001     1.95 to 2.05           0.04928   pass
-ss_passives_low        skip             min_pulse_ns          0.978     >= 0.4                 0.578     pass
+ss_passives_low        skip             slip_ui               2.001     1.95 to 2.05           0.0495    pass
+ss_passives_low        skip             min_pulse_ns          0.9918    >= 0.4                 0.5918    pass
+ss_passives_low        skip             ck2_skew_ps           3.47      <= 10 (target)         6.53      pass
 ss_passives_low        skip             skips_missed          0         = 0 (target)           0         pass
 ss_passives_low        slicer           offset_mv             0.4297    within ±25             24.57     pass
 ss_passives_low        clk_rx_duty      duty_error_pct        -0.1144   within ±2 (target)     1.886     pass
@@ -224,10 +229,28 @@ within 1.6 mV of mid-swing and the driver within 3.6% of the termination at ever
 locked corner. ``doc/notes/vref_div-crossed-passives.md`` gives the cause, the fix and the figures
 before and after.
 
+**Crossing skew of ck2 and ck2b (ss_cold).** With div2 and skip_sel drawn and extracted, the
+skip deck gives a largest crossing skew of 14.2 ps at ss_cold against the 10 ps that the drawn
+block's own row holds at the locked corners (6.7, 3.5 and 1.5 ps at typical, slow and fast), and
+div2 alone gives 17.0 ps in ``div2_check``. The slave node that falls leads the one that rises, and
+at the cold, slow end the output inverters' low trip point no longer makes up for it. It is listed
+in ``signoff/pending`` as ``clock_crossed``. At the other three crossings the skew is 1.5 to 5.9 ps.
+
+**Enable handover of skip_sel (ss_cold), mended.** Before its last resize the drawn skip_sel
+slipped 6 UI at ss_cold, first for every rising skp and, once the synchroniser had its own clock
+phases, for every falling one, because the far enable flop's master loop did not settle before it
+closed (``doc/notes/skip_sel-drawn-enable-handover.md``). With the enable flops' master gates and
+loop inverters resized, every toggle slips 2 UI at every crossing.
+
 **Driver impedance against 50 ohm (ss_cold).** ``tx_driver_check`` gives 55.1 ohm, 0.1 ohm over
 the 55 ohm target. The driver is built to track the termination rather than a fixed 50 ohm, and
 through this script the locked slow and fast corners give 61.1 ohm and 39.6 ohm, so the 50 ohm
 target holds at typical only. Against the termination (54.3 ohm) it is 1.5% high.
+
+The drawn clock block's rows were run at the four crossings on its extracted netlists (commit
+6975992, ``--deck skip div2_check``). Every skip slips 2 UI with a shortest ck2s phase of at least
+0.983 ns, and div2 divides at 1.5 GHz or more at every crossing but ss_cold, where it divides at
+1 GHz and not at 1.5 GHz (at the locked slow corner it reaches 1.5 GHz).
 
 No specification row failed at a crossing. ``delay_step_ps`` at ss_cold (28.3 ps) has the least
 margin, 1.7 ps.
