@@ -19,46 +19,50 @@ transistor lane then applies the codes that the logic found on the model.
  ckin -> tx_driver -> pad ==== 6 mm, 50 ohm ==== pad -+- rx_term                   |  inn = vref
                                                       +-> clk_rx -> deskew_line -> clk_buf -> ck, ckb
  vddq -> vref_div -> vref                                                            |
- ck -> div2 -> ck2, ck2b -> skip_sel (skp) -> ck2s -> demux12 x2 (500 MHz)
-    ck2s -> clk_buf -> ck2s_n -> div2 -> ck4 -> demux12 x4 (250 MHz) -> q0..q7 in serial order
+ ck, ckb -> div2 -> ck2, ck2b -> skip_sel (skp) -> ck2s -> demux12 x2 (500 MHz)      (drawn, extracted)
+    ck2s -> clk_buf -> ck2s_n, ck2s_p -> div2 -> ck4 -> demux12 x4 (250 MHz) -> q0..q7 in serial order
 ```
 
 ## Results
 
-Every figure is either from a transistor-level schematic simulation in ngspice with the SKY130
-models (no layout is extracted yet) or from the model with the logic, as the table says. The
-figures are from `bash .ci/run` on a clean clone of commit 089398d with an empty HOME (8 cores,
-1284 s of wall time in all, 902 s for the specification's benches and 354 s for the faults), whose
-verdict was SIGNOFF OPEN with only the flow's rows open. An earlier run on commit 6493de3 gave the
-same figures.
+Every transistor figure is from ngspice with the SKY130 models, on the schematic netlists of
+every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
+(tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
+as the table says. The figures are from `bash .ci/run` on a clean clone of commit 7260427 with an
+empty HOME (8 cores, 1411 s of wall time in all: 63 s for the clock block's configuration, 942 s
+for the lane's benches and 347 s for its faults). The verdicts were SIGNOFF PASS for
+`signoff/clock.toml` and SIGNOFF OPEN for `signoff/robslip.toml`, with only the flow's rows open.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic |
-| Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic and logic |
-| Latency, worst of 16 alignments (lane) | 13.44 ns | 13.64 ns | 13.31 ns | at most 24 ns | schematic and logic |
-| Eye height at the slicer input (lane) | 166.6 mV | 170.3 mV | 157.5 mV | at least 100 mV at slow | schematic |
-| Eye width at the slicer input (lane) | 0.973 UI | 0.972 UI | 0.959 UI | at least 0.55 UI at slow | schematic |
-| Model eye height, error against the lane | 168.6 mV, 1.2% | 173.1 mV, 1.6% | 159.2 mV, 1.0% | within 20% | model |
-| Model eye width, error against the lane | 0.970 UI, 0.3% | 0.972 UI, 0.01% | 0.961 UI, 0.2% | within 20% | model |
-| Energy per bit, every supply (lane) | 6.20 pJ | 5.43 pJ | 7.11 pJ | at most 14 pJ at typical | schematic |
-| Trained deskew code, slips | 53, 2 | 39, 1 | 64, 3 | | model with the logic |
+| PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic, clock extracted |
+| Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic, clock extracted, and logic |
+| Latency, worst of 16 alignments (lane) | 13.38 ns | 13.59 ns | 13.24 ns | at most 24 ns | schematic, clock extracted, and logic |
+| Eye height at the slicer input (lane) | 166.6 mV | 169.8 mV | 156.9 mV | at least 100 mV at slow | schematic, clock extracted |
+| Eye width at the slicer input (lane) | 0.979 UI | 0.967 UI | 0.963 UI | at least 0.55 UI at slow | schematic, clock extracted |
+| Model eye height, error against the lane | 168.6 mV, 1.2% | 173.1 mV, 1.9% | 159.2 mV, 1.5% | within 20% | model |
+| Model eye width, error against the lane | 0.970 UI, 0.9% | 0.972 UI, 0.5% | 0.961 UI, 0.2% | within 20% | model |
+| Energy per bit, every supply (lane) | 6.56 pJ | 5.77 pJ | 7.50 pJ | at most 14 pJ at typical | schematic, clock extracted |
+| Trained deskew code, slips | 52, 2 | 39, 1 | 62, 3 | | model with the logic |
 | Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 | 17 | at most 64 | model with the logic |
-| Deskew time (blocks) | 2389 word clocks | 2375 | 2400 | | model with the logic |
-| Tree capture margin, smallest (blocks) | 256 ps | 153 ps | 322 ps | at least 150 ps (project row) | schematic |
-| clk_rx duty-cycle error, nominal (clk_rx_duty) | -0.12% | 0.13% | 0.04% | within 2% (project row) | schematic |
-| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.76% to 0.42% | | | within 2% (project row) | schematic |
-| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -0.91% | -1.37% | 0.06% | | schematic |
+| Deskew time (blocks) | 2388 word clocks | 2375 | 2398 | | model with the logic |
+| Tree capture margin, smallest (blocks) | 263 ps | 167 ps | 336 ps | at least 150 ps (project row) | schematic, clock extracted |
+| clk_rx duty-cycle error, nominal (clk_rx_duty) | -0.13% | 0.13% | 0.04% | within 2% (project row) | schematic, clock extracted |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.76% to 0.42% | | | within 2% (project row) | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.34% | -1.36% | -0.24% | | schematic, clock extracted |
 | vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (plan) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
-| Skip slip, 12 toggles (skip) | 1.9994 to 2.0006 UI | 1.9993 to 2.0007 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | schematic |
-| Shortest phase of ck2s across skips (skip) | 0.984 ns | 0.978 ns | 0.989 ns | at least 0.4 ns | schematic |
+| Skip slip, 12 toggles (skip, both configurations) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9995 to 2.0005 UI | 1.95 to 2.05 UI | extracted |
+| Shortest phase of ck2s across skips (skip) | 0.996 ns | 0.992 ns | 0.992 ns | at least 0.4 ns | extracted |
+| Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 6.78 ps | 3.50 ps | 1.48 ps | at most 10 ps | extracted |
+| ck rise to ck2s rise (skip) | 316 ps | 417 ps | 241 ps | | extracted |
+| DRC, LVS of div2 and skip_sel (clock) | clean, match | | | zero errors, match | extracted |
 | Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.5 to 18.3 mV | | | within 25 mV | schematic |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients | 0.79 s/bit | 0.71 s/bit | 1.04 s/bit | | |
+| CPU time of the lane transients | 0.76 s/bit | 0.67 s/bit | 1.09 s/bit | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
@@ -78,13 +82,14 @@ retrain timer during PRBS7, an override, retraining after a drift, and a drift a
 and temperature range without retraining, which reports where errors begin. `make model-speed`
 gave 1.86 million simulated bits per CPU second on its fixed case (model, typical parameters).
 
-Three planted faults, each a patch applied to a copy by signoff, are caught in the final run:
+Four planted faults, each a patch applied to a copy by signoff, are caught in the final run:
 
 | Fault | Patch | Check that fails |
 |---|---|---|
 | vref divider strung from the wrong end | tests/faults/vref_wrong_tap.patch | align_word_clocks (blocks bench, model with the logic) |
 | slicer input device on inn narrower than on inp | tests/faults/slicer_pair_width.patch | slicer_offset (slicer bench) |
 | deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
+| supply labels of the drawn clock cells swapped | tests/faults/layout_rail_labels.patch | lvs (clock configuration) |
 
 `doc/corners.rst` gives the crossed corners, run once outside CI with `make crossed`.
 `doc/eye_typical.png` and `doc/eye_slow.png` show the slicer input of the first lane, and
@@ -104,13 +109,38 @@ Three planted faults, each a patch applied to a copy by signoff, are caught in t
 | sr_latch | spice/sr_latch.sp | NAND latch holding each decision for a clock period |
 | dlatch, dff | spice/dlatch.sp, spice/dff.sp | transmission-gate latch and flip-flop |
 | demux12 | spice/demux12.sp | 1:2 demux, master-slave and master-slave-master paths |
-| div2 | spice/div2.sp | static divide-by-two with matched complementary outputs |
-| skip_sel | spice/skip_sel.sp | two-flip-flop synchroniser and break-before-make clock switch |
+| div2 | spice/div2.sp, layout/clock.py | static divide-by-two on ck and ckb with matched complementary outputs, drawn |
+| skip_sel | spice/skip_sel.sp, layout/clock.py | two-flip-flop synchroniser and break-before-make clock switch, drawn |
 
 The skip follows the skip circuit without retiming at the clock rate of "A 2.488 Gb/s 1:4/1:16
 Demultiplexer: an Experience on the Design of High-Speed Digital GaAs ICs" (F. S. Correra,
 T. Abrão), section III. Here the selector is break-before-make, with each enable clocked on the
 falling edge of the clock that it gates, so both directions of skp give one clean 2 UI slip.
+
+## Drawn clock block
+
+div2 and skip_sel are drawn by `layout/clock.py` (gdstk), which reads each cell's devices and nets
+from its schematic and writes `build/gds/div2.gds` and `build/gds/skip_sel.gds` (never committed).
+Each slot holds one pmos over one nmos, each device on three columns of its own, and every terminal
+drops on met1 straight to its net's met2 track in one channel between the two rows, so no two
+nets meet except at their own vias. The right half of each cell is the mirror image of its left
+half (div2's two latch halves, skip_sel's ck2 and ck2b sides), so each net has a twin of exactly
+the same shape. ck and ckb, m and mb, s and sb, q and qb, mo and mob and so and sob in div2, and
+ck2 and ck2b, c2n and c2p, c2bn and c2bp, c2sn and c2sp and pass_a and pass_b in skip_sel, are
+drawn as pairs of equal length, and each net of a pair sees the same neighbours once the two are
+swapped (nested rows, or rows of vss beside them). The script stops when either fails. skip_sel's synchroniser
+sits to the left of the mirrored part. The schematics carry no estimated wire loads, since both
+cells are simulated extracted everywhere. `doc/layout_clock.png` shows both cells.
+
+| Cell | Size | Area | Wiring capacitance | Devices |
+|---|---|---|---|---|
+| div2 | 29.9 x 18.2 um | 543 um2 | 106.2 fF | 28 |
+| skip_sel | 105.4 x 19.6 um | 2067 um2 | 371.5 fF | 100 |
+
+The area and wiring figures are extracted (Magic, capacitance only, coupling included) in the CI
+run of commit 7260427 named under Results. The crossed corners of the drawn block are in
+`doc/corners.rst`, and its one miss there, a crossing skew of 14.2 ps at ss, 1.71 V and -40 C, is
+listed in `signoff/pending`.
 
 | Logic | File | Function |
 |---|---|---|
@@ -137,22 +167,24 @@ project's `../shared` folder beside it:
 
 ```
 make lane     # the whole transistor lane at the typical corner (about 20 minutes on one core)
-make test     # unit tests, then signoff run signoff/robslip.toml
+make test     # unit tests, the layout, then signoff run on every configuration in signoff/
 ```
 
 `make lane CORNER=slow` runs another corner, and `make skip`, `make channel`, `make slicer`,
 `make blocks` and `make logic` run one bench. `make params` writes the model's parameter files
 from the blocks bench at the three corners, `make model-speed` times the model, `make rtl` lints
 and synthesises the logic, `make reset-test` and `make train-test` run its own testbenches, and
-`make crossed` runs the short block decks at the crossed corners. The figures of a run are printed and kept, with its decks and logs,
+`make crossed` runs the short block decks at the crossed corners. `make layout` writes the drawn
+clock block's GDS to `build/gds/`, and `make plots` the plots in `doc/`. The figures of a run are printed and kept, with its decks and logs,
 under `build/signoff/`. `bash .ci/run` installs what the tests use, runs `make test`, fails unless
-the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints `signoff/pending`.
+each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints `signoff/pending`.
 
 The project needs these tools: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator 5,
 Icarus Verilog and Yosys (`.ci/run` installs any of these four that is missing from Debian's
 packages), and `signoff`, the project's sign-off command, which it does not install. signoff runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits in
-`signoff/robslip.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff/robslip.limits.toml` (the lane) and `signoff/clock.limits.toml` (the drawn clock block,
+with its DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Benches
@@ -163,7 +195,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` wi
 | blocks | benches/lane.py blocks, benches/params.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks) |
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
-| skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns |
+| skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns, ck2_skew_ps (the largest crossing skew of ck2 and ck2b at the skip_sel inputs), in both configurations |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |
 | channel | benches/channel.sp | loss_db, fext_db, next_db |
 
@@ -176,5 +208,6 @@ sign-off.
 tree, `doc/logic.rst` the logic, `doc/model_parameters.rst` the model's parameters and the runs
 that measure them, `doc/corners.rst` the crossed corners and the clock path's drift, and
 `doc/notes/` one note for each design failure met, with its cause and fix.
-`doc/channel_loss.png` is generated by `doc/plots/channel_loss.py`, and the eye plots by
-`doc/plots/eye.py` from a lane run's folder.
+`doc/channel_loss.png` is generated by `doc/plots/channel_loss.py`, the eye plots by
+`doc/plots/eye.py` from a lane run's folder, and `doc/layout_clock.png` by
+`doc/plots/layout_clock.py` from the drawn block's GDS.
