@@ -14,7 +14,7 @@ model:
 layout:
 	$(PYTHON) layout/clock.py
 
-# the lane at one corner, schematic
+# the lane at one corner, schematic with the drawn clock block extracted
 lane: model layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 

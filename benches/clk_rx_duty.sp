@@ -79,8 +79,9 @@ cw_son son 0 2f
 cw_even_l even_l 0 3f
 cw_even even 0 8f
 cw_odd odd 0 8f
-cw_ck2 ck2 0 4f
-cw_ck2b ck2b 0 4f
+* skip_sel's inputs (18 fF extracted) and the route between the cells
+cload_ck2 ck2 0 22f
+cload_ck2b ck2b 0 22f
 
 .ic v(xdiv2.m)=0 v(xdiv2.mb)={vdd} v(xdiv2.s)=0 v(xdiv2.sb)={vdd}
 

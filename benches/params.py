@@ -145,8 +145,9 @@ cw_even even 0 8f
 cw_odd odd 0 8f
 """
 
-# skip_sel's ck2 and ck2b inputs with their wire
-CK2_LOAD = "14f"
+# skip_sel's ck2 and ck2b inputs, 18 fF of charge over a swing with its own wire (extracted, tt),
+# and 4 fF of route between the cells
+CK2_LOAD = "22f"
 
 
 # decks

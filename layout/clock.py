@@ -24,8 +24,8 @@ GAP = 2 * COLUMN
 CUT = 0.17
 VIA = 0.15
 
-# the slots of "left" are mirrored about the cell's centre line onto their twins, so each net there
-# has a twin of exactly the same shape. "outer" slots sit to the left of the mirrored part. rows run
+# the slots of "left" are mirrored onto their twins about a vertical line, so each net there has a
+# twin of exactly the same shape. "outer" slots sit to the left of the mirrored part. rows run
 # from the nmos side up; a row of one rail net is a shield. nets in no listed row are packed into
 # rows above, each beside its twin.
 CELLS = {
@@ -33,7 +33,6 @@ CELLS = {
         "outer": [],
         "left": [("xtgm1_p", "xtgm1_n"), ("xbma_p", "xbma_n"), ("xtgs1_p", "xtgs1_n"), ("xbsa_p", "xbsa_n"),
                  ("xoutqb_p", "xoutqb_n"), ("xkmb_p", "xkmb_n"), ("xksb_p", "xksb_n")],
-        "centre": [],
         "twins": {"xtgm1": "xtgm2", "xbma": "xbmb", "xtgs1": "xtgs2", "xbsa": "xbsb", "xoutqb": "xoutq",
                   "xkmb": "xkma", "xksb": "xksa"},
         # the latch pairs nest about a middle row that is its own mirror image
@@ -50,7 +49,6 @@ CELLS = {
                  for stage in ("tgm", "tfm", "im", "fm", "tgs", "tfs", "is", "fs")] + [
             ("xc2p_p", "xc2p_n"), ("xc2n_p", "xc2n_n"), ("xpa1_p", "xpa3_n"), ("xpa2_p", "xpa4_n"),
             ("xena_d1_p", "xena_d3_n"), ("xena_d2_p", "xena_d4_n"), ("xout1_p", "xout3_n"), (None, "xout4_n")],
-        "centre": [],
         "twins": {"xena_d1": "xenb_d1", "xena_d2": "xenb_d2", "xena_d3": "xenb_d3", "xena_d4": "xenb_d4",
                   **{f"xena_{stage}": f"xenb_{stage}" for stage in ("tgm", "tfm", "im", "fm", "tgs", "tfs", "is", "fs")},
                   "xc2p": "xc2bp", "xc2n": "xc2bn", "xpa1": "xpb1", "xpa2": "xpb2", "xpa3": "xpb3",
@@ -128,7 +126,7 @@ def twin(spec, device):
 def place(name, spec, devices):
     """Slot order left to right, each slot (pmos, nmos, mirrored)."""
     left = [(p, n, False) for p, n in spec["left"]]
-    slots = [(p, n, False) for p, n in spec["outer"]] + left + [(p, n, False) for p, n in spec["centre"]]
+    slots = [(p, n, False) for p, n in spec["outer"]] + left
     slots += [(twin(spec, p), twin(spec, n), True) for p, n, _ in reversed(left)]
     placed = [device for p, n, _ in slots for device in (p, n) if device]
     if sorted(placed) != sorted(devices):
@@ -136,6 +134,9 @@ def place(name, spec, devices):
     for p, n, _ in slots:
         if (p and devices[p]["kind"] != "p") or (n and devices[n]["kind"] != "n"):
             sys.exit(f"layout: {name}: slot {p} {n} is not a pmos over an nmos")
+        # the rows' wells and taps are the only bodies drawn
+        if (p and devices[p]["b"] != "vdd") or (n and devices[n]["b"] != "vss"):
+            sys.exit(f"layout: {name}: slot {p} {n} has a body off its rail")
     return slots
 
 

@@ -9,7 +9,8 @@
 * local clocks
 * equal first inverters on ck2 and ck2b, since any load difference becomes a duty error after a skip
 * c2n and c2p run past the enable flop and the synchroniser's phase inverters.
-* 1.26/2.52 and 2.52/5.04 bring c2p within 250 ps of a ck2 edge at ss, and keep 3.8 um of gate on ck2.
+* 1.26/2.52 and 2.52/5.04 bring c2p within 195 ps of each ck2 edge at slow, and keep 3.8 um of gate
+* on ck2 (skip.sp, extracted).
 xc2n_p c2n ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xc2n_n c2n ck2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xc2p_p c2p c2n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
@@ -128,7 +129,7 @@ xpb4_n pass_b1 enb vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 
 * output nand
 * both stack orders so either input sees the same delay
 * 6 um pull-up and 3 um stacks for about 50 fF: two demux12 clocks and the ck4 buffer (21 fF),
-* the route here and in rx_slice (25 fF) and the drains. ck2s rises in 96 ps and falls in 65 ps
+* the route in rx_slice (25 fF) and the drains. ck2s rises in 96 ps and falls in 65 ps
 * at ss, 20-80%, where 4 um and 2 um took 132 and 87 ps (skip.sp)
 xout1_p ck2s pass_a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout2_p ck2s pass_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
