@@ -212,7 +212,8 @@ about half at the cold end (``doc/notes/clk_rx-crossed-corners.md``). The redesi
 couples the pair into self-biased inverters, so the duty cycle no longer follows the tail current.
 It gives 1.8% at ss_cold in ``clk_rx_duty`` and is within 1.4% at every other crossing and swing,
 except the pad swing 20% below nominal at ss_cold, 2.2%. That case is a swing margin on top of a
-crossing, and at the same crossing the clock reaches ck at -0.7%.
+crossing, and at the same crossing the clock reaches ck at -1.4% (a run on commit 3ab5bb6, with
+div2 and skip_sel extracted).
 
 **Deskew line phase loss (every crossing).** ``deskew_carry`` loses 76 ps of a clock phase at
 ss_cold, 36 ps at ff_hot_low, 49 ps at ff_passives_high and 38 ps at ss_passives_low, against
@@ -263,8 +264,11 @@ crossing's own ``slicer_check``, ``tree_check`` and ``skip`` runs, the first sta
 0.455 ns of setup and 0.274 ns of hold at every crossing (ss_cold 0.455 and 0.305,
 ff_hot_low 0.524 and 0.326, ff_passives_high 0.502 and 0.390, ss_passives_low 0.513 and 0.274).
 This arithmetic takes the falling edge of ck at half a period. The largest duty-cycle error at ck
-over the crossings, -1.7% at ss_passives_low in ``clk_rx_duty``, moves that edge 17 ps earlier,
-which leaves 0.257 ns of hold there. The receiver run of the blocks bench, which measures these margins on the
+over the crossings, -1.8% at ss_passives_low in ``clk_rx_duty`` (commit 3ab5bb6), moves that edge
+18 ps earlier, which leaves about 0.256 ns of hold there. These margins come from the schematic
+runs made before div2 and skip_sel were drawn, and were not worked out again on the extracted block,
+whose ck2s comes 18 to 25 ps earlier than the schematic's at the locked corners, so their hold is
+the smaller. The receiver run of the blocks bench, which measures these margins on the
 slice, was not run at the crossings.
 
 Not run

@@ -188,7 +188,7 @@ other and of the final ones, which is the accuracy of these small slopes.
 Results
 -------
 
-The figures below are from one ``make params`` run on commit 6975992, schematic netlists with div2
+The figures below are from one ``make params`` run on commit 3ab5bb6, schematic netlists with div2
 and skip_sel extracted,
 three runs of the blocks bench, one at each corner in a clone of its own. The files in
 ``tests/cases/`` name the run in their first line. The bench also prints these figures, under the
@@ -203,17 +203,17 @@ names in ``benches/params.py``.
      - Slow
      - Fast
    * - clock_rise_delay_s (ps)
-     - 1923.6
+     - 1923.5
      - 3468.8
-     - 1500.2
+     - 1498.3
    * - clock_fall_delay_s (ps)
      - 1910.2
      - 3455.2
-     - 1497.7
+     - 1497.3
    * - duty_cycle_error_pct
-     - -1.34
+     - -1.33
      - -1.36
-     - -0.24
+     - -0.10
    * - midswing_v (mV)
      - 124.8
      - 118.2
@@ -239,21 +239,21 @@ names in ``benches/params.py``.
      - 3.80
      - 2.95
    * - drift_temp_s_per_c_code0 (ps per C)
-     - 0.40
+     - 0.38
      - 0.19
-     - 0.47
+     - 0.60
    * - drift_temp_s_per_c_code127 (ps per C)
-     - -0.20
+     - -0.22
      - -1.54
-     - 0.41
+     - 0.40
    * - drift_vdd_s_per_v_code0 (ps per 10 mV)
-     - -16.4
+     - -16.2
      - -21.3
-     - -10.4
+     - -11.3
    * - drift_vdd_s_per_v_code127 (ps per 10 mV)
      - -32.4
      - -46.9
-     - -20.0
+     - -20.3
    * - slicer_offset_v (mV)
      - -0.12
      - 0.00
@@ -261,19 +261,19 @@ names in ``benches/params.py``.
    * - slicer_aperture_s (ps)
      - 51.7
      - 52.4
-     - 42.7
+     - 42.8
    * - slicer_clk_to_q_s (ps)
      - 270.8
-     - 327.2
-     - 216.2
+     - 327.1
+     - 216.1
    * - slicer_clk_to_q_small_s (ps)
-     - 352.1
+     - 351.7
      - 438.2
-     - 276.7
+     - 277.8
    * - tree_strobe_s (ns)
      - 20.116
      - 21.853
-     - 23.536
+     - 23.535
    * - tree_strobe_edge
      - 21
      - 21
@@ -302,7 +302,7 @@ CPU time
 The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
 seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
 receiver run gained its run-in of four clock periods. In the ``make params`` run above the bench
-printed blocks_cpu_s = 317, 287 and 385 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
+printed blocks_cpu_s = 419, 411 and 483 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
 longer on its own, so they add CPU time but little wall time.
 
 .. list-table::

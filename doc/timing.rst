@@ -12,7 +12,7 @@ row tree_margin holds at 150 ps.
 Measured margins
 ----------------
 
-The figures are from one ``make params`` run (blocks bench at each corner, commit 6975992,
+The figures are from one ``make params`` run (blocks bench at each corner, commit 3ab5bb6,
 schematic netlists with div2 and skip_sel extracted). Each is the worst capture of its stage. The logic's capture is given with no
 window subtracted.
 
@@ -31,27 +31,27 @@ window subtracted.
    * - First stage, hold (ps)
      - 263
      - 167
-     - 336
+     - 340
    * - Second stage, setup (ps)
      - 1129
      - 1136
-     - 1123
+     - 1120
    * - Second stage, hold (ps)
-     - 739
+     - 738
      - 672
-     - 794
+     - 796
    * - tree_margin_ps
      - 263
      - 167
-     - 336
+     - 340
    * - Logic on the falling edge of ck4, setup (ps)
      - 1737
      - 1651
-     - 1789
+     - 1791
    * - Logic on the falling edge of ck4, hold (ps)
      - 2197
      - 2267
-     - 2158
+     - 2156
 
 Every capture keeps at least the 150 ps that the budget requires at every corner. The smallest
 margin is the hold of the first stage at slow, 167 ps.
@@ -102,7 +102,7 @@ Delays are from the receiver run, windows of demux12 from the capture run, in ps
    * - Odd stream change after the falling edge of ck
      - 240 to 352
      - 284 to 438
-     - 189 to 277
+     - 189 to 278
    * - First-stage outputs change after the rising edge of ck2s
      - 186 to 252
      - 252 to 335
@@ -118,7 +118,7 @@ Delays are from the receiver run, windows of demux12 from the capture run, in ps
    * - Tree outputs change after the rising edge of ck4
      - 190 to 255
      - 256 to 337
-     - 142 to 193
+     - 143 to 193
    * - demux12 setup / hold needed, rising capture
      - 2 / 1
      - 8 / 4
