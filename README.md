@@ -28,9 +28,9 @@ transistor lane then applies the codes that the logic found on the model.
 Every transistor figure is from ngspice with the SKY130 models, on the schematic netlists of
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
-as the table says. The figures are from `bash .ci/run` on a clean clone of commit 7260427 with an
-empty HOME (8 cores, 1411 s of wall time in all: 63 s for the clock block's configuration, 942 s
-for the lane's benches and 347 s for its faults). The verdicts were SIGNOFF PASS for
+as the table says. The figures are from `bash .ci/run` on a clean clone of commit 7ffedb0 with an
+empty HOME (8 cores, 1205 s of wall time in all: 61 s for the clock block's configuration, 810 s
+for the lane's benches and 287 s for its faults). The verdicts were SIGNOFF PASS for
 `signoff/clock.toml` and SIGNOFF OPEN for `signoff/robslip.toml`, with only the flow's rows open.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
@@ -46,10 +46,10 @@ for the lane's benches and 347 s for its faults). The verdicts were SIGNOFF PASS
 | Trained deskew code, slips | 52, 2 | 39, 1 | 62, 3 | | model with the logic |
 | Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 | 17 | at most 64 | model with the logic |
 | Deskew time (blocks) | 2388 word clocks | 2375 | 2398 | | model with the logic |
-| Tree capture margin, smallest (blocks) | 263 ps | 167 ps | 336 ps | at least 150 ps (project row) | schematic, clock extracted |
+| Tree capture margin, smallest (blocks) | 263 ps | 167 ps | 340 ps | at least 150 ps (project row) | schematic, clock extracted |
 | clk_rx duty-cycle error, nominal (clk_rx_duty) | -0.13% | 0.13% | 0.04% | within 2% (project row) | schematic, clock extracted |
 | clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.76% to 0.42% | | | within 2% (project row) | schematic, clock extracted |
-| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.34% | -1.36% | -0.24% | | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.33% | -1.36% | -0.10% | | schematic, clock extracted |
 | vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (plan) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
@@ -62,7 +62,7 @@ for the lane's benches and 347 s for its faults). The verdicts were SIGNOFF PASS
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients | 0.76 s/bit | 0.67 s/bit | 1.09 s/bit | | |
+| CPU time of the lane transients | 0.71 s/bit | 0.63 s/bit | 0.99 s/bit | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
@@ -138,7 +138,7 @@ cells are simulated extracted everywhere. `doc/layout_clock.png` shows both cell
 | skip_sel | 105.4 x 19.6 um | 2067 um2 | 371.5 fF | 100 |
 
 The area and wiring figures are extracted (Magic, capacitance only, coupling included) in the CI
-run of commit 7260427 named under Results. The crossed corners of the drawn block are in
+run of commit 7ffedb0 named under Results. The crossed corners of the drawn block are in
 `doc/corners.rst`, and its one miss there, a crossing skew of 14.2 ps at ss, 1.71 V and -40 C, is
 listed in `signoff/pending`.
 
