@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed
+.PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed flow
 
 all: model
 
@@ -44,6 +44,10 @@ params: model layout
 
 logic: model layout
 	signoff sim $(CONFIG) logic
+
+# the logic through the OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # the short block decks at the crossed corners, outside CI
 crossed: layout

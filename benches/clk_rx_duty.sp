@@ -84,6 +84,8 @@ cload_ck2 ck2 0 22f
 cload_ck2b ck2b 0 22f
 
 .ic v(xdiv2.m)=0 v(xdiv2.mb)={vdd} v(xdiv2.s)=0 v(xdiv2.sb)={vdd}
+* clk_rx's squelch starts open, as in the lane
+.ic v(xdut.hold_up)=0 v(xdut.hold_down)=0 v(xdut.enable)={vdd} v(xdut.disable)=0
 
 .control
 * the threshold and the coupling settle within 20 ns, then eight periods from 25 ns are read

@@ -194,7 +194,8 @@ RUN_IN = RUN_IN_PERIODS * CLOCK_PERIOD - (START + UI) + RUN_IN_FIRST_EDGE
 # clk_rx at the pad's mean, its output low as the dividers' states assume
 CLOCK_PAD = "pad_c"
 CLOCK_FILTER = "xrx.xclkrx.ref"
-CLOCK_RECEIVER = ("xrx.xclkrx", "clk_rx", {"p1": 1, "n1": 0})
+CLOCK_RECEIVER = ("xrx.xclkrx", "clk_rx", {"p1": 1, "n1": 0, "hold_up": 0, "hold_down": 0,
+                                              "enable": 1, "disable": 0})
 
 
 def stated_nodes(cell):
@@ -310,7 +311,9 @@ rskp skp_src skp 200
 
 xtx din ckin en0 en1 en2 en3 en4 en5 en6 en7 tx_d tx_c vddq_tx vdd_tx 0 tx_slice
 xchannel tx_d tx_c pad_d pad_c 0 package_pair
-xrx pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
+* the code is static, so code_latch stays open
+rword word_clk 0 1k
+xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
 
 {start_state(reference)}
@@ -393,10 +396,27 @@ def align_offsets(env, parameter_file):
         figure(name, values[name])
 
 
+def parameter_change(env, parameter_file):
+    """The logic bench trains on the committed parameter file of this corner, so a circuit change
+    that moves the model must be followed by make params."""
+    committed = ROOT / "tests" / "cases" / f"params_{env['SIGNOFF_CORNER']}.txt"
+    try:
+        change, key = params.timing_change(params.read_parameters(parameter_file),
+                                           params.read_parameters(committed))
+    except params.MeasureError as error:
+        raise BenchError(f"no comparison with {committed.relative_to(ROOT)}: {error}") from error
+    if change > 0:
+        say(f"largest timing change against {committed.relative_to(ROOT)}: {key}, {change * 1e12:.3f} ps")
+    else:
+        say(f"no timing parameter differs from {committed.relative_to(ROOT)}")
+    figure("params_change_ps", change * 1e12)
+
+
 def blocks(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     parameter_file, delays = model_parameters(env)
     say(f"model parameters written to {parameter_file}")
+    parameter_change(env, parameter_file)
 
     align_offsets(env, parameter_file)
 

@@ -385,7 +385,9 @@ cpad_d pad_d 0 150f
 vskp skp_src 0 0
 rskp skp_src skp 200
 
-xrx pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
+* the code is static, so code_latch stays open
+rword word_clk 0 1k
+xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
 
 {bench.start_state(pad_mean)}
@@ -1352,6 +1354,29 @@ def read_parameters(path):
 
 
 LIST_KEYS = ("pulse_v", "crosstalk_v", "code_delay_s", "code_delay_fall_s")
+
+# drift slopes count as the delay change they give across the datasheet's range
+DRIFT_SPANS = {"drift_temp_s_per_c_code0": 145.0, "drift_temp_s_per_c_code127": 145.0,
+               "drift_vdd_s_per_v_code0": 0.18, "drift_vdd_s_per_v_code127": 0.18}
+
+
+def timing_change(fresh, committed):
+    """Largest change of any timing parameter between two read_parameters() results, in seconds,
+    with its key. Every time, each element of the code tables, the skip's slip and the drift
+    slopes across the range count."""
+    if fresh["corner"] != committed["corner"]:
+        raise MeasureError(f"corners differ: {fresh['corner']} and {committed['corner']}")
+    changes = {}
+    for key in KEYS[1:]:
+        if key.endswith("_s") or key in DRIFT_SPANS:
+            new = np.atleast_1d(fresh[key])
+            old = np.atleast_1d(committed[key])
+            if new.shape != old.shape:
+                raise MeasureError(f"{key} has {new.size} values against {old.size}")
+            changes[key] = float(np.max(np.abs(new - old))) * DRIFT_SPANS.get(key, 1.0)
+    changes["skip_slip_ui"] = abs(fresh["skip_slip_ui"] - committed["skip_slip_ui"]) * committed["ui_s"]
+    key = max(changes, key=changes.get)
+    return changes[key], key
 
 
 # all of it

@@ -198,7 +198,7 @@ rails_fast_tx_high     rails            threshold_error_mv    -13.86    within Â
 Threshold with the rails apart
 ------------------------------
 
-The threshold moves by the difference of the two rails divided by four, as the plan expects. The
+The threshold moves by the difference of the two rails divided by four, as vref = vddq/4 implies. The
 shift from the equal-rails case is 12.1 mV and -12.1 mV at typical, 12.5 mV and -11.2 mV at slow,
 and 12.2 mV and -12.5 mV at fast. With the error of equal rails added, the worst case is
 -13.9 mV at fast with the sending die at 0.525 V, inside the 17.5 mV that the budget holds.

@@ -87,7 +87,10 @@ Findings on the plan
      - serious
      - The drawn block gets its own analog configuration and locked limits, and its layout key
        makes every lane simulate the extracted block.
-     - Not built yet (layout).
+     - div2 and skip_sel are drawn by layout/clock.py. signoff/clock.toml (kind analog) runs
+       their DRC, LVS and extraction and the skip rows on the extracted block, and their layout
+       keys in signoff/robslip.toml make every lane run, prbs_errors at every corner included,
+       simulate them extracted. The planted fault layout_rail_labels is caught by LVS.
    * - R9
      - Block simulations repeated in every lane and faults aimed at lane rows made a CI run
        take two waves on 8 cores.
@@ -110,7 +113,8 @@ Findings on the plan
        jitter figure had no source.
      - moderate
      - Noise is found stage by stage at each trip point and divided by each edge slope.
-     - Not built yet (model).
+     - Not built yet. The stage-by-stage jitter and the timing margin that carries it are listed
+       in signoff/pending as jitter and timing_margin.
    * - R12
      - The logic has at least 33 output bits, and only 16 were to be checked after reset.
      - minor
@@ -262,3 +266,96 @@ The review was given the requirements, the plan and that change, and no code.
        delay of about 60 ps on both streams ahead of the first stage would centre it. Listed
        with the clock path's duty-cycle terms as clock_duty in signoff/pending.
      - tree_margin in the blocks bench at every corner, nominal duty cycle only.
+
+Findings on the flow, the timing margin, the quiet clock input and eight lanes
+------------------------------------------------------------------------------
+
+R25 was found by an operating point of the receive slice with both pads undriven (typical,
+schematic), and R26 to R28 by reading the logic ahead of the flow, with a lint, a generic
+synthesis and an ideal-clock timing run. R29 to R32 were worked by hand from the requirements, the
+changed plan and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - With no forwarded clock the pad rests, clk_rx's pair is balanced and its self-biased
+       inverters sit at their trip point (ck_out at 0.86 V, 2.2 mA in the slice). Noise at that
+       node makes random edges that clock the tree and reach the clock-present detector, so
+       R4's fix fails.
+     - serious
+     - A squelch in clk_rx compares the pad with its own mean on both sides and gates ck_out
+       through a latch-based clock gate, so ck_out rests low with the pad still or moving by
+       less than the squelch level (doc/notes/clk_rx-idle-rest.md).
+     - benches/clk_rx_idle.sp at every corner: seeded noise of 36 to 46 mV peak to peak with
+       the pad held low and high, then a clock (project rows clk_rx_idle_edges and
+       clk_rx_start). clk_rx_duty and clk_rx_duty_mismatch still hold. With clk_hw still, the
+       logic bench case clock_absent_from_reset ends in the fail flag with the clock absent.
+   * - R26
+     - word_clk is a divider register's output. Undeclared, hundreds of endpoints are untimed,
+       and declared on the register's own pin the tree builder crashes. Its holds from clk_hw
+       pile buffers onto word_slow, and the word_clk port on the clock net makes the clock into
+       data.
+     - serious
+     - word_clk is a generated clock on a kept clock buffer after its divider register, a hold
+       multicycle of one runs from clk_hw to word_clk, and the port is driven by its own copy
+       register (doc/notes/flow-word-clock-copy.md).
+     - Flow bench: unconstrained_endpoints (project row flow_unconstrained) and the setup and
+       hold slack rows at slow and fast.
+   * - R27
+     - Declared as asynchronous clock groups, the crossings lose every set_max_delay without a
+       message, and a clock-to-clock false path outranks it, so a torn handshake bus passes.
+     - serious
+     - No clock groups. A false path on each synchroniser's first-flop input only, and
+       set_max_delay -ignore_clock_latency of one destination period on the handshake data
+       with its hold removed.
+     - The flow script fails unless the count of maximum-delay path ends equals the handshake
+       data bits, counted from the logic (78).
+   * - R28
+     - A 64 to 63 step whose seven bits reach the deskew line apart shows far codes for a
+       moment and loses a clock phase. Port buffers and hold repair spread the bits.
+     - moderate
+     - dly leaves in a window 0.5 to 3.5 ns after word_clk, and code_latch next to the line
+       passes all seven bits together at word_clk's fall (doc/notes/flow-dly-spread.md,
+       doc/notes/code_latch-carry-spread.md).
+     - Flow bench prints the spread at the ports at slow and fast (project row
+       flow_dly_spread), and benches/code_latch.sp the spread at the line at every corner
+       (project row code_spread).
+   * - R29
+     - Eight lanes: the shared skips and half-word phase give only even offsets, so a lane a UI
+       late at an odd offset, or a UI early at an even one, never aligns.
+     - serious
+     - Each lane gets a slip of 0, 1 or 2 UI, and the shared base comes from the earliest lane.
+     - Not built yet. The eight-lane logic and model are listed in signoff/pending as
+       eight_lanes, and the logic bench cases with a lane a UI late and early at each offset
+       come with them.
+   * - R30
+     - One lane at a BER of 1e-3 passes a code's 128-bit test 88% of the time, so the common
+       run is cut at random codes and the two-sweep check retries without end or accepts a
+       fragment.
+     - serious
+     - A pass map for every lane in every sweep; a lane with holes, or narrower than the widest
+       less the skew budget, is left out before acceptance.
+     - Not built yet (eight_lanes in signoff/pending). A logic bench case with one lane at a
+       BER of 1e-3 comes with the eight-lane logic.
+   * - R31
+     - A timing margin taken as the bathtub's width ignores where the sampler sits, so drift
+       and centring error never reduce it, and an allowed change taken from the model's first
+       error uses the whole half-eye.
+     - serious
+     - The margin is twice the distance from the trained sampling point, with the drift since
+       training, to the nearer 1e-12 point. The allowed change is where it reaches 0.3 UI.
+     - Not built yet. timing_margin_ui, its drift scan and the datasheet are listed in
+       signoff/pending as timing_margin, jitter and datasheet.
+   * - R32
+     - The margin budget missed terms: 45 mV of threshold error costs 56 ps, not 38, and
+       centring up to one step, not half.
+     - moderate
+     - Budget corrected. The model prints every term.
+     - Not built yet, with R31.

@@ -125,7 +125,8 @@ Ports
      - out
      - 1
      - clk_hw
-     - 125 MHz word clock, a register output
+     - 125 MHz word clock, from a copy of the divider register, so the port is no load on the
+       word clock net
    * - up
      - out
      - 1
@@ -211,8 +212,10 @@ Clocks and resets
 -----------------
 
 There are three clock inputs and one internal clock. clk_hw samples tree_q. rx_word divides it
-by two to make word_clk, which is a register output and clocks the deskew, alignment and PRBS
-logic. The two are synchronous: word and word_clk change at the same clk_hw edge, and the word
+by two in a register (word_clk_root), and the word clock clk_word, taken after a clock buffer
+(clock_buffer), clocks the deskew, alignment and PRBS logic. The flow maps the buffer to a kept
+clock-buffer cell and declares the clock word_clk on its output. The word_clk port is driven by a
+second register with the same input and carries the same waveform. The two are synchronous: word and word_clk change at the same clk_hw edge, and the word
 clock logic reads a copy of word taken one clk_hw cycle after each load (word_slow), which holds
 for 4 ns on either side of the next rising edge of word_clk. swap and half go back to rx_word
 through clk_hw registers. The training logic has 8 ns a stage, since some stages hold an 8-bit

@@ -3,6 +3,7 @@ sync_level.sv
 sync_reset.sv
 sync_pulse.sv
 sync_handshake.sv
+clock_buffer.sv
 clock_monitor.sv
 regs.sv
 seq.sv

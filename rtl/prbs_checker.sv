@@ -18,12 +18,18 @@ module prbs_checker (
 
   assign stream = {word, history};
 
+  // summed as a tree, which is shallower than a chain of 16 adds
   function automatic logic [4:0] ones(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++)
-      total = total + 5'(bits[i]);
-    return total;
+    logic [1:0] pair [8];
+    logic [2:0] quad [4];
+    logic [3:0] octet [2];
+    for (int i = 0; i < 8; i++)
+      pair[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+    for (int i = 0; i < 4; i++)
+      quad[i] = 3'(pair[2*i]) + 3'(pair[2*i+1]);
+    for (int i = 0; i < 2; i++)
+      octet[i] = 4'(quad[2*i]) + 4'(quad[2*i+1]);
+    return 5'(octet[0]) + 5'(octet[1]);
   endfunction
 
   always_ff @(posedge clk_word or negedge rst_n)

@@ -136,12 +136,13 @@ module robslip_logic (
     .absent    (clock_absent)
   );
 
-  // clk_hw: word assembly. word_clk, a register output, clocks the
-  // training logic below, synchronous to clk_hw.
+  // clk_hw: word assembly. clk_word, a divider register's output through
+  // a clock buffer, clocks the training logic below, synchronous to clk_hw.
   logic        swap;
   logic        half;
   logic        swap_hw;
   logic        half_hw;
+  logic        word_clk_root;
   logic        clk_word;
 
   // word_valid serves replays of rx_word alone
@@ -162,17 +163,21 @@ module robslip_logic (
     end
 
   rx_word rx_word (
-    .clk_hw     (clk_hw),
-    .rst_n      (rst_hw_n),
-    .tree_q     (tree_q),
-    .swap       (swap_hw),
-    .half       (half_hw),
-    .word       (word),
-    .word_clk   (word_clk),
-    .word_valid (word_valid)
+    .clk_hw        (clk_hw),
+    .rst_n         (rst_hw_n),
+    .tree_q        (tree_q),
+    .swap          (swap_hw),
+    .half          (half_hw),
+    .word          (word),
+    .word_clk      (word_clk),
+    .word_clk_root (word_clk_root),
+    .word_valid    (word_valid)
   );
 
-  assign clk_word = word_clk;
+  clock_buffer word_clock_buffer (
+    .clk_in  (word_clk_root),
+    .clk_out (clk_word)
+  );
 
   // the training logic takes the word from a copy made one clk_hw cycle
   // after each load, which is stable for 4 ns on both sides of word_clk's

@@ -8,6 +8,7 @@ module rx_word (
   input  logic        half,
   output logic [15:0] word,
   output logic        word_clk,
+  output logic        word_clk_root,
   output logic        word_valid
 );
 
@@ -35,6 +36,7 @@ module rx_word (
       primed       <= 1'b0;
       word         <= '0;
       word_clk     <= 1'b0;
+      word_clk_root <= 1'b0;
       word_valid   <= 1'b0;
     end else begin
       held       <= tree_q[7];
@@ -52,6 +54,10 @@ module rx_word (
         word <= {group, group_last};
       word_clk   <= beat;
       word_valid <= beat && primed;
+
+      // divider for the training logic's clock. word_clk is its copy for
+      // the port, which must not load the clock net
+      word_clk_root <= beat;
     end
 
 endmodule

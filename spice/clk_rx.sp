@@ -1,6 +1,6 @@
 .subckt clk_rx pad ck_out vdd vss
 
-* state nodes for .ic: p1 n1 (ck_out low when p1 is high)
+* state nodes for .ic: p1 n1 hold_up hold_down enable disable (running: ck_out low when p1 is high, the squelch open)
 
 * threshold low-pass
 * about 5.3 kohm and 0.4 pF, tau near 2 ns, so ref settles within 20 ns of start-up
@@ -59,13 +59,77 @@ xpxp n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.487
 xnxn p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpxn p1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* squelch levels
+* pad_up is the pad lifted by a 1.57/60.4 kohm divider from vdd, 45 mV with the pad low at typical
+* mean_up is the pad's mean lifted by a 5.5/198 kohm divider, 45 mV at the mean of a running clock
+* both levels are resistor ratios, so they follow vdd and not the sheet corner
+* the two dividers draw 38 uA into the pad, under 1 mV on its 25 ohm
+xrsa pad pad_up vss sky130_fd_pr__res_high_po w=1 l=3
+xrsb pad_up vdd vss sky130_fd_pr__res_high_po w=1 l=184
+* both means through 5.5 kohm and 0.2 pF, tau near 1.1 ns, so either idle level gives way to a clock's mean within two periods
+* with 0.4 pF, as in ref, a start from the driver's high level took two periods more at typical
+xrma pad mean vss sky130_fd_pr__res_high_po w=1 l=15
+xcma mean vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrmb pad mean_up vss sky130_fd_pr__res_high_po w=1 l=15
+xrmc mean_up vdd vss sky130_fd_pr__res_high_po w=0.35 l=212
+xcmb mean_up vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* squelch comparators
+* out_up rises while pad is above mean_up, out_down while pad_up is below mean, so a clock drives both and a step of the idle level only one
+* 280 uA tails, twelve times the bias diode: with 92 uA the comparator outputs reached only 0.3 to 0.8 V and a start took 12 periods at typical
+* 16/0.3 um pairs at 8.6 uA/um, above |vgs| 1.05 V (gmid_pfet_01v8_tt.tsv, l 0.3, 4.1 uA/um at 1.05 V)
+* lvt mirrors of 4/0.5 um, so the pair keeps its vds with the pad at 0 V: a regular 2/0.5 um mirror needed 0.93 V at slow and left the pair 0.09 V
+xptu tail_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpua mir_up pad tail_up tail_up sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpub out_up mean_up tail_up tail_up sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnua mir_up mir_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnub out_up mir_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptd tail_down pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpda mir_down mean tail_down tail_down sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpdb out_down pad_up tail_down tail_down sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnda mir_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* squelch hold
+* lvt pumps, so a comparator pulse that reaches 0.5 V already empties its 20 fF hold node
+* about 2 uA from the bias refills a hold in about 10 ns once its comparator stops
+xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xnhd hold_down out_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphd hold_down pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchd hold_down vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* present is high only while both holds are empty
+xnpu present hold_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnpd present hold_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xppu present_s hold_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xppd present hold_down present_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* clock gate
+* enable follows present only while p1 is high, when ck_out is low whatever disable is, so a change of the squelch never cuts a pulse
+* the latch loads p1 and n1 with one nmos and one pmos gate each
+xngi enable p1 present vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgi enable n1 present vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xngo disable enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgo disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xngf keep disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgf keep disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xngk enable n1 keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpgk enable p1 keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output driver and its twin
-* beta ratio 1.5 centres clk_rx_duty: each 0.5 um of pmos moves its duty-cycle error by 0.2 to 0.4% over the corners
-* the twin on n1 keeps the load on p1 and n1 equal
+* a nor of p1 and disable, so ck_out rests low while the squelch holds disable high
+* 8.5 um for each of the series pmos: 8 um gave clk_rx_duty within 0.55% but moved the duty cycle at ck by 0.5 to 0.7%
+* the twin on n1 keeps the load on p1 and n1 equal, its disable input tied off
 xn8p ck_out p1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp8p ck_out p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn8d ck_out disable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp8d drive disable vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xp8p ck_out p1 drive vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
 xn8n twin n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp8n twin n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn8t twin vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp8t drive_twin vss vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xp8n twin n1 drive_twin vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * wire estimates
 * 20 um, low-pass to pair
@@ -83,6 +147,27 @@ cw_yb yb vss 1f
 cw_p1 p1 vss 1f
 cw_n1 n1 vss 1f
 cw_twin twin vss 1f
+cw_drive drive vss 1f
+cw_drive_twin drive_twin vss 1f
+* 40 um from the pad to the squelch and 20 um from the dividers to the comparators
+cw_pad_up pad_up vss 4f
+cw_mean mean vss 2f
+cw_mean_up mean_up vss 2f
+* 20 um within each comparator
+cw_tail_up tail_up vss 2f
+cw_tail_down tail_down vss 2f
+cw_mir_up mir_up vss 2f
+cw_mir_down mir_down vss 2f
+cw_out_up out_up vss 2f
+cw_out_down out_down vss 2f
+* 10 um local nets of the hold and the gate
+cw_hold_up hold_up vss 1f
+cw_hold_down hold_down vss 1f
+cw_present present vss 1f
+cw_present_s present_s vss 1f
+cw_enable enable vss 1f
+cw_disable disable vss 1f
+cw_keep keep vss 1f
 * 50 um route to the deskew line
 cw_ck_out ck_out vss 5f
 .ends clk_rx

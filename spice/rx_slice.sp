@@ -1,7 +1,7 @@
 * robslip receive slice: termination, clock path, two slicers and the 1:8 tree
 * q0..q7 leave in serial order, q0 the earliest bit, and are read on the falling edge of ck4
 
-.subckt rx_slice pad_d pad_c dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
+.subckt rx_slice pad_d pad_c word_clk din0 din1 din2 din3 din4 din5 din6 skp
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq vdd vss
 
 * termination and threshold
@@ -11,6 +11,7 @@ xvref vddq vref vss vref_div
 
 * forwarded clock path
 xclkrx pad_c ckr vdd vss clk_rx
+xcode word_clk din0 din1 din2 din3 din4 din5 din6 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss code_latch
 xdeskew ckr ckd dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss deskew_line
 xclkbuf ckd ck ckb vdd vss clk_buf
 
@@ -65,6 +66,16 @@ cw_eb eb vss 6f
 cw_oa oa vss 6f
 cw_ob ob vss 6f
 cw_skp skp vss 10f
+
+* word_clk and the code run about 100 um from the logic to code_latch, which sits at the line's end
+cw_word_clk word_clk vss 10f
+cw_din0 din0 vss 10f
+cw_din1 din1 vss 10f
+cw_din2 din2 vss 10f
+cw_din3 din3 vss 10f
+cw_din4 din4 vss 10f
+cw_din5 din5 vss 10f
+cw_din6 din6 vss 10f
 
 * outputs run about 100 um to the logic
 cw_q0 q0 vss 10f

@@ -102,8 +102,9 @@ Four planted faults, each a patch applied to a copy by signoff, are caught in th
 | tx_driver | spice/tx_driver.sp | pre-driver and eight NMOS-over-NMOS legs on vddq, most of each leg res_high_po; the default code (six legs) gives 50 ohm |
 | rx_term | spice/rx_term.sp | six legs of one res_high_po unit over an always-on NMOS, as in the driver legs, 50 ohm to ground |
 | vref_div | spice/vref_div.sp | res_high_po 3:1 divider, vref = vddq/4, 7.7 pF of MIM |
-| clk_rx | spice/clk_rx.sp | PMOS pair against the clock pad's own mean, coupled through MIM into self-biased inverters so that offset and threshold mismatch leave the duty cycle |
+| clk_rx | spice/clk_rx.sp | PMOS pair against the clock pad's own mean, coupled through MIM into self-biased inverters so that offset and threshold mismatch leave the duty cycle, and a squelch on both sides of the pad's mean whose latch-based clock gate holds ck_out low while no clock arrives |
 | deskew_line | spice/deskew_line.sp | inverter stages loaded by binary groups of identical switched MIM units, 128 codes |
+| code_latch | spice/code_latch.sp | a pair of latches for each deskew code bit, open while word_clk is low, so the seven bits reach the line together at word_clk's fall |
 | clk_buf | spice/clk_buf.sp | complementary clocks with matched edges |
 | strongarm | spice/strongarm.sp | PMOS-input StrongARM, evaluates while clk is low |
 | sr_latch | spice/sr_latch.sp | NAND latch holding each decision for a clock period |
@@ -162,8 +163,7 @@ ESD at each end. Sizing comments cite the gm/ID and delay tables in `tables/`, w
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine, from the repository's root with the
-project's `../shared` folder beside it:
+Two commands do the whole set-up on a fresh machine, from the repository's root:
 
 ```
 make lane     # the whole transistor lane at the typical corner (about 20 minutes on one core)
@@ -171,7 +171,7 @@ make test     # unit tests, the layout, then signoff run on every configuration 
 ```
 
 `make lane CORNER=slow` runs another corner, and `make skip`, `make channel`, `make slicer`,
-`make blocks` and `make logic` run one bench. `make params` writes the model's parameter files
+`make blocks`, `make logic` and `make flow` run one bench. `make params` writes the model's parameter files
 from the blocks bench at the three corners, `make model-speed` times the model, `make rtl` lints
 and synthesises the logic, `make reset-test` and `make train-test` run its own testbenches, and
 `make crossed` runs the short block decks at the crossed corners. `make layout` writes the drawn
@@ -181,11 +181,16 @@ each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints `signof
 
 The project needs these tools: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator 5,
 Icarus Verilog and Yosys (`.ci/run` installs any of these four that is missing from Debian's
-packages), and `signoff`, the project's sign-off command, which it does not install. signoff runs every bench at the
+packages), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and a Yosys with the slang
+frontend (`read_slang`), and `signoff`, the project's sign-off command. No package registry serves
+OpenROAD, its flow or signoff, so `.ci/run` checks for them and stops when one is missing. signoff runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/robslip.limits.toml` (the lane) and `signoff/clock.limits.toml` (the drawn clock block,
 with its DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+The project stands alone. The limits files are kept in the repository, and `signoff run` compares
+them with the locked copies in `../shared/lock` only where that folder exists, so a clone with
+nothing beside it runs every check with the lock comparison given as N/A.
 
 ## Benches
 
@@ -195,6 +200,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` wi
 | blocks | benches/lane.py blocks, benches/params.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks) |
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
+| code_latch | benches/code_latch.sp | spread_ps, the spread of the code bits at the deskew line across the 63/64 carry with bit 6 300 ps ahead of and behind the others at the inputs, and setup_margin_ps |
+| clk_rx_idle | benches/clk_rx_idle.sp | the receive slice with the clock pad held low and then high under seeded noise (tests/cases/clk_rx_idle_noise.sp, written by benches/clk_rx_idle_noise.py), then a clock: idle_edges at ck_out, start_periods, idle_current_ua |
+| flow | flow/run.py | the logic through the OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners: setup and hold slack, route_violations, derate_pct, clock_period_ns, unconstrained_endpoints, max_delay_ends, cells, core_area_um2, clock insertion and dly's spread at the ports at slow and fast |
 | skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns, ck2_skew_ps (the largest crossing skew of ck2 and ck2b at the skip_sel inputs), in both configurations |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |
 | channel | benches/channel.sp | loss_db, fext_db, next_db |

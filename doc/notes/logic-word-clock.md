@@ -12,4 +12,4 @@ At the slow Liberty corner a flip-flop's clock-to-output and setup take about 1.
 
 rx_word's word_clk, a clk_hw register that already divides by two for the word register, now clocks the training logic, and each stage holds at most one 8-bit operation. The word crosses through a copy taken one clk_hw cycle after each load (word_slow), which is stable for 4 ns on both sides of the word_clk edge that reads it. swap and half return to rx_word through clk_hw registers. The flow must declare word_clk as a clock generated from clk_hw, divided by two.
 
-The same estimate then met every path: the worst setup slack was +0.53 ns (word_slow into the deskew word compare, a 4 ns path), +1.5 ns between word clock registers and +1.05 ns from the retimed swap into the word register. Hold was +0.45 ns with ideal clocks. The words now reach alignment two word clocks after they are loaded, so the longest alignment (three slips) takes 17 word clocks instead of the 15 of the plan. The limit is 64.
+The same estimate then met every path: the worst setup slack was +0.53 ns (word_slow into the deskew word compare, a 4 ns path), +1.5 ns between word clock registers and +1.05 ns from the retimed swap into the word register. Hold was +0.45 ns with ideal clocks. The words now reach alignment two word clocks after they are loaded, so the longest alignment (three slips) takes 17 word clocks instead of the 15 first estimated. The limit is 64.

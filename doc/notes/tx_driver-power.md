@@ -1,6 +1,6 @@
-# tx_driver power against the plan's driver budget
+# tx_driver power against its energy budget
 
-The plan allows 3.5 mW at typical for the data and clock drivers together, pre-drivers and vddq included. One driver takes 3.52 mW with 1010 data at 2 Gb/s in `benches/blocks/tx_driver_check.sp` at typical (schematic), of which 1.12 mW is from vddq and 2.40 mW from vdd. With the clock driver at that figure and the data driver on PRBS (the vdd share halved), the pair takes about 5.8 mW, or 2.9 pJ/bit against 1.75 pJ/bit.
+The first energy budget gave the data and clock drivers together 3.5 mW at typical, pre-drivers and vddq included. One driver takes 3.52 mW with 1010 data at 2 Gb/s in `benches/blocks/tx_driver_check.sp` at typical (schematic), of which 1.12 mW is from vddq and 2.40 mW from vdd. With the clock driver at that figure and the data driver on PRBS (the vdd share halved), the pair takes about 5.8 mW, or 2.9 pJ/bit against 1.75 pJ/bit.
 
 ## Cause
 
