@@ -28,29 +28,37 @@ transistor lane then applies the codes that the logic found on the model.
 Every transistor figure is from ngspice with the SKY130 models, on the schematic netlists of
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
-as the table says. The figures are from `bash .ci/run` on a clean clone of commit 7ffedb0 with an
-empty HOME (8 cores, 1205 s of wall time in all: 61 s for the clock block's configuration, 810 s
-for the lane's benches and 287 s for its faults). The verdicts were SIGNOFF PASS for
-`signoff/clock.toml` and SIGNOFF OPEN for `signoff/robslip.toml`, with only the flow's rows open.
+the Icarus reset test or the OpenROAD flow, as the table says. The figures are from `bash .ci/run`
+on a clean clone of commit 56905ad with an empty HOME (8 cores). `signoff/clock.toml` gave SIGNOFF
+PASS, and the spec stage of `signoff/robslip.toml` met all 38 rows in 2420 s, with the stretch row
+timing_margin not measured, since it waits for the stage-by-stage jitter. The faults stage of that
+run was still going when these figures were written in, so its verdict is not given here. The
+run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to 2.3 CPU s per bit on this machine, while the flow routed on three
+cores beside the six lane transients.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic, clock extracted |
 | Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic, clock extracted, and logic |
-| Latency, worst of 16 alignments (lane) | 13.38 ns | 13.59 ns | 13.24 ns | at most 24 ns | schematic, clock extracted, and logic |
-| Eye height at the slicer input (lane) | 166.6 mV | 169.8 mV | 156.9 mV | at least 100 mV at slow | schematic, clock extracted |
-| Eye width at the slicer input (lane) | 0.979 UI | 0.967 UI | 0.963 UI | at least 0.55 UI at slow | schematic, clock extracted |
-| Model eye height, error against the lane | 168.6 mV, 1.2% | 173.1 mV, 1.9% | 159.2 mV, 1.5% | within 20% | model |
-| Model eye width, error against the lane | 0.970 UI, 0.9% | 0.972 UI, 0.5% | 0.961 UI, 0.2% | within 20% | model |
-| Energy per bit, every supply (lane) | 6.56 pJ | 5.77 pJ | 7.50 pJ | at most 14 pJ at typical | schematic, clock extracted |
-| Trained deskew code, slips | 52, 2 | 39, 1 | 62, 3 | | model with the logic |
+| Latency, worst of 16 alignments (lane) | 13.38 ns | 13.57 ns | 13.24 ns | at most 24 ns | schematic, clock extracted, and logic |
+| Eye height at the slicer input (lane) | 167.0 mV | 170.2 mV | 157.6 mV | at least 100 mV at slow | schematic, clock extracted |
+| Eye width at the slicer input (lane) | 0.977 UI | 0.971 UI | 0.962 UI | at least 0.55 UI at slow | schematic, clock extracted |
+| Model eye height, error against the lane | 168.6 mV, 0.9% | 173.1 mV, 1.7% | 159.4 mV, 1.1% | within 20% | model |
+| Model eye width, error against the lane | 0.968 UI, 0.9% | 0.972 UI, 0.1% | 0.959 UI, 0.3% | within 20% | model |
+| Energy per bit, every supply (lane) | 7.07 pJ | 6.19 pJ | 8.12 pJ | at most 14 pJ at typical | schematic, clock extracted |
+| Trained deskew code, slips | 50, 2 | 37, 1 | 60, 3 | | model with the logic |
 | Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 | 17 | at most 64 | model with the logic |
-| Deskew time (blocks) | 2388 word clocks | 2375 | 2398 | | model with the logic |
-| Tree capture margin, smallest (blocks) | 263 ps | 167 ps | 340 ps | at least 150 ps (project row) | schematic, clock extracted |
-| clk_rx duty-cycle error, nominal (clk_rx_duty) | -0.13% | 0.13% | 0.04% | within 2% (project row) | schematic, clock extracted |
-| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.76% to 0.42% | | | within 2% (project row) | schematic, clock extracted |
-| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.33% | -1.36% | -0.10% | | schematic, clock extracted |
-| vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (plan) | schematic |
+| Deskew time (blocks) | 2386 word clocks | 2373 | 2396 | | model with the logic |
+| Tree capture margin, smallest (blocks) | 267 ps | 167 ps | 335 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
+| Timing parameters, largest change against the committed files (blocks) | 0.001 ps | 0.001 ps | 0.001 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
+| clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.33% | 0.82% | 0.53% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 1.00% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.26% | -1.44% | -0.25% | | schematic, clock extracted |
+| ck_out edges with no forwarded clock, pad noise (clk_rx_idle) | 0, 40.9 mV p-p | 0, 46.4 mV p-p | 0, 36.2 mV p-p | none (project row clk_rx_idle_edges) | schematic |
+| Forwarded clock periods until ck_out runs (clk_rx_idle) | 2.73 | 3.80 | 2.66 | at most 6 (project row clk_rx_start) | schematic |
+| Receive slice current with no forwarded clock (clk_rx_idle) | 1433 uA | 1229 uA | 1800 uA | | schematic |
+| Code bits' spread at the deskew line, carry with 300 ps of input skew (code_latch) | 1.9 ps | 5.0 ps | 4.3 ps | at most 10 ps (project row code_spread) | schematic |
+| vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (vref_div target) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
 | Skip slip, 12 toggles (skip, both configurations) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9995 to 2.0005 UI | 1.95 to 2.05 UI | extracted |
@@ -62,7 +70,22 @@ for the lane's benches and 287 s for its faults). The verdicts were SIGNOFF PASS
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients | 0.71 s/bit | 0.63 s/bit | 0.99 s/bit | | |
+| CPU time of the lane transients (lane) | 2.04 s/bit | 1.78 s/bit | 2.33 s/bit | | schematic, clock extracted |
+
+The flow bench routes the logic once and times it at the sky130hd ss 100 C 1.60 V and ff -40 C
+1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate early and late. The figures
+are from the same run.
+
+| Flow figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack, clk_hw at 4 ns | 0.035 ns | 1.373 ns | at least 0 |
+| Worst hold slack | 0.152 ns | 0.085 ns | at least 0 |
+| clk_hw insertion to the word register | 0.679 ns | 0.272 ns | at most 1.0 ns at slow (project row flow_clock_insertion) |
+| Spread of dly's seven bits at the ports | 254 ps | 104 ps | at most 300 ps at slow (project row flow_dly_spread) |
+| Detailed-route violations, unconstrained endpoints | 0, 0 | | 0, 0 (project row flow_unconstrained) |
+| Maximum-delay path ends, handshake data bits | 78, 78 | | equal |
+| Cells, core area | 3536, 120448 um2 | | |
+| Wall time of the flow bench | 1224 s beside the lanes in this run, 599 s alone on 3 cores (make flow on the tree of commit d942b47) | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
@@ -70,7 +93,7 @@ PRBS7 (taken at any rotation) and replays its tree outputs through the Verilated
 trained swap and half-word phase, counting 16-bit words equal to those sent with no rotation. The
 latency run steps skp through all four skip states, and `lane_words` replays each under both swap
 settings and both half-word phases, so the latency row is the worst of all 16 alignments (1 ns of
-logic clock insertion is assumed). A short run proves no low error rate, and ngspice's devices
+logic clock insertion is assumed, which the routed clk_hw insertion at slow stays under). A short run proves no low error rate, and ngspice's devices
 add no noise in a transient. The model's eye is measured on its own superposition of the
 transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
@@ -82,7 +105,8 @@ retrain timer during PRBS7, an override, retraining after a drift, and a drift a
 and temperature range without retraining, which reports where errors begin. `make model-speed`
 gave 1.86 million simulated bits per CPU second on its fixed case (model, typical parameters).
 
-Four planted faults, each a patch applied to a copy by signoff, are caught in the final run:
+Four planted faults, each a patch applied to a copy by signoff, were caught in the CI run of commit
+7ffedb0, and the layout fault again in the run above:
 
 | Fault | Patch | Check that fails |
 |---|---|---|
@@ -139,7 +163,7 @@ cells are simulated extracted everywhere. `doc/layout_clock.png` shows both cell
 | skip_sel | 105.4 x 19.6 um | 2067 um2 | 371.5 fF | 100 |
 
 The area and wiring figures are extracted (Magic, capacitance only, coupling included) in the CI
-run of commit 7ffedb0 named under Results. The crossed corners of the drawn block are in
+run of commit 56905ad named under Results. The crossed corners of the drawn block are in
 `doc/corners.rst`, and its one miss there, a crossing skew of 14.2 ps at ss, 1.71 V and -40 C, is
 listed in `signoff/pending`.
 
