@@ -33,8 +33,9 @@ on a clean clone of commit 56905ad with an empty HOME (8 cores). `signoff/clock.
 PASS, and the spec stage of `signoff/robslip.toml` met all 38 rows in 2420 s, with the stretch row
 timing_margin not measured, since it waits for the stage-by-stage jitter. The faults stage of that
 run was still going when these figures were written in, so its verdict is not given here. The
-run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to 2.3 CPU s per bit on this machine, while the flow routed on three
-cores beside the six lane transients.
+run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to
+2.3 CPU s per bit on this machine, while the flow routed on three cores beside the six lane
+transients.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
