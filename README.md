@@ -29,11 +29,11 @@ Every transistor figure is from ngspice with the SKY130 models, on the schematic
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
 the Icarus reset test or the OpenROAD flow, as the table says. The figures are from `bash .ci/run`
-on a clean clone of commit 56905ad with an empty HOME (8 cores). `signoff/clock.toml` gave SIGNOFF
-PASS, and the spec stage of `signoff/robslip.toml` met all 38 rows in 2420 s, with the stretch row
-timing_margin not measured, since it waits for the stage-by-stage jitter. The faults stage of that
-run was still going when these figures were written in, so its verdict is not given here. The
-run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to
+on a clean clone of commit 56905ad with an empty HOME (8 cores, 3600 s of wall time in all: 252 s
+for the clock block's configuration, 2420 s for the lane's benches and 801 s for its faults). The
+verdicts were SIGNOFF PASS for `signoff/clock.toml` and for `signoff/robslip.toml`, whose spec
+stage met all 38 rows, with the stretch row timing_margin not measured, since it waits for the
+stage-by-stage jitter (listed in `signoff/pending`). The run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to
 2.3 CPU s per bit on this machine, while the flow routed on three cores beside the six lane
 transients.
 
@@ -106,8 +106,7 @@ retrain timer during PRBS7, an override, retraining after a drift, and a drift a
 and temperature range without retraining, which reports where errors begin. `make model-speed`
 gave 1.86 million simulated bits per CPU second on its fixed case (model, typical parameters).
 
-Four planted faults, each a patch applied to a copy by signoff, were caught in the CI run of commit
-7ffedb0, and the layout fault again in the run above:
+Four planted faults, each a patch applied to a copy by signoff, are caught in the run above:
 
 | Fault | Patch | Check that fails |
 |---|---|---|
