@@ -28,9 +28,15 @@ unit: model
 	$(MAKE) -C model test
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole, even when one fails
+# every configuration, whole, even when one fails; they run side by side, each into its own log,
+# and the logs are printed one after the other
 test: unit layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	status=0; pids=; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 rtl reset-test train-test:
 	$(MAKE) -C rtl $@

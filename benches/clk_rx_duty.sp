@@ -88,9 +88,11 @@ cload_ck2b ck2b 0 22f
 .ic v(xdut.hold_up)=0 v(xdut.hold_down)=0 v(xdut.enable)={vdd} v(xdut.disable)=0
 
 .control
-* the threshold and the coupling settle within 20 ns, then eight periods from 25 ns are read
-option noinit
-tran 5p 35n
+* the threshold and the coupling settle within 20 ns, then eight periods from 25 ns are read;
+* KLU with 10 ps steps at most moved the duty at typical from 0.332% to 0.322% at ckr and from
+* -1.645% to -1.642% at ck against the default solver with 5 ps steps, in a third of the time
+option noinit klu
+tran 10p 35n
 let start = 25n
 let cycles = 8
 let half = @vdd_rx[dc] / 2

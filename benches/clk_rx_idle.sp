@@ -72,8 +72,9 @@ xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp q0 q1 q2 q3 q4 q
 
 .control
 * idle windows start 5 ns after the run and 10 ns after the pad steps high, so that the threshold
-* filters have settled; the clock's first edge at the pad is its fall after 45 ns
-option noinit
+* filters have settled; the clock's first edge at the pad is its fall after 45 ns; KLU, as in the
+* lane, takes about a tenth off the run
+option noinit klu
 tran 20p 62n
 let half = @vdd_rx[dc] / 2
 

@@ -396,20 +396,32 @@ def align_offsets(env, parameter_file):
         figure(name, values[name])
 
 
+def committed_parameters(env):
+    """The parameter file committed for this corner, which the logic bench and the lane read."""
+    return ROOT / "tests" / "cases" / f"params_{env['SIGNOFF_CORNER']}.txt"
+
+
 def parameter_change(env, parameter_file):
-    """The logic bench trains on the committed parameter file of this corner, so a circuit change
-    that moves the model must be followed by make params."""
-    committed = ROOT / "tests" / "cases" / f"params_{env['SIGNOFF_CORNER']}.txt"
+    """The logic bench and the lane train on the committed parameter file of this corner, so a
+    circuit change that moves the model must be followed by make params."""
+    committed = committed_parameters(env)
     try:
-        change, key = params.timing_change(params.read_parameters(parameter_file),
-                                           params.read_parameters(committed))
+        fresh = params.read_parameters(parameter_file)
+        kept = params.read_parameters(committed)
+        change, key = params.timing_change(fresh, kept)
+        level, level_key = params.level_change(fresh, kept)
     except params.MeasureError as error:
         raise BenchError(f"no comparison with {committed.relative_to(ROOT)}: {error}") from error
     if change > 0:
         say(f"largest timing change against {committed.relative_to(ROOT)}: {key}, {change * 1e12:.3f} ps")
     else:
         say(f"no timing parameter differs from {committed.relative_to(ROOT)}")
+    if level > 0:
+        say(f"largest level change against {committed.relative_to(ROOT)}: {level_key}, {level * 1e3:.4f} mV")
+    else:
+        say(f"no level differs from {committed.relative_to(ROOT)}")
     figure("params_change_ps", change * 1e12)
+    figure("params_level_change_mv", level * 1e3)
 
 
 def blocks(env):
@@ -609,7 +621,7 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-def lane(env, delays, parameter_file):
+def lane(env, parameter_file):
     trained = trained_state(env, parameter_file)
     code = trained["deskew_code"]
     slips = trained["slips"]
@@ -687,9 +699,15 @@ def main():
         return 2
     try:
         env = environment()
-        parameter_file, delays = blocks(env)
-        if sys.argv[1] == "lane":
-            lane(env, delays, parameter_file)
+        if sys.argv[1] == "blocks":
+            blocks(env)
+        else:
+            # the blocks bench holds the committed file to its fresh measurement (params_change)
+            parameter_file = committed_parameters(env)
+            if not parameter_file.is_file():
+                raise BenchError(f"{parameter_file.relative_to(ROOT)} is missing")
+            say(f"model parameters read from {parameter_file.relative_to(ROOT)}")
+            lane(env, parameter_file)
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1

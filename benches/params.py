@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 3
 
 PULSE_STEP = 5e-12
 PULSE_UIS = 16
@@ -1379,6 +1379,23 @@ def timing_change(fresh, committed):
     return changes[key], key
 
 
+def level_change(fresh, committed):
+    """Largest change of any level between two read_parameters() results, in volts, with its key:
+    the pad levels, each sample of the pulse and crosstalk responses, vref and the slicer's offset."""
+    if fresh["corner"] != committed["corner"]:
+        raise MeasureError(f"corners differ: {fresh['corner']} and {committed['corner']}")
+    changes = {}
+    for key in KEYS[1:]:
+        if key.endswith("_v"):
+            new = np.atleast_1d(fresh[key])
+            old = np.atleast_1d(committed[key])
+            if new.shape != old.shape:
+                raise MeasureError(f"{key} has {new.size} values against {old.size}")
+            changes[key] = float(np.max(np.abs(new - old)))
+    key = max(changes, key=changes.get)
+    return changes[key], key
+
+
 # all of it
 
 def corner_temperature():
@@ -1390,8 +1407,8 @@ def corner_temperature():
 
 
 def measure(env, bench, code_table):
-    """Every block measurement at this corner, two ngspice runs at a time next to `code_table`
-    (the deskew code run). Prints the figures and returns the parameter file and the code table."""
+    """Every block measurement at this corner, three ngspice runs at a time, `code_table` (the
+    deskew code run) among them. Prints the figures and returns the parameter file and the code table."""
     temp = corner_temperature()
     vdd = env["vdd"]
     pool = concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS)

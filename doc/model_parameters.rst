@@ -4,12 +4,15 @@ Link model parameters
 The link model takes the behaviour of the transistor blocks from one parameter file per corner.
 The blocks bench (``python3 benches/lane.py blocks``, which signoff runs at each corner) makes
 the file on the schematic netlists with the corner's models, supplies and temperature, and writes
-it as ``params.txt`` in its run folder. The lane bench runs the same measurements before its own
-transient. ``make params`` (``benches/make_params.py``) runs the blocks bench at typical, slow and
+it as ``params.txt`` in its run folder. The lane bench trains on the committed file of its corner,
+which the blocks bench holds to the fresh measurement: ``params_change_ps`` is the largest change
+of any timing parameter (project row params_change, at most 3 ps) and ``params_level_change_mv``
+that of any level, pulse or crosstalk sample (project row params_level_change, at most 1 mV).
+``make params`` (``benches/make_params.py``) runs the blocks bench at typical, slow and
 fast, one corner after the other, and keeps each file as ``tests/cases/params_<corner>.txt``.
 
-The measurements are made by ``benches/params.py``. Its runs go two at a time beside the deskew
-code run (``benches/blocks/deskew_codes.sp``), each ngspice on one thread.
+The measurements are made by ``benches/params.py``. Its runs go three at a time, the deskew code
+run (``benches/blocks/deskew_codes.sp``) among them, each ngspice on one thread.
 
 File format
 -----------
@@ -302,8 +305,9 @@ CPU time
 The measurements of ``benches/params.py`` were timed one run after another at each corner (CPU
 seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
 receiver run gained its run-in of four clock periods. In the ``make params`` run above the bench
-printed blocks_cpu_s = 419, 411 and 483 s at typical, slow and fast. In the bench they run two at a time beside deskew_codes, which takes
-longer on its own, so they add CPU time but little wall time.
+printed blocks_cpu_s = 419, 411 and 483 s at typical, slow and fast. In the bench they ran two at a time beside deskew_codes, which took
+longer on its own, so they added CPU time but little wall time; they now run three at a time with
+deskew_codes among them.
 
 .. list-table::
    :header-rows: 1

@@ -428,6 +428,47 @@ def test_timing_change_refuses_other_corners_and_tables():
         params.timing_change(fresh, committed)
 
 
+def test_level_change_is_zero_for_the_same_file():
+    fresh, committed = committed_copy()
+    assert params.level_change(fresh, committed)[0] == 0.0
+
+
+def test_level_change_finds_one_pulse_sample_either_way():
+    fresh, committed = committed_copy()
+    fresh["pulse_v"][60] += 2e-3
+    assert params.level_change(fresh, committed) == (pytest.approx(2e-3), "pulse_v")
+    assert params.level_change(committed, fresh) == (pytest.approx(2e-3), "pulse_v")
+
+
+def test_level_change_picks_the_larger_in_both_orders():
+    fresh, committed = committed_copy()
+    fresh["midswing_v"] += 1e-3
+    fresh["slicer_offset_v"] -= 4e-3
+    assert params.level_change(fresh, committed) == (pytest.approx(4e-3), "slicer_offset_v")
+    fresh, committed = committed_copy()
+    fresh["midswing_v"] -= 4e-3
+    fresh["slicer_offset_v"] += 1e-3
+    assert params.level_change(fresh, committed) == (pytest.approx(4e-3), "midswing_v")
+
+
+def test_level_change_ignores_timing():
+    fresh, committed = committed_copy()
+    fresh["tree_latency_s"] += 5e-12
+    fresh["code_delay_s"] = fresh["code_delay_s"] * 1.1
+    assert params.level_change(fresh, committed)[0] == 0.0
+
+
+def test_level_change_refuses_other_corners_and_responses():
+    fresh, committed = committed_copy()
+    fresh["corner"] = "fast"
+    with pytest.raises(params.MeasureError):
+        params.level_change(fresh, committed)
+    fresh, committed = committed_copy()
+    fresh["crosstalk_v"] = fresh["crosstalk_v"][:-1]
+    with pytest.raises(params.MeasureError):
+        params.level_change(fresh, committed)
+
+
 def test_parameter_change_fails_without_a_committed_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lane, "ROOT", tmp_path)
     with pytest.raises(lane.BenchError):
@@ -439,4 +480,6 @@ def test_parameter_change_fails_without_a_committed_file(tmp_path, monkeypatch, 
         lane.parameter_change({"SIGNOFF_CORNER": "typical"}, COMMITTED)
     garbled.write_text(COMMITTED.read_text())
     lane.parameter_change({"SIGNOFF_CORNER": "typical"}, COMMITTED)
-    assert "params_change_ps = 0" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "params_change_ps = 0" in printed
+    assert "params_level_change_mv = 0" in printed

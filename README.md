@@ -52,6 +52,7 @@ transients.
 | Deskew time (blocks) | 2386 word clocks | 2373 | 2396 | | model with the logic |
 | Tree capture margin, smallest (blocks) | 267 ps | 167 ps | 335 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
 | Timing parameters, largest change against the committed files (blocks) | 0.001 ps | 0.001 ps | 0.001 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
+| Levels, largest change against the committed files (blocks) | not run yet | not run yet | not run yet | at most 1 mV (project row params_level_change) | schematic, clock extracted |
 | clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.33% | 0.82% | 0.53% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
 | clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 1.00% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
 | Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.26% | -1.44% | -0.25% | | schematic, clock extracted |
@@ -98,7 +99,7 @@ logic clock insertion is assumed, which the routed clk_hw insertion at slow stay
 add no noise in a transient. The model's eye is measured on its own superposition of the
 transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
-The logic bench runs its 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner. The
+The logic bench runs its 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner; the lane trains on the same files. The
 cases cover every offset, alignment and deskew that never succeed, the forwarded clock absent and
 stopping, the far die late and early, reset in mid-training, the eye at either end of the code
 range, the training word starting mid-sweep, two and four equal runs, the dies 100 ppm apart, the
@@ -220,7 +221,7 @@ nothing beside it runs every check with the lock comparison given as N/A.
 
 | Bench | File | Figures |
 |---|---|---|
-| lane | benches/lane.py lane | as blocks, then the model's training at this corner and the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
+| lane | benches/lane.py lane | the model's training at this corner on the committed parameter file (`tests/cases/params_<corner>.txt`, held to the fresh measurement by the blocks bench's params_change and params_level_change), then the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
 | blocks | benches/lane.py blocks, benches/params.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks) |
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
