@@ -63,9 +63,20 @@ crossed: layout
 tables:
 	$(PYTHON) tables/generate.py
 
-plots: layout
+# LANE_RUN is a lane run folder with one folder a corner; the margin plots read their samples
+# until the blocks bench writes the real files
+LANE_RUN ?= build/signoff/robslip/spec/lane
+
+plots: layout model
 	$(PYTHON) doc/plots/channel_loss.py
 	$(PYTHON) doc/plots/layout_clock.py
+	$(PYTHON) doc/plots/deskew_codes.py tests/cases
+	$(PYTHON) doc/plots/training_trace.py tests/cases/params_typical.txt
+	$(PYTHON) doc/plots/eye.py $(LANE_RUN)
+	@mkdir -p build/plots
+	$(PYTHON) doc/plots/bathtub.py tests/cases/plot_bathtub.txt --out build/plots/bathtub_sample.png
+	$(PYTHON) doc/plots/margin_scan.py tests/cases/plot_scan.txt --out build/plots/margin_scan_sample.png
+	$(PYTHON) doc/plots/slicer_resolution.py tests/cases/plot_resolution.txt --out build/plots/slicer_resolution_sample.png
 
 clean:
 	$(MAKE) -C model clean

@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Short block decks at the crossed corners of supply, temperature and passives, outside CI."""
+"""Short block decks at the passive crossings and with the two dies' rails apart, outside CI.
+
+The die crossings (ss at -40 C, ff at 105 C with both supplies low) run through
+`signoff sim signoff/robslip.toml BENCH --corner slow|fast --at ...` with signoff's own model
+header. --at sets the temperature, vdd and parameters such as vddq, but not the res and cap
+corners, so the crossings whose passives lie opposite to the process stay here, with a header
+written from the kit's library. The rails crossings stay here as well, because their deck is no
+bench of the signoff configuration and gives each die its own vddq.
+"""
 
 import argparse
 import csv
@@ -65,9 +73,8 @@ def rails(process, vdd, temp, passives, vddq, label):
     ]
 
 
+# passives opposite to the process, and the two dies' rails apart
 CROSSINGS = [
-    Corner("ss_cold", "ss", 1.71, 0.475, -40, "high", about="ss, slow supplies, -40 C, res/cap high"),
-    Corner("ff_hot_low", "ff", 1.71, 0.475, 105, "low", about="ff, low supplies, 105 C, res/cap low"),
     Corner("ff_passives_high", "ff", 1.89, 0.525, -40, "high",
            about="ff, fast supplies, -40 C, res/cap high"),
     Corner("ss_passives_low", "ss", 1.71, 0.475, 105, "low",

@@ -46,6 +46,16 @@ LATENCY_STATE = 48e-9
 LATENCY_TAIL = 12e-9
 LATENCY_SETTLE_WORDS = 2
 
+# mismatch terms of the timing margin, from signoff's mismatch runs, which this bench can't see;
+# both from signoff sim at typical with the 32 um slicer tail, 10 samples each
+# slicer bench: mean and 3 sigma of offset_mv reach 18.7 mV
+SLICER_OFFSET_3SIGMA = 18.7e-3
+# clk_rx_duty bench: duty_error_ck_pct sigma 1.72%, so 3 sigma is 5.16% of the 1 ns period
+DUTY_MISMATCH_3SIGMA_PCT = 5.16
+
+# a clock path's rms jitter in seconds outside this range is taken for a failed measurement
+JITTER_RANGE = (1e-15, 50e-12)
+
 ROOT = Path.cwd()
 MODEL_BIN = ROOT / "model" / "bin"
 
@@ -67,7 +77,11 @@ def environment():
     return env
 
 
+PRINTED = set()
+
+
 def figure(name, value):
+    PRINTED.add(name)
     print(f"{name} = {value:.6g}", flush=True)
 
 
@@ -424,6 +438,61 @@ def parameter_change(env, parameter_file):
     figure("params_level_change_mv", level * 1e3)
 
 
+def clock_jitter(env, code):
+    """Random jitter of the clock path at a deskew code, rms in seconds, from benches/jitter.py."""
+    try:
+        import jitter
+    except ImportError as error:
+        raise BenchError(f"the clock path's jitter can't be measured: {error}") from error
+    try:
+        result = jitter.clock_jitter(env, code)
+        lines = jitter.report(result)
+        rms = float(result["clock_jitter_rms_s"])
+    except jitter.JitterError as error:
+        raise BenchError(f"the clock path's jitter at code {code}: {error}") from error
+    for line in lines:
+        say(line)
+    if not JITTER_RANGE[0] < rms < JITTER_RANGE[1]:
+        raise BenchError(f"the clock path's jitter at code {code} came out as {rms:.4g} s rms")
+    return rms
+
+
+def timing_margin(env, parameter_file):
+    """The model's timing margin at 1e-12 at the code that training finds at this corner, with
+    the clock path's jitter measured at that code."""
+    trained = trained_state(env, parameter_file)
+    code = trained["deskew_code"]
+    try:
+        resolution = params.read_parameters(parameter_file)["slicer_resolution_v"]
+    except (params.MeasureError, KeyError) as error:
+        raise BenchError(f"no slicer_resolution_v in {parameter_file}: {error}") from error
+    say(f"slicer resolution {resolution * 1e3:.2f} mV, from {parameter_file}")
+    rms = clock_jitter(env, code)
+
+    arguments = ["--params", str(parameter_file), "--code", str(code), "--clock-jitter-s", f"{rms:.6e}",
+                 "--slicer-offset-3sigma-v", f"{SLICER_OFFSET_3SIGMA:.6g}",
+                 "--duty-mismatch-3sigma-pct", f"{DUTY_MISMATCH_3SIGMA_PCT:.6g}",
+                 "--bathtub", str(env["dir"] / "bathtub.txt"), "--scans", str(env["dir"] / "margin_scans.txt")]
+    result = subprocess.run([tool("robslip_margin"), *arguments], capture_output=True, text=True)
+    (env["dir"] / "margin.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("robslip_margin failed: " + (result.stderr.strip() or result.stdout[-400:]))
+    values = printed_values(result.stdout)
+    if "timing_margin_ui" not in values:
+        raise BenchError("robslip_margin printed no timing_margin_ui")
+
+    # the terms, the scans' figures and the lines that qualify them, in the tool's order; a figure
+    # that the block measurements printed already (the slicer's resolution) is not printed twice
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)$", line)
+        if found and found.group(1) in PRINTED:
+            say(f"the margin takes {line.strip()}")
+        elif found:
+            figure(found.group(1), values[found.group(1)])
+        elif not line.startswith("parameters of corner"):
+            say(line)
+
+
 def blocks(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     parameter_file, delays = model_parameters(env)
@@ -431,6 +500,7 @@ def blocks(env):
     parameter_change(env, parameter_file)
 
     align_offsets(env, parameter_file)
+    timing_margin(env, parameter_file)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("blocks_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
@@ -579,7 +649,15 @@ def compare_prbs(env, time, column, stop):
     figure("prbs_errors", compared["prbs_errors"])
 
 
-def eye_and_energy(env, time, column, stop):
+def sample_offset(edges, eye_from, eye_center_ui, aperture):
+    """Where the slicers decide against the eye centre, in UI from -0.5 to 0.5: each ck crossing
+    plus the slicer's aperture, averaged on the circle."""
+    turns = np.exp(2j * np.pi * (np.asarray(edges) + aperture - eye_from) / UI)
+    phase = np.angle(np.mean(turns)) / (2 * np.pi)
+    return float(np.mod(phase - eye_center_ui + 0.5, 1.0) - 0.5)
+
+
+def eye_and_energy(env, time, column, stop, aperture):
     vdd = env["vdd"]
 
     # eye at the slicer input over the compared bits
@@ -593,14 +671,11 @@ def eye_and_energy(env, time, column, stop):
     figure("eye_height_mv", eye["eye_height_mv"])
     figure("eye_width_ui", eye["eye_width_ui"])
 
-    # where the slicers sample against the eye centre
+    # where the slicers decide against the eye centre
     edges = np.concatenate([crossings(time, column["v(xrx.ck)"], vdd / 2, +1),
                             crossings(time, column["v(xrx.ck)"], vdd / 2, -1)])
     edges = edges[(edges >= eye_from) & (edges <= eye_to)]
-    turns = np.exp(2j * np.pi * (edges - eye_from) / UI)
-    sample_phase = np.angle(np.mean(turns)) / (2 * np.pi)
-    offset = np.mod(sample_phase - eye["eye_center_ui"] + 0.5, 1.0) - 0.5
-    figure("sample_offset_ui", offset)
+    figure("sample_offset_ui", sample_offset(edges, eye_from, eye["eye_center_ui"], aperture))
 
     # energy from every supply over the same window
     window = (time >= eye_from) & (time <= eye_to)
@@ -640,7 +715,9 @@ def lane(env, parameter_file):
     bits_file = env["dir"] / "sent.bits"
     bits_file.write_text(sent + "\n")
 
-    reference = float(params.read_parameters(parameter_file)["midswing_v"])
+    values = params.read_parameters(parameter_file)
+    reference = float(values["midswing_v"])
+    aperture = float(values["slicer_aperture_s"])
     cpu = run_side_by_side(env, [
         ("lane", lane_deck(env, data_levels, code, prbs_toggles, prbs_stop, LANE_SAVES, "lane.dat",
                            reference)),
@@ -659,7 +736,7 @@ def lane(env, parameter_file):
     if len(seen) and seen[-1] > COMPARE_FROM - SLIP_SETTLE:
         raise BenchError(f"the last slip came at {seen[-1] * 1e9:.1f} ns, too close to the compared bits")
     compare_prbs(env, time, column, prbs_stop)
-    eye = eye_and_energy(env, time, column, prbs_stop)
+    eye = eye_and_energy(env, time, column, prbs_stop, aperture)
     start = pad_start(time, column, data_levels)
     figure("pad_delay_ps", (start - START) * 1e12)
     record = env["dir"] / "strobes_prbs.txt"
@@ -700,6 +777,8 @@ def main():
     try:
         env = environment()
         if sys.argv[1] == "blocks":
+            # the block runs yield to the lane's two long transients, which set a whole run's length
+            os.nice(5)
             blocks(env)
         else:
             # the blocks bench holds the committed file to its fresh measurement (params_change)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
 
 PULSE_STEP = 5e-12
 PULSE_UIS = 16
@@ -18,6 +18,9 @@ PULSE_BIT = 8
 CROSSTALK_STEP = 5e-12
 CROSSTALK_PERIODS = 4
 
+# the datasheet's range, which the drift runs stay inside
+TEMP_RANGE = (-40.0, 105.0)
+VDD_RANGE = (1.71, 1.89)
 DRIFT_TEMP = 10.0
 DRIFT_VDD = 0.02
 CLOCK_START = -0.45e-9
@@ -34,6 +37,14 @@ VERNIER_RANGE = 60e-12
 VERNIER_STEP = 3e-12
 LARGE_INPUT = 0.1
 SMALL_INPUT = 0.01
+
+# slicer resolution, fixed bisection steps from the top (25.6 mV / 2^8 = 0.1 mV)
+RESOLUTION_TOP = 25.6e-3
+RESOLUTION_STEPS = 8
+RESOLUTION_FULL = 0.1
+RESOLUTION_TIME = 12e-9
+RESOLUTION_JUDGED = 5e-9
+RESOLUTION_DECISIONS = 2
 
 SKIP_FIRST = 6e-9
 SKIP_SPACING = 10e-9
@@ -52,7 +63,8 @@ KEYS = ("corner", "vdd_v", "vddq_v", "temp_c", "ui_s", "start_s", "level_zero_v"
         "code_delay_s", "code_delay_fall_s", "drift_temp_s_per_c_code0",
         "drift_temp_s_per_c_code127", "drift_vdd_s_per_v_code0", "drift_vdd_s_per_v_code127",
         "slicer_aperture_s", "slicer_offset_v", "slicer_clk_to_q_s", "slicer_clk_to_q_small_s",
-        "tree_strobe_s", "tree_strobe_edge", "skip_latency_s", "skip_slip_ui", "tree_latency_s")
+        "slicer_resolution_v", "tree_strobe_s", "tree_strobe_edge", "skip_latency_s", "skip_slip_ui",
+        "tree_latency_s")
 
 
 class MeasureError(Exception):
@@ -295,7 +307,8 @@ cw_ckd ckd 0 5f
 """
 
 
-def slicer_deck(bench, env, name, data, stop):
+def slicer_deck(bench, env, name, data, stop, saves=("v(pad_d)", "v(vref)", "v(ck)", "v(even_l)", "v(odd)"),
+                loads=""):
     return f"""robslip slicers at {env['SIGNOFF_CORNER']}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -318,9 +331,9 @@ cw_vref vref 0 15f
 {SLICERS.format(ck="ck", ckb="ckb", vdd="vdd_rx")}xdiv2 ck ckb ck2 ck2b vdd_rx 0 div2
 cload_ck2 ck2 0 {CK2_LOAD}
 cload_ck2b ck2b 0 {CK2_LOAD}
-{divider_state(bench, "xdiv2")}
+{loads}{divider_state(bench, "xdiv2")}
 
-{control(["v(pad_d)", "v(vref)", "v(ck)", "v(even_l)", "v(odd)"], stop, f"{name}.dat")}"""
+{control(saves, stop, f"{name}.dat")}"""
 
 
 def skip_deck(bench, env, name, skp, stop):
@@ -334,9 +347,10 @@ def skip_deck(bench, env, name, skp, stop):
 
 vdd_rx vdd_rx 0 {{vdd}}
 {clock_drive(bench, stop)}xclkbuf ckd ck ckb vdd_rx 0 clk_buf
-* two slicers, the retiming latch and wire, as in benches/skip.sp
-cload_ck ck 0 35f
-cload_ckb ckb 0 40f
+* two slicers, the retiming latch and wire; each slicer's 32 um tail switch takes 38 fF of charge
+* over the swing at typical, 17 fF more than the 16 um switch counted in benches/skip.sp
+cload_ck ck 0 52f
+cload_ckb ckb 0 57f
 
 * dividers and the switch, wired as in rx_slice
 xdiv2 ck ckb ck2 ck2b vdd_rx 0 div2
@@ -799,6 +813,69 @@ def aperture(bench, time, pad, edges, decided, plan, thresholds, new_level):
     return result
 
 
+def resolution_plan(bench, input_v):
+    """Per edge: the input against vref. Each slicer sees +input_v and -input_v in turn, so that
+    every decision changes its SR latch."""
+    count = int(round(RESOLUTION_TIME / bench.UI))
+    return {n: input_v if (n // 2) % 2 == 0 else -input_v for n in range(1, count + 1)}
+
+
+def decision_time(time, q, qb, start, deadline, one, vdd):
+    """Time from `start` until q and qb are full (beyond RESOLUTION_FULL of vdd from each rail) and
+    the right way round for a decision of `one`, staying so until `deadline`; None when they are
+    not by then."""
+    high = (1 - RESOLUTION_FULL) * vdd
+    low = RESOLUTION_FULL * vdd
+    if not one:
+        q, qb = qb, q
+    inside = (time > start) & (time < deadline)
+    times = np.concatenate([[start], time[inside], [deadline]])
+    margin = np.minimum(np.interp(times, time, q) - high, low - np.interp(times, time, qb))
+    if margin[-1] <= 0:
+        return None
+    short = np.nonzero(margin <= 0)[0]
+    if not len(short):
+        return 0.0
+    last = short[-1]
+    t0, t1 = times[last], times[last + 1]
+    m0, m1 = margin[last], margin[last + 1]
+    return float(t0 + (0 - m0) * (t1 - t0) / (m1 - m0) - start)
+
+
+def resolution_decisions(time, wave, edges, plan, vdd):
+    """Slowest decision time of each slicer for each sign of its input, over the edges after
+    RESOLUTION_JUDGED, each judged until the next ck crossing ends its evaluation phase; None
+    where a decision was not full and right by then."""
+    outputs = {"even": ("v(even_l)", "v(even_lb)"), "odd": ("v(odd)", "v(oddb)")}
+    times = {(slicer, sign): [] for slicer in outputs for sign in "+-"}
+    for n in sorted(plan):
+        if n not in edges or n + 1 not in edges or edges[n] < RESOLUTION_JUDGED:
+            continue
+        slicer = "even" if n % 2 else "odd"
+        q, qb = outputs[slicer]
+        times[(slicer, "+" if plan[n] > 0 else "-")].append(
+            decision_time(time, wave[q], wave[qb], edges[n], edges[n + 1], plan[n] > 0, vdd))
+    found = {}
+    for (slicer, sign), values in times.items():
+        if len(values) < RESOLUTION_DECISIONS:
+            raise MeasureError(f"too few judged decisions of the {slicer} slicer at {sign} input")
+        found[(slicer, sign)] = None if None in values else max(values)
+    return found
+
+
+def write_resolution(path, resolved):
+    lines = ["# input_mv  slowest decision of each slicer and input sign in ps, ck crossing to full SR "
+             "outputs, or unresolved",
+             "# input_mv even+ even- odd+ odd-"]
+    for input_v in sorted(resolved["points"]):
+        found = resolved["points"][input_v]
+        cells = ["unresolved" if found[key] is None else f"{found[key] * 1e12:.1f}"
+                 for key in (("even", "+"), ("even", "-"), ("odd", "+"), ("odd", "-"))]
+        lines.append(f"{input_v * 1e3:.2f} " + " ".join(cells))
+    lines.append(f"# resolution {resolved['resolution'] * 1e3:.2f} mV")
+    path.write_text("\n".join(lines) + "\n")
+
+
 # skip
 
 def skip_plan(bench):
@@ -1050,27 +1127,89 @@ def clock_run(bench, env, levels, reference, name, codes, temp, vdd_rx):
     return clock_path(bench, time, wave, middle, env["vdd"], len(codes), CLOCK_START, CLOCK_STOP)
 
 
-# hot at the corner's supply, cold at the supply plus and minus DRIFT_VDD: the supply slope is
-# taken on the cold side and the cold delay at the corner's supply is the mean of the two
-DRIFT_RUNS = (("hot", DRIFT_TEMP, 0.0), ("cold_high", -DRIFT_TEMP, DRIFT_VDD),
-              ("cold_low", -DRIFT_TEMP, -DRIFT_VDD))
+def drift_window(centre, step, low, high):
+    """Two points 2 * step apart, centred on `centre` where the range allows and moved inward at
+    its ends, so that neither leaves the range."""
+    lower = max(centre - step, low)
+    upper = min(lower + 2 * step, high)
+    lower = max(upper - 2 * step, low)
+    if upper - lower < 2 * step - 1e-9 or not lower - 1e-9 <= centre <= upper + 1e-9:
+        raise MeasureError(f"{centre:g} is outside the range {low:g} to {high:g} or the range is too narrow")
+    return lower, upper
 
 
-def drift(runs):
-    """Slopes of the receive clock path's delay from its pad, codes 0 and 127."""
+def drift_runs(temp, vdd):
+    """(name, temperature, receiving die's vdd) of the three clock-path runs. The hot run is at the
+    corner's supply and the two cold runs DRIFT_VDD * 2 apart; every run stays inside the
+    datasheet's range, so at its ends the steps go inward only."""
+    cold, hot = drift_window(temp, DRIFT_TEMP, *TEMP_RANGE)
+    low, high = drift_window(vdd, DRIFT_VDD, *VDD_RANGE)
+    return (("hot", hot, vdd), ("cold_high", cold, high), ("cold_low", cold, low))
+
+
+def counted(values, reference, period):
+    """The runs' values of one delay with each moved by whole clock periods to within half a period
+    of the reference run's. The deskew line can swallow or split its first pulse in one run and
+    not in another, which shifts that run's edge count by a period, while 20 C and 40 mV move the
+    clock path by far less than half a period."""
+    base = values[reference]
+    return {name: base + (value - base + period / 2) % period - period / 2 for name, value in values.items()}
+
+
+def drift_fit(values, conditions):
+    """Temperature and supply slopes of one quantity of the three drift runs, taken linear in both,
+    and a function giving it at any (temperature, vdd). The cold value at the hot run's supply is
+    interpolated between the two cold runs, since at a supply end the hot run shares one of their
+    supplies."""
+    hot_temp, hot_vdd = conditions["hot"]
+    cold_temp, high_vdd = conditions["cold_high"]
+    other_temp, low_vdd = conditions["cold_low"]
+    if other_temp != cold_temp or hot_temp <= cold_temp or high_vdd <= low_vdd:
+        raise MeasureError("the drift runs need two cold runs at one temperature and a hot run above it")
+    vdd_slope = (values["cold_high"] - values["cold_low"]) / (high_vdd - low_vdd)
+    cold = values["cold_low"] + vdd_slope * (hot_vdd - low_vdd)
+    temp_slope = (values["hot"] - cold) / (hot_temp - cold_temp)
+
+    def at(temp, vdd):
+        return values["hot"] + temp_slope * (temp - hot_temp) + vdd_slope * (vdd - hot_vdd)
+    return temp_slope, vdd_slope, at
+
+
+def nearest_run(conditions, temp, vdd):
+    return min(conditions, key=lambda name: abs(conditions[name][0] - temp) / DRIFT_TEMP
+               + abs(conditions[name][1] - vdd) / DRIFT_VDD)
+
+
+def drift(runs, conditions, period):
+    """Slopes of the receive clock path's delay from its pad, codes 0 and 127, mean of both edges."""
     result = {}
     for index, code in enumerate((0, 127)):
-        for kind in ("temp", "vdd"):
-            slopes = []
-            for name in ("pad_rise", "pad_fall"):
-                hot = runs["hot"][index][name]
-                high, low = runs["cold_high"][index][name], runs["cold_low"][index][name]
-                if kind == "temp":
-                    slopes.append((hot - (high + low) / 2) / (2 * DRIFT_TEMP))
-                else:
-                    slopes.append((high - low) / (2 * DRIFT_VDD))
-            result[(code, kind)] = float(np.mean(slopes))
+        fits = [drift_fit(counted({run: runs[run][index][name] for run in runs}, "hot", period), conditions)
+                for name in ("pad_rise", "pad_fall")]
+        result[(code, "temp")] = float(np.mean([fit[0] for fit in fits]))
+        result[(code, "vdd")] = float(np.mean([fit[1] for fit in fits]))
     return result
+
+
+def corner_delays(runs, conditions, temp, vdd, period):
+    """Code 0 delays from the source at the corner itself, from the three drift runs, counted as
+    the run nearest the corner counts its edges."""
+    reference = nearest_run(conditions, temp, vdd)
+    return {kind: float(drift_fit(counted({run: runs[run][0][kind] for run in runs}, reference, period),
+                                  conditions)[2](temp, vdd))
+            for kind in ("rise", "fall")}
+
+
+def recounted_runs(runs, period):
+    """Names of the runs whose code 0 or code 127 delay moved by a whole period against the hot run."""
+    moved = []
+    for name in runs:
+        for index in (0, 1):
+            for kind in ("pad_rise", "pad_fall"):
+                values = {run: runs[run][index][kind] for run in runs}
+                if abs(counted(values, "hot", period)[name] - values[name]) > period / 2:
+                    moved.append(name)
+    return sorted(set(moved))
 
 
 def slicers(bench, env, levels):
@@ -1105,6 +1244,49 @@ def slicers(bench, env, levels):
     decided = decisions(bench, time, wave, edges, vdd)
     apertures = aperture(bench, time, wave["v(pad_d)"], edges, decided, plan, thresholds, new_level)
     return {"offset": offsets, "aperture": apertures}
+
+
+# the tree's first stage on both streams, clocked by ck2 in place of ck2s, as their real load
+TREE_INPUTS = """xdm_even even ck2 ea eb vdd_rx 0 demux12
+xdm_odd odd ck2 oa ob vdd_rx 0 demux12
+cw_ea ea 0 6f
+cw_eb eb 0 6f
+cw_oa oa 0 6f
+cw_ob ob 0 6f
+"""
+RESOLUTION_SAVES = ("v(pad_d)", "v(vref)", "v(ck)", "v(even_l)", "v(even_lb)", "v(odd)", "v(oddb)")
+
+
+def resolution_run(bench, env, levels, name, input_v):
+    """One run of the resolution search: every slicer decision at vref +- input_v."""
+    plan = resolution_plan(bench, input_v)
+    stop = source_time(bench, max(plan)) + 2 * bench.UI
+    data = bit_source(bench, {n: levels["vref_level"] + x for n, x in plan.items()},
+                      lambda n: source_time(bench, n) + SLICER_CLOCK_GUESS, levels["termination_gain"],
+                      bench.SOURCE_EDGE)
+    text = slicer_deck(bench, env, name, data, stop, RESOLUTION_SAVES, TREE_INPUTS)
+    _, time, wave = simulate(bench, env, name, text, list(RESOLUTION_SAVES))
+    edges = decision_edges(bench, time, wave["v(ck)"], env["vdd"], 0.0)
+    return resolution_decisions(time, wave, edges, plan, env["vdd"])
+
+
+def resolution(bench, env, levels):
+    """Smallest input against vref's dc level at which both slicers decide fully and rightly, for
+    both signs, within their evaluation phase; RESOLUTION_TOP is tried first, then bisection."""
+    points = {}
+    low, high = 0.0, RESOLUTION_TOP
+    trials = [high] + [None] * RESOLUTION_STEPS
+    for index, trial in enumerate(trials):
+        input_v = (low + high) / 2 if trial is None else trial
+        found = resolution_run(bench, env, levels, f"slicer_resolution_{index}", input_v)
+        points[input_v] = found
+        if all(value is not None for value in found.values()):
+            high = input_v
+        elif trial is not None:
+            raise MeasureError(f"the slicers do not resolve {input_v * 1e3:.1f} mV within their evaluation phase")
+        else:
+            low = input_v
+    return {"resolution": high, "points": points}
 
 
 def skip(bench, env):
@@ -1350,6 +1532,8 @@ def read_parameters(path):
             raise MeasureError(f"{path}: {key} must hold 128 values")
     if result["tree_strobe_edge"] != int(result["tree_strobe_edge"]):
         raise MeasureError(f"{path}: tree_strobe_edge must be a whole number")
+    if result["slicer_resolution_v"] <= 0:
+        raise MeasureError(f"{path}: slicer_resolution_v must be positive")
     return result
 
 
@@ -1381,7 +1565,8 @@ def timing_change(fresh, committed):
 
 def level_change(fresh, committed):
     """Largest change of any level between two read_parameters() results, in volts, with its key:
-    the pad levels, each sample of the pulse and crosstalk responses, vref and the slicer's offset."""
+    the pad levels, each sample of the pulse and crosstalk responses, vref, the slicer's offset and
+    its resolution."""
     if fresh["corner"] != committed["corner"]:
         raise MeasureError(f"corners differ: {fresh['corner']} and {committed['corner']}")
     changes = {}
@@ -1407,7 +1592,7 @@ def corner_temperature():
 
 
 def measure(env, bench, code_table):
-    """Every block measurement at this corner, three ngspice runs at a time, `code_table` (the
+    """Every block measurement at this corner, four ngspice runs at a time, `code_table` (the
     deskew code run) among them. Prints the figures and returns the parameter file and the code table."""
     temp = corner_temperature()
     vdd = env["vdd"]
@@ -1419,29 +1604,36 @@ def measure(env, bench, code_table):
         slicer_job = pool.submit(slicers, bench, env, levels)
         capture_job = pool.submit(captures, bench, env)
         response = channel_job.result()
+        conditions = {name: (run_temp, run_vdd) for name, run_temp, run_vdd in drift_runs(temp, vdd)}
         clock_jobs = {name: pool.submit(clock_run, bench, env, levels, response["reference"],
-                                        f"clock_{name}", (0, 127), temp + step, vdd + supply)
-                      for name, step, supply in DRIFT_RUNS}
+                                        f"clock_{name}", (0, 127), run_temp, run_vdd)
+                      for name, (run_temp, run_vdd) in conditions.items()}
         skip_job = pool.submit(skip, bench, env)
+        resolution_job = pool.submit(resolution, bench, env, levels)
         runs = {name: job.result() for name, job in clock_jobs.items()}
-        estimate = {kind: float(np.mean([runs[name][0][kind] for name in runs])) for kind in ("rise", "fall")}
+        estimate = corner_delays(runs, conditions, temp, vdd, bench.CLOCK_PERIOD)
         slicer = slicer_job.result()
         needed = capture_job.result()
         tree = pool.submit(receiver, bench, env, levels, estimate, slicer, needed).result()
         slips = skip_job.result()
         table = table_job.result()
+        resolved = resolution_job.result()
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise
     pool.shutdown()
 
-    values = parameters(bench, env, temp, levels, response, runs, slicer, slips, tree, table)
+    values = parameters(bench, env, temp, levels, response, runs, conditions, slicer, resolved, slips, tree,
+                        table)
     path = env["dir"] / "params.txt"
     write_parameters(path, values, [
         f"generated by benches/params.py (python3 benches/lane.py blocks) at the {env['SIGNOFF_CORNER']} "
         f"corner, {netlist_sources(env)}",
         "clock delays and the tree strobe are at deskew code 0; drift is taken from the clock pad"])
-    report(bench, values, levels, response, runs, slicer, slips, tree, needed, estimate)
+    write_resolution(env["dir"] / "slicer_resolution.txt", resolved)
+    report(bench, values, levels, response, conditions, slicer, slips, tree, needed, estimate)
+    for name in recounted_runs(runs, bench.CLOCK_PERIOD):
+        bench.say(f"clock_{name} counted its edges a whole period apart from clock_hot, and was moved back")
     return path, table
 
 
@@ -1454,9 +1646,9 @@ def netlist_sources(env):
     return f"schematic netlists, {' and '.join(extracted)} extracted"
 
 
-def parameters(bench, env, temp, levels, response, runs, slicer, slips, tree, table):
+def parameters(bench, env, temp, levels, response, runs, conditions, slicer, resolved, slips, tree, table):
     ui = bench.UI
-    slopes = drift(runs)
+    slopes = drift(runs, conditions, bench.CLOCK_PERIOD)
     midswing = (levels["pad_d_low"] + levels["pad_d_high"]) / 2
     rise = tree["delays"]["rise"]
     fall = tree["delays"]["fall"]
@@ -1475,20 +1667,24 @@ def parameters(bench, env, temp, levels, response, runs, slicer, slips, tree, ta
         "slicer_aperture_s": float(np.mean(list(slicer["aperture"].values()))),
         "slicer_offset_v": float(np.mean(list(slicer["offset"].values()))),
         "slicer_clk_to_q_s": tree["clk_to_q"], "slicer_clk_to_q_small_s": tree["clk_to_q_small"],
+        "slicer_resolution_v": resolved["resolution"],
         "tree_strobe_s": tree["strobe"], "tree_strobe_edge": int(tree["strobe_edge"]),
         "skip_latency_s": slips["latency"], "skip_slip_ui": slips["slip"], "tree_latency_s": tree["latency"],
     }
 
 
-def report(bench, values, levels, response, runs, slicer, slips, tree, needed, estimate):
+def report(bench, values, levels, response, conditions, slicer, slips, tree, needed, estimate):
     figure = bench.figure
     say = bench.say
+    say("clock-path runs at " + ", ".join(f"{temp:g} C and {vdd:.3f} V ({name})"
+                                          for name, (temp, vdd) in conditions.items()))
     say(f"slicer offsets {slicer['offset']['even'] * 1e3:.2f} mV (even) and {slicer['offset']['odd'] * 1e3:.2f} mV "
         f"(odd), apertures {slicer['aperture']['even'] * 1e12:.1f} ps and {slicer['aperture']['odd'] * 1e12:.1f} ps")
     say(f"skip latency {slips['latency_min'] * 1e9:.2f} to {slips['latency_max'] * 1e9:.2f} ns over the toggles")
     say(f"ck at code 0 in the receiver run: rise {values['clock_rise_delay_s'] * 1e12:.1f} ps, "
-        f"fall {values['clock_fall_delay_s'] * 1e12:.1f} ps after the source; the clock-path runs gave "
-        f"{estimate['rise'] * 1e12:.1f} ps and {estimate['fall'] * 1e12:.1f} ps; data moves single edges by up to "
+        f"fall {values['clock_fall_delay_s'] * 1e12:.1f} ps after the source; the clock-path runs give "
+        f"{estimate['rise'] * 1e12:.1f} ps and {estimate['fall'] * 1e12:.1f} ps at the corner; data moves single "
+        f"edges by up to "
         f"{max(tree['delays']['rise_spread'], tree['delays']['fall_spread']) * 1e12:.1f} ps")
     for (stage, kind), value in sorted(needed.items()):
         say(f"demux12 {stage} needed at the {kind} capture: {value * 1e12:.1f} ps")
@@ -1518,6 +1714,7 @@ def report(bench, values, levels, response, runs, slicer, slips, tree, needed, e
     figure("slicer_aperture_ps", values["slicer_aperture_s"] * 1e12)
     figure("slicer_clk_to_q_ps", values["slicer_clk_to_q_s"] * 1e12)
     figure("slicer_clk_to_q_small_ps", values["slicer_clk_to_q_small_s"] * 1e12)
+    figure("slicer_resolution_mv", values["slicer_resolution_v"] * 1e3)
     figure("skip_latency_ns", values["skip_latency_s"] * 1e9)
     figure("skip_slip_ui", values["skip_slip_ui"])
     figure("clock_start_min_phase_ps", tree["start_phase"] * 1e12)

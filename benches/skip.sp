@@ -7,9 +7,10 @@ vss vss 0 0
 vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
 rck ck_src ck_in 50
 xbuf ck_in ck ckb vdd vss clk_buf
-* two slicers, the retiming latch and wire on ck besides div2
-cload_ck ck vss 35f
-cload_ckb ckb vss 40f
+* two slicers, the retiming latch and wire on ck besides div2; each slicer's 32 um tail takes
+* 38 fF of charge from its clock at typical
+cload_ck ck vss 52f
+cload_ckb ckb vss 57f
 
 * divider and switch, with the rx_slice wire on their outputs
 xdiv ck ckb ck2 ck2b vdd vss div2
@@ -52,7 +53,11 @@ rskp skp_src skp 1k
 
 .control
 save v(vdd) v(ck) v(skp) v(ck2s) v(ck2) v(ck2b)
-tran 10p 165n 0 10p
+* KLU with 20 ps steps at most runs in half the time of the default solver with 10 ps steps;
+* at typical it moved ck2s's delay by 0.7 ps, its edges by up to 1.7 ps and the crossing skew
+* by 0.1 ps
+option klu
+tran 10p 165n 0 20p
 
 * crossings of ck2s, skp, ck2 and ck2b
 let half = v(vdd)[0] / 2

@@ -4,9 +4,15 @@ Crossed corners
 The locked corners pair slow transistors with the hot end and fast transistors with the cold
 end, and move the passives with the transistors. The datasheet range (1.8 V and 0.5 V, each
 within 5%, from -40 to 105 C) also allows the crossings below, and each block's short decks are
-run once at each of them. These runs are not part of CI. ``make crossed`` runs
-``python3 benches/crossed.py``, which prints one table and leaves every deck, header and log in
-``build/crossed/<crossing>/<deck>/``.
+run once at each of them. These runs are not part of CI.
+
+ss_cold and ff_hot_low differ from the locked slow and fast corners in temperature and supplies
+only, so they run through ``signoff sim`` with ``--at``, on signoff's own model header (see Die
+crossings below). ``--at`` sets the temperature, vdd and parameters such as vddq, but not the res
+and cap corners, and one run has one vddq for both dies. The passive crossings, whose res and cap
+corners lie opposite to the process, and the rails crossings therefore run through
+``make crossed``, which runs ``python3 benches/crossed.py``. The script prints one table and
+leaves every deck, header and log in ``build/crossed/<crossing>/<deck>/``.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +71,79 @@ For the rails crossings the sending die's vddq and the receiving die's vddq are 
 ``tx_low`` is 0.475 V on the sending die with 0.525 V on the receiving die, ``tx_high`` the
 reverse, and ``equal`` gives both dies the corner's own vddq as a reference.
 
+Die crossings
+-------------
+
+ss_cold is the locked slow corner at -40 C, and ff_hot_low the locked fast corner at 105 C with
+vdd and vddq at their low ends. The short benches run at both through ``signoff sim``, each
+crossing into its own folder:
+
+.. code-block:: sh
+
+   signoff sim signoff/robslip.toml slicer skip clk_rx_duty code_latch clk_rx_idle \
+       --corner slow --at temp=-40 --samples 0 -j 2 --out build/crossed/signoff/ss_cold
+   signoff sim signoff/robslip.toml slicer skip code_latch \
+       --corner fast --at temp=105 --at vdd=1.71 --samples 0 -j 2 --out build/crossed/signoff/ff_hot_low
+   signoff sim signoff/robslip.toml clk_rx_duty clk_rx_idle \
+       --corner fast --at temp=105 --at vdd=1.71 --at vddq=0.475 --samples 0 -j 2 \
+       --out build/crossed/signoff/ff_hot_low_vddq
+
+``--at`` may be given once for each setting. signoff refuses a run that sets vddq for a deck
+that never uses it (``SIGNOFF ERROR: the deck of bench skip never uses {vddq}, which this row or
+its corners set``), so ff_hot_low runs in two commands, and the slicer, skip and code_latch decks,
+which take no vddq, keep the fast corner's 0.525 V. The mismatch rows run with ``--samples 10``
+in place of ``--samples 0``, one bench at a time.
+
+The figures below are from these commands on the working tree of commit c0fedb1, whose decks and
+cells are those of that commit, with div2 and skip_sel extracted and every other block
+schematic. Each row is judged by signoff against the project's limits. ``ck2_skew_ps`` is the
+drawn block's own row of ``signoff/clock.toml``, which this configuration does not judge, and
+its miss at ss_cold is the one listed in ``signoff/pending`` as ``clock_crossed``.
+
+=====================  ============  ===================  ================  ===============  ======
+Crossing               Bench         Figure               Value             Limit            Result
+=====================  ============  ===================  ================  ===============  ======
+ss_cold                skip          slip_ui              1.9994 to 2.0008  1.95 to 2.05     pass
+ss_cold                skip          min_pulse_ns         0.983             >= 0.4           pass
+ss_cold                skip          ck2_skew_ps          14.2              <= 10 (clock)    FAIL
+ss_cold                slicer        offset_mv, nominal   0.117
+ss_cold                clk_rx_duty   duty_error_pct       2.111             within +-2       FAIL
+ss_cold                clk_rx_duty   duty_error_ck_pct    -1.698
+ss_cold                code_latch    spread_ps            11.29             <= 10            FAIL
+ss_cold                clk_rx_idle   idle_edges           0                 = 0              pass
+ss_cold                clk_rx_idle   start_periods        10.0              <= 6             FAIL
+ff_hot_low             skip          slip_ui              1.9995 to 2.0007  1.95 to 2.05     pass
+ff_hot_low             skip          min_pulse_ns         0.994             >= 0.4           pass
+ff_hot_low             skip          ck2_skew_ps          5.93              <= 10 (clock)    pass
+ff_hot_low             slicer        offset_mv, nominal   -0.820
+ff_hot_low             clk_rx_duty   duty_error_pct       0.605             within +-2       pass
+ff_hot_low             clk_rx_duty   duty_error_ck_pct    -0.315
+ff_hot_low             code_latch    spread_ps            0.36              <= 10            pass
+ff_hot_low             clk_rx_idle   idle_edges           0                 = 0              pass
+ff_hot_low             clk_rx_idle   start_periods        1.70              <= 6             pass
+=====================  ============  ===================  ================  ===============  ======
+
+The mismatch rows ran with ``--samples 10`` in a clean clone of commit c0fedb1, with the CI
+run's ``build/gds`` (``--out build/crossed/signoff/<crossing>_slicer_samples`` and
+``<crossing>_duty_samples`` there), and give the mean and 3 sigma below.
+
+=====================  ============  ===================  ================  ===============  ======
+Crossing               Bench         Figure               Mean +- 3 sigma   Limit            Result
+=====================  ============  ===================  ================  ===============  ======
+ss_cold                slicer        offset_mv            -16.75 to 17.71   within +-25      pass
+ss_cold                clk_rx_duty   duty_error_pct       -0.22 to 4.30     within +-2       FAIL
+ff_hot_low             slicer        offset_mv            -16.83 to 20.78   within +-25      pass
+ff_hot_low             clk_rx_duty   duty_error_pct       -0.51 to 1.59     within +-2       pass
+=====================  ============  ===================  ================  ===============  ======
+
+At ss_cold the ten samples of ``duty_error_pct`` lie from 0.95% to 2.90%, and five of them exceed
+2%. The nominal runs of these commands repeat the figures of the table above.
+
+The block decks of ``benches/blocks/`` are not benches of the signoff configuration, so they no
+longer run at these two crossings. The blocks bench runs them inside its own measurement, and
+``signoff sim signoff/robslip.toml blocks --corner slow --at temp=-40`` would serve them, but it
+was not run at the crossings.
+
 Running the decks
 -----------------
 
@@ -99,9 +178,10 @@ nominal sample only, so it shows the systematic offset and not the 3 sigma that 
 Results
 -------
 
-All figures are from schematic netlists, from the runs of ``benches/crossed.py`` made for this
-page, except the ``skip`` rows, which are from a run on commit 6975992 with div2 and skip_sel
-extracted. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
+The ss_cold and ff_hot_low rows come from this script's own header, from runs made before those
+two crossings moved to ``signoff sim``, and the script no longer runs them. All figures are from
+schematic netlists, from the runs of ``benches/crossed.py`` made for this page, except the
+``skip`` rows, which are from a run on commit 6975992 with div2 and skip_sel extracted. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
 alone (``--deck tx_driver_check vref_check`` and ``--deck rails``), made with the six-leg rx_term
 described in ``doc/notes/vref_div-crossed-passives.md``. The ``clk_rx_duty`` and
 ``clk_rx_check`` rows are from a run of those two decks at the four crossings on commit 22cb515,
@@ -253,8 +333,18 @@ The drawn clock block's rows were run at the four crossings on its extracted net
 0.983 ns, and div2 divides at 1.5 GHz or more at every crossing but ss_cold, where it divides at
 1 GHz and not at 1.5 GHz (at the locked slow corner it reaches 1.5 GHz).
 
-No specification row failed at a crossing. ``delay_step_ps`` at ss_cold (28.3 ps) has the least
-margin, 1.7 ps.
+**clk_rx duty cycle, start-up and code_latch spread (ss_cold, through signoff), open.** Through
+``signoff sim`` at ss_cold, four project rows fail. ``clk_rx_duty`` gives 2.11% against 2%,
+where the earlier run of this script's own header on commit 22cb515 gave 1.80%
+(``doc/notes/clk_rx-cold-duty.md``). ``clk_rx_idle`` gives a start of 10.0 periods against 6.
+ck_out first rises 6.9 periods after the first clock edge at the pad and runs whole periods only
+from its third rise (``doc/notes/clk_rx-cold-start.md``). ``code_latch`` spreads the code bits
+by 11.29 ps against 10 ps (``doc/notes/code_latch-cold-spread.md``). Over 10 mismatch samples the
+duty-cycle error reaches 4.30% (mean and 3 sigma) against the 2% of ``clk_rx_duty_mismatch``.
+ff_hot_low meets every row.
+
+No row of the locked specification failed at a crossing. ``delay_step_ps`` at ss_cold (28.3 ps)
+has the least margin, 1.7 ps.
 
 First-stage capture
 -------------------
@@ -278,8 +368,8 @@ Not run
   crossing moves it.
 - The blocks and lane benches, with the model and the PRBS lane, were not run at the crossings.
   The blocks bench alone takes about 670 CPU seconds a corner at typical.
-- The slicer offset was taken at the nominal sample only. The 10 mismatch samples that the
-  slicer row uses were not run at the crossings.
+- The slicer offset was taken at the nominal sample only at the passive and rails crossings. The
+  10 mismatch samples that the slicer row uses ran at the die crossings only.
 - The block decks were not run at the rails crossings, because every block other than the driver,
   the termination and vref_div sits on one die's rails. The rails deck was not run at the
   four other crossings, which have equal rails, because ``vref_check`` covers them.

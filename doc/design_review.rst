@@ -113,8 +113,9 @@ Findings on the plan
        jitter figure had no source.
      - moderate
      - Noise is found stage by stage at each trip point and divided by each edge slope.
-     - Not built yet. The stage-by-stage jitter and the timing margin that carries it are listed
-       in signoff/pending as jitter and timing_margin.
+     - benches/jitter.py, run by the blocks bench at the trained code of every corner and printed
+       stage by stage with the timing margin (doc/jitter.rst); tests/test_jitter.py gives a known
+       kT/C noise through the integration and an ngspice .noise run, and ramps of known slope.
    * - R12
      - The logic has at least 33 output bits, and only 16 were to be checked after reset.
      - minor
@@ -273,7 +274,9 @@ Findings on the flow, the timing margin, the quiet clock input and eight lanes
 R25 was found by an operating point of the receive slice with both pads undriven (typical,
 schematic), and R26 to R28 by reading the logic ahead of the flow, with a lint, a generic
 synthesis and an ideal-clock timing run. R29 to R32 were worked by hand from the requirements, the
-changed plan and the measured figures.
+changed plan and the measured figures. R33 and R34 came from the lane bench at ss, 1.71 V and
+-40 C with another word framing and PRBS7 phase, which stopped twice in its block measurements
+before the transistor lane.
 
 .. list-table::
    :header-rows: 1
@@ -351,11 +354,36 @@ changed plan and the measured figures.
      - serious
      - The margin is twice the distance from the trained sampling point, with the drift since
        training, to the nearer 1e-12 point. The allowed change is where it reaches 0.3 UI.
-     - Not built yet. timing_margin_ui, its drift scan and the datasheet are listed in
-       signoff/pending as timing_margin, jitter and datasheet.
+     - model/margin.cpp with model/tests/margin_tests.cpp, and robslip_margin run by the blocks
+       bench at every corner: timing_margin_ui, and the supply change, temperature change and
+       supply noise at which it falls to 0.3 UI and to zero (drift_vdd_0p3ui_mv and the others),
+       in doc/datasheet.rst.
    * - R32
      - The margin budget missed terms: 45 mV of threshold error costs 56 ps, not 38, and
        centring up to one step, not half.
      - moderate
      - Budget corrected. The model prints every term.
-     - Not built yet, with R31.
+     - The blocks bench prints every term of the margin (threshold shift and its parts, duty
+       mismatch, supply jitter, random jitter of both sources, eye edges, sampling point).
+       Centring counts in full, since the margin is taken from the trained sampling point.
+   * - R33
+     - At ss the StrongARM leaves a 10 mV input half resolved 340 ps after its clock edge, and
+       the SR latch reads a half-resolved pair as both set. At ss, 1.71 V and -40 C the blocks
+       bench's offset ramp got no 1 from the odd slicer and stopped.
+     - serious
+     - The smallest input that gives a full decision within the evaluation phase is measured at
+       every corner and carried in the margin as a band about the threshold. The slicer's tail
+       went from 16 to 32 um and the SR latch's NAND pull-ups from 2 to 3 um, which took the
+       cold crossing from 23.1 to 13.0 mV (doc/notes/strongarm-resolution.md).
+     - Project rows slicer_resolution (at most 5 mV, every corner) and slicer_resolution_cold
+       (the same at ss, 1.71 V and -40 C, which the blocks bench runs in CI). The cold row is
+       unmet and listed in signoff/pending with its attempts.
+   * - R34
+     - The drift runs stepped 10 C and 20 mV beyond the corner, so at a -40 C corner they ran at
+       -50 C and 1.69 V, outside the datasheet range, and the blocks bench stopped there.
+     - moderate
+     - The drift runs stay inside -40 to 105 C and 1.71 to 1.89 V, stepping inward at the ends
+       with the same 20 C and 40 mV spans, and the slopes are a linear fit. A run whose line
+       swallowed its first pulse is brought to within half a period of the others.
+     - tests/test_params.py (one-sided steps at both ends, both slope signs, a run a period
+       off), and the blocks bench at ss, 1.71 V and -40 C in CI through slicer_resolution_cold.

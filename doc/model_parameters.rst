@@ -11,7 +11,7 @@ that of any level, pulse or crosstalk sample (project row params_level_change, a
 ``make params`` (``benches/make_params.py``) runs the blocks bench at typical, slow and
 fast, one corner after the other, and keeps each file as ``tests/cases/params_<corner>.txt``.
 
-The measurements are made by ``benches/params.py``. Its runs go three at a time, the deskew code
+The measurements are made by ``benches/params.py``. Its runs go four at a time, the deskew code
 run (``benches/blocks/deskew_codes.sp``) among them, each ngspice on one thread.
 
 File format
@@ -84,6 +84,11 @@ vref.
      - ck crossing to the SR latch output (vdd/2), worst of both slicers and both directions, at
        100 mV and 10 mV beyond the slicer's threshold
      - receiver
+   * - slicer_resolution_v
+     - smallest input against vref's dc level at which both slicers, at either sign, leave both SR
+       latch outputs within 10% of their rails and the right way round before the next ck
+       crossing ends the evaluation phase
+     - slicer_resolution
    * - tree_strobe_s, tree_strobe_edge
      - first falling edge of ck4 after START + 20 ns less START, with no slips, and the source
        edge whose decision q0 holds there
@@ -133,10 +138,25 @@ and each is loaded by its next stage.
    * - clock_hot, clock_cold_high, clock_cold_low
      - tx_slice, package pair, both rx_term, vref_div and clk_rx, then two copies of the deskew
        line, one at code 0 and one at code 127, each with clk_buf, both slicers, the retiming
-       latch and div2. The runs are at the corner's temperature plus 10 C with its supply, and
-       minus 10 C with the receiving die's vdd 20 mV above and below it. The transmitting die
-       stays at the corner's supply. Delays are taken from the clock pad's crossing at its
-       mid-level, since the transmitter's own drift is shared with the data.
+       latch and div2. The hot run is 10 C above the corner's temperature at its supply, and the
+       two cold runs are 10 C below it with the receiving die's vdd 20 mV above and below it.
+       Every run stays inside the datasheet's range (-40 C to 105 C, vdd 1.71 V to 1.89 V), so at
+       an end of either range both points move inward and keep their 20 C and 40 mV spans: at
+       -40 C the runs are at -40 C and -20 C, at 105 C at 85 C and 105 C, and at 1.71 V the cold
+       runs are at 1.71 V and 1.75 V. The supply slope is taken between the two cold runs, and the
+       temperature slope between the hot run and the cold delay at the hot run's supply,
+       interpolated between the cold runs. The transmitting die stays at the corner's supply.
+       Delays are taken from the clock pad's crossing at its mid-level, since the transmitter's
+       own drift is shared with the data. The receiver run's sampling instants use the code 0
+       delays of these runs taken linearly to the corner itself.
+   * - slicer_resolution
+     - The circuit of slicer_ramp, with a demux12 on each stream (clocked by ck2) as the SR
+       latches' load in rx_slice. Every decision is at vref + x or vref - x, where vref is its dc
+       level, so that each slicer sees both signs in turn and every decision changes its SR
+       latch. Each run lasts 14 ns, and the decisions from 5 ns on are judged, at least two for
+       each slicer and sign. The first run is at 25.6 mV, which must resolve, and eight halvings
+       of the bracket from 0 to 25.6 mV follow, so the figure is resolved to 0.1 mV. Each run's
+       slowest decision times, or unresolved, go to ``slicer_resolution.txt`` in the run folder.
    * - skip
      - A bench clock through a kit inverter pair and clk_buf, div2, skip_sel, the ck2s buffer and
        the ck4 divider, with the capacitive loads of ``benches/skip.sp``, from the lane's start
@@ -175,6 +195,15 @@ the last 4.2 ns of 15.5 ns runs. Their operating point needs a 1 Tohm shunt on e
 converge at the cold corner, which moved the delays by under 2 ps in a comparison at fast. At code 0
 the off units of the deskew line float, and the line's delay still creeps by a few picoseconds at
 the end of these runs. The creep is shared by the runs of each difference.
+
+The deskew line can swallow its first pulse in one clock-path run and not in another. At ss and
+-40 C the hot run's line at code 0 passed no edge for the first receiver edge, so counting the
+edges put that run's delays a whole clock period later than the cold runs', and the temperature
+slope came out as 48 ps per degree (``signoff sim signoff/robslip.toml blocks --corner slow --at
+temp=-40``). Since 20 C and 40 mV move the clock path by far less than half a period, every run's
+delays are moved by whole periods to within half a period of one run's: the hot run's for the
+slopes, and for the receiver run's estimate the run nearest the corner. The bench says which runs
+it moved.
 
 The receiver run starts from the lane's start state, with the same clk_rx state at the data pad's
 mean (``doc/notes/lane-clock-start.md``), and opens with a run-in of four clock periods, as the lane does, so
@@ -306,7 +335,7 @@ The measurements of ``benches/params.py`` were timed one run after another at ea
 seconds, shared machine) on commit d217035, before the clock-path runs grew to 15.5 ns and the
 receiver run gained its run-in of four clock periods. In the ``make params`` run above the bench
 printed blocks_cpu_s = 419, 411 and 483 s at typical, slow and fast. In the bench they ran two at a time beside deskew_codes, which took
-longer on its own, so they added CPU time but little wall time; they now run three at a time with
+longer on its own, so they added CPU time but little wall time; they now run four at a time with
 deskew_codes among them.
 
 .. list-table::

@@ -5,8 +5,8 @@ AR = ar
 BIN = bin
 OBJ = $(BIN)/obj
 
-LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp
-TOOLS = eye_measure prbs_compare prbs_gen
+LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp margin.cpp
+TOOLS = eye_measure prbs_compare prbs_gen model_eye_dump robslip_margin
 TEST_SOURCES = $(wildcard tests/*.cpp)
 
 LIBRARY = $(BIN)/librobslip_model.a
@@ -34,7 +34,7 @@ LANE_WORDS_OBJECTS = $(OBJ)/lane_words.o
 
 .PHONY: all test clean model-speed
 
-all: $(TOOL_BINARIES) $(BIN)/robslip_link $(BIN)/lane_words
+all: $(TOOL_BINARIES) $(BIN)/robslip_link $(BIN)/lane_words $(BIN)/lane_trace
 
 test: all $(TEST_RUNNER)
 	$(TEST_RUNNER) $(BIN)
@@ -73,6 +73,13 @@ $(BIN)/robslip_link: $(LINK_OBJECTS) $(LIBRARY) $(LOGIC_LIBRARIES)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(BIN)/lane_words: $(LANE_WORDS_OBJECTS) $(LIBRARY) $(RX_WORD_LIBRARIES)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+# training trace of the lane case, for the plots
+$(OBJ)/lane_trace.o: CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
+$(OBJ)/lane_trace.o: | $(LOGIC_LIBRARIES)
+
+$(BIN)/lane_trace: $(OBJ)/lane_trace.o $(OBJ)/link.o $(LIBRARY) $(LOGIC_LIBRARIES)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(OBJ)/%.o: %.cpp

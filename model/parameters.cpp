@@ -171,6 +171,7 @@ Parameters read_parameters(std::istream& input, const std::string& source)
         {"slicer_offset_v", &Parameters::slicer_offset_v},
         {"slicer_clk_to_q_s", &Parameters::slicer_clk_to_q_s},
         {"slicer_clk_to_q_small_s", &Parameters::slicer_clk_to_q_small_s},
+        {"slicer_resolution_v", &Parameters::slicer_resolution_v},
         {"tree_strobe_s", &Parameters::tree_strobe_s},
         {"skip_latency_s", &Parameters::skip_latency_s},
         {"skip_slip_ui", &Parameters::skip_slip_ui},
@@ -205,6 +206,8 @@ Parameters read_parameters(std::istream& input, const std::string& source)
     double crosstalk_span = p.crosstalk_v.size() * p.crosstalk_step_s;
     if (std::fabs(crosstalk_span - 2.0 * p.ui_s) > 1.01 * p.crosstalk_step_s)
         throw reader.error("crosstalk_v", "must cover one clock period (2 UI) at its step");
+    if (p.slicer_resolution_v <= 0.0)
+        throw reader.error("slicer_resolution_v", "must be positive");
     if (p.code_delay_s.size() != code_count)
         throw reader.error("code_delay_s", "must have 128 values");
     if (p.code_delay_fall_s.size() != code_count)

@@ -40,6 +40,7 @@ struct Parameters {
     double slicer_offset_v = 0.0;
     double slicer_clk_to_q_s = 0.0;
     double slicer_clk_to_q_small_s = 0.0;
+    double slicer_resolution_v = 0.0;
 
     double tree_strobe_s = 0.0;
     int tree_strobe_edge = 0;

@@ -1,8 +1,9 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * tail switch
-* 16 um: 10 mV clk to q at slow is 427 ps with 8 um and 381 ps with 16 um (own slicer_check sweep, ss)
-xmt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 32 um, with the sr_latch nand pull-ups at 3 um: slicer resolution 3.4 mV at ss and 105 C and
+* 13.0 mV at ss and -40 C, against 8.1 and 23.1 mV with 16 um and 2 um (doc/notes/strongarm-resolution.md)
+xmt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * input pair
 * inp drives the outn side so that outp wins when inp > inn

@@ -9,7 +9,7 @@ import crossed  # noqa: E402
 SKIP = next(deck for deck in crossed.DECKS if deck.name == "skip")
 DRIVER = next(deck for deck in crossed.DECKS if deck.name == "tx_driver_check")
 RAILS = next(deck for deck in crossed.DECKS if deck.name == "rails")
-CORNER = next(corner for corner in crossed.CROSSINGS if corner.name == "ss_cold")
+CORNER = next(corner for corner in crossed.CROSSINGS if corner.name == "ss_passives_low")
 
 SKIP_LOG = """Circuit: skip bench
 slip_ui = 2.00065
@@ -257,3 +257,11 @@ def test_every_crossing_is_in_the_supply_and_temperature_range():
         assert -40 <= corner.temp <= 105
         for rail in (corner.vddq, corner.vddq_tx or corner.vddq, corner.vddq_rx or corner.vddq):
             assert 0.475 <= rail <= 0.525
+
+
+def test_every_crossing_is_one_that_signoff_sim_cannot_set():
+    # --at moves temperature, vdd and vddq about a locked corner, never the passives or one die's rail
+    locked = {corner.process: corner.passives for corner in crossed.LOCKED}
+    for corner in crossed.CROSSINGS:
+        assert corner.rails or corner.passives != locked[corner.process], corner.name
+    assert {"ss_cold", "ff_hot_low"}.isdisjoint(corner.name for corner in crossed.CROSSINGS)

@@ -1,4 +1,5 @@
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -119,3 +120,86 @@ def test_read_columns_fails_on_missing_or_garbled(tmp_path):
     garbled.write_text("time a b\n1 2 3\n4 five 6\n")
     with pytest.raises(ValueError):
         lane.read_columns(garbled, 3)
+
+
+def test_sample_offset_counts_the_aperture():
+    eye_from = 40e-9
+    aperture = 51.7e-12
+    edges = eye_from + (np.arange(40) + 0.3) * lane.UI
+    assert lane.sample_offset(edges, eye_from, 0.5, 0.0) == pytest.approx(-0.2, abs=1e-9)
+    assert lane.sample_offset(edges, eye_from, 0.5, aperture) == pytest.approx(-0.2 + aperture / lane.UI, abs=1e-9)
+
+    # past +0.5 the offset wraps to the other side, and back again for an aperture that leads
+    late = eye_from + (np.arange(40) + 0.95) * lane.UI
+    assert lane.sample_offset(late, eye_from, 0.5, 0.0) == pytest.approx(0.45, abs=1e-9)
+    assert lane.sample_offset(late, eye_from, 0.5, 0.1 * lane.UI) == pytest.approx(-0.45, abs=1e-9)
+    early = eye_from + (np.arange(40) + 0.05) * lane.UI
+    assert lane.sample_offset(early, eye_from, 0.5, 0.0) == pytest.approx(-0.45, abs=1e-9)
+    assert lane.sample_offset(early, eye_from, 0.5, -0.1 * lane.UI) == pytest.approx(0.45, abs=1e-9)
+
+
+def margin_parameters(tmp_path, resolution="slicer_resolution_v = 0.005"):
+    """The committed typical file, with the slicer's resolution set or left out."""
+    text = (lane.ROOT / "tests" / "cases" / "params_typical.txt").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("slicer_resolution_v")]
+    if resolution:
+        lines.append(resolution)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def trained_at_50(monkeypatch):
+    monkeypatch.setattr(lane, "trained_state", lambda env, parameter_file: {"deskew_code": 50})
+
+
+def stub_jitter(monkeypatch, rms):
+    """benches/jitter.py's interface: clock_jitter gives a dict with the rms in seconds, report its lines."""
+    asked = []
+    module = types.ModuleType("jitter")
+
+    class JitterError(Exception):
+        pass
+
+    def clock_jitter(env, code):
+        asked.append(code)
+        if rms is None:
+            raise JitterError("no noise run")
+        return {"clock_jitter_rms_s": rms, "code": code}
+
+    module.JitterError = JitterError
+    module.clock_jitter = clock_jitter
+    module.report = lambda result: [f"clock path jitter at code {result['code']}"]
+    monkeypatch.setitem(sys.modules, "jitter", module)
+    return asked
+
+
+def test_timing_margin_runs_the_tool_at_the_trained_code(tmp_path, monkeypatch, capsys, trained_at_50):
+    asked = stub_jitter(monkeypatch, 1e-12)
+    monkeypatch.setattr(lane, "PRINTED", {"slicer_resolution_mv"})
+    lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+    assert asked == [50]
+    values = lane.printed_values(capsys.readouterr().out)
+    assert 0 < values["timing_margin_ui"] < 1
+    assert values["margin_code"] == 50
+    assert values["clock_jitter_rms_ps"] == pytest.approx(1.0)
+    assert values["slicer_offset_3sigma_mv"] == pytest.approx(lane.SLICER_OFFSET_3SIGMA * 1e3)
+    assert values["duty_mismatch_ps"] == pytest.approx(lane.DUTY_MISMATCH_3SIGMA_PCT / 100 * 2 * lane.UI * 1e12)
+    assert "slicer_resolution_mv" not in values
+    assert (tmp_path / "bathtub.txt").is_file() and (tmp_path / "margin_scans.txt").is_file()
+
+
+def test_timing_margin_fails_without_a_term(tmp_path, monkeypatch, trained_at_50):
+    monkeypatch.setitem(sys.modules, "jitter", None)
+    with pytest.raises(lane.BenchError):
+        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+
+    for rms in (0.0, None):
+        stub_jitter(monkeypatch, rms)
+        with pytest.raises(lane.BenchError):
+            lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+
+    stub_jitter(monkeypatch, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path, resolution=None))

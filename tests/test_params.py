@@ -141,21 +141,91 @@ def test_settled_delays_refuse_a_creeping_clock():
     assert result["fall"] == pytest.approx(1e-9)
 
 
-def test_drift_signs_and_scale():
-    def run(pad_rise, pad_fall):
-        return [{"pad_rise": pad_rise, "pad_fall": pad_fall},
-                {"pad_rise": 2 * pad_rise, "pad_fall": 2 * pad_fall}]
-    # +1 ps per degree, -0.5 ps per mV (rise) and -0.4 ps per mV (fall)
-    step = params.DRIFT_TEMP
-    supply = params.DRIFT_VDD * 1e3
-    runs = {"hot": run(1e-9 + step * 1e-12, 1e-9 + step * 1e-12),
-            "cold_high": run(1e-9 - step * 1e-12 - supply * 0.5e-12, 1e-9 - step * 1e-12 - supply * 0.4e-12),
-            "cold_low": run(1e-9 - step * 1e-12 + supply * 0.5e-12, 1e-9 - step * 1e-12 + supply * 0.4e-12)}
-    slopes = params.drift(runs)
-    assert slopes[(0, "temp")] == pytest.approx(1e-12)
-    assert slopes[(127, "temp")] == pytest.approx(2e-12)
-    assert slopes[(0, "vdd")] == pytest.approx(-0.45e-9)
-    assert slopes[(127, "vdd")] == pytest.approx(-0.9e-9)
+CORNERS = [(27.0, 1.80), (-40.0, 1.89), (105.0, 1.71), (-40.0, 1.71), (105.0, 1.89), (100.0, 1.88)]
+
+
+@pytest.mark.parametrize("temp, vdd", CORNERS)
+def test_drift_runs_stay_inside_the_range(temp, vdd):
+    conditions = {name: (run_temp, run_vdd) for name, run_temp, run_vdd in params.drift_runs(temp, vdd)}
+    for run_temp, run_vdd in conditions.values():
+        assert params.TEMP_RANGE[0] <= run_temp <= params.TEMP_RANGE[1]
+        assert params.VDD_RANGE[0] - 1e-12 <= run_vdd <= params.VDD_RANGE[1] + 1e-12
+    hot_temp, hot_vdd = conditions["hot"]
+    cold_temp, high_vdd = conditions["cold_high"]
+    assert conditions["cold_low"][0] == cold_temp
+    low_vdd = conditions["cold_low"][1]
+    assert hot_vdd == vdd
+    assert hot_temp - cold_temp == pytest.approx(2 * params.DRIFT_TEMP)
+    assert high_vdd - low_vdd == pytest.approx(2 * params.DRIFT_VDD)
+    assert cold_temp <= temp <= hot_temp
+    assert low_vdd - 1e-12 <= vdd <= high_vdd + 1e-12
+
+
+def test_drift_runs_step_inward_at_the_ends():
+    assert params.drift_runs(27.0, 1.8) == (("hot", 37.0, 1.8), ("cold_high", 17.0, pytest.approx(1.82)),
+                                            ("cold_low", 17.0, pytest.approx(1.78)))
+    fast = dict((name, (temp, vdd)) for name, temp, vdd in params.drift_runs(-40.0, 1.89))
+    assert fast["cold_low"] == (-40.0, pytest.approx(1.85))
+    assert fast["cold_high"] == (-40.0, pytest.approx(1.89))
+    assert fast["hot"] == (-20.0, 1.89)
+    slow = dict((name, (temp, vdd)) for name, temp, vdd in params.drift_runs(105.0, 1.71))
+    assert slow["hot"] == (105.0, 1.71)
+    assert slow["cold_low"] == (85.0, pytest.approx(1.71))
+    assert slow["cold_high"] == (85.0, pytest.approx(1.75))
+    with pytest.raises(params.MeasureError):
+        params.drift_runs(-50.0, 1.8)
+    with pytest.raises(params.MeasureError):
+        params.drift_runs(27.0, 1.69)
+
+
+@pytest.mark.parametrize("temp, vdd", CORNERS)
+@pytest.mark.parametrize("temp_slope, vdd_slope", [(1e-12, -0.45e-9), (-1.5e-12, 0.2e-9)])
+def test_drift_signs_and_scale(temp, vdd, temp_slope, vdd_slope):
+    # linear delays, code 127 twice code 0, the falling edge 0.8 times the rising one's supply slope
+    def delay(run_temp, run_vdd, scale, vdd_scale):
+        return scale * (1e-9 + temp_slope * (run_temp - 27.0) + vdd_scale * vdd_slope * (run_vdd - 1.8))
+    conditions = {name: (run_temp, run_vdd) for name, run_temp, run_vdd in params.drift_runs(temp, vdd)}
+    runs = {}
+    for name, (run_temp, run_vdd) in conditions.items():
+        runs[name] = [{"pad_rise": delay(run_temp, run_vdd, scale, 1.0),
+                       "pad_fall": delay(run_temp, run_vdd, scale, 0.8),
+                       "rise": delay(run_temp, run_vdd, scale, 1.0) + 1e-9,
+                       "fall": delay(run_temp, run_vdd, scale, 0.8) + 1e-9} for scale in (1, 2)]
+    slopes = params.drift(runs, conditions, 2 * UI)
+    assert slopes[(0, "temp")] == pytest.approx(temp_slope, rel=1e-6)
+    assert slopes[(127, "temp")] == pytest.approx(2 * temp_slope, rel=1e-6)
+    assert slopes[(0, "vdd")] == pytest.approx(0.9 * vdd_slope, rel=1e-6)
+    assert slopes[(127, "vdd")] == pytest.approx(1.8 * vdd_slope, rel=1e-6)
+    at_corner = params.corner_delays(runs, conditions, temp, vdd, 2 * UI)
+    assert at_corner["rise"] == pytest.approx(delay(temp, vdd, 1, 1.0) + 1e-9, abs=1e-16)
+    assert at_corner["fall"] == pytest.approx(delay(temp, vdd, 1, 0.8) + 1e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("moved, periods", [("hot", 1), ("cold_high", -1), ("cold_high", 2)])
+def test_drift_takes_back_a_run_counted_a_period_off(moved, periods):
+    conditions = {name: (run_temp, run_vdd) for name, run_temp, run_vdd in params.drift_runs(-40.0, 1.71)}
+    runs = {}
+    for name, (run_temp, run_vdd) in conditions.items():
+        delay = 1.8e-9 + 0.5e-12 * (run_temp + 40) - 4e-9 * (run_vdd - 1.71)
+        shift = periods * 2 * UI if name == moved else 0.0
+        runs[name] = [{"pad_rise": delay + shift, "pad_fall": delay + shift, "rise": delay + shift,
+                       "fall": delay + shift}] * 2
+    slopes = params.drift(runs, conditions, 2 * UI)
+    assert slopes[(0, "temp")] == pytest.approx(0.5e-12, rel=1e-6)
+    assert slopes[(127, "vdd")] == pytest.approx(-4e-9, rel=1e-6)
+    at_corner = params.corner_delays(runs, conditions, -40.0, 1.71, 2 * UI)
+    assert at_corner["rise"] == pytest.approx(1.8e-9, abs=1e-16)
+    assert params.recounted_runs(runs, 2 * UI) == ([moved] if moved != "hot" else ["cold_high", "cold_low"])
+
+
+def test_drift_refuses_runs_out_of_order():
+    runs = {name: [{"pad_rise": 1e-9, "pad_fall": 1e-9}] * 2 for name in ("hot", "cold_high", "cold_low")}
+    with pytest.raises(params.MeasureError):
+        params.drift(runs, {"hot": (17.0, 1.8), "cold_high": (37.0, 1.82), "cold_low": (37.0, 1.78)}, 2 * UI)
+    with pytest.raises(params.MeasureError):
+        params.drift(runs, {"hot": (37.0, 1.8), "cold_high": (17.0, 1.78), "cold_low": (17.0, 1.82)}, 2 * UI)
+    with pytest.raises(params.MeasureError):
+        params.drift(runs, {"hot": (37.0, 1.8), "cold_high": (17.0, 1.82), "cold_low": (7.0, 1.78)}, 2 * UI)
 
 
 # slicers
@@ -197,6 +267,119 @@ def test_aperture_from_a_vernier(even, odd):
     result = params.aperture(lane, time, pad, edges, decided, plan, thresholds, new_level)
     assert result["even"] == pytest.approx(even, abs=params.VERNIER_STEP)
     assert result["odd"] == pytest.approx(odd, abs=params.VERNIER_STEP)
+
+
+def sr_outputs(time, changes, vdd=1.0, edge=40e-12):
+    """q and qb of an SR latch: each (time, q level) sets both, and (time, None) sets both high."""
+    q = np.zeros_like(time)
+    qb = np.full_like(time, vdd)
+    for when, level in changes:
+        ramp = np.clip((time - when) / edge, 0.0, 1.0)
+        q_target = vdd if level is None or level else 0.0
+        qb_target = vdd if level is None or not level else 0.0
+        q = q + (q_target - q) * ramp
+        qb = qb + (qb_target - qb) * ramp
+    return q, qb
+
+
+def test_decision_time_to_full_outputs():
+    time = np.arange(0, 2e-9, 5e-12)
+    q, qb = sr_outputs(time, [(1.2e-9, 1)])
+    # q reaches 90% 36 ps into its 40 ps edge, and qb falls under 10% at the same time
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, True, 1.0) == pytest.approx(236e-12, abs=1e-13)
+    assert params.decision_time(time, q, qb, 1e-9, 1.2e-9, True, 1.0) is None
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, False, 1.0) is None
+    q, qb = sr_outputs(time, [(0.5e-9, 0)])
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, False, 1.0) == 0.0
+
+
+def test_decision_time_refuses_both_set_and_half_levels():
+    time = np.arange(0, 2e-9, 5e-12)
+    q, qb = sr_outputs(time, [(1.1e-9, None)])
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, True, 1.0) is None
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, False, 1.0) is None
+    q, qb = sr_outputs(time, [(1.1e-9, 1)])
+    assert params.decision_time(time, 0.85 * q, qb, 1e-9, 1.5e-9, True, 1.0) is None
+    # both set first, then resolved: the time counts to the end of the both-set spell
+    q, qb = sr_outputs(time, [(1.1e-9, None), (1.3e-9, 1)])
+    assert params.decision_time(time, q, qb, 1e-9, 1.5e-9, True, 1.0) == pytest.approx(336e-12, abs=1e-13)
+
+
+def test_resolution_plan_changes_every_decision_of_each_slicer():
+    plan = params.resolution_plan(lane, 3e-3)
+    for parity in (0, 1):
+        signs = [np.sign(plan[n]) for n in sorted(plan) if n % 2 == parity]
+        assert all(a == -b for a, b in zip(signs, signs[1:]))
+    assert set(np.abs(list(plan.values()))) == {3e-3}
+
+
+def resolution_waves(plan, edges, slow, stop, step=5e-12):
+    """SR outputs of both slicers deciding each edge's sign, the decisions in `slow` unresolved."""
+    time = np.arange(0, stop, step)
+    waves = {}
+    for parity, (q_name, qb_name) in ((1, ("v(even_l)", "v(even_lb)")), (0, ("v(odd)", "v(oddb)"))):
+        changes = []
+        for n in sorted(plan):
+            if n % 2 == parity and n in edges:
+                changes.append((edges[n] + 0.2e-9, None if n in slow else int(plan[n] > 0)))
+        waves[q_name], waves[qb_name] = sr_outputs(time, changes)
+    return time, waves
+
+
+@pytest.mark.parametrize("slow", [set(), {17}, {18}])
+def test_resolution_decisions_each_slicer_and_sign(slow):
+    plan = params.resolution_plan(lane, 3e-3)
+    edges = {n: START + n * UI + 0.25e-9 for n in plan}
+    time, waves = resolution_waves(plan, edges, slow, START + (max(plan) + 2) * UI)
+    found = params.resolution_decisions(time, waves, edges, plan, 1.0)
+    assert set(found) == {("even", "+"), ("even", "-"), ("odd", "+"), ("odd", "-")}
+    for (slicer, sign), value in found.items():
+        missed = [n for n in slow if (n % 2 == 1) == (slicer == "even") and (plan[n] > 0) == (sign == "+")]
+        if missed:
+            assert value is None
+        else:
+            assert value == pytest.approx(236e-12, abs=1e-13)
+
+
+def test_resolution_decisions_need_enough_edges():
+    plan = params.resolution_plan(lane, 3e-3)
+    edges = {n: START + n * UI + 0.25e-9 for n in plan if n < 12}
+    time, waves = resolution_waves(plan, edges, set(), START + (max(plan) + 2) * UI)
+    with pytest.raises(params.MeasureError):
+        params.resolution_decisions(time, waves, edges, plan, 1.0)
+
+
+def fake_resolution(monkeypatch, threshold):
+    tried = []
+
+    def run(bench, env, levels, name, input_v):
+        tried.append(input_v)
+        value = 0.3e-9 if input_v >= threshold else None
+        return {(slicer, sign): value for slicer in ("even", "odd") for sign in "+-"}
+    monkeypatch.setattr(params, "resolution_run", run)
+    return tried
+
+
+@pytest.mark.parametrize("threshold", [3.37e-3, 0.05e-3, 25.55e-3])
+def test_resolution_bisection_to_a_tenth_of_a_millivolt(monkeypatch, tmp_path, threshold):
+    tried = fake_resolution(monkeypatch, threshold)
+    resolved = params.resolution(lane, {}, {})
+    assert len(tried) == params.RESOLUTION_STEPS + 1
+    assert tried[0] == params.RESOLUTION_TOP
+    assert threshold <= resolved["resolution"] < threshold + 0.1e-3
+    params.write_resolution(tmp_path / "slicer_resolution.txt", resolved)
+    rows = [line.split() for line in (tmp_path / "slicer_resolution.txt").read_text().splitlines()
+            if not line.startswith("#")]
+    assert len(rows) == len(tried)
+    for row in rows:
+        resolved_row = float(row[0]) * 1e-3 >= threshold - 1e-9
+        assert row[1:] == (["300.0"] * 4 if resolved_row else ["unresolved"] * 4)
+
+
+def test_resolution_fails_when_the_top_is_not_resolved(monkeypatch):
+    fake_resolution(monkeypatch, 30e-3)
+    with pytest.raises(params.MeasureError):
+        params.resolution(lane, {}, {})
 
 
 # skip
@@ -360,6 +543,13 @@ def test_parameter_file_errors(tmp_path, change):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(params.MeasureError):
         params.read_parameters(path)
+
+
+def test_parameter_file_refuses_a_resolution_of_zero(tmp_path):
+    values = complete_values()
+    values["slicer_resolution_v"] = 0.0
+    with pytest.raises(params.MeasureError):
+        params.write_parameters(tmp_path / "params.txt", values, ["generated by a test"])
 
 
 def test_write_parameters_refuses_missing_values(tmp_path):

@@ -43,6 +43,8 @@ cw_out_b out_b 0 2f
 
 .control
 save v(in) v(out) v(vdd) i(vline) v(xdut.s6) v(xdut.s12) v(xdut.s18) v(xdut.s24) v(xdut.s30)
+* KLU gave every code's delay at typical to the 0.01 ps printed, in a seventh less time
+option klu
 tran 10p 780n
 
 meas tran supply avg v(vdd) from=1n to=2n

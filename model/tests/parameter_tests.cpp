@@ -41,6 +41,7 @@ TEST_CASE(parameters_read_every_key)
     CHECK(p.tree_strobe_edge == 28);
     CHECK_NEAR(p.tree_strobe_s, 21.2e-9, 1e-18);
     CHECK_NEAR(p.drift_vdd_s_per_v_code127, -400e-12, 1e-20);
+    CHECK_NEAR(p.slicer_resolution_v, 2e-3, 1e-15);
 }
 
 TEST_CASE(parameters_comments_and_blank_lines)
@@ -52,7 +53,8 @@ TEST_CASE(parameters_comments_and_blank_lines)
 
 TEST_CASE(parameters_missing_key_fails)
 {
-    for (const char* key : {"vref_error_v", "tree_strobe_edge", "pulse_v", "corner", "skip_latency_s"}) {
+    for (const char* key :
+         {"vref_error_v", "tree_strobe_edge", "pulse_v", "corner", "skip_latency_s", "slicer_resolution_v"}) {
         synthetic::ParameterSettings settings;
         settings.drop = {key};
         CHECK_THROWS(parse(synthetic::parameter_file(settings)));
@@ -81,6 +83,8 @@ TEST_CASE(parameters_garbled_values_fail)
     CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 1.5")));
     CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = 5.0")));
     CHECK_THROWS(parse(replaced(good, "skip_slip_ui = 2.0", "skip_slip_ui = -1.0")));
+    CHECK_THROWS(parse(replaced(good, "slicer_resolution_v = 2", "slicer_resolution_v = -2")));
+    CHECK_THROWS(parse(replaced(good, "slicer_resolution_v = 2.000000000e-03", "slicer_resolution_v = 0")));
     CHECK_THROWS(parse(replaced(good, "# generated", "generated")));
     CHECK_THROWS(parse(""));
 }

@@ -105,6 +105,7 @@ std::string parameter_file(const ParameterSettings& s)
         {"slicer_offset_v", "0"},
         {"slicer_clk_to_q_s", "1.0e-10"},
         {"slicer_clk_to_q_small_s", "2.0e-10"},
+        {"slicer_resolution_v", text(s.resolution)},
         {"tree_strobe_s", text(s.tree_strobe)},
         {"tree_strobe_edge", std::to_string(s.tree_strobe_edge)},
         {"skip_latency_s", text(s.skip_latency)},

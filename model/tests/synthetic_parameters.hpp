@@ -19,6 +19,7 @@ struct ParameterSettings {
     double fall_delay = 1.905e-9;
     double code_step = 15e-12;
     double aperture = 20e-12;
+    double resolution = 2e-3;
     double tree_strobe = 21.2e-9;
     int tree_strobe_edge = 28;
     double skip_latency = 6e-9;

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.rst from the signoff run folders of one whole run (bash .ci/run)."""
+
+import argparse
+import json
+import re
+import statistics
+import sys
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "fast")
+UI_NS = 0.5
+WORD_CLOCK_NS = 8.0
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
+
+
+class RunError(Exception):
+    pass
+
+
+def figures(folder):
+    """Every 'name = number' line of a run, each name with all its values in order."""
+    for log in ("command.log", "run.log"):
+        path = folder / log
+        if path.is_file():
+            found = {}
+            for name, value in FIGURE.findall(path.read_text(errors="replace")):
+                try:
+                    found.setdefault(name, []).append(float(value))
+                except ValueError as error:
+                    raise RunError(f"{path}: {name} = {value} is not a number") from error
+            return found
+    raise RunError(f"{folder} holds no command.log or run.log")
+
+
+class Run:
+    def __init__(self, robslip, clock):
+        self.spec = robslip / "spec"
+        self.clock = clock
+        self.cache = {}
+
+    def crossing(self, bench, prefix):
+        found = sorted(path.name for path in (self.spec / bench).glob(prefix + "*") if "sample" not in path.name)
+        if len(found) != 1:
+            raise RunError(f"{bench} has {len(found)} run folders named {prefix}*")
+        return found[0]
+
+    def all(self, bench, corner, name):
+        key = (bench, corner)
+        if key not in self.cache:
+            self.cache[key] = figures(self.spec / bench / corner)
+        values = self.cache[key].get(name)
+        if not values:
+            raise RunError(f"{bench} at {corner} printed no {name}")
+        return values
+
+    def one(self, bench, corner, name):
+        return self.all(bench, corner, name)[-1]
+
+    def samples(self, bench, name, count=10):
+        values = [self.one(bench, f"typical_sample_{n}", name) for n in range(1, count + 1)]
+        mean = statistics.mean(values)
+        sigma = statistics.stdev(values)
+        return mean, sigma
+
+    def log_value(self, bench, corner, log, name):
+        text = (self.spec / bench / corner / log).read_text(errors="replace")
+        found = re.findall(rf"^{name} = (\S+)", text, re.M)
+        if not found:
+            raise RunError(f"{bench}/{corner}/{log} printed no {name}")
+        return float(found[-1])
+
+    def clock_figures(self):
+        path = self.clock / "report.json"
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+        report = json.loads(path.read_text())
+        return report
+
+
+def fmt(value, digits=3):
+    return f"{value:.{digits}g}"
+
+
+def fixed(value, places):
+    return f"{value:.{places}f}"
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(w) for w in widths))
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        for cell in row[1:]:
+            lines.append(f"     - {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def per_corner(run, bench, name, convert=lambda v: v, form=lambda v: fmt(v)):
+    return [form(convert(run.one(bench, corner, name))) for corner in CORNERS]
+
+
+def performance(run):
+    bits = [int(run.one("lane", c, "prbs_bits")) for c in CORNERS]
+    errors = [int(run.one("lane", c, "prbs_errors")) for c in CORNERS]
+    slip = {c: run.all("skip", c, "slip_ui") for c in CORNERS}
+    offset_mean, offset_sigma = run.samples("slicer", "offset_mv")
+    rows = [
+        ["PRBS7 errors at 2 Gb/s through the package, of the bits compared"]
+        + [f"{e} of {b}" for e, b in zip(errors, bits)] + ["0 at every corner", "schematic, clock extracted"],
+        ["Eye height at the slicer input"] + per_corner(run, "lane", "eye_height_mv", form=lambda v: f"{v:.1f} mV")
+        + ["at least 100 mV at slow", "schematic, clock extracted"],
+        ["Eye width at the slicer input"] + per_corner(run, "lane", "eye_width_ui", form=lambda v: f"{v:.3f} UI")
+        + ["at least 0.55 UI at slow", "schematic, clock extracted"],
+        ["Deskew step, largest"] + per_corner(run, "blocks", "delay_step_ps", form=lambda v: f"{v:.1f} ps")
+        + ["at most 30 ps", "schematic"],
+        ["Deskew range"] + per_corner(run, "blocks", "delay_range_ps", form=lambda v: f"{v:.0f} ps")
+        + ["at least 500 ps", "schematic"],
+        ["Latency, pad to word register, worst of 16 alignments"]
+        + per_corner(run, "lane", "latency_ns", form=lambda v: f"{v:.2f} ns")
+        + ["at most 24 ns", "schematic, clock extracted, and logic"],
+        ["Word alignment, worst of 16 offsets"]
+        + per_corner(run, "blocks", "align_word_clocks", form=lambda v: f"{v:.0f} word clocks")
+        + ["at most 64 word clocks", "model with the logic"],
+        ["Energy per bit, both drivers and the clock path counted"]
+        + per_corner(run, "lane", "energy_pj_per_bit", form=lambda v: f"{v:.2f} pJ")
+        + ["at most 14 pJ at typical", "schematic, clock extracted"],
+        ["Model eye height, error against the transistor eye"]
+        + per_corner(run, "lane", "eye_height_error_pct", form=lambda v: f"{v:.1f}%")
+        + ["within 20%", "model"],
+        ["Model eye width, error against the transistor eye"]
+        + per_corner(run, "lane", "eye_width_error_pct", form=lambda v: f"{v:.1f}%")
+        + ["within 20%", "model"],
+        ["Timing margin at an estimated BER of 1e-12"]
+        + per_corner(run, "blocks", "timing_margin_ui", form=lambda v: f"{v:.3f} UI")
+        + ["at least 0.3 UI (stretch)", "model, estimate"],
+        ["Skip slip, 12 skp toggles"]
+        + [f"{min(slip[c]):.4f} to {max(slip[c]):.4f} UI" for c in CORNERS]
+        + ["1.95 to 2.05 UI", "extracted"],
+        ["Shortest ck2s phase across skips"] + per_corner(run, "skip", "min_pulse_ns", form=lambda v: f"{v:.3f} ns")
+        + ["at least 0.4 ns", "extracted"],
+        ["Slicer offset, before trim (robslip has no trim), mean and 3 sigma of 10 samples at typical",
+         f"{offset_mean - 3 * offset_sigma:.1f} to {offset_mean + 3 * offset_sigma:.1f} mV", "", "",
+         "within 25 mV", "schematic"],
+        ["Package loss at 1 GHz", f"{run.one('channel', 'typical', 'loss_db'):.2f} dB", "", "",
+         "2.4 to 2.6 dB", "model of the trace"],
+    ]
+    return table(["Row", "Typical", "Slow", "Fast", "Limit", "Source"], rows, (30, 12, 12, 12, 16, 18))
+
+
+def margin(run):
+    terms = [
+        ("Threshold moved by vref's error with the rails 5% apart", "vref_rails_apart_mv", "mV"),
+        ("vddq noise through the divider, 10 mV peak to peak", "vddq_noise_threshold_mv", "mV"),
+        ("Slicer offset, 3 sigma of the mismatch run, before trim", "slicer_offset_3sigma_mv", "mV"),
+        ("Slicer resolution, taken as a band about the threshold", "slicer_resolution_mv", "mV"),
+        ("Threshold shift in the worse direction, all of the above", "threshold_shift_mv", "mV"),
+        ("Duty-cycle error at ck, 3 sigma of mismatch", "duty_mismatch_ps", "ps"),
+        ("Clock path's vdd sensitivity at the trained code", "supply_slope_ps_per_mv", "ps/mV"),
+        ("Supply-induced jitter, 20 mV peak to peak on vdd", "supply_jitter_pp_ps", "ps"),
+        ("Random jitter of the clock path at the trained code, rms", "clock_jitter_rms_ps", "ps"),
+        ("Far die's clock jitter as seen, 2 ps rms assumed, times the square root of 2",
+         "far_die_jitter_rms_ps", "ps"),
+        ("Random jitter in all, rms", "total_rj_rms_ps", "ps"),
+        ("Trained deskew code", "margin_code", ""),
+        ("Timing margin at 1e-12", "timing_margin_ui", "UI"),
+    ]
+    rows = []
+    for label, name, unit in terms:
+        cells = []
+        for corner in CORNERS:
+            value = run.one("blocks", corner, name)
+            cells.append(f"{value:.0f}" if name == "margin_code" else f"{value:.3g} {unit}".strip())
+        rows.append([label, *cells])
+    return table(["Term", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
+
+
+def allowed_change(run):
+    def reached(corner, name, end):
+        value = run.one("blocks", corner, name)
+        return f"{value:.0f}" + ("" if value < end else " (not reached)")
+
+    rows = [
+        ["vdd change since training at which the margin falls to 0.3 UI"]
+        + [reached(c, "drift_vdd_0p3ui_mv", 100) + " mV" for c in CORNERS],
+        ["vdd change since training at which the margin falls to zero"]
+        + [reached(c, "drift_vdd_zero_mv", 100) + " mV" for c in CORNERS],
+        ["Supply noise on vdd, peak to peak, at which the margin falls to 0.3 UI"]
+        + [reached(c, "noise_vdd_0p3ui_mv", 60) + " mV" for c in CORNERS],
+    ]
+    for kind, name in (("0.3 UI", "drift_temp_0p3ui_c"), ("zero", "drift_temp_zero_c")):
+        cells = []
+        for corner in CORNERS:
+            value = run.one("blocks", corner, name)
+            log = (run.spec / "blocks" / corner / "command.log").read_text(errors="replace")
+            cells.append(f"{value:.0f} C" + (" (not reached in the range)" if f"so {name} is its end" in log else ""))
+        rows.append([f"Temperature change since training at which the margin falls to {kind}", *cells])
+    return table(["Change", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
+
+
+def energy(run):
+    corner = "typical"
+    rate_gbps = 1 / UI_NS
+    tx = run.one("lane", corner, "power_vdd_tx_mw") + run.one("lane", corner, "power_vddq_tx_mw")
+    rx = run.one("lane", corner, "power_vdd_rx_mw") + run.one("lane", corner, "power_vddq_rx_mw")
+    clk_rx = run.one("clk_rx_duty", corner, "power_mw")
+    line = run.log_value("blocks", corner, "deskew_codes.log", "power_mid_uw") / 1000
+    rest = rx - clk_rx - line
+    rows = [
+        ["Data and clock drivers with their pre-drivers, vdd and vddq of the sending die",
+         f"{tx:.2f} mW", f"{tx / rate_gbps:.2f} pJ", "lane"],
+        ["clk_rx, clocked through the package", f"{clk_rx:.2f} mW", f"{clk_rx / rate_gbps:.2f} pJ",
+         "clk_rx_duty, code 64"],
+        ["deskew_line, clock running", f"{line:.2f} mW", f"{line / rate_gbps:.2f} pJ", "blocks, deskew_codes at code 64"],
+        ["clk_buf, slicers, vref divider, div2, skip_sel, code_latch and the tree (rest of the receiving die)",
+         f"{rest:.2f} mW", f"{rest / rate_gbps:.2f} pJ", "lane less the two rows above"],
+        ["Total", f"{tx + rx:.2f} mW", f"{(tx + rx) / rate_gbps:.2f} pJ", "lane"],
+    ]
+    return table(["Block", "Power", "Energy per bit", "Run"], rows, (52, 14, 14, 20))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", type=Path, help="build/signoff of a whole run")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--wall-s", type=int, required=True)
+    parser.add_argument("--template", type=Path, default=Path(__file__).with_name("datasheet.in.rst"))
+    parser.add_argument("--out", type=Path, default=Path(__file__).with_name("datasheet.rst"))
+    arguments = parser.parse_args()
+    try:
+        run = Run(arguments.build / "robslip", arguments.build / "clock")
+        clock = run.clock_figures()
+        area = {name: clock["figures"].get(f"{name}.area_um2") for name in ("div2", "skip_sel")}
+        if None in area.values():
+            raise RunError("the clock block's report gives no area for div2 or skip_sel")
+        duty_mean, duty_sigma = run.samples("clk_rx_duty", "duty_error_pct")
+        cold = run.crossing("blocks", "slow_temp_-40")
+        deskew = [run.one("blocks", c, "deskew_word_clocks") for c in CORNERS]
+        align = [run.one("blocks", c, "align_word_clocks") for c in CORNERS]
+        values = {
+            "commit": arguments.commit,
+            "wall_min": f"{arguments.wall_s / 60:.0f}",
+            "performance": performance(run),
+            "margin": margin(run),
+            "allowed": allowed_change(run),
+            "energy": energy(run),
+            "bits": ", ".join(f"{int(run.one('lane', c, 'prbs_bits'))}" for c in CORNERS),
+            "latency": ", ".join(f"{run.one('lane', c, 'latency_ns'):.2f}" for c in CORNERS),
+            "align": ", ".join(f"{v:.0f}" for v in align),
+            "deskew": ", ".join(f"{v:.0f}" for v in deskew),
+            "deskew_us": ", ".join(f"{v * WORD_CLOCK_NS / 1000:.1f}" for v in deskew),
+            "retrain_us": f"{max(d + a for d, a in zip(deskew, align)) * WORD_CLOCK_NS / 1000:.0f}",
+            "idle": ", ".join(f"{run.one('clk_rx_idle', c, 'idle_current_ua'):.0f}" for c in CORNERS),
+            "idle_edges": ", ".join(f"{run.one('clk_rx_idle', c, 'idle_edges'):.0f}" for c in CORNERS),
+            "start": ", ".join(f"{run.one('clk_rx_idle', c, 'start_periods'):.1f}" for c in CORNERS),
+            "duty": ", ".join(f"{run.one('clk_rx_duty', c, 'duty_error_pct'):.2f}" for c in CORNERS),
+            "duty_3sigma": f"{duty_mean - 3 * duty_sigma:.2f}% to {duty_mean + 3 * duty_sigma:.2f}%",
+            "resolution": ", ".join(f"{run.one('blocks', c, 'slicer_resolution_mv'):.1f}" for c in CORNERS),
+            "resolution_cold": f"{run.one('blocks', cold, 'slicer_resolution_mv'):.1f}",
+            "margin_cold": f"{run.one('blocks', cold, 'timing_margin_ui'):.3f}",
+            "div2_area": f"{area['div2']:.0f}",
+            "skip_sel_area": f"{area['skip_sel']:.0f}",
+            "setup_slow": f"{run.one('flow', 'typical', 'setup_slack_slow_ns'):.3f}",
+            "hold_slow": f"{run.one('flow', 'typical', 'hold_slack_slow_ns'):.3f}",
+            "setup_fast": f"{run.one('flow', 'typical', 'setup_slack_fast_ns'):.3f}",
+            "hold_fast": f"{run.one('flow', 'typical', 'hold_slack_fast_ns'):.3f}",
+            "cells": f"{run.one('flow', 'typical', 'cells'):.0f}",
+            "core_area": f"{run.one('flow', 'typical', 'core_area_um2'):.0f}",
+            "route_violations": f"{run.one('flow', 'typical', 'route_violations'):.0f}",
+            "logic_cases": f"{run.one('logic', 'typical', 'cases'):.0f}",
+            "logic_failures": f"{run.one('logic', 'typical', 'failures'):.0f}",
+            "reset_unknown": f"{run.one('logic', 'typical', 'reset_unknown_bits'):.0f}",
+            "reset_checked": f"{run.one('logic', 'typical', 'reset_checked_bits'):.0f}",
+        }
+        template = arguments.template.read_text()
+        text = template.format(**values)
+    except (RunError, OSError, KeyError, ValueError, statistics.StatisticsError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    arguments.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Writes doc/slicer_resolution.png, the slicer's decision time against its input.
+
+    python3 doc/plots/slicer_resolution.py FILE [--out PNG]
+
+FILE has the columns input_mv and decision_ps, where decision_ps may read unresolved.
+"""
+
+import argparse
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import plot_data  # noqa: E402
+from plot_data import PlotError  # noqa: E402
+
+COLUMNS = ("input_mv", "decision_ps")
+
+
+def read_resolution(path):
+    title, blocks = plot_data.read_blocks(path, COLUMNS, words=("unresolved",))
+    if len(blocks) != 1:
+        raise PlotError(f"{path}: {len(blocks)} blocks, one expected")
+    data = blocks[0][1]
+    if np.isnan(data[:, 0]).any():
+        raise PlotError(f"{path}: an input reads unresolved")
+    if (data[:, 0] <= 0).any():
+        raise PlotError(f"{path}: inputs must be positive")
+    resolved = ~np.isnan(data[:, 1])
+    if not resolved.any():
+        raise PlotError(f"{path}: no input was resolved")
+    return title, data[:, 0], data[:, 1], resolved
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("file")
+    parser.add_argument("--out")
+    options = parser.parse_args()
+    try:
+        title, inputs, decisions, resolved = read_resolution(options.file)
+        text = plot_data.caption(options.file)
+    except (PlotError, OSError) as error:
+        print(f"slicer_resolution.py: {error}", file=sys.stderr)
+        return 1
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    axes.semilogx(inputs[resolved], decisions[resolved], marker=".", linewidth=0.8, label="resolved")
+    if (~resolved).any():
+        top = np.nanmax(decisions) * 1.1
+        axes.semilogx(inputs[~resolved], np.full((~resolved).sum(), top), linestyle="none", marker="x",
+                      color="tab:red", label="unresolved")
+    axes.set_xlabel("slicer input (mV)")
+    axes.set_ylabel("clock edge to decision (ps)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    axes.set_title(title, fontsize=8)
+    figure.text(0.01, 0.01, text, fontsize=5)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    output = plot_data.output_path(options.out, "slicer_resolution.png")
+    figure.savefig(output)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -125,7 +125,111 @@ bin/robslip_link --list
 
 ## Model eye
 
-The model eye is taken from the superposition `v(t)` of the lane into B, with crosstalk and both rails at the corner's value, on a 1 ps grid. The bits are PRBS7 from seed 0x7F. The window starts 16 UI after bit 0, at a bit boundary at the source, and covers two PRBS7 periods (254 UI). It is measured by `measure_eye` with a threshold of 0 V, as the lane measures its transistor eye. The sampling instants of both edges at the trained code, aperture included, are folded onto the UI from the window's start and averaged on the circle. Note that the lane's own `sample_offset_ui` uses the ck crossings without the aperture.
+The model eye is taken from the superposition `v(t)` of the lane into B, with crosstalk and both rails at the corner's value, on a 1 ps grid. The bits are PRBS7 from seed 0x7F. The window starts 16 UI after bit 0, at a bit boundary at the source, and covers two PRBS7 periods (254 UI). It is measured by `measure_eye` with a threshold of 0 V, as the lane measures its transistor eye. The sampling instants of both edges at the trained code, aperture included, are folded onto the UI from the window's start and averaged on the circle. The lane bench's own `sample_offset_ui` adds `slicer_aperture_s` to the ck crossings of the transistor lane in the same way, so both give where the decision falls against the eye centre.
+
+## Timing margin
+
+The model has no noise, so the timing margin at a BER of 1e-12 is an estimate. `robslip_margin` takes the deterministic eye of each slicer from the superposition at the trained code, narrows it by bounded jitter, adds Gaussian jitter, and measures the distance from the trained sampling instant to the points where the bathtub reaches 1e-12. The blocks bench runs it at the code that training finds at its corner.
+
+```
+bin/robslip_margin --params FILE --code C --clock-jitter-s S --slicer-offset-3sigma-v V
+                   --duty-mismatch-3sigma-pct P [--drift-vdd-v V] [--drift-temp-c C]
+                   [--bathtub FILE] [--scans FILE]
+```
+
+| Input | Meaning | Source in the blocks bench |
+|---|---|---|
+| `--code` | Trained deskew code | the lane case of `robslip_link` at the corner |
+| `--clock-jitter-s` | Random jitter of the clock path at that code, s rms | `clock_jitter` in `benches/jitter.py` |
+| `--slicer-offset-3sigma-v` | Slicer offset under mismatch, 3 sigma, V | slicer bench, kept in `benches/lane.py` |
+| `--duty-mismatch-3sigma-pct` | Duty-cycle error at ck under mismatch, 3 sigma, % of the clock period | clk_rx_duty bench, kept in `benches/lane.py` |
+| `slicer_resolution_v` | Smallest slicer input that gives a full decision | the parameter file |
+| `--drift-vdd-v`, `--drift-temp-c` | Change of the receiving die's vdd and temperature since training | 0 by default |
+
+Every input but the drift must be given. A missing option exits 2 and a missing or invalid term exits 1, each with a message and no figure.
+
+| Assumed amplitude | Value |
+|---|---|
+| Supply noise on the receiving die's vdd | 20 mV peak to peak |
+| Supply noise on each vddq | 10 mV peak to peak |
+| Each vddq from its nominal value | 5%, the two dies at opposite ends |
+| Random jitter of the far die's clock | 2 ps rms |
+| Transition density of PRBS7 | 0.5 |
+
+### Eye of each slicer
+
+The rising slicer decides the odd source edges and the falling slicer the even ones, each at its own instant, so the nominal duty-cycle error of the clock path is in the eye. Over two PRBS7 periods after 16 UI (seed 0x7F, as for the model eye), edge `n` is decided at `t_s(n) + tau` with
+
+    t_s(n) = t_n + D(n) + d(n, c) + slicer_aperture_s
+
+and must give bit `n + k`, where `k = round((D + d + slicer_aperture_s - t_c) / UI)` and `t_c` is the centre of `pulse_v` between its half-height crossings. The slicer's eye is the range of `tau` about 0 in which every decision lies beyond the band
+
+    v(t_s(n) + tau) - theta > r  for a 1,     v(t_s(n) + tau) - theta < -r  for a 0
+
+where `v` is the slicer input of the model (pulse and crosstalk), `theta` the threshold and `r` the slicer's resolution. The edges are found in 1 ps steps from `tau = 0` and bisected to 1 fs. When `tau = 0` is not inside the eye, the widest open range within a UI of it is taken, and when there is none the eye is closed.
+
+The threshold error is taken in two directions, and for each slicer the one that gives less margin counts. With `a` = 5% and `e` half the vddq noise over `vddq_v`:
+
+| Direction | Sending rail | Receiving rail | Threshold `theta` |
+|---|---|---|---|
+| up | `vddq_v (1 - a - e)` | `vddq_v (1 + a + e)` | `slicer_offset_v + x` |
+| down | `vddq_v (1 + a + e)` | `vddq_v (1 - a - e)` | `slicer_offset_v - x` |
+
+where `x` is the 3-sigma offset. The rails enter through `s_tx`, `s_rx` and `L` of the slicer input, so the sending rail also scales the swing. The threshold's move against the pad's mid-swing is printed as
+
+    vref_rails_apart = a (vref_v + midswing_v)
+    vddq_noise_threshold = e (vref_v + midswing_v)
+    threshold_shift = vref_rails_apart + vddq_noise_threshold + x
+
+### Jitter and the bathtub
+
+The bounded terms are peak to peak and narrow each side of the eye by half their sum `J`:
+
+    duty_mismatch = P / 100 * 2 UI
+    supply_jitter_pp = |b0 + c/127 (b127 - b0)| * A_vdd
+    tL = left + J / 2,   tR = right - J / 2
+
+where `b0`, `b127` are the vdd drifts of the parameter file and `A_vdd` the vdd noise. The duty-cycle term counts half of the 3-sigma spread of fall against rise on each edge. The Gaussian terms add in squares, the far die's jitter reaching the slicer through the clock path's delay as the difference of two edges:
+
+    sigma = sqrt(sigma_clock^2 + (sqrt(2) * 2 ps)^2)
+
+    BER(tau) = rho / 2 * [Q((tau - tL) / sigma) + Q((tR - tau) / sigma)]
+
+with `rho` = 0.5. The bathtub is lowest at `(tL + tR) / 2`, and the 1e-12 points `pL`, `pR` are found by bisection on either side of it. The sampling point is the drift since training, `s = drift(c, temp_c + dT, vdd_v + dV)` as in the clock path, and
+
+    timing_margin = 2 * min(s - pL, pR - s)
+
+which is negative when the sampling point lies outside the 1e-12 points. When the bathtub never reaches 1e-12, both points sit at its lowest point. The printed margin is the worst of the four eyes (two slicers, two directions). Because it is measured from the trained instant, the centring error of the trained code counts in full.
+
+### Scans
+
+The scans start from the trained sampling instant with the assumed amplitudes, and each level is interpolated linearly between scan points. A level not reached within a scan is printed as the scan's end, with a line that says so.
+
+| Scan | Range | Step | Figures |
+|---|---|---|---|
+| vdd change since training, the worse sign at each step | 0 to 100 mV | 1 mV | `drift_vdd_0p3ui_mv`, `drift_vdd_zero_mv` |
+| Temperature change since training, each direction within -40 to 105 C | from `temp_c` to either end | 1 C | `drift_temp_hot_0p3ui_c`, `drift_temp_cold_0p3ui_c`, the same for zero, and `drift_temp_0p3ui_c`, `drift_temp_zero_c`, the smaller of the two directions |
+| vdd noise | 0 to 60 mV peak to peak | 1 mV | `noise_vdd_0p3ui_mv` |
+
+A direction with no room inside -40 to 105 C (hotter at slow, colder at fast) is left out with a line.
+
+### Output
+
+| Figure | Meaning |
+|---|---|
+| `assumed_*`, `transition_density`, `ber_target` | The assumed amplitudes and the target |
+| `q_at_target` | `Q^-1(2 * ber_target / rho)`, the distance of one edge's 1e-12 point in sigma |
+| `vref_rails_apart_mv`, `vddq_noise_threshold_mv`, `slicer_offset_3sigma_mv`, `threshold_shift_mv`, `slicer_resolution_mv` | Threshold terms |
+| `duty_mismatch_ps`, `supply_slope_ps_per_mv`, `supply_jitter_pp_ps`, `bounded_pp_ps` | Bounded terms, peak to peak, and the supply slope at the code |
+| `clock_jitter_rms_ps`, `far_die_jitter_rms_ps`, `total_rj_rms_ps` | Gaussian terms |
+| `drift_vdd_mv`, `drift_temp_c`, `drift_ps` | The drift given and the move of the sampling point |
+| `rise_eye_left_ui`, `rise_eye_right_ui`, `rise_margin_ui`, and `fall_` | Each slicer at its worse direction |
+| `eye_left_ui`, `eye_right_ui` | Deterministic eye edges of the case that sets the margin, from the trained instant |
+| `bounded_left_ui`, `bounded_right_ui` | `tL` and `tR` |
+| `target_left_ui`, `target_right_ui` | `pL` and `pR` |
+| `sample_point_ui`, `timing_margin_ui` | `s` and the margin |
+
+`--bathtub` writes `log10 BER` against the offset from the trained instant, -0.75 to 0.75 UI, one block a slicer at its worse direction. `--scans` writes the margin against the signed vdd change, the signed temperature change and the vdd noise, one block a scan. Both files have the block layout that `doc/plots/bathtub.py` and `doc/plots/margin_scan.py` read.
 
 ## Latency and the lane replay
 
@@ -178,9 +282,10 @@ The parameter file is read by `read_parameters` (`parameters.hpp`). Every key of
 | `drift_*` | Drift terms |
 | `slicer_aperture_s`, `slicer_offset_v` | Sampling instant and decision |
 | `tree_strobe_s`, `tree_strobe_edge` | Strobe times and the edge of each q |
+| `midswing_v`, `slicer_resolution_v` | Timing margin only |
 | `skip_latency_s`, `skip_slip_ui` | Skips |
 
-`midswing_v`, `vref_error_v`, `duty_cycle_error_pct`, `slicer_clk_to_q_s`, `slicer_clk_to_q_small_s` and `tree_latency_s` are read and checked but do not enter the model. The decisions are instantaneous, with no noise, jitter or metastability, so the model's bit errors come from the eye and the timing alone.
+`vref_error_v`, `duty_cycle_error_pct`, `slicer_clk_to_q_s`, `slicer_clk_to_q_small_s` and `tree_latency_s` are read and checked but do not enter the model. The decisions are instantaneous, with no noise, jitter or metastability, so the model's bit errors come from the eye and the timing alone.
 
 ## Eye measurement
 
@@ -255,3 +360,5 @@ The tool fails with status 1 on a missing or empty file, on any other character,
 The tests in `tests/` build their inputs in the test, and none reads a file from `tests/cases/`. Piecewise-linear NRZ waveforms with known levels, edge times, offsets and jitter give the expected height, width and centre, and PRBS records with known rotations and flipped bits give the expected counts. The tools are run on files written to a temporary folder, so option parsing and the failure cases are covered as well.
 
 The link model's tests use a synthetic parameter file made in `tests/synthetic_parameters.cpp`: a trapezoid pulse of known height and edge, a sine of crosstalk, a code step of 15 ps and a known tree strobe. From these the sampled bit of each edge, the strobe times, the eye's height, width and centre, the code runs and the accepted run are known by hand. The latency tests build strobe records from a known mapping of edges to sent bits, with known times, so the framing and the latency of every alignment are known. The model's own tree outputs, written with `--record`, are replayed through `lane_words` at the codes the logic found, and every replayed word must be a sent word at die A's framing.
+
+The margin tests give eyes and jitter of known size, whose 1e-12 points and margin follow from the Q function by hand, with the eye's edges, the two slicers and the two threshold directions each in both orders. The synthetic trapezoid without crosstalk gives each slicer's eye at any threshold and band: a threshold `x` from the mid-level and a band `r` narrow each side by the edge time times `(|x| + r)` over the pulse height.
