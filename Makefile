@@ -63,9 +63,9 @@ crossed: layout
 tables:
 	$(PYTHON) tables/generate.py
 
-# LANE_RUN is a lane run folder with one folder a corner; the margin plots read their samples
-# until the blocks bench writes the real files
+# LANE_RUN and BLOCKS_RUN are run folders of the lane and blocks benches with one folder a corner
 LANE_RUN ?= build/signoff/robslip/spec/lane
+BLOCKS_RUN ?= build/signoff/robslip/spec/blocks
 
 plots: layout model
 	$(PYTHON) doc/plots/channel_loss.py
@@ -73,10 +73,9 @@ plots: layout model
 	$(PYTHON) doc/plots/deskew_codes.py tests/cases
 	$(PYTHON) doc/plots/training_trace.py tests/cases/params_typical.txt
 	$(PYTHON) doc/plots/eye.py $(LANE_RUN)
-	@mkdir -p build/plots
-	$(PYTHON) doc/plots/bathtub.py tests/cases/plot_bathtub.txt --out build/plots/bathtub_sample.png
-	$(PYTHON) doc/plots/margin_scan.py tests/cases/plot_scan.txt --out build/plots/margin_scan_sample.png
-	$(PYTHON) doc/plots/slicer_resolution.py tests/cases/plot_resolution.txt --out build/plots/slicer_resolution_sample.png
+	$(PYTHON) doc/plots/bathtub.py $(BLOCKS_RUN)/slow/bathtub.txt
+	$(PYTHON) doc/plots/margin_scan.py $(BLOCKS_RUN)/slow/margin_scans.txt
+	$(PYTHON) doc/plots/slicer_resolution.py $(BLOCKS_RUN)/slow/slicer_resolution.txt
 
 clean:
 	$(MAKE) -C model clean

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """robslip lane and block benches, run by signoff at one corner.
 
-    python3 benches/lane.py blocks    block simulations
-    python3 benches/lane.py lane      block simulations, then the whole transistor lane
+    python3 benches/lane.py blocks    block simulations, the model with the logic, and the timing margin
+    python3 benches/lane.py lane      training on the committed parameter file, then the whole transistor lane
 """
 
 import os
@@ -777,8 +777,6 @@ def main():
     try:
         env = environment()
         if sys.argv[1] == "blocks":
-            # the block runs yield to the lane's two long transients, which set a whole run's length
-            os.nice(5)
             blocks(env)
         else:
             # the blocks bench holds the committed file to its fresh measurement (params_change)

@@ -194,9 +194,11 @@ let ck2s_fall_ps = ck2s_fall * 1e12
 echo "ck2s_rise_ps = $&ck2s_rise_ps"
 echo "ck2s_fall_ps = $&ck2s_fall_ps"
 
-* ck2 against ck2b at the skip_sel inputs, past the first two ck2 periods
-* each ck2 edge takes the nearest opposite ck2b edge, searched forward from the last one
+* ck2 against ck2b at the skip_sel inputs, past the first two ck2 periods and before the last one
+* each ck2 edge takes the nearest opposite ck2b edge, searched forward from the last one; an edge
+* in the last period can have its partner beyond the run's end
 let settle = 4e-9
+let run_end = tv[points - 1] - 2e-9
 let skew_max = 0
 let skew_edges = 0
 let pass = 0
@@ -219,7 +221,7 @@ while pass < 2
     while (p < others - 1) and (abs(other_t[p+1] - te) le abs(other_t[p] - te))
       let p = p + 1
     end
-    if te gt settle
+    if (te gt settle) and (te lt run_end)
       let skew = abs(other_t[p] - te)
       if skew gt skew_max
         let skew_max = skew

@@ -161,8 +161,9 @@ Findings of the second review
        tracking (edge samplers on a second line, single-code steps while data runs) is the first
        addition beyond the specification.
      - Logic bench case drift_across_range reports where errors begin, and the blocks bench
-       prints the clock path's drift at every corner (doc/corners.rst). Tracking is listed in
-       signoff/pending.
+       prints the clock path's drift at every corner (doc/corners.rst) and the supply and
+       temperature change at which the timing margin falls to 0.3 UI and to zero, which
+       doc/datasheet.rst gives with the retraining time. Tracking is listed in signoff/pending.
    * - R16
      - A training word that starts in the middle of a sweep leaves a single passing run cut at
        the sweep's start, so deskew settles near the eye's edge, about 50 ps from it at fast.

@@ -212,17 +212,17 @@ START + 12 ns. The data moves single ck edges there by a few picoseconds, throug
 clock loads, and the bench prints the largest move. The tree measurement picks a phase of PRBS7
 whose toggles fall at least a UI after START + 8 ns, where the edge map of ck begins.
 
-Supply drift dominates. At typical the clock path moves by 18 ps per 10 mV of vdd at code 0 and
-by 34 ps at code 127, against 0.3 ps per degree. Earlier forms of the difference at typical (four
+Supply drift dominates. At typical the clock path moves by 16 ps per 10 mV of vdd at code 0 and
+by 33 ps at code 127, against 0.4 ps per degree or less. Earlier forms of the difference at typical (four
 runs, or three runs with 5 C steps) gave temperature slopes within 0.12 ps per degree of each
 other and of the final ones, which is the accuracy of these small slopes.
 
 Results
 -------
 
-The figures below are from one ``make params`` run on commit 3ab5bb6, schematic netlists with div2
-and skip_sel extracted,
-three runs of the blocks bench, one at each corner in a clone of its own. The files in
+The figures below are from one ``make params`` run on commit c0fedb1 with the slicer's tail at
+32 um and the SR latch's pull-ups at 3 um (committed in 3295b3d), schematic netlists with div2 and
+skip_sel extracted, three runs of the blocks bench, one at each corner. The files in
 ``tests/cases/`` name the run in their first line. The bench also prints these figures, under the
 names in ``benches/params.py``.
 
@@ -235,17 +235,17 @@ names in ``benches/params.py``.
      - Slow
      - Fast
    * - clock_rise_delay_s (ps)
-     - 1923.5
-     - 3468.8
-     - 1498.3
+     - 1955.2
+     - 3511.9
+     - 1524.1
    * - clock_fall_delay_s (ps)
-     - 1910.2
-     - 3455.2
-     - 1497.3
+     - 1935.5
+     - 3488.8
+     - 1515.1
    * - duty_cycle_error_pct
-     - -1.33
-     - -1.36
-     - -0.10
+     - -1.97
+     - -2.31
+     - -0.90
    * - midswing_v (mV)
      - 124.8
      - 118.2
@@ -260,70 +260,74 @@ names in ``benches/params.py``.
      - -1.36
    * - level_zero_v (mV)
      - -125.0
-     - -118.8
+     - -118.7
      - -131.3
    * - peak of pulse_v (mV)
-     - 219.0
+     - 218.8
      - 212.5
      - 225.1
    * - crosstalk_v, peak to peak (mV)
-     - 3.60
-     - 3.80
-     - 2.95
+     - 3.46
+     - 3.55
+     - 2.76
    * - drift_temp_s_per_c_code0 (ps per C)
-     - 0.38
-     - 0.19
-     - 0.60
+     - 0.39
+     - 0.16
+     - 0.54
    * - drift_temp_s_per_c_code127 (ps per C)
-     - -0.22
-     - -1.54
-     - 0.40
+     - -0.21
+     - -1.50
+     - 0.42
    * - drift_vdd_s_per_v_code0 (ps per 10 mV)
-     - -16.2
+     - -16.3
      - -21.3
-     - -11.3
+     - -11.5
    * - drift_vdd_s_per_v_code127 (ps per 10 mV)
-     - -32.4
-     - -46.9
-     - -20.3
+     - -32.7
+     - -46.5
+     - -21.0
    * - slicer_offset_v (mV)
-     - -0.12
-     - 0.00
-     - 0.12
+     - -2.00
+     - -1.88
+     - -2.12
+   * - slicer_resolution_v (mV)
+     - 1.5
+     - 3.4
+     - 1.8
    * - slicer_aperture_s (ps)
-     - 51.7
-     - 52.4
-     - 42.8
+     - 39.8
+     - 30.3
+     - 33.7
    * - slicer_clk_to_q_s (ps)
-     - 270.8
-     - 327.1
-     - 216.1
+     - 248.2
+     - 291.5
+     - 198.7
    * - slicer_clk_to_q_small_s (ps)
-     - 351.7
-     - 438.2
-     - 277.8
+     - 320.9
+     - 392.8
+     - 252.3
    * - tree_strobe_s (ns)
-     - 20.116
-     - 21.853
-     - 23.535
+     - 20.150
+     - 21.904
+     - 23.565
    * - tree_strobe_edge
      - 21
      - 21
      - 29
    * - skip_latency_s (ns)
-     - 10.99
-     - 9.26
-     - 10.77
+     - 11.00
+     - 9.29
+     - 10.79
    * - skip_slip_ui
      - 2.0002
      - 2.0001
-     - 1.9999
+     - 2.0002
    * - tree_latency_s (ns)
-     - 5.89
+     - 5.90
      - 6.22
      - 5.70
 
-At slow the temperature slope at code 127 is negative and about six times that at typical, and the
+At slow the temperature slope at code 127 is negative and about seven times that at typical, and the
 supply slopes are the largest. In the run of commit d217035 the receiver run's clock delays
 differed from the clock-path runs' mean by up to 10 ps (at slow), from the real tree loads, the data
 and the shunt. That difference was not measured again.

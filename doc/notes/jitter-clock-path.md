@@ -13,4 +13,4 @@ From 12% to 62% of the noise power of the inverter stages lies below 100 MHz, fr
 
 ## Effect and status
 
-With 2.8 ps rms from the far die, the Gaussian term of the budget at 14.1 sigma grows from 42 ps to 48 ps at slow and code 127. Open: the figure is not yet in the model's margin, and no circuit change was tried.
+With 2.8 ps rms from the far die, the Gaussian term of the budget at 14.1 sigma grows from 42 ps to 48 ps at slow and code 127. The blocks bench now measures the jitter at the trained code of each corner and the model's timing margin carries it, which stays above 0.3 UI at the three corners (doc/datasheet.rst). No circuit change was tried, since the jitter is a small part of the margin.
