@@ -408,6 +408,7 @@ def align_offsets(env, parameter_file):
         raise BenchError("the model's offsets failed with every offset aligned: " + result.stderr.strip())
     for name in names:
         figure(name, values[name])
+    return values
 
 
 def committed_parameters(env):
@@ -499,8 +500,14 @@ def blocks(env):
     say(f"model parameters written to {parameter_file}")
     parameter_change(env, parameter_file)
 
-    align_offsets(env, parameter_file)
-    timing_margin(env, parameter_file)
+    aligned = align_offsets(env, parameter_file)
+
+    # the margin is taken at the trained point, which a lane that can't align from every offset lacks
+    if aligned["offsets_aligned"] == 16:
+        timing_margin(env, parameter_file)
+    else:
+        say(f"the model aligned from {aligned['offsets_aligned']:.0f} of 16 offsets, so the lane is not "
+            "trained and no timing margin is measured")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("blocks_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))

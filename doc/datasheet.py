@@ -180,15 +180,15 @@ def margin(run):
 def allowed_change(run):
     def reached(corner, name, end):
         value = run.one("blocks", corner, name)
-        return f"{value:.0f}" + ("" if value < end else " (not reached)")
+        return f"{value:.0f} mV" + ("" if value < end else " (not reached)")
 
     rows = [
         ["vdd change since training at which the margin falls to 0.3 UI"]
-        + [reached(c, "drift_vdd_0p3ui_mv", 100) + " mV" for c in CORNERS],
+        + [reached(c, "drift_vdd_0p3ui_mv", 100) for c in CORNERS],
         ["vdd change since training at which the margin falls to zero"]
-        + [reached(c, "drift_vdd_zero_mv", 100) + " mV" for c in CORNERS],
+        + [reached(c, "drift_vdd_zero_mv", 100) for c in CORNERS],
         ["Supply noise on vdd, peak to peak, at which the margin falls to 0.3 UI"]
-        + [reached(c, "noise_vdd_0p3ui_mv", 60) + " mV" for c in CORNERS],
+        + [reached(c, "noise_vdd_0p3ui_mv", 60) for c in CORNERS],
     ]
     for kind, name in (("0.3 UI", "drift_temp_0p3ui_c"), ("zero", "drift_temp_zero_c")):
         cells = []
@@ -235,6 +235,9 @@ def main():
         area = {name: clock["figures"].get(f"{name}.area_um2") for name in ("div2", "skip_sel")}
         if None in area.values():
             raise RunError("the clock block's report gives no area for div2 or skip_sel")
+        layout_checks = {name: clock.get("checks", {}).get(name, {}).get("status") for name in ("drc", "lvs")}
+        if None in layout_checks.values():
+            raise RunError("the clock block's report gives no drc or lvs status")
         duty_mean, duty_sigma = run.samples("clk_rx_duty", "duty_error_pct")
         cold = run.crossing("blocks", "slow_temp_-40")
         deskew = [run.one("blocks", c, "deskew_word_clocks") for c in CORNERS]
@@ -260,6 +263,10 @@ def main():
             "resolution": ", ".join(f"{run.one('blocks', c, 'slicer_resolution_mv'):.1f}" for c in CORNERS),
             "resolution_cold": f"{run.one('blocks', cold, 'slicer_resolution_mv'):.1f}",
             "margin_cold": f"{run.one('blocks', cold, 'timing_margin_ui'):.3f}",
+            "margin_cold_against": ("under" if run.one("blocks", cold, "timing_margin_ui") < 0.3
+                                    else "meeting"),
+            "drc": "DRC clean" if layout_checks["drc"] == "pass" else "DRC not clean",
+            "lvs": "LVS matched" if layout_checks["lvs"] == "pass" else "LVS not matched",
             "div2_area": f"{area['div2']:.0f}",
             "skip_sel_area": f"{area['skip_sel']:.0f}",
             "setup_slow": f"{run.one('flow', 'typical', 'setup_slack_slow_ns'):.3f}",

@@ -47,11 +47,12 @@ def test_a_block_without_a_name_is_numbered(tmp_path):
 
 
 def test_words_read_as_nan(tmp_path):
-    path = write(tmp_path, "r.txt", "# resolution\ninput_mv decision_ps\n0.01 unresolved\n1 334.2\n")
-    title, inputs, decisions, resolved = slicer_resolution.read_resolution(path)
+    path = write(tmp_path, "r.txt", "# resolution\n# input_mv even+ even- odd+ odd-\n"
+                 "0.01 unresolved 400 unresolved 410\n1 334.2 335 336 337.5\n")
+    title, inputs, decisions = slicer_resolution.read_resolution(path)
     assert inputs.tolist() == [0.01, 1.0]
-    assert np.isnan(decisions[0]) and decisions[1] == 334.2
-    assert resolved.tolist() == [False, True]
+    assert np.isnan(decisions[0, 0]) and decisions[0, 1] == 400 and np.isnan(decisions[0, 2])
+    assert decisions[1].tolist() == [334.2, 335, 336, 337.5]
 
 
 @pytest.mark.parametrize("text", [
@@ -75,8 +76,9 @@ def test_missing_table_fails(tmp_path):
         plot_data.read_blocks(tmp_path / "none.txt", ("a", "b"))
 
 
-@pytest.mark.parametrize("text", ["# r\n0.01 unresolved\n", "# r\n0 100\n", "# r\nunresolved 100\n",
-                                  "# r\n1 2\n\n3 4\n"])
+@pytest.mark.parametrize("text", ["# r\n0.01 unresolved unresolved unresolved unresolved\n",
+                                  "# r\n0 100 100 100 100\n", "# r\nunresolved 100 100 100 100\n",
+                                  "# r\n1 2 2 2 2\n\n3 4 4 4 4\n", "# r\n1 2\n"])
 def test_resolution_without_a_usable_input_fails(tmp_path, text):
     with pytest.raises(PlotError):
         slicer_resolution.read_resolution(write(tmp_path, "r.txt", text))

@@ -39,8 +39,9 @@ def main():
     for name, data in blocks:
         axes.plot(data[:, 0], data[:, 1], marker=".", markersize=3, linewidth=0.8, label=name)
     axes.axhline(-12, color="grey", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("sampling offset from the eye centre (UI)")
+    axes.set_xlabel("sampling offset from the trained sampling instant (UI)")
     axes.set_ylabel("log10 bit error rate")
+    axes.set_ylim(-18, 0.5)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     axes.set_title(title, fontsize=8)

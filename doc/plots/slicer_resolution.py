@@ -3,7 +3,8 @@
 
     python3 doc/plots/slicer_resolution.py FILE [--out PNG]
 
-FILE has the columns input_mv and decision_ps, where decision_ps may read unresolved.
+FILE is the blocks bench's slicer_resolution.txt: input_mv and the slowest decision in ps of each
+slicer and input sign (even+, even-, odd+, odd-), each of which may read unresolved.
 """
 
 import argparse
@@ -18,7 +19,7 @@ import numpy as np  # noqa: E402
 import plot_data  # noqa: E402
 from plot_data import PlotError  # noqa: E402
 
-COLUMNS = ("input_mv", "decision_ps")
+COLUMNS = ("input_mv", "even+", "even-", "odd+", "odd-")
 
 
 def read_resolution(path):
@@ -30,10 +31,10 @@ def read_resolution(path):
         raise PlotError(f"{path}: an input reads unresolved")
     if (data[:, 0] <= 0).any():
         raise PlotError(f"{path}: inputs must be positive")
-    resolved = ~np.isnan(data[:, 1])
-    if not resolved.any():
+    decisions = data[:, 1:]
+    if np.isnan(decisions).all():
         raise PlotError(f"{path}: no input was resolved")
-    return title, data[:, 0], data[:, 1], resolved
+    return title, data[:, 0], decisions
 
 
 def main():
@@ -42,18 +43,22 @@ def main():
     parser.add_argument("--out")
     options = parser.parse_args()
     try:
-        title, inputs, decisions, resolved = read_resolution(options.file)
+        title, inputs, decisions = read_resolution(options.file)
         text = plot_data.caption(options.file)
     except (PlotError, OSError) as error:
         print(f"slicer_resolution.py: {error}", file=sys.stderr)
         return 1
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    axes.semilogx(inputs[resolved], decisions[resolved], marker=".", linewidth=0.8, label="resolved")
-    if (~resolved).any():
-        top = np.nanmax(decisions) * 1.1
-        axes.semilogx(inputs[~resolved], np.full((~resolved).sum(), top), linestyle="none", marker="x",
-                      color="tab:red", label="unresolved")
+    top = np.nanmax(decisions) * 1.1
+    for column, name in enumerate(COLUMNS[1:]):
+        resolved = ~np.isnan(decisions[:, column])
+        line, = axes.semilogx(inputs[resolved], decisions[resolved, column], marker=".", linewidth=0.8,
+                              label=name)
+        if (~resolved).any():
+            axes.semilogx(inputs[~resolved], np.full((~resolved).sum(), top), linestyle="none", marker="x",
+                          color=line.get_color())
+    axes.text(0.98, 0.95, "x: unresolved", transform=axes.transAxes, ha="right", va="top", fontsize=7)
     axes.set_xlabel("slicer input (mV)")
     axes.set_ylabel("clock edge to decision (ps)")
     axes.grid(alpha=0.3, which="both")

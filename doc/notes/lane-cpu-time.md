@@ -49,3 +49,11 @@ In the lane the six enabled legs of each tx_driver are identical and driven alik
 ## Fix
 
 The lane deck of `benches/lane.py` now sets `option klu`. The driver legs stay separate, since merging them would change the netlist that the lane simulates away from the cell's own. Each corner's lane also runs as two transient runs side by side (the PRBS run and the skip states of the latency replay), one ngspice thread each.
+
+## Wall time of a whole run
+
+Once the flow, the squelched clk_rx and code_latch were in, `bash .ci/run` took 3600 s on 8 cores (commit 56905ad), against about 30 minutes aimed for. The lane bench was the longest job: it ran the whole blocks measurement (about 900 s under that load) before its two transients (about 1300 s), and signoff ran more than twenty ngspice processes at once, so every run took about twice its CPU time.
+
+The lane bench now trains on the committed parameter file of its corner, which the blocks bench holds to its fresh measurement (project rows params_change and params_level_change), so the blocks measurement runs once per corner. The two configurations run side by side, the blocks bench runs four of its ngspice runs at a time, and the duty, idle, skip, code_latch and deskew code decks run on KLU, the first four with a longer maximum step. Each change of figure is given in the deck's comment. The run of commit c0fedb1 (only the first two of those changes and KLU in the duty and idle decks) took 2873 s: 680 s for the clock block's configuration beside 1920 s for the lane's spec stage and 848 s for its faults. The lane transients took 1.8 to 2.5 CPU s per bit and ended 1430 to 1750 s into the spec stage, and the flow started 1035 s in, once signoff had a free slot, and took 923 s.
+
+Running the blocks bench at a lower priority (nice 5) let the lane transients finish sooner, but the blocks runs then starved and ended after them, so that was taken out again.
