@@ -29,51 +29,56 @@ transistor lane then applies the codes that the logic found on the model. The da
 Every transistor figure is from ngspice with the SKY130 models, on the schematic netlists of
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
-the Icarus reset test or the OpenROAD flow, as the table says. The figures are from `bash .ci/run`
-on a clean clone of commit 56905ad with an empty HOME (8 cores, 3600 s of wall time in all: 252 s
-for the clock block's configuration, 2420 s for the lane's benches and 801 s for its faults). The
-verdicts were SIGNOFF PASS for `signoff/clock.toml` and for `signoff/robslip.toml`, whose spec
-stage met all 38 rows, with the stretch row timing_margin not measured, since it waits for the
-stage-by-stage jitter (listed in `signoff/pending`). The run is far longer than the 20 minutes of earlier runs, because each lane transient took 1.8 to
-2.3 CPU s per bit on this machine, while the flow routed on three cores beside the six lane
-transients.
+the Icarus reset test or the OpenROAD flow, as the table says, and `doc/datasheet.rst` gives them
+with their terms. The figures are from `bash .ci/run` on a clean clone of commit 98093cc with an
+empty HOME (8 cores, 2818 s of wall time in all: the clock block's configuration took 369 s of
+spec beside the lane's 1950 s of spec, then 740 s of faults). `signoff/clock.toml` gave SIGNOFF
+PASS. `signoff/robslip.toml` met 40 of its 41 spec rows, with slicer_resolution_cold open and
+listed in `signoff/pending`, but gave SIGNOFF FAIL, because the planted fault vref_wrong_tap made
+the blocks bench stop in its timing-margin step, so align_word_clocks had no value rather than a
+failing one. Commit 7242266 takes the margin only when the model aligns from every offset; the
+whole run was not repeated after it (see `doc/notes/lane-cpu-time.md` for the run's length).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic, clock extracted |
 | Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic, clock extracted, and logic |
-| Latency, worst of 16 alignments (lane) | 13.38 ns | 13.57 ns | 13.24 ns | at most 24 ns | schematic, clock extracted, and logic |
-| Eye height at the slicer input (lane) | 167.0 mV | 170.2 mV | 157.6 mV | at least 100 mV at slow | schematic, clock extracted |
-| Eye width at the slicer input (lane) | 0.977 UI | 0.971 UI | 0.962 UI | at least 0.55 UI at slow | schematic, clock extracted |
-| Model eye height, error against the lane | 168.6 mV, 0.9% | 173.1 mV, 1.7% | 159.4 mV, 1.1% | within 20% | model |
-| Model eye width, error against the lane | 0.968 UI, 0.9% | 0.972 UI, 0.1% | 0.959 UI, 0.3% | within 20% | model |
-| Energy per bit, every supply (lane) | 7.07 pJ | 6.19 pJ | 8.12 pJ | at most 14 pJ at typical | schematic, clock extracted |
-| Trained deskew code, slips | 50, 2 | 37, 1 | 60, 3 | | model with the logic |
-| Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 | 17 | at most 64 | model with the logic |
-| Deskew time (blocks) | 2386 word clocks | 2373 | 2396 | | model with the logic |
-| Tree capture margin, smallest (blocks) | 267 ps | 167 ps | 335 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
-| Timing parameters, largest change against the committed files (blocks) | 0.001 ps | 0.001 ps | 0.001 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
-| Levels, largest change against the committed files (blocks) | not run yet | not run yet | not run yet | at most 1 mV (project row params_level_change) | schematic, clock extracted |
-| clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.33% | 0.82% | 0.53% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
-| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 1.00% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
-| Clock path duty-cycle error at ck, code 0, nominal (blocks) | -1.26% | -1.44% | -0.25% | | schematic, clock extracted |
-| ck_out edges with no forwarded clock, pad noise (clk_rx_idle) | 0, 40.9 mV p-p | 0, 46.4 mV p-p | 0, 36.2 mV p-p | none (project row clk_rx_idle_edges) | schematic |
+| Latency, worst of 16 alignments (lane) | 13.41 ns | 13.62 ns | 13.26 ns | at most 24 ns | schematic, clock extracted, and logic |
+| Eye height at the slicer input (lane) | 166.8 mV | 170.0 mV | 157.7 mV | at least 100 mV at slow | schematic, clock extracted |
+| Eye width at the slicer input (lane) | 0.977 UI | 0.970 UI | 0.960 UI | at least 0.55 UI at slow | schematic, clock extracted |
+| Decision against the eye centre, aperture counted (lane) | -0.014 UI | -0.019 UI | -0.022 UI |  | schematic, clock extracted |
+| Model eye height error against the lane | 1.1% | 1.8% | 1.0% | within 20% | model |
+| Model eye width error against the lane | 0.9% | 0.3% | 0.1% | within 20% | model |
+| Energy per bit, every supply (lane) | 7.17 pJ | 6.28 pJ | 8.21 pJ | at most 14 pJ at typical | schematic, clock extracted |
+| Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.477 UI | at least 0.3 UI (stretch) | model |
+| Random jitter of the clock path at the trained code (blocks) | 1.03 ps rms | 1.49 ps rms | 0.74 ps rms |  | schematic |
+| vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 28 mV |  | model |
+| Slicer resolution (blocks) | 1.5 mV | 3.4 mV | 1.8 mV | at most 5 mV (project row slicer_resolution) | schematic |
+| Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 word clocks | 17 word clocks | at most 64 | model with the logic |
+| Deskew time (blocks) | 2387 word clocks | 2374 word clocks | 2397 word clocks |  | model with the logic |
+| Tree capture margin, smallest (blocks) | 267 ps | 165 ps | 338 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
+| Timing parameters, largest change against the committed files (blocks) | 0 ps | 0 ps | 0 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
+| Levels, largest change against the committed files (blocks) | 0 mV | 0 mV | 0 mV | at most 1 mV (project row params_level_change) | schematic, clock extracted |
+| clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.32% | 0.80% | 0.49% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -2.39% | -2.74% | -1.11% |  | schematic, clock extracted |
+| ck_out edges with no forwarded clock, pad noise (clk_rx_idle) | 0 | 0 | 0 | none (project row clk_rx_idle_edges) | schematic |
 | Forwarded clock periods until ck_out runs (clk_rx_idle) | 2.73 | 3.80 | 2.66 | at most 6 (project row clk_rx_start) | schematic |
-| Receive slice current with no forwarded clock (clk_rx_idle) | 1433 uA | 1229 uA | 1800 uA | | schematic |
-| Code bits' spread at the deskew line, carry with 300 ps of input skew (code_latch) | 1.9 ps | 5.0 ps | 4.3 ps | at most 10 ps (project row code_spread) | schematic |
+| Receive slice current with no forwarded clock (clk_rx_idle) | 1433 uA | 1229 uA | 1800 uA |  | schematic |
+| Code bits' spread at the deskew line, 300 ps of input skew (code_latch) | 1.9 ps | 4.9 ps | 4.4 ps | at most 10 ps (project row code_spread) | schematic |
 | vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (vref_div target) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
-| Skip slip, 12 toggles (skip, both configurations) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9995 to 2.0005 UI | 1.95 to 2.05 UI | extracted |
-| Shortest phase of ck2s across skips (skip) | 0.996 ns | 0.992 ns | 0.992 ns | at least 0.4 ns | extracted |
-| Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 6.78 ps | 3.50 ps | 1.48 ps | at most 10 ps | extracted |
-| ck rise to ck2s rise (skip) | 316 ps | 417 ps | 241 ps | | extracted |
-| DRC, LVS of div2 and skip_sel (clock) | clean, match | | | zero errors, match | extracted |
-| Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.5 to 18.3 mV | | | within 25 mV | schematic |
+| Shortest phase of ck2s across skips (skip) | 0.995 ns | 0.992 ns | 0.990 ns | at least 0.4 ns | extracted |
+| Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 7.73 ps | 3.88 ps | 3.34 ps | at most 10 ps | extracted |
+| CPU time of the lane transients (lane) | 2.12 s/bit | 1.82 s/bit | 2.52 s/bit |  | schematic, clock extracted |
+| Skip slip, 12 toggles (skip) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | extracted |
+| Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.8 to 18.7 mV | | | within 25 mV | schematic |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 0.99% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
+| Duty-cycle error at ck, sigma of 10 samples (clk_rx_duty) | 1.72% | | | | schematic, clock extracted |
+| Slicer resolution and timing margin at ss, 1.71 V, -40 C (blocks) | | 13.0 mV, 0.225 UI | | at most 5 mV (project row slicer_resolution_cold, listed) | schematic, clock extracted |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
 | Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
-| CPU time of the lane transients (lane) | 2.04 s/bit | 1.78 s/bit | 2.33 s/bit | | schematic, clock extracted |
 
 The flow bench routes the logic once and times it at the sky130hd ss 100 C 1.60 V and ff -40 C
 1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate early and late. The figures
@@ -88,7 +93,7 @@ are from the same run.
 | Detailed-route violations, unconstrained endpoints | 0, 0 | | 0, 0 (project row flow_unconstrained) |
 | Maximum-delay path ends, handshake data bits | 78, 78 | | equal |
 | Cells, core area | 3536, 120448 um2 | | |
-| Wall time of the flow bench | 1224 s beside the lanes in this run, 599 s alone on 3 cores (make flow on the tree of commit d942b47) | | |
+| Wall time of the flow bench | 1109 s beside the lanes in this run, 599 s alone on 3 cores (make flow on the tree of commit d942b47) | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
@@ -117,9 +122,14 @@ Four planted faults, each a patch applied to a copy by signoff, are caught in th
 | deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
 | supply labels of the drawn clock cells swapped | tests/faults/layout_rail_labels.patch | lvs (clock configuration) |
 
-`doc/corners.rst` gives the crossed corners, run once outside CI with `make crossed`.
-`doc/eye_typical.png` and `doc/eye_slow.png` show the slicer input of the first lane, and
-`doc/channel_loss.png` the package model.
+`doc/corners.rst` gives the crossed corners, run outside CI: the die crossings through
+`signoff sim ... --at`, and the passive and rail crossings with `make crossed`. `make plots`
+draws the eyes at the three corners with the model's beside them (`doc/eye_typical.png`,
+`doc/eye_slow.png`, `doc/eye_fast.png`), the bathtub, margin scans and slicer resolution at slow
+(`doc/bathtub_slow.png`, `doc/margin_scan.png`, `doc/slicer_resolution.png`), the training trace
+(`doc/training_trace.png`), the deskew code table (`doc/deskew_codes.png`) and the package model
+(`doc/channel_loss.png`), each naming the run it was drawn from; those in the tree are from the run
+named above.
 
 ## Blocks
 

@@ -57,3 +57,5 @@ Once the flow, the squelched clk_rx and code_latch were in, `bash .ci/run` took 
 The lane bench now trains on the committed parameter file of its corner, which the blocks bench holds to its fresh measurement (project rows params_change and params_level_change), so the blocks measurement runs once per corner. The two configurations run side by side, the blocks bench runs four of its ngspice runs at a time, and the duty, idle, skip, code_latch and deskew code decks run on KLU, the first four with a longer maximum step. Each change of figure is given in the deck's comment. The run of commit c0fedb1 (only the first two of those changes and KLU in the duty and idle decks) took 2873 s: 680 s for the clock block's configuration beside 1920 s for the lane's spec stage and 848 s for its faults. The lane transients took 1.8 to 2.5 CPU s per bit and ended 1430 to 1750 s into the spec stage, and the flow started 1035 s in, once signoff had a free slot, and took 923 s.
 
 Running the blocks bench at a lower priority (nice 5) let the lane transients finish sooner, but the blocks runs then starved and ended after them, so that was taken out again.
+
+The run of commit 98093cc, with all of these changes and with the blocks bench grown by the slicer's resolution, the stage-by-stage jitter, the timing margin and a run at ss, 1.71 V and -40 C for the row slicer_resolution_cold, took 2818 s: 369 s of spec for the clock block's configuration beside 1950 s of spec for the lane's, then 740 s of faults. The lane transients ended 1415 to 1818 s into the run at 1.8 to 2.5 CPU s per bit, the flow started 767 s in and took 1109 s, and the cold blocks run started only at 1543 s, once the locked corners were done, and took 535 s. The faults stage runs the blocks bench at three corners two at a time for vref_wrong_tap. The aim of about 30 minutes is still missed by about 17 minutes; the lane's transients alone take about 25 minutes under that load.
