@@ -73,7 +73,7 @@ Decisions decisions(const Parameters& p, const SlicerInput& input, const ClockPa
             continue;
         long bit = edge + lag;
         if (bit < 0)
-            throw std::runtime_error("the data lags the clock path by more than the lead-in");
+            throw std::runtime_error("the data lags the clock path by more than the run-in");
         result.instants.push_back(result.stream.launch(edge) + delay);
         result.wanted.push_back(result.stream.bit(bit));
     }
