@@ -36,8 +36,11 @@ spec beside the lane's 1950 s of spec, then 740 s of faults). `signoff/clock.tom
 PASS. `signoff/robslip.toml` met 40 of its 41 spec rows, with slicer_resolution_cold open and
 listed in `signoff/pending`, but gave SIGNOFF FAIL, because the planted fault vref_wrong_tap made
 the blocks bench stop in its timing-margin step, so align_word_clocks had no value rather than a
-failing one. Commit 7242266 takes the margin only when the model aligns from every offset; the
-whole run was not repeated after it (see `doc/notes/lane-cpu-time.md` for the run's length).
+failing one. Commit 7242266 takes the margin only when the model aligns from every offset, and
+the patched copy then gave align_word_clocks = 7500 word clocks at every corner in a faults-only
+run (doc/notes/blocks-margin-untrained-lane.md). The whole run was not repeated after it, and the
+later commits change only documents, plots and a message (see `doc/notes/lane-cpu-time.md` for
+the run's length).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|

@@ -10,4 +10,4 @@ The timing-margin step came after align_offsets in the same bench, and any failu
 
 ## Fix
 
-The blocks bench takes the margin only when the model aligns from all 16 offsets, and otherwise says that the lane is not trained and no margin is measured. A lane that trains runs the margin step as before, and a failure there still fails the bench. The faults stage alone (`signoff run signoff/robslip.toml --only faults` on a clean clone of commit 7242266) was run after the change; the whole CI run was not repeated.
+The blocks bench takes the margin only when the model aligns from all 16 offsets, and otherwise says that the lane is not trained and no margin is measured. A lane that trains runs the margin step as before, and a failure there still fails the bench. After the change, `signoff run signoff/robslip.toml --only faults` on a clean clone of commit 7242266 ran the patched copy: the blocks bench ran through at every corner and gave align_word_clocks = 7500 word clocks at typical, slow and fast against the 64 of the row, where the run of 98093cc gave 17 on the unpatched tree. The faults check's own clean baseline, which reruns the whole spec stage two jobs at a time, was stopped unfinished, so that check has no verdict on the final commit, and the whole CI run was not repeated.
