@@ -2,13 +2,14 @@ CONFIG := signoff/robslip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 .PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed flow
 
 all: model
 
 model:
-	$(MAKE) -C model
+	$(MAKE) -C model -j $(JOBS)
 
 # the drawn clock block, build/gds/div2.gds and build/gds/skip_sel.gds
 layout:
@@ -25,15 +26,18 @@ skip channel slicer: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit: model
-	$(MAKE) -C model test
+	$(MAKE) -C model -j $(JOBS) test
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole, even when one fails; they run side by side, each into its own log,
-# and the logs are printed one after the other
+# and the logs are printed one after the other. signoff shares its runs among the planted faults
+# of a configuration, so nine let the three faults of the lane's configuration run their three
+# corners at once
+SIGNOFF_RUNS ?= 9
 test: unit layout
 	@mkdir -p build
 	status=0; pids=; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j $(SIGNOFF_RUNS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status

@@ -5,6 +5,7 @@
     python3 benches/lane.py lane      training on the committed parameter file, then the whole transistor lane
 """
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -349,38 +350,98 @@ quit
 
 # block simulations
 
-def run_block_deck(env, relative, figures):
+def run_block_deck(env, relative, figures, values=None, name=None):
+    """A deck of benches/blocks at this corner; `values` replaces the deck's own .param line that
+    sets them, and `name` names the run's files."""
     path = ROOT / relative
     if not path.is_file():
         raise BenchError(f"{relative} is missing")
     lines = path.read_text().splitlines()
+    if values:
+        wanted = set(values)
+        for index, line in enumerate(lines):
+            found = re.match(r"^\.param\s+(.*)$", line)
+            names = re.findall(r"(\w+)=", found.group(1)) if found else []
+            if names and set(names) == wanted:
+                lines[index] = ".param " + " ".join(f"{key}={values[key]}" for key in names)
+                break
+        else:
+            raise BenchError(f"{relative} has no .param line setting exactly {', '.join(sorted(wanted))}")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     text = f"{lines[0]}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
     text += ".param vdd={} vddq={}\n".format(env["vdd"], env["vddq"])
     text += body + "\n"
-    name = path.stem
-    output, _ = run_ngspice(env, name, text)
-    values = {"output": output}
+    output, _ = run_ngspice(env, name or path.stem, text)
+    found = {"output": output}
     printed = printed_values(output, figures)
     for wanted in figures:
         if wanted not in printed:
             raise BenchError(f"{relative} printed no {wanted}")
-        values[wanted] = printed[wanted]
-    return values
+        found[wanted] = printed[wanted]
+    return found
+
+
+# the deskew line is measured in two runs side by side, each from its first code: the lower half,
+# and the upper half after the four codes below it, which leave every switched load of the line
+# as the run through all codes does (doc/notes/deskew-codes-split.md)
+DESKEW_RUNS = ((0, 64, 0), (60, 68, 4))
+
+
+def code_rows(output, first, count):
+    """Rising and falling delays in seconds of the codes that a deskew_codes run printed."""
+    rows = re.findall(r"^code (\d+) rise (\S+) ps fall (\S+) ps$", output, re.MULTILINE)
+    if [int(code) for code, _, _ in rows] != list(range(first, first + count)):
+        raise BenchError(f"deskew_codes did not print the delay of every code from {first} to {first + count - 1}")
+    try:
+        rising = np.array([float(rise) for _, rise, _ in rows]) * 1e-12
+        falling = np.array([float(fall) for _, _, fall in rows]) * 1e-12
+    except ValueError as error:
+        raise BenchError(f"deskew_codes printed a delay that is no number: {error}") from error
+    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise BenchError("deskew_codes printed a delay that is not finite")
+    return rising, falling
+
+
+def code_table_figures(rising, falling):
+    """The line's figures from its rising and falling delays by code, in ps."""
+    steps = np.concatenate([np.diff(rising), np.diff(falling)])
+    rise_range = rising[-1] - rising[0]
+    fall_range = falling[-1] - falling[0]
+    lsb = np.concatenate([np.full(len(rising) - 1, rise_range), np.full(len(falling) - 1, fall_range)])
+    lsb /= len(rising) - 1
+    return {
+        "delay_step_ps": float(np.max(np.abs(steps))) * 1e12,
+        "delay_range_ps": min(rise_range, fall_range) * 1e12,
+        "delay_min_ps": max(rising[0], falling[0]) * 1e12,
+        "nonmonotonic_codes": int(np.sum((np.diff(rising) < 0) | (np.diff(falling) < 0))),
+        "dnl_max_ps": float(np.max(np.abs(steps - lsb))) * 1e12,
+    }
 
 
 def deskew_codes(env):
-    names = ("delay_step_ps", "delay_range_ps", "delay_min_ps", "code_hold_margin_ps")
-    delays = run_block_deck(env, "benches/blocks/deskew_codes.sp", names)
-    for name in names:
+    with concurrent.futures.ThreadPoolExecutor(len(DESKEW_RUNS)) as pool:
+        jobs = [pool.submit(run_block_deck, env, "benches/blocks/deskew_codes.sp", ("code_hold_margin_ps",),
+                            {"first": first, "codes": count}, f"deskew_codes_{first}")
+                for first, count, _ in DESKEW_RUNS]
+        runs = [job.result() for job in jobs]
+    if not any("power_mid_uw" in printed_values(run["output"]) for run in runs):
+        raise BenchError("no deskew_codes run printed the line's power at code 64")
+
+    rising = []
+    falling = []
+    for run, (first, count, lead) in zip(runs, DESKEW_RUNS):
+        run_rising, run_falling = code_rows(run["output"], first, count)
+        rising.append(run_rising[lead:])
+        falling.append(run_falling[lead:])
+    delays = {"rising": np.concatenate(rising), "falling": np.concatenate(falling)}
+    if len(delays["rising"]) != CODES:
+        raise BenchError(f"the deskew_codes runs gave {len(delays['rising'])} codes")
+    delays.update(code_table_figures(delays["rising"], delays["falling"]))
+    delays["code_hold_margin_ps"] = min(run["code_hold_margin_ps"] for run in runs)
+    for name in ("delay_step_ps", "delay_range_ps", "delay_min_ps", "code_hold_margin_ps"):
         figure(name, delays[name])
     if delays["code_hold_margin_ps"] < 0:
         raise BenchError("deskew_codes changed code before its slowest edge left the line")
-    rows = re.findall(r"^code (\d+) rise (\S+) ps fall (\S+) ps", delays["output"], re.MULTILINE)
-    if [int(code) for code, _, _ in rows] != list(range(CODES)):
-        raise BenchError("deskew_codes did not print the delay of every code")
-    delays["rising"] = np.array([float(rise) for _, rise, _ in rows]) * 1e-12
-    delays["falling"] = np.array([float(fall) for _, _, fall in rows]) * 1e-12
     return delays
 
 

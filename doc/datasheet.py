@@ -206,7 +206,7 @@ def energy(run):
     tx = run.one("lane", corner, "power_vdd_tx_mw") + run.one("lane", corner, "power_vddq_tx_mw")
     rx = run.one("lane", corner, "power_vdd_rx_mw") + run.one("lane", corner, "power_vddq_rx_mw")
     clk_rx = run.one("clk_rx_duty", corner, "power_mw")
-    line = run.log_value("blocks", corner, "deskew_codes.log", "power_mid_uw") / 1000
+    line = run.log_value("blocks", corner, "deskew_codes_60.log", "power_mid_uw") / 1000
     rest = rx - clk_rx - line
     rows = [
         ["Data and clock drivers with their pre-drivers, vdd and vddq of the sending die",

@@ -203,3 +203,46 @@ def test_timing_margin_fails_without_a_term(tmp_path, monkeypatch, trained_at_50
     stub_jitter(monkeypatch, 1e-12)
     with pytest.raises(lane.BenchError):
         lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path, resolution=None))
+
+
+def test_code_table_figures_on_a_known_line():
+    codes = np.arange(128)
+    rising = (1000 + 10 * codes) * 1e-12
+    falling = (1005 + 12 * codes) * 1e-12
+    rising[70] += 3e-12
+    found = lane.code_table_figures(rising, falling)
+    assert found["delay_step_ps"] == pytest.approx(13.0)
+    assert found["delay_range_ps"] == pytest.approx(1270.0)
+    assert found["delay_min_ps"] == pytest.approx(1005.0)
+    assert found["nonmonotonic_codes"] == 0
+    assert found["dnl_max_ps"] == pytest.approx(3.0)
+
+    # the same line with rise and fall swapped gives the same worst figures
+    swapped = lane.code_table_figures(falling, rising)
+    for name in ("delay_step_ps", "delay_range_ps", "delay_min_ps", "dnl_max_ps"):
+        assert swapped[name] == pytest.approx(found[name])
+
+
+def test_code_table_figures_count_a_falling_step():
+    codes = np.arange(128)
+    rising = (1000 + 10 * codes) * 1e-12
+    falling = rising.copy()
+    falling[40] -= 25e-12
+    found = lane.code_table_figures(rising, falling)
+    assert found["nonmonotonic_codes"] == 1
+    assert found["delay_step_ps"] == pytest.approx(35.0)
+
+
+def test_code_rows_reads_a_half_and_refuses_a_gap_or_garbage():
+    text = "".join(f"code {code} rise {1000 + code}.5 ps fall {1001 + code} ps\n" for code in range(64, 128))
+    rising, falling = lane.code_rows(text, 64, 64)
+    assert rising[0] == pytest.approx(1064.5e-12)
+    assert falling[-1] == pytest.approx(1128e-12)
+    with pytest.raises(lane.BenchError):
+        lane.code_rows(text, 0, 64)
+    with pytest.raises(lane.BenchError):
+        lane.code_rows(text.replace("code 90 rise", "code 91 rise"), 64, 64)
+    with pytest.raises(lane.BenchError):
+        lane.code_rows(text.replace("fall 1101 ps", "fall nan ps"), 64, 64)
+    with pytest.raises(lane.BenchError):
+        lane.code_rows("", 64, 64)

@@ -59,3 +59,26 @@ The lane bench now trains on the committed parameter file of its corner, which t
 Running the blocks bench at a lower priority (nice 5) let the lane transients finish sooner, but the blocks runs then starved and ended after them, so that was taken out again.
 
 The run of commit 98093cc, with all of these changes and with the blocks bench grown by the slicer's resolution, the stage-by-stage jitter, the timing margin and a run at ss, 1.71 V and -40 C for the row slicer_resolution_cold, took 2818 s: 369 s of spec for the clock block's configuration beside 1950 s of spec for the lane's, then 740 s of faults. The lane transients ended 1415 to 1818 s into the run at 1.8 to 2.5 CPU s per bit, the flow started 767 s in and took 1109 s, and the cold blocks run started only at 1543 s, once the locked corners were done, and took 535 s. The faults stage runs the blocks bench at three corners two at a time for vref_wrong_tap. The aim of about 30 minutes is still missed by about 17 minutes; the lane's transients alone take about 25 minutes under that load.
+
+## Where a whole run spends its CPU
+
+The run of commit 2cdbb74 (`bash .ci/run` on a clean clone, empty HOME) took 2793 s, and every process's CPU time was sampled every 2 s from /proc while it ran. The processes took 15,789 CPU s in all, most of it with all eight cores busy, where each run takes about 1.5 times the CPU it takes alone (the deskew code run took 410 s at typical in the spec stage and 266 s in the faults stage, which had fewer runs beside it).
+
+| Runs | CPU s |
+|---|---|
+| lane, three corners, two transients each | 4970 |
+| blocks, three corners and ss at -40 C | 3726 |
+| blocks under vref_wrong_tap, three corners | 2263 |
+| flow (OpenROAD) | 1408 |
+| clk_rx_duty, three corners and 10 mismatch samples | 1221 |
+| clk_rx_idle, three corners | 794 |
+| skip, in each of the two configurations | 362, 361 |
+| code_latch, three corners | 270 |
+| slicer, three corners and 10 mismatch samples, and under slicer_pair_width | 136, 141 |
+| building and unit tests | about 120 |
+
+Three things beyond the CPU itself set the wall time. The model's build ran one compiler at a time for the first 135 s. signoff starts the runs in the order of the rows that first need them, with eight at a time, so once the lanes, the blocks runs and the first two skip runs had started, the rest went through two slots, the flow started only at 770 s and the cold blocks run at 1641 s, and the spec stage ended with two runs left at 2145 s. signoff also splits its cores among a configuration's planted faults, so the three faults of the lane's configuration got two runs each, and vref_wrong_tap ran its three blocks corners as two, then one, for 651 s in all.
+
+The deskew code run set the blocks bench's longest chain. Its history effect and the split into two runs are in deskew-codes-split.md. A 20 ps maximum step (against 10 ps) halved its CPU but moved every delay by 12 to 20 ps, and clocking the line only in bursts around the measured edges saved 6%, because the 10 ps step and not the switching sets its time, so both were dropped.
+
+The changes are a parallel build of the model, the project's rows ordered with the longest runs first, nine signoff runs at a time (so that each planted fault of the lane's configuration gets three), and the deskew code table in two runs side by side.
