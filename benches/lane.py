@@ -531,9 +531,9 @@ def timing_margin(env, parameter_file):
     say(f"slicer resolution {resolution * 1e3:.2f} mV, from {parameter_file}")
     rms = clock_jitter(env, code)
 
-    arguments = ["--params", str(parameter_file), "--code", str(code), "--clock-jitter-s", f"{rms:.6e}",
-                 "--slicer-offset-3sigma-v", f"{SLICER_OFFSET_3SIGMA:.6g}",
-                 "--duty-mismatch-3sigma-pct", f"{DUTY_MISMATCH_3SIGMA_PCT:.6g}",
+    terms = ["--clock-jitter-s", f"{rms:.6e}", "--slicer-offset-3sigma-v", f"{SLICER_OFFSET_3SIGMA:.6g}",
+             "--duty-mismatch-3sigma-pct", f"{DUTY_MISMATCH_3SIGMA_PCT:.6g}"]
+    arguments = ["--params", str(parameter_file), "--code", str(code), *terms,
                  "--bathtub", str(env["dir"] / "bathtub.txt"), "--scans", str(env["dir"] / "margin_scans.txt")]
     result = subprocess.run([tool("robslip_margin"), *arguments], capture_output=True, text=True)
     (env["dir"] / "margin.log").write_text(result.stdout + result.stderr)
@@ -553,6 +553,34 @@ def timing_margin(env, parameter_file):
             figure(found.group(1), values[found.group(1)])
         elif not line.startswith("parameters of corner"):
             say(line)
+    eight_lanes(env, parameter_file, code, terms)
+
+
+# the eight-lane estimate's figures that the bench prints, under its own names; the whole output,
+# with every assumption, is in lanes.log
+EIGHT_LANE_FIGURES = {
+    "common_run_codes": "eight_lane_common_run_codes", "common_run_ps": "eight_lane_common_run_ps",
+    "run_loss_ps": "eight_lane_run_loss_ps", "skew_spread_pp_ps": "eight_lane_skew_spread_ps",
+    "prbs_errors": "eight_lane_prbs_errors", "timing_margin_ui": "eight_lane_timing_margin_ui",
+    "table_timing_margin_ui": "eight_lane_table_margin_ui",
+}
+
+
+def eight_lanes(env, parameter_file, code, margin_arguments):
+    """Eight data lanes on the one clock path at the trained code, an estimate from the model."""
+    result = subprocess.run([tool("robslip_lanes"), "--params", str(parameter_file), "--code", str(code),
+                             *margin_arguments], capture_output=True, text=True)
+    (env["dir"] / "lanes.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("robslip_lanes failed: " + (result.stderr.strip() or result.stdout[-400:]))
+    values = printed_values(result.stdout)
+    missing = [name for name in EIGHT_LANE_FIGURES if name not in values]
+    if missing:
+        raise BenchError("robslip_lanes printed no " + ", ".join(missing))
+    say("eight lanes on one clock path, an estimate from the model with the skews, offsets and "
+        "crosstalk stated in lanes.log")
+    for name, printed in EIGHT_LANE_FIGURES.items():
+        figure(printed, values[name])
 
 
 def blocks(env):

@@ -200,6 +200,25 @@ def allowed_change(run):
     return table(["Change", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
 
 
+def lanes(run):
+    rows = [
+        ["Common deskew run of the eight lanes"]
+        + [f"{run.one('blocks', c, 'eight_lane_common_run_codes'):.0f} codes, "
+           f"{run.one('blocks', c, 'eight_lane_common_run_ps'):.0f} ps" for c in CORNERS],
+        ["Run lost to the lanes' spread"] + per_corner(run, "blocks", "eight_lane_run_loss_ps",
+                                                          form=lambda v: f"{v:.1f} ps"),
+        ["Spread of the lanes' skews, drawn"] + per_corner(run, "blocks", "eight_lane_skew_spread_ps",
+                                                               form=lambda v: f"{v:.1f} ps"),
+        ["Timing margin at 1e-12, worst lane"] + per_corner(run, "blocks", "eight_lane_timing_margin_ui",
+                                                               form=lambda v: f"{v:.3f} UI"),
+        ["Timing margin at the widest spread the bounds allow"]
+        + per_corner(run, "blocks", "eight_lane_table_margin_ui", form=lambda v: f"{v:.3f} UI"),
+        ["PRBS7 decisions in error, 4096 bits a lane in the noiseless model"]
+        + per_corner(run, "blocks", "eight_lane_prbs_errors", form=lambda v: f"{v:.0f}"),
+    ]
+    return table(["Figure, model estimate", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
+
+
 def energy(run):
     corner = "typical"
     rate_gbps = 1 / UI_NS
@@ -260,6 +279,7 @@ def main():
             "start": ", ".join(f"{run.one('clk_rx_idle', c, 'start_periods'):.1f}" for c in CORNERS),
             "duty": ", ".join(f"{run.one('clk_rx_duty', c, 'duty_error_pct'):.2f}" for c in CORNERS),
             "duty_3sigma": f"{duty_mean - 3 * duty_sigma:.2f}% to {duty_mean + 3 * duty_sigma:.2f}%",
+            "lanes": lanes(run),
             "resolution": ", ".join(f"{run.one('blocks', c, 'slicer_resolution_mv'):.1f}" for c in CORNERS),
             "resolution_cold": f"{run.one('blocks', cold, 'slicer_resolution_mv'):.1f}",
             "margin_cold": f"{run.one('blocks', cold, 'timing_margin_ui'):.3f}",

@@ -231,6 +231,118 @@ A direction with no room inside -40 to 105 C (hotter at slow, colder at fast) is
 
 `--bathtub` writes `log10 BER` against the offset from the trained instant, -0.75 to 0.75 UI, one block a slicer at its worse direction. `--scans` writes the margin against the signed vdd change, the signed temperature change and the vdd noise, one block a scan. Both files have the block layout that `doc/plots/bathtub.py` and `doc/plots/margin_scan.py` read.
 
+## Eight lanes
+
+`robslip_lanes` estimates eight data lanes that share one forwarded clock, without the logic. Every lane is built from the same corner's parameter file, and the lanes differ only by their skew, their slicer offsets and their neighbours. The clock path is shared, so one deskew code serves all eight.
+
+```
+bin/robslip_lanes --params FILE --code C --clock-jitter-s S --slicer-offset-3sigma-v V
+                  --duty-mismatch-3sigma-pct P [--seed N]
+```
+
+`--code` is the single lane's trained code (`deskew_code` of the lane case of `robslip_link`), and the jitter, offset and duty-cycle terms are those of `robslip_margin`. `--seed` is 1 by default. A missing or garbled option exits 2, and a missing or garbled parameter file or a term out of range exits 1, each with a message and no figure.
+
+### Lanes
+
+Lane `k` sends the reference PRBS7 (seed 0x7F) advanced by 16 k bits, as the logic seeds its lanes. Its data reaches the slicers later than the single lane's by `a_k`, and slicer `r` (rising or falling) of lane `k` samples edge `n` at
+
+    t_s(n) = t_n + D(n) + d(n, c) + slicer_aperture_s + spine_k + ap_k,r
+
+    a_k = trace_k + bump_k + driver_k
+    e_k,r = a_k - spine_k - ap_k,r
+
+where `e_k,r` is the slicer's skew against its data. A positive skew (late data) moves the lane's run to higher codes. The slicer decides 1 when `v_k(t_s) - slicer_offset_v - o_k,r > 0`, where `o_k,r` is its drawn offset. The slicer input of lane `k` is that of one lane with its own bits, delayed by `a_k`, and the crosstalk of its neighbours `j`:
+
+    v_k(t) = L + s_tx * sum_i b_k,i * pulse(t - t_i - a_k - pulse_start_s) + s_tx * sum_j x_j(t)
+
+The bumps are assumed in the order clock, lane 0 to lane 7. Lane 0 takes the clock line's `crosstalk_v` as the single lane does, lanes 1 to 6 have a data lane on each side, and lane 7 has lane 6 alone. The parameter file holds no data lane's crosstalk response, so a data neighbour is given the clock line's response split into the response to one edge,
+
+    e(tau) = (crosstalk(tau) - crosstalk(tau + UI)) / 2    for 0 <= tau < UI, 0 elsewhere
+
+with `tau` counted from a rising source edge. Neighbour `j` applies `e` at each of its transitions, positive for a rise and negative for a fall, delayed by `a_j` and times an assumed scale of 1, since the data and clock lines use the same driver and the same coupled pair. The part of `crosstalk_v` that is equal in both half periods is left out and printed as `dropped_even_crosstalk_mv`. The response of a data line to a single bit on its neighbour is a missing measurement, and the tool says so in its output.
+
+### Skew and offsets
+
+| Term | Value | Taken as | Each lane | Seed |
+|---|---|---|---|---|
+| Package trace, matched within 0.1 mm | 1 ps | bound | uniform from 0 to 1 ps | 100 N + 1 |
+| Bumps and escape routing | 5 ps | bound | uniform from 0 to 5 ps | 100 N + 2 |
+| Clock spine, lane 0 to lane 7, an estimate until drawn | 5 ps | bound | `spine_k = 5 ps * k / 7` | none |
+| Driver delay under mismatch, assumed | 5 ps | 3 sigma | normal | 100 N + 3 |
+| Slicer aperture under mismatch, assumed, each slicer | 5 ps | 3 sigma | normal | 100 N + 4 |
+| Slicer offset under mismatch, each slicer | `--slicer-offset-3sigma-v` | 3 sigma | normal | 100 N + 5 |
+| Slicer clock-to-output under mismatch, assumed | 10 ps | 3 sigma | not drawn | none |
+
+The first three values are those of the table of lane-to-lane skew in the robslip architecture (section Eight lanes). Layout terms are taken as bounds and mismatch terms as 3 sigma. The slicer offset's 3 sigma is the slicer bench's 18.7 mV (typical, 10 samples) in the blocks bench and in the results below. Driver delay, aperture and clock-to-output mismatch are not measured, and the tool prints them as assumed. Clock-to-output mismatch changes when the tree takes a decision and not which bit is decided, so it enters no eye and is left to the tree's own setup and hold.
+
+Each drawn term has its own mt19937_64, seeded with 100 N plus the term's number, and draws in lane order with the rising slicer first. A uniform draw is the top 53 bits of one output, and a normal draw comes from the Box-Muller transform of two uniform draws, so the draws depend only on the generator that the C++ standard defines. The default seeds are 101 to 105.
+
+### Common run
+
+A lane is open at a code when each of its slicers decides every edge of two PRBS7 periods after 16 UI correctly, with both rails at the corner's value. The bit that a slicer must decide is fixed by the single lane at the trained code, `k = round((D + d(C) + slicer_aperture_s - t_c) / UI)` as in the timing margin, so a lane a UI away is not open. The common run is taken from the codes at which every lane is open, by the logic's rule (the lowest complete run within 2 codes of the widest), and the eight lanes train to its centre. Its width is printed in codes and in ps, the latter the delay from its lowest to its highest code, averaged over both code tables. The single lane's run is found the same way.
+
+Each lane's eye is taken at the eight lanes' code, at the lane's own instants and thresholds. The height is the smallest slicer input of a 1 less the largest of a 0 at the instants, and the width is the open range about the instants with no band, both at the lane's worse slicer. The PRBS7 check counts the wrong decisions of each lane over 4,096 bits at that code. The model has no noise and the pattern repeats every 254 bits, so a count of zero proves no low error rate.
+
+### Margin
+
+The common centre lies midway between the earliest and the latest slicer, and the skew spread is
+
+    S = max e_k,r - min e_k,r
+
+so no slicer lies more than `S / 2` from the centre. Each lane's four eyes (two slicers, the threshold moved up and down, with the terms and search of the timing margin) are found in the lane's own frame, with its instants at the trained code moved by `a_k`, so that the lane sits against its own data as the single lane does, with its neighbours' crosstalk. The spread is added to the bounded terms,
+
+    tL = left + (J + S) / 2,   tR = right - (J + S) / 2
+
+and the bathtub, the 1e-12 points and the margin follow as for one lane, with no drift. `timing_margin_ui` is the worst lane's margin. Because every lane is held `S / 2` off on both sides at once, the estimate is pessimistic by up to `S / 2` for lanes near the centre. It also takes the single lane's centring at the trained code for every lane. `table_timing_margin_ui` repeats the margin at the widest spread that the table allows, the bounds added and the mismatch terms as the 3-sigma difference of two lanes:
+
+    S_table = 1 + 5 + 5 + sqrt(2 * (5^2 + 5^2)) = 21 ps
+
+### Output
+
+| Figure | Meaning |
+|---|---|
+| `seed`, `trace_seed` to `offset_seed` | `--seed` and the seed of each term |
+| `assumed_*`, `slicer_offset_3sigma_mv` | The spread terms of the table above |
+| `edge_crosstalk_peak_mv`, `dropped_even_crosstalk_mv` | The largest value of `e` and the part of `crosstalk_v` left out |
+| `single_run_low`, `single_run_high`, `single_run_codes`, `single_run_ps` | The single lane's run |
+| `common_run_low`, `common_run_high`, `common_run_codes`, `common_run_ps` | The common run. With no code open on every lane, only `common_run_codes = 0` is printed and the lanes are taken at the trained code |
+| `run_loss_codes`, `run_loss_ps` | Single run less common run |
+| `eight_lane_code` | Centre of the common run |
+| `laneK_skew_ps` | `a_k - spine_k` |
+| `laneK_aperture_rise_ps`, `_fall_ps`, `laneK_offset_rise_mv`, `_fall_mv` | The lane's slicer draws |
+| `laneK_eye_height_mv`, `laneK_eye_width_ui`, `laneK_prbs_errors` | The lane at the eight lanes' code |
+| `prbs_bits_per_lane`, `prbs_errors` | Bits decided on each lane and the errors of all lanes |
+| `single_lane_margin_ui` | `robslip_margin`'s margin at the trained code with no drift |
+| `skew_earliest_ps`, `skew_latest_ps`, `skew_centre_ps`, `skew_spread_pp_ps` | The slicers' skews, their centre and `S` |
+| `bounded_pp_ps` | `J + S` |
+| `laneK_margin_ui`, `worst_lane`, `eye_left_ui`, `eye_right_ui`, `timing_margin_ui` | Each lane's margin, the worst lane, the edges of the eye that sets its margin, and the eight-lane margin |
+| `table_spread_pp_ps`, `table_timing_margin_ui` | `S_table` and the margin at it |
+
+The margin's other terms are printed under the names of `robslip_margin`.
+
+### Results
+
+The model at seed 1, from `bin/robslip_lanes --params ../tests/cases/params_CORNER.txt --code C --clock-jitter-s J --slicer-offset-3sigma-v 0.0187 --duty-mismatch-3sigma-pct 5.16`. C is `deskew_code` from `bin/robslip_link --params ../tests/cases/params_CORNER.txt --case lane --offset 5`, and J is the clock path's jitter at that code as the datasheet gives it (1.03, 1.49 and 0.74 ps rms). The single lane's runs equal the runs that the logic accepted in those lane cases, and the single lane's margins equal the datasheet's.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Trained code and eight lanes' code | 51 | 38 | 60 |
+| Single lane's run | 32 to 70, 453.8 ps | 25 to 51, 448.1 ps | 30 to 91, 462.0 ps |
+| Common run | 33 to 69, 430.1 ps | 26 to 51, 432.2 ps | 31 to 90, 446.8 ps |
+| Lane eye heights | 165.8 to 167.4 mV | 169.8 to 171.3 mV | 156.2 to 157.9 mV |
+| Lane eye widths | 0.945 to 0.972 UI | 0.958 to 0.977 UI | 0.935 to 0.962 UI |
+| PRBS7 errors, 4,096 bits a lane | 0 | 0 | 0 |
+| Skew spread `S` | 14.0 ps | 14.0 ps | 14.0 ps |
+| Single lane's margin at 1e-12 | 0.532 UI | 0.469 UI | 0.477 UI |
+| Eight-lane margin at 1e-12 | 0.495 UI (lane 0) | 0.441 UI (lane 0) | 0.445 UI (lane 1) |
+| Eight-lane margin at the table's 21 ps | 0.481 UI | 0.427 UI | 0.431 UI |
+
+Besides the drawn spread of 0.028 UI, the neighbours' crosstalk, which the single lane does not have, moves the worst lane's margin by -0.010, +0.001 and -0.004 UI at typical, slow and fast.
+
+### Tests
+
+The lanes' tests use the synthetic trapezoid without crosstalk, whose slicers are right only between the 100 ps edges, so each lane's run follows from its skew by hand. A known set of skews gives the common run and the spread, and a spine on one lane moves the run the other way. Eight lanes without spread and with the clock line's crosstalk on each give the single lane's eyes, run and margin, and a spread narrows a known eye's margin by exactly itself. The worst lane is picked in both orders, one lane whose slicer never decides a 1 empties the common run, and the same seed gives the same draws twice. The tool is run on a synthetic file, and fails on every missing option, on garbled options, on a missing file and on a missing or garbled key.
+
 ## Latency and the lane replay
 
 `lane_words` replays the tree outputs of the transistor lane through a Verilator build of `rx_word` and finds where the words align and how long they take.
