@@ -6,10 +6,48 @@
 
 The first forwarded clock edge reaches the pad at 45.36 ns. ckr (ck_out of clk_rx) first rises at 52.28 ns, 6.9 periods later. Its first three high times are 0.625, 0.705 and 0.639 ns, outside the 0.4 to 0.6 ns that the bench takes as running, so the first whole period starts at the third rise, at 55.36 ns. From there every period lies within 0.945 to 1.105 ns and every high time within 0.47 to 0.56 ns.
 
+On the working tree of commit 12a250a the same command (`--out build/cold/idle_cold`) repeats these figures (start_periods = 9.9988).
+
 ## Cause
 
-Not analysed. The delay to the first ck_out rise, not the settling after it, takes most of the time, which points at the squelch and its clock gate rather than at the coupled inverters.
+Two parts of clk_rx are slow at this crossing, and the later one sets the figure. The squelch opens 6.9 periods after the first edge, against 3.8 at the slow corner. The coupled inverters behind the pair need 10.0 periods before ck_out's high time comes within 0.4 to 0.6 ns, against 1.8 at the slow corner, and they would set start_periods to 10.0 even with the squelch open from the first edge. Both follow from the rise of the thresholds in the cold, which at ss and 1.71 V takes most of the current of the devices that work near their threshold.
+
+### Runs
+
+Copies of the signoff run's deck write the inner nodes of xrx.xclkrx (`build/cold/idle_probe_cold`, ngspice on the run's own header and cells, schematic). The slow copy (`build/cold/idle_probe_slow`) differs in `.temp 105` only, which is the slow corner's deck, and gives start_periods = 3.80 as in CI. In a further pair of copies the output nor's disable inputs are tied low (`build/cold/idle_open_cold` and `idle_open_slow`), so ck_out follows p1 from the start whatever the squelch does. Operating points of clk_rx alone, with the pad at 117 mV (the running clock's mean), give the bias currents and thresholds (`build/cold/op_cold`, `op2_cold` and their slow copies). Times below are from the first clock edge at the pad, at vdd/2 unless named otherwise.
+
+| Event | slow (ns) | ss, -40 C (ns) |
+|---|---|---|
+| out_down first above vdd/2 | 0.19 | 0.21 |
+| hold_down below vdd/2 | 0.23 | 0.26 |
+| hold_up below vdd/2 | 2.97 | 4.98 |
+| present above vdd/2 | 3.08 | 5.29 |
+| enable above vdd/2 | 3.40 | 6.58 |
+| disable below vdd/2 | 3.59 | 6.74 |
+| first ck_out rise | 3.80 | 6.92 |
+| start_periods, squelch as drawn | 3.80 | 10.0 |
+| start_periods, disable tied low | 1.82 | 10.0 |
+
+### Squelch
+
+The late node is hold_up. The down comparator fires at the first low phase, because the pad leaves the high idle level and pad_up drops below mean at once. The up comparator needs the pad above mean_up, which starts 37 mV above the pad's high level and falls with the pad's mean. Its largest overdrive in periods 0 to 5 is -20, 4, 26, 41, 41 and 51 mV at -40 C, and within 4 mV of that at the slow corner, since both levels are resistor ratios. The comparator's answer to the same overdrive is smaller in the cold. out_up peaks at 0.17, 0.36, 0.62, 0.73, 0.75 and 0.85 V in periods 0 to 5, against 0.33, 0.50, 0.71, 0.79, 0.82 and 0.92 V at the slow corner. The comparator tail carries 167 uA against 227 uA, and the lvt pump that empties hold_up has a threshold of 0.64 V against 0.50 V. Pulses of 0.6 to 0.85 V leave the pump little overdrive, and the lowest value of hold_up in periods 3 to 6 is 1.51, 1.31, 0.58 and 0.34 V, where at the slow corner it reaches 0.54 V in period 3 and 0.03 V in period 4. The up hold costs 2.0 periods more than at the slow corner.
+
+The clock gate costs one more period. While hold_up sits near 0.6 V, present rises only to 1.4 V, and in the first high phase of p1 after present rises enable reaches 0.69 V and falls back when the gate closes. The latch's minimum-size transmission gate and inverter take the next high phase of p1, 1.3 ns after present, to set enable. At the slow corner enable follows present within 0.32 ns.
+
+### Coupled inverters
+
+The core runs from the first edge whether or not the squelch is open. The low times of p1, which become ck_out's high times once the gate opens, are 0.66, 0.75, 0.81, 0.63, 0.66, 0.72 and 0.67 ns in periods 2 to 8 at -40 C, and 0.51 to 0.59 ns from period 1 on at the slow corner. In period 4 at -40 C p1 rises only to 1.10 V, and with disable tied low ck_out misses that pulse and stays high for 1.75 ns. ck_out's first whole period begins at the p1 fall 9.9 ns after the first edge, and with the gate tied open start_periods is 9.9992, the same as with the squelch as drawn.
+
+The disturbance is the same at both temperatures. The pad's mean falls from the idle high level (229 mV) to 117 mV, and ref follows it with a time constant near 2.5 ns, reaching 202, 159, 135 and 121 mV in the 1st, 3rd, 5th and 7th nanosecond at -40 C and within 4 mV of that at the slow corner. The pair's outputs carry this as a slow change of their dc levels, which the coupling capacitors pass to ia and ib and the 48 kohm feedback removes. How much the duty cycle moves meanwhile depends on the swing at ya and yb. In period 7 ya swings from 0.40 to 1.26 V at -40 C and from 0.30 to 1.56 V at the slow corner, from 0.24 and 0.19 V peak to peak at ia.
+
+The operating points show why. The self-biased inverters carry 8.7 uA at their trip point at -40 C, against 67 uA at the slow corner and the 80 uA of the cell's design at typical, and the phase inverters, biased at nearly the same point, 7 to 10 uA against 62 to 74 uA. At the trip point of 0.77 V the nfet's threshold is 0.82 V and the pfet's 0.89 V. The two add up to 1.72 V, the whole supply, so at the trip point the nfet sits 50 mV below its threshold and the pfet 43 mV above it. At 105 C the thresholds are 0.71 V and 0.59 V, together 0.41 V less than the supply. With an eighth of the current the inverters slew ya only about 0.85 V in a half period, and the phase inverters, which switch at their own trip point, turn every change of ya's dc level into a change of duty cycle.
+
+The bias reference is also lower (15.3 uA in the diode against 20.0 uA), because the diode's gate voltage grows in the cold, and the pair's tail carries 286 uA against 386 uA. The effect of the pair's lower current was not separated from that of the inverters in these runs.
 
 ## Fix
 
-Open.
+Open. Both parts must be faster, and the core first, because it alone gives 10.0 periods.
+
+The core's fix is not a sizing. The inverters sit at threshold at their trip point because the thresholds of the nfet and pfet together take the whole supply at this crossing, and widening them raises the current only in proportion while it loads the coupling capacitors (130 fF against about 15 fF of gate now) and the pair. Low-threshold devices for the self-biased and phase inverters (nfet_01v8_lvt and pfet_01v8_lvt) would address the cause, but they change clk_rx's duty cycle and mismatch at every corner and its current at fast, so clk_rx_duty, clk_rx_duty_mismatch, clk_rx_idle_edges and clk_rx_start would all have to be run again at the three locked corners and both die crossings. A faster ref (a smaller xcf) would shorten the disturbance, but it leaves more of the clock's ripple on ref and was not tried.
+
+The squelch's part is two sizings inside clk_rx. A wider lvt pump (xnhu, xnhd) or a smaller hold capacitor (xchu, xchd) empties hold_up in fewer pulses, and a stronger clock gate input (xngi, xpgi) would set enable in the first high phase of p1. The first shortens the opening at every corner but also lets noise empty a hold more easily, so clk_rx_idle_edges must be run again with it. Neither was simulated, and neither helps start_periods until the core settles sooner.
