@@ -11,6 +11,10 @@ export VERILOG_FILES = $(addprefix $(RTL_DIR)/,$(filter-out clock_buffer.sv,$(sh
 export SDC_FILE = $(FLOW_DIR)robslip_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# the lane count of the routed logic, which flow/run.py sets
+export LANES ?= 1
+export VERILOG_TOP_PARAMS = LANES $(LANES)
+
 # the kit's full-adder cells chain into the slowest paths at slow (the PRBS
 # error count), so adders are left to ABC
 export ADDER_MAP_FILE :=
@@ -34,3 +38,12 @@ export PLACE_DENSITY = 0.5
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
+
+# pin access runs in global route and stores every pin's access points in
+# the database, so detailed route reuses them (-no_pin_access) instead of
+# repeating the same analysis; the rest are ORFS's default arguments
+# (DETAILED_ROUTE_END_ITERATION 64), and the hook runs pin access again if a
+# connected pin has no stored access point and for the reroute after antenna
+# repair, whose diodes have none
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)reuse_pin_access.tcl
