@@ -120,7 +120,7 @@ Findings on the plan
      - The logic has at least 33 output bits, and only 16 were to be checked after reset.
      - minor
      - Raised to 48 in the limits. The reset test checks every output bit.
-     - Icarus reset test in the logic bench, 291 output bits of the eight-lane top (rows reset_unknown and
+     - Icarus reset test in the logic bench, 67 output bits (rows reset_unknown and
        reset_checked).
    * - R13
      - Without tracking the driver reaches 75 ohm at slow against a 59.5 ohm termination, which
@@ -336,9 +336,9 @@ before the transistor lane.
        late at an odd offset, or a UI early at an even one, never aligns.
      - serious
      - Each lane gets a slip of 0, 1 or 2 UI, and the shared base comes from the earliest lane.
-     - Logic bench, eight-lane training testbench (tb/train_test.sv with LANES = 8): cases
-       "lane 3 late, offset 0" to 15 and "lane 5 early, offset 0" to 15. The link model still
-       drives the one-lane build.
+     - Not built yet. The eight-lane logic and model are listed in signoff/pending as
+       eight_lanes, and the logic bench cases with a lane a UI late and early at each offset
+       come with them.
    * - R30
      - One lane at a BER of 1e-3 passes a code's 128-bit test 88% of the time, so the common
        run is cut at random codes and the two-sweep check retries without end or accepts a
@@ -346,8 +346,8 @@ before the transistor lane.
      - serious
      - A pass map for every lane in every sweep; a lane with holes, or narrower than the widest
        less the skew budget, is left out before acceptance.
-     - Logic bench, eight-lane training testbench: cases "lane 2 at 1e-3", "lane 6 dead",
-       "lane 4 narrow" and "lane 7 4 codes later", each with the lane status it must leave.
+     - Not built yet (eight_lanes in signoff/pending). A logic bench case with one lane at a
+       BER of 1e-3 comes with the eight-lane logic.
    * - R31
      - A timing margin taken as the bathtub's width ignores where the sampler sits, so drift
        and centring error never reduce it, and an allowed change taken from the model's first

@@ -1,8 +1,6 @@
 `default_nettype none
 
-module prbs_generator #(
-  parameter logic [6:0] SEED = 7'h7F
-) (
+module prbs_generator (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        advance,
@@ -29,7 +27,7 @@ module prbs_generator #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      state <= SEED;
+      state <= 7'h7F;
     else if (advance)
       state <= state_after;
 

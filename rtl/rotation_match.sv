@@ -4,7 +4,8 @@ module rotation_match (
   input  logic        clk_word,
   input  logic        rst_n,
   input  logic [15:0] word,
-  output logic [15:0] hits
+  output logic [15:0] hits,
+  output logic        found
 );
 
   import robslip_pkg::*;
@@ -14,5 +15,7 @@ module rotation_match (
       hits <= '0;
     else
       hits <= rotation_hits(word);
+
+  assign found = |hits;
 
 endmodule

@@ -1,31 +1,29 @@
 `timescale 1ns / 1ps
 
-module reset_test #(
-  parameter int LANES = 8
-);
+module reset_test;
 
-  logic                clk_hw = 1'b0;
-  logic                clk_cfg = 1'b0;
-  logic                clk_tx = 1'b0;
-  logic                rst_n = 1'b1;
-  logic [LANES*8-1:0]  tree_q = 'x;
-  logic                cfg_write = 1'bx;
-  logic [3:0]          cfg_addr = 'x;
-  logic [15:0]         cfg_wdata = 'x;
+  logic        clk_hw = 1'b0;
+  logic        clk_cfg = 1'b0;
+  logic        clk_tx = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [7:0]  tree_q = 'x;
+  logic        cfg_write = 1'bx;
+  logic [3:0]  cfg_addr = 'x;
+  logic [15:0] cfg_wdata = 'x;
 
-  logic [15:0]         rdata;
-  logic [LANES*16-1:0] tx_word;
-  logic                skp;
-  logic [6:0]          dly;
-  logic [7:0]          en;
-  logic [LANES*16-1:0] word;
-  logic                word_clk;
-  logic                up;
-  logic                fail;
+  logic [15:0] rdata;
+  logic [15:0] tx_word;
+  logic        skp;
+  logic [6:0]  dly;
+  logic [7:0]  en;
+  logic [15:0] word;
+  logic        word_clk;
+  logic        up;
+  logic        fail;
 
-  robslip_logic #(.LANES(LANES)) dut (.*);
+  robslip_logic dut (.*);
 
-  localparam int OUTPUT_BITS = 35 + 32 * LANES;
+  localparam int OUTPUT_BITS = 67;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -34,7 +32,7 @@ module reset_test #(
 
   function automatic string bit_name(input int index);
     string names[9] = '{"fail", "up", "rdata", "tx_word", "en", "dly", "skp", "word_clk", "word"};
-    int    widths[9] = '{1, 1, 16, 16 * LANES, 8, 7, 1, 1, 16 * LANES};
+    int    widths[9] = '{1, 1, 16, 16, 8, 7, 1, 1, 16};
     int    low = 0;
     for (int k = 0; k < 9; k++) begin
       if (index < low + widths[k])
@@ -59,10 +57,7 @@ module reset_test #(
   always #5.0 if (running) clk_cfg = !clk_cfg;
   always #4.0 if (running) clk_tx = !clk_tx;
 
-  always @(negedge clk_hw)
-    if (running)
-      for (int lane = 0; lane < LANES; lane++)
-        tree_q[lane*8 +: 8] = 8'($urandom);
+  always @(negedge clk_hw) if (running) tree_q = 8'($urandom);
 
   task automatic write(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_cfg);
@@ -94,7 +89,6 @@ module reset_test #(
     write(4'd5, 16'h00F0);
     write(4'd6, 16'h0011);
     write(4'd7, 16'h0003);
-    write(4'd13, 16'h0035);
     cfg_addr = 4'd2;
     #2000.9 rst_n = 1'b0;
     #0.5 check("just after reset fell, clocks running");

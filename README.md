@@ -13,12 +13,6 @@ of the logic, with every parameter taken from block simulations at the corner be
 transistor lane then applies the codes that the logic found on the model. The datasheet is
 `doc/datasheet.rst`.
 
-The logic serves eight data lanes on the one forwarded clock (a 128-bit word at 125 MHz), with one
-deskew code, skip and half-word phase for all lanes, each lane's own slip of 0 to 2 UI and the
-lanes that train badly left out. The transistors, the link model's closed loop and the flow are
-one lane (the one-lane build of the same logic), and the model estimates eight lanes from the
-single lane's block parameters (`robslip_lanes`).
-
 ```
  TX die                     package (coupled pair)                 RX die
  din  -> tx_driver -> pad ==== 6 mm, 50 ohm ==== pad -+- rx_term
@@ -114,11 +108,7 @@ logic clock insertion is assumed, which the routed clk_hw insertion at slow stay
 add no noise in a transient. The model's eye is measured on its own superposition of the
 transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
-The logic bench runs the eight-lane build's training testbench (`tb/train_test.sv`, 66 cases:
-every offset with all eight lanes, a lane a UI late and a lane a UI early at each offset, a lane
-dead, narrow, at a bit error rate of 1e-3 or 4 codes later, each lane's error count and the pass
-maps), and the link model's 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner; the lane trains on the same files. The
-model's
+The logic bench runs its 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner; the lane trains on the same files. The
 cases cover every offset, alignment and deskew that never succeed, the forwarded clock absent and
 stopping, the far die late and early, reset in mid-training, the eye at either end of the code
 range, the training word starting mid-sweep, two and four equal runs, the dies 100 ppm apart, the
@@ -194,12 +184,12 @@ listed in `signoff/pending`.
 
 | Logic | File | Function |
 |---|---|---|
-| robslip_logic | rtl/robslip_logic.sv | top of LANES data lanes (8 by default): three clocks (clk_hw, clk_cfg, clk_tx) and their synchronisers |
-| rx_word, tree_delay | rtl/rx_word.sv, rtl/tree_delay.sv | each lane's slip of 0 to 2 bits, half-word phase, 16-bit word registers and word_clk |
-| deskew | rtl/deskew.sv, rtl/dly_limiter.sv | sweeps, each lane's pass map, lanes left out for holes or a narrow run, run choice, two-sweep acceptance, one-code-per-word-clock decrease limit |
-| align | rtl/align.sv | rotation match on every lane, shared half-word phase and up to three slips from the earliest lane, each lane's slip |
+| robslip_logic | rtl/robslip_logic.sv | top: three clocks (clk_hw, clk_cfg, clk_tx) and their synchronisers |
+| rx_word | rtl/rx_word.sv | bit swap, half-word phase, 16-bit word register and word_clk |
+| deskew | rtl/deskew.sv, rtl/dly_limiter.sv | sweeps, run choice, two-sweep acceptance, one-code-per-word-clock decrease limit |
+| align | rtl/align.sv | rotation match, swap, half-word phase and up to three slips |
 | seq, regs | rtl/seq.sv, rtl/regs.sv | sequencer with time-outs and clock-present detector, register block on clk_cfg |
-| tx_pattern, prbs | rtl/tx_pattern.sv, rtl/prbs_generator.sv, rtl/prbs_checker.sv | training word, PRBS7 on clk_tx with each lane's own seed, self-synchronising checker and error count of each lane |
+| tx_pattern, prbs | rtl/tx_pattern.sv, rtl/prbs_generator.sv, rtl/prbs_checker.sv | training word, PRBS7 on clk_tx, self-synchronising checker |
 
 `doc/logic.rst` gives the ports, registers and training sequence, and `model/README.md` the
 model's equations and cases.
@@ -247,7 +237,7 @@ nothing beside it runs every check with the lock comparison given as N/A.
 |---|---|---|
 | lane | benches/lane.py lane | the model's training at this corner on the committed parameter file (`tests/cases/params_<corner>.txt`, held to the fresh measurement by the blocks bench's params_change and params_level_change), then the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
 | blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
-| logic | benches/logic.py | the model's cases around the Verilated one-lane logic and the eight-lane training testbench (cases, failures), and the Icarus reset test of the eight-lane top (reset_unknown_bits, reset_checked_bits) |
+| logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
 | code_latch | benches/code_latch.sp | spread_ps, the spread of the code bits at the deskew line across the 63/64 carry with bit 6 300 ps ahead of and behind the others at the inputs, and setup_margin_ps |
 | clk_rx_idle | benches/clk_rx_idle.sp | the receive slice with the clock pad held low and then high under seeded noise (tests/cases/clk_rx_idle_noise.sp, written by benches/clk_rx_idle_noise.py), then a clock: idle_edges at ck_out, start_periods, idle_current_ua |
