@@ -15,8 +15,6 @@ CORNERS = {
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 CORES = min(3, os.cpu_count() or 1)
-# the one-lane build of the logic; the eight-lane build is not routed yet
-LANES = 1
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -53,7 +51,7 @@ def handshake_bits(folder):
     # every sync_handshake instance elaborates to a module of its own
     netlist = folder / "hierarchy.json"
     run(["yosys", "-q", "-p",
-         f"read_slang -D SYNTHESIS -G LANES={LANES} --keep-hierarchy --top robslip_logic " + " ".join(rtl_files())
+         "read_slang -D SYNTHESIS --keep-hierarchy --top robslip_logic " + " ".join(rtl_files())
          + f"; hierarchy -top robslip_logic; write_json {netlist}"],
         folder / "hierarchy.log")
     modules = json.loads(netlist.read_text())["modules"]
@@ -67,7 +65,7 @@ def handshake_bits(folder):
 def route(work):
     flow_home = environment("FLOW_HOME")
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", f"LANES={LANES}", "route"]
+               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "route"]
     run(command, work.parent / "orfs.log")
     results = work / "results" / "sky130hd" / "robslip_logic" / "base"
     if not (results / "5_route.odb").is_file():
@@ -93,7 +91,6 @@ def time_corner(folder, results, corner, liberty):
                             TIMING_LIBERTY=str(liberty),
                             TIMING_SDC=str(FLOW / "robslip_logic.sdc"),
                             TIMING_DIR=str(folder),
-                            TIMING_WORD_BITS=str(16 * LANES),
                             RESULTS_DIR=str(results),
                             RCX_RULES=str(flow_home / "platforms" / "sky130hd" / "rcx_patterns.rules"))
     log = folder / f"timing_{corner}.log"

@@ -62,8 +62,8 @@ figure max_delay_ends_$corner $max_delay_ends
 # edge, and the delay inside the block from the clk_hw port
 proc word_clock { min_max } {
   set registers [get_cells -regexp {rx_word\.word\[\d+\].*}]
-  if { [llength $registers] != $::env(TIMING_WORD_BITS) } {
-    error "found [llength $registers] word registers instead of $::env(TIMING_WORD_BITS)"
+  if { [llength $registers] != 16 } {
+    error "found [llength $registers] word registers instead of 16"
   }
   set insertions {}
   set delays {}
