@@ -10,7 +10,9 @@ keeps one fixed, short latency for every alignment. The logic (SystemVerilog in 
 final 8:16 step with its bit swap and half-word phase, trains the deskew code and the alignment, and
 checks PRBS7. A bit-by-bit C++ model in `model/` runs two dies, each around its own Verilated copy
 of the logic, with every parameter taken from block simulations at the corner being run, and the
-transistor lane then applies the codes that the logic found on the model. The datasheet is
+transistor lane then applies the codes that the logic found on the model. The model also
+estimates eight data lanes on the one forwarded clock from the single lane's block parameters
+(`robslip_lanes`, with drawn skews, offsets and the neighbours' crosstalk). The datasheet is
 `doc/datasheet.rst`.
 
 ```
