@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 
 namespace robslip {
@@ -21,31 +22,6 @@ double log_sum(double a, double b)
     if (!std::isfinite(top))
         return top;
     return top + std::log(std::exp(a - top) + std::exp(b - top));
-}
-
-// centre of the pulse between its half-height crossings, from the start of the bit at the source
-double pulse_centre(const Parameters& p)
-{
-    const auto& pulse = p.pulse_v;
-    auto peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
-    double half = pulse[peak] / 2.0;
-    if (!(half > 0.0))
-        throw std::runtime_error("pulse_v has no positive peak");
-
-    long rise = peak;
-    while (rise > 0 && pulse[rise - 1] > half)
-        --rise;
-    long fall = peak;
-    while (fall + 1 < static_cast<long>(pulse.size()) && pulse[fall + 1] > half)
-        ++fall;
-    if (rise == 0 || fall + 1 == static_cast<long>(pulse.size()))
-        throw std::runtime_error("pulse_v does not fall below half its peak on both sides");
-
-    auto crossing = [&](long below, long above) {
-        double fraction = (half - pulse[below]) / (pulse[above] - pulse[below]);
-        return (static_cast<double>(below) + fraction * static_cast<double>(above - below)) * p.pulse_step_s;
-    };
-    return p.pulse_start_s + (crossing(rise - 1, rise) + crossing(fall + 1, fall)) / 2.0;
 }
 
 struct Decisions {
@@ -112,20 +88,33 @@ double q_inverse(double probability)
     return (low + high) / 2.0;
 }
 
-SlicerEye slicer_eye(const Parameters& p, const SlicerInput& input, const ClockPath& path, int code, bool rising,
-                     double threshold_v, double band_v)
+// centre of the pulse between its half-height crossings, from the start of the bit at the source
+double pulse_centre(const Parameters& p)
 {
-    Decisions d = decisions(p, input, path, code, rising);
+    const auto& pulse = p.pulse_v;
+    auto peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
+    double half = pulse[peak] / 2.0;
+    if (!(half > 0.0))
+        throw std::runtime_error("pulse_v has no positive peak");
 
-    // smallest distance of any decision beyond the band, negative where one fails
-    auto worst = [&](double offset) {
-        double smallest = std::numeric_limits<double>::infinity();
-        for (std::size_t k = 0; k < d.instants.size(); ++k) {
-            double v = input.value(d.instants[k] + offset, d.stream, true) - threshold_v;
-            smallest = std::min(smallest, d.wanted[k] ? v - band_v : -v - band_v);
-        }
-        return smallest;
+    long rise = peak;
+    while (rise > 0 && pulse[rise - 1] > half)
+        --rise;
+    long fall = peak;
+    while (fall + 1 < static_cast<long>(pulse.size()) && pulse[fall + 1] > half)
+        ++fall;
+    if (rise == 0 || fall + 1 == static_cast<long>(pulse.size()))
+        throw std::runtime_error("pulse_v does not fall below half its peak on both sides");
+
+    auto crossing = [&](long below, long above) {
+        double fraction = (half - pulse[below]) / (pulse[above] - pulse[below]);
+        return (static_cast<double>(below) + fraction * static_cast<double>(above - below)) * p.pulse_step_s;
     };
+    return p.pulse_start_s + (crossing(rise - 1, rise) + crossing(fall + 1, fall)) / 2.0;
+}
+
+SlicerEye eye_search(const std::function<double(double)>& worst, double ui)
+{
     auto edge = [&](double inside, double outside) {
         while (std::fabs(outside - inside) > edge_resolution_s) {
             double middle = (inside + outside) / 2.0;
@@ -137,7 +126,7 @@ SlicerEye slicer_eye(const Parameters& p, const SlicerInput& input, const ClockP
         return (inside + outside) / 2.0;
     };
 
-    const double reach = 1.5 * p.ui_s;
+    const double reach = 1.5 * ui;
     SlicerEye eye;
     if (worst(0.0) > 0.0) {
         double left = 0.0;
@@ -159,7 +148,7 @@ SlicerEye slicer_eye(const Parameters& p, const SlicerInput& input, const ClockP
     }
 
     // the trained instant is outside the eye: the widest open stretch within a UI either side
-    long steps = std::lround(p.ui_s / search_step_s);
+    long steps = std::lround(ui / search_step_s);
     long best_first = 0, best_last = -1, first = 0;
     bool inside = false;
     double best_value = -std::numeric_limits<double>::infinity();
@@ -195,6 +184,23 @@ SlicerEye slicer_eye(const Parameters& p, const SlicerInput& input, const ClockP
     eye.right_s = best_last < steps ? edge(high, high + search_step_s) : high;
     eye.open = true;
     return eye;
+}
+
+SlicerEye slicer_eye(const Parameters& p, const SlicerInput& input, const ClockPath& path, int code, bool rising,
+                     double threshold_v, double band_v)
+{
+    Decisions d = decisions(p, input, path, code, rising);
+
+    // smallest distance of any decision beyond the band, negative where one fails
+    auto worst = [&](double offset) {
+        double smallest = std::numeric_limits<double>::infinity();
+        for (std::size_t k = 0; k < d.instants.size(); ++k) {
+            double v = input.value(d.instants[k] + offset, d.stream, true) - threshold_v;
+            smallest = std::min(smallest, d.wanted[k] ? v - band_v : -v - band_v);
+        }
+        return smallest;
+    };
+    return eye_search(worst, p.ui_s);
 }
 
 double Bathtub::ber(double time) const

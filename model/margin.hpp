@@ -2,6 +2,7 @@
 
 #include "channel.hpp"
 
+#include <functional>
 #include <limits>
 #include <string>
 #include <vector>
@@ -28,6 +29,14 @@ struct SlicerEye {
     double right_s = 0.0;
     bool open = false;
 };
+
+// centre of the pulse between its half-height crossings, from the start of the bit at the source
+double pulse_centre(const Parameters& parameters);
+
+// the eye about offset 0 of a function of the sampling offset that is positive where every
+// decision is right: its edges to 1 fs, or the widest open stretch within a UI either side
+// when offset 0 is outside it
+SlicerEye eye_search(const std::function<double(double)>& worst, double ui);
 
 // the decision must lie beyond band_v on the right side of threshold_v
 SlicerEye slicer_eye(const Parameters& parameters, const SlicerInput& input, const ClockPath& path, int code,
