@@ -32,17 +32,14 @@ Every transistor figure is from ngspice with the SKY130 models, on the schematic
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
 the Icarus reset test or the OpenROAD flow, as the table says, and `doc/datasheet.rst` gives them
-with their terms. The figures are from `bash .ci/run` on a clean clone of commit 98093cc with an
-empty HOME (8 cores, 2818 s of wall time in all: the clock block's configuration took 369 s of
-spec beside the lane's 1950 s of spec, then 740 s of faults). `signoff/clock.toml` gave SIGNOFF
-PASS. `signoff/robslip.toml` met 40 of its 41 spec rows, with slicer_resolution_cold open and
-listed in `signoff/pending`, but gave SIGNOFF FAIL, because the planted fault vref_wrong_tap made
-the blocks bench stop in its timing-margin step, so align_word_clocks had no value rather than a
-failing one. Commit 7242266 takes the margin only when the model aligns from every offset, and
-the patched copy then gave align_word_clocks = 7500 word clocks at every corner in a faults-only
-run (doc/notes/blocks-margin-untrained-lane.md). The whole run was not repeated after it, and the
-later commits change only documents, plots and a message (see `doc/notes/lane-cpu-time.md` for
-the run's length).
+with their terms. The figures are from `bash .ci/run` on a clean clone of commit 91f506e with an
+empty HOME (8 cores, 2387 s of wall time in all: the clock block's configuration took 462 s of
+spec beside the lane's 1925 s of spec, then 403 s of faults; `doc/notes/lane-cpu-time.md` gives
+where the time goes). `signoff/clock.toml` gave SIGNOFF PASS, and `signoff/robslip.toml` gave
+SIGNOFF OPEN: 40 of its 41 spec rows met, with slicer_resolution_cold open and listed in
+`signoff/pending`, and every planted fault caught. The only later commit shares the margin's eye
+search with the eight-lane estimate, whose outputs at the three corners are identical to the
+run's.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -56,13 +53,14 @@ the run's length).
 | Model eye width error against the lane | 0.9% | 0.3% | 0.1% | within 20% | model |
 | Energy per bit, every supply (lane) | 7.17 pJ | 6.28 pJ | 8.21 pJ | at most 14 pJ at typical | schematic, clock extracted |
 | Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.477 UI | at least 0.3 UI (stretch) | model |
+| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.495 UI | 0.441 UI | 0.445 UI |  | model |
 | Random jitter of the clock path at the trained code (blocks) | 1.03 ps rms | 1.49 ps rms | 0.74 ps rms |  | schematic |
 | vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 28 mV |  | model |
 | Slicer resolution (blocks) | 1.5 mV | 3.4 mV | 1.8 mV | at most 5 mV (project row slicer_resolution) | schematic |
 | Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 word clocks | 17 word clocks | at most 64 | model with the logic |
 | Deskew time (blocks) | 2387 word clocks | 2374 word clocks | 2397 word clocks |  | model with the logic |
 | Tree capture margin, smallest (blocks) | 267 ps | 165 ps | 338 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
-| Timing parameters, largest change against the committed files (blocks) | 0 ps | 0 ps | 0 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
+| Timing parameters, largest change against the committed files (blocks) | 0.1 ps | 0.1 ps | 0.06 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
 | Levels, largest change against the committed files (blocks) | 0 mV | 0 mV | 0 mV | at most 1 mV (project row params_level_change) | schematic, clock extracted |
 | clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.32% | 0.80% | 0.49% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
 | Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -2.39% | -2.74% | -1.11% |  | schematic, clock extracted |
@@ -75,7 +73,7 @@ the run's length).
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
 | Shortest phase of ck2s across skips (skip) | 0.995 ns | 0.992 ns | 0.990 ns | at least 0.4 ns | extracted |
 | Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 7.73 ps | 3.88 ps | 3.34 ps | at most 10 ps | extracted |
-| CPU time of the lane transients (lane) | 2.12 s/bit | 1.82 s/bit | 2.52 s/bit |  | schematic, clock extracted |
+| CPU time of the lane transients (lane) | 2.04 s/bit | 1.78 s/bit | 2.39 s/bit |  | schematic, clock extracted |
 | Skip slip, 12 toggles (skip) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | extracted |
 | Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.8 to 18.7 mV | | | within 25 mV | schematic |
 | clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 0.99% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
@@ -98,7 +96,7 @@ are from the same run.
 | Detailed-route violations, unconstrained endpoints | 0, 0 | | 0, 0 (project row flow_unconstrained) |
 | Maximum-delay path ends, handshake data bits | 78, 78 | | equal |
 | Cells, core area | 3536, 120448 um2 | | |
-| Wall time of the flow bench | 1109 s beside the lanes in this run, 599 s alone on 3 cores (make flow on the tree of commit d942b47) | | |
+| Wall time of the flow bench | about 1160 s beside the lanes in this run (632 s to 1795 s), 631 s alone on 3 cores with detailed route reusing global route's pin access (flow/run.py on commit 541f546, doc/notes/flow-runtime.md) | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
