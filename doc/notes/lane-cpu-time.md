@@ -81,6 +81,8 @@ Three things beyond the CPU itself set the wall time. The model's build ran one 
 
 The deskew code run set the blocks bench's longest chain. Its history effect and the split into two runs are in deskew-codes-split.md. A 20 ps maximum step (against 10 ps) halved its CPU but moved every delay by 12 to 20 ps, and clocking the line only in bursts around the measured edges saved 6%, because the 10 ps step and not the switching sets its time, so both were dropped.
 
+One lane run stepping through the four skip states, with the trained state held on for the compared bits, would simulate 340 ns in place of 192 and 220 ns, 17% less, but as one chain 55% longer than the longer of the two runs, and the lane transients already end the spec stage, so it was written but not kept (it was not run to its end).
+
 The changes are a parallel build of the model, the project's rows ordered with the longest runs first, nine signoff runs at a time (so that each planted fault of the lane's configuration gets three), and the deskew code table in two runs side by side.
 
 The run of commit 91f506e, with those changes, took 2387 s. The build and unit tests took about 60 s against 135 s. The faults stage took 403 s against 651 s, with vref_wrong_tap's three blocks runs side by side. The spec stage of the lane's configuration took 1925 s, and in it the processes took 13,983 CPU s, 7.3 cores on average over its length, so the stage is now held by the CPU it needs rather than by the order of its runs. The flow started at 632 s and ended at 1795 s, the cold blocks run started at 650 s, and the last of the six lane transients (lane_skips at fast, 1016 CPU s) ended at 1982 s. About 30 minutes would need about a quarter less CPU in the spec stage, most of it in the lane transients (4970 CPU s) and the four blocks runs.
