@@ -37,9 +37,11 @@ empty HOME (8 cores, 2387 s of wall time in all: the clock block's configuration
 spec beside the lane's 1925 s of spec, then 403 s of faults; `doc/notes/lane-cpu-time.md` gives
 where the time goes). `signoff/clock.toml` gave SIGNOFF PASS, and `signoff/robslip.toml` gave
 SIGNOFF OPEN: 40 of its 41 spec rows met, with slicer_resolution_cold open and listed in
-`signoff/pending`, and every planted fault caught. The only later commit shares the margin's eye
-search with the eight-lane estimate, whose outputs at the three corners are identical to the
-run's.
+`signoff/pending`, and every planted fault caught. A second run, on commit 9a42a05 after the
+margin's eye search was shared with the eight-lane estimate, passed in 2326 s (1867 s of spec and
+416 s of faults for the lane's configuration). That commit also gave slicer_resolution_cold
+out_of_reach records as text, which signoff reported as missing files, so they were taken out
+again and the row stays listed in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|

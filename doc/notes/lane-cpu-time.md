@@ -85,4 +85,4 @@ One lane run stepping through the four skip states, with the trained state held 
 
 The changes are a parallel build of the model, the project's rows ordered with the longest runs first, nine signoff runs at a time (so that each planted fault of the lane's configuration gets three), and the deskew code table in two runs side by side.
 
-The run of commit 91f506e, with those changes, took 2387 s. The build and unit tests took about 60 s against 135 s. The faults stage took 403 s against 651 s, with vref_wrong_tap's three blocks runs side by side. The spec stage of the lane's configuration took 1925 s, and in it the processes took 13,983 CPU s, 7.3 cores on average over its length, so the stage is now held by the CPU it needs rather than by the order of its runs. The flow started at 632 s and ended at 1795 s, the cold blocks run started at 650 s, and the last of the six lane transients (lane_skips at fast, 1016 CPU s) ended at 1982 s. About 30 minutes would need about a quarter less CPU in the spec stage, most of it in the lane transients (4970 CPU s) and the four blocks runs.
+The run of commit 91f506e, with those changes, took 2387 s. The build and unit tests took about 60 s against 135 s. The faults stage took 403 s against 651 s, with vref_wrong_tap's three blocks runs side by side. The spec stage of the lane's configuration took 1925 s, and in it the processes took 13,983 CPU s, 7.3 cores on average over its length, so the stage is now held by the CPU it needs rather than by the order of its runs. The flow started at 632 s and ended at 1795 s, the cold blocks run started at 650 s, and the last of the six lane transients (lane_skips at fast, 1016 CPU s) ended at 1982 s. About 30 minutes would need about a quarter less CPU in the spec stage, most of it in the lane transients (4970 CPU s) and the four blocks runs. A second run, on commit 9a42a05, took 2326 s: 1867 s of spec and 416 s of faults.
