@@ -593,10 +593,13 @@ def blocks(env):
 
     # the margin is taken at the trained point, which a lane that can't align from every offset lacks
     if aligned["offsets_aligned"] == 16:
-        timing_margin(env, parameter_file)
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            energy = pool.submit(energy_estimate, env, parameter_file)
+            timing_margin(env, parameter_file)
+            energy_report(env, energy.result())
     else:
         say(f"the model aligned from {aligned['offsets_aligned']:.0f} of 16 offsets, so the lane is not "
-            "trained and no timing margin is measured")
+            "trained and neither the timing margin nor the energy of eight lanes is measured")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("blocks_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
@@ -864,6 +867,246 @@ def lane(env, parameter_file):
     total_cpu = sum(cpu.values())
     figure("lane_cpu_s", total_cpu)
     figure("cpu_s_per_bit", total_cpu / simulated_bits)
+
+
+# energy, one lane split by block and eight lanes on one clock path
+
+# eight whole words from 12 ns on: the whole PRBS7 period, and whole periods of ck, ck2s and ck4
+ENERGY_FROM = 12e-9
+ENERGY_WINDOW = 128 * UI
+ENERGY_STOP = ENERGY_FROM + ENERGY_WINDOW + 1e-9
+# the split misses only the static code bus of tx_slice
+ENERGY_AGREEMENT = 1e-3
+LANES = 8
+
+SENSES = {
+    "data_driver": ("v.xtx.vsense_data", "v.xtx.vsense_data_q"),
+    "clock_driver": ("v.xtx.vsense_clock", "v.xtx.vsense_clock_q"),
+    "deskew_clk_buf": ("v.xrx.vsense_deskew",),
+    "slicers": ("v.xrx.vsense_slicers",),
+    "dividers": ("v.xrx.vsense_dividers",),
+    "tree": ("v.xrx.vsense_tree",),
+}
+TERMINATIONS = {"data": ("v.xrx.vsense_term_d", "pad_d"), "clock": ("v.xrx.vsense_term_c", "pad_c")}
+SUPPLIES = ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx")
+ENERGY_SAVES = ([f"i({name})" for name in SUPPLIES] +
+                [f"i({source})" for sources in SENSES.values() for source in sources] +
+                [f"i({source})" for source, _ in TERMINATIONS.values()] +
+                [f"v({pad})" for _, pad in TERMINATIONS.values()])
+
+# the spine: a wire on each shared clock from the clock lane past eight lanes at 100 um pitch, and
+# in every lane one clk_buf stage on each wire that drives that lane's own clock pins
+SPINE_LENGTH = 800e-6
+SPINE_STUB = 50e-6
+# met3 0.3 um wide between grounded neighbours 0.4 um away, from the extraction section of the
+# kit's Magic technology file: 12.37 aF/um2 of area, 40.99 aF/um of fringe and 74 aF/um of
+# sidewall on each edge
+WIRE_F_PER_M = (0.3 * 12.37 + 2 * 40.99 + 2 * 74.0) * 1e-18 / 1e-6
+SPINE_WINDOW = (4e-9, 12e-9)
+PIN_WINDOW = (2e-9, 6e-9)
+# each net: period, and the pins a lane hangs on its stage's in-phase and complement outputs
+SPINE_NETS = {
+    "ck": (2 * UI, {"ck": ("strongarm",), "ckb": ("strongarm", "dlatch")}),
+    "ck2s": (4 * UI, {"ck": ("demux12", "demux12")}),
+    "ck4": (8 * UI, {"ck": ("demux12",) * 4}),
+}
+PIN_CELLS = {
+    "strongarm": "xpin_strongarm inp inn ck_strongarm sp sn vdd 0 strongarm\nxpin_sr sp sn sq sqb vdd 0 sr_latch",
+    "dlatch": "xpin_dlatch 0 ck_dlatch lq lqb vdd 0 dlatch",
+    "demux12": "xpin_demux12 0 ck_demux12 dq0 dq1 vdd 0 demux12",
+    "clk_buf": "xpin_clk_buf ck_clk_buf bo bob vdd 0 clk_buf",
+}
+
+
+def window_mean(time, wave, start, stop):
+    """Mean of a wave from start to stop, the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    if time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 10:
+        raise BenchError(f"the run does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    return integral(points, values) / (stop - start)
+
+
+def energy_code(env, parameter_file):
+    """The deskew code that training finds, from the model's lane case (its log apart from the margin's)."""
+    result = subprocess.run([tool("robslip_link"), "--params", str(parameter_file), "--case", "lane",
+                             "--offset", str(FRAMING)], capture_output=True, text=True)
+    (env["dir"] / "energy_model.log").write_text(result.stdout + result.stderr)
+    values = printed_values(result.stdout, ("up", "deskew_code"))
+    if result.returncode != 0 or values.get("up") != 1 or "deskew_code" not in values:
+        raise BenchError("the model's lane case gave no trained code for the energy run")
+    return int(values["deskew_code"])
+
+
+def lane_powers(env, parameter_file, code):
+    """Mean power of each group and supply over the window, in W, from a short lane transient."""
+    stop = ENERGY_STOP
+    bit_count = int(round((stop - START) / UI)) + 4
+    data_levels = [int(bit) for bit in prbs_bits(bit_count)]
+    reference = float(params.read_parameters(parameter_file)["midswing_v"])
+    deck = lane_deck(env, data_levels, code, (), stop, ENERGY_SAVES, "energy.dat", reference)
+    _, cpu = run_ngspice(env, "energy", deck)
+    data = run_in_columns(read_columns(env["dir"] / "energy.dat", len(ENERGY_SAVES) + 1))
+    time = data[:, 0]
+    column = {saved: data[:, index + 1] for index, saved in enumerate(ENERGY_SAVES)}
+    start, end = ENERGY_FROM, ENERGY_FROM + ENERGY_WINDOW
+
+    def mean(name):
+        return window_mean(time, column[name], start, end)
+
+    vdd, vddq = env["vdd"], env["vddq"]
+    supplies = {name: -(vddq if "vddq" in name else vdd) * mean(f"i({name})") for name in SUPPLIES}
+    groups = {}
+    for group, sources in SENSES.items():
+        groups[group] = sum((vddq if source.endswith("_q") else vdd) * mean(f"i({source})") for source in sources)
+    groups["vref_div"] = supplies["vddq_rx"]
+    groups["clk_rx"] = supplies["vdd_rx"] - sum(groups[name] for name in ("deskew_clk_buf", "slicers", "dividers", "tree"))
+    terminations = {name: window_mean(time, column[f"v({pad})"] * column[f"i({source})"], start, end)
+                    for name, (source, pad) in TERMINATIONS.items()}
+    if min(groups.values()) <= 0 or min(terminations.values()) <= 0:
+        raise BenchError("a group of the energy split draws no power: " +
+                         ", ".join(f"{name} {value * 1e3:.4g} mW" for name, value in {**groups, **terminations}.items()))
+    return {"groups": groups, "supplies": supplies, "terminations": terminations, "cpu": cpu, "code": code}
+
+
+def clock_pins(env):
+    """Switched capacitance of each clock pin, the charge it takes over whole periods of a 1 GHz clock."""
+    lines = [f"robslip clock pins at {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "vdd vdd 0 {vdd}", "vinp inp 0 {vddq/4+0.02}", "vinn inn 0 {vddq/4}",
+             f"vclock ck 0 pulse(0 {{vdd}} 1n {SOURCE_EDGE:.3g} {SOURCE_EDGE:.3g} {UI - SOURCE_EDGE:.4g} {2 * UI:.4g})"]
+    for cell, instance in PIN_CELLS.items():
+        lines += [f"vpin_{cell} ck ck_{cell} 0", instance]
+    saves = " ".join(f"i(vpin_{cell})" for cell in PIN_CELLS)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"save {saves}",
+              f"tran 5p {PIN_WINDOW[1] + 0.1e-9:.4g}", f"wrdata clock_pins.dat {saves}", "quit", ".endc", ".end"]
+    _, cpu = run_ngspice(env, "clock_pins", "\n".join(lines) + "\n")
+    data = read_columns(env["dir"] / "clock_pins.dat", len(PIN_CELLS) + 1)
+    pins = {cell: switched_capacitance(data[:, 0], data[:, index + 1], PIN_WINDOW, 2 * UI, env["vdd"])
+            for index, cell in enumerate(PIN_CELLS)}
+    return pins, cpu
+
+
+def switched_capacitance(time, current, window, period, vdd):
+    """Charge that a clock pin takes on each edge over whole periods of the window, over vdd."""
+    periods = (window[1] - window[0]) / period
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise BenchError(f"the window holds {periods:.3g} clock periods, not a whole number")
+    charge = window_mean(time, np.abs(current), *window) * (window[1] - window[0])
+    return charge / (2 * round(periods) * vdd)
+
+
+def spine_loads(pins):
+    """Per spine net: the wire with its eight stage inputs, and each lane's load on each output."""
+    stub = SPINE_STUB * WIRE_F_PER_M
+    loads = {}
+    for net, (_, outputs) in SPINE_NETS.items():
+        lane = {output: stub + sum(pins[cell] for cell in cells) for output, cells in outputs.items()}
+        loads[net] = {"wire": SPINE_LENGTH * WIRE_F_PER_M, "inputs": LANES * pins["clk_buf"], "lane": lane}
+    return loads
+
+
+def spine_power(env, loads):
+    """Power of the spine's stages and wires, each net from a clk_buf stage of its own, in W."""
+    lines = [f"robslip clock spine at {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    for net, (period, _) in SPINE_NETS.items():
+        load = loads[net]
+        lines += [f"vspine_{net} vdd_{net} 0 {{vdd}}",
+                  f"vsource_{net} source_{net} 0 pulse(0 {{vdd}} 1n {SOURCE_EDGE:.3g} {SOURCE_EDGE:.3g} "
+                  f"{period / 2 - SOURCE_EDGE:.4g} {period:.4g})",
+                  f"xroot_{net} source_{net} spine_{net} root_{net}_b vdd_{net} 0 clk_buf",
+                  f"cwire_{net} spine_{net} 0 {load['wire']:.4g}"]
+        for lane in range(LANES):
+            lines.append(f"xlane{lane}_{net} spine_{net} lane{lane}_{net} lane{lane}_{net}_b vdd_{net} 0 clk_buf")
+            for output, farads in load["lane"].items():
+                node = f"lane{lane}_{net}" + ("_b" if output == "ckb" else "")
+                lines.append(f"cload{lane}_{net}_{output} {node} 0 {farads:.4g}")
+    saves = " ".join(f"i(vspine_{net})" for net in SPINE_NETS)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "option klu", f"save {saves}",
+              f"tran 10p {SPINE_WINDOW[1] + 0.1e-9:.4g}", f"wrdata clock_spine.dat {saves}", "quit", ".endc", ".end"]
+    _, cpu = run_ngspice(env, "clock_spine", "\n".join(lines) + "\n")
+    data = read_columns(env["dir"] / "clock_spine.dat", len(SPINE_NETS) + 1)
+    power = {net: -env["vdd"] * window_mean(data[:, 0], data[:, index + 1], *SPINE_WINDOW)
+             for index, net in enumerate(SPINE_NETS)}
+    return power, cpu
+
+
+def energy_estimate(env, parameter_file):
+    """The lane's power split by block, and eight lanes on one clock path with the spine; returns the
+    lines and figures to print, so that a run beside the margin does not mix its output."""
+    code = energy_code(env, parameter_file)
+    lane_run = lane_powers(env, parameter_file, code)
+    pins, pin_cpu = clock_pins(env)
+    loads = spine_loads(pins)
+    spine, spine_cpu = spine_power(env, loads)
+    return {**lane_run, "pins": pins, "loads": loads, "spine": spine, "spine_cpu": spine_cpu + pin_cpu}
+
+
+SHARED_GROUPS = ("clock_driver", "clk_rx", "deskew_clk_buf", "dividers", "vref_div")
+LANE_GROUPS = ("data_driver", "slicers", "tree")
+
+
+def eight_lane_power(groups, spine):
+    """The shared groups once, each lane's groups eight times, and the spine; every group is needed."""
+    missing = sorted(set(SHARED_GROUPS + LANE_GROUPS) - set(groups))
+    extra = sorted(set(groups) - set(SHARED_GROUPS + LANE_GROUPS))
+    if missing or extra:
+        raise BenchError("the energy split's groups do not match the eight-lane count: "
+                         + ", ".join(missing + extra))
+    shared = sum(groups[name] for name in SHARED_GROUPS)
+    lane = sum(groups[name] for name in LANE_GROUPS)
+    return shared, lane, shared + LANES * lane + spine
+
+
+def energy_report(env, estimate):
+    groups, supplies, terminations = estimate["groups"], estimate["supplies"], estimate["terminations"]
+    say(f"energy run: PRBS7 through the lane at deskew code {estimate['code']}, the driver's default code "
+        f"and no skip, averaged over {ENERGY_WINDOW / UI:.0f} UI from {ENERGY_FROM * 1e9:.0f} ns")
+    say("clk_rx is what vdd_rx gives beyond the other receive groups, and holds code_latch, whose code "
+        "and word_clk are static in the run; each driver's vddq power holds what its swing leaves in the "
+        "trace and the termination")
+    for name, value in groups.items():
+        figure(f"power_{name}_mw", value * 1e3)
+    for name, value in terminations.items():
+        figure(f"power_{name}_termination_mw", value * 1e3)
+
+    split = sum(groups.values())
+    total = sum(supplies.values())
+    figure("energy_one_lane_pj_per_bit", split * UI * 1e12)
+    figure("energy_one_lane_supplies_pj_per_bit", total * UI * 1e12)
+    if abs(split - total) > ENERGY_AGREEMENT * total:
+        raise BenchError(f"the energy split gives {split * 1e3:.4f} mW against {total * 1e3:.4f} mW from the supplies")
+
+    pins, loads, spine = estimate["pins"], estimate["loads"], estimate["spine"]
+    say("clock pins, switched capacitance from the kit's devices over whole periods at 1 GHz:")
+    for cell, farads in pins.items():
+        figure(f"clock_pin_{cell}_ff", farads * 1e15)
+    say(f"spine wire of met3, an estimate, {SPINE_LENGTH * 1e6:.0f} um a net and {SPINE_STUB * 1e6:.0f} um "
+        "to each lane's pins:")
+    figure("spine_wire_ff_per_um", WIRE_F_PER_M * 1e9)
+    switched = 0.0
+    for net, load in loads.items():
+        lane = sum(load["lane"].values())
+        net_total = load["wire"] + load["inputs"] + LANES * lane
+        switched += net_total
+        say(f"spine {net}: wire {load['wire'] * 1e15:.0f} fF and eight stage inputs {load['inputs'] * 1e15:.0f} fF, "
+            "each stage driving " + " and ".join(f"{farads * 1e15:.1f} fF on {output}"
+                                                 for output, farads in load["lane"].items()) +
+            f", {spine[net] * 1e3:.3f} mW")
+        figure(f"spine_load_{net}_ff", net_total * 1e15)
+    figure("spine_load_pf", switched * 1e12)
+    figure("power_spine_mw", sum(spine.values()) * 1e3)
+
+    shared, lane, eight = eight_lane_power(groups, sum(spine.values()))
+    say(f"eight lanes: the clock path and vref_div once ({shared * 1e3:.3f} mW), each lane's driver, "
+        f"slicers and tree eight times ({lane * 1e3:.3f} mW each) and the spine; the spine's own first "
+        "stages stand beside the single lane's clock drivers, which are still counted, so the estimate errs high")
+    figure("power_eight_lanes_mw", eight * 1e3)
+    figure("energy_eight_lanes_pj_per_bit", eight * UI / LANES * 1e12)
+    figure("energy_cpu_s", estimate["cpu"])
+    figure("energy_spine_cpu_s", estimate["spine_cpu"])
 
 
 def main():

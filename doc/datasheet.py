@@ -219,25 +219,61 @@ def lanes(run):
     return table(["Figure, model estimate", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
 
 
+# groups of the energy split: label, figure, and how many of each eight lanes take
+ENERGY_GROUPS = (
+    ("Data driver and its pre-driver, vdd and vddq", "power_data_driver_mw", 8),
+    ("Clock driver and its pre-driver, vdd and vddq", "power_clock_driver_mw", 1),
+    ("clk_rx with code_latch", "power_clk_rx_mw", 1),
+    ("deskew_line and clk_buf at the trained code", "power_deskew_clk_buf_mw", 1),
+    ("div2, skip_sel, the ck2s buffer and the ck4 divider", "power_dividers_mw", 1),
+    ("vref_div", "power_vref_div_mw", 1),
+    ("Two slicers, their SR latches and the even retiming latch", "power_slicers_mw", 8),
+    ("Tree, six demux12", "power_tree_mw", 8),
+)
+SPINE_NETS = ("ck", "ck2s", "ck4")
+PIN_CELLS = ("strongarm", "dlatch", "demux12", "clk_buf")
+
+
 def energy(run):
     corner = "typical"
     rate_gbps = 1 / UI_NS
-    tx = run.one("lane", corner, "power_vdd_tx_mw") + run.one("lane", corner, "power_vddq_tx_mw")
-    rx = run.one("lane", corner, "power_vdd_rx_mw") + run.one("lane", corner, "power_vddq_rx_mw")
-    clk_rx = run.one("clk_rx_duty", corner, "power_mw")
-    line = run.log_value("blocks", corner, "deskew_codes_60.log", "power_mid_uw") / 1000
-    rest = rx - clk_rx - line
+    rows = []
+    for label, name, lanes in ENERGY_GROUPS:
+        power = run.one("blocks", corner, name)
+        if name == "power_data_driver_mw":
+            label += f" ({run.one('blocks', corner, 'power_data_termination_mw'):.2f} mW of it in the termination)"
+        elif name == "power_clock_driver_mw":
+            label += f" ({run.one('blocks', corner, 'power_clock_termination_mw'):.2f} mW of it in the termination)"
+        rows.append([label, f"{power:.2f} mW", f"{power / rate_gbps:.2f} pJ", "each lane" if lanes > 1 else "once"])
+    split = run.one("blocks", corner, "energy_one_lane_pj_per_bit")
+    supplies = run.one("blocks", corner, "energy_one_lane_supplies_pj_per_bit")
+    rows.append(["Total of the split", f"{split * rate_gbps:.2f} mW", f"{split:.2f} pJ", ""])
+    rows.append(["Total from the supplies", f"{supplies * rate_gbps:.2f} mW", f"{supplies:.2f} pJ", ""])
+    return table(["Block", "Power", "Energy per bit, one lane", "In eight lanes"], rows, (52, 14, 16, 18))
+
+
+def lanes_energy(run):
+    corner = "typical"
     rows = [
-        ["Data and clock drivers with their pre-drivers, vdd and vddq of the sending die",
-         f"{tx:.2f} mW", f"{tx / rate_gbps:.2f} pJ", "lane"],
-        ["clk_rx, clocked through the package", f"{clk_rx:.2f} mW", f"{clk_rx / rate_gbps:.2f} pJ",
-         "clk_rx_duty, code 64"],
-        ["deskew_line, clock running", f"{line:.2f} mW", f"{line / rate_gbps:.2f} pJ", "blocks, deskew_codes at code 64"],
-        ["clk_buf, slicers, vref divider, div2, skip_sel, code_latch and the tree (rest of the receiving die)",
-         f"{rest:.2f} mW", f"{rest / rate_gbps:.2f} pJ", "lane less the two rows above"],
-        ["Total", f"{tx + rx:.2f} mW", f"{(tx + rx) / rate_gbps:.2f} pJ", "lane"],
+        ["Clock spine, power", f"{run.one('blocks', corner, 'power_spine_mw'):.2f} mW"],
+        ["Eight lanes with the spine, power", f"{run.one('blocks', corner, 'power_eight_lanes_mw'):.1f} mW"],
+        ["Eight lanes, energy per bit at 16 Gb/s",
+         f"{run.one('blocks', corner, 'energy_eight_lanes_pj_per_bit'):.2f} pJ"],
     ]
-    return table(["Block", "Power", "Energy per bit", "Run"], rows, (52, 14, 14, 20))
+    return table(["Figure, estimate from schematic power at typical", "Value"], rows, (64, 36))
+
+
+def spine_terms(run):
+    corner = "typical"
+    nets = ", ".join(f"{run.one('blocks', corner, f'spine_load_{net}_ff') / 1000:.2f} pF on {net}"
+                     for net in SPINE_NETS)
+    pins = ", ".join(f"{cell} {run.one('blocks', corner, f'clock_pin_{cell}_ff'):.1f} fF" for cell in PIN_CELLS)
+    return {
+        "spine_load": f"{run.one('blocks', corner, 'spine_load_pf'):.2f}",
+        "spine_nets": nets,
+        "pins": pins,
+        "wire": f"{run.one('blocks', corner, 'spine_wire_ff_per_um'):.3f}",
+    }
 
 
 def main():
@@ -268,6 +304,9 @@ def main():
             "margin": margin(run),
             "allowed": allowed_change(run),
             "energy": energy(run),
+            "lanes_energy": lanes_energy(run),
+            "lane_energy": f"{run.one('lane', 'typical', 'energy_pj_per_bit'):.2f}",
+            **spine_terms(run),
             "bits": ", ".join(f"{int(run.one('lane', c, 'prbs_bits'))}" for c in CORNERS),
             "latency": ", ".join(f"{run.one('lane', c, 'latency_ns'):.2f}" for c in CORNERS),
             "align": ", ".join(f"{v:.0f}" for v in align),
