@@ -879,20 +879,99 @@ ENERGY_STOP = ENERGY_FROM + ENERGY_WINDOW + 1e-9
 ENERGY_AGREEMENT = 1e-3
 LANES = 8
 
-SENSES = {
-    "data_driver": ("v.xtx.vsense_data", "v.xtx.vsense_data_q"),
-    "clock_driver": ("v.xtx.vsense_clock", "v.xtx.vsense_clock_q"),
-    "deskew_clk_buf": ("v.xrx.vsense_deskew",),
-    "slicers": ("v.xrx.vsense_slicers",),
-    "dividers": ("v.xrx.vsense_dividers",),
-    "tree": ("v.xrx.vsense_tree",),
+# every instance of the two slices by energy group; the energy deck takes copies of the slices with
+# each group's supply behind a zero-volt source, so that no other deck sees a changed netlist. The
+# terminations' gates are on their line's driver group, and draw nothing.
+ENERGY_GROUPS = {
+    "tx_slice": {"xdata": "data_driver", "xclock": "clock_driver"},
+    "rx_slice": {
+        "xterm_d": "data_driver", "xterm_c": "clock_driver", "xvref": "vref_div", "xclkrx": "clk_rx",
+        "xcode": "deskew_clk_buf", "xdeskew": "deskew_clk_buf", "xclkbuf": "deskew_clk_buf",
+        "xsa_even": "slicers", "xsr_even": "slicers", "xrt_even": "slicers", "xsa_odd": "slicers",
+        "xsr_odd": "slicers",
+        "xdiv2": "dividers", "xskip": "dividers", "xck2buf": "dividers", "xdiv4": "dividers",
+        "xdm_even": "tree", "xdm_odd": "tree", "xdm_ea": "tree", "xdm_oa": "tree", "xdm_eb": "tree",
+        "xdm_ob": "tree",
+    },
 }
-TERMINATIONS = {"data": ("v.xrx.vsense_term_d", "pad_d"), "clock": ("v.xrx.vsense_term_c", "pad_c")}
+SLICE_INSTANCES = {"tx_slice": "xtx", "rx_slice": "xrx"}
+# termination's ground, sensed for the power that each line leaves in it
+TERMINATIONS = {"xterm_d": ("data", "pad_d"), "xterm_c": ("clock", "pad_c")}
 SUPPLIES = ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx")
-ENERGY_SAVES = ([f"i({name})" for name in SUPPLIES] +
-                [f"i({source})" for sources in SENSES.values() for source in sources] +
-                [f"i({source})" for source, _ in TERMINATIONS.values()] +
-                [f"v({pad})" for _, pad in TERMINATIONS.values()])
+
+
+def split_slice(cell, text):
+    """The text of a slice with each energy group's vdd and vddq behind a zero-volt source, and the
+    sources as (vector name, group, rail)."""
+    text = re.sub(r"\n\+", " ", text)
+    groups = ENERGY_GROUPS[cell]
+    lines = text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I))
+        last = next(index for index, line in enumerate(lines) if index > first and re.match(r"\.ends\b", line, re.I))
+    except StopIteration:
+        raise BenchError(f"no subcircuit {cell} to split") from None
+
+    found, sources, unplaced = set(), {}, []
+    for index in range(first + 1, last):
+        tokens = lines[index].split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        name = tokens[0].lower()
+        rails = [node for node in tokens[1:] if node in ("vdd", "vddq")]
+        if not name.startswith("x"):
+            if rails:
+                unplaced.append(name)
+            continue
+        if name not in groups:
+            unplaced.append(name)
+            continue
+        found.add(name)
+        group = groups[name]
+        nodes = []
+        for node in tokens[1:-1]:
+            if node in ("vdd", "vddq"):
+                sources[(group, node)] = f"vsense_{group}_{node}"
+                node = f"{node}_{group}"
+            elif node == "vss" and name in TERMINATIONS:
+                node = f"vss_term_{TERMINATIONS[name][0]}"
+            nodes.append(node)
+        lines[index] = " ".join([tokens[0], *nodes, tokens[-1]])
+    missing = sorted(set(groups) - found)
+    if unplaced or missing:
+        raise BenchError(f"the energy split does not match {cell}: "
+                         + ", ".join([f"{name} is in no group" for name in unplaced] +
+                                     [f"{name} is missing" for name in missing]))
+
+    added = ["* energy split"]
+    added += [f"{source} {rail} {rail}_{group} 0" for (group, rail), source in sources.items()]
+    added += [f"vsense_term_{line} vss_term_{line} vss 0" for name, (line, _) in TERMINATIONS.items()
+              if name in groups]
+    instance = SLICE_INSTANCES[cell]
+    vectors = [(f"v.{instance}.{source}", group, rail) for (group, rail), source in sources.items()]
+    return "\n".join(lines[:last] + added + lines[last:]) + "\n", vectors
+
+
+def energy_deck(env, data_levels, code, stop, reference):
+    """The lane deck on split copies of the slices; returns the deck and the saved vectors."""
+    vectors = []
+    copies = {}
+    for cell in ENERGY_GROUPS:
+        text, cell_vectors = split_slice(cell, (ROOT / "spice" / f"{cell}.sp").read_text())
+        copies[cell] = env["dir"] / f"energy_{cell}.sp"
+        copies[cell].write_text(text)
+        vectors += cell_vectors
+    saves = ([f"i({name})" for name in SUPPLIES] + [f"i({vector})" for vector, _, _ in vectors] +
+             [f"i(v.xrx.vsense_term_{line})" for line, _ in TERMINATIONS.values()] +
+             [f"v({pad})" for _, pad in TERMINATIONS.values()])
+    deck = lane_deck(env, data_levels, code, (), stop, saves, "energy.dat", reference)
+    for cell, path in copies.items():
+        original = f".include {ROOT / 'spice' / (cell + '.sp')}\n"
+        if deck.count(original) != 1:
+            raise BenchError(f"the lane deck does not include spice/{cell}.sp once")
+        deck = deck.replace(original, f".include {path}\n")
+    return deck, saves, vectors
+
 
 # the spine: a wire on each shared clock from the clock lane past eight lanes at 100 um pitch, and
 # in every lane one clk_buf stage on each wire that drives that lane's own clock pins
@@ -945,25 +1024,23 @@ def lane_powers(env, parameter_file, code):
     bit_count = int(round((stop - START) / UI)) + 4
     data_levels = [int(bit) for bit in prbs_bits(bit_count)]
     reference = float(params.read_parameters(parameter_file)["midswing_v"])
-    deck = lane_deck(env, data_levels, code, (), stop, ENERGY_SAVES, "energy.dat", reference)
+    deck, saves, vectors = energy_deck(env, data_levels, code, stop, reference)
     _, cpu = run_ngspice(env, "energy", deck)
-    data = run_in_columns(read_columns(env["dir"] / "energy.dat", len(ENERGY_SAVES) + 1))
+    data = run_in_columns(read_columns(env["dir"] / "energy.dat", len(saves) + 1))
     time = data[:, 0]
-    column = {saved: data[:, index + 1] for index, saved in enumerate(ENERGY_SAVES)}
+    column = {saved: data[:, index + 1] for index, saved in enumerate(saves)}
     start, end = ENERGY_FROM, ENERGY_FROM + ENERGY_WINDOW
 
     def mean(name):
         return window_mean(time, column[name], start, end)
 
-    vdd, vddq = env["vdd"], env["vddq"]
-    supplies = {name: -(vddq if "vddq" in name else vdd) * mean(f"i({name})") for name in SUPPLIES}
+    rail = {"vdd": env["vdd"], "vddq": env["vddq"]}
+    supplies = {name: -rail[name.split("_")[0]] * mean(f"i({name})") for name in SUPPLIES}
     groups = {}
-    for group, sources in SENSES.items():
-        groups[group] = sum((vddq if source.endswith("_q") else vdd) * mean(f"i({source})") for source in sources)
-    groups["vref_div"] = supplies["vddq_rx"]
-    groups["clk_rx"] = supplies["vdd_rx"] - sum(groups[name] for name in ("deskew_clk_buf", "slicers", "dividers", "tree"))
-    terminations = {name: window_mean(time, column[f"v({pad})"] * column[f"i({source})"], start, end)
-                    for name, (source, pad) in TERMINATIONS.items()}
+    for vector, group, supply in vectors:
+        groups[group] = groups.get(group, 0.0) + rail[supply] * mean(f"i({vector})")
+    terminations = {line: window_mean(time, column[f"v({pad})"] * column[f"i(v.xrx.vsense_term_{line})"], start, end)
+                    for line, pad in TERMINATIONS.values()}
     if min(groups.values()) <= 0 or min(terminations.values()) <= 0:
         raise BenchError("a group of the energy split draws no power: " +
                          ", ".join(f"{name} {value * 1e3:.4g} mW" for name, value in {**groups, **terminations}.items()))
@@ -1064,9 +1141,8 @@ def energy_report(env, estimate):
     groups, supplies, terminations = estimate["groups"], estimate["supplies"], estimate["terminations"]
     say(f"energy run: PRBS7 through the lane at deskew code {estimate['code']}, the driver's default code "
         f"and no skip, averaged over {ENERGY_WINDOW / UI:.0f} UI from {ENERGY_FROM * 1e9:.0f} ns")
-    say("clk_rx is what vdd_rx gives beyond the other receive groups, and holds code_latch, whose code "
-        "and word_clk are static in the run; each driver's vddq power holds what its swing leaves in the "
-        "trace and the termination")
+    say("deskew_clk_buf holds code_latch, whose code and word_clk are static in the run; each driver's vddq "
+        "power holds what its swing leaves in the trace and the termination")
     for name, value in groups.items():
         figure(f"power_{name}_mw", value * 1e3)
     for name, value in terminations.items():

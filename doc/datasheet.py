@@ -223,8 +223,8 @@ def lanes(run):
 ENERGY_GROUPS = (
     ("Data driver and its pre-driver, vdd and vddq", "power_data_driver_mw", 8),
     ("Clock driver and its pre-driver, vdd and vddq", "power_clock_driver_mw", 1),
-    ("clk_rx with code_latch", "power_clk_rx_mw", 1),
-    ("deskew_line and clk_buf at the trained code", "power_deskew_clk_buf_mw", 1),
+    ("clk_rx", "power_clk_rx_mw", 1),
+    ("deskew_line, code_latch and clk_buf at the trained code", "power_deskew_clk_buf_mw", 1),
     ("div2, skip_sel, the ck2s buffer and the ck4 divider", "power_dividers_mw", 1),
     ("vref_div", "power_vref_div_mw", 1),
     ("Two slicers, their SR latches and the even retiming latch", "power_slicers_mw", 8),

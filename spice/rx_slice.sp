@@ -5,49 +5,40 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq vdd vss
 
 * termination and threshold
-xterm_d pad_d vdd vss_term_d rx_term
-xterm_c pad_c vdd vss_term_c rx_term
+xterm_d pad_d vdd vss rx_term
+xterm_c pad_c vdd vss rx_term
 xvref vddq vref vss vref_div
-
-* supply sense for the energy split
-* clk_rx and code_latch stay on vdd itself and draw what the sources below do not
-vsense_term_d vss_term_d vss 0
-vsense_term_c vss_term_c vss 0
-vsense_deskew vdd vdd_deskew 0
-vsense_slicers vdd vdd_slicers 0
-vsense_dividers vdd vdd_dividers 0
-vsense_tree vdd vdd_tree 0
 
 * forwarded clock path
 xclkrx pad_c ckr vdd vss clk_rx
 xcode word_clk din0 din1 din2 din3 din4 din5 din6 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss code_latch
-xdeskew ckr ckd dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd_deskew vss deskew_line
-xclkbuf ckd ck ckb vdd_deskew vss clk_buf
+xdeskew ckr ckd dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss deskew_line
+xclkbuf ckd ck ckb vdd vss clk_buf
 
 * even slicer decides at the rising edge of ck, odd at the falling edge
-xsa_even pad_d vref ckb sep sen vdd_slicers vss strongarm
-xsr_even sep sen even_l even_lb vdd_slicers vss sr_latch
-xrt_even even_l ckb even evenb vdd_slicers vss dlatch
-xsa_odd pad_d vref ck sop son vdd_slicers vss strongarm
-xsr_odd sop son odd oddb vdd_slicers vss sr_latch
+xsa_even pad_d vref ckb sep sen vdd vss strongarm
+xsr_even sep sen even_l even_lb vdd vss sr_latch
+xrt_even even_l ckb even evenb vdd vss dlatch
+xsa_odd pad_d vref ck sop son vdd vss strongarm
+xsr_odd sop son odd oddb vdd vss sr_latch
 
 * divided and skipped clocks
-xdiv2 ck ckb ck2 ck2b vdd_dividers vss div2
-xskip ck2 ck2b skp ck2s vdd_dividers vss skip_sel
+xdiv2 ck ckb ck2 ck2b vdd vss div2
+xskip ck2 ck2b skp ck2s vdd vss skip_sel
 * ck2s drives the first stage directly, so its edges sit mid-way in the 1 Gb/s streams at slow.
 * the buffer gives the ck4 divider both phases of ck2s, so that it toggles on the falling edge.
-xck2buf ck2s ck2p ck2n vdd_dividers vss clk_buf
-xdiv4 ck2n ck2p ck4 ck4b vdd_dividers vss div2
+xck2buf ck2s ck2p ck2n vdd vss clk_buf
+xdiv4 ck2n ck2p ck4 ck4b vdd vss div2
 
 * first stage at 500 MHz
-xdm_even even ck2s ea eb vdd_tree vss demux12
-xdm_odd odd ck2s oa ob vdd_tree vss demux12
+xdm_even even ck2s ea eb vdd vss demux12
+xdm_odd odd ck2s oa ob vdd vss demux12
 
 * second stage at 250 MHz, outputs in serial order
-xdm_ea ea ck4 q0 q4 vdd_tree vss demux12
-xdm_oa oa ck4 q1 q5 vdd_tree vss demux12
-xdm_eb eb ck4 q2 q6 vdd_tree vss demux12
-xdm_ob ob ck4 q3 q7 vdd_tree vss demux12
+xdm_ea ea ck4 q0 q4 vdd vss demux12
+xdm_oa oa ck4 q1 q5 vdd vss demux12
+xdm_eb eb ck4 q2 q6 vdd vss demux12
+xdm_ob ob ck4 q3 q7 vdd vss demux12
 
 * wire estimates between blocks
 cw_pad_d pad_d vss 15f

@@ -2,14 +2,8 @@
 
 .subckt tx_slice din ckin en0 en1 en2 en3 en4 en5 en6 en7 pad_d pad_c vddq vdd vss
 
-xdata din en0 en1 en2 en3 en4 en5 en6 en7 pad_d vddq_data vdd_data vss tx_driver
-xclock ckin en0 en1 en2 en3 en4 en5 en6 en7 pad_c vddq_clock vdd_clock vss tx_driver
-
-* supply sense for the energy split
-vsense_data_q vddq vddq_data 0
-vsense_data vdd vdd_data 0
-vsense_clock_q vddq vddq_clock 0
-vsense_clock vdd vdd_clock 0
+xdata din en0 en1 en2 en3 en4 en5 en6 en7 pad_d vddq vdd vss tx_driver
+xclock ckin en0 en1 en2 en3 en4 en5 en6 en7 pad_c vddq vdd vss tx_driver
 
 * code bus runs to both drivers, about 60 um each
 cw_en0 en0 vss 6f

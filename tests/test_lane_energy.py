@@ -97,3 +97,37 @@ def test_energy_report_per_bit_at_one_and_eight_lanes(capsys):
 def test_energy_report_fails_when_the_split_misses_the_supplies(capsys):
     with pytest.raises(lane.BenchError):
         lane.energy_report({}, estimate(sum(GROUPS.values()) * 1.01))
+
+
+def slice_text(cell):
+    return (lane.ROOT / "spice" / f"{cell}.sp").read_text()
+
+
+def test_split_slices_put_every_supply_behind_a_source():
+    groups = set()
+    for cell in lane.ENERGY_GROUPS:
+        text, vectors = lane.split_slice(cell, slice_text(cell))
+        body = text[text.index(f".subckt {cell}"):]
+        body = body[body.index("\n"):]
+        instances = [line.split() for line in body.splitlines() if line.startswith("x")]
+        assert instances and all("vdd" not in nodes and "vddq" not in nodes for nodes in instances)
+        for vector, group, rail in vectors:
+            name = vector.split(".")[-1]
+            assert f"{name} {rail} {rail}_{group} 0" in text
+            groups.add(group)
+    assert groups == set(lane.SHARED_GROUPS + lane.LANE_GROUPS)
+    rx_text, _ = lane.split_slice("rx_slice", slice_text("rx_slice"))
+    assert "xterm_d pad_d vdd_data_driver vss_term_data rx_term" in rx_text
+    assert "vsense_term_clock vss_term_clock vss 0" in rx_text
+
+
+def test_split_slice_fails_on_a_block_in_no_group_or_a_missing_one():
+    text = slice_text("rx_slice")
+    with pytest.raises(lane.BenchError, match="xextra is in no group"):
+        lane.split_slice("rx_slice", text.replace(".ends rx_slice", "xextra ck q vdd vss clk_buf\n.ends rx_slice"))
+    with pytest.raises(lane.BenchError, match="cextra is in no group"):
+        lane.split_slice("rx_slice", text.replace(".ends rx_slice", "cextra vdd vss 1p\n.ends rx_slice"))
+    with pytest.raises(lane.BenchError, match="xdm_ob is missing"):
+        lane.split_slice("rx_slice", text.replace("xdm_ob ob ck4 q3 q7 vdd vss demux12\n", ""))
+    with pytest.raises(lane.BenchError):
+        lane.split_slice("rx_slice", "* nothing here\n")

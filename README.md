@@ -12,8 +12,9 @@ checks PRBS7. A bit-by-bit C++ model in `model/` runs two dies, each around its 
 of the logic, with every parameter taken from block simulations at the corner being run, and the
 transistor lane then applies the codes that the logic found on the model. The model also
 estimates eight data lanes on the one forwarded clock from the single lane's block parameters
-(`robslip_lanes`, with drawn skews, offsets and the neighbours' crosstalk). The datasheet is
-`doc/datasheet.rst`.
+(`robslip_lanes`, with drawn skews, offsets and the neighbours' crosstalk), and the blocks bench
+estimates their energy from the transistor lane's power split by block, with the clock path
+counted once and a clock spine added. The datasheet is `doc/datasheet.rst`.
 
 ```
  TX die                     package (coupled pair)                 RX die
@@ -238,7 +239,7 @@ nothing beside it runs every check with the lock comparison given as N/A.
 | Bench | File | Figures |
 |---|---|---|
 | lane | benches/lane.py lane | the model's training at this corner on the committed parameter file (`tests/cases/params_<corner>.txt`, held to the fresh measurement by the blocks bench's params_change and params_level_change), then the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
-| blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
+| blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin), and beside them a lane transient of 128 UI at that code whose power is split by block on copies of rx_slice and tx_slice with each group's supply behind a zero-volt source (power_*_mw, energy_one_lane_pj_per_bit), the clock pins' switched capacitance, a clock spine of clk_buf stages and the energy of eight lanes on one clock path (energy_eight_lanes_pj_per_bit); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
 | code_latch | benches/code_latch.sp | spread_ps, the spread of the code bits at the deskew line across the 63/64 carry with bit 6 300 ps ahead of and behind the others at the inputs, and setup_margin_ps |
