@@ -244,7 +244,9 @@ def energy(run):
             label += f" ({run.one('blocks', corner, 'power_data_termination_mw'):.2f} mW of it in the termination)"
         elif name == "power_clock_driver_mw":
             label += f" ({run.one('blocks', corner, 'power_clock_termination_mw'):.2f} mW of it in the termination)"
-        rows.append([label, f"{power:.2f} mW", f"{power / rate_gbps:.2f} pJ", "each lane" if lanes > 1 else "once"])
+        places = 2 if power >= 0.1 else 4
+        rows.append([label, f"{power:.{places}f} mW", f"{power / rate_gbps:.{places}f} pJ",
+                     "each lane" if lanes > 1 else "once"])
     split = run.one("blocks", corner, "energy_one_lane_pj_per_bit")
     supplies = run.one("blocks", corner, "energy_one_lane_supplies_pj_per_bit")
     rows.append(["Total of the split", f"{split * rate_gbps:.2f} mW", f"{split:.2f} pJ", ""])

@@ -57,6 +57,7 @@ again and the row stays listed in `signoff/pending`.
 | Energy per bit, every supply (lane) | 7.17 pJ | 6.28 pJ | 8.21 pJ | at most 14 pJ at typical | schematic, clock extracted |
 | Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.477 UI | at least 0.3 UI (stretch) | model |
 | Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.495 UI | 0.441 UI | 0.445 UI |  | model |
+| Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks; signoff sim at typical on commit 8b409d5, not yet in a CI run) | 3.06 pJ | | |  | schematic power, clock extracted, estimated spine wire |
 | Random jitter of the clock path at the trained code (blocks) | 1.03 ps rms | 1.49 ps rms | 0.74 ps rms |  | schematic |
 | vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 28 mV |  | model |
 | Slicer resolution (blocks) | 1.5 mV | 3.4 mV | 1.8 mV | at most 5 mV (project row slicer_resolution) | schematic |
