@@ -592,11 +592,15 @@ def blocks(env):
     aligned = align_offsets(env, parameter_file)
 
     # the margin is taken at the trained point, which a lane that can't align from every offset lacks
-    if aligned["offsets_aligned"] == 16:
+    # energy is held at typical alone, so the energy run is left out elsewhere to keep CI's CPU down
+    if aligned["offsets_aligned"] == 16 and env["SIGNOFF_CORNER"] == "typical":
         with concurrent.futures.ThreadPoolExecutor(1) as pool:
             energy = pool.submit(energy_estimate, env, parameter_file)
             timing_margin(env, parameter_file)
             energy_report(env, energy.result())
+    elif aligned["offsets_aligned"] == 16:
+        say(f"the energy of eight lanes is estimated at typical alone, not at {env['SIGNOFF_CORNER']}")
+        timing_margin(env, parameter_file)
     else:
         say(f"the model aligned from {aligned['offsets_aligned']:.0f} of 16 offsets, so the lane is not "
             "trained and neither the timing margin nor the energy of eight lanes is measured")
