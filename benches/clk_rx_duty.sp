@@ -45,7 +45,7 @@ xterm_c pad_c vdd_rx 0 rx_term
 cw_pad_d pad_d 0 15f
 cw_pad_c pad_c 0 10f
 
-xdut pad_c ckr vdd_rx 0 clk_rx
+xdut pad_c ckr present vdd_rx 0 clk_rx
 cw_ckr ckr 0 5f
 
 * deskew line at mid code 64

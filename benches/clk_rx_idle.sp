@@ -1,4 +1,4 @@
-clk_rx idle: clock pad held low, then high, under seeded noise, then the forwarded clock starts
+clk_rx idle: clock pad held low, then high, under seeded noise, then the forwarded clock starts, stops and restarts at each level
 
 .include $ROOT/spice/tx_slice.sp
 .include $ROOT/spice/rx_slice.sp
@@ -12,17 +12,23 @@ vdd_rx vdd_rx 0 {vdd}
 vddq_rx vddq_rx 0 {vddq}
 
 * bench clock, 40 ps edges through 50 ohm
-* low to 20 ns, high to 45 ns, then 1 GHz from a falling edge at 45 ns
-vckin ckin_src 0 pwl(0 0 20n 0 20.04n {vdd} 45n {vdd} 45.04n 0 45.5n 0 45.54n {vdd} 46n {vdd}
-+ 46.04n 0 46.5n 0 46.54n {vdd} 47n {vdd} 47.04n 0 47.5n 0 47.54n {vdd} 48n {vdd}
-+ 48.04n 0 48.5n 0 48.54n {vdd} 49n {vdd} 49.04n 0 49.5n 0 49.54n {vdd} 50n {vdd}
-+ 50.04n 0 50.5n 0 50.54n {vdd} 51n {vdd} 51.04n 0 51.5n 0 51.54n {vdd} 52n {vdd}
-+ 52.04n 0 52.5n 0 52.54n {vdd} 53n {vdd} 53.04n 0 53.5n 0 53.54n {vdd} 54n {vdd}
-+ 54.04n 0 54.5n 0 54.54n {vdd} 55n {vdd} 55.04n 0 55.5n 0 55.54n {vdd} 56n {vdd}
-+ 56.04n 0 56.5n 0 56.54n {vdd} 57n {vdd} 57.04n 0 57.5n 0 57.54n {vdd} 58n {vdd}
-+ 58.04n 0 58.5n 0 58.54n {vdd} 59n {vdd} 59.04n 0 59.5n 0 59.54n {vdd} 60n {vdd}
-+ 60.04n 0 60.5n 0 60.54n {vdd} 61n {vdd} 61.04n 0 61.5n 0 61.54n {vdd} 62n {vdd}
-+ 62.04n 0)
+* rises at every half nanosecond, falls at every whole one; run switches between the clock and the
+* rest level only while the two are equal, so every change of source is free of a glitch
+*   0 to 20 ns      pad low, idle
+*   20 to 45 ns     pad high, idle
+*   45 to 67 ns     1 GHz from a fall at 45 ns, 22 periods, stopped with a fall at 67 ns
+*   67 to 87.5 ns   stopped low
+*   87.5 to 108.5   1 GHz from a rise at 87.5 ns, 21 periods, stopped with a rise at 108.5 ns
+*   108.5 to 129    stopped high
+*   129 to 141      1 GHz from a fall at 129 ns, stopped with a fall at 141 ns
+*   141 to 144.5    stopped low for 3.5 ns, just longer than present's fall at every corner
+*   144.5 to 153    1 GHz from a rise at 144.5 ns
+vclock clock 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+vrun run 0 pwl(0 0 44.7n 0 44.74n 1 67.2n 1 67.24n 0 87.2n 0 87.24n 1 108.7n 1 108.74n 0
++ 128.7n 0 128.74n 1 141.2n 1 141.24n 0 144.2n 0 144.24n 1)
+vrest rest 0 pwl(0 0 20n 0 20.04n {vdd} 50n {vdd} 50.04n 0 100n 0 100.04n {vdd} 135n {vdd}
++ 135.04n 0)
+bckin ckin_src 0 v = v(run) * v(clock) + (1 - v(run)) * v(rest)
 rckin ckin_src ckin 50
 
 * data held low
@@ -62,7 +68,7 @@ rskp dly_low_src skp 1k
 
 * the code is static, so code_latch stays open
 rword dly_low_src word_clk 1k
-xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
+xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp q0 q1 q2 q3 q4 q5 q6 q7 ck4 present vddq_rx vdd_rx 0 rx_slice
 
 * divider and switch states as in the lane; clk_rx starts from its own operating point
 .ic v(xrx.xdiv2.m)=0 v(xrx.xdiv2.mb)={vdd} v(xrx.xdiv2.s)=0 v(xrx.xdiv2.sb)={vdd}
@@ -72,10 +78,9 @@ xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp q0 q1 q2 q3 q4 q
 
 .control
 * idle windows start 5 ns after the run and 10 ns after the pad steps high, so that the threshold
-* filters have settled; the clock's first edge at the pad is its fall after 45 ns; KLU, as in the
-* lane, takes about a tenth off the run
+* filters have settled; KLU, as in the lane, takes about a tenth off the run
 option noinit klu
-tran 20p 62n
+tran 20p 153n
 let half = @vdd_rx[dc] / 2
 
 meas tran idle_pad_low_max max v(pad_c) from=5n to=20n
@@ -88,37 +93,118 @@ meas tran vddq_low avg i(vddq_rx) from=5n to=20n
 meas tran vdd_high avg i(vdd_rx) from=30n to=45n
 meas tran vddq_high avg i(vddq_rx) from=30n to=45n
 
-* ck_out edges, counted between consecutive time points
+* ck_out level and its changes between consecutive time points
 let above = v(xrx.ckr) gt half
 let points = length(above)
 let last = points - 1
 let before = points - 2
-let changes = abs(above[1,$&last] - above[0,$&before])
+let rising = (above[1,$&last] - above[0,$&before]) gt 0
+let falling = (above[0,$&before] - above[1,$&last]) gt 0
+let changes = rising + falling
 let moments = time[1,$&last]
+
+* idle edges
 let idle = ((moments gt 5n) and (moments lt 20n)) or ((moments gt 30n) and (moments lt 45n))
 let counted = changes * idle
 let idle_edges = mean(counted) * length(counted)
 
-* first clock edge at the pad, then the first ck_out rise from which every period is whole
+* last pad edge before each stop and first pad edge after it, the pad's own edges lagging the
+* source's by about 0.3 ns
 let pad_mid = pad_high / 2
 meas tran first_edge when v(pad_c)=pad_mid fall=1 td=45n
-let periods = 10
-let start = 1
-let k = 1
-while k < periods
-  let next = k + 1
-  meas tran rise_k when v(xrx.ckr)=half rise=$&k td=$&first_edge
-  meas tran fall_k when v(xrx.ckr)=half fall=1 td=$&rise_k
-  meas tran rise_next when v(xrx.ckr)=half rise=$&next td=$&first_edge
-  let high_time = fall_k - rise_k
-  let period = rise_next - rise_k
-  if (high_time lt 0.4n) or (high_time gt 0.6n) or (period lt 0.9n) or (period gt 1.1n)
-    let start = next
+meas tran stop_low when v(pad_c)=pad_mid fall=1 td=67n
+meas tran restart_low when v(pad_c)=pad_mid rise=1 td=87.5n
+meas tran stop_high when v(pad_c)=pad_mid rise=1 td=108.5n
+meas tran restart_high when v(pad_c)=pad_mid fall=1 td=129n
+meas tran stop_short when v(pad_c)=pad_mid fall=1 td=141n
+meas tran restart_short when v(pad_c)=pad_mid rise=1 td=144.5n
+
+* edges while stopped, from half a period after the last pad edge, by when ck_out has answered it
+* at every corner, to the first pad edge of the restart; ck_out may fall once where the last pad
+* edge left it high, and must be low when the clock restarts
+let stop_from = vector(3)
+let stop_to = vector(3)
+let stop_from[0] = stop_low + 0.5n
+let stop_to[0] = restart_low
+let stop_from[1] = stop_high + 0.5n
+let stop_to[1] = restart_high
+let stop_from[2] = stop_short + 0.5n
+let stop_to[2] = restart_short
+let stopped_edges = 0
+let window = 0
+while window < 3
+  let window_from = stop_from[window]
+  let window_to = stop_to[window]
+  let inside = (moments gt window_from) and (moments lt window_to)
+  let rises = rising * inside
+  let falls = falling * inside
+  let rise_count = mean(rises) * length(rises)
+  let fall_count = mean(falls) * length(falls)
+  meas tran level_from find v(xrx.ckr) at=$&window_from
+  meas tran level_to find v(xrx.ckr) at=$&window_to
+  let extra_falls = fall_count
+  if level_from gt half
+    let extra_falls = fall_count - 1
   end
-  let k = k + 1
+  if extra_falls lt 0
+    let extra_falls = 0
+  end
+  let stopped_edges = stopped_edges + rise_count + extra_falls
+  if level_to gt half
+    let stopped_edges = stopped_edges + 1
+  end
+  echo "stop $&window from $&window_from to $&window_to: ck_out rises $&rise_count, falls $&fall_count, level $&level_from to $&level_to"
+  let window = window + 1
 end
-meas tran running when v(xrx.ckr)=half rise=$&start td=$&first_edge
-let start_periods = (running - first_edge) / 1n
+
+* present's fall after each long stop, its edge, and its pulse in the short stop
+meas tran present_low_at when v(present)=half fall=1 td=$&stop_low
+meas tran present_high_at when v(present)=half fall=1 td=$&stop_high
+meas tran present_short_at when v(present)=half fall=1 td=$&stop_short
+meas tran present_short_back when v(present)=half rise=1 td=$&present_short_at
+meas tran present_short_min min v(present) from=$&stop_short to=$&present_short_back
+let tenth = @vdd_rx[dc] / 10
+let ninth = 9 * tenth
+meas tran present_edge_start when v(present)=ninth fall=1 td=$&stop_low
+meas tran present_edge_end when v(present)=tenth fall=1 td=$&stop_low
+let present_fall_low_ns = (present_low_at - stop_low) / 1n
+let present_fall_high_ns = (present_high_at - stop_high) / 1n
+let present_edge_ps = (present_edge_end - present_edge_start) / 1p
+let present_short_low_ns = (present_short_back - present_short_at) / 1n
+let present_short_min_mv = 1000 * present_short_min
+
+* forwarded clock periods from the first pad edge of each start to the first ck_out rise from
+* which every period is whole
+let starts = vector(3)
+let starts[0] = first_edge
+let starts[1] = restart_low
+let starts[2] = restart_high
+let start_count = vector(3)
+let periods = 10
+let which = 0
+while which < 3
+  let start_from = starts[which]
+  let start = 1
+  let k = 1
+  while k < periods
+    let next = k + 1
+    meas tran rise_k when v(xrx.ckr)=half rise=$&k td=$&start_from
+    meas tran fall_k when v(xrx.ckr)=half fall=1 td=$&rise_k
+    meas tran rise_next when v(xrx.ckr)=half rise=$&next td=$&start_from
+    let high_time = fall_k - rise_k
+    let period = rise_next - rise_k
+    if (high_time lt 0.4n) or (high_time gt 0.6n) or (period lt 0.9n) or (period gt 1.1n)
+      let start = next
+    end
+    let k = k + 1
+  end
+  meas tran running when v(xrx.ckr)=half rise=$&start td=$&start_from
+  let start_count[which] = (running - start_from) / 1n
+  let which = which + 1
+end
+let start_periods = start_count[0]
+let restart_low_periods = start_count[1]
+let restart_high_periods = start_count[2]
 
 let idle_pad_pp_mv = 1000 * (idle_pad_low_max - idle_pad_low_min)
 if idle_pad_high_max - idle_pad_high_min gt idle_pad_low_max - idle_pad_low_min
@@ -127,7 +213,15 @@ end
 let pad_high_mv = 1000 * pad_high
 let idle_current_ua = -1e6 * (vdd_low + vddq_low + vdd_high + vddq_high) / 2
 echo "idle_edges = $&idle_edges"
+echo "stopped_edges = $&stopped_edges"
 echo "start_periods = $&start_periods"
+echo "restart_low_periods = $&restart_low_periods"
+echo "restart_high_periods = $&restart_high_periods"
+echo "present_fall_low_ns = $&present_fall_low_ns"
+echo "present_fall_high_ns = $&present_fall_high_ns"
+echo "present_edge_ps = $&present_edge_ps"
+echo "present_short_low_ns = $&present_short_low_ns"
+echo "present_short_min_mv = $&present_short_min_mv"
 echo "idle_current_ua = $&idle_current_ua"
 echo "idle_pad_pp_mv = $&idle_pad_pp_mv"
 echo "pad_high_mv = $&pad_high_mv"

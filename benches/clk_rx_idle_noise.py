@@ -10,7 +10,10 @@ OUTPUT = ROOT / "tests" / "cases" / "clk_rx_idle_noise.sp"
 
 SEED = 2541
 STEP = 100e-12
-LENGTH = 64e-9
+LENGTH = 160e-9
+
+HIGH_AT = 21.3e-9
+LOW_AT = 42.7e-9
 
 # 1 kohm onto the clock pad (termination, line and driver) gives 40 mV peak to peak at typical
 SOURCE_PEAK_TO_PEAK = 1.42
@@ -26,9 +29,10 @@ def main():
     count = round(LENGTH / STEP) + 1
     levels = [generator.uniform(-half, half) for _ in range(count)]
 
-    # the extremes are set on two fixed points, so the stated peak to peak is exact
-    levels[count // 3] = half
-    levels[2 * count // 3] = -half
+    # the extremes are set on two fixed points, so the stated peak to peak is exact; they sit where
+    # the first 64 ns file had them, so the idle windows keep their noise
+    levels[round(HIGH_AT / STEP)] = half
+    levels[round(LOW_AT / STEP)] = -half
 
     points = [f"{index * STEP * 1e9:.3f}n {level:.4f}" for index, level in enumerate(levels)]
     rows = [" ".join(points[start:start + 8]) for start in range(0, count, 8)]

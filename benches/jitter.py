@@ -320,7 +320,7 @@ vddq_rx vddq_rx 0 {{vddq}}
 xterm_d pad_d vdd_rx 0 rx_term
 xterm_c pad_c vdd_rx 0 rx_term
 xvref vddq_rx vref 0 vref_div
-xclkrx pad_c ckr vdd_rx 0 clk_rx
+xclkrx pad_c ckr present vdd_rx 0 clk_rx
 {static_sources(dly, [(code >> bit) & 1 for bit in range(7)], '{vdd}')}
 xdeskew ckr ckd {' '.join(dly)} vdd_rx 0 deskew_line
 xclkbuf ckd ck ckb vdd_rx 0 clk_buf

@@ -329,7 +329,7 @@ xchannel tx_d tx_c pad_d pad_c 0 package_pair
 * the code is static, so code_latch stays open
 rword word_clk 0 1k
 xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
++ q0 q1 q2 q3 q4 q5 q6 q7 ck4 present vddq_rx vdd_rx 0 rx_slice
 
 {start_state(reference)}
 

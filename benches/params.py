@@ -208,7 +208,7 @@ vddq_rx vddq_rx 0 {{vddq}}
 xterm_d pad_d vdd_rx 0 rx_term
 xterm_c pad_c vdd_rx 0 rx_term
 xvref vddq_rx vref 0 vref_div
-xclkrx pad_c ckr vdd_rx 0 clk_rx
+xclkrx pad_c ckr present vdd_rx 0 clk_rx
 cw_pad_d pad_d 0 15f
 cw_pad_c pad_c 0 10f
 cw_vref vref 0 15f
@@ -402,7 +402,7 @@ rskp skp_src skp 200
 * the code is static, so code_latch stays open
 rword word_clk 0 1k
 xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq_rx vdd_rx 0 rx_slice
++ q0 q1 q2 q3 q4 q5 q6 q7 ck4 present vddq_rx vdd_rx 0 rx_slice
 
 {bench.start_state(pad_mean)}
 

@@ -1,4 +1,4 @@
-.subckt clk_rx pad ck_out vdd vss
+.subckt clk_rx pad ck_out present vdd vss
 
 * state nodes for .ic: p1 n1 hold_up hold_down enable disable (running: ck_out low when p1 is high, the squelch open)
 
@@ -91,28 +91,44 @@ xnda mir_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.1
 xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * squelch hold
-* lvt pumps, so a comparator pulse that reaches 0.5 V already empties its 20 fF hold node
-* about 2 uA from the bias refills a hold in about 10 ns once its comparator stops
+* lvt pumps, so a comparator pulse that reaches 0.5 V already empties its hold node
+* 7 uA from the bias into about 13 fF lifts a hold to present's threshold 1.9 ns after its comparator's last pulse at typical
+* (2.5 ns at slow, 1.4 ns at fast), ahead of p1, which drifts across mid-rail 2.4 ns after a clock stops (2.9 and 1.8 ns)
+* between the pulses of a running clock a hold rises by at most 0.45 V (fast), half of the level at which present falls
 xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xnhd hold_down out_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xphd hold_down pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchd hold_down vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xphd hold_down pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xchd hold_down vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* present is high only while both holds are empty
-xnpu present hold_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnpd present hold_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xppu present_s hold_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xppd present hold_down present_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* clock seen while both holds are empty
+* lvt pull-downs against weak series pull-ups put the threshold near 0.7 V (0.9 V with regular nfets of 0.42 um)
+xnpu seen hold_up vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpd seen hold_down vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppu seen_s hold_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xppd seen hold_down seen_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* present buffer
+* the second inverter drives the route to the logic, whose flop takes present's fall as a clock
+xnbl lost seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbl lost seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnbp present lost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbp present lost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock gate
-* enable follows present only while p1 is high, when ck_out is low whatever disable is, so a change of the squelch never cuts a pulse
+* enable follows present only while p1 is high, when ck_out is low whatever disable is, so the gate opens without cutting a pulse
+* disable is a nand of enable and present, so the gate closes as soon as present falls, whatever p1 does; a clock that stops
+* leaves p1 at its last level until p1 drifts, so the gate must close first, and present falls only after a stop, so no
+* running pulse is cut
 * the latch loads p1 and n1 with one nmos and one pmos gate each
 xngi enable p1 present vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgi enable n1 present vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xngo disable enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series nmos of 0.84 um pull disable down as the single 0.42 um nmos of the inverter did before
+xngo disable enable gate_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xngp gate_s present vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpgo disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpgp disable present vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xngf keep disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgf keep disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xngk enable n1 keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -164,9 +180,12 @@ cw_out_down out_down vss 2f
 cw_hold_up hold_up vss 1f
 cw_hold_down hold_down vss 1f
 cw_present present vss 1f
-cw_present_s present_s vss 1f
+cw_seen seen vss 1f
+cw_seen_s seen_s vss 1f
+cw_lost lost vss 1f
 cw_enable enable vss 1f
 cw_disable disable vss 1f
+cw_gate_s gate_s vss 1f
 cw_keep keep vss 1f
 * 50 um route to the deskew line
 cw_ck_out ck_out vss 5f

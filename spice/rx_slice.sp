@@ -2,7 +2,7 @@
 * q0..q7 leave in serial order, q0 the earliest bit, and are read on the falling edge of ck4
 
 .subckt rx_slice pad_d pad_c word_clk din0 din1 din2 din3 din4 din5 din6 skp
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddq vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 ck4 present vddq vdd vss
 
 * termination and threshold
 xterm_d pad_d vdd vss rx_term
@@ -10,7 +10,7 @@ xterm_c pad_c vdd vss rx_term
 xvref vddq vref vss vref_div
 
 * forwarded clock path
-xclkrx pad_c ckr vdd vss clk_rx
+xclkrx pad_c ckr present vdd vss clk_rx
 xcode word_clk din0 din1 din2 din3 din4 din5 din6 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss code_latch
 xdeskew ckr ckd dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss deskew_line
 xclkbuf ckd ck ckb vdd vss clk_buf
@@ -86,5 +86,6 @@ cw_q4 q4 vss 10f
 cw_q5 q5 vss 10f
 cw_q6 q6 vss 10f
 cw_q7 q7 vss 10f
+cw_present present vss 10f
 
 .ends rx_slice

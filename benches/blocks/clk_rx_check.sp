@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vhigh} 0 70p 70p 430p 1n)
 rsrc src pad 25
 cpad pad 0 150f
-xdut pad ck_out vdd 0 clk_rx
+xdut pad ck_out present vdd 0 clk_rx
 
 * real next stages on their own supply, shortest code
 vload vload 0 {vdd}
