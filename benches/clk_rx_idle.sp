@@ -20,12 +20,12 @@ vddq_rx vddq_rx 0 {vddq}
 *   67 to 87.5 ns   stopped low
 *   87.5 to 108.5   1 GHz from a rise at 87.5 ns, 21 periods, stopped with a rise at 108.5 ns
 *   108.5 to 129    stopped high
-*   129 to 141      1 GHz from a fall at 129 ns, stopped with a fall at 141 ns
-*   141 to 144.5    stopped low for 3.5 ns, just longer than present's fall at every corner
-*   144.5 to 153    1 GHz from a rise at 144.5 ns
+*   129 to 145      1 GHz from a fall at 129 ns, 16 periods, stopped with a fall at 145 ns
+*   145 to 148.5    stopped low for 3.5 ns, just longer than present's fall at every corner
+*   148.5 to 157    1 GHz from a rise at 148.5 ns
 vclock clock 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
 vrun run 0 pwl(0 0 44.7n 0 44.74n 1 67.2n 1 67.24n 0 87.2n 0 87.24n 1 108.7n 1 108.74n 0
-+ 128.7n 0 128.74n 1 141.2n 1 141.24n 0 144.2n 0 144.24n 1)
++ 128.7n 0 128.74n 1 145.2n 1 145.24n 0 148.2n 0 148.24n 1)
 vrest rest 0 pwl(0 0 20n 0 20.04n {vdd} 50n {vdd} 50.04n 0 100n 0 100.04n {vdd} 135n {vdd}
 + 135.04n 0)
 bckin ckin_src 0 v = v(run) * v(clock) + (1 - v(run)) * v(rest)
@@ -80,7 +80,7 @@ xrx pad_d pad_c word_clk dly0 dly1 dly2 dly3 dly4 dly5 dly6 skp q0 q1 q2 q3 q4 q
 * idle windows start 5 ns after the run and 10 ns after the pad steps high, so that the threshold
 * filters have settled; KLU, as in the lane, takes about a tenth off the run
 option noinit klu
-tran 20p 153n
+tran 20p 157n
 let half = @vdd_rx[dc] / 2
 
 meas tran idle_pad_low_max max v(pad_c) from=5n to=20n
@@ -116,8 +116,8 @@ meas tran stop_low when v(pad_c)=pad_mid fall=1 td=67n
 meas tran restart_low when v(pad_c)=pad_mid rise=1 td=87.5n
 meas tran stop_high when v(pad_c)=pad_mid rise=1 td=108.5n
 meas tran restart_high when v(pad_c)=pad_mid fall=1 td=129n
-meas tran stop_short when v(pad_c)=pad_mid fall=1 td=141n
-meas tran restart_short when v(pad_c)=pad_mid rise=1 td=144.5n
+meas tran stop_short when v(pad_c)=pad_mid fall=1 td=145n
+meas tran restart_short when v(pad_c)=pad_mid rise=1 td=148.5n
 
 * edges while stopped, from half a period after the last pad edge, by when ck_out has answered it
 * at every corner, to the first pad edge of the restart; ck_out may fall once where the last pad
@@ -174,7 +174,8 @@ let present_short_low_ns = (present_short_back - present_short_at) / 1n
 let present_short_min_mv = 1000 * present_short_min
 
 * forwarded clock periods from the first pad edge of each start to the first ck_out rise from
-* which every period is whole
+* which every period is whole; each start runs for at least 16 periods, so that ten whole periods
+* fit after a start of up to six
 let starts = vector(3)
 let starts[0] = first_edge
 let starts[1] = restart_low

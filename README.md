@@ -143,7 +143,7 @@ named above.
 | tx_driver | spice/tx_driver.sp | pre-driver and eight NMOS-over-NMOS legs on vddq, most of each leg res_high_po; the default code (six legs) gives 50 ohm |
 | rx_term | spice/rx_term.sp | six legs of one res_high_po unit over an always-on NMOS, as in the driver legs, 50 ohm to ground |
 | vref_div | spice/vref_div.sp | res_high_po 3:1 divider, vref = vddq/4, 7.7 pF of MIM |
-| clk_rx | spice/clk_rx.sp | PMOS pair against the clock pad's own mean, coupled through MIM into self-biased inverters so that offset and threshold mismatch leave the duty cycle, and a squelch on both sides of the pad's mean whose latch-based clock gate holds ck_out low while no clock arrives |
+| clk_rx | spice/clk_rx.sp | PMOS pair against the clock pad's own mean, coupled through MIM into self-biased inverters so that offset and threshold mismatch leave the duty cycle, and a squelch on both sides of the pad's mean whose clock gate holds ck_out low while no clock arrives, closes as soon as the squelch's verdict (present, also sent to the logic) falls and opens with p1 |
 | deskew_line | spice/deskew_line.sp | inverter stages loaded by binary groups of identical switched MIM units, 128 codes |
 | code_latch | spice/code_latch.sp | a pair of latches for each deskew code bit, open while word_clk is low, so the seven bits reach the line together at word_clk's fall |
 | clk_buf | spice/clk_buf.sp | complementary clocks with matched edges |
@@ -242,7 +242,7 @@ nothing beside it runs every check with the lock comparison given as N/A.
 | logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
 | code_latch | benches/code_latch.sp | spread_ps, the spread of the code bits at the deskew line across the 63/64 carry with bit 6 300 ps ahead of and behind the others at the inputs, and setup_margin_ps |
-| clk_rx_idle | benches/clk_rx_idle.sp | the receive slice with the clock pad held low and then high under seeded noise (tests/cases/clk_rx_idle_noise.sp, written by benches/clk_rx_idle_noise.py), then a clock: idle_edges at ck_out, start_periods, idle_current_ua |
+| clk_rx_idle | benches/clk_rx_idle.sp | the receive slice with the clock pad held low and then high under seeded noise (tests/cases/clk_rx_idle_noise.sp, written by benches/clk_rx_idle_noise.py), then a clock that stops low for 20 ns, high for 20 ns and low for 3.5 ns and restarts each time: idle_edges and stopped_edges at ck_out, start_periods, the restart periods, present's fall after a stop, idle_current_ua |
 | flow | flow/run.py | the logic through the OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners: setup and hold slack, route_violations, derate_pct, clock_period_ns, unconstrained_endpoints, max_delay_ends, cells, core_area_um2, clock insertion and dly's spread at the ports at slow and fast |
 | skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns, ck2_skew_ps (the largest crossing skew of ck2 and ck2b at the skip_sel inputs), in both configurations |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |

@@ -59,6 +59,6 @@ The series PMOS of the NOR and its extra drain load move the duty cycle. With 8 
 
 The first comparators had regular-vt mirrors of 2/0.5 um. At slow, with the pad held at 0 V, the mirror needed 0.93 V of gate voltage and left the pair 0.09 V of drain voltage, so both comparator outputs rested near 0.9 V and the squelch stood open in idle (2 ck_out edges in an earlier version of the idle deck at slow). With 92 uA tails and 0.4 pF on each mean, a clock that followed the driver's high level took 12 periods at typical to open the squelch, because the comparator outputs reached only 0.3 to 0.8 V in the first periods. The 280 uA tails and 0.2 pF means brought this to 2.7 periods in a copy of the typical pad waveform, and to 3.8 periods at slow.
 
-The release of the squelch after the clock stops was not simulated. The 2 uA refill of a 20 fF hold sets it near 10 ns, after which the gate holds ck_out low from the next high phase of p1.
+The release of the squelch after the clock stops was not simulated. The 2 uA refill of a 20 fF hold sets it near 10 ns, after which the gate holds ck_out low from the next high phase of p1. Simulated later, this release came too late and the gate could miss it; doc/notes/clk_rx-stop.md gives that failure and the hold, present and gate that replaced these.
 
 Started from a clock, the lane at typical (`signoff sim signoff/robslip.toml lane --corner typical`, schematic, div2 and skip_sel extracted) compared 280 PRBS7 bits with no error, with 18 aligned words, 13.38 ns of latency, an eye of 167.0 mV and 0.977 UI, 7.07 pJ/bit and a smallest tree margin of 267 ps. Its blocks part gave clock path delays of 1943 ps (rise) and 1930 ps (fall) at deskew code 0. The fall delay differs by 20.1 ps from the committed parameter file of the corner, so the parameter files must be regenerated with `make params`.
