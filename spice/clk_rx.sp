@@ -92,9 +92,9 @@ xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.1
 
 * squelch hold
 * lvt pumps, so a comparator pulse that reaches 0.5 V already empties its hold node
-* 7 uA from the bias into about 13 fF lifts a hold to present's threshold 1.9 ns after its comparator's last pulse at typical
-* (2.5 ns at slow, 1.4 ns at fast), ahead of p1, which drifts across mid-rail 2.4 ns after a clock stops (2.9 and 1.8 ns)
-* between the pulses of a running clock a hold rises by at most 0.45 V (fast), half of the level at which present falls
+* 7 uA into about 13 fF, so present falls 1.9 ns after a clock stops at typical (2.5 ns slow, 1.4 ns fast), before p1
+* drifts across mid-rail at 2.4 ns (2.9 ns, 1.8 ns)
+* a running clock lifts a hold by at most 0.45 V between pulses (fast), half the level at which present falls
 xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -118,9 +118,7 @@ xpbp present lost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 * clock gate
 * enable follows present only while p1 is high, when ck_out is low whatever disable is, so the gate opens without cutting a pulse
-* disable is a nand of enable and present, so the gate closes as soon as present falls, whatever p1 does; a clock that stops
-* leaves p1 at its last level until p1 drifts, so the gate must close first, and present falls only after a stop, so no
-* running pulse is cut
+* disable is a nand of enable and present, so the gate closes as soon as present falls, before p1 drifts after a stop
 * the latch loads p1 and n1 with one nmos and one pmos gate each
 xngi enable p1 present vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgi enable n1 present vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
