@@ -4,7 +4,7 @@
 
 A running forwarded clock that stops with the pad low left the squelch open. At typical (schematic, clock block extracted) ck_out rose 2.9 ns after the last pad fall of one stop and 2.5 ns after that of another, and then rested high, for 14 ns in the first case and to the end of the run (23 ns) in the second. present fell 6.8 ns after the last pad edge, but the clock gate passed present to enable only while p1 was high, and p1 stayed low. The gate closed only when noise lifted p1 again. At slow ck_out rose 3.6 ns after the last pad fall and stayed high through the whole stop, and at fast it rose after 1.9 ns and stayed high for 9.7 ns, until noise lifted p1. On the die the extra rise toggles div2 once more, so the framing moves after the restart with no sign from the circuit.
 
-These figures come from copies of the clock path (in the build folder, not committed): the bench clock through a tx_driver at its default code and the package pair into rx_term and clk_rx, with the seeded noise of `tests/cases/clk_rx_idle_noise.sp` on the pad, ck_out loading the deskew line at code 64, clk_buf and div2, and the clock stopping low for 19 ns, high for 20 ns and low again after 12 periods from a running start. The clk_rx was that of commit 2a71d33 with present brought out as a port, run in ngspice with the signoff header of each corner.
+These figures come from copies of the clock path (in the build folder, not committed): the bench clock through a tx_driver at its default code and the package pair into rx_term and clk_rx, with the seeded noise of `tests/cases/clk_rx_idle_noise.sp` on the pad, ck_out loading the deskew line at code 64, clk_buf and div2, and the clock stopping low for 19 ns, high for 20 ns and low again after 12 periods from a running start. The clk_rx was that of commit 2a71d33 with present brought out as a port, run in ngspice with the signoff header of each corner but without signoff's ngspice settings (no compatibility mode). The same copies with the kept design gave present's fall within 0.05 ns of the figures of the idle deck below.
 
 ## Cause
 
@@ -46,6 +46,22 @@ Schematic, `signoff sim signoff/robslip.toml clk_rx_idle --corner CORNER` on com
 After each stop low ck_out stays low, and after the stop high it falls exactly once, when present falls. idle_edges, start_periods and the idle current are those of the same bench on commit 2a71d33 to within 0.001 periods and 1.3 uA, since the idle windows keep their noise. In the short stop present undershoots ground by 16 to 18 mV at its fall and returns to vdd once the restarted clock has emptied both holds.
 
 Schematic, clock block extracted, `signoff sim signoff/robslip.toml clk_rx_duty --corner typical` on commit 5658a52, whose clk_rx is that of 9dfa5ca (nominal and 10 mismatch samples): the duty-cycle error at ck_out is 0.322% and -2.389% at ck, against 0.32% and -2.39% in the CI run of commit 91f506e, with 238.5 ps of delay from the pad and 2.47 mW in clk_rx. Over the samples the mean less and plus 3 sigma are -0.40% and 0.95% (-0.41% and 0.99% in that CI run), within the 2% of clk_rx_duty_mismatch. The devices added to clk_rx change the mismatch draws of the blocks that follow it in the netlist, so the sigma at ck (0.86% now, 1.72% before) comes from other draws of the deskew line and clk_buf. While the clock runs, disable stays low, so the new gate adds no load to p1, n1 or ck_out.
+
+A copy of `benches/blocks/clk_rx_check.sp` at typical, run with signoff's ngspice settings, drives clk_rx alone with pad swings of 0.8, 1 and 1.2 times the nominal. present stays high from 2.2 ns on in all three, and a hold peaks at 0.30, 0.28 and 0.27 V between pulses.
+
+## Parameter files
+
+`signoff sim signoff/robslip.toml blocks --corner typical` on the netlists of commit 96cd876 (those of 5658a52 but for comments) gave params_change_ps = 4.21 against the 3 ps of the row params_change, and params_level_change_mv = 0.44. The largest change is the clock path's temperature slope at code 0, 0.416 ps/C against 0.387 ps/C in `tests/cases/params_typical.txt`, which counts 145 times over the temperature range. The supply slope at code 0 gives 3.92 ps on the same count, and every delay and code step moved by less than 0.3 ps (rise and fall delays 1955.17 and 1935.46 ps, against 1955.20 and 1935.46 ps). The parameter files were not regenerated.
+
+The slopes come from three clock-path runs 20 C and 40 mV apart, so 0.03 ps of delay in one run moves a slope by the amount seen. The three runs of that blocks run (clock_hot, clock_cold_high and clock_cold_low) were repeated with the clk_rx of commit 2a71d33 in place of the new one, and the drift fit of benches/params.py was applied to both sets (with the pad's own mid-level, so the values differ from the bench's). The temperature slope at code 0 was 0.402 ps/C with the old clk_rx and 0.377 ps/C with the new one, a change of 3.6 ps over the range. The old clk_rx alone with ngspice's reltol at 0.0009 in place of 0.001 gave 0.358 ps/C, a change of 6.4 ps. With reltol at 1e-4 for both, the two clk_rx gave 0.279 and 0.282 ps/C at code 0 (0.45 ps over the range) and supply slopes of -16.751 and -16.748 ps per 10 mV, so the change of params_change comes from the solver's step choice and not from the circuit. The same runs put the temperature slope at code 0 some 0.1 ps/C below the value that the default tolerance gives, 15 ps over the range, so the committed slope carries an error of that size whatever the circuit.
+
+| Runs, clock path at typical | Temperature slope, code 0 (ps/C) | Supply slope, code 0 (ps per 10 mV) |
+|---|---|---|
+| clk_rx of 2a71d33, default reltol | 0.402 | -16.56 |
+| clk_rx of 2a71d33, reltol 0.0009 | 0.358 | -16.64 |
+| new clk_rx, default reltol | 0.377 | -16.74 |
+| clk_rx of 2a71d33, reltol 1e-4 | 0.279 | -16.751 |
+| new clk_rx, reltol 1e-4 | 0.282 | -16.748 |
 
 ## Not covered
 
