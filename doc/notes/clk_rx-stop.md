@@ -53,15 +53,7 @@ A copy of `benches/blocks/clk_rx_check.sp` at typical, run with signoff's ngspic
 
 `signoff sim signoff/robslip.toml blocks --corner typical` on the netlists of commit 96cd876 (those of 5658a52 but for comments) gave params_change_ps = 4.21 against the 3 ps of the row params_change, and params_level_change_mv = 0.44. The largest change is the clock path's temperature slope at code 0, 0.416 ps/C against 0.387 ps/C in `tests/cases/params_typical.txt`, which counts 145 times over the temperature range. The supply slope at code 0 gives 3.92 ps on the same count, and every delay and code step moved by less than 0.3 ps (rise and fall delays 1955.17 and 1935.46 ps, against 1955.20 and 1935.46 ps). The parameter files were not regenerated.
 
-The slopes come from three clock-path runs 20 C and 40 mV apart, so 0.03 ps of delay in one run moves a slope by the amount seen. The three runs of that blocks run (clock_hot, clock_cold_high and clock_cold_low) were repeated with the clk_rx of commit 2a71d33 in place of the new one, and the drift fit of benches/params.py was applied to both sets (with the pad's own mid-level, so the values differ from the bench's). The temperature slope at code 0 was 0.402 ps/C with the old clk_rx and 0.377 ps/C with the new one, a change of 3.6 ps over the range. The old clk_rx alone with ngspice's reltol at 0.0009 in place of 0.001 gave 0.358 ps/C, a change of 6.4 ps. With reltol at 1e-4 for both, the two clk_rx gave 0.279 and 0.282 ps/C at code 0 (0.45 ps over the range) and supply slopes of -16.751 and -16.748 ps per 10 mV, so the change of params_change comes from the solver's step choice and not from the circuit. The same runs put the temperature slope at code 0 some 0.1 ps/C below the value that the default tolerance gives, 15 ps over the range, so the committed slope carries an error of that size whatever the circuit.
-
-| Runs, clock path at typical | Temperature slope, code 0 (ps/C) | Supply slope, code 0 (ps per 10 mV) |
-|---|---|---|
-| clk_rx of 2a71d33, default reltol | 0.402 | -16.56 |
-| clk_rx of 2a71d33, reltol 0.0009 | 0.358 | -16.64 |
-| new clk_rx, default reltol | 0.377 | -16.74 |
-| clk_rx of 2a71d33, reltol 1e-4 | 0.279 | -16.751 |
-| new clk_rx, reltol 1e-4 | 0.282 | -16.748 |
+The slopes come from three clock-path runs 20 C and 40 mV apart, so 0.6 ps of delay in one run moves the temperature slope by the 0.029 ps/C seen. The three runs of that blocks run (clock_hot, clock_cold_high and clock_cold_low) were repeated with the clk_rx of commit 2a71d33 in place of the new one, and the drift fit of benches/params.py was applied to both sets (with the pad's own mid-level, so the values differ from the bench's). The temperature slope at code 0 was 0.402 ps/C with the old clk_rx and 0.377 ps/C with the new one, a change of 3.6 ps over the range. The old clk_rx alone with ngspice's reltol at 0.0009 in place of 0.001 gave 0.358 ps/C, a change of 6.4 ps. With reltol at 1e-4 for both, the two clk_rx gave 0.279 and 0.282 ps/C at code 0 (0.45 ps over the range) and supply slopes of -16.751 and -16.748 ps per 10 mV, so the change of params_change comes from the solver's step choice and not from the circuit. The same runs put the temperature slope at code 0 some 0.1 ps/C below the value that the default tolerance gives, 15 ps over the range, so the committed slope carries an error of that size whatever the circuit.
 
 ## Not covered
 
