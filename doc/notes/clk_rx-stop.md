@@ -2,9 +2,9 @@
 
 ## Failure
 
-A running forwarded clock that stops with the pad low left the squelch open. At typical (schematic, clock block extracted) ck_out rose 2.9 ns after the last pad fall of one stop and 2.5 ns after that of another, and then rested high, for 14 ns in the first case and to the end of the run (23 ns) in the second. present fell 6.8 ns after the last pad edge, but the clock gate passed present to enable only while p1 was high, and p1 stayed low. The gate closed only when noise lifted p1 again. At slow ck_out rose 3.6 ns after the last pad fall and stayed high through the whole stop, and at fast it rose after 1.9 ns and stayed high for 9.7 ns, until noise lifted p1. On the die the extra rise toggles div2 once more, so the framing moves after the restart with no sign from the circuit.
+A running forwarded clock that stops with the pad low left the squelch open. At typical (schematic, clock block extracted) ck_out rose 2.9 ns after the last pad fall of one stop and 2.5 ns after that of another, and then rested high, for 14 ns in the first case and to the end of the run (23 ns) in the second. present fell 6.8 ns after the last pad edge, but the clock gate passed present to enable only while p1 was high, and p1 stayed low. The gate closed only when noise lifted p1 again. At slow ck_out rose 3.6 ns after the last pad fall and stayed high through the whole stop, and at fast it rose after 1.9 ns and stayed high for 9.7 ns, until noise lifted p1. The extra rise toggled div2 once more (5.2 ns after the last pad fall at typical), so the framing moves after the restart with no sign from the circuit.
 
-These figures come from copies of the clock path (in the build folder, not committed): the bench clock through a tx_driver at its default code and the package pair into rx_term and clk_rx, with the seeded noise of `tests/cases/clk_rx_idle_noise.sp` on the pad, ck_out loading the deskew line at code 64, clk_buf and div2, and the clock stopping low for 19 ns, high for 20 ns and low again after 12 periods from a running start. The clk_rx was that of commit 2a71d33 with present brought out as a port, run in ngspice with the signoff header of each corner but without signoff's ngspice settings (no compatibility mode). The same copies with the kept design gave present's fall within 0.05 ns of the figures of the idle deck below.
+These figures come from copies of the clock path (in the build folder, not committed): the bench clock through a tx_driver at its default code and the package pair into rx_term and clk_rx, with the seeded noise of `tests/cases/clk_rx_idle_noise.sp` on the pad, ck_out loading the deskew line at code 64, clk_buf and div2, and the clock stopping low for 19 ns, high for 20 ns and low again after 12 periods from a running start. The clk_rx was that of commit 2a71d33 with present brought out as a port, run in ngspice with the signoff header of each corner but without signoff's ngspice settings (no compatibility mode). The same copies with the kept design gave present's fall within 0.07 ns of the figures of the idle deck below.
 
 ## Cause
 
