@@ -49,6 +49,8 @@ Schematic, clock block extracted, `signoff sim signoff/robslip.toml clk_rx_duty 
 
 A copy of `benches/blocks/clk_rx_check.sp` at typical, run with signoff's ngspice settings, drives clk_rx alone with pad swings of 0.8, 1 and 1.2 times the nominal. present stays high from 2.2 ns on in all three, and a hold peaks at 0.30, 0.28 and 0.27 V between pulses.
 
+The lane at typical (`signoff sim signoff/robslip.toml lane --corner typical` on commit d900338, schematic, clock block extracted, 1361 s of CPU and 13 minutes of wall time) compared 280 PRBS7 bits with no error, with 18 aligned words, 13.41 ns of latency, an eye of 167.0 mV and 0.978 UI at the slicer input and 7.18 pJ/bit, the same as in the CI run of commit 91f506e to within 0.01 pJ/bit and 0.2 mV.
+
 ## Parameter files
 
 `signoff sim signoff/robslip.toml blocks --corner typical` on the netlists of commit 96cd876 (those of 5658a52 but for comments) gave params_change_ps = 4.21 against the 3 ps of the row params_change, and params_level_change_mv = 0.44. The largest change is the clock path's temperature slope at code 0, 0.416 ps/C against 0.387 ps/C in `tests/cases/params_typical.txt`, which counts 145 times over the temperature range. The supply slope at code 0 gives 3.92 ps on the same count, and every delay and code step moved by less than 0.3 ps (rise and fall delays 1955.17 and 1935.46 ps, against 1955.20 and 1935.46 ps). The parameter files were not regenerated.
@@ -57,4 +59,4 @@ The slopes come from three clock-path runs 20 C and 40 mV apart, so 0.6 ps of de
 
 ## Not covered
 
-The squelch under mismatch (the comparators' offsets, the refill currents and the detector's threshold), the crossed corners and the lane with this clk_rx were not run. The race between present and p1 leaves 0.4 to 0.6 ns at the locked corners, and the cold crossing, where the comparators are slowest (doc/notes/clk_rx-cold-start.md), was not simulated with a stop.
+The squelch under mismatch (the comparators' offsets, the refill currents and the detector's threshold), the crossed corners, and the lane at slow and fast with this clk_rx were not run. The race between present and p1 leaves 0.4 to 0.6 ns at the locked corners, and the cold crossing, where the comparators are slowest (doc/notes/clk_rx-cold-start.md), was not simulated with a stop.
