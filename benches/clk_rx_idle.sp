@@ -12,8 +12,9 @@ vdd_rx vdd_rx 0 {vdd}
 vddq_rx vddq_rx 0 {vddq}
 
 * bench clock, 40 ps edges through 50 ohm
-* rises at every half nanosecond, falls at every whole one; run switches between the clock and the
-* rest level only while the two are equal, so every change of source is free of a glitch
+* rises at every half nanosecond and falls at every whole one
+* run switches between the clock and the rest level only while the two are equal, so that no change
+* of source makes a glitch
 *   0 to 20 ns      pad low, idle
 *   20 to 45 ns     pad high, idle
 *   45 to 67 ns     1 GHz from a fall at 45 ns, 22 periods, stopped with a fall at 67 ns
@@ -120,8 +121,8 @@ meas tran stop_short when v(pad_c)=pad_mid fall=1 td=145n
 meas tran restart_short when v(pad_c)=pad_mid rise=1 td=148.5n
 
 * edges while stopped, from half a period after the last pad edge, by when ck_out has answered it
-* at every corner, to the first pad edge of the restart; ck_out may fall once where the last pad
-* edge left it high, and must be low when the clock restarts
+* at every corner, to the first pad edge of the restart
+* ck_out may fall once where the last pad edge left it high, and must be low at the restart
 let stop_from = vector(3)
 let stop_to = vector(3)
 let stop_from[0] = stop_low + 0.5n
@@ -163,10 +164,10 @@ meas tran present_high_at when v(present)=half fall=1 td=$&stop_high
 meas tran present_short_at when v(present)=half fall=1 td=$&stop_short
 meas tran present_short_back when v(present)=half rise=1 td=$&present_short_at
 meas tran present_short_min min v(present) from=$&stop_short to=$&present_short_back
-let tenth = @vdd_rx[dc] / 10
-let ninth = 9 * tenth
-meas tran present_edge_start when v(present)=ninth fall=1 td=$&stop_low
-meas tran present_edge_end when v(present)=tenth fall=1 td=$&stop_low
+let low_level = @vdd_rx[dc] / 10
+let high_level = 9 * low_level
+meas tran present_edge_start when v(present)=high_level fall=1 td=$&stop_low
+meas tran present_edge_end when v(present)=low_level fall=1 td=$&stop_low
 let present_fall_low_ns = (present_low_at - stop_low) / 1n
 let present_fall_high_ns = (present_high_at - stop_high) / 1n
 let present_edge_ps = (present_edge_end - present_edge_start) / 1p
@@ -174,8 +175,8 @@ let present_short_low_ns = (present_short_back - present_short_at) / 1n
 let present_short_min_mv = 1000 * present_short_min
 
 * forwarded clock periods from the first pad edge of each start to the first ck_out rise from
-* which every period is whole; each start runs for at least 16 periods, so that ten whole periods
-* fit after a start of up to six
+* which every period is whole
+* each start runs for at least 16 periods, so that ten whole periods fit after a start of up to six
 let starts = vector(3)
 let starts[0] = first_edge
 let starts[1] = restart_low
