@@ -43,7 +43,9 @@ Schematic, `signoff sim signoff/robslip.toml clk_rx_idle --corner CORNER` on com
 | slow | 0 | 0 | 3.80 | 4.32, 3.79 | 2.55, 2.55 | 107 | 1.52, -18.4 | 1229 |
 | fast | 0 | 0 | 2.66 | 3.16, 2.65 | 1.37, 1.39 | 68 | 4.22, -16.4 | 1800 |
 
-After each stop low ck_out stays low, and after the stop high it falls exactly once, when present falls. At the cold crossing (`signoff sim signoff/robslip.toml clk_rx_idle --corner slow --at temp=-40`, ss, 1.71 V, -40 C, on the deck of commit 1e8bb26 with its vectors renamed) stopped_edges and idle_edges are 0, and present falls 2.99 and 3.01 ns after a stop low and high. ck_out was still at 1.41 V half a period after the last pad fall of the long stop low, so its late fall there counted as the one allowed fall. start_periods is 10.0 there, as in doc/notes/clk_rx-cold-start.md, and the restarts take 5.49 periods from low and 7.90 from high. idle_edges, start_periods and the idle current are those of the same bench on commit 2a71d33 to within 0.001 periods and 1.3 uA, since the idle windows keep their noise. In the short stop present undershoots ground by 16 to 18 mV at its fall and returns to vdd once the restarted clock has emptied both holds.
+After each stop low ck_out stays low, and after the stop high it falls exactly once, when present falls. idle_edges, start_periods and the idle current are those of the same bench on commit 2a71d33 to within 0.001 periods and 1.3 uA, since the idle windows keep their noise. In the short stop present undershoots ground by 16 to 18 mV at its fall and returns to vdd once the restarted clock has emptied both holds.
+
+At the cold crossing (`signoff sim signoff/robslip.toml clk_rx_idle --corner slow --at temp=-40`, ss, 1.71 V, -40 C, on the deck of commit 1e8bb26 with its vectors renamed) stopped_edges and idle_edges are 0, and present falls 2.99 and 3.01 ns after a stop low and high. ck_out was still at 1.41 V half a period after the last pad fall of the long stop low, so its late fall there counted as the one allowed fall. start_periods is 10.0 there, as in doc/notes/clk_rx-cold-start.md, and the restarts take 5.49 periods from low and 7.90 from high.
 
 Schematic, clock block extracted, `signoff sim signoff/robslip.toml clk_rx_duty --corner typical` on commit 5658a52, whose clk_rx is that of 9dfa5ca (nominal and 10 mismatch samples): the duty-cycle error at ck_out is 0.322% and -2.389% at ck, against 0.32% and -2.39% in the CI run of commit 91f506e, with 238.5 ps of delay from the pad and 2.47 mW in clk_rx. Over the samples the mean less and plus 3 sigma are -0.40% and 0.95% (-0.41% and 0.99% in that CI run), within the 2% of clk_rx_duty_mismatch. The devices added to clk_rx change the mismatch draws of the blocks that follow it in the netlist, so the sigma at ck (0.86% now, 1.72% before) comes from other draws of the deskew line and clk_buf. While the clock runs, disable stays low, so the new gate adds no load to p1, n1 or ck_out.
 
