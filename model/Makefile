@@ -15,7 +15,7 @@ TOOL_BINARIES = $(TOOLS:%=$(BIN)/%)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=$(OBJ)/%.o)
 TEST_RUNNER = $(BIN)/model_tests
 
-# the logic, verilated once whole and once as rx_word alone
+# the logic, verilated whole with one lane and with eight, and as rx_word alone
 RTL = ../rtl
 RTL_FILES = $(addprefix $(RTL)/,$(shell cat $(RTL)/files.f 2>/dev/null))
 VERILATOR = verilator
@@ -26,10 +26,15 @@ VERILATED_INCLUDES = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROO
 
 LOGIC_DIR = $(OBJ)/vlogic
 LOGIC_LIBRARIES = $(LOGIC_DIR)/Vrobslip_logic__ALL.a $(LOGIC_DIR)/libverilated.a
+LOGIC8_DIR = $(OBJ)/vlogic8
+LOGIC8_LIBRARIES = $(LOGIC8_DIR)/Vrobslip_logic8__ALL.a $(LOGIC8_DIR)/libverilated.a
 RX_WORD_DIR = $(OBJ)/vrx_word
 RX_WORD_LIBRARIES = $(RX_WORD_DIR)/Vrx_word__ALL.a $(RX_WORD_DIR)/libverilated.a
 
-LINK_OBJECTS = $(OBJ)/link.o $(OBJ)/cases.o $(OBJ)/robslip_link.o
+LOGIC_OBJECTS = $(OBJ)/logic_one.o $(OBJ)/logic_eight.o
+LINK_OBJECTS = $(OBJ)/link.o $(OBJ)/cases.o $(OBJ)/robslip_link.o $(LOGIC_OBJECTS)
+# one runtime serves both builds
+LINK_LIBRARIES = $(LOGIC_DIR)/Vrobslip_logic__ALL.a $(LOGIC8_DIR)/Vrobslip_logic8__ALL.a $(LOGIC_DIR)/libverilated.a
 LANE_WORDS_OBJECTS = $(OBJ)/lane_words.o
 
 .PHONY: all test clean model-speed
@@ -57,30 +62,35 @@ $(TEST_RUNNER): $(TEST_OBJECTS) $(LIBRARY)
 $(LOGIC_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC_DIR)
-	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
+	$(VERILATOR) $(VERILATOR_FLAGS) -GLANES=1 --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
+
+$(LOGIC8_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
+	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
+	@mkdir -p $(LOGIC8_DIR)
+	$(VERILATOR) $(VERILATOR_FLAGS) -GLANES=8 --prefix Vrobslip_logic8 --Mdir $(LOGIC8_DIR) --top-module robslip_logic \
+		$(RTL_FILES)
 
 $(RX_WORD_LIBRARIES) &: $(RTL)/rx_word.sv
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
 	@mkdir -p $(RX_WORD_DIR)
 	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(RX_WORD_DIR) --top-module rx_word $(RTL)/rx_word.sv
 
-$(LINK_OBJECTS): CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
-$(LINK_OBJECTS): | $(LOGIC_LIBRARIES)
+$(OBJ)/logic_one.o: CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
+$(OBJ)/logic_one.o: | $(LOGIC_LIBRARIES)
+$(OBJ)/logic_eight.o: CXXFLAGS += -I$(LOGIC8_DIR) $(VERILATED_INCLUDES)
+$(OBJ)/logic_eight.o: | $(LOGIC8_LIBRARIES)
 $(LANE_WORDS_OBJECTS): CXXFLAGS += -I$(RX_WORD_DIR) $(VERILATED_INCLUDES)
 $(LANE_WORDS_OBJECTS): | $(RX_WORD_LIBRARIES)
 
-$(BIN)/robslip_link: $(LINK_OBJECTS) $(LIBRARY) $(LOGIC_LIBRARIES)
-	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+$(BIN)/robslip_link: $(LINK_OBJECTS) $(LIBRARY) $(LOGIC_LIBRARIES) $(LOGIC8_LIBRARIES)
+	$(CXX) $(CXXFLAGS) -o $@ $(LINK_OBJECTS) $(LIBRARY) $(LINK_LIBRARIES) -pthread
 
 $(BIN)/lane_words: $(LANE_WORDS_OBJECTS) $(LIBRARY) $(RX_WORD_LIBRARIES)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 # training trace of the lane case, for the plots
-$(OBJ)/lane_trace.o: CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
-$(OBJ)/lane_trace.o: | $(LOGIC_LIBRARIES)
-
-$(BIN)/lane_trace: $(OBJ)/lane_trace.o $(OBJ)/link.o $(LIBRARY) $(LOGIC_LIBRARIES)
-	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+$(BIN)/lane_trace: $(OBJ)/lane_trace.o $(OBJ)/link.o $(LOGIC_OBJECTS) $(LIBRARY) $(LOGIC_LIBRARIES) $(LOGIC8_LIBRARIES)
+	$(CXX) $(CXXFLAGS) -o $@ $(OBJ)/lane_trace.o $(OBJ)/link.o $(LOGIC_OBJECTS) $(LIBRARY) $(LINK_LIBRARIES) -pthread
 
 $(OBJ)/%.o: %.cpp
 	@mkdir -p $(dir $@)

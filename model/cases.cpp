@@ -45,6 +45,18 @@ DieSetup die_setup(int index, int framing)
     return setup;
 }
 
+// a lane that the case makes dead or erroneous is expected to be left out by the logic
+bool expected_in(Link& link, int near, int lane)
+{
+    const DataLane& data = link.lane_into(near).data_lane(lane);
+    return !data.dead && data.error_rate == 0.0;
+}
+
+int field(int value, int lane)
+{
+    return (value >> (2 * lane)) & 3;
+}
+
 bool both_up(Link& link)
 {
     return link.die(die_a).up() && link.die(die_b).up();
@@ -82,20 +94,47 @@ std::string bring_up(Link& link, double limit)
 
     double up_at = link.now();
     link.run_to(up_at + 200e-9);
+    std::string found;
     for (int near : {die_a, die_b}) {
-        std::uint16_t expected = link.die(1 - near).training_word();
-        std::size_t words = 0;
-        std::size_t wrong = 0;
-        for (const auto& received : link.die(near).received)
-            if (received.time > up_at + 40e-9) {
-                ++words;
-                wrong += received.word != expected;
-            }
-        if (words < 10 || wrong > 0)
-            return format("%s: %zu of %zu words after up differ from the training word", lane_name(near), wrong,
-                          words);
+        Die& die = link.die(near);
+        for (int k = 0; k < die.lanes(); ++k) {
+            if (!expected_in(link, near, k))
+                continue;
+            std::uint16_t expected = link.die(1 - near).training_word(k);
+            std::size_t words = 0;
+            std::size_t wrong = 0;
+            for (const auto& received : die.received[k])
+                if (received.time > up_at + 40e-9) {
+                    ++words;
+                    wrong += received.word != expected;
+                }
+            if (words < 10 || wrong > 0)
+                found += format("%s%s: %zu of %zu words after up differ from the training word; ", lane_name(near),
+                                die.lanes() > 1 ? format(" lane %d", k).c_str() : "", wrong, words);
+        }
     }
-    return "";
+    return found;
+}
+
+// each lane's checker count through lane_select, which reaches the word clock and comes back through
+// two handshakes, so each read waits 60 clk_cfg cycles
+void read_lane_errors(Link& link)
+{
+    if (link.die(die_a).lanes() == 1)
+        return;
+    for (int d : {die_a, die_b})
+        link.die(d).record().lane_checker_errors.assign(link.die(d).lanes(), -1);
+    for (int k = 0; k < link.die(die_a).lanes(); ++k) {
+        for (int d : {die_a, die_b})
+            link.die(d).host().write(lane_select_register, static_cast<std::uint16_t>(k));
+        double written = link.now();
+        link.run_to(written + 600e-9);
+        for (int d : {die_a, die_b}) {
+            Host& host = link.die(d).host();
+            if (host.read_time(lane_errors_register) > written + 400e-9)
+                link.die(d).record().lane_checker_errors[k] = host.value(lane_errors_register);
+        }
+    }
 }
 
 // both dies switch to PRBS7, errors are cleared and both lanes are checked over 'bits' bits
@@ -109,13 +148,16 @@ void run_prbs(Link& link, std::size_t bits)
     link.run_to(link.now() + 200e-9);
 
     for (int d : {die_a, die_b})
-        link.die(d).check.start(link.now());
+        for (auto& check : link.die(d).checks)
+            check.start(link.now());
     link.run_to(link.now() + static_cast<double>(bits) * link.parameters().ui_s + 100e-9);
     for (int d : {die_a, die_b})
-        link.die(d).check.stop();
+        for (auto& check : link.die(d).checks)
+            check.stop();
 
     // one full turn of the host's register reads
     link.run_to(link.now() + 200e-9);
+    read_lane_errors(link);
 }
 
 std::string prbs_faults(Link& link, std::size_t bits)
@@ -123,14 +165,31 @@ std::string prbs_faults(Link& link, std::size_t bits)
     std::string found;
     for (int near : {die_a, die_b}) {
         LaneFigures lane = lane_figures(link, near);
+        Die& die = link.die(near);
         if (!lane.up)
             found += format("%s: down after the PRBS7 run; ", lane_name(near));
-        if (lane.prbs_bits < bits)
-            found += format("%s: only %zu bits checked; ", lane_name(near), lane.prbs_bits);
-        if (lane.prbs_errors > 0)
-            found += format("%s: %zu bit errors in %zu; ", lane_name(near), lane.prbs_errors, lane.prbs_bits);
-        if (lane.checker_errors != 0)
-            found += format("%s: the logic's checker counted %d; ", lane_name(near), lane.checker_errors);
+        if (die.lanes() == 1) {
+            if (lane.prbs_bits < bits)
+                found += format("%s: only %zu bits checked; ", lane_name(near), lane.prbs_bits);
+            if (lane.prbs_errors > 0)
+                found += format("%s: %zu bit errors in %zu; ", lane_name(near), lane.prbs_errors, lane.prbs_bits);
+            if (lane.checker_errors != 0)
+                found += format("%s: the logic's checker counted %d; ", lane_name(near), lane.checker_errors);
+            continue;
+        }
+        for (int k = 0; k < die.lanes(); ++k) {
+            if (!expected_in(link, near, k))
+                continue;
+            const WordCheck& check = die.check(k);
+            if (check.bits() < bits)
+                found += format("%s lane %d: only %zu bits checked; ", lane_name(near), k, check.bits());
+            if (check.errors() > 0)
+                found += format("%s lane %d: %zu bit errors in %zu; ", lane_name(near), k, check.errors(),
+                                check.bits());
+            int counted = die.record().lane_checker_errors.empty() ? -1 : die.record().lane_checker_errors[k];
+            if (counted != 0)
+                found += format("%s lane %d: the logic's checker counted %d; ", lane_name(near), k, counted);
+        }
     }
     return found;
 }
@@ -153,6 +212,16 @@ void add_lane(CaseResult& result, Link& link, int near)
     result.add(prefix + "prbs_errors", static_cast<double>(lane.prbs_errors));
     result.add(prefix + "prbs_bits", static_cast<double>(lane.prbs_bits));
     result.add(prefix + "checker_errors", lane.checker_errors);
+    if (link.die(near).lanes() == 1)
+        return;
+    result.add(prefix + "lane_status", lane.lane_status);
+    result.add(prefix + "lane_slips", lane.lane_slips);
+    for (int k = 0; k < link.die(near).lanes(); ++k) {
+        std::string lane_prefix = prefix + format("lane%d_", k);
+        result.add(lane_prefix + "prbs_errors", static_cast<double>(lane.lane_prbs_errors[k]));
+        if (lane.lane_latency_s[k] != never)
+            result.add(lane_prefix + "latency_ns", lane.lane_latency_s[k] * 1e9);
+    }
 }
 
 // train, check the training words, then PRBS7 both ways; align within its limit
@@ -560,11 +629,11 @@ CaseResult retrain_after_drift(const Parameters& p)
         Conditions& conditions = link.conditions_of(die_b);
         conditions.knots.push_back({from, p.temp_c, p.vdd_v, 0.0});
         conditions.knots.push_back({from + 2e-6, p.temp_c, p.vdd_v, shift});
-        receiver.check.start(from);
+        receiver.check().start(from);
         link.run_to(from + 4e-6);
-        receiver.check.stop();
-        drift_errors = receiver.check.errors();
-        drift_bits = receiver.check.bits();
+        receiver.check().stop();
+        drift_errors = receiver.check().errors();
+        drift_bits = receiver.check().bits();
         if (drift_errors == 0)
             fault = format("no errors in %zu bits after the drift", drift_bits);
     }
@@ -630,11 +699,11 @@ CaseResult drift_across_range(const Parameters& p)
         for (int d : {die_a, die_b}) {
             link.conditions_of(d).knots.push_back({from, cold_c, high_v, 0.0});
             link.conditions_of(d).knots.push_back({from + ramp_s, hot_c, low_v, 0.0});
-            link.die(d).check.start(from);
+            link.die(d).check().start(from);
         }
         link.run_to(from + ramp_s + 1e-6);
         for (int d : {die_a, die_b})
-            link.die(d).check.stop();
+            link.die(d).check().stop();
     }
     fault += hazards(link);
 
@@ -642,7 +711,7 @@ CaseResult drift_across_range(const Parameters& p)
     for (int near : {die_b, die_a}) {
         Die& receiver = link.die(near);
         std::string prefix = std::string(lane_name(near)) + "_";
-        double first = receiver.check.first_error_time();
+        double first = receiver.check().first_error_time();
         bool seen = fault.empty() && first != never;
         result.add(prefix + "errors_seen", seen);
         result.add(prefix + "deskew_code", lane_figures(link, near).deskew_code);
@@ -868,7 +937,7 @@ void write_lane_record(Link& link, const std::string& folder)
             std::fputc((strobe.q >> j) & 1u ? '1' : '0', strobes);
         std::fputc('\n', strobes);
     }
-    for (auto bit : link.die(die_a).stream.bits)
+    for (auto bit : link.die(die_a).streams.front().bits)
         std::fputc(bit ? '1' : '0', bits);
     std::fputc('\n', bits);
     bool written = std::fclose(strobes) == 0;
@@ -896,8 +965,17 @@ LaneFigures lane_figures(Link& link, int near)
     lane.run_low = run & 0x7F;
     lane.run_high = (run >> 8) & 0x7F;
     lane.checker_errors = host.value(errors_register);
-    lane.prbs_errors = die.check.errors();
-    lane.prbs_bits = die.check.bits();
+    lane.prbs_errors = die.check().errors();
+    lane.prbs_bits = die.check().bits();
+    if (die.lanes() == 1)
+        return lane;
+    lane.lane_status = host.value(lane_status_register);
+    lane.lane_slips = host.value(lane_slips_register);
+    for (const auto& check : die.checks) {
+        lane.lane_prbs_errors.push_back(check.errors());
+        lane.lane_prbs_bits.push_back(check.bits());
+        lane.lane_latency_s.push_back(check.worst_latency_s());
+    }
     return lane;
 }
 

@@ -41,6 +41,13 @@ struct LaneFigures {
     std::size_t prbs_bits = 0;
     std::size_t training_words = 0;
     std::size_t training_errors = 0;
+
+    // eight-lane builds only: lane k's judgement and slip in bits 2k + 1 and 2k, and each lane's checks
+    int lane_status = -1;
+    int lane_slips = -1;
+    std::vector<std::size_t> lane_prbs_errors;
+    std::vector<std::size_t> lane_prbs_bits;
+    std::vector<double> lane_latency_s;
 };
 
 LaneFigures lane_figures(Link& link, int near);

@@ -2,8 +2,6 @@
 #include "link.hpp"
 #include "parameters.hpp"
 
-#include "Vrobslip_logic.h"
-
 #include <cstdio>
 #include <exception>
 #include <stdexcept>
@@ -77,13 +75,13 @@ int main(int argc, char** argv)
         std::vector<Row> rows;
         bool word_clk_last = false;
         auto sample = [&] {
-            bool word_clk = die.top().word_clk;
+            bool word_clk = die.pins().word_clk;
             if (word_clk && !word_clk_last) {
                 int state = -1;
                 if (die.host().read_time(status_register) >= 0.0)
                     state = (die.host().value(status_register) >> 6) & 7;
                 rows.push_back({static_cast<long>(rows.size()), link.now(), die.dly(), lane.slips(),
-                                static_cast<int>(die.top().skp), die.up() ? 1 : 0, state});
+                                static_cast<int>(die.pins().skp), die.up() ? 1 : 0, state});
             }
             word_clk_last = word_clk;
         };

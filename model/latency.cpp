@@ -105,6 +105,38 @@ std::uint16_t sent_word(const Bits& sent, long first_bit)
     return word;
 }
 
+double word_latency_s(double word_time_s, double first_bit_pad_s)
+{
+    if (!std::isfinite(word_time_s) || !std::isfinite(first_bit_pad_s))
+        throw std::invalid_argument("a word's latency needs finite times");
+    return word_time_s + logic_clock_insertion_s - first_bit_pad_s;
+}
+
+WorstLatency worst_latency(const std::vector<std::vector<double>>& latencies)
+{
+    if (latencies.empty() || latencies.front().empty())
+        throw std::invalid_argument("no latency to pick the worst from");
+    WorstLatency worst;
+    bool first = true;
+    for (std::size_t a = 0; a < latencies.size(); ++a) {
+        if (latencies[a].size() != latencies.front().size())
+            throw std::invalid_argument("alignment " + std::to_string(a) + " has latencies of "
+                                        + std::to_string(latencies[a].size()) + " lanes, not "
+                                        + std::to_string(latencies.front().size()));
+        for (std::size_t k = 0; k < latencies[a].size(); ++k) {
+            double value = latencies[a][k];
+            if (!std::isfinite(value))
+                throw std::invalid_argument("the latency of lane " + std::to_string(k) + " at alignment "
+                                            + std::to_string(a) + " is not a number");
+            if (first || value > worst.latency_s) {
+                worst = {a, k, value};
+                first = false;
+            }
+        }
+    }
+    return worst;
+}
+
 Alignment align_words(const std::vector<WordEvent>& words, const Bits& sent, const LatencySettings& settings)
 {
     check_settings(settings);

@@ -49,6 +49,20 @@ std::uint16_t sent_word(const Bits& sent, long first_bit);
 // every word after the settling ones must be a sent word at one framing, each 16 bits after the last
 Alignment align_words(const std::vector<WordEvent>& words, const Bits& sent, const LatencySettings& settings);
 
+// latency of one word: the clk_hw edge that loads it, plus the logic's clock insertion, less the time at
+// the pad of its first bit
+double word_latency_s(double word_time_s, double first_bit_pad_s);
+
+// the worst of a table of latencies, one row an alignment and one column a lane; the first of equal
+// values wins, and an empty table, a ragged one or a value that is not finite is an error
+struct WorstLatency {
+    std::size_t alignment = 0;
+    std::size_t lane = 0;
+    double latency_s = 0.0;
+};
+
+WorstLatency worst_latency(const std::vector<std::vector<double>>& latencies);
+
 // words after the settling ones equal to the sent word at the given framing
 std::size_t aligned_word_count(const std::vector<WordEvent>& words, const Bits& sent, int framing,
                                const LatencySettings& settings);

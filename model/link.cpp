@@ -1,7 +1,6 @@
 #include "link.hpp"
 
-#include "Vrobslip_logic.h"
-#include "verilated.h"
+#include "margin.hpp"
 
 #include <algorithm>
 #include <bitset>
@@ -13,10 +12,14 @@ namespace robslip {
 
 namespace {
 
-enum EventKind { config_clock, transmit_clock, tree_clock, reset_pin };
+enum EventKind { config_clock, transmit_clock, tree_clock, reset_pin, present_pin };
 
-const int read_rotation[] = {status_register, codes_register, errors_register, retries_register,
-                             run_register, deskew_time_register, align_time_register, control_register};
+const std::vector<int> one_lane_reads = {status_register, codes_register, errors_register, retries_register,
+                                         run_register, deskew_time_register, align_time_register, control_register};
+const std::vector<int> lane_reads = {status_register,       codes_register,       errors_register,
+                                     retries_register,      run_register,         deskew_time_register,
+                                     align_time_register,   control_register,     lane_status_register,
+                                     lane_slips_register,   lane_errors_register};
 
 int bit_errors(std::uint16_t a, std::uint16_t b)
 {
@@ -25,8 +28,10 @@ int bit_errors(std::uint16_t a, std::uint16_t b)
 
 }
 
-void WordCheck::take(const ReceivedWord& received, const std::vector<SentWord>& sent, double ui)
+void WordCheck::take(const ReceivedWord& received, const std::vector<SentWord>& sent, const BitStream& stream,
+                     double pad_offset_s)
 {
+    const double ui = stream.ui;
     if (!started_ || received.time < from_)
         return;
 
@@ -49,6 +54,11 @@ void WordCheck::take(const ReceivedWord& received, const std::vector<SentWord>& 
     }
 
     int errors = next_ < sent.size() ? bit_errors(sent[next_].word, received.word) : 16;
+    if (errors == 0) {
+        double latency = word_latency_s(received.time, stream.launch(sent[next_].first_bit) + pad_offset_s);
+        if (worst_latency_ == never || latency > worst_latency_)
+            worst_latency_ = latency;
+    }
     ++next_;
     bits_ += 16;
     errors_ += errors;
@@ -77,41 +87,46 @@ double Host::read_time(int address) const
     return found == values_.end() ? -never : found->second.second;
 }
 
-void Host::clock(Vrobslip_logic& top, double time, bool ready)
+void Host::clock(LogicPins& pins, double time, bool ready)
 {
     // rdata now holds the register addressed before this edge
     if (in_flight_ >= 0)
-        values_[in_flight_] = {static_cast<std::uint16_t>(top.rdata), time};
+        values_[in_flight_] = {pins.rdata, time};
 
     if (ready && !writes_.empty()) {
         Write next = writes_.front();
         writes_.pop_front();
-        top.cfg_write = 1;
-        top.cfg_addr = static_cast<std::uint8_t>(next.address);
-        top.cfg_wdata = next.data;
+        pins.cfg_write = true;
+        pins.cfg_addr = static_cast<std::uint8_t>(next.address);
+        pins.cfg_wdata = next.data;
         in_flight_ = -1;
         return;
     }
-    int address = read_rotation[next_read_++ % (sizeof read_rotation / sizeof read_rotation[0])];
-    top.cfg_write = 0;
-    top.cfg_addr = static_cast<std::uint8_t>(address);
+    const std::vector<int>& reads = lanes_ > 1 ? lane_reads : one_lane_reads;
+    int address = reads[next_read_++ % reads.size()];
+    pins.cfg_write = false;
+    pins.cfg_addr = static_cast<std::uint8_t>(address);
     in_flight_ = address;
 }
 
 Die::Die(const Parameters& parameters, const DieSetup& setup, int index) : setup_(setup)
 {
-    context_ = std::make_unique<VerilatedContext>();
-    // Start every flop at 1, so the fall of the reset pin gives each synchronised reset a falling edge.
-    // Verilator acts on an asynchronous reset only at its edge, and a synchronised reset that started
-    // low would leave the flops it drives at their initial values.
-    context_->randReset(1);
-    context_->fatalOnError(false);
-    context_->errorLimit(1000000);
-    top_ = std::make_unique<Vrobslip_logic>(context_.get(), index == 0 ? "die_a" : "die_b");
+    logic_ = make_logic(setup.lanes, index == 0 ? "die_a" : "die_b");
+    int lanes = logic_->lanes();
+    if (!setup.incoming.empty() && static_cast<int>(setup.incoming.size()) != lanes)
+        throw std::invalid_argument("a die's incoming lanes must match its logic's lane count");
+    host_.set_lanes(lanes);
 
     ui_ = parameters.ui_s * (1.0 + setup.tx_ppm * 1e-6);
-    stream.origin = parameters.start_s + setup.tx_origin_s;
-    stream.ui = ui_;
+    streams.resize(lanes);
+    for (auto& stream : streams) {
+        stream.origin = parameters.start_s + setup.tx_origin_s;
+        stream.ui = ui_;
+    }
+    sent.resize(lanes);
+    received.resize(lanes);
+    checks.resize(lanes);
+    lane_strobes.resize(lanes);
     if (setup.framing < 0 || setup.framing > 15)
         throw std::invalid_argument("word framing must be 0 to 15");
 
@@ -126,64 +141,68 @@ Die::Die(const Parameters& parameters, const DieSetup& setup, int index) : setup
 
     // outgoing clock gaps as whole clock periods of source edges
     for (const auto& off : setup.clock_off) {
-        long stop = std::max(0L, static_cast<long>(std::ceil((off.first - stream.origin) / ui_)));
+        const double origin = streams.front().origin;
+        long stop = std::max(0L, static_cast<long>(std::ceil((off.first - origin) / ui_)));
         long resume = std::numeric_limits<long>::max();
+        long uncounted = 0;
         if (off.second != never) {
             long periods = std::max(1L, static_cast<long>(std::ceil((off.second - off.first) / (2 * ui_))));
             resume = stop + 2 * periods;
+            uncounted = setup.restart_uncounted_edges;
         }
-        clock.gaps.push_back({stop, resume});
+        clock.gaps.push_back({stop, resume, uncounted});
     }
 
-    Vrobslip_logic& top = *top_;
-    top.clk_hw = 0;
-    top.clk_cfg = 0;
-    top.clk_tx = 0;
-    top.tree_q = 0;
-    top.cfg_write = 0;
-    top.cfg_addr = status_register;
-    top.cfg_wdata = 0;
-    top.rst_n = 1;
-    top.eval();
-    top.rst_n = 0;
-    top.eval();
-    training_word_ = top.tx_word;
-    dly_last_ = top.dly;
+    LogicPins& pins = logic_->pins;
+    pins.clk_hw = false;
+    pins.clk_cfg = false;
+    pins.clk_tx = false;
+    pins.tree_q.fill(0);
+    pins.cfg_write = false;
+    pins.cfg_addr = status_register;
+    pins.cfg_wdata = 0;
+    pins.present = false;
+    pins.rst_n = true;
+    logic_->eval();
+    pins.rst_n = false;
+    logic_->eval();
+    for (int k = 0; k < lanes; ++k)
+        training_words_.push_back(pins.tx_word[k]);
+    dly_last_ = pins.dly;
 }
 
-Die::~Die()
-{
-    if (top_)
-        top_->final();
-}
+Die::~Die() = default;
 
 int Die::assertion_errors() const
 {
-    return context_->errorCount();
+    return logic_->assertion_errors();
 }
 
 bool Die::up() const
 {
-    return top_->up;
+    return logic_->pins.up;
 }
 
 bool Die::fail() const
 {
-    return top_->fail;
+    return logic_->pins.fail;
 }
 
 int Die::dly() const
 {
-    return top_->dly;
+    return logic_->pins.dly;
 }
 
 Link::Link(const Parameters& parameters, const DieSetup& a, const DieSetup& b) : p_(parameters)
 {
     dies_[0] = std::make_unique<Die>(p_, a, 0);
     dies_[1] = std::make_unique<Die>(p_, b, 1);
+    pad_lag_ = pulse_centre(p_) - p_.ui_s / 2.0;
     for (int near = 0; near < 2; ++near) {
         Die& receiver = *dies_[near];
         Die& sender = *dies_[1 - near];
+        if (receiver.lanes() != sender.lanes())
+            throw std::invalid_argument("both dies must have the same lane count");
         double vddq_tx = sender.setup().vddq_v > 0.0 ? sender.setup().vddq_v : p_.vddq_v;
         double vddq_rx = receiver.setup().vddq_v > 0.0 ? receiver.setup().vddq_v : p_.vddq_v;
         inputs_[near] = std::make_unique<SlicerInput>(p_, vddq_tx, vddq_rx);
@@ -191,12 +210,53 @@ Link::Link(const Parameters& parameters, const DieSetup& a, const DieSetup& b) :
         conditions_[near] = receiver.setup().conditions.knots.empty()
                                 ? Conditions::steady(p_.temp_c, p_.vdd_v)
                                 : receiver.setup().conditions;
-        lanes_[near] = std::make_unique<Lane>(p_, sender.stream, sender.clock, *inputs_[near], *paths_[near],
-                                              conditions_[near], receiver.setup().slicer_offset_v);
+
+        std::vector<DataLane> incoming = receiver.setup().incoming;
+        if (incoming.empty()) {
+            incoming = receiver.lanes() == 1
+                           ? std::vector<DataLane>(1)
+                           : drawn_lanes(bump_order(std::vector<LaneSpread>(receiver.lanes()), 1.0));
+        }
+        for (auto& lane : incoming) {
+            lane.offset_rise_v += receiver.setup().slicer_offset_v;
+            lane.offset_fall_v += receiver.setup().slicer_offset_v;
+        }
+        lanes_[near] = std::make_unique<Lane>(p_, sender.streams, sender.clock, *inputs_[near], *paths_[near],
+                                              conditions_[near], incoming);
+        present_times(near);
     }
 }
 
 Link::~Link() = default;
+
+void Link::present_times(int index)
+{
+    // the far die's clock runs between its gaps; present follows it at the near die's pad
+    Die& receiver = *dies_[index];
+    const Die& sender = *dies_[1 - index];
+    const double ui = sender.ui_;
+    auto pad = [&](long edge) { return sender.streams.front().launch(edge) + pad_lag_; };
+
+    std::vector<std::pair<long, long>> running;
+    long from = 0;
+    for (const auto& gap : sender.clock.gaps) {
+        if (gap.stop > from)
+            running.push_back({from, gap.stop});
+        from = gap.resume;
+    }
+    if (from != std::numeric_limits<long>::max())
+        running.push_back({from, std::numeric_limits<long>::max()});
+
+    for (const auto& run : running) {
+        double rise = pad(run.first) + present_rise_periods * 2.0 * ui;
+        double fall = run.second == std::numeric_limits<long>::max() ? never : pad(run.second - 1) + present_fall_s;
+        if (rise >= fall)
+            continue;
+        receiver.present_pin_.push_back({rise, true});
+        if (fall != never)
+            receiver.present_pin_.push_back({fall, false});
+    }
+}
 
 Link::Next Link::next_event()
 {
@@ -212,10 +272,12 @@ Link::Next Link::next_event()
 
         if (die.reset_next_ < die.reset_pin_.size())
             consider(die.reset_pin_[die.reset_next_].first, d, reset_pin);
+        if (die.present_next_ < die.present_pin_.size())
+            consider(die.present_pin_[die.present_next_].first, d, present_pin);
 
         consider(setup.cfg_phase_s + (config_period_s / 2) * static_cast<double>(die.cfg_edges_), d, config_clock);
 
-        consider(die.stream.launch(setup.framing + 8 * die.tx_edges_), d, transmit_clock);
+        consider(die.streams.front().launch(setup.framing + 8 * die.tx_edges_), d, transmit_clock);
 
         if (die.hw_high_) {
             consider(die.hw_fall_, d, tree_clock);
@@ -229,29 +291,32 @@ Link::Next Link::next_event()
 void Link::after_hw_rise(int index, double time)
 {
     Die& die = *dies_[index];
-    Vrobslip_logic& top = *die.top_;
+    LogicPins& pins = die.pins();
     Lane& lane = *lanes_[index];
+    Die& far = *dies_[1 - index];
 
     // a decrease of more than one code a word clock
-    int code = top.dly;
+    int code = pins.dly;
     if (code < die.dly_last_ && (die.dly_last_ - code > 1 || die.dly_fell_))
         ++die.record_.dly_violations;
     die.dly_fell_ = code < die.dly_last_;
     die.dly_last_ = code;
     lane.set_code(time, code);
 
-    bool skp = top.skp;
+    bool skp = pins.skp;
     if (skp != die.skp_last_) {
         die.skp_last_ = skp;
         if (!die.setup().skip_stuck)
             lane.toggle_skip(time);
     }
 
-    bool word_clk = top.word_clk;
+    bool word_clk = pins.word_clk;
     if (word_clk && !die.word_clk_last_) {
-        ReceivedWord received{time, static_cast<std::uint16_t>(top.word)};
-        die.received.push_back(received);
-        die.check.take(received, dies_[1 - index]->sent, dies_[1 - index]->ui_);
+        for (int k = 0; k < die.lanes(); ++k) {
+            ReceivedWord received{time, pins.word[k]};
+            die.received[k].push_back(received);
+            die.checks[k].take(received, far.sent[k], far.streams[k], pad_lag_ + lane.data_lane(k).data_delay_s);
+        }
 
         // strobe index as if only the slips modulo 4 had been applied
         long strobe = lane.strobe_index() - 1 + lane.slips() / 4;
@@ -264,7 +329,8 @@ void Link::after_hw_rise(int index, double time)
 void Link::fire(const Next& event)
 {
     Die& die = *dies_[event.die];
-    Vrobslip_logic& top = *die.top_;
+    Logic& logic = *die.logic_;
+    LogicPins& top = logic.pins;
     double time = event.time;
     now_ = time;
     ++events_;
@@ -272,14 +338,19 @@ void Link::fire(const Next& event)
     switch (event.kind) {
     case reset_pin:
         top.rst_n = die.reset_pin_[die.reset_next_++].second;
-        top.eval();
+        logic.eval();
+        break;
+
+    case present_pin:
+        top.present = die.present_pin_[die.present_next_++].second;
+        logic.eval();
         break;
 
     case config_clock:
         die.cfg_high_ = !die.cfg_high_;
         ++die.cfg_edges_;
         top.clk_cfg = die.cfg_high_;
-        top.eval();
+        logic.eval();
         if (die.cfg_high_) {
             die.cycles_out_of_reset_ = top.rst_n ? die.cycles_out_of_reset_ + 1 : 0;
             die.host_.clock(top, time, die.cycles_out_of_reset_ > 4);
@@ -292,6 +363,8 @@ void Link::fire(const Next& event)
             if (!up && die.up_last_)
                 ++die.record_.up_drops;
             die.up_last_ = up;
+            if (die.host_.read_time(status_register) == time)
+                die.record_.status_seen |= die.host_.value(status_register);
             if (top.fail && !die.record_.fail_seen) {
                 die.record_.fail_seen = true;
                 die.record_.first_fail = time;
@@ -301,19 +374,21 @@ void Link::fire(const Next& event)
 
     case transmit_clock:
         if (!die.tx_high_) {
-            // the serialiser takes tx_word at the rising edge and sends it over the next 16 UI
-            std::uint16_t word = top.tx_word;
+            // the serialisers take tx_word at the rising edge and send it over the next 16 UI
             long first = die.setup().framing + 16 * (die.tx_edges_ / 2);
-            if (time >= die.setup().data_held_from_s)
-                word = 0;
-            for (int j = 0; j < 16; ++j)
-                die.stream.set(first + j, (word >> j) & 1u);
-            die.sent.push_back({time, first, word});
+            for (int k = 0; k < die.lanes(); ++k) {
+                std::uint16_t word = top.tx_word[k];
+                if (time >= die.setup().data_held_from_s)
+                    word = 0;
+                for (int j = 0; j < 16; ++j)
+                    die.streams[k].set(first + j, (word >> j) & 1u);
+                die.sent[k].push_back({time, first, word});
+            }
         }
         die.tx_high_ = !die.tx_high_;
         ++die.tx_edges_;
         top.clk_tx = die.tx_high_;
-        top.eval();
+        logic.eval();
         break;
 
     case tree_clock:
@@ -321,17 +396,22 @@ void Link::fire(const Next& event)
             Lane& lane = *lanes_[event.die];
             if (lane.next_strobe() < time)
                 ++die.record_.strobe_hazards;
-            top.tree_q = lane.take_strobe();
-            if (die.record_strobes)
-                die.strobes.push_back({time, lane.slips() % 4, static_cast<std::uint8_t>(top.tree_q)});
-            top.clk_hw = 1;
-            top.eval();
+            lane.take_strobe(die.tree_q_);
+            for (int k = 0; k < die.lanes(); ++k)
+                top.tree_q[k] = die.tree_q_[k];
+            if (die.record_strobes) {
+                die.strobes.push_back({time, lane.slips() % 4, top.tree_q[0]});
+                for (int k = 0; k < die.lanes(); ++k)
+                    die.lane_strobes[k].push_back({time, lane.slips() % 4, top.tree_q[k]});
+            }
+            top.clk_hw = true;
+            logic.eval();
             die.hw_high_ = true;
             die.hw_fall_ = time + 4 * dies_[1 - event.die]->ui_;
             after_hw_rise(event.die, time);
         } else {
-            top.clk_hw = 0;
-            top.eval();
+            top.clk_hw = false;
+            logic.eval();
             die.hw_high_ = false;
         }
         break;

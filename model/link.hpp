@@ -3,6 +3,7 @@
 #include "channel.hpp"
 #include "lane.hpp"
 #include "latency.hpp"
+#include "logic.hpp"
 #include "parameters.hpp"
 
 #include <cstdint>
@@ -11,9 +12,6 @@
 #include <map>
 #include <memory>
 #include <vector>
-
-class VerilatedContext;
-class Vrobslip_logic;
 
 namespace robslip {
 
@@ -29,6 +27,11 @@ enum Register : int {
     run_register = 8,
     deskew_time_register = 9,
     align_time_register = 10,
+    lane_status_register = 11,
+    lane_slips_register = 12,
+    lane_select_register = 13,
+    lane_errors_register = 14,
+    pass_map_register = 15,
 };
 
 enum Pattern : int { training_pattern = 0, prbs7_pattern = 1, zero_pattern = 2 };
@@ -36,8 +39,17 @@ enum Pattern : int { training_pattern = 0, prbs7_pattern = 1, zero_pattern = 2 }
 constexpr double config_period_s = 10e-9;
 constexpr double word_period_s = 8e-9;
 
-// what sets one die apart in a case; a vddq of 0 and empty conditions take the corner's
+// clk_rx's squelch verdict against the forwarded clock at the pad: it falls a few nanoseconds after the
+// last edge and rises once the clock has run for a few periods
+constexpr double present_fall_s = 4e-9;
+constexpr int present_rise_periods = 3;
+
+// what sets one die apart in a case; a vddq of 0 and empty conditions take the corner's, and no
+// incoming lanes give each lane the single lane's terms
 struct DieSetup {
+    int lanes = 1;
+    std::vector<DataLane> incoming;
+
     double reset_release_s = 100e-9;
     std::vector<std::pair<double, double>> resets;
     double tx_ppm = 0.0;
@@ -47,8 +59,10 @@ struct DieSetup {
     double vddq_v = 0.0;
     Conditions conditions;
 
-    // outgoing forwarded clock off between two times, the second of which may be never
+    // outgoing forwarded clock off between two times, the second of which may be never; after each
+    // restart the far die's dividers miss this many edges
     std::vector<std::pair<double, double>> clock_off;
+    long restart_uncounted_edges = 0;
 
     // serialiser output held at 0, and a skip circuit that ignores skp
     double data_held_from_s = never;
@@ -79,14 +93,21 @@ public:
         locked_ = false;
         bits_ = errors_ = 0;
         first_error_ = never;
+        worst_latency_ = never;
     }
     void stop() { started_ = false; }
-    void take(const ReceivedWord& received, const std::vector<SentWord>& sent, double ui);
+
+    // the far die's words and stream; the pad offset is the time from a bit's launch to its start at the pad
+    void take(const ReceivedWord& received, const std::vector<SentWord>& sent, const BitStream& stream,
+              double pad_offset_s);
 
     bool started() const { return started_; }
     std::size_t bits() const { return bits_; }
     std::size_t errors() const { return errors_; }
     double first_error_time() const { return first_error_; }
+
+    // worst latency of the words that matched, or never when none did
+    double worst_latency_s() const { return worst_latency_; }
 
 private:
     bool started_ = false;
@@ -96,12 +117,14 @@ private:
     std::size_t bits_ = 0;
     std::size_t errors_ = 0;
     double first_error_ = never;
+    double worst_latency_ = never;
 };
 
 class Host {
 public:
     void write(int address, std::uint16_t data) { writes_.push_back({address, data}); }
     void write_control(bool train, bool clear);
+    void set_lanes(int lanes) { lanes_ = lanes; }
     void set_pattern(int pattern) { pattern_ = pattern; write_control(false, false); }
     void set_timer_enable(bool on) { timer_enable_ = on; write_control(false, false); }
     void set_override_enable(bool on) { override_enable_ = on; write_control(false, false); }
@@ -111,7 +134,7 @@ public:
     double read_time(int address) const;
 
     // writes wait until the die has been out of reset for a few clk_cfg cycles
-    void clock(Vrobslip_logic& top, double time, bool ready);
+    void clock(LogicPins& pins, double time, bool ready);
 
 private:
     struct Write {
@@ -122,6 +145,7 @@ private:
     int pattern_ = training_pattern;
     bool timer_enable_ = false;
     bool override_enable_ = false;
+    int lanes_ = 1;
     int in_flight_ = -1;
     std::size_t next_read_ = 0;
     std::map<int, std::pair<std::uint16_t, double>> values_;
@@ -138,6 +162,8 @@ struct DieRecord {
     int strobe_hazards = 0;
     long last_word_clk_strobe = 0;
     int word_clk_parity = -1;
+    std::vector<int> lane_checker_errors;
+    std::uint16_t status_seen = 0;
 };
 
 class Die {
@@ -147,7 +173,8 @@ public:
     Die(const Die&) = delete;
     Die& operator=(const Die&) = delete;
 
-    Vrobslip_logic& top() { return *top_; }
+    LogicPins& pins() { return logic_->pins; }
+    int lanes() const { return logic_->lanes(); }
     Host& host() { return host_; }
     const DieSetup& setup() const { return setup_; }
     DieRecord& record() { return record_; }
@@ -157,24 +184,26 @@ public:
     bool up() const;
     bool fail() const;
     int dly() const;
-    std::uint16_t training_word() const { return training_word_; }
+    std::uint16_t training_word(int lane = 0) const { return training_words_.at(lane); }
 
-    BitStream stream;
+    // lane k of what this die sends and receives at index k
+    std::vector<BitStream> streams;
     ForwardedClock clock;
-    std::vector<SentWord> sent;
-    std::vector<ReceivedWord> received;
-    WordCheck check;
+    std::vector<std::vector<SentWord>> sent;
+    std::vector<std::vector<ReceivedWord>> received;
+    std::vector<WordCheck> checks;
+    WordCheck& check(int lane = 0) { return checks.at(lane); }
     bool record_strobes = false;
     std::vector<Strobe> strobes;
+    std::vector<std::vector<Strobe>> lane_strobes;
 
 private:
     friend class Link;
     const DieSetup setup_;
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vrobslip_logic> top_;
+    std::unique_ptr<Logic> logic_;
     Host host_;
     DieRecord record_;
-    std::uint16_t training_word_ = 0;
+    std::vector<std::uint16_t> training_words_;
 
     double ui_ = 0.0;
     long tx_edges_ = 0;
@@ -191,6 +220,9 @@ private:
     bool up_last_ = false;
     std::vector<std::pair<double, bool>> reset_pin_;
     std::size_t reset_next_ = 0;
+    std::vector<std::pair<double, bool>> present_pin_;
+    std::size_t present_next_ = 0;
+    std::vector<std::uint8_t> tree_q_;
 };
 
 // two dies, each sending to the other over its own lane
@@ -202,6 +234,7 @@ public:
     Die& die(int index) { return *dies_[index]; }
     Lane& lane_into(int index) { return *lanes_[index]; }
     const SlicerInput& input_into(int index) const { return *inputs_[index]; }
+    double pad_lag() const { return pad_lag_; }
     const ClockPath& path_into(int index) const { return *paths_[index]; }
 
     // knots may be added for times from now on while the link runs
@@ -223,6 +256,7 @@ private:
     Next next_event();
     void fire(const Next& event);
     void after_hw_rise(int index, double time);
+    void present_times(int index);
 
     const Parameters& p_;
     std::unique_ptr<Die> dies_[2];
@@ -231,6 +265,7 @@ private:
     Conditions conditions_[2];
     std::unique_ptr<Lane> lanes_[2];
     double now_ = 0.0;
+    double pad_lag_ = 0.0;
     std::size_t events_ = 0;
 };
 
