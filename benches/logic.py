@@ -69,6 +69,35 @@ def reset_test(folder):
     return int(found["reset_unknown_bits"]), int(found["reset_checked_bits"])
 
 
+def eight_lane_cases(folder):
+    """The eight-lane build's training testbench (tb/train_test.sv), which drives every lane's tree
+    outputs from its own stream; its cases cover the shared clock path, each lane's slip and the
+    lanes left out."""
+    build = folder / "train_test"
+    compile_run = subprocess.run(
+        ["verilator", "--binary", "--timing", "--assert", "--x-initial-edge", "-Wno-fatal", "-Wno-lint",
+         "-Wno-style", "-GLANES=8"] + [str(path) for path in rtl_files()]
+        + [str(ROOT / "tb" / "train_test.sv"), "--top-module", "train_test", "-Mdir", str(build), "-j", "2"],
+        capture_output=True, text=True)
+    (folder / "train_test_build.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0:
+        raise BenchError("the eight-lane training testbench did not build; see train_test_build.log")
+
+    run = subprocess.run([str(build / "Vtrain_test")], capture_output=True, text=True, cwd=folder)
+    (folder / "train_test.log").write_text(run.stdout + run.stderr)
+    found = dict(FIGURE.findall(run.stdout))
+    if "cases" not in found or "failures" not in found:
+        raise BenchError(f"the eight-lane training testbench printed no totals (exit {run.returncode})")
+    failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
+    if len(failed) != int(found["failures"]) or (run.returncode != 0) != bool(failed):
+        raise BenchError(f"the eight-lane training testbench gave {len(failed)} FAIL lines for "
+                         f"{found['failures']} failures and exit {run.returncode}")
+    for line in run.stdout.splitlines():
+        if line.startswith(("case ", "FAIL ")):
+            print(f"eight lanes {line}", flush=True)
+    return int(found["cases"]), len(failed)
+
+
 def link_cases(folder, corner):
     parameters = ROOT / "tests" / "cases" / f"params_{corner}.txt"
     if not parameters.is_file():
@@ -106,6 +135,10 @@ def main():
             ran, failed = link_cases(folder, corner)
             cases += ran
             failures += failed
+
+        ran, failed = eight_lane_cases(folder)
+        cases += ran
+        failures += failed
 
         figure("cases", cases)
         figure("failures", failures)

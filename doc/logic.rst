@@ -1,10 +1,19 @@
 Logic
 =====
 
-The logic in ``rtl/`` turns the 8 bits that the tree delivers at 250 MHz into 16-bit words at
-125 MHz, trains the lane (deskew, then word alignment), checks PRBS7 once the lane is up, makes
-the local transmit pattern and holds the register block. It is synthesisable SystemVerilog with
-one module a file. ``rtl/files.f`` lists the files in compile order, package first.
+The logic in ``rtl/`` serves eight data lanes that share one forwarded clock. For each lane it
+turns the 8 bits that the lane's tree delivers at 250 MHz into 16-bit words at 125 MHz, and it
+trains the lanes together (deskew, then word alignment), checks PRBS7 on every lane once they
+are up, makes the local transmit patterns and holds the register block. It is synthesisable
+SystemVerilog with one module a file. ``rtl/files.f`` lists the files in compile order, package
+first.
+
+The top, robslip_logic, has one parameter, LANES, the number of data lanes, 8 by default and
+at most 8. A build with LANES = 1 is the single lane of the transistor benches: its ports and
+registers are those of the one-lane logic before the lanes were added and it behaves as that
+logic did, which the link model relies on (it verilates the top with ``-GLANES=1``). Lane 0
+keeps every meaning of the one-lane logic in either build. Everything on the clock path stays
+single: one deskew code, one skp, one word clock and one set of driver legs.
 
 .. list-table::
    :header-rows: 1
@@ -17,24 +26,30 @@ one module a file. ``rtl/files.f`` lists the files in compile order, package fir
      -
      - Top. Reset synchronisers, the training phase, the clock-present heartbeat and every
        crossing between clocks
+   * - tree_delay
+     - clk_hw
+     - Second held bit of each lane, for a slip of 2 UI
    * - rx_word
      - clk_hw
-     - Swap bit, half-word phase, word register and word_clk
+     - Swap bit of each lane, half-word phase, word registers and word_clk. With its default
+       of one lane it is also the module that the lane's latency replay runs alone
    * - rotation_match
      - word_clk
-     - Which of the 16 rotations of the training word a word equals
+     - Which of the 16 rotations of the training word a word equals, one for each lane
    * - deskew
      - word_clk
-     - Sweep of the deskew code, run choice, two-sweep acceptance and the step to the centre
+     - Sweep of the deskew code, pass maps and checks of each lane, run choice over the lanes
+       in, two-sweep acceptance and the step to the centre
    * - dly_limiter
      - word_clk
      - Single path of every deskew code to the dly port
    * - align
      - word_clk
-     - Rotation match, swap, half and skp corrections, confirmation
+     - Rotation match on every lane, shared skp and half corrections, each lane's slip,
+       confirmation
    * - prbs_checker, word_counter
      - word_clk
-     - Self-synchronising PRBS7 check and the saturating error count
+     - Self-synchronising PRBS7 check and the saturating error count, one for each lane
    * - seq, clock_monitor
      - clk_cfg
      - Sequencer, time-outs, retries, retrain timer and clock-present detector
@@ -68,9 +83,9 @@ Ports
      - ck4 inverted, 250 MHz, from the far die's forwarded clock. May be absent or stop
    * - tree_q
      - in
-     - 8
+     - 8 LANES
      - clk_hw
-     - Tree outputs q0 to q7, q0 the earliest bit
+     - Tree outputs q0 to q7 of each lane, q0 the earliest bit. Lane k in bits 8k + 7 to 8k
    * - clk_cfg
      - in
      - 1
@@ -98,9 +113,9 @@ Ports
      - Register at cfg_addr, one clk_cfg cycle after the address
    * - tx_word
      - out
-     - 16
+     - 16 LANES
      - clk_tx
-     - Word for the local serialiser, tx_word[0] sent first
+     - Words for the local serialisers, lane k in bits 16k + 15 to 16k, bit 16k sent first
    * - skp
      - out
      - 1
@@ -118,9 +133,10 @@ Ports
      - Local driver legs, 8'b0011_1111 from reset (six legs, 50 ohm)
    * - word
      - out
-     - 16
+     - 16 LANES
      - clk_hw
-     - Received word, word[0] the earliest bit. Changes with the rising edge of word_clk
+     - Received words, lane k in bits 16k + 15 to 16k, bit 16k the earliest. Changes with
+       the rising edge of word_clk
    * - word_clk
      - out
      - 1
@@ -131,7 +147,7 @@ Ports
      - out
      - 1
      - clk_cfg
-     - Lane trained and aligned
+     - Every lane in trained and aligned
    * - fail
      - out
      - 1
@@ -145,7 +161,8 @@ clk_cfg reset synchroniser releases.
 Registers
 ---------
 
-Every register is 16 bits on clk_cfg. Bits not listed read 0, and addresses 11 to 15 read 0.
+Every register is 16 bits on clk_cfg. Bits not listed read 0. Addresses 0 to 10 are those of
+the one-lane logic, with lane 0 wherever they hold a lane's value.
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +187,12 @@ Every register is 16 bits on clk_cfg. Bits not listed read 0, and addresses 11 t
    * - 2
      - codes
      - ro
-     - [6:0] dly. [8:7] slips, skp toggles since reset modulo 4. [9] swap. [10] half
+     - [6:0] dly. [8:7] slips, skp toggles since reset modulo 4. [9] swap, lane 0's slip is 1
+       or 2. [10] half. [11] lane 0's slip is 2
    * - 3
      - errors
      - ro
-     - PRBS7 checker errors while the lane is up, saturating at 65535
+     - Lane 0's PRBS7 checker errors while the lanes are up, saturating at 65535
    * - 4
      - retries
      - ro
@@ -203,10 +221,37 @@ Every register is 16 bits on clk_cfg. Bits not listed read 0, and addresses 11 t
      - align_time
      - ro
      - Word clocks from the start of alignment to aligned, saturating at 255
+   * - 11
+     - lane_status
+     - ro
+     - Bits 2k + 1 and 2k for lane k, the judgement of the last sweep: 0 clean, 1 holes,
+       2 narrow, 3 never passed. A lane that is not clean is left out while another lane is
+       clean
+   * - 12
+     - lane_slips
+     - ro
+     - Bits 2k + 1 and 2k for lane k: its slip, 0 to 2 UI
+   * - 13
+     - lane_select
+     - rw
+     - [2:0] lane and [6:4] group of 16 codes read through addresses 14 and 15, reset 0
+   * - 14
+     - lane_errors
+     - ro
+     - PRBS7 checker errors of the selected lane, as in errors
+   * - 15
+     - pass_map
+     - ro
+     - Pass map of the selected lane for codes 16 group to 16 group + 15, bit j for code
+       16 group + j, 1 for a pass. A lane that does not exist reads 0
 
-Status bits 4 and 5 stay set until a train write or reset. The codes, run and time registers
-and the error count are copied from the word clock through a handshake, so they lag by a few
-clk_cfg cycles and keep their last value while the forwarded clock is stopped.
+Status bits 4 and 5 stay set until a train write or reset. The codes, run, time and lane
+registers and the error counts are copied from the word clock through a handshake, so they lag
+by a few clk_cfg cycles and keep their last value while the forwarded clock is stopped. The
+lane select reaches the word clock through a second handshake and the selected value comes back
+through the first, so a read of address 14 or 15 can show the old lane or group for more than
+10 clk_cfg cycles after the write (tb/train_test.sv waits 30). In a one-lane build, lane_status
+and lane_slips hold lane 0 in bits 1 and 0.
 
 Clocks and resets
 -----------------
@@ -214,10 +259,11 @@ Clocks and resets
 There are three clock inputs and one internal clock. clk_hw samples tree_q. rx_word divides it
 by two in a register (word_clk_root), and the word clock clk_word, taken after a clock buffer
 (clock_buffer), clocks the deskew, alignment and PRBS logic. The flow maps the buffer to a kept
-clock-buffer cell and declares the clock word_clk on its output. The word_clk port is driven by a
-second register with the same input and carries the same waveform. The two are synchronous: word and word_clk change at the same clk_hw edge, and the word
-clock logic reads a copy of word taken one clk_hw cycle after each load (word_slow), which holds
-for 4 ns on either side of the next rising edge of word_clk. swap and half go back to rx_word
+clock-buffer cell and declares the clock word_clk on its output. The word_clk port is driven by
+a second register with the same input and carries the same waveform. The two are synchronous:
+word and word_clk change at the same clk_hw edge, and the word clock logic reads a copy of word
+taken one clk_hw cycle after each load (word_slow), which holds for 4 ns on either side of the
+next rising edge of word_clk. The lanes' slips and half go back to tree_delay and rx_word
 through clk_hw registers. The training logic has 8 ns a stage, since some stages hold an 8-bit
 compare or add that does not fit in a 250 MHz cycle of the slow Liberty corner. A change of half
 stretches one word clock period to three clk_hw cycles. No period is ever shorter than two.
@@ -247,47 +293,56 @@ listed below. No multi-bit value crosses without a handshake.
      - clk_cfg
      - word_clk
      - Toggle pulse synchroniser
-   * - dly override enable and code, 8 bits
+   * - dly override enable and code, lane select, 14 bits
      - clk_cfg
      - word_clk
-     - Handshake
+     - Handshake (override_sync)
    * - Transmit pattern, 2 bits
      - clk_cfg
      - clk_tx
-     - Handshake
-   * - Status: epoch, phase, dly, slips, swap, half, run, deskew_time, align_time, errors,
-       68 bits
+     - Handshake (pattern_sync)
+   * - Status: epoch, phase, dly, slips, half, run, deskew_time, align_time, lane 0's errors,
+       every lane's slip and status, the selected lane's errors and pass map, 99 + 4 LANES bits
+       (131 for eight lanes)
      - word_clk
      - clk_cfg
-     - Handshake, resampled as fast as it runs
+     - Handshake (status_sync), resampled as fast as it runs
    * - Heartbeat, bit 3 of a clk_hw counter
      - clk_hw
      - clk_cfg
      - Two-flop synchroniser
-   * - word (as word_slow), swap, half
+   * - word (as word_slow), slips, half
      - clk_hw, word_clk
      - word_clk, clk_hw
      - Synchronous, retimed as above
 
 The handshake holds a sample until the destination has taken it, then takes the next one, so
-a value changing on the source side is always carried whole.
+a value changing on the source side is always carried whole. The lanes added no crossing: the
+lane select rides on the override handshake and the lane values on the status handshake, so the
+three handshakes that flow/robslip_logic.sdc names still carry every multi-bit value.
 
 Received words
 --------------
 
-rx_word takes the 8 tree bits at each rising edge of clk_hw. With swap at 1 it holds q7 of the
-last tree word and sends {q6..q0, held q7}, which delays the stream by one bit. The word register
-loads {this tree word, the last tree word} at every second clk_hw edge, and word_clk rises at
-the same edge. half chooses which pair of tree words forms a word: a change of half holds the
-word beat for one clk_hw cycle, so the pairs move 8 UI later and word_clk is stretched, never
-shortened. word_valid marks the cycle after each load, from the second load after reset. Inside
-the top it is unused; it serves replays of rx_word on recorded tree outputs.
+rx_word takes the 8 tree bits of each lane at each rising edge of clk_hw. With a lane's swap at
+1 it holds q7 of the last tree word and sends {q6..q0, held q7}, which delays the lane's stream
+by one bit. A lane's slip is 0, 1 or 2 UI. A slip of 1 sets its swap, and a slip of 2 sets its
+swap and also the delay of tree_delay, which holds q7 once more ahead of rx_word, so the lane
+sends {q5..q0, q7 and q6 of the last tree word}. A slip of 2 therefore adds one UI (0.5 ns) to
+the lane's latency over a slip of 1. The word registers load {this tree word, the last tree
+word} at every second clk_hw edge, and word_clk rises at the same edge. half chooses which pair
+of tree words forms a word: a change of half holds the word beat for one clk_hw cycle, so the
+pairs move 8 UI later and word_clk is stretched, never shortened. half and the beat are shared
+by all lanes. word_valid marks the cycle after each load, from the second load after reset.
+Inside the top it is unused. It serves replays of rx_word on recorded tree outputs, which use
+the module's default of one lane, so its ports are those of the one-lane logic.
 
 A received word W at rotation r of the training word T has W[i] = T[(i + r) mod 16], so word[0]
 holds bit r of T. Each correction moves the word boundary later in the stream: one slip (a
-toggle of skp) by 2 bits, a change of half by 8 bits, and a change of swap by one bit earlier
-(0 to 1) or later (1 to 0). From the reset state (swap 0, no slips, half 0), a word at rotation
-r is corrected by
+toggle of skp) by 2 bits and a change of half by 8 bits, for every lane, and a lane's own slip
+by one bit earlier for each UI. For one lane, or for lanes that all see the same rotation, the
+slip is 0 or 1 and is the swap. From the reset state (swap 0, no slips, half 0), a word at
+rotation r is corrected by
 
 * swap = r mod 2,
 * slips = ((16 - r + swap) mod 16) / 2 mod 4,
@@ -370,6 +425,41 @@ which is (r - swap + 2 slips + 8 half) mod 16 = 0.
 After a later training the corrections are added to the settings already in place: the slips
 add up, half and swap change only where needed.
 
+Lanes a UI apart see neighbouring rotations, and the shared moves (skips and half) are even, so
+each lane needs its own slip. A lane at rotation r with slip s needs a boundary move of
+(-r - s) mod 16 with its slip at 0. The earliest lane is the one whose word starts at the
+earliest bit of the stream (its tree holds the oldest bits, so its data arrives last), and it
+needs the largest move. The shared move is the even one at or one bit after that need, and each
+lane's slip is the shared move less its own need, so the earliest lane gets a slip of 0 or 1
+and a lane one UI later in the stream 1 or 2. Any set of lanes whose needs lie within two bits
+of one another aligns this way when the earliest need is even, and within one bit at either
+parity, so one lane a UI late or a UI early aligns at every offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Lanes, against lane 0 at rotation r
+     - Shared move
+     - Lane 0's slip
+     - Other lane's slip
+   * - one lane a UI late (rotation r + 1), r even
+     - (16 - r) mod 16
+     - 0
+     - 1
+   * - one lane a UI late, r odd
+     - (17 - r) mod 16
+     - 1
+     - 2
+   * - one lane a UI early (rotation r - 1), r even
+     - (18 - r) mod 16
+     - 2
+     - 1
+   * - one lane a UI early, r odd
+     - (17 - r) mod 16
+     - 1
+     - 0
+
 Training word
 -------------
 
@@ -403,15 +493,15 @@ request.
      - deskew has accepted a run and reached its centre (to align), or the deskew time-out of
        4,000 clk_cfg cycles (40 us) expires (fail, retry from deskew)
    * - align
-     - four clean training words (to up), or the align time-out of 200 clk_cfg cycles (2 us)
-       expires (fail, retry from deskew)
+     - four clean training words on every lane in (to up), or the align time-out of 200
+       clk_cfg cycles (2 us) expires (fail, retry from deskew)
    * - up
      - a train write (to deskew)
 
 In every state but reset, an absent clock sets fail and returns to wait clock, and in deskew
 and align a train write restarts deskew. A time-out sets fail and its status bit, counts in the
 retries register and restarts deskew, which moves dly back to 127 (an increase). fail clears
-when the lane reaches up.
+when the lanes reach up.
 
 The clock counts as absent after 64 clk_cfg cycles with no change of the heartbeat, which toggles
 every 32 ns while clk_hw runs, and as present again after four changes. The retrain timer runs
@@ -422,17 +512,19 @@ Deskew
 ~~~~~~
 
 The sweep starts at code 127 and steps down one code at a time to 0. Each code holds for 9
-words: the first settles and the next 8 are checked. A code passes when its 8 words are all the
-same rotation of the training word, which is the received stream repeating with period 16.
-Words are counted as they enter the logic, and a new code reaches dly one word clock later, so
-the settle word is the second word loaded after dly changes. The first word checked was sampled
-at least 12 ns after the change, which leaves room for the slicer and tree latency.
+words: the first settles and the next 8 are checked. A code passes on a lane when the lane's 8
+words are all the same rotation of the training word, which is the received stream repeating
+with period 16. It passes for the deskew when it passes on every lane that is in. Words are
+counted as they enter the logic, and a new code reaches dly one word clock later, so the settle
+word is the second word loaded after dly changes. The first word checked was sampled at least 12
+ns after the change, which leaves room for the slicer and tree latency.
 
 The passing codes form runs, one for each UI of delay. A run is a range of consecutive passing
-codes that see the same rotation, so it ends at a failing code, at code 0, or where the rotation
-changes. The last rule matters when the eye is nearly a UI wide: a code whose samples fall on the
-crossings can still pass the training word, and without it the runs either side would merge and
-the centre would land on the crossings. At the end of a sweep:
+codes that see the same rotation on every lane in, so it ends at a failing code, at code 0, or
+where the rotation of any lane in changes. The last rule matters when the eye is nearly a UI
+wide: a code whose samples fall on the crossings can still pass the training word, and without
+it the runs either side would merge and the centre would land on the crossings. At the end of a
+sweep:
 
 * a complete run (touching neither code 0 nor code 127) is a candidate when its width is within
   2 codes of the widest complete run, and the candidate at the lowest codes wins;
@@ -440,8 +532,44 @@ the centre would land on the crossings. At the end of a sweep:
   wider than every complete run; of two such runs the one at code 0 wins unless the one at
   code 127 is more than 2 codes wider.
 
+Each sweep also keeps, for every lane, a pass map of one bit a code (lane_select and pass_map
+read it), the width of the lane's widest run of its own, whether any code passed, and whether a
+rotation passed in two separate runs. Runs one UI apart see different rotations, so a rotation
+that passes twice in a sweep means a hole in a run, as a lane with bit errors gives. At the end
+of the sweep each lane is judged, in this order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - lane_status
+     - Condition
+   * - 3, never passed
+     - no code passed on the lane
+   * - 1, holes
+     - a rotation passed in two runs
+   * - 2, narrow
+     - its widest run is narrower than the widest lane's widest run less the skew budget of 3
+       codes. The budget is the spread of eight lanes' skews that the timing budget takes from
+       the common run, about 19 ps, in codes of the smallest mean step (945 ps over 127 codes at
+       fast, 7.4 ps), rounded up
+   * - 0, in
+     - none of the above
+
+A flagged lane is left out of the next sweep's common pass, of alignment and of up, but only
+while at least one lane is in. When every lane is flagged, all stay in, so a single lane, or
+lanes that all see no training word, behave as the one-lane logic. lane_status shows the
+judgement of the last sweep. A lane that is left out keeps its PRBS7 checker.
+
+Note that the holes rule also counts an edge code that passes, fails and passes again at the
+same rotation. The noiseless model cannot show this, but in silicon, noise at an eye edge
+spread over more than one code could leave a sound lane out.
+
 A run is accepted when two sweeps running choose runs whose low and high codes both agree within
-2 codes. Otherwise the sweep repeats from code 127 until the deskew time-out. After acceptance
+2 codes, and the second sweep left out exactly the lanes that its own judgement leaves out.
+Otherwise the sweep repeats from code 127 until the deskew time-out. The first sweep of a
+training has every lane in, so a lane that is left out costs one more sweep: deskew then takes
+three sweeps, about 3,500 word clocks (28 us), inside the 40 us time-out. After acceptance
 the code steps up one code a word clock to the centre, (low + high) / 2, and deskew finishes
 two words after dly has reached it.
 
@@ -456,13 +584,15 @@ Alignment
 ~~~~~~~~~
 
 Alignment starts when deskew finishes, and align_time counts word clocks from then. align needs
-the same rotation on two words running. It then sets swap and half and makes the first skp
+the same rotation on two words running on every lane in, with the lanes close enough for one
+shared move (see Received words). It then sets each lane's slip and half and makes the first skp
 toggle in the same word clock, with the rest of the slips one at a time, 3 word clocks apart.
 Because the words reach the alignment logic two word clocks after they are loaded, it drops the
-next three words after a change of swap or half, and five after the last toggle, so the first
-word it checks was sampled at least 3.5 word clocks after that toggle. Four words equal to the
-training word then make the lane up. A word that is not the training word sends alignment back
-to the rotation match.
+next three words after a change of half or of any lane's slip, and five after the last toggle,
+so the first word it checks was sampled at least 3.5 word clocks after that toggle. Four words
+equal to the training word on every lane in then make the lanes up. A word on a lane in that is
+not the training word sends alignment back to the rotation match. The slips of lanes that are
+left out stay as they were.
 
 .. list-table::
    :header-rows: 1
@@ -480,29 +610,58 @@ to the rotation match.
    * - three slips
      - 17
 
-These are the counts that tb/train_test.sv printed for the 16 offsets of an ideal bit source
-(run with ``make -C rtl train-test``, RTL only). The limit is 64.
+These are the counts that tb/train_test.sv printed for the 16 offsets of an ideal bit source,
+with eight lanes and with LANES = 1 alike (run with ``make -C rtl train-test`` and
+``make -C rtl train-test LANES=1``, RTL only). A change of a lane's slip counts as a change of
+swap. The limit is 64.
 
 Transmit pattern and PRBS
 -------------------------
 
-tx_pattern sends the training word from reset. The pattern field reaches clk_tx through a
-handshake. PRBS7 is x^7 + x^6 + 1 in Fibonacci form, as in the link model: each new bit is
-state[6] xor state[5], shifted in at state[0], and is also the output bit. A word carries 16
-consecutive bits, tx_word[0] first. The generator starts from state 7'h7F the first time PRBS7 is
-selected after reset, so the first word is 0000001000001100 in sending order, and it holds its
-state while another pattern is sent.
+tx_pattern sends the training word on every lane from reset. The pattern field reaches clk_tx
+through a handshake and selects the pattern of all lanes. PRBS7 is x^7 + x^6 + 1 in Fibonacci
+form, as in the link model: each new bit is state[6] xor state[5], shifted in at state[0], and
+is also the output bit. A word carries 16 consecutive bits, bit 0 first. Each lane has its own
+generator, which starts from its seed the first time PRBS7 is selected after reset and holds its
+state while another pattern is sent. Lane 0 starts from 7'h7F, so its first word is
+0000001000001100 in sending order. Lane k starts where lane 0's sequence stands 16 k bits on,
+so it sends lane 0's words k words ahead and neighbouring lanes never carry the same bits at
+once. robslip_pkg computes the seeds (prbs_seed):
 
-The checker tests each received bit against the bits 6 and 7 before it, so it needs no seed and
-no alignment. One wrong bit on the line counts three times, once for itself and once in each of
-the two later bits that use it. It counts only in up, and a change of pattern on the line counts
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Seed
+     - 7'h7F
+     - 7'h0C
+     - 7'h72
+     - 7'h6A
+     - 7'h0E
+     - 7'h5A
+     - 7'h46
+     - 7'h73
+
+Each lane has its own checker and count. The checker tests each received bit against the bits 6
+and 7 before it, so it needs no seed and no alignment. One wrong bit on the line counts three
+times, once for itself and once in each of the two later bits that use it. It counts only in
+up, and a change of pattern on the line counts
 errors until it has passed, so the host clears the count after switching the far die to PRBS7.
 
 Verification
 ------------
 
 ``rtl/Makefile`` holds the targets, run from the repository root as ``make -C rtl TARGET``.
-Results go to ``build/rtl/``.
+The make variable LANES (8 unless given, as in ``make -C rtl lint LANES=1``) sets the top's
+parameter for every target. Results go to ``build/rtl/lanes_LANES/``.
 
 .. list-table::
    :header-rows: 1
@@ -516,19 +675,105 @@ Results go to ``build/rtl/``.
    * - reset-test
      - tb/reset_test.sv in Icarus (``iverilog -g2012``). It pulls rst_n low with no clock ever
        run and with every input unknown, again while the clocks run, and again after stopping
-       every clock. Each of the 67 output bits is checked for X or Z after each. It prints
-       ``reset_unknown_bits`` and ``reset_checked_bits`` and exits non-zero on any unknown
+       every clock. Each of the 35 + 32 LANES output bits (291 for eight lanes, 67 for one) is
+       checked for X or Z after each. It prints ``reset_unknown_bits`` and
+       ``reset_checked_bits`` and exits non-zero on any unknown. benches/logic.py runs it on
+       the eight-lane top
    * - train-test
-     - tb/train_test.sv in Verilator (``train-test-icarus`` runs it in Icarus). An ideal bit
-       source stands in for the lane, with a pass window that repeats every UI of dly codes and
-       random bits outside it. It trains from all 16 offsets and checks the word, the dly
-       centre, the corrections against the table above and align_time, and adds cases for runs
-       at either end, 28 and 60 codes a UI, the training word starting mid-sweep, the PRBS7
-       generator and checker, the dly override, the registers and retrain timer, a far die
-       that never sends the training word, and the forwarded clock stopping and absent from
-       reset. It also counts any dly decrease faster than the limit
+     - tb/train_test.sv in Verilator (``train-test-icarus`` runs it in Icarus), on the
+       eight-lane top unless LANES is given. An ideal bit source stands in for each lane, with a
+       pass window that repeats every UI of dly codes and random bits outside it. It trains from
+       all 16 offsets and checks every lane's word, the dly centre, the corrections against the
+       table above and align_time, and adds cases for runs at either end, 28 and 60 codes a UI,
+       the training word starting mid-sweep, the PRBS7 generators of every lane and the
+       checkers, the dly override, the registers and retrain timer, a far die that never sends
+       the training word, and the forwarded clock stopping and absent from reset. It also
+       counts any dly decrease faster than the limit. With more than one lane it adds one lane
+       a UI late and one lane a UI early at each of the 16 offsets (checking every lane's slip
+       against the rule in Received words), one lane 4 codes later inside the run, one lane
+       dead, one lane 5 codes narrower at each edge, one lane at a bit error rate of 1e-3, and
+       the pass map
 
-The closed-loop cases with the real lane belong to the link model.
+The closed-loop cases with the real lane belong to the link model, which builds the one-lane
+top. Results of the RTL targets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Command (from the repository root)
+     - LANES = 8
+     - LANES = 1
+   * - ``make -C rtl lint``
+     - no warnings
+     - no warnings
+   * - ``make -C rtl synth``, generic cells
+     - 14,759
+     - 3,741
+   * - ``make -C rtl reset-test``
+     - 0 unknown of 291 bits
+     - 0 unknown of 67 bits
+   * - ``make -C rtl train-test``
+     - 66 cases, 0 failures
+     - 29 cases, 0 failures
+   * - ``make -C rtl train-test-icarus``
+     - 66 cases, 0 failures
+     - 29 cases, 0 failures
+
+The one-lane logic before the lanes were added synthesised to 2,901 generic cells. With
+LANES = 1, tb/train_test.sv printed the same 27 case lines (codes, run, deskew and align times,
+error counts, status) as the testbench of that logic printed for it, and the link model's 114
+cases in benches/logic.py gave the same lines before and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 16 30
+
+   * - Case (eight lanes)
+     - dly
+     - Sweeps
+     - lane_status
+     - Slips
+   * - lane 3 a UI late, even offset
+     - 21
+     - 2
+     - 0000
+     - lane 3 at 1, the rest 0
+   * - lane 3 a UI late, odd offset
+     - 21
+     - 2
+     - 0000
+     - lane 3 at 2, the rest 1
+   * - lane 5 a UI early, even offset
+     - 21
+     - 2
+     - 0000
+     - lane 5 at 1, the rest 2
+   * - lane 5 a UI early, odd offset
+     - 21
+     - 2
+     - 0000
+     - lane 5 at 0, the rest 1
+   * - lane 7 4 codes later (common run 7 to 31)
+     - 19
+     - 2
+     - 0000
+     -
+   * - lane 6 dead
+     - 21
+     - 3
+     - 3000
+     -
+   * - lane 4 narrow (run 12 to 30 against 7 to 35)
+     - 21
+     - 3
+     - 0200
+     -
+   * - lane 2 at a bit error rate of 1e-3
+     - 21
+     - 3
+     - 0010
+     -
 
 Verilator and event simulators differ at time zero. A register with an asynchronous reset resets
 on the falling edge of its reset, and word_clk does not run during reset, so the word clock

@@ -57,7 +57,7 @@ $(TEST_RUNNER): $(TEST_OBJECTS) $(LIBRARY)
 $(LOGIC_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC_DIR)
-	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
+	$(VERILATOR) $(VERILATOR_FLAGS) -GLANES=1 --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
 
 $(RX_WORD_LIBRARIES) &: $(RTL)/rx_word.sv
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }

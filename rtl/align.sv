@@ -1,23 +1,24 @@
 `default_nettype none
 
-module align (
-  input  logic        clk_word,
-  input  logic        rst_n,
-  input  logic        start,
-  input  logic        stop,
-  input  logic [15:0] hits,
-  output logic        swap,
-  output logic        half,
-  output logic        skp,
-  output logic [1:0]  slips,
-  output logic        aligned,
-  output logic [7:0]  align_time
+module align #(
+  parameter int LANES = 1
+) (
+  input  logic                clk_word,
+  input  logic                rst_n,
+  input  logic                start,
+  input  logic                stop,
+  input  logic [LANES*16-1:0] hits,
+  input  logic [LANES-1:0]    member,
+  output logic [LANES*2-1:0]  slip,
+  output logic                half,
+  output logic                skp,
+  output logic [1:0]          slips,
+  output logic                aligned,
+  output logic [7:0]          align_time
 );
 
-  import robslip_pkg::*;
-
-  // hits here belong to the word loaded two word clocks before, and swap
-  // and half reach rx_word one clk_hw cycle late. After a change of swap or
+  // hits here belong to the word loaded two word clocks before, and slip
+  // and half reach rx_word one clk_hw cycle late. After a change of slip or
   // half the next three words are dropped. After the last skp toggle five
   // are dropped, so the first word checked was sampled at least 3.5 word
   // clocks after the toggle.
@@ -33,34 +34,115 @@ module align (
     DONE
   } state_t;
 
-  state_t      state;
-  logic [15:0] last_hits;
-  logic [1:0]  slips_left;
-  logic [2:0]  wait_count;
-  logic [1:0]  clean_count;
+  state_t              state;
+  logic [LANES*16-1:0] last_hits;
+  logic [1:0]          slips_left;
+  logic [2:0]          wait_count;
+  logic [1:0]          clean_count;
 
-  // corrections for the rotation in hits
-  logic [3:0]  plan;
-  logic        plan_swap;
-  logic [1:0]  plan_slips;
-  logic        plan_half;
-  logic        repeated;
+  // boundary moves. A slip (skp toggle) moves every lane's word boundary 2
+  // bits later in the stream and a change of half 8 bits later, and a
+  // lane's own slip of 0 to 2 bits moves it back. need holds one bit for
+  // each lane, the move that the lane needs with its slip at 0.
+  logic [LANES*16-1:0] need;
+  logic [15:0]         occupied;
+  logic [7:0]          base_fits;
+  logic [3:0]          base;
+  logic [1:0]          fitted_slip;
+  logic                plan_valid;
+  logic                plan_half;
+  logic [1:0]          plan_slips;
+  logic [LANES*2-1:0]  plan_slip;
+  logic                slip_change;
+  logic                repeated;
+  logic                clean;
 
-  always_comb begin
-    plan = '0;
-    for (int r = 0; r < 16; r++)
-      if (hits[r])
-        plan = plan | (swap ? correction(r, 1'b1) : correction(r, 1'b0));
+  // the move b and the width - 1 moves below it, modulo 16
+  function automatic logic [15:0] below(input int b, input int width);
+    logic [15:0] mask;
+    mask = '0;
+    for (int k = 0; k < width; k++)
+      mask[(b - k + 16) % 16] = 1'b1;
+    return mask;
+  endfunction
+
+  // move k is needed when the rotation is (-k - slip) mod 16
+  function automatic logic [15:0] needed(input logic [15:0] lane_hits, input logic [1:0] lane_slip);
+    logic [15:0] moves;
+    logic [3:0]  rotation;
+    for (int k = 0; k < 16; k++) begin
+      rotation = 4'd0 - k[3:0] - {2'b00, lane_slip};
+      moves[k] = lane_hits[rotation];
+    end
+    return moves;
+  endfunction
+
+  // a lane's slip for the shared move b
+  function automatic logic [1:0] slip_for(input logic [15:0] lane_need, input int b);
+    if (lane_need[b])
+      return 2'd0;
+    if (lane_need[(b + 15) % 16])
+      return 2'd1;
+    return 2'd2;
+  endfunction
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    assign need[lane*16 +: 16] = needed(hits[lane*16 +: 16], slip[lane*2 +: 2]);
   end
 
-  assign {plan_half, plan_slips, plan_swap} = plan;
-  assign repeated = |(hits & last_hits);
-  assign aligned  = state == DONE;
+  // the shared move is the even one that leaves every lane in a slip of 0,
+  // 1 or 2. It comes from the earliest lane, the one whose word starts at
+  // the earliest bit of the stream, and is at most one bit after its need.
+  always_comb begin
+    occupied = '0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (member[lane])
+        occupied = occupied | need[lane*16 +: 16];
+
+    for (int b = 0; b < 8; b++)
+      base_fits[b] = (occupied & ~below(2*b, 3)) == '0 && (occupied & below(2*b, 2)) != '0;
+
+    base = '0;
+    for (int b = 0; b < 8; b++)
+      if (base_fits[b])
+        base = 4'(2*b);
+    plan_valid = base_fits != '0;
+    plan_half  = base >= 4'd8;
+    plan_slips = 2'(base >> 1);
+
+    // at most one move fits, so each lane's slip is an AND-OR over the
+    // moves rather than a mux on base, which would lengthen the path
+    fitted_slip = '0;
+    slip_change = 1'b0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      fitted_slip = '0;
+      for (int b = 0; b < 8; b++)
+        if (base_fits[b])
+          fitted_slip = fitted_slip | slip_for(need[lane*16 +: 16], 2*b);
+      plan_slip[lane*2 +: 2] = member[lane] ? fitted_slip : slip[lane*2 +: 2];
+      if (plan_slip[lane*2 +: 2] != slip[lane*2 +: 2])
+        slip_change = 1'b1;
+    end
+  end
+
+  // every lane in: the same rotation on two words running, and the
+  // training word itself
+  always_comb begin
+    repeated = 1'b1;
+    clean    = 1'b1;
+    for (int lane = 0; lane < LANES; lane++)
+      if (member[lane]) begin
+        repeated = repeated && (hits[lane*16 +: 16] & last_hits[lane*16 +: 16]) != '0;
+        clean    = clean && hits[lane*16];
+      end
+  end
+
+  assign aligned = state == DONE;
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       state       <= IDLE;
-      swap        <= 1'b0;
+      slip        <= '0;
       half        <= 1'b0;
       skp         <= 1'b0;
       slips       <= '0;
@@ -80,10 +162,11 @@ module align (
         align_time <= align_time + 8'd1;
 
       case (state)
-        // the same rotation on two words running
+        // the same rotation on two words running, with the lanes close
+        // enough for one shared move
         MATCH:
-          if (repeated) begin
-            swap        <= swap ^ plan_swap;
+          if (repeated && plan_valid) begin
+            slip        <= plan_slip;
             half        <= half ^ plan_half;
             clean_count <= '0;
             if (plan_slips != 2'd0) begin
@@ -93,7 +176,7 @@ module align (
               wait_count <= plan_slips == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;
               state      <= SLIP;
             end else begin
-              wait_count <= plan_swap || plan_half ? CHANGE_WAIT : 3'd0;
+              wait_count <= slip_change || plan_half ? CHANGE_WAIT : 3'd0;
               state      <= CONFIRM;
             end
           end else begin
@@ -118,7 +201,7 @@ module align (
         CONFIRM:
           if (wait_count != 3'd0) begin
             wait_count <= wait_count - 3'd1;
-          end else if (hits[0]) begin
+          end else if (clean) begin
             clean_count <= clean_count + 2'd1;
             if (clean_count == 2'd3)
               state <= DONE;

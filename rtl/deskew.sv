@@ -1,19 +1,26 @@
 `default_nettype none
 
-module deskew (
-  input  logic        clk_word,
-  input  logic        rst_n,
-  input  logic        start,
-  input  logic [15:0] word,
-  input  logic        found,
-  input  logic        override_enable,
-  input  logic [6:0]  override_code,
-  input  logic [6:0]  dly,
-  output logic [6:0]  target,
-  output logic        done,
-  output logic [6:0]  run_low,
-  output logic [6:0]  run_high,
-  output logic [15:0] deskew_time
+module deskew #(
+  parameter int LANES = 1
+) (
+  input  logic                clk_word,
+  input  logic                rst_n,
+  input  logic                start,
+  input  logic [LANES*16-1:0] word,
+  input  logic [LANES*16-1:0] hits,
+  input  logic                override_enable,
+  input  logic [6:0]          override_code,
+  input  logic [6:0]          dly,
+  input  logic [2:0]          map_lane,
+  input  logic [2:0]          map_group,
+  output logic [6:0]          target,
+  output logic                done,
+  output logic [6:0]          run_low,
+  output logic [6:0]          run_high,
+  output logic [15:0]         deskew_time,
+  output logic [LANES-1:0]    member,
+  output logic [LANES*2-1:0]  lane_status,
+  output logic [15:0]         map_word
 );
 
   // a new code reaches dly one word clock later, and a word enters here one
@@ -24,6 +31,16 @@ module deskew (
   localparam logic [3:0] LAST_TAG = 4'd8;
   localparam logic [3:0] STEP_TAG = 4'd6;
   localparam logic [3:0] JUMP_TAG = 4'd7;
+
+  // skew budget: the spread of eight lanes' skews that the timing budget
+  // takes from the common run, about 19 ps, in codes of the smallest mean
+  // step (945 ps over 127 codes at fast, 7.4 ps), rounded up
+  localparam logic [7:0] SKEW_CODES = 8'd3;
+
+  localparam logic [1:0] LANE_IN     = 2'd0;
+  localparam logic [1:0] LANE_HOLES  = 2'd1;
+  localparam logic [1:0] LANE_NARROW = 2'd2;
+  localparam logic [1:0] LANE_NEVER  = 2'd3;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -45,13 +62,21 @@ module deskew (
   assign done   = state == DONE;
 
   // words of a dwell, checked the word clock after they enter
-  logic [15:0] first_word;
-  logic        same;
   logic        check;
   logic        check_first;
   logic        check_last;
   logic [6:0]  check_code;
-  logic        code_pass;
+  logic        resweep;
+
+  // each lane's result for a code, and the common one over the lanes in
+  logic [LANES-1:0]     code_pass;
+  logic [LANES-1:0]     change;
+  logic                 common_pass;
+  logic                 common_change;
+  logic [LANES*8-1:0]   lane_widest;
+  logic [LANES-1:0]     lane_holes;
+  logic [LANES-1:0]     lane_passed;
+  logic [LANES*128-1:0] lane_map;
 
   // result of one code, then the run that it ends
   logic       judge_1;
@@ -62,7 +87,6 @@ module deskew (
   logic [6:0] last_code;
   logic       in_run;
   logic [6:0] run_top;
-  logic [15:0] run_word;
   logic       finish;
   logic       finish_end;
   logic [6:0] finish_low;
@@ -104,10 +128,138 @@ module deskew (
   logic [6:0] previous_high;
   logic [6:0] centre;
 
+  // lanes left out at the end of a sweep
+  logic [7:0]         widest_lane;
+  logic [LANES*2-1:0] flags;
+  logic [LANES-1:0]   member_next;
+  logic               members_same;
+
   // within 2 codes either way
   function automatic logic near(input logic [7:0] difference);
     return difference <= 8'd2 || difference >= 8'd254;
   endfunction
+
+  // widest of the lanes' widest runs, as a tree
+  function automatic logic [7:0] widest_of(input logic [LANES*8-1:0] widths);
+    logic [7:0] level [8];
+    for (int lane = 0; lane < 8; lane++)
+      level[lane] = lane < LANES ? widths[lane*8 +: 8] : 8'd0;
+    for (int stride = 1; stride < 8; stride = stride * 2)
+      for (int lane = 0; lane < 8; lane = lane + 2 * stride)
+        if (level[lane + stride] > level[lane])
+          level[lane] = level[lane + stride];
+    return level[0];
+  endfunction
+
+  // every flagged lane is left out while one lane is clean
+  function automatic logic [LANES-1:0] next_members(input logic [LANES*2-1:0] lane_flags);
+    logic [LANES-1:0] clean;
+    for (int lane = 0; lane < LANES; lane++)
+      clean[lane] = lane_flags[lane*2 +: 2] == LANE_IN;
+    return clean != '0 ? clean : '1;
+  endfunction
+
+  assign common_pass   = &(code_pass | ~member);
+  assign common_change = |(change & member);
+  assign resweep       = choose[6] && state == DECIDE && !agree;
+
+  // each lane's runs in this sweep: the widest, whether a rotation passes
+  // in two runs (holes, since runs one UI apart differ in rotation), and
+  // whether any code passed. map keeps one bit a code, code k at bit k.
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    logic [15:0]  lane_word;
+    logic [15:0]  lane_hits;
+    logic [15:0]  first_word;
+    logic         same;
+    logic [15:0]  code_hits;
+    logic         lane_in_run;
+    logic [15:0]  run_hits;
+    logic [15:0]  seen;
+    logic [7:0]   length;
+    logic [7:0]   widest_run;
+    logic         holes;
+    logic         passed;
+    logic [127:0] map;
+
+    assign lane_word    = word[lane*16 +: 16];
+    assign lane_hits    = hits[lane*16 +: 16];
+    assign change[lane] = code_pass[lane] && lane_in_run && code_hits != run_hits;
+
+    assign lane_widest[lane*8 +: 8]  = widest_run;
+    assign lane_holes[lane]          = holes;
+    assign lane_passed[lane]         = passed;
+    assign lane_map[lane*128 +: 128] = map;
+
+    always_ff @(posedge clk_word or negedge rst_n)
+      if (!rst_n) begin
+        first_word      <= '0;
+        same            <= 1'b0;
+        code_pass[lane] <= 1'b0;
+        code_hits       <= '0;
+        lane_in_run     <= 1'b0;
+        run_hits        <= '0;
+        seen            <= '0;
+        length          <= '0;
+        widest_run      <= '0;
+        holes           <= 1'b0;
+        passed          <= 1'b0;
+        map             <= '0;
+      end else if (start) begin
+        lane_in_run <= 1'b0;
+        seen        <= '0;
+        widest_run  <= '0;
+        holes       <= 1'b0;
+        passed      <= 1'b0;
+      end else begin
+        same <= lane_word == first_word;
+        if (tag == 4'd1)
+          first_word <= lane_word;
+
+        // a code passes when its 8 words are one rotation of the training word
+        if (check) begin
+          code_pass[lane] <= lane_hits != '0 && (check_first || (code_pass[lane] && same));
+          if (check_first)
+            code_hits <= lane_hits;
+        end
+
+        if (resweep) begin
+          lane_in_run <= 1'b0;
+          seen        <= '0;
+          widest_run  <= '0;
+          holes       <= 1'b0;
+          passed      <= 1'b0;
+        end else begin
+          if (judge_1) begin
+            map         <= {map[126:0], code_pass[lane]};
+            lane_in_run <= code_pass[lane];
+            if (code_pass[lane]) begin
+              passed <= 1'b1;
+              seen   <= seen | code_hits;
+              if (!lane_in_run || change[lane]) begin
+                run_hits <= code_hits;
+                length   <= 8'd1;
+                if ((code_hits & seen) != '0)
+                  holes <= 1'b1;
+              end else begin
+                length <= length + 8'd1;
+              end
+            end
+          end
+
+          if (judge_2 && lane_in_run && length > widest_run)
+            widest_run <= length;
+        end
+      end
+  end
+
+  // one group of 16 codes of one lane's map, for the register port
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)
+      map_word <= '0;
+    else if (32'(map_lane) < LANES)
+      map_word <= lane_map[32'(map_lane) * 128 + 32'(map_group) * 16 +: 16];
+    else
+      map_word <= '0;
 
   word_counter #(.STEP_BITS(1)) time_counter (
     .clk    (clk_word),
@@ -135,13 +287,10 @@ module deskew (
       collecting      <= 1'b0;
       window_code     <= '0;
       settle_count    <= '0;
-      first_word      <= '0;
-      same            <= 1'b0;
       check           <= 1'b0;
       check_first     <= 1'b0;
       check_last      <= 1'b0;
       check_code      <= '0;
-      code_pass       <= 1'b0;
       judge_1         <= 1'b0;
       judge_2         <= 1'b0;
       judge_3         <= 1'b0;
@@ -150,7 +299,6 @@ module deskew (
       last_code       <= '0;
       in_run          <= 1'b0;
       run_top         <= '0;
-      run_word        <= '0;
       finish          <= 1'b0;
       finish_end      <= 1'b0;
       finish_low      <= '0;
@@ -186,6 +334,12 @@ module deskew (
       centre          <= '0;
       run_low         <= '0;
       run_high        <= '0;
+      widest_lane     <= '0;
+      flags           <= '0;
+      member_next     <= '1;
+      members_same    <= 1'b1;
+      member          <= '1;
+      lane_status     <= '0;
     end else if (start) begin
       if (override_enable)
         state <= SETTLE;
@@ -207,16 +361,15 @@ module deskew (
       top_valid      <= 1'b0;
       bottom_valid   <= 1'b0;
       previous_valid <= 1'b0;
+      member         <= '1;
+      lane_status    <= '0;
     end else begin
       // entry of a word: tag 0 settles, tags 1 to 8 are checked
       tag         <= tag == LAST_TAG ? 4'd0 : tag + 4'd1;
-      same        <= word == first_word;
       check       <= collecting && tag != 4'd0;
       check_first <= tag == 4'd1;
       check_last  <= tag == LAST_TAG;
       check_code  <= window_code;
-      if (tag == 4'd1)
-        first_word <= word;
 
       if (state == SWEEP) begin
         if (tag == 4'd0) begin
@@ -231,12 +384,9 @@ module deskew (
         end
       end
 
-      // a code passes when its 8 words are one rotation of the training word
       judge_1 <= check && check_last;
-      if (check) begin
-        code_pass   <= found && (check_first || (code_pass && same));
+      if (check)
         result_code <= check_code;
-      end
 
       // codes arrive from 127 down, so a run ends at the first failing
       // code below it, at code 0, or where the rotation changes. With an eye
@@ -244,24 +394,21 @@ module deskew (
       // word, and only the change of rotation separates the runs either side.
       judge_2 <= judge_1;
       if (judge_1) begin
-        if (code_pass && in_run && first_word != run_word) begin
+        if (common_pass && in_run && common_change) begin
           finish      <= 1'b1;
           finish_end  <= result_code == 7'd0;
           finish_low  <= last_code;
           finish_high <= run_top;
           run_top     <= result_code;
-          run_word    <= first_word;
         end else begin
-          finish      <= code_pass ? result_code == 7'd0 : in_run;
+          finish      <= common_pass ? result_code == 7'd0 : in_run;
           finish_end  <= result_code == 7'd0;
-          finish_low  <= code_pass ? 7'd0 : last_code;
+          finish_low  <= common_pass ? 7'd0 : last_code;
           finish_high <= in_run ? run_top : 7'd0;
-          if (code_pass && !in_run) begin
-            run_top  <= result_code;
-            run_word <= first_word;
-          end
+          if (common_pass && !in_run)
+            run_top <= result_code;
         end
-        in_run    <= code_pass;
+        in_run    <= common_pass;
         last_code <= result_code;
       end
 
@@ -298,6 +445,27 @@ module deskew (
       // end of a sweep; step 0 lets the widest margins settle
       choose <= {choose[5:0], judge_4 && finish_end};
 
+      // a lane with holes, narrow or never passing is left out of the next
+      // sweep, unless no lane is clean
+      if (choose[0])
+        widest_lane <= widest_of(lane_widest);
+
+      if (choose[1])
+        for (int lane = 0; lane < LANES; lane++)
+          if (!lane_passed[lane])
+            flags[lane*2 +: 2] <= LANE_NEVER;
+          else if (lane_holes[lane])
+            flags[lane*2 +: 2] <= LANE_HOLES;
+          else if (lane_widest[lane*8 +: 8] + SKEW_CODES < widest_lane)
+            flags[lane*2 +: 2] <= LANE_NARROW;
+          else
+            flags[lane*2 +: 2] <= LANE_IN;
+
+      if (choose[2]) begin
+        member_next  <= next_members(flags);
+        members_same <= next_members(flags) == member;
+      end
+
       if (choose[1]) begin
         // a run at either end wins only when no complete run comes within 2 codes of it
         top_wins        <= top_valid && (!complete_valid || top_width >= widest_plus_three);
@@ -331,9 +499,12 @@ module deskew (
 
       // two sweeps running must agree within 2 codes at both edges
       if (choose[5])
-        agree <= choice_valid && previous_valid && near(low_difference) && near(high_difference);
+        agree <= choice_valid && previous_valid && near(low_difference) && near(high_difference)
+                 && members_same;
 
       if (choose[6] && state == DECIDE) begin
+        lane_status <= flags;
+        member      <= member_next;
         if (agree) begin
           run_low  <= choice_low;
           run_high <= choice_high;

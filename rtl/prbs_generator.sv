@@ -1,6 +1,8 @@
 `default_nettype none
 
-module prbs_generator (
+module prbs_generator #(
+  parameter logic [6:0] SEED = 7'h7F
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        advance,
@@ -27,7 +29,7 @@ module prbs_generator (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      state <= 7'h7F;
+      state <= SEED;
     else if (advance)
       state <= state_after;
 

@@ -16,6 +16,10 @@ module regs (
   input  logic [15:0] run,
   input  logic [15:0] deskew_time,
   input  logic [15:0] align_time,
+  input  logic [15:0] lane_status,
+  input  logic [15:0] lane_slips,
+  input  logic [15:0] lane_errors,
+  input  logic [15:0] pass_map,
 
   // control
   output logic        train,
@@ -25,7 +29,9 @@ module regs (
   output logic        override_enable,
   output logic [7:0]  en,
   output logic [6:0]  override_code,
-  output logic [15:0] timer_period
+  output logic [15:0] timer_period,
+  output logic [2:0]  select_lane,
+  output logic [2:0]  select_group
 );
 
   localparam logic [3:0] CONTROL     = 4'd0;
@@ -39,6 +45,11 @@ module regs (
   localparam logic [3:0] RUN         = 4'd8;
   localparam logic [3:0] DESKEW_TIME = 4'd9;
   localparam logic [3:0] ALIGN_TIME  = 4'd10;
+  localparam logic [3:0] LANE_STATUS = 4'd11;
+  localparam logic [3:0] LANE_SLIPS  = 4'd12;
+  localparam logic [3:0] LANE_SELECT = 4'd13;
+  localparam logic [3:0] LANE_ERRORS = 4'd14;
+  localparam logic [3:0] PASS_MAP    = 4'd15;
 
   // six legs, 50 ohm
   localparam logic [7:0] EN_RESET = 8'b0011_1111;
@@ -58,6 +69,8 @@ module regs (
       en              <= EN_RESET;
       override_code   <= 7'd127;
       timer_period    <= '0;
+      select_lane     <= '0;
+      select_group    <= '0;
     end else if (cfg_write) begin
       case (cfg_addr)
         CONTROL: begin
@@ -68,6 +81,10 @@ module regs (
         DRIVER:  en            <= cfg_wdata[7:0];
         DLY_SET: override_code <= cfg_wdata[6:0];
         TIMER:   timer_period  <= cfg_wdata;
+        LANE_SELECT: begin
+          select_lane  <= cfg_wdata[2:0];
+          select_group <= cfg_wdata[6:4];
+        end
         default: ;
       endcase
     end
@@ -89,7 +106,11 @@ module regs (
         RUN:         rdata <= run;
         DESKEW_TIME: rdata <= deskew_time;
         ALIGN_TIME:  rdata <= align_time;
-        default:     rdata <= '0;
+        LANE_STATUS: rdata <= lane_status;
+        LANE_SLIPS:  rdata <= lane_slips;
+        LANE_SELECT: rdata <= {9'd0, select_group, 1'b0, select_lane};
+        LANE_ERRORS: rdata <= lane_errors;
+        PASS_MAP:    rdata <= pass_map;
       endcase
 
 endmodule

@@ -1,23 +1,26 @@
 `default_nettype none
 
-module robslip_logic (
-  input  logic        clk_hw,
-  input  logic [7:0]  tree_q,
-  input  logic        clk_cfg,
-  input  logic        rst_n,
-  input  logic        cfg_write,
-  input  logic [3:0]  cfg_addr,
-  input  logic [15:0] cfg_wdata,
-  input  logic        clk_tx,
-  output logic [15:0] rdata,
-  output logic [15:0] tx_word,
-  output logic        skp,
-  output logic [6:0]  dly,
-  output logic [7:0]  en,
-  output logic [15:0] word,
-  output logic        word_clk,
-  output logic        up,
-  output logic        fail
+module robslip_logic #(
+  parameter int LANES = 8
+) (
+  input  logic                clk_hw,
+  input  logic [LANES*8-1:0]  tree_q,
+  input  logic                clk_cfg,
+  input  logic                rst_n,
+  input  logic                cfg_write,
+  input  logic [3:0]          cfg_addr,
+  input  logic [15:0]         cfg_wdata,
+  input  logic                clk_tx,
+  input  logic                present,
+  output logic [15:0]         rdata,
+  output logic [LANES*16-1:0] tx_word,
+  output logic                skp,
+  output logic [6:0]          dly,
+  output logic [7:0]          en,
+  output logic [LANES*16-1:0] word,
+  output logic                word_clk,
+  output logic                up,
+  output logic                fail
 );
 
   import robslip_pkg::*;
@@ -39,6 +42,8 @@ module robslip_logic (
   logic        override_enable;
   logic [6:0]  override_code;
   logic [15:0] timer_period;
+  logic [2:0]  select_lane;
+  logic [2:0]  select_group;
   logic        clock_present;
   logic        clock_absent;
   logic        train_toggle;
@@ -46,6 +51,9 @@ module robslip_logic (
   logic        retrain_due;
   logic        deskew_timeout_seen;
   logic        align_timeout_seen;
+  logic        clear_lost;
+  logic        clock_lost;
+  logic        lost;
   logic [2:0]  seq_state;
   logic [15:0] retries;
   logic [15:0] status;
@@ -55,15 +63,18 @@ module robslip_logic (
   phase_t      cfg_phase;
   logic [6:0]  cfg_dly;
   logic [1:0]  cfg_slips;
-  logic        cfg_swap;
   logic        cfg_half;
   logic [6:0]  cfg_run_low;
   logic [6:0]  cfg_run_high;
   logic [15:0] cfg_deskew_time;
   logic [7:0]  cfg_align_time;
   logic [15:0] cfg_errors;
+  logic [LANES*2-1:0] cfg_lane_status;
+  logic [LANES*2-1:0] cfg_lane_slip;
+  logic [15:0] cfg_lane_errors;
+  logic [15:0] cfg_pass_map;
 
-  assign status = {7'd0, seq_state, align_timeout_seen, deskew_timeout_seen,
+  assign status = {6'd0, lost, seq_state, align_timeout_seen, deskew_timeout_seen,
                    retrain_due, clock_present, fail, up};
 
   regs regs (
@@ -74,12 +85,17 @@ module robslip_logic (
     .cfg_wdata       (cfg_wdata),
     .rdata           (rdata),
     .status          (status),
-    .codes           ({5'd0, cfg_half, cfg_swap, cfg_slips, cfg_dly}),
+    .codes           ({4'd0, cfg_lane_slip[1], cfg_half, cfg_lane_slip[1:0] != 2'd0, cfg_slips,
+                       cfg_dly}),
     .errors          (cfg_errors),
     .retries         (retries),
     .run             ({1'b0, cfg_run_high, 1'b0, cfg_run_low}),
     .deskew_time     (cfg_deskew_time),
     .align_time      ({8'd0, cfg_align_time}),
+    .lane_status     (16'(cfg_lane_status)),
+    .lane_slips      (16'(cfg_lane_slip)),
+    .lane_errors     (cfg_lane_errors),
+    .pass_map        (cfg_pass_map),
     .train           (train),
     .clear_errors    (clear_errors),
     .pattern         (pattern),
@@ -87,7 +103,9 @@ module robslip_logic (
     .override_enable (override_enable),
     .en              (en),
     .override_code   (override_code),
-    .timer_period    (timer_period)
+    .timer_period    (timer_period),
+    .select_lane     (select_lane),
+    .select_group    (select_group)
   );
 
   seq seq (
@@ -95,6 +113,7 @@ module robslip_logic (
     .rst_n               (rst_cfg_n),
     .clock_present       (clock_present),
     .clock_absent        (clock_absent),
+    .clock_lost          (clock_lost),
     .train               (train),
     .train_ack           (train_ack),
     .hw_epoch            (cfg_epoch),
@@ -107,6 +126,8 @@ module robslip_logic (
     .retrain_due         (retrain_due),
     .deskew_timeout_seen (deskew_timeout_seen),
     .align_timeout_seen  (align_timeout_seen),
+    .clear_lost          (clear_lost),
+    .lost                (lost),
     .state               (seq_state),
     .retries             (retries)
   );
@@ -136,36 +157,69 @@ module robslip_logic (
     .absent    (clock_absent)
   );
 
+  // clock-lost flag. present can be low for only a few nanoseconds after
+  // the forwarded clock stops, so its fall sets this flop asynchronously,
+  // and clk_cfg clears it once present is high again.
+  logic lost_raw;
+
+  always_ff @(posedge clk_cfg or negedge present)
+    if (!present)
+      lost_raw <= 1'b1;
+    else if (clear_lost)
+      lost_raw <= 1'b0;
+
+  sync_level lost_sync (
+    .clk   (clk_cfg),
+    .rst_n (rst_cfg_n),
+    .d     (lost_raw),
+    .q     (clock_lost)
+  );
+
   // clk_hw: word assembly. clk_word, a divider register's output through
   // a clock buffer, clocks the training logic below, synchronous to clk_hw.
-  logic        swap;
-  logic        half;
-  logic        swap_hw;
-  logic        half_hw;
-  logic        word_clk_root;
-  logic        clk_word;
+  logic [LANES*2-1:0]  slip;
+  logic                half;
+  logic [LANES-1:0]    swap_hw;
+  logic [LANES-1:0]    delay_hw;
+  logic                half_hw;
+  logic [LANES*8-1:0]  tree_delayed;
+  logic                word_clk_root;
+  logic                clk_word;
 
   // word_valid serves replays of rx_word alone
   /* verilator lint_off UNUSEDSIGNAL */
-  logic        word_valid;
+  logic                word_valid;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [15:0] word_slow;
+  logic [LANES*16-1:0] word_slow;
 
   // retimed to clk_hw, so that no path runs from the later word clock
-  // into the word register within one clk_hw cycle
+  // into the word register within one clk_hw cycle. A slip of 1 is the
+  // swap in rx_word, and a slip of 2 adds the bit held in tree_delay.
   always_ff @(posedge clk_hw or negedge rst_hw_n)
     if (!rst_hw_n) begin
-      swap_hw <= 1'b0;
-      half_hw <= 1'b0;
+      swap_hw  <= '0;
+      delay_hw <= '0;
+      half_hw  <= 1'b0;
     end else begin
-      swap_hw <= swap;
+      for (int lane = 0; lane < LANES; lane++) begin
+        swap_hw[lane]  <= slip[lane*2 +: 2] != 2'd0;
+        delay_hw[lane] <= slip[lane*2 + 1];
+      end
       half_hw <= half;
     end
 
-  rx_word rx_word (
+  tree_delay #(.LANES(LANES)) tree_delay (
+    .clk_hw   (clk_hw),
+    .rst_n    (rst_hw_n),
+    .tree_q   (tree_q),
+    .delay    (delay_hw),
+    .tree_out (tree_delayed)
+  );
+
+  rx_word #(.LANES(LANES)) rx_word (
     .clk_hw        (clk_hw),
     .rst_n         (rst_hw_n),
-    .tree_q        (tree_q),
+    .tree_q        (tree_delayed),
     .swap          (swap_hw),
     .half          (half_hw),
     .word          (word),
@@ -193,6 +247,8 @@ module robslip_logic (
   logic       clear_word;
   logic       word_override_enable;
   logic [6:0] word_override_code;
+  logic [2:0] word_select_lane;
+  logic [2:0] word_select_group;
 
   sync_level train_sync (
     .clk   (clk_word),
@@ -210,13 +266,15 @@ module robslip_logic (
     .pulse_out    (clear_word)
   );
 
-  sync_handshake #(.WIDTH(8), .RESET_VALUE(8'h7F)) override_sync (
+  // the lane select rides on the override handshake, whose data the
+  // constraints already cover
+  sync_handshake #(.WIDTH(14), .RESET_VALUE(14'h007F)) override_sync (
     .clk_source   (clk_cfg),
     .rst_source_n (rst_cfg_n),
-    .data_in      ({override_enable, override_code}),
+    .data_in      ({select_group, select_lane, override_enable, override_code}),
     .clk_dest     (clk_word),
     .rst_dest_n   (rst_hw_n),
-    .data_out     ({word_override_enable, word_override_code})
+    .data_out     ({word_select_group, word_select_lane, word_override_enable, word_override_code})
   );
 
   // word clock: training phase
@@ -250,39 +308,68 @@ module robslip_logic (
 
   assign lane_up = phase == PHASE_UP;
 
-  // word clock: deskew, alignment and the PRBS checker
-  logic [15:0] hits;
-  logic        found;
-  logic [1:0]  slips;
-  logic [6:0]  dly_target;
-  logic [6:0]  run_low;
-  logic [6:0]  run_high;
-  logic [15:0] deskew_time;
-  logic [7:0]  align_time;
-  logic [15:0] errors;
+  // word clock: deskew, alignment and the PRBS checkers
+  logic [LANES*16-1:0] hits;
+  logic [LANES-1:0]    member;
+  logic [LANES*2-1:0]  lane_status;
+  logic [15:0]         map_word;
+  logic [1:0]          slips;
+  logic [6:0]          dly_target;
+  logic [6:0]          run_low;
+  logic [6:0]          run_high;
+  logic [15:0]         deskew_time;
+  logic [7:0]          align_time;
+  logic [LANES*16-1:0] lane_errors;
+  logic [15:0]         errors;
+  logic [15:0]         selected_errors;
 
-  rotation_match rotation_match (
-    .clk_word (clk_word),
-    .rst_n    (rst_hw_n),
-    .word     (word_slow),
-    .hits     (hits),
-    .found    (found)
-  );
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    rotation_match rotation_match (
+      .clk_word (clk_word),
+      .rst_n    (rst_hw_n),
+      .word     (word_slow[lane*16 +: 16]),
+      .hits     (hits[lane*16 +: 16])
+    );
 
-  deskew deskew (
+    prbs_checker prbs_checker (
+      .clk_word (clk_word),
+      .rst_n    (rst_hw_n),
+      .enable   (lane_up),
+      .clear    (clear_word),
+      .word     (word_slow[lane*16 +: 16]),
+      .errors   (lane_errors[lane*16 +: 16])
+    );
+  end
+
+  assign errors = lane_errors[15:0];
+
+  always_ff @(posedge clk_word or negedge rst_hw_n)
+    if (!rst_hw_n)
+      selected_errors <= '0;
+    else if (32'(word_select_lane) < LANES)
+      selected_errors <= lane_errors[32'(word_select_lane) * 16 +: 16];
+    else
+      selected_errors <= '0;
+
+  deskew #(.LANES(LANES)) deskew (
     .clk_word        (clk_word),
     .rst_n           (rst_hw_n),
     .start           (deskew_start),
     .word            (word_slow),
-    .found           (found),
+    .hits            (hits),
     .override_enable (word_override_enable),
     .override_code   (word_override_code),
     .dly             (dly),
+    .map_lane        (word_select_lane),
+    .map_group       (word_select_group),
     .target          (dly_target),
     .done            (deskew_done),
     .run_low         (run_low),
     .run_high        (run_high),
-    .deskew_time     (deskew_time)
+    .deskew_time     (deskew_time),
+    .member          (member),
+    .lane_status     (lane_status),
+    .map_word        (map_word)
   );
 
   dly_limiter dly_limiter (
@@ -292,27 +379,19 @@ module robslip_logic (
     .dly      (dly)
   );
 
-  align align (
+  align #(.LANES(LANES)) align (
     .clk_word   (clk_word),
     .rst_n      (rst_hw_n),
     .start      (align_start),
     .stop       (deskew_start),
     .hits       (hits),
-    .swap       (swap),
+    .member     (member),
+    .slip       (slip),
     .half       (half),
     .skp        (skp),
     .slips      (slips),
     .aligned    (aligned),
     .align_time (align_time)
-  );
-
-  prbs_checker prbs_checker (
-    .clk_word (clk_word),
-    .rst_n    (rst_hw_n),
-    .enable   (lane_up),
-    .clear    (clear_word),
-    .word     (word_slow),
-    .errors   (errors)
   );
 
   // word clock to clk_cfg
@@ -323,15 +402,18 @@ module robslip_logic (
     .q     (train_ack)
   );
 
-  sync_handshake #(.WIDTH(68), .RESET_VALUE({3'b000, 7'd127, 58'd0})) status_sync (
+  localparam int STATUS_BITS = 99 + 4 * LANES;
+
+  sync_handshake #(.WIDTH(STATUS_BITS), .RESET_VALUE({3'b000, 7'd127, (STATUS_BITS - 10)'(0)})) status_sync (
     .clk_source   (clk_word),
     .rst_source_n (rst_hw_n),
-    .data_in      ({epoch, phase, dly, slips, swap, half, run_low, run_high,
-                    deskew_time, align_time, errors}),
+    .data_in      ({epoch, phase, dly, slips, half, run_low, run_high, deskew_time, align_time,
+                    errors, slip, lane_status, selected_errors, map_word}),
     .clk_dest     (clk_cfg),
     .rst_dest_n   (rst_cfg_n),
-    .data_out     ({cfg_epoch, cfg_phase, cfg_dly, cfg_slips, cfg_swap, cfg_half,
-                    cfg_run_low, cfg_run_high, cfg_deskew_time, cfg_align_time, cfg_errors})
+    .data_out     ({cfg_epoch, cfg_phase, cfg_dly, cfg_slips, cfg_half, cfg_run_low, cfg_run_high,
+                    cfg_deskew_time, cfg_align_time, cfg_errors, cfg_lane_slip, cfg_lane_status,
+                    cfg_lane_errors, cfg_pass_map})
   );
 
   // clk_cfg to clk_tx
@@ -346,7 +428,7 @@ module robslip_logic (
     .data_out     (tx_pattern_select)
   );
 
-  tx_pattern tx_pattern (
+  tx_pattern #(.LANES(LANES)) tx_pattern (
     .clk_tx  (clk_tx),
     .rst_n   (rst_tx_n),
     .pattern (tx_pattern_select),

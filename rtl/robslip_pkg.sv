@@ -21,18 +21,14 @@ package robslip_pkg;
     return hits;
   endfunction
 
-  // corrections for a word at rotation r, as {half change, slips, swap
-  // change}. Each moves the word boundary later in the stream: a slip by 2
-  // bits, a change of half by 8, a change of swap from 1 to 0 by 1 and from
-  // 0 to 1 by -1. The boundary must move by -r mod 16.
-  function automatic logic [3:0] correction(input int r, input logic swap);
-    int distance;
-    int remaining;
-    distance  = (16 - r) % 16;
-    remaining = distance;
-    if (distance % 2 == 1)
-      remaining = swap ? distance - 1 : (distance + 1) % 16;
-    return {remaining >= 8, 2'((remaining / 2) % 4), distance % 2 == 1};
+  // PRBS7 state of lane k: lane 0 starts from 7'h7F and lane k where lane
+  // 0's sequence is 16 k bits on, so each lane sends lane 0's next word
+  function automatic logic [6:0] prbs_seed(input int lane);
+    logic [6:0] state;
+    state = 7'h7F;
+    for (int step = 0; step < 16 * lane; step++)
+      state = {state[5:0], state[6] ^ state[5]};
+    return state;
   endfunction
 
   // hw training phase, reported to the sequencer

@@ -4,8 +4,7 @@ module rotation_match (
   input  logic        clk_word,
   input  logic        rst_n,
   input  logic [15:0] word,
-  output logic [15:0] hits,
-  output logic        found
+  output logic [15:0] hits
 );
 
   import robslip_pkg::*;
@@ -15,7 +14,5 @@ module rotation_match (
       hits <= '0;
     else
       hits <= rotation_hits(word);
-
-  assign found = |hits;
 
 endmodule

@@ -9,6 +9,7 @@ module seq #(
   input  logic        rst_n,
   input  logic        clock_present,
   input  logic        clock_absent,
+  input  logic        clock_lost,
   input  logic        train,
   input  logic        train_ack,
   input  logic        hw_epoch,
@@ -21,6 +22,8 @@ module seq #(
   output logic        retrain_due,
   output logic        deskew_timeout_seen,
   output logic        align_timeout_seen,
+  output logic        clear_lost,
+  output logic        lost,
   output logic [2:0]  state,
   output logic [15:0] retries
 );
@@ -34,6 +37,7 @@ module seq #(
   localparam logic [2:0] DESKEW     = 3'd2;
   localparam logic [2:0] ALIGN      = 3'd3;
   localparam logic [2:0] UP         = 3'd4;
+  localparam logic [2:0] DOWN       = 3'd5;
 
   logic [TIMER_BITS-1:0] timer;
   logic                  pending;
@@ -48,6 +52,33 @@ module seq #(
   assign current        = hw_epoch == train_toggle;
   assign deskew_expired = timer >= TIMER_BITS'(DESKEW_TIMEOUT);
   assign align_expired  = timer >= TIMER_BITS'(ALIGN_TIMEOUT);
+
+  // clock-lost flag. clock_lost still shows an old loss for three cycles
+  // after the raw flop is cleared, the time of its synchroniser, so it is
+  // ignored for that long.
+  logic [1:0] lost_blank;
+  logic       lost_seen;
+  logic       restart;
+
+  assign lost_seen = clock_lost && lost_blank == 2'd0;
+
+  always_ff @(posedge clk_cfg or negedge rst_n)
+    if (!rst_n) begin
+      lost_blank <= 2'd3;
+      lost       <= 1'b0;
+    end else begin
+      if (restart) begin
+        lost_blank <= 2'd3;
+        lost       <= 1'b0;
+      end else begin
+        if (lost_blank != 2'd0)
+          lost_blank <= lost_blank - 2'd1;
+        if (lost_seen)
+          lost <= 1'b1;
+      end
+    end
+
+  assign clear_lost = restart || state == RESET;
 
   // retrain-due timer, units of 1024 cycles
   logic [9:0]  prescale;
@@ -91,7 +122,9 @@ module seq #(
       deskew_timeout_seen <= 1'b0;
       align_timeout_seen  <= 1'b0;
       retries             <= '0;
+      restart             <= 1'b0;
     end else begin
+      restart <= 1'b0;
       if (!deskew_expired)
         timer <= timer + 1'b1;
 
@@ -108,6 +141,7 @@ module seq #(
           if (clock_present) begin
             if (!pending)
               train_toggle <= !train_toggle;
+            restart <= 1'b1;
             timer <= '0;
             state <= DESKEW;
           end else if (clock_absent) begin
@@ -121,8 +155,15 @@ module seq #(
           end else if (train) begin
             if (!pending)
               train_toggle <= !train_toggle;
+            restart <= 1'b1;
             timer <= '0;
             state <= DESKEW;
+          end else if (lost_seen) begin
+            if (!pending)
+              train_toggle <= !train_toggle;
+            restart <= 1'b1;
+            timer   <= '0;
+            state   <= DESKEW;
           end else if (current && hw_phase == PHASE_UP) begin
             fail  <= 1'b0;
             up    <= 1'b1;
@@ -140,6 +181,7 @@ module seq #(
               retries <= retries + 16'd1;
             if (!pending)
               train_toggle <= !train_toggle;
+            restart <= 1'b1;
             fail  <= 1'b1;
             timer <= '0;
             state <= DESKEW;
@@ -153,9 +195,26 @@ module seq #(
           end else if (train) begin
             if (!pending)
               train_toggle <= !train_toggle;
+            restart <= 1'b1;
             timer <= '0;
             up    <= 1'b0;
             state <= DESKEW;
+          end else if (lost_seen) begin
+            fail  <= 1'b1;
+            up    <= 1'b0;
+            state <= DOWN;
+          end
+
+        // down after a clock loss, until the host retrains
+        DOWN:
+          if (clock_absent) begin
+            state <= WAIT_CLOCK;
+          end else if (train) begin
+            if (!pending)
+              train_toggle <= !train_toggle;
+            restart <= 1'b1;
+            timer   <= '0;
+            state   <= DESKEW;
           end
 
         default:

@@ -1,29 +1,32 @@
 `timescale 1ns / 1ps
 
-module reset_test;
+module reset_test #(
+  parameter int LANES = 8
+);
 
-  logic        clk_hw = 1'b0;
-  logic        clk_cfg = 1'b0;
-  logic        clk_tx = 1'b0;
-  logic        rst_n = 1'b1;
-  logic [7:0]  tree_q = 'x;
-  logic        cfg_write = 1'bx;
-  logic [3:0]  cfg_addr = 'x;
-  logic [15:0] cfg_wdata = 'x;
+  logic                clk_hw = 1'b0;
+  logic                clk_cfg = 1'b0;
+  logic                clk_tx = 1'b0;
+  logic                rst_n = 1'b1;
+  logic [LANES*8-1:0]  tree_q = 'x;
+  logic                cfg_write = 1'bx;
+  logic [3:0]          cfg_addr = 'x;
+  logic [15:0]         cfg_wdata = 'x;
+  logic                present = 1'bx;
 
-  logic [15:0] rdata;
-  logic [15:0] tx_word;
-  logic        skp;
-  logic [6:0]  dly;
-  logic [7:0]  en;
-  logic [15:0] word;
-  logic        word_clk;
-  logic        up;
-  logic        fail;
+  logic [15:0]         rdata;
+  logic [LANES*16-1:0] tx_word;
+  logic                skp;
+  logic [6:0]          dly;
+  logic [7:0]          en;
+  logic [LANES*16-1:0] word;
+  logic                word_clk;
+  logic                up;
+  logic                fail;
 
-  robslip_logic dut (.*);
+  robslip_logic #(.LANES(LANES)) dut (.*);
 
-  localparam int OUTPUT_BITS = 67;
+  localparam int OUTPUT_BITS = 35 + 32 * LANES;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -32,7 +35,7 @@ module reset_test;
 
   function automatic string bit_name(input int index);
     string names[9] = '{"fail", "up", "rdata", "tx_word", "en", "dly", "skp", "word_clk", "word"};
-    int    widths[9] = '{1, 1, 16, 16, 8, 7, 1, 1, 16};
+    int    widths[9] = '{1, 1, 16, 16 * LANES, 8, 7, 1, 1, 16 * LANES};
     int    low = 0;
     for (int k = 0; k < 9; k++) begin
       if (index < low + widths[k])
@@ -57,7 +60,10 @@ module reset_test;
   always #5.0 if (running) clk_cfg = !clk_cfg;
   always #4.0 if (running) clk_tx = !clk_tx;
 
-  always @(negedge clk_hw) if (running) tree_q = 8'($urandom);
+  always @(negedge clk_hw)
+    if (running)
+      for (int lane = 0; lane < LANES; lane++)
+        tree_q[lane*8 +: 8] = 8'($urandom);
 
   task automatic write(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_cfg);
@@ -82,6 +88,7 @@ module reset_test;
     cfg_addr  = 4'd1;
     cfg_wdata = '0;
     tree_q    = '0;
+    present   = 1'b1;
     running   = 1'b1;
     #50.7 rst_n = 1'b1;
     #300;
@@ -89,6 +96,7 @@ module reset_test;
     write(4'd5, 16'h00F0);
     write(4'd6, 16'h0011);
     write(4'd7, 16'h0003);
+    write(4'd13, 16'h0035);
     cfg_addr = 4'd2;
     #2000.9 rst_n = 1'b0;
     #0.5 check("just after reset fell, clocks running");
@@ -98,6 +106,7 @@ module reset_test;
     #10.3 rst_n = 1'b1;
     #1000 running = 1'b0;
     tree_q    = 'x;
+    present   = 1'b0;
     cfg_write = 1'bx;
     cfg_addr  = 'x;
     cfg_wdata = 'x;

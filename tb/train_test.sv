@@ -1,29 +1,32 @@
 `timescale 1ns / 1ps
 
-module train_test;
+module train_test #(
+  parameter int LANES = 8
+);
 
   import robslip_pkg::*;
 
-  logic        clk_hw = 1'b0;
-  logic        clk_cfg = 1'b0;
-  logic        clk_tx = 1'b0;
-  logic        rst_n = 1'b1;
-  logic [7:0]  tree_q = '0;
-  logic        cfg_write = 1'b0;
-  logic [3:0]  cfg_addr = '0;
-  logic [15:0] cfg_wdata = '0;
+  logic                clk_hw = 1'b0;
+  logic                clk_cfg = 1'b0;
+  logic                clk_tx = 1'b0;
+  logic                rst_n = 1'b1;
+  logic [LANES*8-1:0]  tree_q = '0;
+  logic                cfg_write = 1'b0;
+  logic [3:0]          cfg_addr = '0;
+  logic [15:0]         cfg_wdata = '0;
+  logic                present = 1'b1;
 
-  logic [15:0] rdata;
-  logic [15:0] tx_word;
-  logic        skp;
-  logic [6:0]  dly;
-  logic [7:0]  en;
-  logic [15:0] word;
-  logic        word_clk;
-  logic        up;
-  logic        fail;
+  logic [15:0]         rdata;
+  logic [LANES*16-1:0] tx_word;
+  logic                skp;
+  logic [6:0]          dly;
+  logic [7:0]          en;
+  logic [LANES*16-1:0] word;
+  logic                word_clk;
+  logic                up;
+  logic                fail;
 
-  robslip_logic dut (.*);
+  robslip_logic #(.LANES(LANES)) dut (.*);
 
   int failures = 0;
   int cases = 0;
@@ -51,13 +54,21 @@ module train_test;
 
   function automatic logic source_bit(input longint n);
     if (source == TRAINING)
-      return TRAINING_WORD[n % 16];
-    return prbs_period[n % 127];
+      return TRAINING_WORD[((n % 16) + 16) % 16];
+    return prbs_period[((n % 127) + 127) % 127];
   endfunction
 
-  // ideal lane: q_j of a tree word holds stream bit position + j + offset,
+  // ideal lanes: q_j of a tree word holds stream bit position + j + offset,
   // plus one bit for every codes_per_ui codes of dly. A code whose sampling
-  // phase lies outside low..high of the UI gives random bits.
+  // phase lies outside low..high of the UI gives random bits. Each lane can
+  // be moved by whole bits (skew) and by codes (phase), have its window
+  // narrowed, flip bits at a rate in parts per million, or send nothing.
+  int     lane_skew[8];
+  int     lane_phase[8];
+  int     lane_cut[8];
+  int     lane_error_ppm[8];
+  logic   lane_dead[8];
+  int     flip_lane = 0;
   int     codes_per_ui = 42;
   int     eye_low = 7;
   int     eye_high = 35;
@@ -69,10 +80,21 @@ module train_test;
   int     skip_countdown = 0;
   int     seed = 5;
 
-  function automatic logic in_eye(input int code);
-    int where = (code + eye_phase) % codes_per_ui;
-    return where >= eye_low && where <= eye_high;
+  function automatic logic in_eye(input int lane, input int code);
+    int where = (code + eye_phase + lane_phase[lane]) % codes_per_ui;
+    return where >= eye_low + lane_cut[lane] && where <= eye_high - lane_cut[lane];
   endfunction
+
+  task automatic clear_lanes();
+    for (int lane = 0; lane < 8; lane++) begin
+      lane_skew[lane]      = 0;
+      lane_phase[lane]     = 0;
+      lane_cut[lane]       = 0;
+      lane_error_ppm[lane] = 0;
+      lane_dead[lane]      = 1'b0;
+    end
+    flip_lane = 0;
+  endtask
 
   always @(negedge clk_hw) begin
     longint n;
@@ -86,13 +108,17 @@ module train_test;
     end else if (skp !== skp_seen) begin
       skip_countdown = 2;
     end
-    for (int j = 0; j < 8; j++) begin
-      n = position + j + offset + (int'(dly) + eye_phase) / codes_per_ui;
-      q[j] = in_eye(int'(dly)) ? source_bit(n) : 1'($urandom);
-      if (n == flip_at)
-        q[j] = !q[j];
+    for (int lane = 0; lane < LANES; lane++) begin
+      for (int j = 0; j < 8; j++) begin
+        n = position + j + offset + lane_skew[lane] + (int'(dly) + eye_phase + lane_phase[lane]) / codes_per_ui;
+        q[j] = in_eye(lane, int'(dly)) && !lane_dead[lane] ? source_bit(n) : 1'($urandom);
+        if (n == flip_at && lane == flip_lane)
+          q[j] = !q[j];
+        if (lane_error_ppm[lane] > 0 && $urandom % 1000000 < lane_error_ppm[lane])
+          q[j] = !q[j];
+      end
+      tree_q[lane*8 +: 8] <= q;
     end
-    tree_q <= q;
     position += 8;
   end
 
@@ -145,7 +171,7 @@ module train_test;
   always @(posedge clk_hw)
     if (dut.align_start) begin
       do @(posedge clk_hw); while (!dut.word_valid);
-      first_rotation = rotation_of(word);
+      first_rotation = rotation_of(word[15:0]);
     end
 
   task automatic reset_lane();
@@ -158,6 +184,14 @@ module train_test;
     // writes are lost until the clk_cfg reset synchroniser releases
     repeat (3) @(posedge clk_cfg);
   endtask
+
+  // every lane that trained (status 0) holds the training word
+  function automatic logic lanes_trained(input logic [15:0] lane_status);
+    for (int lane = 0; lane < LANES; lane++)
+      if (lane_status[lane*2 +: 2] == 2'd0 && word[lane*16 +: 16] != TRAINING_WORD)
+        return 1'b0;
+    return 1'b1;
+  endfunction
 
   task automatic wait_up(input int limit_us, output logic reached);
     for (int cycle = 0; cycle < limit_us * 100 && !up; cycle++)
@@ -173,6 +207,7 @@ module train_test;
     logic [15:0] align_time;
     logic [15:0] deskew_time;
     logic [15:0] run;
+    logic [15:0] lane_status;
     int          expected_swap;
     int          expected_slips;
     int          expected_half;
@@ -197,6 +232,7 @@ module train_test;
     read(4'd8, run);
     read(4'd9, deskew_time);
     read(4'd10, align_time);
+    read(4'd11, lane_status);
     do @(posedge clk_hw); while (!dut.word_valid);
     do @(posedge clk_hw); while (!dut.word_valid);
 
@@ -209,7 +245,8 @@ module train_test;
              name, reached, codes[6:0], run[6:0], run[14:8], first_rotation, codes[9], codes[8:7],
              codes[10], deskew_time, align_time);
     expect_true(reached, {name, ": up"});
-    expect_true(word == TRAINING_WORD, {name, ": word equals the training word"});
+    expect_true(lane_status == 16'd0 && lanes_trained(lane_status),
+                {name, ": every lane in and holding the training word"});
     expect_true(codes[6:0] >= centre - 1 && codes[6:0] <= centre + 1, {name, ": dly at the run centre"});
     expect_true(align_time <= 17, {name, ": alignment within 17 word clocks"});
     expect_true(first_rotation >= 0, {name, ": rotation seen at align start"});
@@ -218,6 +255,102 @@ module train_test;
     expect_true(!fail, {name, ": fail clear"});
     if (training_after_ns > 0)
       expect_true(deskew_time > 2 * 128 * 9, {name, ": three sweeps"});
+  endtask
+
+  // lanes apart: expected slips from the rotation of lane 0 at align start
+  // and each lane's skew, by trying every even shared move
+  function automatic logic [15:0] expected_slips(input int rotation, input logic [15:0] lane_status);
+    logic [15:0] best = 16'hFFFF;
+    int          best_least = 99;
+    for (int move = 0; move < 16; move += 2) begin
+      logic [15:0] slips_here = '0;
+      logic        fits = 1'b1;
+      int          least = 99;
+      for (int lane = 0; lane < LANES; lane++)
+        if (lane_status[lane*2 +: 2] == 2'd0) begin
+          int slip = ((move + rotation + lane_skew[lane]) % 16 + 16) % 16;
+          if (slip > 2)
+            fits = 1'b0;
+          slips_here[lane*2 +: 2] = 2'(slip);
+          if (slip < least)
+            least = slip;
+        end
+      if (fits && least < best_least) begin
+        best       = slips_here;
+        best_least = least;
+      end
+    end
+    return best;
+  endfunction
+
+  task automatic lane_case(input string name, input int start_offset, input int centre,
+                           input logic [15:0] expected_status, input int sweeps);
+    logic        reached;
+    logic [15:0] codes;
+    logic [15:0] lane_status;
+    logic [15:0] lane_slips;
+    logic [15:0] deskew_time;
+    logic [15:0] align_time;
+    logic [15:0] wanted;
+
+    cases++;
+    codes_per_ui   = 42;
+    eye_low        = 7;
+    eye_high       = 35;
+    eye_phase      = 0;
+    offset         = start_offset;
+    source         = TRAINING;
+    first_rotation = -1;
+    reset_lane();
+    wait_up(60, reached);
+    read(4'd2, codes);
+    read(4'd9, deskew_time);
+    read(4'd10, align_time);
+    read(4'd11, lane_status);
+    read(4'd12, lane_slips);
+    do @(posedge clk_hw); while (!dut.word_valid);
+    do @(posedge clk_hw); while (!dut.word_valid);
+
+    wanted = expected_slips(first_rotation, expected_status);
+    $display("case %-22s up %0d  dly %3d  r %2d  lanes %h  slips %h  deskew %4d  align %2d word clocks",
+             name, reached, codes[6:0], first_rotation, lane_status, lane_slips, deskew_time, align_time);
+    expect_true(reached && !fail, {name, ": up"});
+    expect_true(lane_status == expected_status, $sformatf("%s: lane status %h", name, lane_status));
+    expect_true(lanes_trained(lane_status), {name, ": every lane in holds the training word"});
+    for (int lane = 0; lane < LANES; lane++)
+      if (expected_status[lane*2 +: 2] == 2'd0)
+        expect_true(lane_slips[lane*2 +: 2] == wanted[lane*2 +: 2],
+                    $sformatf("%s: lane %0d slip %0d, expected %0d", name, lane,
+                              lane_slips[lane*2 +: 2], wanted[lane*2 +: 2]));
+    expect_true(codes[9] == (lane_slips[1:0] != 2'd0) && codes[11] == lane_slips[1],
+                {name, ": lane 0 slip in the codes register"});
+    expect_true(codes[6:0] >= centre - 1 && codes[6:0] <= centre + 1, {name, ": dly at the run centre"});
+    expect_true(align_time <= 17, {name, ": alignment within 17 word clocks"});
+    expect_true(deskew_time > (sweeps - 1) * 128 * 9 && deskew_time < (sweeps + 1) * 128 * 9,
+                $sformatf("%s: %0d sweeps", name, sweeps));
+  endtask
+
+  // the last sweep's pass map, 16 codes a read: lane 0 passes 7 to 35
+  task automatic check_pass_map();
+    logic [15:0] low_codes;
+    logic [15:0] middle_codes;
+    logic [15:0] dead_codes;
+
+    cases++;
+    write(4'd13, 16'h0000);
+    repeat (30) @(posedge clk_cfg);
+    read(4'd15, low_codes);
+    write(4'd13, 16'h0010);
+    repeat (30) @(posedge clk_cfg);
+    read(4'd15, middle_codes);
+    write(4'd13, 16'h0016);
+    repeat (30) @(posedge clk_cfg);
+    read(4'd15, dead_codes);
+    write(4'd13, 16'h0000);
+    $display("case %-22s lane 0 codes 0-15 %h, 16-31 %h, lane 6 codes 16-31 %h", "pass map",
+             low_codes, middle_codes, dead_codes);
+    expect_true(low_codes == 16'hFF80 && middle_codes == 16'hFFFF && dead_codes == 16'h0000,
+                "pass map: lane 0 passes codes 7 to 31, the dead lane none");
   endtask
 
   // pattern checks
@@ -254,35 +387,40 @@ module train_test;
       expect_true(run_counts[l] == 0, "training word: no run longer than 4");
   endtask
 
+  // lane k sends lane 0's sequence k words on
   task automatic check_transmit();
-    logic [15:0] expected;
+    logic [15:0] expected[28];
     logic [6:0]  state = 7'h7F;
     logic        next_bit;
+    logic        all_training;
 
     cases++;
     reset_lane();
+    for (int w = 0; w < 28; w++)
+      for (int i = 0; i < 16; i++) begin
+        next_bit       = state[6] ^ state[5];
+        state          = {state[5:0], next_bit};
+        expected[w][i] = next_bit;
+      end
+    expect_true(expected[0] == 16'b0011000001000000, "tx_word: first PRBS7 word 0000001000001100");
+
     @(posedge clk_tx);
-    #1 expect_true(tx_word == TRAINING_WORD, "tx_word: training word from reset");
+    #1 expect_true(tx_word == {LANES{TRAINING_WORD}}, "tx_word: training word from reset");
     write(4'd0, 16'h0002);
-    for (int wait_cycles = 0; wait_cycles < 100 && tx_word == TRAINING_WORD; wait_cycles++) begin
+    for (int wait_cycles = 0; wait_cycles < 100 && tx_word[15:0] == TRAINING_WORD; wait_cycles++) begin
       @(posedge clk_tx);
       #1;
     end
     for (int w = 0; w < 20; w++) begin
-      for (int i = 0; i < 16; i++) begin
-        next_bit    = state[6] ^ state[5];
-        state       = {state[5:0], next_bit};
-        expected[i] = next_bit;
-      end
-      if (w == 0)
-        expect_true(expected == 16'b0011000001000000, "tx_word: first PRBS7 word 0000001000001100");
-      expect_true(tx_word == expected, $sformatf("tx_word: PRBS7 word %0d", w));
+      for (int lane = 0; lane < LANES; lane++)
+        expect_true(tx_word[lane*16 +: 16] == expected[w + lane],
+                    $sformatf("tx_word: PRBS7 word %0d of lane %0d", w, lane));
       @(posedge clk_tx);
       #1;
     end
     write(4'd0, 16'h0004);
     repeat (8) @(posedge clk_tx);
-    #1 expect_true(tx_word == 16'd0, "tx_word: zeros");
+    #1 expect_true(tx_word == '0, "tx_word: zeros");
     write(4'd0, 16'h0000);
   endtask
 
@@ -310,6 +448,22 @@ module train_test;
     read(4'd3, errors);
     $display("case %-22s errors after one flipped bit %0d", "prbs", errors);
     expect_true(errors == 3, "prbs: one flipped bit counts three errors");
+
+    // the last lane's own count, through the lane select
+    if (LANES > 1) begin
+      logic [15:0] lane_errors;
+      flip_lane = LANES - 1;
+      flip_at   = position + 400;
+      repeat (200) @(posedge clk_hw);
+      write(4'd13, 16'(LANES - 1));
+      repeat (30) @(posedge clk_cfg);
+      read(4'd14, lane_errors);
+      read(4'd3, errors);
+      $display("case %-22s lane %0d errors %0d, lane 0 errors %0d", "prbs", LANES - 1, lane_errors, errors);
+      expect_true(lane_errors == 3 && errors == 3, "prbs: each lane counts its own errors");
+      write(4'd13, 16'd0);
+      flip_lane = 0;
+    end
   endtask
 
   task automatic check_override();
@@ -379,7 +533,11 @@ module train_test;
     read(4'd7, value);
     expect_true(value == 16'd1, "registers: timer period");
     read(4'd11, value);
-    expect_true(value == 16'd0, "registers: unused address reads 0");
+    expect_true(value == 16'd0, "registers: lane status 0 from reset");
+    write(4'd13, 16'h0053);
+    read(4'd13, value);
+    expect_true(value == 16'h0053, "registers: lane select");
+    write(4'd13, 16'h0000);
     wait_up(60, reached);
     read(4'd4, retries);
 
@@ -454,12 +612,13 @@ module train_test;
 
   // a hang fails
   initial begin
-    #2ms;
+    #8ms;
     $fatal(1, "train_test did not finish");
   end
 
   initial begin
     void'($urandom(seed));
+    clear_lanes();
     for (int i = 0; i < 127; i++) begin
       static logic [6:0] state = 7'h7F;
       prbs_period[i] = state[6] ^ state[5];
@@ -477,6 +636,35 @@ module train_test;
     run_case("28 codes a UI", 28, 3, 25, 0, 2, 14, 0);
     run_case("no complete run", 100, 5, 90, 20, 11, 35, 0);
     run_case("training mid-sweep", 42, 7, 35, 0, 6, 21, 7300);
+
+    // eight lanes: one lane a UI late, then one a UI early, at every offset
+    if (LANES > 1) begin
+      lane_skew[3] = 1;
+      for (int r = 0; r < 16; r++)
+        lane_case($sformatf("lane 3 late, offset %0d", r), r, 21, 16'h0000, 2);
+      clear_lanes();
+      lane_skew[5] = -1;
+      for (int r = 0; r < 16; r++)
+        lane_case($sformatf("lane 5 early, offset %0d", r), r, 21, 16'h0000, 2);
+      clear_lanes();
+
+      // skew inside a run narrows the common run
+      lane_phase[7] = 4;
+      lane_case("lane 7 4 codes later", 3, 19, 16'h0000, 2);
+      clear_lanes();
+
+      // lanes left out: dead, narrow, bit errors
+      lane_dead[6] = 1'b1;
+      lane_case("lane 6 dead", 5, 21, 16'h3000, 3);
+      check_pass_map();
+      clear_lanes();
+      lane_cut[4] = 5;
+      lane_case("lane 4 narrow", 7, 21, 16'h0200, 3);
+      clear_lanes();
+      lane_error_ppm[2] = 1000;
+      lane_case("lane 2 at 1e-3", 9, 21, 16'h0010, 3);
+      clear_lanes();
+    end
 
     check_prbs_errors();
     check_override();
