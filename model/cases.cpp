@@ -1,5 +1,6 @@
 #include "cases.hpp"
 
+#include "lanes.hpp"
 #include "model_eye.hpp"
 
 #include <algorithm>
@@ -7,6 +8,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <functional>
+#include <map>
 #include <stdexcept>
 
 namespace robslip {
@@ -774,12 +776,399 @@ CaseResult override_code(const Parameters& p)
     return result;
 }
 
+// eight lanes
+
+// slicer bench at typical: mean and 3 sigma of offset_mv over 10 samples reach 18.7 mV
+constexpr double slicer_offset_3sigma_v = 18.7e-3;
+constexpr unsigned long lanes_into_b_seed = 1;
+constexpr unsigned long lanes_into_a_seed = 2;
+constexpr int eight = 8;
+constexpr int clock_lost_bit = 9;
+
+SpreadSettings spread_settings(unsigned long seed)
+{
+    SpreadSettings settings;
+    settings.seed = seed;
+    settings.offset_3sigma_v = slicer_offset_3sigma_v;
+    return settings;
+}
+
+LaneSet drawn_set(unsigned long seed)
+{
+    SpreadSettings settings = spread_settings(seed);
+    return bump_order(draw_spreads(settings), settings.data_crosstalk_scale);
+}
+
+// both dies with eight lanes, each lane's skew, apertures and offsets drawn with the receiver's seed
+DieSetup eight_lane_setup(int index, int framing)
+{
+    DieSetup setup = die_setup(index, framing);
+    setup.lanes = eight;
+    setup.incoming = drawn_lanes(drawn_set(index == die_b ? lanes_into_b_seed : lanes_into_a_seed));
+    return setup;
+}
+
+// lanes with no spread of their own, the neighbours' crosstalk kept
+std::vector<DataLane> plain_lanes()
+{
+    return drawn_lanes(bump_order(std::vector<LaneSpread>(eight), 1.0));
+}
+
+// every lane as training sees it before any training: the training word at one framing on each
+struct LanesView {
+    const Parameters& p;
+    SlicerInput input;
+    ClockPath path;
+    ForwardedClock clock;
+    Conditions conditions;
+    std::vector<BitStream> streams;
+    std::vector<DataLane> lanes;
+    std::uint16_t word;
+
+    LanesView(const Parameters& parameters, std::vector<DataLane> data_lanes, std::uint16_t training_word,
+              int framing, double shift)
+        : p(parameters), input(parameters, parameters.vddq_v, parameters.vddq_v), path(parameters),
+          conditions(Conditions::steady(parameters.temp_c, parameters.vdd_v, shift)), lanes(std::move(data_lanes)),
+          word(training_word)
+    {
+        for (auto& lane : lanes)
+            lane.error_rate = 0.0;
+        long last_bit = 256 + static_cast<long>(std::ceil(input.pulse_span() / p.ui_s));
+        BitStream stream;
+        stream.origin = p.start_s;
+        stream.ui = p.ui_s;
+        for (long i = 0; i < last_bit; ++i)
+            stream.bits.push_back((word >> ((i + 16 - framing % 16) % 16)) & 1u);
+        streams.assign(lanes.size(), stream);
+    }
+
+    // for each code and lane, the rotation of the training word that both slicers see, or failing_code
+    std::vector<std::vector<int>> rotations() const
+    {
+        constexpr long first_edge = 64;
+        constexpr long edges = 64;
+        Lane lane(p, streams, clock, input, path, conditions, lanes);
+        std::vector<std::vector<int>> found(code_count, std::vector<int>(lanes.size(), failing_code));
+        for (int code = 0; code < code_count; ++code) {
+            lane.set_code(-1.0, code);
+            for (int k = 0; k < lane.lanes(); ++k) {
+                std::vector<int> decided;
+                for (long edge = first_edge; edge < first_edge + edges; ++edge)
+                    decided.push_back(lane.decision(k, edge));
+                for (int rotation = 0; rotation < 16 && found[code][k] == failing_code; ++rotation) {
+                    bool all = true;
+                    for (long j = 0; j < edges && all; ++j)
+                        all = decided[j] == static_cast<int>((word >> ((rotation + j) % 16)) & 1u);
+                    if (all)
+                        found[code][k] = rotation;
+                }
+            }
+        }
+        return found;
+    }
+
+    std::vector<CodeRun> lane_runs(int lane) const
+    {
+        std::vector<int> own;
+        for (const auto& code : rotations())
+            own.push_back(code[lane]);
+        return code_runs(own);
+    }
+
+    // the runs of the codes that pass on every lane that is in, broken where any lane's rotation changes
+    std::vector<CodeRun> common_runs() const
+    {
+        std::map<std::vector<int>, int> ids;
+        std::vector<int> common;
+        for (const auto& code : rotations()) {
+            std::vector<int> key;
+            for (std::size_t k = 0; k < lanes.size(); ++k)
+                if (!lanes[k].dead)
+                    key.push_back(code[k]);
+            bool every = std::find(key.begin(), key.end(), failing_code) == key.end();
+            if (!every) {
+                common.push_back(failing_code);
+                continue;
+            }
+            auto id = ids.emplace(key, static_cast<int>(ids.size())).first->second;
+            common.push_back(id);
+        }
+        return code_runs(common);
+    }
+};
+
+// every lane that is in judged 0, a dead lane 3 and a lane with errors left out
+std::string lane_judgement(Link& link, int near)
+{
+    LaneFigures lane = lane_figures(link, near);
+    std::string found;
+    for (int k = 0; k < link.die(near).lanes(); ++k) {
+        const DataLane& data = link.lane_into(near).data_lane(k);
+        int status = field(lane.lane_status, k);
+        bool right = data.dead ? status == 3 : data.error_rate > 0.0 ? status != 0 : status == 0;
+        if (!right)
+            found += format("%s lane %d: lane_status %d; ", lane_name(near), k, status);
+    }
+    return found;
+}
+
+// the eight-lane default: trained, every lane judged as expected, then the case's own rule
+CaseResult eight_lane_link(const std::string& name, const Parameters& p, const DieSetup& a, const DieSetup& b,
+                           const std::function<std::string(Link&)>& extra = nullptr,
+                           const std::function<void(Link&)>& before = nullptr)
+{
+    CaseResult result = trained_link(name, p, a, b, [&](Link& link) {
+        std::string fault = lane_judgement(link, die_b) + lane_judgement(link, die_a);
+        if (fault.empty() && extra)
+            fault = extra(link);
+        return fault;
+    }, before);
+    return result;
+}
+
+CaseResult eight_lane_offset(const Parameters& p, int framing)
+{
+    return eight_lane_link(format("eight_lanes_offset_%d", framing), p, eight_lane_setup(die_a, framing),
+                           eight_lane_setup(die_b, (framing * 5 + 3) % 16));
+}
+
+// lane 3 a UI late or lane 5 a UI early into B: the lane's slip differs from lane 0's by one
+CaseResult lane_a_ui_apart(const Parameters& p, int framing, bool late)
+{
+    int moved = late ? 3 : 5;
+    DieSetup b = eight_lane_setup(die_b, (framing * 5 + 3) % 16);
+    b.incoming[moved].data_delay_s += late ? p.ui_s : -p.ui_s;
+    std::string name = format("eight_lanes_lane_%s_offset_%d", late ? "ui_late" : "ui_early", framing);
+    CaseResult result = eight_lane_link(name, p, eight_lane_setup(die_a, framing), b, [&](Link& link) {
+        LaneFigures lane = lane_figures(link, die_b);
+        int own = field(lane.lane_slips, moved);
+        int first = field(lane.lane_slips, 0);
+        if (std::abs(own - first) != 1)
+            return format("lane %d's slip is %d against lane 0's %d", moved, own, first);
+        return std::string();
+    });
+    return result;
+}
+
+// the accepted run against the model's common run of the lanes that are in
+std::string common_run_check(Link& link, const Parameters& p, const DieSetup& a, const DieSetup& b,
+                             std::string& runs)
+{
+    std::vector<DataLane> lanes;
+    for (int k = 0; k < link.die(die_b).lanes(); ++k) {
+        DataLane lane = link.lane_into(die_b).data_lane(k);
+        lane.dead = lane.dead || lane.error_rate > 0.0;
+        lanes.push_back(lane);
+    }
+    double shift = b.conditions.knots.empty() ? 0.0 : b.conditions.knots.front().shift_s;
+    LanesView view(p, lanes, link.die(die_a).training_word(), a.framing, shift);
+    std::vector<CodeRun> common = view.common_runs();
+    runs = runs_text(common);
+    CodeRun expected;
+    if (!chosen_run(common, expected))
+        return "the lanes that are in share no passing code";
+    return accepted_run(link, expected);
+}
+
+// lanes skewed across the whole skew budget, as a ramp from lane 0 or alternately
+CaseResult skew_budget(const Parameters& p, bool alternate)
+{
+    double budget = table_spread_s(spread_settings(lanes_into_b_seed));
+    DieSetup a = eight_lane_setup(die_a, 6);
+    DieSetup b = eight_lane_setup(die_b, 1);
+    for (int k = 0; k < eight; ++k) {
+        DataLane& lane = b.incoming[k];
+        double place = alternate ? (k % 2 == 0 ? 0.0 : 1.0) : static_cast<double>(k) / (eight - 1);
+        lane.data_delay_s = (place - 0.5) * budget;
+        lane.clock_delay_s = 0.0;
+        lane.aperture_rise_s = lane.aperture_fall_s = 0.0;
+    }
+    std::string runs;
+    CaseResult result = eight_lane_link(alternate ? "eight_lanes_skew_budget_alternate" : "eight_lanes_skew_budget_ramp",
+                                        p, a, b, [&](Link& link) { return common_run_check(link, p, a, b, runs); });
+    result.add("skew_budget_ps", budget * 1e12);
+    result.reason += " (common runs " + runs + ")";
+    return result;
+}
+
+CaseResult lane_dead(const Parameters& p)
+{
+    DieSetup b = eight_lane_setup(die_b, 10);
+    b.incoming[6].dead = true;
+    return eight_lane_link("eight_lanes_lane_dead", p, eight_lane_setup(die_a, 11), b);
+}
+
+CaseResult lane_with_errors(const Parameters& p)
+{
+    DieSetup a = eight_lane_setup(die_a, 9);
+    DieSetup b = eight_lane_setup(die_b, 14);
+    b.incoming[2].error_rate = 1e-3;
+    b.incoming[2].error_seed = 3;
+    std::string runs;
+    CaseResult result = eight_lane_link("eight_lanes_lane_ber_1e-3", p, a, b,
+                                        [&](Link& link) { return common_run_check(link, p, a, b, runs); });
+    result.reason += " (common runs " + runs + ")";
+    return result;
+}
+
+// lane 5 two codes away from the rest, with its run cut by code 0 or 127 and lane 0's not
+CaseResult codes_apart(const Parameters& p, bool bottom)
+{
+    CaseResult result;
+    result.name = bottom ? "eight_lanes_two_codes_apart_at_code_0" : "eight_lanes_two_codes_apart_at_code_127";
+    auto step = [&](int low) {
+        return (p.code_delay_s[low + 2] - p.code_delay_s[low] + p.code_delay_fall_s[low + 2]
+                - p.code_delay_fall_s[low]) / 4.0;
+    };
+    std::vector<DataLane> lanes = plain_lanes();
+    lanes[5].data_delay_s = bottom ? -2.0 * step(0) : 2.0 * step(code_count - 3);
+
+    DieSetup a = eight_lane_setup(die_a, 3);
+    DieSetup b = eight_lane_setup(die_b, 7);
+    b.incoming = lanes;
+    std::uint16_t word = training_word(p);
+    double shift = 0.0;
+    bool found = false;
+    for (int percent = 0; percent < 100 && !found; ++percent) {
+        shift = percent * p.ui_s / 100;
+        LanesView view(p, lanes, word, a.framing, shift);
+        std::vector<CodeRun> first = view.lane_runs(0);
+        std::vector<CodeRun> moved = view.lane_runs(5);
+        if (first.empty() || moved.empty())
+            continue;
+        found = bottom ? (first.front().low == 1 || first.front().low == 2) && moved.front().low == 0
+                       : (first.back().high == 125 || first.back().high == 126) && moved.back().high == 127;
+    }
+    if (!found) {
+        result.reason = "no clock shift puts lane 0's run two codes inside lane 5's at that end";
+        return result;
+    }
+
+    b.conditions = Conditions::steady(p.temp_c, p.vdd_v, shift);
+    std::string runs;
+    result = eight_lane_link(result.name, p, a, b, [&](Link& link) { return common_run_check(link, p, a, b, runs); });
+    result.add("clock_shift_ps", shift * 1e12);
+    result.reason += " (common runs " + runs + ")";
+    return result;
+}
+
+// a stop of the forwarded clock shorter than the clock-present detector's window, after which the far
+// die's dividers restart four edges behind, as a stopped and restarted div2 leaves them
+constexpr long gap_uncounted_edges = 4;
+
+// a sweep of 128 codes at 9 words a code
+constexpr double minimum_training_s = 128 * 9 * word_period_s;
+constexpr double gap_before_up_s = 8e-6;
+constexpr double gap_after_up_s = 35e-6;
+
+std::string gap_name(int lanes, double gap_s, bool after_up)
+{
+    return format("%sclock_gap_%.0fns_%s_up", lanes > 1 ? "eight_lanes_" : "", gap_s * 1e9,
+                  after_up ? "after" : "before");
+}
+
+CaseResult clock_gap(const Parameters& p, int lanes, double gap_s, bool after_up)
+{
+    std::string name = gap_name(lanes, gap_s, after_up);
+    DieSetup a = lanes > 1 ? eight_lane_setup(die_a, 12) : die_setup(die_a, 12);
+    DieSetup b = lanes > 1 ? eight_lane_setup(die_b, 5) : die_setup(die_b, 5);
+    double at = after_up ? gap_after_up_s : gap_before_up_s;
+    a.clock_off = {{at, at + gap_s}};
+    a.restart_uncounted_edges = gap_uncounted_edges;
+
+    auto lost_seen = [](Link& link) {
+        return (link.die(die_b).record().status_seen >> clock_lost_bit) & 1u;
+    };
+    auto watch = [at](Link& link) {
+        link.run_to(at - 100e-9);
+        link.die(die_b).host().watch(status_register);
+        link.run_to(at + 1e-6);
+        link.die(die_b).host().unwatch();
+    };
+    if (!after_up) {
+        CaseResult result = trained_link(name, p, a, b, [&](Link& link) {
+            std::string fault = lanes > 1 ? lane_judgement(link, die_b) : "";
+            if (!lost_seen(link))
+                fault += "B's clock-lost flag never seen; ";
+            if (link.die(die_b).record().first_up < at)
+                fault += "B came up before the gap; ";
+            return fault;
+        }, watch);
+        result.add("gap_ns", gap_s * 1e9);
+        return result;
+    }
+
+    CaseResult result;
+    result.name = name;
+    Link link(p, a, b);
+    Die& receiver = link.die(die_b);
+    std::string fault = bring_up(link, at - 2e-6);
+    if (fault.empty()) {
+        run_prbs(link, checked_bits);
+        fault = prbs_faults(link, checked_bits);
+    }
+
+    // the host sees up drop, puts A back on the training word and retrains B
+    bool dropped = false;
+    double down_at = never;
+    std::string too_soon;
+    if (fault.empty()) {
+        link.run_to(at - 100e-9);
+        receiver.host().watch(status_register);
+        dropped = link.run_until([&] { return !receiver.up(); }, at + 2e-6);
+        down_at = link.now();
+        link.run_to(link.now() + 200e-9);
+        receiver.host().unwatch();
+        if (!dropped)
+            fault = "B stayed up after the gap";
+        else if (!lost_seen(link))
+            fault = "B went down without its clock-lost flag";
+    }
+    if (fault.empty()) {
+        for (int d : {die_a, die_b})
+            link.die(d).host().set_pattern(training_pattern);
+        link.run_to(link.now() + 400e-9);
+        double retrain = link.now();
+        receiver.host().write_control(true, false);
+        if (!link.run_until([&] { return receiver.record().last_up_rise > retrain; }, retrain + training_limit_s))
+            fault = format("B not up again within %.0f us of the train write", training_limit_s * 1e6);
+        else if (link.now() - retrain < minimum_training_s)
+            too_soon = format("B up again %.2f us after the train write, too soon for a deskew sweep; ",
+                              (link.now() - retrain) * 1e6);
+    }
+
+    // words after a return to up that came too soon are checked all the same, to show what it left
+    if (fault.empty())
+        fault = too_soon + bring_up(link, link.now() + 1e-6);
+    if (fault.empty()) {
+        run_prbs(link, checked_bits);
+        fault = prbs_faults(link, checked_bits);
+    }
+    if (fault.empty() && lanes > 1)
+        fault = lane_judgement(link, die_b);
+    fault += hazards(link);
+
+    add_lane(result, link, die_b);
+    result.add("gap_ns", gap_s * 1e9);
+    result.add("down_after_gap_ns", (down_at - at) * 1e9);
+    result.simulated_s = link.now();
+    result.pass = fault.empty();
+    result.reason = result.pass ? format("a %.0f ns gap at %.0f us took B down %.0f ns later with the clock-lost flag, "
+                                         "retrained by register, then error-free",
+                                         gap_s * 1e9, at * 1e6, (down_at - at) * 1e9)
+                                : fault;
+    return result;
+}
+
 using CaseFunction = std::function<CaseResult(const Parameters&)>;
 
 const std::vector<std::pair<std::string, CaseFunction>>& registry()
 {
     static std::vector<std::pair<std::string, CaseFunction>> cases = [] {
         std::vector<std::pair<std::string, CaseFunction>> list;
+
+        // gaps of 10 ns before and after up, and of 6 ns after up, which leaves present low for about 4 ns
+        const std::vector<std::pair<double, bool>> gaps = {{10e-9, false}, {10e-9, true}, {6e-9, true}};
         for (int framing = 0; framing < 16; ++framing)
             list.push_back({format("offset_%d", framing),
                             [framing](const Parameters& p) { return offset_case(p, framing); }});
@@ -847,6 +1236,28 @@ const std::vector<std::pair<std::string, CaseFunction>>& registry()
         list.push_back({"dly_override", override_code});
         list.push_back({"retrain_after_drift", retrain_after_drift});
         list.push_back({"drift_across_range", drift_across_range});
+        for (auto gap : gaps)
+            list.push_back({gap_name(1, gap.first, gap.second),
+                            [gap](const Parameters& p) { return clock_gap(p, 1, gap.first, gap.second); }});
+
+        for (int framing = 0; framing < 16; ++framing)
+            list.push_back({format("eight_lanes_offset_%d", framing),
+                            [framing](const Parameters& p) { return eight_lane_offset(p, framing); }});
+        for (bool alternate : {false, true})
+            list.push_back({alternate ? "eight_lanes_skew_budget_alternate" : "eight_lanes_skew_budget_ramp",
+                            [alternate](const Parameters& p) { return skew_budget(p, alternate); }});
+        list.push_back({"eight_lanes_lane_dead", lane_dead});
+        list.push_back({"eight_lanes_lane_ber_1e-3", lane_with_errors});
+        for (bool late : {true, false})
+            for (int framing = 0; framing < 16; ++framing)
+                list.push_back({format("eight_lanes_lane_%s_offset_%d", late ? "ui_late" : "ui_early", framing),
+                                [framing, late](const Parameters& p) { return lane_a_ui_apart(p, framing, late); }});
+        for (auto gap : gaps)
+            list.push_back({gap_name(eight, gap.first, gap.second),
+                            [gap](const Parameters& p) { return clock_gap(p, eight, gap.first, gap.second); }});
+        for (bool bottom : {true, false})
+            list.push_back({bottom ? "eight_lanes_two_codes_apart_at_code_0" : "eight_lanes_two_codes_apart_at_code_127",
+                            [bottom](const Parameters& p) { return codes_apart(p, bottom); }});
         return list;
     }();
     return cases;

@@ -103,7 +103,7 @@ void Host::clock(LogicPins& pins, double time, bool ready)
         return;
     }
     const std::vector<int>& reads = lanes_ > 1 ? lane_reads : one_lane_reads;
-    int address = reads[next_read_++ % reads.size()];
+    int address = watched_ >= 0 ? watched_ : reads[next_read_++ % reads.size()];
     pins.cfg_write = false;
     pins.cfg_addr = static_cast<std::uint8_t>(address);
     in_flight_ = address;

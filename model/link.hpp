@@ -40,9 +40,9 @@ constexpr double config_period_s = 10e-9;
 constexpr double word_period_s = 8e-9;
 
 // clk_rx's squelch verdict against the forwarded clock at the pad: it falls a few nanoseconds after the
-// last edge and rises once the clock has run for a few periods
+// last edge and rises one period after the clock returns
 constexpr double present_fall_s = 4e-9;
-constexpr int present_rise_periods = 3;
+constexpr int present_rise_periods = 1;
 
 // what sets one die apart in a case; a vddq of 0 and empty conditions take the corner's, and no
 // incoming lanes give each lane the single lane's terms
@@ -125,6 +125,10 @@ public:
     void write(int address, std::uint16_t data) { writes_.push_back({address, data}); }
     void write_control(bool train, bool clear);
     void set_lanes(int lanes) { lanes_ = lanes; }
+
+    // reads one register at every cycle, so a flag that is set for a single cycle is seen
+    void watch(int address) { watched_ = address; }
+    void unwatch() { watched_ = -1; }
     void set_pattern(int pattern) { pattern_ = pattern; write_control(false, false); }
     void set_timer_enable(bool on) { timer_enable_ = on; write_control(false, false); }
     void set_override_enable(bool on) { override_enable_ = on; write_control(false, false); }
@@ -146,6 +150,7 @@ private:
     bool timer_enable_ = false;
     bool override_enable_ = false;
     int lanes_ = 1;
+    int watched_ = -1;
     int in_flight_ = -1;
     std::size_t next_read_ = 0;
     std::map<int, std::pair<std::uint16_t, double>> values_;
