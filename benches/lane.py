@@ -454,7 +454,7 @@ def model_parameters(env):
 
 
 def align_offsets(env, parameter_file):
-    """The model with the logic at this corner, trained from each of the 16 offsets."""
+    """The model with the eight-lane logic at this corner, trained from each of the 16 offsets."""
     result = subprocess.run([tool("robslip_link"), "--params", str(parameter_file), "--offsets"],
                             capture_output=True, text=True)
     (env["dir"] / "model_offsets.log").write_text(result.stdout + result.stderr)
@@ -469,6 +469,11 @@ def align_offsets(env, parameter_file):
         raise BenchError("the model's offsets failed with every offset aligned: " + result.stderr.strip())
     for name in names:
         figure(name, values[name])
+
+    # the worst word latency over lanes and alignments, from the pad, with the logic's assumed clock insertion
+    for name in ("latency_ns", "latency_ui_apart_ns"):
+        if name in values:
+            figure(f"model_{name}", values[name])
     return values
 
 

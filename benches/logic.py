@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -102,8 +103,10 @@ def link_cases(folder, corner):
     parameters = ROOT / "tests" / "cases" / f"params_{corner}.txt"
     if not parameters.is_file():
         raise BenchError(f"{parameters} is missing (make params)")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run([str(LINK), "--params", str(parameters), "--cases"],
                          capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"cases_{corner}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"robslip_link --cases at {corner} could not run every case: "
@@ -120,6 +123,8 @@ def link_cases(folder, corner):
     failed = sum(line.startswith("FAIL ") for line in verdicts)
     if failed != int(found["failures"]):
         raise BenchError(f"{corner}: {failed} failed lines for {found['failures']} failures")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figure(f"link_cases_cpu_s_{corner}", round(cpu, 1))
     return int(found["cases"]), failed
 
 

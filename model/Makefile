@@ -5,7 +5,8 @@ AR = ar
 BIN = bin
 OBJ = $(BIN)/obj
 
-LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp margin.cpp lanes.cpp
+LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp margin.cpp lanes.cpp \
+                  word_check.cpp
 TOOLS = eye_measure prbs_compare prbs_gen model_eye_dump robslip_margin robslip_lanes
 TEST_SOURCES = $(wildcard tests/*.cpp)
 

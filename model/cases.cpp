@@ -1265,6 +1265,11 @@ const std::vector<std::pair<std::string, CaseFunction>>& registry()
 
 }
 
+LaneSet eight_lane_set(int near)
+{
+    return drawn_set(near == die_b ? lanes_into_b_seed : lanes_into_a_seed);
+}
+
 int unaligned_word_clocks()
 {
     constexpr double word_clock_s = 8e-9;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "lanes.hpp"
 #include "link.hpp"
 #include "parameters.hpp"
 
@@ -58,6 +59,9 @@ CaseResult run_case(const Parameters& parameters, const std::string& name);
 // the transistor lane's case: die A sends to die B with its words starting at bit W; with a folder, the
 // tree outputs of B and the bits A sent are written there in the transistor lane's record format
 CaseResult run_lane_case(const Parameters& parameters, int framing, const std::string& record_folder = "");
+
+// the eight lanes' drawn spreads into a die, in bump order, as its eight-lane cases take them
+LaneSet eight_lane_set(int near);
 
 constexpr std::size_t checked_bits = 4096;
 constexpr int align_limit_word_clocks = 64;

@@ -50,7 +50,7 @@ struct DataLane {
     double aperture_fall_s = 0.0;
     double offset_rise_v = 0.0;
     double offset_fall_v = 0.0;
-    std::vector<Aggressor> neighbours{{clock_line, 1.0}};
+    std::vector<Aggressor> neighbours = std::vector<Aggressor>(1);
     bool dead = false;
     double error_rate = 0.0;
     unsigned long error_seed = 1;

@@ -2,6 +2,7 @@
 #include "command_line.hpp"
 #include "parameters.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <exception>
@@ -40,56 +41,129 @@ robslip::CaseResult guarded(const std::string& name, const std::function<robslip
     }
 }
 
+double figure_of(const robslip::CaseResult& result, const std::string& name)
+{
+    for (const auto& figure : result.figures)
+        if (figure.name == name)
+            return figure.value;
+    return std::nan("");
+}
+
+// the eight-lane build from the 16 offsets: alignment and deskew time, each lane's eye, errors and latency
 int run_offsets(const robslip::Parameters& p)
 {
+    using namespace robslip;
+    constexpr int lanes = 8;
+    const char* directions[] = {"a_to_b", "b_to_a"};
+
     int worst = -1;
     int worst_deskew = -1;
     int failed = 0;
     bool broke = false;
     bool unaligned = false;
     std::set<int> corrections;
+    std::vector<std::vector<double>> latencies;
+    std::vector<std::string> latency_rows;
+    std::vector<double> lowest_height(lanes, INFINITY);
+    std::vector<double> narrowest(lanes, INFINITY);
+    std::vector<double> errors(lanes, 0.0);
+    LaneSet set = eight_lane_set(1);
+    LaneInputs inputs(p, set, p.vddq_v, p.vddq_v);
+
     for (int framing = 0; framing < 16; ++framing) {
-        std::string name = "offset_" + std::to_string(framing);
-        robslip::CaseResult result = guarded(name, [&] { return robslip::run_case(p, name); }, broke);
+        std::string name = "eight_lanes_offset_" + std::to_string(framing);
+        CaseResult result = guarded(name, [&] { return run_case(p, name); }, broke);
         print_verdict(result);
         failed += !result.pass;
 
-        int swap = -1, slips = -1, half = -1;
-        for (const auto& figure : result.figures) {
-            const std::string& n = figure.name;
-            int value = static_cast<int>(figure.value);
-            if (n == "a_to_b_align_word_clocks" || n == "b_to_a_align_word_clocks")
-                worst = std::max(worst, value);
-            if (n == "a_to_b_deskew_word_clocks" || n == "b_to_a_deskew_word_clocks")
-                worst_deskew = std::max(worst_deskew, value);
-            if (n.compare(0, 7, "a_to_b_") == 0) {
-                std::string field = n.substr(7);
-                if (field == "align_word_clocks" || field == "deskew_code" || field == "slips" || field == "swap"
-                    || field == "half")
-                    std::printf("%s_%s = %d\n", name.c_str(), field.c_str(), value);
-                if (field == "swap")
-                    swap = value;
-                if (field == "slips")
-                    slips = value;
-                if (field == "half")
-                    half = value;
-            }
+        for (const char* direction : directions) {
+            std::string prefix = std::string(direction) + "_";
+            int clocks = static_cast<int>(figure_of(result, prefix + "align_word_clocks"));
+            worst = std::max(worst, clocks);
+            worst_deskew = std::max(worst_deskew, static_cast<int>(figure_of(result, prefix + "deskew_word_clocks")));
         }
-        if (result.pass)
-            corrections.insert(swap + 2 * slips + 8 * half);
-        else
+        for (const char* field : {"align_word_clocks", "deskew_code", "slips", "swap", "half"})
+            std::printf("offset_%d_%s = %g\n", framing, field, figure_of(result, std::string("a_to_b_") + field));
+        if (!result.pass) {
             unaligned = true;
+            continue;
+        }
+        corrections.insert(static_cast<int>(figure_of(result, "a_to_b_swap") + 2 * figure_of(result, "a_to_b_slips")
+                                            + 8 * figure_of(result, "a_to_b_half")));
+
+        // each lane into B at the code that B trained to
+        int code = static_cast<int>(figure_of(result, "a_to_b_deskew_code"));
+        for (int k = 0; k < lanes; ++k) {
+            LaneEye eye = lane_eye(p, inputs, set, k, code, code);
+            lowest_height[k] = std::min(lowest_height[k], eye.height_v);
+            narrowest[k] = std::min(narrowest[k], eye.width_s);
+            errors[k] += figure_of(result, "a_to_b_lane" + std::to_string(k) + "_prbs_errors");
+        }
+        for (const char* direction : directions) {
+            std::vector<double> row;
+            for (int k = 0; k < lanes; ++k)
+                row.push_back(figure_of(result, std::string(direction) + "_lane" + std::to_string(k) + "_latency_ns")
+                              * 1e-9);
+            latencies.push_back(row);
+            latency_rows.push_back(name + " " + direction);
+        }
     }
 
     // an offset that never aligned took longer than its whole run, so the worst is at least that
     if (unaligned) {
         std::printf("some offsets never aligned: align_word_clocks is the length of a run in word clocks\n");
-        worst = std::max(worst, robslip::unaligned_word_clocks());
+        worst = std::max(worst, unaligned_word_clocks());
     }
+    std::printf("lanes = %d\n", lanes);
     std::printf("offsets_aligned = %d\n", 16 - failed);
     std::printf("corrections_distinct = %zu\n", corrections.size());
     std::printf("deskew_word_clocks = %d\n", worst_deskew);
     std::printf("align_word_clocks = %d\n", worst);
+    if (failed < 16) {
+        std::printf("each lane into B at its trained code over the aligned offsets, with the neighbours' crosstalk\n");
+        for (int k = 0; k < lanes; ++k) {
+            std::printf("lane%d_eye_height_mv = %.4g\n", k, lowest_height[k] * 1e3);
+            std::printf("lane%d_eye_width_ui = %.4g\n", k, narrowest[k] / p.ui_s);
+            std::printf("lane%d_prbs_errors = %.0f\n", k, errors[k]);
+        }
+        try {
+            WorstLatency latency = worst_latency(latencies);
+            std::printf("latency over both directions, every lane and the aligned offsets, with %.1f ns of logic "
+                        "clock insertion\n", logic_clock_insertion_s * 1e9);
+            std::printf("latency is worst at %s lane %zu\n", latency_rows[latency.alignment].c_str(), latency.lane);
+            std::printf("latency_lane = %zu\n", latency.lane);
+            std::printf("latency_ns = %.4f\n", latency.latency_s * 1e9);
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "robslip_link: no latency: %s\n", error.what());
+            broke = true;
+        }
+    }
+
+    // a lane a UI late or early makes the others take a slip of 2, which adds a UI
+    std::vector<std::vector<double>> apart;
+    std::vector<std::string> apart_rows;
+    for (const char* kind : {"ui_late", "ui_early"})
+        for (int framing = 0; framing < 16; ++framing) {
+            std::string name = std::string("eight_lanes_lane_") + kind + "_offset_" + std::to_string(framing);
+            CaseResult result = guarded(name, [&] { return run_case(p, name); }, broke);
+            print_verdict(result);
+            if (!result.pass)
+                continue;
+            std::vector<double> row;
+            for (int k = 0; k < lanes; ++k)
+                row.push_back(figure_of(result, "a_to_b_lane" + std::to_string(k) + "_latency_ns") * 1e-9);
+            apart.push_back(row);
+            apart_rows.push_back(name);
+        }
+    try {
+        WorstLatency latency = worst_latency(apart);
+        std::printf("latency with a lane a UI late or early is worst at %s lane %zu\n",
+                    apart_rows[latency.alignment].c_str(), latency.lane);
+        std::printf("latency_ui_apart_ns = %.4f\n", latency.latency_s * 1e9);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "robslip_link: no latency with a lane a UI apart: %s\n", error.what());
+        broke = true;
+    }
     // a case that could not run is no figure: exit 2, apart from offsets that ran and failed (exit 1)
     if (broke)
         return 2;
