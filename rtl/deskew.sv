@@ -11,8 +11,8 @@ module deskew #(
   input  logic                override_enable,
   input  logic [6:0]          override_code,
   input  logic [6:0]          dly,
-  input  logic [2:0]          map_lane,
-  input  logic [2:0]          map_group,
+  input  logic [2:0]          select_lane,
+  input  logic [2:0]          mask_group,
   output logic [6:0]          target,
   output logic                done,
   output logic [6:0]          run_low,
@@ -20,7 +20,8 @@ module deskew #(
   output logic [15:0]         deskew_time,
   output logic [LANES-1:0]    member,
   output logic [LANES*2-1:0]  lane_status,
-  output logic [15:0]         map_word
+  output logic [15:0]         mask_word,
+  output logic [7:0]          selected_fails
 );
 
   // a new code reaches dly one word clock later, and a word enters here one
@@ -38,7 +39,7 @@ module deskew #(
   localparam logic [7:0] SKEW_CODES = 8'd3;
 
   localparam logic [1:0] LANE_IN     = 2'd0;
-  localparam logic [1:0] LANE_HOLES  = 2'd1;
+  localparam logic [1:0] LANE_FAILS  = 2'd1;
   localparam logic [1:0] LANE_NARROW = 2'd2;
   localparam logic [1:0] LANE_NEVER  = 2'd3;
 
@@ -74,9 +75,17 @@ module deskew #(
   logic                 common_pass;
   logic                 common_change;
   logic [LANES*8-1:0]   lane_widest;
-  logic [LANES-1:0]     lane_holes;
+  logic [LANES*8-1:0]   lane_fails;
   logic [LANES-1:0]     lane_passed;
-  logic [LANES*128-1:0] lane_map;
+
+  // common passes of this sweep shift in as those of the last sweep shift
+  // out, code by code, so mask holds code k at bit k after a whole sweep.
+  // A code lies inside the last sweep's common run less 2 codes at each
+  // end when it and its two neighbours on either side passed there.
+  logic [127:0]         mask;
+  logic                 mask_valid;
+  logic [1:0]           mask_above;
+  logic                 in_common;
 
   // result of one code, then the run that it ends
   logic       judge_1;
@@ -133,6 +142,7 @@ module deskew #(
   logic [LANES*2-1:0] flags;
   logic [LANES-1:0]   member_next;
   logic               members_same;
+  logic               members_kept;
 
   // within 2 codes either way
   function automatic logic near(input logic [7:0] difference);
@@ -151,21 +161,22 @@ module deskew #(
     return level[0];
   endfunction
 
-  // every flagged lane is left out while one lane is clean
-  function automatic logic [LANES-1:0] next_members(input logic [LANES*2-1:0] lane_flags);
+  // a flagged lane stays out for the rest of the training, unless no lane
+  // would be left
+  function automatic logic [LANES-1:0] next_members(input logic [LANES*2-1:0] lane_flags,
+                                                    input logic [LANES-1:0] members);
     logic [LANES-1:0] clean;
     for (int lane = 0; lane < LANES; lane++)
       clean[lane] = lane_flags[lane*2 +: 2] == LANE_IN;
-    return clean != '0 ? clean : '1;
+    return (clean & members) != '0 ? clean & members : members;
   endfunction
 
   assign common_pass   = &(code_pass | ~member);
   assign common_change = |(change & member);
   assign resweep       = choose[6] && state == DECIDE && !agree;
 
-  // each lane's runs in this sweep: the widest, whether a rotation passes
-  // in two runs (holes, since runs one UI apart differ in rotation), and
-  // whether any code passed. map keeps one bit a code, code k at bit k.
+  // each lane's runs in this sweep: the widest, its fails inside the last
+  // sweep's common run, and whether any code passed
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     logic [15:0]  lane_word;
     logic [15:0]  lane_hits;
@@ -174,21 +185,18 @@ module deskew #(
     logic [15:0]  code_hits;
     logic         lane_in_run;
     logic [15:0]  run_hits;
-    logic [15:0]  seen;
     logic [7:0]   length;
     logic [7:0]   widest_run;
-    logic         holes;
+    logic [7:0]   fails;
     logic         passed;
-    logic [127:0] map;
 
     assign lane_word    = word[lane*16 +: 16];
     assign lane_hits    = hits[lane*16 +: 16];
     assign change[lane] = code_pass[lane] && lane_in_run && code_hits != run_hits;
 
-    assign lane_widest[lane*8 +: 8]  = widest_run;
-    assign lane_holes[lane]          = holes;
-    assign lane_passed[lane]         = passed;
-    assign lane_map[lane*128 +: 128] = map;
+    assign lane_widest[lane*8 +: 8] = widest_run;
+    assign lane_fails[lane*8 +: 8]  = fails;
+    assign lane_passed[lane]        = passed;
 
     always_ff @(posedge clk_word or negedge rst_n)
       if (!rst_n) begin
@@ -198,17 +206,14 @@ module deskew #(
         code_hits       <= '0;
         lane_in_run     <= 1'b0;
         run_hits        <= '0;
-        seen            <= '0;
         length          <= '0;
         widest_run      <= '0;
-        holes           <= 1'b0;
+        fails           <= '0;
         passed          <= 1'b0;
-        map             <= '0;
       end else if (start) begin
         lane_in_run <= 1'b0;
-        seen        <= '0;
         widest_run  <= '0;
-        holes       <= 1'b0;
+        fails       <= '0;
         passed      <= 1'b0;
       end else begin
         same <= lane_word == first_word;
@@ -224,22 +229,19 @@ module deskew #(
 
         if (resweep) begin
           lane_in_run <= 1'b0;
-          seen        <= '0;
           widest_run  <= '0;
-          holes       <= 1'b0;
+          fails       <= '0;
           passed      <= 1'b0;
         end else begin
           if (judge_1) begin
-            map         <= {map[126:0], code_pass[lane]};
             lane_in_run <= code_pass[lane];
+            if (!code_pass[lane] && in_common && fails != 8'hFF)
+              fails <= fails + 8'd1;
             if (code_pass[lane]) begin
               passed <= 1'b1;
-              seen   <= seen | code_hits;
               if (!lane_in_run || change[lane]) begin
                 run_hits <= code_hits;
                 length   <= 8'd1;
-                if ((code_hits & seen) != '0)
-                  holes <= 1'b1;
               end else begin
                 length <= length + 8'd1;
               end
@@ -252,14 +254,40 @@ module deskew #(
       end
   end
 
-  // one group of 16 codes of one lane's map, for the register port
+  // the mask around the code being judged: mask[127] holds the last
+  // sweep's pass of this code, mask[126:125] the two codes below it, and
+  // mask_above the two codes above it, which shifted out before
+  assign in_common = mask_valid && mask[127] && mask[126] && mask[125] && mask_above == 2'b11
+                  && result_code >= 7'd2;
+
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n)
-      map_word <= '0;
-    else if (32'(map_lane) < LANES)
-      map_word <= lane_map[32'(map_lane) * 128 + 32'(map_group) * 16 +: 16];
-    else
-      map_word <= '0;
+    if (!rst_n) begin
+      mask       <= '0;
+      mask_valid <= 1'b0;
+      mask_above <= '0;
+    end else if (start) begin
+      mask_valid <= 1'b0;
+      mask_above <= '0;
+    end else if (judge_1 && !resweep) begin
+      mask       <= {mask[126:0], common_pass};
+      mask_above <= result_code == 7'd0 ? 2'b00 : {mask_above[0], mask[127]};
+      if (result_code == 7'd0)
+        mask_valid <= 1'b1;
+    end
+
+  // one group of 16 codes of the mask, and one lane's fails, for the
+  // register port
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      mask_word      <= '0;
+      selected_fails <= '0;
+    end else begin
+      mask_word <= mask[32'(mask_group) * 16 +: 16];
+      if (32'(select_lane) < LANES)
+        selected_fails <= lane_fails[32'(select_lane) * 8 +: 8];
+      else
+        selected_fails <= '0;
+    end
 
   word_counter #(.STEP_BITS(1)) time_counter (
     .clk    (clk_word),
@@ -338,6 +366,7 @@ module deskew #(
       flags           <= '0;
       member_next     <= '1;
       members_same    <= 1'b1;
+      members_kept    <= 1'b0;
       member          <= '1;
       lane_status     <= '0;
     end else if (start) begin
@@ -361,6 +390,7 @@ module deskew #(
       top_valid      <= 1'b0;
       bottom_valid   <= 1'b0;
       previous_valid <= 1'b0;
+      members_kept   <= 1'b0;
       member         <= '1;
       lane_status    <= '0;
     end else begin
@@ -445,25 +475,30 @@ module deskew #(
       // end of a sweep; step 0 lets the widest margins settle
       choose <= {choose[5:0], judge_4 && finish_end};
 
-      // a lane with holes, narrow or never passing is left out of the next
-      // sweep, unless no lane is clean
+      // a lane that fails inside the last common run, is narrow or never
+      // passes is left out of the next sweep
       if (choose[0])
         widest_lane <= widest_of(lane_widest);
 
+      // a lane keeps the judgement that left it out
       if (choose[1])
         for (int lane = 0; lane < LANES; lane++)
-          if (!lane_passed[lane])
+          if (!member[lane])
+            flags[lane*2 +: 2] <= lane_status[lane*2 +: 2];
+          else if (!lane_passed[lane])
             flags[lane*2 +: 2] <= LANE_NEVER;
-          else if (lane_holes[lane])
-            flags[lane*2 +: 2] <= LANE_HOLES;
+          else if (lane_fails[lane*8 +: 8] != 8'd0)
+            flags[lane*2 +: 2] <= LANE_FAILS;
           else if (lane_widest[lane*8 +: 8] + SKEW_CODES < widest_lane)
             flags[lane*2 +: 2] <= LANE_NARROW;
           else
             flags[lane*2 +: 2] <= LANE_IN;
 
+      // the two sweeps' masks must come from the same lanes, and none may
+      // be left out after this one
       if (choose[2]) begin
-        member_next  <= next_members(flags);
-        members_same <= next_members(flags) == member;
+        member_next  <= next_members(flags, member);
+        members_same <= next_members(flags, member) == member && members_kept;
       end
 
       if (choose[1]) begin
@@ -503,8 +538,9 @@ module deskew #(
                  && members_same;
 
       if (choose[6] && state == DECIDE) begin
-        lane_status <= flags;
-        member      <= member_next;
+        lane_status  <= flags;
+        member       <= member_next;
+        members_kept <= member_next == member;
         if (agree) begin
           run_low  <= choice_low;
           run_high <= choice_high;

@@ -7,7 +7,7 @@ clock_buffer.sv
 clock_monitor.sv
 regs.sv
 seq.sv
-tree_delay.sv
+slip_select.sv
 rx_word.sv
 rotation_match.sv
 deskew.sv

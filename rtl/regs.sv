@@ -19,7 +19,8 @@ module regs (
   input  logic [15:0] lane_status,
   input  logic [15:0] lane_slips,
   input  logic [15:0] lane_errors,
-  input  logic [15:0] pass_map,
+  input  logic [15:0] mask,
+  input  logic [7:0]  fails,
 
   // control
   output logic        train,
@@ -49,16 +50,32 @@ module regs (
   localparam logic [3:0] LANE_SLIPS  = 4'd12;
   localparam logic [3:0] LANE_SELECT = 4'd13;
   localparam logic [3:0] LANE_ERRORS = 4'd14;
-  localparam logic [3:0] PASS_MAP    = 4'd15;
+  localparam logic [3:0] MASK        = 4'd15;
 
   // six legs, 50 ohm
   localparam logic [7:0] EN_RESET = 8'b0011_1111;
 
-  logic write_control;
+  logic        write;
+  logic [3:0]  address;
+  logic [15:0] data;
+  logic        write_control;
 
-  assign write_control = cfg_write && cfg_addr == CONTROL;
-  assign train         = write_control && cfg_wdata[0];
-  assign clear_errors  = write_control && cfg_wdata[5];
+  // the port is registered before any logic, so that the hold repair of
+  // its inputs never lands in a long path
+  always_ff @(posedge clk_cfg or negedge rst_n)
+    if (!rst_n) begin
+      write   <= 1'b0;
+      address <= CONTROL;
+      data    <= '0;
+    end else begin
+      write   <= cfg_write;
+      address <= cfg_addr;
+      data    <= cfg_wdata;
+    end
+
+  assign write_control = write && address == CONTROL;
+  assign train         = write_control && data[0];
+  assign clear_errors  = write_control && data[5];
 
   // writes
   always_ff @(posedge clk_cfg or negedge rst_n)
@@ -71,46 +88,44 @@ module regs (
       timer_period    <= '0;
       select_lane     <= '0;
       select_group    <= '0;
-    end else if (cfg_write) begin
-      case (cfg_addr)
+    end else if (write) begin
+      case (address)
         CONTROL: begin
-          pattern         <= cfg_wdata[2:1];
-          timer_enable    <= cfg_wdata[3];
-          override_enable <= cfg_wdata[4];
+          pattern         <= data[2:1];
+          timer_enable    <= data[3];
+          override_enable <= data[4];
         end
-        DRIVER:  en            <= cfg_wdata[7:0];
-        DLY_SET: override_code <= cfg_wdata[6:0];
-        TIMER:   timer_period  <= cfg_wdata;
+        DRIVER:  en            <= data[7:0];
+        DLY_SET: override_code <= data[6:0];
+        TIMER:   timer_period  <= data;
         LANE_SELECT: begin
-          select_lane  <= cfg_wdata[2:0];
-          select_group <= cfg_wdata[6:4];
+          select_lane  <= data[2:0];
+          select_group <= data[6:4];
         end
         default: ;
       endcase
     end
 
-  // reads; train and clear read 0
-  always_ff @(posedge clk_cfg or negedge rst_n)
-    if (!rst_n)
-      rdata <= '0;
-    else
-      case (cfg_addr)
-        CONTROL:     rdata <= {11'd0, override_enable, timer_enable, pattern, 1'b0};
-        STATUS:      rdata <= status;
-        CODES:       rdata <= codes;
-        ERRORS:      rdata <= errors;
-        RETRIES:     rdata <= retries;
-        DRIVER:      rdata <= {8'd0, en};
-        DLY_SET:     rdata <= {9'd0, override_code};
-        TIMER:       rdata <= timer_period;
-        RUN:         rdata <= run;
-        DESKEW_TIME: rdata <= deskew_time;
-        ALIGN_TIME:  rdata <= align_time;
-        LANE_STATUS: rdata <= lane_status;
-        LANE_SLIPS:  rdata <= lane_slips;
-        LANE_SELECT: rdata <= {9'd0, select_group, 1'b0, select_lane};
-        LANE_ERRORS: rdata <= lane_errors;
-        PASS_MAP:    rdata <= pass_map;
-      endcase
+  // reads from the registered address, so rdata still follows cfg_addr by
+  // one cycle; train and clear read 0
+  always_comb
+    case (address)
+      CONTROL:     rdata = {11'd0, override_enable, timer_enable, pattern, 1'b0};
+      STATUS:      rdata = status;
+      CODES:       rdata = codes;
+      ERRORS:      rdata = errors;
+      RETRIES:     rdata = retries;
+      DRIVER:      rdata = {8'd0, en};
+      DLY_SET:     rdata = {9'd0, override_code};
+      TIMER:       rdata = timer_period;
+      RUN:         rdata = run;
+      DESKEW_TIME: rdata = deskew_time;
+      ALIGN_TIME:  rdata = align_time;
+      LANE_STATUS: rdata = lane_status;
+      LANE_SLIPS:  rdata = lane_slips;
+      LANE_SELECT: rdata = {fails, 1'b0, select_group, 1'b0, select_lane};
+      LANE_ERRORS: rdata = lane_errors;
+      MASK:        rdata = mask;
+    endcase
 
 endmodule

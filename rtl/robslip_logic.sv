@@ -72,7 +72,8 @@ module robslip_logic #(
   logic [LANES*2-1:0] cfg_lane_status;
   logic [LANES*2-1:0] cfg_lane_slip;
   logic [15:0] cfg_lane_errors;
-  logic [15:0] cfg_pass_map;
+  logic [15:0] cfg_mask;
+  logic [7:0]  cfg_fails;
 
   assign status = {6'd0, lost, seq_state, align_timeout_seen, deskew_timeout_seen,
                    retrain_due, clock_present, fail, up};
@@ -95,7 +96,8 @@ module robslip_logic #(
     .lane_status     (16'(cfg_lane_status)),
     .lane_slips      (16'(cfg_lane_slip)),
     .lane_errors     (cfg_lane_errors),
-    .pass_map        (cfg_pass_map),
+    .mask            (cfg_mask),
+    .fails           (cfg_fails),
     .train           (train),
     .clear_errors    (clear_errors),
     .pattern         (pattern),
@@ -179,11 +181,11 @@ module robslip_logic #(
   // a clock buffer, clocks the training logic below, synchronous to clk_hw.
   logic [LANES*2-1:0]  slip;
   logic                half;
-  logic [LANES-1:0]    swap_hw;
-  logic [LANES-1:0]    delay_hw;
   logic                half_hw;
-  logic [LANES*8-1:0]  tree_delayed;
+  logic                word_edge;
+  logic [LANES*8-1:0]  tree_slipped;
   logic                word_clk_root;
+  logic                word_clk_copy;
   logic                clk_word;
 
   // word_valid serves replays of rx_word alone
@@ -192,40 +194,42 @@ module robslip_logic #(
   /* verilator lint_on UNUSEDSIGNAL */
   logic [LANES*16-1:0] word_slow;
 
-  // retimed to clk_hw, so that no path runs from the later word clock
-  // into the word register within one clk_hw cycle. A slip of 1 is the
-  // swap in rx_word, and a slip of 2 adds the bit held in tree_delay.
+  // slip and half come from the word clock, whose tree is far deeper than
+  // clk_hw's, so their clk_hw registers load only on the edge that raises
+  // word_clk and the paths get two clk_hw cycles (flow/robslip_logic.sdc)
   always_ff @(posedge clk_hw or negedge rst_hw_n)
-    if (!rst_hw_n) begin
-      swap_hw  <= '0;
-      delay_hw <= '0;
-      half_hw  <= 1'b0;
-    end else begin
-      for (int lane = 0; lane < LANES; lane++) begin
-        swap_hw[lane]  <= slip[lane*2 +: 2] != 2'd0;
-        delay_hw[lane] <= slip[lane*2 + 1];
-      end
+    if (!rst_hw_n)
+      half_hw <= 1'b0;
+    else if (word_edge)
       half_hw <= half;
-    end
 
-  tree_delay #(.LANES(LANES)) tree_delay (
+  slip_select #(.LANES(LANES)) slip_select (
     .clk_hw   (clk_hw),
     .rst_n    (rst_hw_n),
+    .load     (word_edge),
     .tree_q   (tree_q),
-    .delay    (delay_hw),
-    .tree_out (tree_delayed)
+    .slip     (slip),
+    .tree_out (tree_slipped)
   );
 
   rx_word #(.LANES(LANES)) rx_word (
     .clk_hw        (clk_hw),
     .rst_n         (rst_hw_n),
-    .tree_q        (tree_delayed),
-    .swap          (swap_hw),
+    .tree_q        (tree_slipped),
+    .swap          ('0),
     .half          (half_hw),
     .word          (word),
-    .word_clk      (word_clk),
+    .word_clk      (word_clk_copy),
     .word_clk_root (word_clk_root),
-    .word_valid    (word_valid)
+    .word_valid    (word_valid),
+    .word_edge     (word_edge)
+  );
+
+  // the word_clk port is a clock of its own in the flow, declared on this
+  // kept buffer's output, since code_latch is clocked from the port
+  clock_buffer word_port_buffer (
+    .clk_in  (word_clk_copy),
+    .clk_out (word_clk)
   );
 
   clock_buffer word_clock_buffer (
@@ -296,7 +300,10 @@ module robslip_logic #(
       epoch        <= train_level;
       deskew_start <= train_level != epoch;
       align_start  <= 1'b0;
-      if (deskew_start) begin
+
+      // phase leaves up with the new epoch, since the status handshake
+      // can carry the two from one sample
+      if (train_level != epoch || deskew_start) begin
         phase <= PHASE_DESKEW;
       end else if (phase == PHASE_DESKEW && deskew_done) begin
         phase       <= PHASE_ALIGN;
@@ -312,7 +319,8 @@ module robslip_logic #(
   logic [LANES*16-1:0] hits;
   logic [LANES-1:0]    member;
   logic [LANES*2-1:0]  lane_status;
-  logic [15:0]         map_word;
+  logic [15:0]         mask_word;
+  logic [7:0]          selected_fails;
   logic [1:0]          slips;
   logic [6:0]          dly_target;
   logic [6:0]          run_low;
@@ -360,8 +368,8 @@ module robslip_logic #(
     .override_enable (word_override_enable),
     .override_code   (word_override_code),
     .dly             (dly),
-    .map_lane        (word_select_lane),
-    .map_group       (word_select_group),
+    .select_lane     (word_select_lane),
+    .mask_group      (word_select_group),
     .target          (dly_target),
     .done            (deskew_done),
     .run_low         (run_low),
@@ -369,7 +377,8 @@ module robslip_logic #(
     .deskew_time     (deskew_time),
     .member          (member),
     .lane_status     (lane_status),
-    .map_word        (map_word)
+    .mask_word       (mask_word),
+    .selected_fails  (selected_fails)
   );
 
   dly_limiter dly_limiter (
@@ -402,18 +411,18 @@ module robslip_logic #(
     .q     (train_ack)
   );
 
-  localparam int STATUS_BITS = 99 + 4 * LANES;
+  localparam int STATUS_BITS = 107 + 4 * LANES;
 
   sync_handshake #(.WIDTH(STATUS_BITS), .RESET_VALUE({3'b000, 7'd127, (STATUS_BITS - 10)'(0)})) status_sync (
     .clk_source   (clk_word),
     .rst_source_n (rst_hw_n),
     .data_in      ({epoch, phase, dly, slips, half, run_low, run_high, deskew_time, align_time,
-                    errors, slip, lane_status, selected_errors, map_word}),
+                    errors, slip, lane_status, selected_errors, mask_word, selected_fails}),
     .clk_dest     (clk_cfg),
     .rst_dest_n   (rst_cfg_n),
     .data_out     ({cfg_epoch, cfg_phase, cfg_dly, cfg_slips, cfg_half, cfg_run_low, cfg_run_high,
                     cfg_deskew_time, cfg_align_time, cfg_errors, cfg_lane_slip, cfg_lane_status,
-                    cfg_lane_errors, cfg_pass_map})
+                    cfg_lane_errors, cfg_mask, cfg_fails})
   );
 
   // clk_cfg to clk_tx

@@ -11,7 +11,8 @@ module rx_word #(
   output logic [LANES*16-1:0] word,
   output logic                word_clk,
   output logic                word_clk_root,
-  output logic                word_valid
+  output logic                word_valid,
+  output logic                word_edge
 );
 
   logic [LANES-1:0]   held;
@@ -30,6 +31,10 @@ module rx_word #(
   // a change of half holds the beat for one cycle, so the word pairs move
   // 8 UI later and a word_clk phase is stretched, never shortened
   assign hold_beat = !beat && (half != half_applied);
+
+  // high in the clk_hw cycle that ends with word_clk's rising edge, in
+  // either half-word phase
+  assign word_edge = beat;
 
   always_ff @(posedge clk_hw or negedge rst_n)
     if (!rst_n) begin

@@ -134,6 +134,42 @@ module train_test #(
     dly_last = dly;
   end
 
+  // the slip selects and half_hw load only on the clk_hw edge that raises
+  // word_clk
+  logic [LANES*3-1:0] selects;
+  logic [LANES*3-1:0] selects_last;
+  logic               half_last = 1'b0;
+  logic               word_clk_last = 1'b0;
+  int                 slip_loads = 0;
+  int                 load_faults = 0;
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : lane_selects
+    assign selects[lane*3 +: 3] = dut.slip_select.lanes[lane].select;
+  end
+
+  initial selects_last = {LANES{3'b001}};
+
+  // reset changes them at once
+  always @(negedge dut.rst_hw_n) begin
+    #0.1;
+    selects_last = selects;
+    half_last    = dut.half_hw;
+  end
+
+  always @(posedge clk_hw) begin
+    #0.5;
+    if (selects != selects_last || dut.half_hw != half_last) begin
+      slip_loads++;
+      if (!(word_clk && !word_clk_last)) begin
+        load_faults++;
+        $display("FAIL slip or half loaded at %0t without a word_clk rise", $time);
+      end
+    end
+    selects_last  = selects;
+    half_last     = dut.half_hw;
+    word_clk_last = word_clk;
+  end
+
   // register port
   task automatic write(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_cfg);
@@ -284,7 +320,8 @@ module train_test #(
   endfunction
 
   task automatic lane_case(input string name, input int start_offset, input int centre,
-                           input logic [15:0] expected_status, input int sweeps);
+                           input logic [15:0] expected_status, input int sweeps,
+                           input int low = 7, input int high = 35, input int phase = 0);
     logic        reached;
     logic [15:0] codes;
     logic [15:0] lane_status;
@@ -295,9 +332,9 @@ module train_test #(
 
     cases++;
     codes_per_ui   = 42;
-    eye_low        = 7;
-    eye_high       = 35;
-    eye_phase      = 0;
+    eye_low        = low;
+    eye_high       = high;
+    eye_phase      = phase;
     offset         = start_offset;
     source         = TRAINING;
     first_rotation = -1;
@@ -330,27 +367,35 @@ module train_test #(
                 $sformatf("%s: %0d sweeps", name, sweeps));
   endtask
 
-  // the last sweep's pass map, 16 codes a read: lane 0 passes 7 to 35
-  task automatic check_pass_map();
+  // the last sweep's mask, 16 codes a read, with lane 6 dead and every
+  // other lane passing 7 to 35, 49 to 77 and 91 to 119, and lane 6's fails
+  // inside those runs less 2 codes at each end
+  task automatic check_mask();
     logic [15:0] low_codes;
     logic [15:0] middle_codes;
-    logic [15:0] dead_codes;
+    logic [15:0] high_codes;
+    logic [15:0] dead_select;
+    logic [15:0] clean_select;
 
     cases++;
     write(4'd13, 16'h0000);
     repeat (30) @(posedge clk_cfg);
     read(4'd15, low_codes);
+    read(4'd13, clean_select);
     write(4'd13, 16'h0010);
     repeat (30) @(posedge clk_cfg);
     read(4'd15, middle_codes);
-    write(4'd13, 16'h0016);
+    write(4'd13, 16'h0026);
     repeat (30) @(posedge clk_cfg);
-    read(4'd15, dead_codes);
+    read(4'd15, high_codes);
+    read(4'd13, dead_select);
     write(4'd13, 16'h0000);
-    $display("case %-22s lane 0 codes 0-15 %h, 16-31 %h, lane 6 codes 16-31 %h", "pass map",
-             low_codes, middle_codes, dead_codes);
-    expect_true(low_codes == 16'hFF80 && middle_codes == 16'hFFFF && dead_codes == 16'h0000,
-                "pass map: lane 0 passes codes 7 to 31, the dead lane none");
+    $display("case %-22s codes 0-15 %h, 16-31 %h, 32-47 %h, lane 0 fails %0d, lane 6 fails %0d", "mask",
+             low_codes, middle_codes, high_codes, clean_select[15:8], dead_select[15:8]);
+    expect_true(low_codes == 16'hFF80 && middle_codes == 16'hFFFF && high_codes == 16'h000F,
+                "mask: codes 7 to 35 pass");
+    expect_true(clean_select[15:8] == 8'd0 && dead_select[15:8] == 8'd75,
+                "mask: lane 0 no fails, lane 6 75 fails inside the runs");
   endtask
 
   // pattern checks
@@ -656,13 +701,24 @@ module train_test #(
       // lanes left out: dead, narrow, bit errors
       lane_dead[6] = 1'b1;
       lane_case("lane 6 dead", 5, 21, 16'h3000, 3);
-      check_pass_map();
+      check_mask();
       clear_lanes();
       lane_cut[4] = 5;
       lane_case("lane 4 narrow", 7, 21, 16'h0200, 3);
       clear_lanes();
+      // its flips cut its own widest run in the first sweep, so it leaves
+      // as narrow before any fail inside a common run is counted
       lane_error_ppm[2] = 1000;
-      lane_case("lane 2 at 1e-3", 9, 21, 16'h0010, 3);
+      lane_case("lane 2 at 1e-3", 9, 21, 16'h0020, 3);
+      clear_lanes();
+
+      // lanes two codes apart, whose runs repeat every UI: lane 0 passes 1
+      // to 36 and 43 to 78, lane 5 0 to 34 and 41 to 76, so the common run
+      // is 1 to 34; then the same near code 127, lane 0 passing 92 to 127
+      // and lane 5 90 to 125, with common runs 8 to 41 and 92 to 125
+      lane_phase[5] = 2;
+      lane_case("lanes apart, low end", 2, 17, 16'h0000, 2, 6, 41, 5);
+      lane_case("lanes apart, high end", 11, 24, 16'h0000, 2, 6, 41, 40);
       clear_lanes();
     end
 
@@ -671,6 +727,12 @@ module train_test #(
     check_registers();
     check_no_training();
     check_clock_loss();
+
+    cases++;
+    $display("case %-22s %0d changes, %0d away from a word_clk rise", "slip and half loads", slip_loads,
+             load_faults);
+    failures += load_faults;
+    expect_true(slip_loads > 0, "slip and half loads: some seen");
 
     cases++;
     expect_true(dly_faults == 0, $sformatf("dly decreases within one word clock: %0d", dly_faults));
