@@ -11,6 +11,10 @@ export VERILOG_FILES = $(addprefix $(RTL_DIR)/,$(filter-out clock_buffer.sv,$(sh
 export SDC_FILE = $(FLOW_DIR)robslip_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# the lane count of the routed logic, which flow/run.py sets
+export LANES ?= 8
+export VERILOG_TOP_PARAMS = LANES $(LANES)
+
 # the kit's full-adder cells chain into the slowest paths at slow (the PRBS
 # error count), so adders are left to ABC
 export ADDER_MAP_FILE :=

@@ -1,2 +1,3 @@
-# word_clk is declared on this buffer's output, so it must survive buffer removal and sizing
-set_dont_touch [get_cells word_clock_buffer.buffer]
+# the word clock and the word_clk port's clock are declared after these buffers, so they must
+# survive buffer removal and sizing
+set_dont_touch [get_cells {word_clock_buffer.buffer word_port_buffer.buffer}]

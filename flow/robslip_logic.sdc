@@ -14,6 +14,11 @@ create_clock -name clk_cfg -period $cfg_period [get_ports clk_cfg]
 create_generated_clock -name word_clk -source [get_ports clk_hw] -divide_by 2 \
   [get_pins word_clock_buffer.buffer/X]
 
+# the word_clk port clocks code_latch, and it leaves through its own copy of
+# the divider and a kept buffer, so it is a clock of its own
+create_generated_clock -name word_clk_port -source [get_ports clk_hw] -divide_by 2 \
+  [get_ports word_clk]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -31,15 +36,18 @@ set_input_delay -clock clk_hw -min 2.156 [get_ports tree_q*]
 set_input_delay -clock clk_cfg -max [expr {0.4 * $cfg_period}] [get_ports {cfg_write cfg_addr* cfg_wdata*}]
 set_input_delay -clock clk_cfg -min 0.0 [get_ports {cfg_write cfg_addr* cfg_wdata*}]
 
-# dly and skp must settle between 0.5 ns and 3.5 ns after word_clk at its
-# buffer, so that the deskew line never sees a code whose bits arrive apart
-# for long
-set_output_delay -clock word_clk -max [expr {$word_period - 3.5}] [get_ports {dly* skp}]
-set_output_delay -clock word_clk -min -0.5 [get_ports {dly* skp}]
+# dly and skp must settle between 0.5 ns and 3.5 ns after word_clk rises at
+# the port, ahead of its fall, where code_latch passes them on together
+set_output_delay -clock word_clk_port -max [expr {$word_period - 3.5}] [get_ports {dly* skp}]
+set_output_delay -clock word_clk_port -min -0.5 [get_ports {dly* skp}]
+
+# the fall itself, which flow/timing.tcl reads back against dly's arrival
+set_output_delay -clock word_clk_port -clock_fall -max 0.0 -add_delay [get_ports {dly* skp}]
 
 # the word and its clock leave for the receiver's next stage on clk_hw, and
 # every other output leaves for a register on its own clock, with 40% of
-# the cycle outside
+# the cycle outside. word_clk is the source of word_clk_port, so OpenSTA
+# times no data path to it; its edges are timed through dly and skp.
 set_output_delay -clock clk_hw -max [expr {0.4 * $hw_period}] [get_ports {word* word_clk}]
 set_output_delay -clock clk_hw -min 0.0 [get_ports {word* word_clk}]
 set_output_delay -clock clk_cfg -max [expr {0.4 * $cfg_period}] [get_ports {rdata* en* up fail}]
@@ -52,8 +60,9 @@ set_output_delay -clock clk_tx -min 0.0 [get_ports tx_word*]
 # pulse and handshake synchroniser takes its D from another clock.
 set_false_path -to [get_pins *_sync.meta*/D]
 
-# rst_n is released asynchronously into the three reset synchronisers
-set_false_path -from [get_ports rst_n]
+# rst_n is released asynchronously into the three reset synchronisers, and
+# present sets the clock-lost flop asynchronously
+set_false_path -from [get_ports {rst_n present}]
 
 # handshake data is held stable from the request until the acknowledge, so
 # it needs only to arrive within one destination period, untorn
@@ -68,3 +77,12 @@ foreach {handshake period} [list override_sync $word_period status_sync $cfg_per
 # is released two clk_hw cycles before the first one, so clk_hw data is
 # captured by word_clk at the earlier edge of its hold check
 set_multicycle_path -hold 1 -from [get_clocks clk_hw] -to [get_clocks word_clk]
+
+# the slip selects and half_hw load only on the clk_hw edge that raises
+# word_clk, two clk_hw cycles after the word clock launches slip and half
+set slip_loads [get_cells {slip_select.lanes*.select* half_hw*}]
+if { [llength $slip_loads] == 0 } {
+  error "no slip select or half_hw register found"
+}
+set_multicycle_path -setup 2 -from [get_clocks word_clk] -to $slip_loads
+set_multicycle_path -hold 1 -from [get_clocks word_clk] -to $slip_loads

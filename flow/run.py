@@ -9,12 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
-RTL = ROOT / "rtl"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-CORES = min(3, os.cpu_count() or 1)
+CORES = min(4, os.cpu_count() or 1)
+# the product's lane count
+LANES = 8
+HANDSHAKES = ("override_sync", "status_sync", "pattern_sync")
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -42,30 +44,10 @@ def run(command, log, **options):
         raise FlowError(f"{command[0]} failed (exit {result.returncode}), see {log}:\n{tail}")
 
 
-def rtl_files():
-    names = [line.strip() for line in (RTL / "files.f").read_text().splitlines() if line.strip()]
-    return [str(RTL / name) for name in names]
-
-
-def handshake_bits(folder):
-    # every sync_handshake instance elaborates to a module of its own
-    netlist = folder / "hierarchy.json"
-    run(["yosys", "-q", "-p",
-         "read_slang -D SYNTHESIS --keep-hierarchy --top robslip_logic " + " ".join(rtl_files())
-         + f"; hierarchy -top robslip_logic; write_json {netlist}"],
-        folder / "hierarchy.log")
-    modules = json.loads(netlist.read_text())["modules"]
-    widths = [len(module["ports"]["data_out"]["bits"])
-              for name, module in modules.items() if name.startswith("sync_handshake$")]
-    if not widths:
-        raise FlowError("the logic has no sync_handshake instance")
-    return sum(widths)
-
-
 def route(work):
     flow_home = environment("FLOW_HOME")
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "route"]
+               f"WORK_HOME={work}", f"NUM_CORES={CORES}", f"LANES={LANES}", "route"]
     run(command, work.parent / "orfs.log")
     results = work / "results" / "sky130hd" / "robslip_logic" / "base"
     if not (results / "5_route.odb").is_file():
@@ -91,6 +73,8 @@ def time_corner(folder, results, corner, liberty):
                             TIMING_LIBERTY=str(liberty),
                             TIMING_SDC=str(FLOW / "robslip_logic.sdc"),
                             TIMING_DIR=str(folder),
+                            TIMING_WORD_BITS=str(16 * LANES),
+                            TIMING_HANDSHAKES=" ".join(HANDSHAKES),
                             RESULTS_DIR=str(results),
                             RCX_RULES=str(flow_home / "platforms" / "sky130hd" / "rcx_patterns.rules"))
     log = folder / f"timing_{corner}.log"
@@ -99,7 +83,8 @@ def time_corner(folder, results, corner, liberty):
     found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
     wanted = [f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns", f"unconstrained_endpoints_{corner}",
               f"max_delay_ends_{corner}", f"clock_insertion_{corner}_ns", f"dly_spread_{corner}_ps",
-              f"derate_late_{corner}_pct", f"derate_early_{corner}_pct", "clock_period_ns", "cells",
+              f"derate_late_{corner}_pct", f"derate_early_{corner}_pct", f"handshake_flops_{corner}",
+              f"dly_latest_{corner}_ns", f"word_clk_fall_{corner}_ns", "clock_period_ns", "cells",
               "core_area_um2"]
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -123,17 +108,20 @@ def main():
             if not (liberty_dir / name).is_file():
                 raise FlowError(f"{liberty_dir / name} is missing")
 
-        bits = handshake_bits(folder)
         results = route(work)
         violations = route_violations(work)
         timing = {}
         for corner, name in CORNERS.items():
             timing.update(time_corner(folder, results, corner, liberty_dir / name))
 
+        # every routed handshake data flop must end a maximum-delay path
         for corner in CORNERS:
             ends = int(timing[f"max_delay_ends_{corner}"])
-            if ends != bits:
-                raise FlowError(f"{ends} maximum-delay path ends at {corner} for {bits} handshake data bits")
+            flops = int(timing[f"handshake_flops_{corner}"])
+            if flops == 0:
+                raise FlowError(f"no routed handshake data flop found at {corner}")
+            if ends != flops:
+                raise FlowError(f"{ends} maximum-delay path ends at {corner} for {flops} routed handshake data flops")
 
         for corner in CORNERS:
             figure(f"setup_slack_{corner}_ns", f"{timing[f'setup_slack_{corner}_ns']:.3f}")
@@ -144,13 +132,21 @@ def main():
         figure("clock_period_ns", f"{timing['clock_period_ns']:.3f}")
         figure("unconstrained_endpoints", max(int(timing[f"unconstrained_endpoints_{corner}"])
                                               for corner in CORNERS))
-        figure("max_delay_ends", bits)
+        figure("max_delay_ends", int(timing["max_delay_ends_slow"]))
+        figure("handshake_flops", int(timing["handshake_flops_slow"]))
         figure("cells", int(timing["cells"]))
         figure("core_area_um2", f"{timing['core_area_um2']:.0f}")
         for corner in CORNERS:
             figure(f"clock_insertion_{corner}_ns", f"{timing[f'clock_insertion_{corner}_ns']:.3f}")
         for corner in CORNERS:
             figure(f"dly_spread_{corner}_ps", f"{timing[f'dly_spread_{corner}_ps']:.1f}")
+        # dly's latest arrival and the word_clk port's earliest fall, both
+        # from the clk_hw edge that raises word_clk
+        for corner in CORNERS:
+            figure(f"dly_latest_{corner}_ns", f"{timing[f'dly_latest_{corner}_ns']:.3f}")
+            figure(f"word_clk_fall_{corner}_ns", f"{timing[f'word_clk_fall_{corner}_ns']:.3f}")
+            figure(f"dly_before_fall_{corner}_ns",
+                   f"{timing[f'word_clk_fall_{corner}_ns'] - timing[f'dly_latest_{corner}_ns']:.3f}")
     except (FlowError, OSError, ValueError, KeyError) as error:
         print(f"flow/run.py: {error}", file=sys.stderr)
         return 1

@@ -57,13 +57,24 @@ foreach end $ends {
 }
 figure max_delay_ends_$corner $max_delay_ends
 
+# routed handshake data flops, which synthesis leaves only for live bits
+set handshake_flops 0
+foreach handshake $::env(TIMING_HANDSHAKES) {
+  foreach cell [get_cells -quiet $handshake.data_out*] {
+    if { [regexp {__df} [get_property $cell ref_name]] } {
+      incr handshake_flops
+    }
+  }
+}
+figure handshake_flops_$corner $handshake_flops
+
 # clk_hw at the word register, latest and earliest, read from the launch
 # clock path of each register's worst path: the insertion from the clock
 # edge, and the delay inside the block from the clk_hw port
 proc word_clock { min_max } {
   set registers [get_cells -regexp {rx_word\.word\[\d+\].*}]
-  if { [llength $registers] != 16 } {
-    error "found [llength $registers] word registers instead of 16"
+  if { [llength $registers] != $::env(TIMING_WORD_BITS) } {
+    error "found [llength $registers] word registers instead of $::env(TIMING_WORD_BITS)"
   }
   set insertions {}
   set delays {}
@@ -118,10 +129,39 @@ foreach min_max { max min } {
     }
   }
   set spread [expr { max($spread, [largest $arrivals] - [smallest $arrivals]) }]
+  set dly_latest_$min_max [largest $arrivals]
   figure dly_latest_${min_max}_${corner}_ns [largest $arrivals]
   figure dly_earliest_${min_max}_${corner}_ns [smallest $arrivals]
 }
 figure dly_spread_${corner}_ps [expr { 1000.0 * $spread }]
+
+# dly's latest arrival against the word_clk port's earliest fall, both
+# from the clk_hw edge that raises word_clk; code_latch passes the code on
+# at that fall. The fall is read from the checks against it.
+set fall ""
+for { set bit 0 } { $bit < 7 } { incr bit } {
+  sta::redirect_string_begin
+  report_checks -to [get_ports dly\[$bit\]] -path_delay max -format full_clock_expanded -digits 6 \
+    -group_path_count 8 -endpoint_path_count 8
+  set text [sta::redirect_string_end]
+  set in_fall 0
+  foreach line [split $text "\n"] {
+    if { [string match "*clock word_clk_port (fall edge)*" $line] } {
+      set in_fall 1
+    } elseif { $in_fall && [string match "* word_clk (out)*" $line] } {
+      set time [lindex $line 1]
+      if { $fall == "" || $time < $fall } {
+        set fall $time
+      }
+      set in_fall 0
+    }
+  }
+}
+if { $fall == "" } {
+  error "no check of dly against the fall of word_clk_port"
+}
+figure dly_latest_${corner}_ns $dly_latest_max
+figure word_clk_fall_${corner}_ns $fall
 
 # derate, read back from the clock's delay inside the block with it removed
 unset_timing_derate
