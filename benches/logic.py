@@ -60,19 +60,22 @@ def reset_test(folder):
     if compile_run.returncode != 0:
         raise BenchError("iverilog failed: " + compile_run.stderr.strip())
 
-    # $fatal on unknown bits still prints both counts first, so the row judges them
+    # $fatal on unknown or wrong bits still prints the counts first, so the rows judge them
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(run.stdout + run.stderr)
     found = dict(FIGURE.findall(run.stdout))
-    if "reset_unknown_bits" not in found or "reset_checked_bits" not in found:
+    counts = ("reset_unknown_bits", "reset_wrong_bits", "reset_checked_bits")
+    if any(name not in found for name in counts):
         raise BenchError(f"the reset test printed no counts (exit {run.returncode}); see reset_test.log")
-    return int(found["reset_unknown_bits"]), int(found["reset_checked_bits"])
+    if (run.returncode != 0) != (int(found["reset_unknown_bits"]) + int(found["reset_wrong_bits"]) > 0):
+        raise BenchError(f"the reset test exited {run.returncode} against its counts; see reset_test.log")
+    return tuple(int(found[name]) for name in counts)
 
 
-def eight_lane_cases(folder):
+def training_cases(folder):
     """The eight-lane build's training testbench (tb/train_test.sv), which drives every lane's tree
-    outputs from its own stream; its cases cover the shared clock path, each lane's slip and the
-    lanes left out."""
+    outputs from its own stream; its cases cover the shared clock path, each lane's slip, the lanes
+    left out, the clock-lost flag, and the slip and half loads against word_clk."""
     build = folder / "train_test"
     compile_run = subprocess.run(
         ["verilator", "--binary", "--timing", "--assert", "--x-initial-edge", "-Wno-fatal", "-Wno-lint",
@@ -94,7 +97,7 @@ def eight_lane_cases(folder):
                          f"{found['failures']} failures and exit {run.returncode}")
     for line in run.stdout.splitlines():
         if line.startswith(("case ", "FAIL ")):
-            print(f"eight lanes {line}", flush=True)
+            print(f"training {line}", flush=True)
     return int(found["cases"]), len(failed)
 
 
@@ -127,7 +130,7 @@ def main():
     try:
         folder = work_folder()
         check_model_built()
-        unknown, checked = reset_test(folder)
+        unknown, wrong, checked = reset_test(folder)
 
         cases = 0
         failures = 0
@@ -136,13 +139,14 @@ def main():
             cases += ran
             failures += failed
 
-        ran, failed = eight_lane_cases(folder)
-        cases += ran
-        failures += failed
+        train_cases, train_failures = training_cases(folder)
 
         figure("cases", cases)
         figure("failures", failures)
+        figure("train_cases", train_cases)
+        figure("train_failures", train_failures)
         figure("reset_unknown_bits", unknown)
+        figure("reset_wrong_bits", wrong)
         figure("reset_checked_bits", checked)
     except (BenchError, OSError, ValueError) as error:
         print(f"logic.py: {error}", file=sys.stderr)

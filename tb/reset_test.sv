@@ -4,6 +4,8 @@ module reset_test #(
   parameter int LANES = 8
 );
 
+  import robslip_pkg::*;
+
   logic                clk_hw = 1'b0;
   logic                clk_cfg = 1'b0;
   logic                clk_tx = 1'b0;
@@ -29,9 +31,16 @@ module reset_test #(
   localparam int OUTPUT_BITS = 35 + 32 * LANES;
 
   logic [OUTPUT_BITS-1:0] outputs;
+  logic [OUTPUT_BITS-1:0] expected;
   logic [OUTPUT_BITS-1:0] unknown = '0;
+  logic [OUTPUT_BITS-1:0] wrong = '0;
 
   assign outputs = {word, word_clk, skp, dly, en, tx_word, rdata, up, fail};
+
+  // reset values: dly 127, six driver legs, the training word on every
+  // lane, and every other bit 0
+  assign expected = {{LANES{16'h0000}}, 1'b0, 1'b0, 7'd127, 8'b0011_1111, {LANES{TRAINING_WORD}},
+                     16'h0000, 1'b0, 1'b0};
 
   function automatic string bit_name(input int index);
     string names[9] = '{"fail", "up", "rdata", "tx_word", "en", "dly", "skp", "word_clk", "word"};
@@ -47,9 +56,14 @@ module reset_test #(
 
   task automatic check(input string when);
     for (int i = 0; i < OUTPUT_BITS; i++)
-      if ($isunknown(outputs[i]) && !unknown[i]) begin
+      if ($isunknown(outputs[i])) begin
+        if (!unknown[i])
+          $display("unknown %s %s", bit_name(i), when);
         unknown[i] = 1'b1;
-        $display("unknown %s %s", bit_name(i), when);
+      end else if (outputs[i] !== expected[i]) begin
+        if (!wrong[i])
+          $display("wrong %s %s: %b, reset value %b", bit_name(i), when, outputs[i], expected[i]);
+        wrong[i] = 1'b1;
       end
   endtask
 
@@ -114,9 +128,10 @@ module reset_test #(
     #0.5 check("in reset, clocks stopped");
 
     $display("reset_unknown_bits = %0d", $countones(unknown));
+    $display("reset_wrong_bits = %0d", $countones(wrong));
     $display("reset_checked_bits = %0d", $bits(outputs));
-    if (unknown != '0)
-      $fatal(1, "output bits unknown in reset");
+    if (unknown != '0 || wrong != '0)
+      $fatal(1, "output bits unknown or away from their reset values in reset");
     $finish(0);
   end
 

@@ -655,6 +655,63 @@ module train_test #(
     expect_true(reached, "clock absent from reset: trains once it starts");
   endtask
 
+  // present low for 4 ns, shorter than a clk_cfg cycle, as after a stop
+  // just longer than its fall time: while up it drops up until a train
+  // write, and during deskew it restarts deskew
+  task automatic check_present_loss();
+    logic [15:0] status;
+    logic [15:0] retries;
+    logic        reached;
+    time         pulse_at;
+    time         up_at;
+
+    cases++;
+    codes_per_ui = 42;
+    eye_low      = 7;
+    eye_high     = 35;
+    eye_phase    = 0;
+    offset       = 6;
+    source       = TRAINING;
+    reset_lane();
+    wait_up(60, reached);
+    read(4'd1, status);
+    expect_true(reached && !status[9], "clock lost while up: up, flag clear before");
+    #3.3 present = 1'b0;
+    #4.0 present = 1'b1;
+    repeat (10) @(posedge clk_cfg);
+    read(4'd1, status);
+    $display("case %-22s status %h after a 4 ns loss", "clock lost while up", status);
+    expect_true(!up && fail && status[9] && status[8:6] == 3'd5, "clock lost while up: down, fail, flag set");
+    #2000;
+    read(4'd1, status);
+    expect_true(!up && status[9], "clock lost while up: stays down until a train write");
+    write(4'd0, 16'h0001);
+    repeat (10) @(posedge clk_cfg);
+    read(4'd1, status);
+    expect_true(!status[9], "clock lost while up: flag cleared when deskew starts");
+    wait_up(60, reached);
+    read(4'd1, status);
+    expect_true(reached && !fail && !status[9], "clock lost while up: retrained by the write");
+
+    cases++;
+    reset_lane();
+    #5000;
+    read(4'd1, status);
+    expect_true(status[8:6] == 3'd2, "clock lost in deskew: deskewing");
+    #1.7 present = 1'b0;
+    #4.0 present = 1'b1;
+    pulse_at = $time;
+    wait_up(60, reached);
+    up_at = $time;
+    read(4'd1, status);
+    read(4'd4, retries);
+    $display("case %-22s status %h retries %0d, up %0d ns after the loss", "clock lost in deskew", status,
+             retries, up_at - pulse_at);
+    expect_true(reached && !fail && !status[9] && retries == 0,
+                "clock lost in deskew: up with no retry and the flag clear");
+    expect_true(up_at - pulse_at > 2 * 128 * 9 * 8ns, "clock lost in deskew: deskew restarted");
+  endtask
+
   // a hang fails
   initial begin
     #8ms;
@@ -727,6 +784,7 @@ module train_test #(
     check_registers();
     check_no_training();
     check_clock_loss();
+    check_present_loss();
 
     cases++;
     $display("case %-22s %0d changes, %0d away from a word_clk rise", "slip and half loads", slip_loads,
