@@ -1,8 +1,8 @@
 # Link model
 
-The model runs the link bit by bit around two Verilated copies of the logic (`rtl/robslip_logic.sv`), one for each die. Each die sends to the other over its own lane, so a run holds two lanes, A to B and B to A. The channel, clock path, slicers and tree come from the parameter file that the blocks bench writes at one corner (`tests/cases/params_<corner>.txt`, `make params`). The same folder holds the measurements that the lane bench uses: the eye, PRBS7 and the latency replay.
+The model runs the link bit by bit around two Verilated copies of the logic (`rtl/robslip_logic.sv`), one for each die. Each die sends to the other over its own lanes, one or eight in each direction, so a run holds the lanes from A to B and those from B to A. A case with one lane runs the one-lane build of the logic (LANES = 1), and a case with eight lanes the eight-lane build. The channel, clock path, slicers and tree come from the parameter file that the blocks bench writes at one corner (`tests/cases/params_<corner>.txt`, `make params`). The same folder holds the measurements that the lane bench uses: the eye, PRBS7 and the latency replay.
 
-`make -C model` builds the library (`bin/librobslip_model.a`), the tools and two Verilator builds of the logic into `model/bin/`: the whole top for `robslip_link`, and `rx_word` alone for `lane_words`. Only the C++17 standard library and the Verilator runtime are used. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails. `make -C model model-speed` runs one training and PRBS7 run on the typical parameter file and prints `bits_per_cpu_second`.
+`make -C model` builds the library (`bin/librobslip_model.a`), the tools and three Verilator builds of the logic into `model/bin/`: the whole top with one lane and with eight lanes for `robslip_link` (the eight-lane build's classes are prefixed `Vrobslip_logic8`, so both link into one program), and `rx_word` alone for `lane_words`. The link drives either top through one set of pins (`logic.hpp`), lane k's fields at index k. Only the C++17 standard library and the Verilator runtime are used. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails. `make -C model model-speed` runs one training and PRBS7 run on the typical parameter file and prints `bits_per_cpu_second`.
 
 ## Timing at the source
 
@@ -47,9 +47,43 @@ While the far die's forwarded clock is off, its edges are missing and the near d
 
 ## Events and the host
 
-A run is one event loop in time order over both dies' clk_cfg (100 MHz, own phase), clk_tx (125 MHz at the die's own rate and phase), clk_hw and reset pins. Each edge sets the input, evaluates that die's top once and records its outputs. Each die has its own Verilator context. Every flop starts at 1 before the reset pin falls, so each synchronised reset inside the logic gets a falling edge and resets the flops it drives. Verilator acts on an asynchronous reset only at its edge, and with a random start a synchronised reset that began low left those flops at their random values (dly at a random code, which the RTL's own assertion then flagged as a fall from 127).
+A run is one event loop in time order over both dies' clk_cfg (100 MHz, own phase), clk_tx (125 MHz at the die's own rate and phase), clk_hw, reset and present pins. Each edge sets the input, evaluates that die's top once and records its outputs. Each die has its own Verilator context. Every flop starts at 1 before the reset pin falls, so each synchronised reset inside the logic gets a falling edge and resets the flops it drives. Verilator acts on an asynchronous reset only at its edge, and with a random start a synchronised reset that began low left those flops at their random values (dly at a random code, which the RTL's own assertion then flagged as a fall from 127).
 
-Each die has a scripted host on clk_cfg. It writes registers when a case asks and reads status, codes, errors, retries, run, deskew time, align time and control in turn, one a cycle, so each value is at most 80 ns old. Writes wait until the die has been out of reset for four clk_cfg cycles.
+Each die has a scripted host on clk_cfg. It writes registers when a case asks and reads status, codes, errors, retries, run, deskew time, align time and control in turn, one a cycle, so each value is at most 80 ns old. An eight-lane die's host also reads lane_status, lane_slips and lane_errors, so each value is at most 110 ns old. Writes wait until the die has been out of reset for four clk_cfg cycles. Around a clock gap the host reads status alone at every cycle, because the clock-lost bit can be set for a single cycle before up.
+
+## Present
+
+The logic's `present` input is clk_rx's squelch verdict, which the model drives from the far die's forwarded clock at the near die's pad. A source edge reaches the pad `t_pad` after it leaves, where
+
+    t_pad = t_c - UI / 2
+
+and `t_c` is the centre of `pulse_v` between its half-height crossings, so a bit starts at the pad at `t_i + t_pad`. For every stretch in which the far die's clock runs, from source edge `n0` to its last edge `n1`, present rises one clock period after the first edge and falls 4 ns after the last:
+
+    rise = t_n0 + t_pad + 2 UI,   fall = t_n1 + t_pad + 4 ns
+
+present is low from the start of the run until the clock first arrives, and a stretch too short to rise before it falls leaves it low. A gap in the forwarded clock can also move the far die's framing at the near die's dividers. A gap with `u` uncounted edges removes its whole clock periods as before, and then the first `u` edges after it reach the slicers but not the dividers, so source edge `n` after the gap is taken as tree edge `n - (resume - stop) - u`. With `u` = 4 the words return 4 UI late, as a stopped and restarted div2 moved them in the squelch review (R35).
+
+## Eight lanes in the link
+
+An eight-lane case gives both dies eight lanes. Lane k of a die sends bits 16k to 16k + 15 of tx_word and receives into bits 16k to 16k + 15 of tree_q's 8k to 8k + 7 and word's 16k to 16k + 15. The serialisers frame every lane on the die's word boundary `W`, and each lane's bits leave at the same source times `t_i`. The clock path, the code, the skips and clk_hw are shared, so every lane's strobe `m` takes its q0 from the same source edge `e_m` at the same time as the one-lane model, and clk_hw rises there. Only where each lane samples, and what it sees, differ.
+
+Slicer `r` (rising or falling) of lane k samples edge `n` at
+
+    t_s,k(n) = t_s(n) + spine_k + ap_k,r
+
+and decides 1 when `v_k(t_s,k) - slicer_offset_v - o_k,r > 0`. Its input is that of the one lane with its own bits, delayed by the lane's data delay `a_k`, and the crosstalk of its neighbours:
+
+    v_k(t) = L + s_tx * sum_i b_k,i * pulse(t - t_i - a_k - pulse_start_s) + s_tx * sum_j x_j(t)
+
+Lane 0's neighbour is the clock line, whose `crosstalk(t)` is that of the one lane, and each data neighbour `j` gives the split edge response `e` of `robslip_lanes` at each of its transitions, delayed by `a_j` (section Eight lanes below). The spreads `a_k = trace_k + bump_k + driver_k`, `spine_k`, `ap_k,r` and `o_k,r` are drawn as `robslip_lanes` draws them, with seed 1 for the lanes into B and seed 2 for the lanes into A, and the slicer offset's 3 sigma is the slicer bench's 18.7 mV (typical, 10 samples). A case can add to any of them, make a lane dead (its bits and its crosstalk onto its neighbours removed) or give it a bit error rate `p`, which flips each of its decisions when a uniform draw of its own mt19937_64 (seed 3 in the cases) falls below `p`.
+
+The word checks of the section above run on every lane, each against the far die's lane of the same index. A lane that a case makes dead or erroneous is expected to be left out and is not checked. The logic's checker count of each lane is read after the PRBS7 run through lane_select (13) and lane_errors (14): lane k is selected on both dies, and lane_errors is taken from a read at least 400 ns after the write, since the selection reaches the word clock and the count comes back through two handshakes.
+
+The latency of a word on lane k is counted from the pad, where its first bit `p` starts at `t_p + t_pad + a_k`:
+
+    latency = t_word + 1 ns - (t_p + t_pad + a_k)
+
+where `t_word` is the clk_hw edge at which the word register takes it and 1 ns is the logic's clock insertion that `lane_words` also assumes. Every word of the PRBS7 check that equals the word sent counts, and a lane's latency is its worst word. The worst over a set of lanes and alignments is picked by `worst_latency` (`latency.hpp`), the first of equal values winning.
 
 Every run is checked as below. The training-word and PRBS7 checks compare the far die's sent words with the near die's received words and use no part of the logic.
 
@@ -57,7 +91,7 @@ Every run is checked as below. The training-word and PRBS7 checks compare the fa
 |---|---|
 | Training words | Every word after both dies are up equals the far die's training word, with no rotation |
 | PRBS7 | After the patterns change to PRBS7 and the errors are cleared, each received word is compared with the word the far die sent, at the lag at which the first checked word fits best among the last eight sent |
-| Errors register | The logic's own checker count, read after the run, must be 0 |
+| Errors register | The logic's own checker count, read after the run, must be 0, on every lane that is in |
 | One code a word clock | dly at every clk_hw edge never falls by more than one code, nor twice in two edges running |
 | RTL assertions | Any `$error` from the Verilated logic |
 | Strobe order | A strobe never comes before the previous edge of clk_hw |
@@ -87,10 +121,46 @@ Die A sends to die B in every case. Unless stated, both dies leave reset at 100 
 | dly_override | After training, B's dly_set is written 12 codes below its trained code (not below its run's low edge + 2) with the override on | dly reaches the code in 1 us with B up, then the default |
 | retrain_after_drift | After training, B's clock path slews over 2 us until its samples sit on the eye's crossings | Errors seen in 4 us; after A is set to the training word and B's train bit written, B up again and the default |
 | drift_across_range | Both dies at -40 C and 1.89 V, trained, then ramped to 105 C and 1.71 V over 40 us on the corner's drift coefficients, with no retraining | Trained and error-free at -40 C; the case reports the temperature, vdd and clock-path drift at the first error on each lane, or none |
+| clock_gap_10ns_before_up | Die A's forwarded clock off for 10 ns at 8 us, in B's first sweep, with 4 edges uncounted after it | Default, B's clock-lost flag seen, B up only after the gap |
+| clock_gap_10ns_after_up, clock_gap_6ns_after_up | Die A's forwarded clock off for 10 or 6 ns at 35 us, after training and PRBS7, with 4 edges uncounted after it. 6 ns leaves present low for about 4 ns | B down within 2 us with its clock-lost flag; after both dies are set to the training word and B's train bit written, B up again no sooner than one sweep (9.2 us), then the default |
+
+The eight-lane cases run the eight-lane build on both dies, with the drawn spreads unless stated. Their default adds to the one-lane default that every lane's PRBS7 and checker count are clean and that lane_status judges every lane 0 (in), a dead lane 3 (never passed) and a lane with errors anything but 0.
+
+| Case | Setup | Pass rule |
+|---|---|---|
+| eight_lanes_offset_0 to _15 | As offset_0 to offset_15 | Eight-lane default |
+| eight_lanes_skew_budget_ramp, _alternate | The lanes into B at data delays from -S/2 to +S/2 in lane order, or alternately at -S/2 and +S/2, with spine and apertures at 0 and the drawn offsets kept. `S` is `robslip_lanes`' widest spread of the table, 21 ps | Eight-lane default, and the accepted run within 2 codes of the lanes' common run at both edges, with dly at its centre within 2 codes |
+| eight_lanes_lane_dead | Lane 6 into B dead | Eight-lane default |
+| eight_lanes_lane_ber_1e-3 | Lane 2 into B at a bit error rate of 1e-3 (R30) | Eight-lane default, and the accepted run as above from the common run of the other seven |
+| eight_lanes_lane_ui_late_offset_0 to _15 | Lane 3 into B a UI later (its data delay plus one UI) at each offset (R29) | Eight-lane default, and lane 3's slip one more or one less than lane 0's |
+| eight_lanes_lane_ui_early_offset_0 to _15 | Lane 5 into B a UI earlier at each offset (R29) | As above for lane 5 |
+| eight_lanes_clock_gap_10ns_before_up, _10ns_after_up, _6ns_after_up | As the one-lane gaps | As the one-lane gaps, with the eight-lane default |
+| eight_lanes_two_codes_apart_at_code_0, _at_code_127 | The lanes into B with no spread of their own, lane 5's data two codes (the mean step of the two codes at that end) earlier or later, and B's clock shifted in steps of 1% of a UI until lane 0's run at that end starts at code 1 or 2 (ends at 125 or 126) and lane 5's touches code 0 (127) (R48) | Eight-lane default, and the accepted run as in the skew cases |
+
+The common run of the eight lanes comes from the model alone, as the expected runs above do, with each lane deciding the same 64 edges of the training word at its own instants and on its own input with its neighbours. A code passes when every lane that is in sees a rotation of the training word, and a run ends where any lane's rotation changes.
 
 The expected runs of the eye, run and mid-sweep cases come from the model alone. For each code, 64 edges of a repeated training word, sent at die A's framing in the case, are decided on the superposition of the pulse, and a code passes when the decisions form a rotation of the training word. The framing matters near the crossings, where it decides which edge meets which transition. The expected run is the lowest complete run within 2 codes of the widest, or the widest run cut by an end when no complete run comes within 2 codes of it. The training word is read from die A's tx_word in reset.
 
 A case that fails stays in the list and is printed with its reason.
+
+### Results
+
+From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit 07052eb (the logic of commit 3cec701), the model with the logic. The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Cases, failures | 98, 0 | 98, 0 | 98, 0 |
+| CPU time of the cases | 21.4 s | 20.8 s | 20.0 s |
+| Eight lanes: offsets aligned, distinct corrections | 16, 16 | 16, 16 | 16, 16 |
+| Eight lanes: align_word_clocks, worst of 16 offsets | 17 | 17 | 17 |
+| Eight lanes: deskew_word_clocks, worst | 2387 | 2374 | 2397 |
+| Eight lanes: lane eye heights | 163.3 to 165.5 mV | 169.8 to 171.3 mV | 156.2 to 157.9 mV |
+| Eight lanes: lane eye widths | 0.945 to 0.972 UI | 0.958 to 0.977 UI | 0.935 to 0.962 UI |
+| Eight lanes: PRBS7 errors, 4,096 bits a lane and offset | 0 | 0 | 0 |
+| Eight lanes: latency, worst lane and alignment | 13.41 ns | 13.62 ns | 13.26 ns |
+| Eight lanes: latency with a lane a UI late or early | 13.91 ns | 14.12 ns | 13.76 ns |
+
+The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`).
 
 ## robslip_link
 
@@ -105,7 +175,7 @@ bin/robslip_link --list
 |---|---|
 | `--case NAME` | The case's figures for each lane (prefixes `a_to_b_` and `b_to_a_`), then `pass NAME: reason` or `FAIL NAME: reason`. Exit 1 when the case fails |
 | `--case lane --offset W` | The lane bench's case: the default run with die A's word framing W and die A's source origin at `start_s`. Prints the figures of the lane into B without a prefix and the model eye at B's trained code |
-| `--offsets` | The 16 offset cases, each with its codes and `align_word_clocks`, then `offsets_aligned`, `corrections_distinct` (distinct swap + 2 slips + 8 half among the aligned ones), `deskew_word_clocks` and `align_word_clocks`, the worst of both lanes. An offset that never aligned counts as the length of its run (7,500 word clocks). Exit 1 when an offset fails, 2 when a case could not run |
+| `--offsets` | The eight-lane build from the 16 offsets (eight_lanes_offset_0 to _15), each with its codes and `align_word_clocks`, then `lanes`, `offsets_aligned`, `corrections_distinct` (distinct swap + 2 slips + 8 half among the aligned ones), `deskew_word_clocks` and `align_word_clocks`, the worst of both directions. An offset that never aligned counts as the length of its run (7,500 word clocks). Then each lane into B: `laneK_eye_height_mv` and `laneK_eye_width_ui`, the smallest over the aligned offsets of its eye at B's trained code (as `robslip_lanes` measures it, with the neighbours' crosstalk), and `laneK_prbs_errors`, its errors over them. `latency_ns` and `latency_lane` are the worst latency over both directions, every lane and the aligned offsets. The 32 cases with a lane a UI late or early follow, and `latency_ui_apart_ns` is their worst over the lanes into B. Exit 1 when an offset fails, 2 when a case could not run or no latency was found |
 | `--cases` | A line per case, `pass` or `FAIL` with its reason, then `cases` and `failures`. Exit 1 only when a case could not run |
 | `--speed` | offset_5 with `simulated_us`, `simulated_bits` (both directions), `cpu_s` and `bits_per_cpu_second` |
 
@@ -120,6 +190,8 @@ bin/robslip_link --list
 | `prbs_errors`, `prbs_bits` | The model's PRBS7 check of the lane into B |
 | `eye_height_mv`, `eye_width_ui`, `eye_center_ui` | The model eye of the lane into B |
 | `sample_offset_ui` | Sampling instant less the eye centre, mean of both edges, in UI. `sample_offset_rise_ui` and `sample_offset_fall_ui` are the two edges alone |
+| `lane_status`, `lane_slips` | An eight-lane die's lane_status and lane_slips registers |
+| `laneK_prbs_errors`, `laneK_latency_ns` | Lane K's PRBS7 errors and worst word latency in an eight-lane case |
 
 `--record FOLDER` writes B's tree outputs as `strobes.txt` (one line a strobe, its time, the slips taken modulo 4 and q0 to q7) and the bits die A sent as `sent.txt`, in the form that `lane_words` reads.
 
@@ -470,6 +542,8 @@ The tool fails with status 1 on a missing or empty file, on any other character,
 ## Tests
 
 The tests in `tests/` build their inputs in the test, and none reads a file from `tests/cases/`. Piecewise-linear NRZ waveforms with known levels, edge times, offsets and jitter give the expected height, width and centre, and PRBS records with known rotations and flipped bits give the expected counts. The tools are run on files written to a temporary folder, so option parsing and the failure cases are covered as well.
+
+The data lanes' tests use the same synthetic file with two lanes of different PRBS7 seeds: a data delay of a UI gives the bit before and a clock delay of a UI the bit after, an aperture and an offset act on their own slicer only, a neighbour's step gives the split edge response at a quarter of the clock period, a dead lane decides 0 and sends no crosstalk, and an error rate of 0.25 flips about a quarter of 8,000 decisions, the same ones for the same seed. An error rate outside 0 to 0.5, a neighbour outside the set and a missing stream fail, and so does an odd count of uncounted edges, whose even count moves the strobes by exactly that many edges. The latency tests take a word at 30 ns whose first bit starts at the pad at 17 ns (14 ns with the 1 ns of insertion, and -12 ns with the times swapped), pick the worst of a table whose largest value sits in either row and column, and fail on an empty, ragged, infinite or NaN input. The word check's latency is the worse of two matched words taken in either order, and a word with an error counts none.
 
 The link model's tests use a synthetic parameter file made in `tests/synthetic_parameters.cpp`: a trapezoid pulse of known height and edge, a sine of crosstalk, a code step of 15 ps and a known tree strobe. From these the sampled bit of each edge, the strobe times, the eye's height, width and centre, the code runs and the accepted run are known by hand. The latency tests build strobe records from a known mapping of edges to sent bits, with known times, so the framing and the latency of every alignment are known. The model's own tree outputs, written with `--record`, are replayed through `lane_words` at the codes the logic found, and every replayed word must be a sent word at die A's framing.
 
