@@ -110,13 +110,20 @@ logic clock insertion is assumed, which the routed clk_hw insertion at slow stay
 add no noise in a transient. The model's eye is measured on its own superposition of the
 transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
-The logic bench runs its 38 cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner; the lane trains on the same files. The
+The logic bench runs the model's 41 one-lane cases on each of the parameter files in `tests/cases/`, which `make params` writes from the blocks bench at each corner; the lane trains on the same files. The
 cases cover every offset, alignment and deskew that never succeed, the forwarded clock absent and
 stopping, the far die late and early, reset in mid-training, the eye at either end of the code
 range, the training word starting mid-sweep, two and four equal runs, the dies 100 ppm apart, the
 retrain timer during PRBS7, an override, retraining after a drift, and a drift across the supply
 and temperature range without retraining, which reports where errors begin. `make model-speed`
 gave 1.86 million simulated bits per CPU second on its fixed case (model, typical parameters).
+The model also runs 57 cases on the eight-lane build of the logic at each corner: the 16 offsets,
+lanes skewed across the skew budget, a dead lane, a lane at a bit error rate of 1e-3, a lane a UI
+late and a lane a UI early at each offset, lanes two codes apart at either end of the code range,
+and forwarded clock gaps shorter than the clock-present detector's window before and after up,
+with `present` driven as clk_rx drives it (the one-lane build runs the gaps too). On commit 07052eb
+all 98 cases a corner passed, and the eight lanes' worst latency over lanes and offsets was 13.41,
+13.62 and 13.26 ns at typical, slow and fast (model with the logic, `model/README.md`).
 
 Four planted faults, each a patch applied to a copy by signoff, are caught in the run above:
 
