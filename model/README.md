@@ -51,6 +51,19 @@ A run is one event loop in time order over both dies' clk_cfg (100 MHz, own phas
 
 Each die has a scripted host on clk_cfg. It writes registers when a case asks and reads status, codes, errors, retries, run, deskew time, align time and control in turn, one a cycle, so each value is at most 80 ns old. An eight-lane die's host also reads lane_status, lane_slips and lane_errors, so each value is at most 110 ns old. Writes wait until the die has been out of reset for four clk_cfg cycles. Around a clock gap the host reads status alone at every cycle, because the clock-lost bit can be set for a single cycle before up.
 
+Every run is checked as below. The training-word and PRBS7 checks compare the far die's sent words with the near die's received words and use no part of the logic.
+
+| Check | Rule |
+|---|---|
+| Training words | Every word after both dies are up equals the far die's training word, with no rotation |
+| PRBS7 | After the patterns change to PRBS7 and the errors are cleared, each received word is compared with the word the far die sent, at the lag at which the first checked word fits best among the last eight sent |
+| Errors register | The logic's own checker count, read after the run, must be 0, on every lane that is in |
+| One code a word clock | dly at every clk_hw edge never falls by more than one code, nor twice in two edges running |
+| RTL assertions | Any `$error` from the Verilated logic |
+| Strobe order | A strobe never comes before the previous edge of clk_hw |
+
+The last three fail any case.
+
 ## Present
 
 The logic's `present` input is clk_rx's squelch verdict, which the model drives from the far die's forwarded clock at the near die's pad. A source edge reaches the pad `t_pad` after it leaves, where
@@ -65,7 +78,7 @@ present is low from the start of the run until the clock first arrives, and a st
 
 ## Eight lanes in the link
 
-An eight-lane case gives both dies eight lanes. Lane k of a die sends bits 16k to 16k + 15 of tx_word and receives into bits 16k to 16k + 15 of tree_q's 8k to 8k + 7 and word's 16k to 16k + 15. The serialisers frame every lane on the die's word boundary `W`, and each lane's bits leave at the same source times `t_i`. The clock path, the code, the skips and clk_hw are shared, so every lane's strobe `m` takes its q0 from the same source edge `e_m` at the same time as the one-lane model, and clk_hw rises there. Only where each lane samples, and what it sees, differ.
+An eight-lane case gives both dies eight lanes. Lane k of a die sends bits 16k to 16k + 15 of tx_word, its tree outputs enter tree_q at bits 8k to 8k + 7, and its words leave in word at bits 16k to 16k + 15. The serialisers frame every lane on the die's word boundary `W`, and each lane's bits leave at the same source times `t_i`. The clock path, the code, the skips and clk_hw are shared, so every lane's strobe `m` takes its q0 from the same source edge `e_m` at the same time as the one-lane model, and clk_hw rises there. Only where each lane samples, and what it sees, differ.
 
 Slicer `r` (rising or falling) of lane k samples edge `n` at
 
@@ -77,26 +90,13 @@ and decides 1 when `v_k(t_s,k) - slicer_offset_v - o_k,r > 0`. Its input is that
 
 Lane 0's neighbour is the clock line, whose `crosstalk(t)` is that of the one lane, and each data neighbour `j` gives the split edge response `e` of `robslip_lanes` at each of its transitions, delayed by `a_j` (section Eight lanes below). The spreads `a_k = trace_k + bump_k + driver_k`, `spine_k`, `ap_k,r` and `o_k,r` are drawn as `robslip_lanes` draws them, with seed 1 for the lanes into B and seed 2 for the lanes into A, and the slicer offset's 3 sigma is the slicer bench's 18.7 mV (typical, 10 samples). A case can add to any of them, make a lane dead (its bits and its crosstalk onto its neighbours removed) or give it a bit error rate `p`, which flips each of its decisions when a uniform draw of its own mt19937_64 (seed 3 in the cases) falls below `p`.
 
-The word checks of the section above run on every lane, each against the far die's lane of the same index. A lane that a case makes dead or erroneous is expected to be left out and is not checked. The logic's checker count of each lane is read after the PRBS7 run through lane_select (13) and lane_errors (14): lane k is selected on both dies, and lane_errors is taken from a read at least 400 ns after the write, since the selection reaches the word clock and the count comes back through two handshakes.
+The word checks of section Events and the host run on every lane, each against the far die's lane of the same index. A lane that a case makes dead or erroneous is expected to be left out and is not checked. The logic's checker count of each lane is read after the PRBS7 run through lane_select (13) and lane_errors (14): lane k is selected on both dies, and lane_errors is taken from a read at least 400 ns after the write, since the selection reaches the word clock and the count comes back through two handshakes.
 
 The latency of a word on lane k is counted from the pad, where its first bit `p` starts at `t_p + t_pad + a_k`:
 
     latency = t_word + 1 ns - (t_p + t_pad + a_k)
 
 where `t_word` is the clk_hw edge at which the word register takes it and 1 ns is the logic's clock insertion that `lane_words` also assumes. Every word of the PRBS7 check that equals the word sent counts, and a lane's latency is its worst word. The worst over a set of lanes and alignments is picked by `worst_latency` (`latency.hpp`), the first of equal values winning.
-
-Every run is checked as below. The training-word and PRBS7 checks compare the far die's sent words with the near die's received words and use no part of the logic.
-
-| Check | Rule |
-|---|---|
-| Training words | Every word after both dies are up equals the far die's training word, with no rotation |
-| PRBS7 | After the patterns change to PRBS7 and the errors are cleared, each received word is compared with the word the far die sent, at the lag at which the first checked word fits best among the last eight sent |
-| Errors register | The logic's own checker count, read after the run, must be 0, on every lane that is in |
-| One code a word clock | dly at every clk_hw edge never falls by more than one code, nor twice in two edges running |
-| RTL assertions | Any `$error` from the Verilated logic |
-| Strobe order | A strobe never comes before the previous edge of clk_hw |
-
-The last three fail any case.
 
 ## Cases
 
