@@ -42,7 +42,8 @@ struct ForwardedClock {
     bool present(long edge) const;
 };
 
-// one data lane of a die's receiver against the lane that the parameter file describes
+// one data lane of a die's receiver against the lane that the parameter file describes: its data and its
+// slicers' clock later by the two delays, and each decision flipped at the error rate
 struct DataLane {
     double data_delay_s = 0.0;
     double clock_delay_s = 0.0;

@@ -3,7 +3,6 @@
 #include "margin.hpp"
 
 #include <algorithm>
-#include <bitset>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -83,7 +82,6 @@ Die::Die(const Parameters& parameters, const DieSetup& setup, int index) : setup
     sent.resize(lanes);
     received.resize(lanes);
     checks.resize(lanes);
-    lane_strobes.resize(lanes);
     if (setup.framing < 0 || setup.framing > 15)
         throw std::invalid_argument("word framing must be 0 to 15");
 
@@ -356,11 +354,8 @@ void Link::fire(const Next& event)
             lane.take_strobe(die.tree_q_);
             for (int k = 0; k < die.lanes(); ++k)
                 top.tree_q[k] = die.tree_q_[k];
-            if (die.record_strobes) {
+            if (die.record_strobes)
                 die.strobes.push_back({time, lane.slips() % 4, top.tree_q[0]});
-                for (int k = 0; k < die.lanes(); ++k)
-                    die.lane_strobes[k].push_back({time, lane.slips() % 4, top.tree_q[k]});
-            }
             top.clk_hw = true;
             logic.eval();
             die.hw_high_ = true;

@@ -153,7 +153,6 @@ public:
     WordCheck& check(int lane = 0) { return checks.at(lane); }
     bool record_strobes = false;
     std::vector<Strobe> strobes;
-    std::vector<std::vector<Strobe>> lane_strobes;
 
 private:
     friend class Link;

@@ -207,6 +207,34 @@ TEST_CASE(tool_robslip_link_offsets)
     for (int framing = 0; framing < 16; ++framing)
         CHECK(run.figure("offset_" + std::to_string(framing) + "_align_word_clocks")
               <= run.figure("align_word_clocks"));
+
+    // eight lanes with skews of a few ps: every lane clean, and a lane a UI apart costs the others one UI
+    CHECK_NEAR(run.figure("lanes"), 8, 0);
+    for (int lane = 0; lane < 8; ++lane) {
+        std::string name = "lane" + std::to_string(lane);
+        CHECK_NEAR(run.figure(name + "_prbs_errors"), 0, 0);
+        CHECK(run.figure(name + "_eye_height_mv") > 100 && run.figure(name + "_eye_height_mv") < 225);
+        CHECK(run.figure(name + "_eye_width_ui") > 0.7 && run.figure(name + "_eye_width_ui") < 1.0);
+    }
+    CHECK(run.figure("latency_lane") >= 0 && run.figure("latency_lane") <= 7);
+    CHECK(run.figure("latency_ns") > 5 && run.figure("latency_ns") < 40);
+    CHECK_NEAR(run.figure("latency_ui_apart_ns") - run.figure("latency_ns"), 0.5, 0.05);
+}
+
+TEST_CASE(tool_robslip_link_eight_lanes_leave_out_a_dead_lane)
+{
+    check::TemporaryFolder folder;
+    folder.write("params.txt", synthetic::parameter_file(synthetic::lane_settings()));
+    auto run = check::run_tool(folder, "robslip_link",
+                               {"--params", folder.path("params.txt"), "--case", "eight_lanes_lane_dead"});
+    CHECK(run.status == 0);
+    int status = static_cast<int>(run.figure("a_to_b_lane_status"));
+    for (int lane = 0; lane < 8; ++lane)
+        CHECK(((status >> (2 * lane)) & 3) == (lane == 6 ? 3 : 0));
+    CHECK_NEAR(run.figure("b_to_a_lane_status"), 0, 0);
+    for (int lane = 0; lane < 8; ++lane)
+        if (lane != 6)
+            CHECK_NEAR(run.figure("a_to_b_lane" + std::to_string(lane) + "_prbs_errors"), 0, 0);
 }
 
 TEST_CASE(tool_robslip_link_case_without_eye_fails)
