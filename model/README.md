@@ -145,12 +145,12 @@ A case that fails stays in the list and is printed with its reason.
 
 ### Results
 
-From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit 07052eb (the logic of commit 3cec701), the model with the logic. The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk.
+From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit 07052eb (the logic of commit 3cec701), the model with the logic. The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk. The CPU times are the logic bench's own (`signoff sim signoff/robslip.toml logic` on commit c504fd0, 294 cases and 0 failures, 123 s of wall time and 158 s of CPU for the whole bench on a loaded machine). The blocks bench (`signoff sim signoff/robslip.toml blocks --corner typical` on commit 07052eb) printed align_word_clocks 17 and model_latency_ns 13.41 from the same model.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cases, failures | 98, 0 | 98, 0 | 98, 0 |
-| CPU time of the cases | 21.4 s | 20.8 s | 20.0 s |
+| CPU time of the cases | 25.5 s | 21.3 s | 31.0 s |
 | Eight lanes: offsets aligned, distinct corrections | 16, 16 | 16, 16 | 16, 16 |
 | Eight lanes: align_word_clocks, worst of 16 offsets | 17 | 17 | 17 |
 | Eight lanes: deskew_word_clocks, worst | 2387 | 2374 | 2397 |
