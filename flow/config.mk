@@ -33,8 +33,11 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky130
                         sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 \
                         sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.5
+# the eight-lane build's clock trees span the die, so it is packed closer
+# than the stock density to keep clk_hw's insertion and the word clock's
+# tree short
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

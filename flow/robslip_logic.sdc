@@ -15,9 +15,10 @@ create_generated_clock -name word_clk -source [get_ports clk_hw] -divide_by 2 \
   [get_pins word_clock_buffer.buffer/X]
 
 # the word_clk port clocks code_latch, and it leaves through its own copy of
-# the divider and a kept buffer, so it is a clock of its own
+# the divider and a kept buffer, so it is a clock of its own. It also
+# clocks the copies of dly and skp that leave beside it.
 create_generated_clock -name word_clk_port -source [get_ports clk_hw] -divide_by 2 \
-  [get_ports word_clk]
+  [get_pins word_port_buffer.buffer/X]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -137,7 +137,8 @@ figure dly_spread_${corner}_ps [expr { 1000.0 * $spread }]
 
 # dly's latest arrival against the word_clk port's earliest fall, both
 # from the clk_hw edge that raises word_clk; code_latch passes the code on
-# at that fall. The fall is read from the checks against it.
+# at that fall. The fall is read at the kept buffer that drives the port,
+# where word_clk_port is declared, from the checks against it.
 set fall ""
 for { set bit 0 } { $bit < 7 } { incr bit } {
   sta::redirect_string_begin
@@ -148,7 +149,7 @@ for { set bit 0 } { $bit < 7 } { incr bit } {
   foreach line [split $text "\n"] {
     if { [string match "*clock word_clk_port (fall edge)*" $line] } {
       set in_fall 1
-    } elseif { $in_fall && [string match "* word_clk (out)*" $line] } {
+    } elseif { $in_fall && [string match "* word_port_buffer.buffer/X *" $line] } {
       set time [lindex $line 1]
       if { $fall == "" || $time < $fall } {
         set fall $time

@@ -12,6 +12,7 @@ module align #(
   output logic [LANES*2-1:0]  slip,
   output logic                half,
   output logic                skp,
+  output logic                skp_next,
   output logic [1:0]          slips,
   output logic                aligned,
   output logic [7:0]          align_time
@@ -54,6 +55,15 @@ module align #(
   logic [1:0]          plan_slips;
   logic [LANES*2-1:0]  plan_slip;
   logic                slip_change;
+
+  // the plan from the last word, which is the word matched in MATCH when
+  // the same rotation repeats, held a word clock to split the long path
+  // from hits to the slips
+  logic                held_valid;
+  logic                held_half;
+  logic [1:0]          held_slips;
+  logic [LANES*2-1:0]  held_slip;
+  logic                held_change;
   logic                repeated;
   logic                clean;
 
@@ -66,14 +76,14 @@ module align #(
     return mask;
   endfunction
 
-  // move k is needed when the rotation is (-k - slip) mod 16
+  // move k is needed when the rotation is (-k - slip) mod 16, written as a
+  // fixed rotation for each slip so that no variable shifter forms
   function automatic logic [15:0] needed(input logic [15:0] lane_hits, input logic [1:0] lane_slip);
     logic [15:0] moves;
-    logic [3:0]  rotation;
-    for (int k = 0; k < 16; k++) begin
-      rotation = 4'd0 - k[3:0] - {2'b00, lane_slip};
-      moves[k] = lane_hits[rotation];
-    end
+    for (int k = 0; k < 16; k++)
+      moves[k] = (lane_slip == 2'd0 && lane_hits[(16 - k) % 16])
+                 || (lane_slip == 2'd1 && lane_hits[(31 - k) % 16])
+                 || (lane_slip == 2'd2 && lane_hits[(30 - k) % 16]);
     return moves;
   endfunction
 
@@ -139,12 +149,40 @@ module align #(
 
   assign aligned = state == DONE;
 
+  // skp's next value also loads a copy on the word_clk port's clock
+  logic toggle;
+
+  assign toggle   = !stop && !start
+                    && ((state == MATCH && repeated && held_valid && held_slips != 2'd0)
+                        || (state == SLIP && wait_count == 3'd1 && slips_left != 2'd0));
+  assign skp_next = skp ^ toggle;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)
+      skp <= 1'b0;
+    else
+      skp <= skp_next;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      held_valid  <= 1'b0;
+      held_half   <= 1'b0;
+      held_slips  <= '0;
+      held_slip   <= '0;
+      held_change <= 1'b0;
+    end else begin
+      held_valid  <= plan_valid;
+      held_half   <= plan_half;
+      held_slips  <= plan_slips;
+      held_slip   <= plan_slip;
+      held_change <= slip_change;
+    end
+
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       state       <= IDLE;
       slip        <= '0;
       half        <= 1'b0;
-      skp         <= 1'b0;
       slips       <= '0;
       last_hits   <= '0;
       slips_left  <= '0;
@@ -165,18 +203,17 @@ module align #(
         // the same rotation on two words running, with the lanes close
         // enough for one shared move
         MATCH:
-          if (repeated && plan_valid) begin
-            slip        <= plan_slip;
-            half        <= half ^ plan_half;
+          if (repeated && held_valid) begin
+            slip        <= held_slip;
+            half        <= half ^ held_half;
             clean_count <= '0;
-            if (plan_slips != 2'd0) begin
-              skp        <= !skp;
+            if (held_slips != 2'd0) begin
               slips      <= slips + 2'd1;
-              slips_left <= plan_slips - 2'd1;
-              wait_count <= plan_slips == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;
+              slips_left <= held_slips - 2'd1;
+              wait_count <= held_slips == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;
               state      <= SLIP;
             end else begin
-              wait_count <= slip_change || plan_half ? CHANGE_WAIT : 3'd0;
+              wait_count <= held_change || held_half ? CHANGE_WAIT : 3'd0;
               state      <= CONFIRM;
             end
           end else begin
@@ -188,7 +225,6 @@ module align #(
           if (wait_count != 3'd1) begin
             wait_count <= wait_count - 3'd1;
           end else if (slips_left != 2'd0) begin
-            skp        <= !skp;
             slips      <= slips + 2'd1;
             slips_left <= slips_left - 2'd1;
             wait_count <= slips_left == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;

@@ -138,6 +138,8 @@ module deskew #(
   logic [6:0] centre;
 
   // lanes left out at the end of a sweep
+  logic [7:0]         widest_low;
+  logic [7:0]         widest_high;
   logic [7:0]         widest_lane;
   logic [LANES*2-1:0] flags;
   logic [LANES-1:0]   member_next;
@@ -149,15 +151,15 @@ module deskew #(
     return difference <= 8'd2 || difference >= 8'd254;
   endfunction
 
-  // widest of the lanes' widest runs, as a tree
-  function automatic logic [7:0] widest_of(input logic [LANES*8-1:0] widths);
-    logic [7:0] level [8];
-    for (int lane = 0; lane < 8; lane++)
-      level[lane] = lane < LANES ? widths[lane*8 +: 8] : 8'd0;
-    for (int stride = 1; stride < 8; stride = stride * 2)
-      for (int lane = 0; lane < 8; lane = lane + 2 * stride)
-        if (level[lane + stride] > level[lane])
-          level[lane] = level[lane + stride];
+  // widest of four lanes' widest runs from lane first on, as a tree
+  function automatic logic [7:0] widest_of(input logic [LANES*8-1:0] widths, input int first);
+    logic [7:0] level [4];
+    for (int k = 0; k < 4; k++)
+      level[k] = first + k < LANES ? widths[(first + k)*8 +: 8] : 8'd0;
+    for (int stride = 1; stride < 4; stride = stride * 2)
+      for (int k = 0; k < 4; k = k + 2 * stride)
+        if (level[k + stride] > level[k])
+          level[k] = level[k + stride];
     return level[0];
   endfunction
 
@@ -362,6 +364,8 @@ module deskew #(
       centre          <= '0;
       run_low         <= '0;
       run_high        <= '0;
+      widest_low      <= '0;
+      widest_high     <= '0;
       widest_lane     <= '0;
       flags           <= '0;
       member_next     <= '1;
@@ -476,12 +480,17 @@ module deskew #(
       choose <= {choose[5:0], judge_4 && finish_end};
 
       // a lane that fails inside the last common run, is narrow or never
-      // passes is left out of the next sweep
-      if (choose[0])
-        widest_lane <= widest_of(lane_widest);
+      // passes is left out of the next sweep. The widest lane is found over
+      // two steps.
+      if (choose[0]) begin
+        widest_low  <= widest_of(lane_widest, 0);
+        widest_high <= widest_of(lane_widest, 4);
+      end
+      if (choose[1])
+        widest_lane <= widest_high > widest_low ? widest_high : widest_low;
 
       // a lane keeps the judgement that left it out
-      if (choose[1])
+      if (choose[2])
         for (int lane = 0; lane < LANES; lane++)
           if (!member[lane])
             flags[lane*2 +: 2] <= lane_status[lane*2 +: 2];
@@ -496,7 +505,7 @@ module deskew #(
 
       // the two sweeps' masks must come from the same lanes, and none may
       // be left out after this one
-      if (choose[2]) begin
+      if (choose[3]) begin
         member_next  <= next_members(flags, member);
         members_same <= next_members(flags, member) == member && members_kept;
       end

@@ -323,6 +323,9 @@ module robslip_logic #(
   logic [7:0]          selected_fails;
   logic [1:0]          slips;
   logic [6:0]          dly_target;
+  logic [6:0]          dly_word;
+  logic                skp_word;
+  logic                skp_next;
   logic [6:0]          run_low;
   logic [6:0]          run_high;
   logic [15:0]         deskew_time;
@@ -367,7 +370,7 @@ module robslip_logic #(
     .hits            (hits),
     .override_enable (word_override_enable),
     .override_code   (word_override_code),
-    .dly             (dly),
+    .dly             (dly_word),
     .select_lane     (word_select_lane),
     .mask_group      (word_select_group),
     .target          (dly_target),
@@ -385,8 +388,25 @@ module robslip_logic #(
     .clk_word (clk_word),
     .rst_n    (rst_hw_n),
     .target   (dly_target),
+    .dly      (dly_word)
+  );
+
+  // dly and skp leave from copies on the word_clk port's clock, which
+  // code_latch and skip_sel take, because the word clock's own tree over
+  // every lane's training logic is far later. The copies load the same
+  // values at the port's edge, a few nanoseconds before the word clock's.
+  dly_limiter dly_port_limiter (
+    .clk_word (word_clk),
+    .rst_n    (rst_hw_n),
+    .target   (dly_target),
     .dly      (dly)
   );
+
+  always_ff @(posedge word_clk or negedge rst_hw_n)
+    if (!rst_hw_n)
+      skp <= 1'b0;
+    else
+      skp <= skp_next;
 
   align #(.LANES(LANES)) align (
     .clk_word   (clk_word),
@@ -397,7 +417,8 @@ module robslip_logic #(
     .member     (member),
     .slip       (slip),
     .half       (half),
-    .skp        (skp),
+    .skp        (skp_word),
+    .skp_next   (skp_next),
     .slips      (slips),
     .aligned    (aligned),
     .align_time (align_time)
@@ -416,7 +437,7 @@ module robslip_logic #(
   sync_handshake #(.WIDTH(STATUS_BITS), .RESET_VALUE({3'b000, 7'd127, (STATUS_BITS - 10)'(0)})) status_sync (
     .clk_source   (clk_word),
     .rst_source_n (rst_hw_n),
-    .data_in      ({epoch, phase, dly, slips, half, run_low, run_high, deskew_time, align_time,
+    .data_in      ({epoch, phase, dly_word, slips, half, run_low, run_high, deskew_time, align_time,
                     errors, slip, lane_status, selected_errors, mask_word, selected_fails}),
     .clk_dest     (clk_cfg),
     .rst_dest_n   (rst_cfg_n),
@@ -445,6 +466,12 @@ module robslip_logic #(
   );
 
 `ifndef SYNTHESIS
+  // the port copies equal the word clock's registers between edges
+  always @(negedge clk_word or negedge rst_hw_n)
+    if (rst_hw_n)
+      assert (dly == dly_word && skp == skp_word)
+        else $error("port copies dly %0d, skp %0d against %0d, %0d", dly, skp, dly_word, skp_word);
+
   // a decrease of dly by more than one code per word clock (two clk_hw
   // cycles) shortens a clock phase in the deskew line
   logic [6:0] dly_last;
