@@ -23,6 +23,12 @@ VERILATOR = verilator
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 VERILATOR_FLAGS = --cc --build -j 1 --assert -Wno-fatal --x-assign unique --x-initial unique \
                   -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "-s"
+
+# The whole top is verilated with --timing, as the training testbench is. Without it Verilator ran the
+# registers on the word_clk port's clock after those on the word clock in the same clk_hw edge, so the
+# port copies of dly and skp led by a word clock. --timing needs C++20 for the top and its wrappers.
+LOGIC_VERILATOR_FLAGS = --cc --build -j 1 --assert -Wno-fatal --x-assign unique --x-initial unique --timing \
+                        -CFLAGS "-std=c++20 -O2" -MAKEFLAGS "-s"
 VERILATED_INCLUDES = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
 LOGIC_DIR = $(OBJ)/vlogic
@@ -63,12 +69,13 @@ $(TEST_RUNNER): $(TEST_OBJECTS) $(LIBRARY)
 $(LOGIC_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC_DIR)
-	$(VERILATOR) $(VERILATOR_FLAGS) -GLANES=1 --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
+	$(VERILATOR) $(LOGIC_VERILATOR_FLAGS) -GLANES=1 --Mdir $(LOGIC_DIR) --top-module robslip_logic $(RTL_FILES)
 
 $(LOGIC8_LIBRARIES) &: $(RTL_FILES) $(RTL)/files.f
 	@test -n "$(VERILATOR_ROOT)" || { echo "verilator is not installed" >&2; exit 1; }
 	@mkdir -p $(LOGIC8_DIR)
-	$(VERILATOR) $(VERILATOR_FLAGS) -GLANES=8 --prefix Vrobslip_logic8 --Mdir $(LOGIC8_DIR) --top-module robslip_logic \
+	$(VERILATOR) $(LOGIC_VERILATOR_FLAGS) -GLANES=8 --prefix Vrobslip_logic8 --Mdir $(LOGIC8_DIR) \
+		--top-module robslip_logic \
 		$(RTL_FILES)
 
 $(RX_WORD_LIBRARIES) &: $(RTL)/rx_word.sv
@@ -76,9 +83,9 @@ $(RX_WORD_LIBRARIES) &: $(RTL)/rx_word.sv
 	@mkdir -p $(RX_WORD_DIR)
 	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(RX_WORD_DIR) --top-module rx_word $(RTL)/rx_word.sv
 
-$(OBJ)/logic_one.o: CXXFLAGS += -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
+$(OBJ)/logic_one.o: CXXFLAGS += -std=c++20 -I$(LOGIC_DIR) $(VERILATED_INCLUDES)
 $(OBJ)/logic_one.o: | $(LOGIC_LIBRARIES)
-$(OBJ)/logic_eight.o: CXXFLAGS += -I$(LOGIC8_DIR) $(VERILATED_INCLUDES)
+$(OBJ)/logic_eight.o: CXXFLAGS += -std=c++20 -I$(LOGIC8_DIR) $(VERILATED_INCLUDES)
 $(OBJ)/logic_eight.o: | $(LOGIC8_LIBRARIES)
 $(LANE_WORDS_OBJECTS): CXXFLAGS += -I$(RX_WORD_DIR) $(VERILATED_INCLUDES)
 $(LANE_WORDS_OBJECTS): | $(RX_WORD_LIBRARIES)

@@ -2,7 +2,7 @@
 
 The model runs the link bit by bit around two Verilated copies of the logic (`rtl/robslip_logic.sv`), one for each die. Each die sends to the other over its own lanes, one or eight in each direction, so a run holds the lanes from A to B and those from B to A. A case with one lane runs the one-lane build of the logic (LANES = 1), and a case with eight lanes the eight-lane build. The channel, clock path, slicers and tree come from the parameter file that the blocks bench writes at one corner (`tests/cases/params_<corner>.txt`, `make params`). The same folder holds the measurements that the lane bench uses: the eye, PRBS7 and the latency replay.
 
-`make -C model` builds the library (`bin/librobslip_model.a`), the tools and three Verilator builds of the logic into `model/bin/`: the whole top with one lane and with eight lanes for `robslip_link` (the eight-lane build's classes are prefixed `Vrobslip_logic8`, so both link into one program), and `rx_word` alone for `lane_words`. The link drives either top through one set of pins (`logic.hpp`), lane k's fields at index k. Only the C++17 standard library and the Verilator runtime are used. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails. `make -C model model-speed` runs one training and PRBS7 run on the typical parameter file and prints `bits_per_cpu_second`.
+`make -C model` builds the library (`bin/librobslip_model.a`), the tools and three Verilator builds of the logic into `model/bin/`: the whole top with one lane and with eight lanes for `robslip_link` (the eight-lane build's classes are prefixed `Vrobslip_logic8`, so both link into one program), and `rx_word` alone for `lane_words`. The two builds of the top use Verilator's `--timing` scheduling and C++20 (`doc/notes/link-verilator-timing.md`), the rest C++17. The link drives either top through one set of pins (`logic.hpp`), lane k's fields at index k. Only the C++ standard library and the Verilator runtime are used. `make -C model test` also builds and runs the tests, whose last line reads `N passed, M failed`. The runner exits non-zero when any test fails. `make -C model model-speed` runs one training and PRBS7 run on the typical parameter file and prints `bits_per_cpu_second`.
 
 ## Timing at the source
 
