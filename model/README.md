@@ -145,12 +145,12 @@ A case that fails stays in the list and is printed with its reason.
 
 ### Results
 
-From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit 07052eb (the logic of commit 3cec701), the model with the logic. The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk. The CPU times are the logic bench's own (`signoff sim signoff/robslip.toml logic` on commit c504fd0, 294 cases and 0 failures, 123 s of wall time and 158 s of CPU for the whole bench on a loaded machine). The blocks bench (`signoff sim signoff/robslip.toml blocks --corner typical` on commit 07052eb) printed align_word_clocks 17 and model_latency_ns 13.41 from the same model.
+From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit 20196fe (the logic of commit 7b45000), the model with the logic, which gave the same figures as commit 07052eb (the logic of commit 3cec701). The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk. The CPU times are the logic bench's own (`signoff sim signoff/robslip.toml logic` on commit 20196fe, 294 cases and 0 failures, 157 s of wall time and 176 s of CPU for the whole bench, the training testbench's build and run included, on a loaded machine). The blocks bench (`signoff sim signoff/robslip.toml blocks --corner typical` on commit 07052eb) printed align_word_clocks 17 and model_latency_ns 13.41 from the same model.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cases, failures | 98, 0 | 98, 0 | 98, 0 |
-| CPU time of the cases | 25.5 s | 21.3 s | 31.0 s |
+| CPU time of the cases | 29.5 s | 28.2 s | 29.6 s |
 | Eight lanes: offsets aligned, distinct corrections | 16, 16 | 16, 16 | 16, 16 |
 | Eight lanes: align_word_clocks, worst of 16 offsets | 17 | 17 | 17 |
 | Eight lanes: deskew_word_clocks, worst | 2387 | 2374 | 2397 |
@@ -160,7 +160,7 @@ From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `-
 | Eight lanes: latency, worst lane and alignment | 13.41 ns | 13.62 ns | 13.26 ns |
 | Eight lanes: latency with a lane a UI late or early | 13.91 ns | 14.12 ns | 13.76 ns |
 
-The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`).
+The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`), and on the logic of commit 7b45000 every case failed until the top was verilated with `--timing` (`doc/notes/link-verilator-timing.md`).
 
 ## robslip_link
 
