@@ -1108,7 +1108,7 @@ CaseResult clock_gap(const Parameters& p, int lanes, double gap_s, bool after_up
         fault = prbs_faults(link, checked_bits);
     }
 
-    // the host sees up drop, puts A back on the training word and retrains B
+    // the host sees up drop, puts both dies back on the training word and retrains B
     bool dropped = false;
     double down_at = never;
     std::string too_soon;
