@@ -8,6 +8,8 @@ module align #(
   input  logic                start,
   input  logic                stop,
   input  logic [LANES*16-1:0] hits,
+  input  logic [LANES*16-1:0] need,
+  input  logic [LANES-1:0]    same,
   input  logic [LANES-1:0]    member,
   output logic [LANES*2-1:0]  slip,
   output logic                half,
@@ -36,7 +38,7 @@ module align #(
   } state_t;
 
   state_t              state;
-  logic [LANES*16-1:0] last_hits;
+  logic                fresh;
   logic [1:0]          slips_left;
   logic [2:0]          wait_count;
   logic [1:0]          clean_count;
@@ -44,8 +46,8 @@ module align #(
   // boundary moves. A slip (skp toggle) moves every lane's word boundary 2
   // bits later in the stream and a change of half 8 bits later, and a
   // lane's own slip of 0 to 2 bits moves it back. need holds one bit for
-  // each lane, the move that the lane needs with its slip at 0.
-  logic [LANES*16-1:0] need;
+  // each lane, the move that the lane needs with its slip at 0, from
+  // rotation_match.
   logic [15:0]         occupied;
   logic [7:0]          base_fits;
   logic [3:0]          base;
@@ -76,17 +78,6 @@ module align #(
     return mask;
   endfunction
 
-  // move k is needed when the rotation is (-k - slip) mod 16, written as a
-  // fixed rotation for each slip so that no variable shifter forms
-  function automatic logic [15:0] needed(input logic [15:0] lane_hits, input logic [1:0] lane_slip);
-    logic [15:0] moves;
-    for (int k = 0; k < 16; k++)
-      moves[k] = (lane_slip == 2'd0 && lane_hits[(16 - k) % 16])
-                 || (lane_slip == 2'd1 && lane_hits[(31 - k) % 16])
-                 || (lane_slip == 2'd2 && lane_hits[(30 - k) % 16]);
-    return moves;
-  endfunction
-
   // a lane's slip for the shared move b
   function automatic logic [1:0] slip_for(input logic [15:0] lane_need, input int b);
     if (lane_need[b])
@@ -95,10 +86,6 @@ module align #(
       return 2'd1;
     return 2'd2;
   endfunction
-
-  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-    assign need[lane*16 +: 16] = needed(hits[lane*16 +: 16], slip[lane*2 +: 2]);
-  end
 
   // the shared move is the even one that leaves every lane in a slip of 0,
   // 1 or 2. It comes from the earliest lane, the one whose word starts at
@@ -136,13 +123,14 @@ module align #(
   end
 
   // every lane in: the same rotation on two words running, and the
-  // training word itself
+  // training word itself. The first word after the start has no word
+  // before it.
   always_comb begin
-    repeated = 1'b1;
+    repeated = !fresh;
     clean    = 1'b1;
     for (int lane = 0; lane < LANES; lane++)
       if (member[lane]) begin
-        repeated = repeated && (hits[lane*16 +: 16] & last_hits[lane*16 +: 16]) != '0;
+        repeated = repeated && same[lane];
         clean    = clean && hits[lane*16];
       end
   end
@@ -184,7 +172,7 @@ module align #(
       slip        <= '0;
       half        <= 1'b0;
       slips       <= '0;
-      last_hits   <= '0;
+      fresh       <= 1'b1;
       slips_left  <= '0;
       wait_count  <= '0;
       clean_count <= '0;
@@ -193,7 +181,7 @@ module align #(
       state <= IDLE;
     end else if (start) begin
       state      <= MATCH;
-      last_hits  <= '0;
+      fresh      <= 1'b1;
       align_time <= '0;
     end else if (state != IDLE && state != DONE) begin
       if (align_time != 8'hFF)
@@ -217,7 +205,7 @@ module align #(
               state      <= CONFIRM;
             end
           end else begin
-            last_hits <= hits;
+            fresh <= 1'b0;
           end
 
         // one toggle at a time, 3 word clocks apart
@@ -242,8 +230,8 @@ module align #(
             if (clean_count == 2'd3)
               state <= DONE;
           end else begin
-            last_hits <= hits;
-            state     <= MATCH;
+            fresh <= 1'b0;
+            state <= MATCH;
           end
 
         default: ;

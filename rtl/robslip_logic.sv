@@ -317,6 +317,8 @@ module robslip_logic #(
 
   // word clock: deskew, alignment and the PRBS checkers
   logic [LANES*16-1:0] hits;
+  logic [LANES*16-1:0] need;
+  logic [LANES-1:0]    same;
   logic [LANES-1:0]    member;
   logic [LANES*2-1:0]  lane_status;
   logic [15:0]         mask_word;
@@ -339,7 +341,10 @@ module robslip_logic #(
       .clk_word (clk_word),
       .rst_n    (rst_hw_n),
       .word     (word_slow[lane*16 +: 16]),
-      .hits     (hits[lane*16 +: 16])
+      .slip     (slip[lane*2 +: 2]),
+      .hits     (hits[lane*16 +: 16]),
+      .need     (need[lane*16 +: 16]),
+      .same     (same[lane])
     );
 
     prbs_checker prbs_checker (
@@ -414,6 +419,8 @@ module robslip_logic #(
     .start      (align_start),
     .stop       (deskew_start),
     .hits       (hits),
+    .need       (need),
+    .same       (same),
     .member     (member),
     .slip       (slip),
     .half       (half),

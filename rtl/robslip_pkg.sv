@@ -21,6 +21,18 @@ package robslip_pkg;
     return hits;
   endfunction
 
+  // boundary moves that a lane at these hits needs with its slip at 0: move
+  // k is needed when the rotation is (-k - slip) mod 16, written as a fixed
+  // rotation for each slip so that no variable shifter forms
+  function automatic logic [15:0] needed(input logic [15:0] lane_hits, input logic [1:0] lane_slip);
+    logic [15:0] moves;
+    for (int k = 0; k < 16; k++)
+      moves[k] = (lane_slip == 2'd0 && lane_hits[(16 - k) % 16])
+                 || (lane_slip == 2'd1 && lane_hits[(31 - k) % 16])
+                 || (lane_slip == 2'd2 && lane_hits[(30 - k) % 16]);
+    return moves;
+  endfunction
+
   // PRBS7 state of lane k: lane 0 starts from 7'h7F and lane k where lane
   // 0's sequence is 16 k bits on, so each lane sends lane 0's next word
   function automatic logic [6:0] prbs_seed(input int lane);
