@@ -9,11 +9,11 @@ SystemVerilog with one module a file. ``rtl/files.f`` lists the files in compile
 first.
 
 The top, robslip_logic, has one parameter, LANES, the number of data lanes, 8 by default and
-at most 8. A build with LANES = 1 is the single lane of the transistor benches: its ports and
-registers are those of the one-lane logic before the lanes were added and it behaves as that
-logic did, which the link model relies on (it verilates the top with ``-GLANES=1``). Lane 0
-keeps every meaning of the one-lane logic in either build. Everything on the clock path stays
-single: one deskew code, one skp, one word clock and one set of driver legs.
+at most 8. The eight-lane build is the product, and the flow routes it. A build with LANES = 1
+is the single lane of the transistor benches, which the link model verilates with
+``-GLANES=1``. Lane 0 keeps every meaning of the one-lane logic in either build. Everything on
+the clock path stays single: one deskew code, one skp, one word clock and one set of driver
+legs.
 
 .. list-table::
    :header-rows: 1
@@ -24,25 +24,29 @@ single: one deskew code, one skp, one word clock and one set of driver legs.
      - Function
    * - robslip_logic
      -
-     - Top. Reset synchronisers, the training phase, the clock-present heartbeat and every
-       crossing between clocks
-   * - tree_delay
+     - Top. Reset synchronisers, the training phase, the clock-present heartbeat, the
+       clock-lost flop and every crossing between clocks
+   * - slip_select
      - clk_hw
-     - Second held bit of each lane, for a slip of 2 UI
+     - Each lane's slip of 0 to 2 UI, a 3:1 AND-OR select from one-hot registered bits
    * - rx_word
      - clk_hw
-     - Swap bit of each lane, half-word phase, word registers and word_clk. With its default
-       of one lane it is also the module that the lane's latency replay runs alone
+     - Half-word phase, word registers and word_clk. Its swap input is tied to 0 in the top.
+       With its default of one lane it is also the module that the lane's latency replay runs
+       alone, swap included
    * - rotation_match
      - word_clk
-     - Which of the 16 rotations of the training word a word equals, one for each lane
+     - Which of the 16 rotations of the training word a word equals, the boundary moves it
+       needs at the lane's slip, and whether it repeats the last word's rotation, one for each
+       lane
    * - deskew
      - word_clk
-     - Sweep of the deskew code, pass maps and checks of each lane, run choice over the lanes
-       in, two-sweep acceptance and the step to the centre
+     - Sweep of the deskew code, the mask of common passes, each lane's checks and fails, run
+       choice over the lanes in, two-sweep acceptance and the step to the centre
    * - dly_limiter
      - word_clk
-     - Single path of every deskew code to the dly port
+     - Single path of every deskew code to dly. A second instance on the word_clk port's
+       clock drives the dly port
    * - align
      - word_clk
      - Rotation match on every lane, shared skp and half corrections, each lane's slip,
@@ -96,6 +100,12 @@ Ports
      - 1
      - async
      - Active low. Asserts at once, releases through a synchroniser in each domain
+   * - present
+     - in
+     - 1
+     - async
+     - clk_rx's squelch verdict, low while no forwarded clock arrives. Its fall sets the
+       clock-lost flag
    * - cfg_write, cfg_addr, cfg_wdata
      - in
      - 1, 4, 16
@@ -119,12 +129,12 @@ Ports
    * - skp
      - out
      - 1
-     - word_clk
+     - word_clk port
      - To skip_sel. Each toggle is one slip of 2 UI
    * - dly
      - out
      - 7
-     - word_clk
+     - word_clk port
      - Deskew code, 127 from reset
    * - en
      - out
@@ -141,8 +151,8 @@ Ports
      - out
      - 1
      - clk_hw
-     - 125 MHz word clock, from a copy of the divider register, so the port is no load on the
-       word clock net
+     - 125 MHz word clock, from a copy of the divider register through a kept buffer, so the
+       port is no load on the word clock net. It clocks code_latch
    * - up
      - out
      - 1
@@ -152,11 +162,14 @@ Ports
      - out
      - 1
      - clk_cfg
-     - A time-out or an absent forwarded clock was seen. Clears when the lane next comes up
+     - A time-out, an absent forwarded clock or a clock loss was seen. Clears when the lanes
+       next come up
 
-word_clk registers change only at rising edges of clk_hw, so skp and dly move with clk_hw as
-well. Register writes in the first two clk_cfg cycles after rst_n rises are lost, while the
-clk_cfg reset synchroniser releases.
+skp and dly leave from registers clocked by the word_clk port's own net, so they change
+shortly after each rising edge of the port, and with clk_hw as well. cfg_write, cfg_addr and cfg_wdata are registered at the port before any logic. A write
+takes effect one clk_cfg cycle after it is presented, and rdata follows cfg_addr by one cycle,
+as a multiplexer on the registered address. Register writes in the first two clk_cfg cycles
+after rst_n rises are lost, while the clk_cfg reset synchroniser releases.
 
 Registers
 ---------
@@ -183,7 +196,7 @@ the one-lane logic, with lane 0 wherever they hold a lane's value.
      - ro
      - [0] up. [1] fail. [2] clock present. [3] retrain due. [4] deskew time-out seen.
        [5] align time-out seen. [8:6] sequencer state: 0 reset, 1 wait clock, 2 deskew,
-       3 align, 4 up
+       3 align, 4 up, 5 down. [9] clock lost
    * - 2
      - codes
      - ro
@@ -224,34 +237,36 @@ the one-lane logic, with lane 0 wherever they hold a lane's value.
    * - 11
      - lane_status
      - ro
-     - Bits 2k + 1 and 2k for lane k, the judgement of the last sweep: 0 clean, 1 holes,
-       2 narrow, 3 never passed. A lane that is not clean is left out while another lane is
-       clean
+     - Bits 2k + 1 and 2k for lane k: 0 in, 1 failed inside the common run, 2 narrow,
+       3 never passed. A lane that is left out keeps the judgement that left it out
    * - 12
      - lane_slips
      - ro
      - Bits 2k + 1 and 2k for lane k: its slip, 0 to 2 UI
    * - 13
      - lane_select
-     - rw
-     - [2:0] lane and [6:4] group of 16 codes read through addresses 14 and 15, reset 0
+     - rw, [15:8] ro
+     - [2:0] lane read through address 14 and [15:8], [6:4] group of 16 codes read through
+       address 15, reset 0. [15:8] the selected lane's fails inside the common run in the last
+       sweep, saturating at 255. A lane that does not exist reads 0
    * - 14
      - lane_errors
      - ro
      - PRBS7 checker errors of the selected lane, as in errors
    * - 15
-     - pass_map
+     - mask
      - ro
-     - Pass map of the selected lane for codes 16 group to 16 group + 15, bit j for code
-       16 group + j, 1 for a pass. A lane that does not exist reads 0
+     - The last sweep's mask for codes 16 group to 16 group + 15, bit j for code 16 group + j,
+       1 where every lane in passed. It is whole while no sweep runs
 
-Status bits 4 and 5 stay set until a train write or reset. The codes, run, time and lane
-registers and the error counts are copied from the word clock through a handshake, so they lag
-by a few clk_cfg cycles and keep their last value while the forwarded clock is stopped. The
-lane select reaches the word clock through a second handshake and the selected value comes back
-through the first, so a read of address 14 or 15 can show the old lane or group for more than
-10 clk_cfg cycles after the write (tb/train_test.sv waits 30). In a one-lane build, lane_status
-and lane_slips hold lane 0 in bits 1 and 0.
+Status bits 4 and 5 stay set until a train write or reset, and bit 9 until deskew next
+starts. The codes, run, time and lane registers, the mask and the error counts are copied from
+the word clock through a handshake, so they lag by a few clk_cfg cycles and keep their last
+value while the forwarded clock is stopped. The lane select reaches the word clock through a
+second handshake and the selected value comes back through the first, so a read of address 13's
+upper byte, 14 or 15 can show the old lane or group for more than 10 clk_cfg cycles after the
+write (tb/train_test.sv waits 30). In a one-lane build, lane_status and lane_slips hold lane 0
+in bits 1 and 0.
 
 Clocks and resets
 -----------------
@@ -263,10 +278,28 @@ clock-buffer cell and declares the clock word_clk on its output. The word_clk po
 a second register with the same input and carries the same waveform. The two are synchronous:
 word and word_clk change at the same clk_hw edge, and the word clock logic reads a copy of word
 taken one clk_hw cycle after each load (word_slow), which holds for 4 ns on either side of the
-next rising edge of word_clk. The lanes' slips and half go back to tree_delay and rx_word
-through clk_hw registers. The training logic has 8 ns a stage, since some stages hold an 8-bit
+next rising edge of word_clk. The training logic has 8 ns a stage, since some stages hold an 8-bit
 compare or add that does not fit in a 250 MHz cycle of the slow Liberty corner. A change of half
 stretches one word clock period to three clk_hw cycles. No period is ever shorter than two.
+
+The word clock's tree spans the training logic of every lane, and at the slow Liberty corner it
+reaches its registers several nanoseconds after clk_hw reaches its own. code_latch and skip_sel
+take dly and skp against the word_clk port, which leaves from a copy of the divider register
+through a kept buffer and so runs far earlier. dly and skp therefore leave from copies on the
+port's net: a second dly_limiter with the same target, and a register that loads skp's next
+value from align. Each copy loads, at the port's edge, the value that the word clock's register
+loads at its own later edge, so the two agree between edges (an assertion in robslip_logic
+checks it), and the code reaches the line with the port's own timing. deskew compares its
+target with the word clock's copy.
+
+The lanes' slips and half go back to slip_select and rx_word through clk_hw registers, which
+load only on the clk_hw edge that raises word_clk. rx_word's word_edge, its divider bit, enables
+them, so the edge is the right one in both half-word phases. A slip or half launched by the word
+clock therefore has two clk_hw cycles to arrive, less the word clock's insertion, and the flow
+constrains these paths with a setup multicycle of two and a hold of one. tb/train_test.sv
+asserts that these registers change only at a rising edge of word_clk. A change reaches the
+word registers at the next word_clk edge, so the first word with the new setting is the second
+one loaded after the change, as before.
 
 rst_n resets every register asynchronously, so every output is known as soon as it falls, with
 or without clocks. Each of clk_hw, clk_cfg and clk_tx has a reset synchroniser for the release.
@@ -302,8 +335,8 @@ listed below. No multi-bit value crosses without a handshake.
      - clk_tx
      - Handshake (pattern_sync)
    * - Status: epoch, phase, dly, slips, half, run, deskew_time, align_time, lane 0's errors,
-       every lane's slip and status, the selected lane's errors and pass map, 99 + 4 LANES bits
-       (131 for eight lanes)
+       every lane's slip and status, the selected lane's errors and fails, one group of the
+       mask, 107 + 4 LANES bits (139 for eight lanes)
      - word_clk
      - clk_cfg
      - Handshake (status_sync), resampled as fast as it runs
@@ -311,10 +344,19 @@ listed below. No multi-bit value crosses without a handshake.
      - clk_hw
      - clk_cfg
      - Two-flop synchroniser
+   * - Clock lost (present falling)
+     - async
+     - clk_cfg
+     - A flop set asynchronously by present low and cleared from clk_cfg, then a two-flop
+       synchroniser
    * - word (as word_slow), slips, half
      - clk_hw, word_clk
      - word_clk, clk_hw
-     - Synchronous, retimed as above
+     - Synchronous, loaded as above
+   * - dly target, skp's next value
+     - word_clk
+     - word_clk port
+     - Synchronous. The port's edge comes first and takes the values of the last word clock
 
 The handshake holds a sample until the destination has taken it, then takes the next one, so
 a value changing on the source side is always carried whole. The lanes added no crossing: the
@@ -324,13 +366,14 @@ three handshakes that flow/robslip_logic.sdc names still carry every multi-bit v
 Received words
 --------------
 
-rx_word takes the 8 tree bits of each lane at each rising edge of clk_hw. With a lane's swap at
-1 it holds q7 of the last tree word and sends {q6..q0, held q7}, which delays the lane's stream
-by one bit. A lane's slip is 0, 1 or 2 UI. A slip of 1 sets its swap, and a slip of 2 sets its
-swap and also the delay of tree_delay, which holds q7 once more ahead of rx_word, so the lane
-sends {q5..q0, q7 and q6 of the last tree word}. A slip of 2 therefore adds one UI (0.5 ns) to
-the lane's latency over a slip of 1. The word registers load {this tree word, the last tree
-word} at every second clk_hw edge, and word_clk rises at the same edge. half chooses which pair
+slip_select takes the 8 tree bits of each lane at each rising edge of clk_hw and holds q7 and q6
+of the last tree word. A lane's slip is 0, 1 or 2 UI, kept as three one-hot registered bits. A
+slip of 1 sends {q6..q0, last q7}, which delays the lane's stream by one bit, and a slip of 2
+sends {q5..q0, last q7, last q6}. The three are ANDed with their bits and ORed, so the path from
+tree_q to the word registers has one gate more than with no slip. A slip of 2 adds one UI
+(0.5 ns) to the lane's latency over a slip of 1. rx_word's own swap does the same as a slip of 1
+and is tied to 0 in the top. The word registers load {this tree word, the last tree word} at
+every second clk_hw edge, and word_clk rises at the same edge. half chooses which pair
 of tree words forms a word: a change of half holds the word beat for one clk_hw cycle, so the
 pairs move 8 UI later and word_clk is stretched, never shortened. half and the beat are shared
 by all lanes. word_valid marks the cycle after each load, from the second load after reset.
@@ -496,15 +539,26 @@ request.
      - four clean training words on every lane in (to up), or the align time-out of 200
        clk_cfg cycles (2 us) expires (fail, retry from deskew)
    * - up
+     - a train write (to deskew), or a clock loss (to down, with fail)
+   * - down
      - a train write (to deskew)
 
 In every state but reset, an absent clock sets fail and returns to wait clock, and in deskew
-and align a train write restarts deskew. A time-out sets fail and its status bit, counts in the
+and align a train write or a clock loss restarts deskew. A time-out sets fail and its status bit, counts in the
 retries register and restarts deskew, which moves dly back to 127 (an increase). fail clears
 when the lanes reach up.
 
 The clock counts as absent after 64 clk_cfg cycles with no change of the heartbeat, which toggles
-every 32 ns while clk_hw runs, and as present again after four changes. The retrain timer runs
+every 32 ns while clk_hw runs, and as present again after four changes. A shorter stop can
+restart div2 and the tree a few UI off their old framing with no sign in the heartbeat, so
+clk_rx's present marks it. present falls several nanoseconds after the last pad edge and can be
+low for only a few nanoseconds before the clock returns, less than a clk_cfg cycle. Its fall
+therefore sets a flop asynchronously, whose output passes a two-flop synchroniser into clk_cfg
+as the clock-lost flag (status[9]). The sequencer clears the flop when deskew starts and ignores
+the flag for the three cycles that its synchroniser takes to follow. A loss in deskew or align
+restarts deskew, so a far die that resets in mid-training is trained again without a time-out,
+and a loss in up drops up, sets fail and waits in down for the host to retrain the link. A loss
+in wait clock or down only sets the flag. The retrain timer runs
 only in up, with control[3] set and a nonzero period. It sets status[3] and nothing else,
 because it cannot switch the far die's pattern. A train write clears the flag.
 
@@ -532,11 +586,19 @@ sweep:
   wider than every complete run; of two such runs the one at code 0 wins unless the one at
   code 127 is more than 2 codes wider.
 
-Each sweep also keeps, for every lane, a pass map of one bit a code (lane_select and pass_map
-read it), the width of the lane's widest run of its own, whether any code passed, and whether a
-rotation passed in two separate runs. Runs one UI apart see different rotations, so a rotation
-that passes twice in a sweep means a hole in a run, as a lane with bit errors gives. At the end
-of the sweep each lane is judged, in this order:
+Each sweep also keeps one mask of 128 bits, one a code, where a bit is set when every lane in
+passed that code. The passes shift into it code by code as the last sweep's shift out, so while
+a code is judged the mask gives the last sweep's passes at that code and at the two codes on
+either side. A code lies inside the last sweep's common run less 2 codes at each end when all
+five passed. For every lane the sweep counts the codes inside that range where the lane failed
+(lane_select[15:8] reads the count), keeps the width of the lane's widest run of its own, and
+notes whether any code passed. A count taken inside the common run leaves out the gaps of one or
+two codes between runs that the slow corner shows, which a hole count over the whole sweep would
+take for bit errors. Because runs repeat every UI, per-lane run bounds would not serve either:
+two good lanes two codes apart, one passing codes 1 to 36 and 43 to 78 and the other 0 to 34 and
+41 to 76, keep runs a UI apart when the second lane's first run touches code 0, while the mask
+gives the common run 1 to 34. At the end of the sweep each lane still in is judged, in this
+order:
 
 .. list-table::
    :header-rows: 1
@@ -546,8 +608,8 @@ of the sweep each lane is judged, in this order:
      - Condition
    * - 3, never passed
      - no code passed on the lane
-   * - 1, holes
-     - a rotation passed in two runs
+   * - 1, failed inside the common run
+     - it failed at least one code inside the last sweep's common run less 2 codes at each end
    * - 2, narrow
      - its widest run is narrower than the widest lane's widest run less the skew budget of 3
        codes. The budget is the spread of eight lanes' skews that the timing budget takes from
@@ -556,22 +618,21 @@ of the sweep each lane is judged, in this order:
    * - 0, in
      - none of the above
 
-A flagged lane is left out of the next sweep's common pass, of alignment and of up, but only
-while at least one lane is in. When every lane is flagged, all stay in, so a single lane, or
-lanes that all see no training word, behave as the one-lane logic. lane_status shows the
-judgement of the last sweep. A lane that is left out keeps its PRBS7 checker.
-
-Note that the holes rule also counts an edge code that passes, fails and passes again at the
-same rotation. The noiseless model cannot show this, but in silicon, noise at an eye edge
-spread over more than one code could leave a sound lane out.
+A flagged lane is left out of the next sweeps' mask, of alignment and of up for the rest of the
+training, and keeps the judgement that left it out, but only while at least one lane stays in.
+When every lane still in is flagged, they all stay in, so a single lane, or lanes that all see
+no training word, behave as the one-lane logic. A lane that is left out keeps its PRBS7 checker.
+The first sweep of a training has no mask to count against, so only a lane that never passes
+or is narrow leaves at its end.
 
 A run is accepted when two sweeps running choose runs whose low and high codes both agree within
-2 codes, and the second sweep left out exactly the lanes that its own judgement leaves out.
-Otherwise the sweep repeats from code 127 until the deskew time-out. The first sweep of a
-training has every lane in, so a lane that is left out costs one more sweep: deskew then takes
-three sweeps, about 3,500 word clocks (28 us), inside the 40 us time-out. After acceptance
-the code steps up one code a word clock to the centre, (low + high) / 2, and deskew finishes
-two words after dly has reached it.
+2 codes, both sweeps' masks came from the same lanes, and no lane is left out at the end of the
+second. A lane that is left out has already cut the mask of the sweep that judged it, so that
+sweep's run is never accepted. Otherwise the sweep repeats from code 127 until the deskew
+time-out. A lane left out after the first sweep costs one more sweep, three in all, about 3,500
+word clocks (28 us), and a lane left out after the second costs two, about 4,700 word clocks
+(37 us), inside the 40 us time-out. After acceptance the code steps up one code a word clock to
+the centre, (low + high) / 2, and deskew finishes two words after dly has reached it.
 
 With control[4] set, a training skips the sweeps and settles at the dly_set code. Setting it
 while a sweep runs does the same.
@@ -587,6 +648,11 @@ Alignment starts when deskew finishes, and align_time counts word clocks from th
 the same rotation on two words running on every lane in, with the lanes close enough for one
 shared move (see Received words). It then sets each lane's slip and half and makes the first skp
 toggle in the same word clock, with the rest of the slips one at a time, 3 word clocks apart.
+rotation_match registers each word's needed moves and its repeat together with its hits, and
+align registers its plan from them one word clock later. The plan it acts on therefore comes
+from the word before the matched one, which is the same plan because the rotation repeated, so
+the registers add no word clock to the alignment. A change of slip waits at least three words
+before the next match, longer than these two steps.
 Because the words reach the alignment logic two word clocks after they are loaded, it drops the
 next three words after a change of half or of any lane's slip, and five after the last toggle,
 so the first word it checks was sampled at least 3.5 word clocks after that toggle. Four words
@@ -676,9 +742,10 @@ parameter for every target. Results go to ``build/rtl/lanes_LANES/``.
      - tb/reset_test.sv in Icarus (``iverilog -g2012``). It pulls rst_n low with no clock ever
        run and with every input unknown, again while the clocks run, and again after stopping
        every clock. Each of the 35 + 32 LANES output bits (291 for eight lanes, 67 for one) is
-       checked for X or Z after each. It prints ``reset_unknown_bits`` and
-       ``reset_checked_bits`` and exits non-zero on any unknown. benches/logic.py runs it on
-       the eight-lane top
+       checked after each, for X or Z and against its reset value: dly 127, en 8'b0011_1111, the
+       training word on every lane of tx_word, and 0 on every other bit. It prints
+       ``reset_unknown_bits``, ``reset_wrong_bits`` and ``reset_checked_bits`` and exits
+       non-zero on any unknown or wrong bit. benches/logic.py runs it on the eight-lane top
    * - train-test
      - tb/train_test.sv in Verilator (``train-test-icarus`` runs it in Icarus), on the
        eight-lane top unless LANES is given. An ideal bit source stands in for each lane, with a
@@ -687,15 +754,17 @@ parameter for every target. Results go to ``build/rtl/lanes_LANES/``.
        table above and align_time, and adds cases for runs at either end, 28 and 60 codes a UI,
        the training word starting mid-sweep, the PRBS7 generators of every lane and the
        checkers, the dly override, the registers and retrain timer, a far die that never sends
-       the training word, and the forwarded clock stopping and absent from reset. It also
-       counts any dly decrease faster than the limit. With more than one lane it adds one lane
-       a UI late and one lane a UI early at each of the 16 offsets (checking every lane's slip
-       against the rule in Received words), one lane 4 codes later inside the run, one lane
-       dead, one lane 5 codes narrower at each edge, one lane at a bit error rate of 1e-3, and
-       the pass map
+       the training word, the forwarded clock stopping and absent from reset, and present low for
+       4 ns while up and during deskew. It counts any dly decrease faster than the limit, and
+       any change of a slip select or half_hw away from a rising edge of word_clk. With more
+       than one lane it adds one lane a UI late and one lane a UI early at each of the 16
+       offsets (checking every lane's slip against the rule in Received words), one lane 4
+       codes later inside the run, one lane dead, one lane 5 codes narrower at each edge, one
+       lane at a bit error rate of 1e-3, two lanes two codes apart with runs at either end of
+       the code range, and the mask and fail count read back. benches/logic.py runs it on the
+       eight-lane top and prints ``train_cases`` and ``train_failures``
 
-The closed-loop cases with the real lane belong to the link model, which builds the one-lane
-top. Results of the RTL targets:
+The closed-loop cases with the real lane belong to the link model. Results of the RTL targets:
 
 .. list-table::
    :header-rows: 1
@@ -708,22 +777,24 @@ top. Results of the RTL targets:
      - no warnings
      - no warnings
    * - ``make -C rtl synth``, generic cells
-     - 14,759
-     - 3,741
+     - 12,215
+     - 3,994
    * - ``make -C rtl reset-test``
-     - 0 unknown of 291 bits
-     - 0 unknown of 67 bits
+     - 0 unknown, 0 wrong of 291 bits
+     - 0 unknown, 0 wrong of 67 bits
    * - ``make -C rtl train-test``
-     - 66 cases, 0 failures
-     - 29 cases, 0 failures
+     - 71 cases, 0 failures
+     - 32 cases, 0 failures
    * - ``make -C rtl train-test-icarus``
-     - 66 cases, 0 failures
-     - 29 cases, 0 failures
+     - not run on this RTL
+     - 32 cases, 0 failures
 
-The one-lane logic before the lanes were added synthesised to 2,901 generic cells. With
-LANES = 1, tb/train_test.sv printed the same 27 case lines (codes, run, deskew and align times,
-error counts, status) as the testbench of that logic printed for it, and the link model's 114
-cases in benches/logic.py gave the same lines before and after the change.
+These are from the RTL of commit 4be2db1. The eight-lane Icarus run takes about 40 CPU minutes
+and was not repeated after the last RTL change. The eight-lane logic with eight full pass maps
+synthesised to 14,759 generic cells, and the one-lane logic before the lanes were added to
+2,901. With LANES = 1, tb/train_test.sv printed the same 27 training case lines (codes, run,
+deskew and align times, error counts, status) before and after the slip select, the loads on
+the word_clk edge, the registered port and the mask.
 
 .. list-table::
    :header-rows: 1
@@ -772,8 +843,24 @@ cases in benches/logic.py gave the same lines before and after the change.
    * - lane 2 at a bit error rate of 1e-3
      - 21
      - 3
-     - 0010
+     - 0020
      -
+   * - lanes 0 and 5 two codes apart (common run 1 to 34)
+     - 17
+     - 2
+     - 0000
+     -
+   * - lanes 0 and 5 two codes apart (common runs 8 to 41 and 92 to 125)
+     - 24
+     - 2
+     - 0000
+     -
+
+The lane at a bit error rate of 1e-3 fails about one code in eight (128 bits a code), so its
+widest run in the first sweep is cut short and it leaves as narrow before any mask is there to
+count its fails.
+With lane 6 dead, the mask read back gives codes 7 to 35 and lane 6 75 fails, the codes inside
+the three common runs less 2 codes at each end.
 
 Verilator and event simulators differ at time zero. A register with an asynchronous reset resets
 on the falling edge of its reset, and word_clk does not run during reset, so the word clock
