@@ -79,6 +79,10 @@ foreach {handshake period} [list override_sync $word_period status_sync $cfg_per
 # captured by word_clk at the earlier edge of its hold check
 set_multicycle_path -hold 1 -from [get_clocks clk_hw] -to [get_clocks word_clk]
 
+# the same holds for the copies of dly and skp on the word_clk port's clock,
+# whose only path from clk_hw is the reset's release
+set_multicycle_path -hold 1 -from [get_clocks clk_hw] -to [get_clocks word_clk_port]
+
 # the slip selects and half_hw load only on the clk_hw edge that raises
 # word_clk, two clk_hw cycles after the word clock launches slip and half
 set slip_loads [get_cells {slip_select.lanes*.select* half_hw*}]

@@ -56,7 +56,6 @@ module align #(
   logic                plan_half;
   logic [1:0]          plan_slips;
   logic [LANES*2-1:0]  plan_slip;
-  logic                slip_change;
 
   // the plan from the last word, which is the word matched in MATCH when
   // the same rotation repeats, held a word clock to split the long path
@@ -65,7 +64,6 @@ module align #(
   logic                held_half;
   logic [1:0]          held_slips;
   logic [LANES*2-1:0]  held_slip;
-  logic                held_change;
   logic                repeated;
   logic                clean;
 
@@ -110,15 +108,12 @@ module align #(
     // at most one move fits, so each lane's slip is an AND-OR over the
     // moves rather than a mux on base, which would lengthen the path
     fitted_slip = '0;
-    slip_change = 1'b0;
     for (int lane = 0; lane < LANES; lane++) begin
       fitted_slip = '0;
       for (int b = 0; b < 8; b++)
         if (base_fits[b])
           fitted_slip = fitted_slip | slip_for(need[lane*16 +: 16], 2*b);
       plan_slip[lane*2 +: 2] = member[lane] ? fitted_slip : slip[lane*2 +: 2];
-      if (plan_slip[lane*2 +: 2] != slip[lane*2 +: 2])
-        slip_change = 1'b1;
     end
   end
 
@@ -157,13 +152,11 @@ module align #(
       held_half   <= 1'b0;
       held_slips  <= '0;
       held_slip   <= '0;
-      held_change <= 1'b0;
     end else begin
       held_valid  <= plan_valid;
       held_half   <= plan_half;
       held_slips  <= plan_slips;
       held_slip   <= plan_slip;
-      held_change <= slip_change;
     end
 
   always_ff @(posedge clk_word or negedge rst_n)
@@ -201,7 +194,7 @@ module align #(
               wait_count <= held_slips == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;
               state      <= SLIP;
             end else begin
-              wait_count <= held_change || held_half ? CHANGE_WAIT : 3'd0;
+              wait_count <= held_slip != slip || held_half ? CHANGE_WAIT : 3'd0;
               state      <= CONFIRM;
             end
           end else begin
