@@ -8,6 +8,8 @@ module align #(
   input  logic                start,
   input  logic                stop,
   input  logic [LANES*16-1:0] hits,
+  input  logic [LANES*16-1:0] need,
+  input  logic [LANES-1:0]    same,
   input  logic [LANES-1:0]    member,
   output logic [LANES*2-1:0]  slip,
   output logic                half,
@@ -36,7 +38,7 @@ module align #(
   } state_t;
 
   state_t              state;
-  logic [LANES*16-1:0] last_hits;
+  logic                fresh;
   logic [1:0]          slips_left;
   logic [2:0]          wait_count;
   logic [1:0]          clean_count;
@@ -44,8 +46,8 @@ module align #(
   // boundary moves. A slip (skp toggle) moves every lane's word boundary 2
   // bits later in the stream and a change of half 8 bits later, and a
   // lane's own slip of 0 to 2 bits moves it back. need holds one bit for
-  // each lane, the move that the lane needs with its slip at 0.
-  logic [LANES*16-1:0] need;
+  // each lane, the move that the lane needs with its slip at 0, from
+  // rotation_match.
   logic [15:0]         occupied;
   logic [7:0]          base_fits;
   logic [3:0]          base;
@@ -54,7 +56,6 @@ module align #(
   logic                plan_half;
   logic [1:0]          plan_slips;
   logic [LANES*2-1:0]  plan_slip;
-  logic                slip_change;
 
   // the plan from the last word, which is the word matched in MATCH when
   // the same rotation repeats, held a word clock to split the long path
@@ -63,7 +64,6 @@ module align #(
   logic                held_half;
   logic [1:0]          held_slips;
   logic [LANES*2-1:0]  held_slip;
-  logic                held_change;
   logic                repeated;
   logic                clean;
 
@@ -76,17 +76,6 @@ module align #(
     return mask;
   endfunction
 
-  // move k is needed when the rotation is (-k - slip) mod 16, written as a
-  // fixed rotation for each slip so that no variable shifter forms
-  function automatic logic [15:0] needed(input logic [15:0] lane_hits, input logic [1:0] lane_slip);
-    logic [15:0] moves;
-    for (int k = 0; k < 16; k++)
-      moves[k] = (lane_slip == 2'd0 && lane_hits[(16 - k) % 16])
-                 || (lane_slip == 2'd1 && lane_hits[(31 - k) % 16])
-                 || (lane_slip == 2'd2 && lane_hits[(30 - k) % 16]);
-    return moves;
-  endfunction
-
   // a lane's slip for the shared move b
   function automatic logic [1:0] slip_for(input logic [15:0] lane_need, input int b);
     if (lane_need[b])
@@ -95,10 +84,6 @@ module align #(
       return 2'd1;
     return 2'd2;
   endfunction
-
-  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-    assign need[lane*16 +: 16] = needed(hits[lane*16 +: 16], slip[lane*2 +: 2]);
-  end
 
   // the shared move is the even one that leaves every lane in a slip of 0,
   // 1 or 2. It comes from the earliest lane, the one whose word starts at
@@ -123,26 +108,24 @@ module align #(
     // at most one move fits, so each lane's slip is an AND-OR over the
     // moves rather than a mux on base, which would lengthen the path
     fitted_slip = '0;
-    slip_change = 1'b0;
     for (int lane = 0; lane < LANES; lane++) begin
       fitted_slip = '0;
       for (int b = 0; b < 8; b++)
         if (base_fits[b])
           fitted_slip = fitted_slip | slip_for(need[lane*16 +: 16], 2*b);
       plan_slip[lane*2 +: 2] = member[lane] ? fitted_slip : slip[lane*2 +: 2];
-      if (plan_slip[lane*2 +: 2] != slip[lane*2 +: 2])
-        slip_change = 1'b1;
     end
   end
 
   // every lane in: the same rotation on two words running, and the
-  // training word itself
+  // training word itself. The first word after the start has no word
+  // before it.
   always_comb begin
-    repeated = 1'b1;
+    repeated = !fresh;
     clean    = 1'b1;
     for (int lane = 0; lane < LANES; lane++)
       if (member[lane]) begin
-        repeated = repeated && (hits[lane*16 +: 16] & last_hits[lane*16 +: 16]) != '0;
+        repeated = repeated && same[lane];
         clean    = clean && hits[lane*16];
       end
   end
@@ -169,13 +152,11 @@ module align #(
       held_half   <= 1'b0;
       held_slips  <= '0;
       held_slip   <= '0;
-      held_change <= 1'b0;
     end else begin
       held_valid  <= plan_valid;
       held_half   <= plan_half;
       held_slips  <= plan_slips;
       held_slip   <= plan_slip;
-      held_change <= slip_change;
     end
 
   always_ff @(posedge clk_word or negedge rst_n)
@@ -184,7 +165,7 @@ module align #(
       slip        <= '0;
       half        <= 1'b0;
       slips       <= '0;
-      last_hits   <= '0;
+      fresh       <= 1'b1;
       slips_left  <= '0;
       wait_count  <= '0;
       clean_count <= '0;
@@ -193,7 +174,7 @@ module align #(
       state <= IDLE;
     end else if (start) begin
       state      <= MATCH;
-      last_hits  <= '0;
+      fresh      <= 1'b1;
       align_time <= '0;
     end else if (state != IDLE && state != DONE) begin
       if (align_time != 8'hFF)
@@ -213,11 +194,11 @@ module align #(
               wait_count <= held_slips == 2'd1 ? LAST_WAIT : TOGGLE_WAIT;
               state      <= SLIP;
             end else begin
-              wait_count <= held_change || held_half ? CHANGE_WAIT : 3'd0;
+              wait_count <= held_slip != slip || held_half ? CHANGE_WAIT : 3'd0;
               state      <= CONFIRM;
             end
           end else begin
-            last_hits <= hits;
+            fresh <= 1'b0;
           end
 
         // one toggle at a time, 3 word clocks apart
@@ -242,8 +223,8 @@ module align #(
             if (clean_count == 2'd3)
               state <= DONE;
           end else begin
-            last_hits <= hits;
-            state     <= MATCH;
+            fresh <= 1'b0;
+            state <= MATCH;
           end
 
         default: ;
