@@ -8,7 +8,7 @@ The word clock side changes its training epoch one word clock before its phase l
 
 ## Fix
 
-The logic's commit 3cec701 leaves up in the same word clock as the epoch changes, so no status sample holds the new epoch with the old phase. On that logic (merged here as commit 07052eb) the case passed at all three corners with both builds, B coming up again a full training after the train write, and every other case still passed.
+The logic's commit 3cec701 leaves up in the same word clock as the epoch changes, so no status sample holds the new epoch with the old phase (`doc/notes/logic-epoch-phase-sample.md` gives the same cause from the training testbench). On that logic (merged here as commit 07052eb) the case passed at all three corners with both builds, B coming up again a full training after the train write, and every other case still passed.
 
 | Logic | Gap | Typical | Slow | Fast |
 |---|---|---|---|---|
