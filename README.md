@@ -121,7 +121,7 @@ The model also runs 57 cases on the eight-lane build of the logic at each corner
 lanes skewed across the skew budget, a dead lane, a lane at a bit error rate of 1e-3, a lane a UI
 late and a lane a UI early at each offset, lanes two codes apart at either end of the code range,
 and forwarded clock gaps shorter than the clock-present detector's window before and after up,
-with `present` driven as clk_rx drives it (the one-lane build runs the gaps too). On commit 20196fe
+with `present` driven as clk_rx drives it (the one-lane build runs the gaps too). On commit b8e79ee
 all 98 cases a corner passed, and the eight lanes' worst latency over lanes and offsets was 13.41,
 13.62 and 13.26 ns at typical, slow and fast (model with the logic, `model/README.md`).
 
