@@ -66,3 +66,7 @@ The kept configuration is try 1's with the hook's reroute fix from try 3. Try 1 
 ## Not tried
 
 Four cores; fewer cell masters through the dont_use list (fewer unique instances, but its purpose is the set flops); placement density, which moves cells and risks the 0.035 ns setup slack at slow; and skipping global route's own pin access, which ORFS does not offer as a variable.
+
+## Eight lanes
+
+The flow routes the eight-lane build on four cores (CORES in `flow/run.py`). Its route of commit 65d966c took 30 min 30 s of wall time and 5,313 CPU s (`/usr/bin/time -v python3 flow/run.py`, load 7 to 12 on the shared eight cores): 14,113 cells, of which detailed route took 3,694 CPU s and global route 1,004 CPU s. The reuse of global route's pin access held (`every connected pin has a stored access point`), and the hook ran pin access again for the reroute after antenna repair. doc/notes/logic-eight-lanes-flow.md gives its timing. The flow bench's time-out in `signoff/robslip.toml` is 90 minutes, since a CI run shares the cores with the lanes.
