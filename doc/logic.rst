@@ -275,7 +275,8 @@ There are three clock inputs and one internal clock. clk_hw samples tree_q. rx_w
 by two in a register (word_clk_root), and the word clock clk_word, taken after a clock buffer
 (clock_buffer), clocks the deskew, alignment and PRBS logic. The flow maps the buffer to a kept
 clock-buffer cell and declares the clock word_clk on its output. The word_clk port is driven by
-a second register with the same input and carries the same waveform. The two are synchronous:
+a second register with the same input through a second kept buffer, on whose output the flow
+declares the clock word_clk_port, and carries the same waveform. The two are synchronous:
 word and word_clk change at the same clk_hw edge, and the word clock logic reads a copy of word
 taken one clk_hw cycle after each load (word_slow), which holds for 4 ns on either side of the
 next rising edge of word_clk. The training logic has 8 ns a stage, since some stages hold an 8-bit
