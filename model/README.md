@@ -160,7 +160,7 @@ From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `-
 | Eight lanes: latency, worst lane and alignment | 13.41 ns | 13.62 ns | 13.26 ns |
 | Eight lanes: latency with a lane a UI late or early | 13.91 ns | 14.12 ns | 13.76 ns |
 
-The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`), and on the logic of commit 7b45000 every case failed until the top was verilated with `--timing` (`doc/notes/link-verilator-timing.md`).
+The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. Both take 1 ns of clk_hw insertion, and the eight-lane route recorded in `doc/notes/logic-eight-lanes-flow.md` reached the word registers 1.569 ns after clk_hw at slow, which would add 0.57 ns to each latency at slow. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`), and on the logic of commit 7b45000 every case failed until the top was verilated with `--timing` (`doc/notes/link-verilator-timing.md`).
 
 ## robslip_link
 
