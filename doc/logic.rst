@@ -778,8 +778,8 @@ The closed-loop cases with the real lane belong to the link model. Results of th
      - no warnings
      - no warnings
    * - ``make -C rtl synth``, generic cells
-     - 12,215
-     - 3,994
+     - 12,226
+     - 3,998
    * - ``make -C rtl reset-test``
      - 0 unknown, 0 wrong of 291 bits
      - 0 unknown, 0 wrong of 67 bits
@@ -790,8 +790,8 @@ The closed-loop cases with the real lane belong to the link model. Results of th
      - not run on this RTL
      - 32 cases, 0 failures
 
-These are from the RTL of commit 4be2db1. The eight-lane Icarus run takes about 40 CPU minutes
-and was not repeated after the last RTL change. The eight-lane logic with eight full pass maps
+These are from the RTL of commit 65d966c, the routed one. The eight-lane Icarus run takes about
+40 CPU minutes and was not run on it. The eight-lane logic with eight full pass maps
 synthesised to 14,759 generic cells, and the one-lane logic before the lanes were added to
 2,901. With LANES = 1, tb/train_test.sv printed the same 27 training case lines (codes, run,
 deskew and align times, error counts, status) before and after the slip select, the loads on
