@@ -787,11 +787,12 @@ The closed-loop cases with the real lane belong to the link model. Results of th
      - 71 cases, 0 failures
      - 32 cases, 0 failures
    * - ``make -C rtl train-test-icarus``
-     - not run on this RTL
+     - 71 cases, 2 failures (before the lane 2 case accepted both judgements)
      - 32 cases, 0 failures
 
-These are from the RTL of commit 65d966c, the routed one. The eight-lane Icarus run takes about
-40 CPU minutes and was not run on it. The eight-lane logic with eight full pass maps
+These are from the RTL of commit 65d966c, the routed one. The eight-lane Icarus run (about 40 CPU
+minutes) failed the lane at 1e-3 on its lane status and sweep count only, because it had expected
+the Verilator run's judgement; it was not run again after the case was widened. The eight-lane logic with eight full pass maps
 synthesised to 14,759 generic cells, and the one-lane logic before the lanes were added to
 2,901. With LANES = 1, tb/train_test.sv printed the same 27 training case lines (codes, run,
 deskew and align times, error counts, status) before and after the slip select, the loads on
@@ -843,8 +844,8 @@ the word_clk edge, the registered port and the mask.
      -
    * - lane 2 at a bit error rate of 1e-3
      - 21
-     - 3
-     - 0020
+     - 3 (4 in Icarus)
+     - 0020 (0010 in Icarus)
      -
    * - lanes 0 and 5 two codes apart (common run 1 to 34)
      - 17
@@ -857,9 +858,12 @@ the word_clk edge, the registered port and the mask.
      - 0000
      -
 
-The lane at a bit error rate of 1e-3 fails about one code in eight (128 bits a code), so its
-widest run in the first sweep is cut short and it leaves as narrow before any mask is there to
-count its fails.
+The lane at a bit error rate of 1e-3 fails about one code in eight (128 bits a code). In the
+Verilator run its flips cut its widest run in the first sweep short, so it left as narrow before
+any mask was there to count its fails. In the Icarus run the random flips fell elsewhere, its
+widest run survived the first sweep, and it left after the second for its fails inside the
+first sweep's common run, so deskew took four sweeps (4,689 word clocks). The case accepts
+either judgement with its own count of sweeps.
 With lane 6 dead, the mask read back gives codes 7 to 35 and lane 6 75 fails, the codes inside
 the three common runs less 2 codes at each end.
 

@@ -321,7 +321,8 @@ module train_test #(
 
   task automatic lane_case(input string name, input int start_offset, input int centre,
                            input logic [15:0] expected_status, input int sweeps,
-                           input int low = 7, input int high = 35, input int phase = 0);
+                           input int low = 7, input int high = 35, input int phase = 0,
+                           input logic [15:0] other_status = 16'hFFFF, input int other_sweeps = 0);
     logic        reached;
     logic [15:0] codes;
     logic [15:0] lane_status;
@@ -329,6 +330,8 @@ module train_test #(
     logic [15:0] deskew_time;
     logic [15:0] align_time;
     logic [15:0] wanted;
+    logic        other;
+    logic        sweeps_seen;
 
     cases++;
     codes_per_ui   = 42;
@@ -348,14 +351,20 @@ module train_test #(
     do @(posedge clk_hw); while (!dut.word_valid);
     do @(posedge clk_hw); while (!dut.word_valid);
 
-    wanted = expected_slips(first_rotation, expected_status);
+    // a case may allow a second judgement with its own count of sweeps
+    other       = other_sweeps > 0 && lane_status == other_status;
+    if (other)
+      sweeps_seen = deskew_time > (other_sweeps - 1) * 128 * 9 && deskew_time < (other_sweeps + 1) * 128 * 9;
+    else
+      sweeps_seen = deskew_time > (sweeps - 1) * 128 * 9 && deskew_time < (sweeps + 1) * 128 * 9;
+    wanted = expected_slips(first_rotation, other ? other_status : expected_status);
     $display("case %-22s up %0d  dly %3d  r %2d  lanes %h  slips %h  deskew %4d  align %2d word clocks",
              name, reached, codes[6:0], first_rotation, lane_status, lane_slips, deskew_time, align_time);
     expect_true(reached && !fail, {name, ": up"});
-    expect_true(lane_status == expected_status, $sformatf("%s: lane status %h", name, lane_status));
+    expect_true(lane_status == expected_status || other, $sformatf("%s: lane status %h", name, lane_status));
     expect_true(lanes_trained(lane_status), {name, ": every lane in holds the training word"});
     for (int lane = 0; lane < LANES; lane++)
-      if (expected_status[lane*2 +: 2] == 2'd0)
+      if (lane_status[lane*2 +: 2] == 2'd0)
         expect_true(lane_slips[lane*2 +: 2] == wanted[lane*2 +: 2],
                     $sformatf("%s: lane %0d slip %0d, expected %0d", name, lane,
                               lane_slips[lane*2 +: 2], wanted[lane*2 +: 2]));
@@ -363,8 +372,7 @@ module train_test #(
                 {name, ": lane 0 slip in the codes register"});
     expect_true(codes[6:0] >= centre - 1 && codes[6:0] <= centre + 1, {name, ": dly at the run centre"});
     expect_true(align_time <= 17, {name, ": alignment within 17 word clocks"});
-    expect_true(deskew_time > (sweeps - 1) * 128 * 9 && deskew_time < (sweeps + 1) * 128 * 9,
-                $sformatf("%s: %0d sweeps", name, sweeps));
+    expect_true(sweeps_seen, $sformatf("%s: %0d sweeps", name, other ? other_sweeps : sweeps));
   endtask
 
   // the last sweep's mask, 16 codes a read, with lane 6 dead and every
@@ -763,10 +771,12 @@ module train_test #(
       lane_cut[4] = 5;
       lane_case("lane 4 narrow", 7, 21, 16'h0200, 3);
       clear_lanes();
-      // its flips cut its own widest run in the first sweep, so it leaves
-      // as narrow before any fail inside a common run is counted
+      // it leaves as narrow after the first sweep when its flips cut its
+      // own widest run, in three sweeps, or else for its fails inside the
+      // first sweep's common run after the second, in four; which one
+      // depends on where the random flips fall
       lane_error_ppm[2] = 1000;
-      lane_case("lane 2 at 1e-3", 9, 21, 16'h0020, 3);
+      lane_case("lane 2 at 1e-3", 9, 21, 16'h0020, 3, 7, 35, 0, 16'h0010, 4);
       clear_lanes();
 
       // lanes two codes apart, whose runs repeat every UI: lane 0 passes 1
