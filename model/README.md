@@ -145,12 +145,12 @@ A case that fails stays in the list and is printed with its reason.
 
 ### Results
 
-From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit b8e79ee (the logic of commit 65d966c), the model with the logic, which gave the same figures as commits 07052eb and 20196fe (the logic of commits 3cec701 and 7b45000). The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk. The CPU times are the logic bench's own (`signoff sim signoff/robslip.toml logic` on commit da0f597, whose model and logic are those of b8e79ee: 294 cases and 0 failures, 117 s of wall time and 151 s of CPU for the whole bench, the training testbench's build and run included, on a loaded machine). The blocks bench (`signoff sim signoff/robslip.toml blocks --corner typical`, on commits 07052eb and 20196fe) printed align_word_clocks 17 and model_latency_ns 13.41 from the same model both times.
+From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `--offsets` on commit b8e79ee (the logic of commit 65d966c), the model with the logic, which gave the same figures as commits 07052eb and 20196fe (the logic of commits 3cec701 and 7b45000). The eyes are each lane's smallest over the 16 offsets at B's trained code, with the drawn spreads of seed 1 and the neighbours' crosstalk. The CPU times are the logic bench's own (`signoff sim signoff/robslip.toml logic` on commit 50f758c, whose model and logic are those of b8e79ee: 294 cases and 0 failures, 106 s of wall time and 135 s of CPU for the whole bench, the training testbench's build and run included, on a loaded machine). The blocks bench (`signoff sim signoff/robslip.toml blocks --corner typical`, on commits 07052eb and 20196fe) printed align_word_clocks 17 and model_latency_ns 13.41 from the same model both times.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cases, failures | 98, 0 | 98, 0 | 98, 0 |
-| CPU time of the cases | 22.3 s | 24.4 s | 22.4 s |
+| CPU time of the cases | 21.5 s | 20.0 s | 21.3 s |
 | Eight lanes: offsets aligned, distinct corrections | 16, 16 | 16, 16 | 16, 16 |
 | Eight lanes: align_word_clocks, worst of 16 offsets | 17 | 17 | 17 |
 | Eight lanes: deskew_word_clocks, worst | 2387 | 2374 | 2397 |
