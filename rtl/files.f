@@ -7,6 +7,7 @@ clock_buffer.sv
 clock_monitor.sv
 regs.sv
 seq.sv
+slip_select.sv
 rx_word.sv
 rotation_match.sv
 deskew.sv
