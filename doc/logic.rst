@@ -787,12 +787,13 @@ The closed-loop cases with the real lane belong to the link model. Results of th
      - 71 cases, 0 failures
      - 32 cases, 0 failures
    * - ``make -C rtl train-test-icarus``
-     - 71 cases, 2 failures (before the lane 2 case accepted both judgements)
+     - 71 cases, 0 failures
      - 32 cases, 0 failures
 
-These are from the RTL of commit 65d966c, the routed one. The eight-lane Icarus run (about 40 CPU
-minutes) failed the lane at 1e-3 on its lane status and sweep count only, because it had expected
-the Verilator run's judgement; it was not run again after the case was widened. The eight-lane logic with eight full pass maps
+These are from the RTL of commit 65d966c, the routed one, with the testbench of commit 4d70060
+(about 40 CPU minutes for the eight-lane Icarus run). Before that commit the eight-lane Icarus
+run failed the lane at 1e-3 on its lane status and sweep count only, because the case expected
+the Verilator run's judgement. The eight-lane logic with eight full pass maps
 synthesised to 14,759 generic cells, and the one-lane logic before the lanes were added to
 2,901. With LANES = 1, tb/train_test.sv printed the same 27 training case lines (codes, run,
 deskew and align times, error counts, status) before and after the slip select, the loads on
