@@ -51,6 +51,11 @@ set_output_delay -clock word_clk_port -clock_fall -max 0.0 -add_delay [get_ports
 # times no data path to it; its edges are timed through dly and skp.
 set_output_delay -clock clk_hw -max [expr {0.4 * $hw_period}] [get_ports {word* word_clk}]
 set_output_delay -clock clk_hw -min 0.0 [get_ports {word* word_clk}]
+
+# the word register loads only on the beat edge and holds for two clk_hw
+# cycles, so the word bits leave with a setup multicycle of two
+set_multicycle_path -setup 2 -from [get_clocks clk_hw] -to [get_ports word\[*\]]
+set_multicycle_path -hold 1 -from [get_clocks clk_hw] -to [get_ports word\[*\]]
 set_output_delay -clock clk_cfg -max [expr {0.4 * $cfg_period}] [get_ports {rdata* en* up fail}]
 set_output_delay -clock clk_cfg -min 0.0 [get_ports {rdata* en* up fail}]
 set_output_delay -clock clk_tx -max [expr {0.4 * $tx_period}] [get_ports tx_word*]

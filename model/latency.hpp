@@ -9,7 +9,8 @@
 
 namespace robslip {
 
-constexpr double logic_clock_insertion_s = 1e-9;
+// clk_hw's insertion to the word register at slow in the eight-lane route, 1.569 ns, rounded up
+constexpr double logic_clock_insertion_s = 1.6e-9;
 
 // one falling edge of ck4 in the transistor lane
 struct Strobe {

@@ -200,9 +200,9 @@ TEST_CASE(clock_restart_leaves_edges_uncounted)
 
 TEST_CASE(word_latency_known_answer)
 {
-    // taken at 30 ns with 1 ns of clock insertion, first bit at the pad at 17 ns
-    CHECK_NEAR(word_latency_s(30e-9, 17e-9), 14e-9, 1e-18);
-    CHECK_NEAR(word_latency_s(17e-9, 30e-9), -12e-9, 1e-18);
+    // taken at 30 ns with 1.6 ns of clock insertion, first bit at the pad at 17 ns
+    CHECK_NEAR(word_latency_s(30e-9, 17e-9), 14.6e-9, 1e-18);
+    CHECK_NEAR(word_latency_s(17e-9, 30e-9), -11.4e-9, 1e-18);
     CHECK_THROWS(word_latency_s(std::numeric_limits<double>::quiet_NaN(), 17e-9));
     CHECK_THROWS(word_latency_s(30e-9, std::numeric_limits<double>::infinity()));
 }
@@ -248,7 +248,7 @@ TEST_CASE(word_check_latency_is_the_worst_word)
                    stream, 0.5e-9);
         CHECK(check.errors() == 1);
         CHECK(check.bits() == 48);
-        CHECK_NEAR(check.worst_latency_s(), 13e-9 + 1e-9 - 0.5e-9, 1e-18);
+        CHECK_NEAR(check.worst_latency_s(), 13e-9 + 1.6e-9 - 0.5e-9, 1e-18);
     }
 
     WordCheck none;

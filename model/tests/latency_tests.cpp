@@ -48,7 +48,7 @@ TEST_CASE(latency_known_framing_and_time)
         CHECK(found.framing == framing);
         CHECK(found.first_bit == framing + 16 * 4);
         CHECK(found.words == 10);
-        CHECK_NEAR(found.latency_s, 16e-9, 1e-15);
+        CHECK_NEAR(found.latency_s, 16.6e-9, 1e-15);
     }
 
     // the UI and the pad time enter the latency, so a wrong UI is caught
@@ -56,7 +56,7 @@ TEST_CASE(latency_known_framing_and_time)
     wide.ui_s = 2 * ui;
     std::vector<WordEvent> words = words_at(sent, 3, 15e-9, 12);
     Alignment found = align_words(words, sent, wide);
-    CHECK(!found.found || std::fabs(found.latency_s - 16e-9) > 1e-9);
+    CHECK(!found.found || std::fabs(found.latency_s - 16.6e-9) > 1e-9);
 }
 
 TEST_CASE(latency_off_by_one_bit_changes_framing)
@@ -71,7 +71,7 @@ TEST_CASE(latency_off_by_one_bit_changes_framing)
     later.pad_start_s += ui;
     found = align_words(words, sent, later);
     CHECK(found.found && found.framing == 6);
-    CHECK_NEAR(found.latency_s, 15.5e-9, 1e-15);
+    CHECK_NEAR(found.latency_s, 16.1e-9, 1e-15);
 }
 
 TEST_CASE(latency_takes_the_worst_word)
@@ -83,13 +83,13 @@ TEST_CASE(latency_takes_the_worst_word)
         words[slow == 3 ? 9 : 3].time -= 0.2e-9;
         Alignment found = align_words(words, sent, settings());
         CHECK(found.found);
-        CHECK_NEAR(found.latency_s, 16.3e-9, 1e-15);
+        CHECK_NEAR(found.latency_s, 16.9e-9, 1e-15);
     }
 
     // a settling word is not counted even when it is late
     std::vector<WordEvent> words = words_at(sent, 2, 15e-9, 12);
     words[0].time += 1e-9;
-    CHECK_NEAR(align_words(words, sent, settings()).latency_s, 16e-9, 1e-15);
+    CHECK_NEAR(align_words(words, sent, settings()).latency_s, 16.6e-9, 1e-15);
 }
 
 TEST_CASE(latency_rotated_or_broken_words_do_not_align)

@@ -76,15 +76,15 @@ void write_lane_record(const check::TemporaryFolder& folder, const Record& recor
 TEST_CASE(tool_lane_words_sixteen_alignments)
 {
     // the word register takes a word with its last group, so the latency is the strobe lag over that group
-    // plus 15 or 16 bits of the word and the 1 ns of insertion: 20.2 ns, or 20.7 ns with the swap's held bit
+    // plus 15 or 16 bits of the word and the 1.6 ns of insertion: 20.8 ns, or 21.3 ns with the swap's held bit
     check::TemporaryFolder folder;
     write_lane_record(folder, Record());
     auto run = check::run_tool(folder, "lane_words", lane_words_arguments(folder));
     CHECK(run.status == 0);
     CHECK_NEAR(run.figure("alignments"), 16, 0);
-    CHECK_NEAR(run.figure("latency_ns"), 20.7, 1e-3);
-    CHECK_NEAR(run.figure("slips0_swap0_half0_latency_ns"), 20.2, 1e-3);
-    CHECK_NEAR(run.figure("slips2_swap1_half1_latency_ns"), 20.7, 1e-3);
+    CHECK_NEAR(run.figure("latency_ns"), 21.3, 1e-3);
+    CHECK_NEAR(run.figure("slips0_swap0_half0_latency_ns"), 20.8, 1e-3);
+    CHECK_NEAR(run.figure("slips2_swap1_half1_latency_ns"), 21.3, 1e-3);
 
     // one slip moves the framing by 2 bits, the swap by 1 and the half phase by 8
     int base = static_cast<int>(run.figure("slips0_swap0_half0_framing"));
@@ -102,7 +102,7 @@ TEST_CASE(tool_lane_words_worst_latency_in_either_order)
         write_lane_record(folder, record);
         auto run = check::run_tool(folder, "lane_words", lane_words_arguments(folder));
         CHECK(run.status == 0);
-        CHECK_NEAR(run.figure("latency_ns"), 21.0, 1e-3);
+        CHECK_NEAR(run.figure("latency_ns"), 21.6, 1e-3);
     }
 }
 

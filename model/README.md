@@ -96,7 +96,7 @@ The latency of a word on lane k is counted from the pad, where its first bit `p`
 
     latency = t_word + 1 ns - (t_p + t_pad + a_k)
 
-where `t_word` is the clk_hw edge at which the word register takes it and 1 ns is the logic's clock insertion that `lane_words` also assumes. Every word of the PRBS7 check that equals the word sent counts, and a lane's latency is its worst word. The worst over a set of lanes and alignments is picked by `worst_latency` (`latency.hpp`), the first of equal values winning.
+where `t_word` is the clk_hw edge at which the word register takes it and 1.6 ns is the logic's clock insertion that `lane_words` also assumes, the eight-lane route's 1.569 ns at slow rounded up. Every word of the PRBS7 check that equals the word sent counts, and a lane's latency is its worst word. The worst over a set of lanes and alignments is picked by `worst_latency` (`latency.hpp`), the first of equal values winning.
 
 ## Cases
 
@@ -160,7 +160,7 @@ From `bin/robslip_link --params ../tests/cases/params_CORNER.txt --cases` and `-
 | Eight lanes: latency, worst lane and alignment | 13.41 ns | 13.62 ns | 13.26 ns |
 | Eight lanes: latency with a lane a UI late or early | 13.91 ns | 14.12 ns | 13.76 ns |
 
-The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. Both take 1 ns of clk_hw insertion, and the eight-lane route recorded in `doc/notes/logic-eight-lanes-flow.md` reached the word registers 1.569 ns after clk_hw at slow, which would add 0.57 ns to each latency at slow. A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`), and on the logic of commit 7b45000 every case failed until the top was verilated with `--timing` (`doc/notes/link-verilator-timing.md`).
+The drawn skews stay well inside a UI, so every lane's slip is 0 or 1 and the worst latency equals the transistor lane's 16 alignments within 0.01 ns. Both take 1.6 ns of clk_hw insertion, since the eight-lane route recorded in `doc/notes/logic-eight-lanes-flow.md` reached the word registers 1.569 ns after clk_hw at slow (the figures above were run with 1 ns, and are 0.6 ns lower than the same runs give now). A lane a UI late or early sets the others' slip to 2, which adds the UI of R29. On the logic of commit fcf25be the cases clock_gap_6ns_after_up and eight_lanes_clock_gap_6ns_after_up failed at typical and fast (`doc/notes/link-retrain-after-clock-loss.md`), and on the logic of commit 7b45000 every case failed until the top was verilated with `--timing` (`doc/notes/link-verilator-timing.md`).
 
 ## robslip_link
 
@@ -439,7 +439,7 @@ The kept words align at framing `F` when every word after the settling ones equa
 
     latency = t_word + 1 ns - (pad_start + p * UI)
 
-where `t_word` is the clk_hw edge at which the word register takes it and 1 ns is the assumed clock insertion of the logic. An alignment's latency is its worst word.
+where `t_word` is the clk_hw edge at which the word register takes it and 1.6 ns is the assumed clock insertion of the logic. An alignment's latency is its worst word.
 
 | Result | Meaning |
 |---|---|
@@ -543,7 +543,7 @@ The tool fails with status 1 on a missing or empty file, on any other character,
 
 The tests in `tests/` build their inputs in the test, and none reads a file from `tests/cases/`. Piecewise-linear NRZ waveforms with known levels, edge times, offsets and jitter give the expected height, width and centre, and PRBS records with known rotations and flipped bits give the expected counts. The tools are run on files written to a temporary folder, so option parsing and the failure cases are covered as well.
 
-The data lanes' tests use the same synthetic file with two lanes of different PRBS7 seeds: a data delay of a UI gives the bit before and a clock delay of a UI the bit after, an aperture and an offset act on their own slicer only, a neighbour's step gives the split edge response at a quarter of the clock period, a dead lane decides 0 and sends no crosstalk, and an error rate of 0.25 flips about a quarter of 8,000 decisions, the same ones for the same seed. An error rate outside 0 to 0.5, a neighbour outside the set and a missing stream fail, and so does an odd count of uncounted edges, whose even count moves the strobes by exactly that many edges. The latency tests take a word at 30 ns whose first bit starts at the pad at 17 ns (14 ns with the 1 ns of insertion, and -12 ns with the times swapped), pick the worst of a table whose largest value sits in either row and column, and fail on an empty, ragged, infinite or NaN input. The word check's latency is the worse of two matched words taken in either order, and a word with an error counts none.
+The data lanes' tests use the same synthetic file with two lanes of different PRBS7 seeds: a data delay of a UI gives the bit before and a clock delay of a UI the bit after, an aperture and an offset act on their own slicer only, a neighbour's step gives the split edge response at a quarter of the clock period, a dead lane decides 0 and sends no crosstalk, and an error rate of 0.25 flips about a quarter of 8,000 decisions, the same ones for the same seed. An error rate outside 0 to 0.5, a neighbour outside the set and a missing stream fail, and so does an odd count of uncounted edges, whose even count moves the strobes by exactly that many edges. The latency tests take a word at 30 ns whose first bit starts at the pad at 17 ns (14.6 ns with the 1.6 ns of insertion, and -11.4 ns with the times swapped), pick the worst of a table whose largest value sits in either row and column, and fail on an empty, ragged, infinite or NaN input. The word check's latency is the worse of two matched words taken in either order, and a word with an error counts none.
 
 The link model's tests use a synthetic parameter file made in `tests/synthetic_parameters.cpp`: a trapezoid pulse of known height and edge, a sine of crosstalk, a code step of 15 ps and a known tree strobe. From these the sampled bit of each edge, the strobe times, the eye's height, width and centre, the code runs and the accepted run are known by hand. The latency tests build strobe records from a known mapping of edges to sent bits, with known times, so the framing and the latency of every alignment are known. The model's own tree outputs, written with `--record`, are replayed through `lane_words` at the codes the logic found, and every replayed word must be a sent word at die A's framing.
 
