@@ -336,18 +336,18 @@ before the transistor lane.
        late at an odd offset, or a UI early at an even one, never aligns.
      - serious
      - Each lane gets a slip of 0, 1 or 2 UI, and the shared base comes from the earliest lane.
-     - Not built yet. The eight-lane logic and model are listed in signoff/pending as
-       eight_lanes, and the logic bench cases with a lane a UI late and early at each offset
-       come with them.
+     - The logic bench's eight-lane cases with a lane a UI late and a lane a UI early at each
+       of the 16 offsets, at every corner's parameters, and the training testbench's cases.
    * - R30
      - One lane at a BER of 1e-3 passes a code's 128-bit test 88% of the time, so the common
        run is cut at random codes and the two-sweep check retries without end or accepts a
        fragment.
      - serious
-     - A pass map for every lane in every sweep; a lane with holes, or narrower than the widest
-       less the skew budget, is left out before acceptance.
-     - Not built yet (eight_lanes in signoff/pending). A logic bench case with one lane at a
-       BER of 1e-3 comes with the eight-lane logic.
+     - A lane that fails inside the common run, or is narrower than the widest less the skew
+       budget, is left out before acceptance (one mask a sweep since R44 and R48).
+     - The logic bench's eight-lane case with one lane at a BER of 1e-3, and the training
+       testbench's, which accepts the lane left out either as narrow or for fails inside the
+       run, since the random flips differ between simulators.
    * - R31
      - A timing margin taken as the bathtub's width ignores where the sampler sits, so drift
        and centring error never reduce it, and an allowed change taken from the model's first
@@ -388,3 +388,144 @@ before the transistor lane.
        swallowed its first pulse is brought to within half a period of the others.
      - tests/test_params.py (one-sided steps at both ends, both slope signs, a run a period
        off), and the blocks bench at ss, 1.71 V and -40 C in CI through slicer_resolution_cold.
+
+Findings on the eight-lane logic, the clock's stop and the margin's inputs
+-------------------------------------------------------------------------
+
+R35 came from copies of the idle deck with the clock stopped at each level (typical and fast,
+schematic, clock block extracted). R36 to R38 came from rebuilding the slow margin by hand and
+running the margin tools on changed inputs and on broken copies of their code. R39 to R44 came
+from routing the first eight-lane logic's one-lane build once and timing its database, and R45
+from the lane bench at ss, 1.71 V and -40 C. R46 to R50 were worked by hand through the plan with
+the fixes above. R36 to R38, R45 and R49 belong to the drift and margin work that follows the
+eight lanes, and their last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - A running clock that stops with the pad low leaves the squelch open. At typical ck_out
+       rises 2.8 ns after the last pad fall and rests high, because the gate samples present
+       only while p1 is high. The extra rise toggles div2, and the framing returns 4 UI late
+       with no flag.
+     - serious
+     - clk_rx's gate closes as soon as present falls and opens with p1 as before. The squelch's
+       holds refill faster, so present falls 0.4 to 0.6 ns before p1 can drift. present leaves
+       clk_rx and rx_slice, and the logic keeps a sticky clock-lost flag that drops up
+       (doc/notes/clk_rx-stop.md).
+     - benches/clk_rx_idle.sp stops a running clock low and high for 20.5 ns under the seeded
+       noise and restarts it from each level (row clk_rx_stop_edges, zero edges at every
+       corner). The logic bench's clock-gap cases and the training testbench's clock-lost
+       cases.
+   * - R36
+     - The margin takes typical's slicer offset and duty mismatch at every corner.
+     - serious
+     - Each corner's own mismatch samples feed its margin.
+     - Not built yet. The drift and margin work that follows the eight lanes carries it, and
+       signoff/pending lists cold_margin.
+   * - R37
+     - The jitter total and the change-after-training figures are never checked for value.
+     - moderate
+     - Known-answer tests of the stage combination and the scans.
+     - Not built yet, as R36.
+   * - R38
+     - The temperature summary prefers a scan's end to a real crossing.
+     - minor
+     - A reached crossing is preferred.
+     - Not built yet, as R36.
+   * - R39
+     - The one-lane build missed setup at slow by 0.093 ns from align's slip register on the
+       word clock to swap_hw on clk_hw. The word clock's tree lags clk_hw, and eight lanes
+       deepen it, so any return path timed over one clk_hw cycle fails.
+     - serious
+     - The slip selects and half_hw load only on the clk_hw edge that raises word_clk, with a
+       setup multicycle of two and a hold of one from the word clock. align's plan starts from
+       registers (doc/notes/logic-eight-lanes-flow.md).
+     - Flow bench on the eight-lane build: every internal path meets at slow and fast. The
+       word_clk port still misses at slow by 0.54 ns, from clk_hw's 1.57 ns insertion, and setup_slack_slow and
+       flow_clock_insertion are listed in signoff/pending.
+   * - R40
+     - The one-lane build ties the second slip bit, so the slip-of-2 path never reaches the
+       flow, and the count check missed a constant bit.
+     - serious
+     - Each lane's slip is a 3:1 AND-OR select from registered one-hot bits (rtl/slip_select.sv).
+       The flow routes the eight-lane build and counts the routed handshake flops.
+     - Flow bench: 155 maximum-delay path ends for 155 routed handshake flops.
+   * - R41
+     - dly and skp were timed against the internal word_clk buffer, about 0.45 ns after the
+       port that clocks code_latch.
+     - moderate
+     - The word_clk port is its own generated clock behind a kept buffer, and dly and skp leave
+       from copies on the port's net.
+     - The flow bench prints dly's latest arrival against the port's earliest fall at slow and
+       fast (5.19 ns against 6.66 ns at slow on commit 65d966c).
+   * - R42
+     - A zero input delay on the clk_cfg port forced 27 hold buffers into register paths.
+     - moderate
+     - The register port is registered at its inputs, one clk_cfg cycle of write latency.
+     - Flow bench hold slack at slow and fast; the training testbench's register cases.
+   * - R43
+     - No test compared reset values, and the logic bench did not run the training testbench.
+     - moderate
+     - The reset test compares each output bit with its reset value, and the logic bench runs
+       the training testbench.
+     - Logic bench rows reset_wrong and logic_train_failures (291 bits, 71 cases).
+   * - R44
+     - Eight full pass maps cost about 2,000 of 14,759 generic cells, and the flow about 6,000
+       CPU seconds.
+     - moderate
+     - One 128-code mask a sweep and a fail count for each lane (R48).
+     - Generic synthesis 12,226 cells. The eight-lane route took 5,313 CPU seconds for 14,113
+       cells (doc/logic.rst, doc/notes/logic-eight-lanes-flow.md).
+   * - R45
+     - A lane trained at ss and 105 C and run at -40 C samples 0.43 UI from the eye centre and
+       errs, while the datasheet promised 0.3 UI after that change.
+     - serious
+     - A drift table over the whole range in place of fitted slopes.
+     - Not built yet, as R36. signoff/pending lists tracking.
+   * - R46
+     - present is low for only a few nanoseconds after a short stop, which a two-flop
+       synchroniser on clk_cfg catches about 40% of the time, and a flag set before up left a
+       clean training down.
+     - serious
+     - present's fall sets a flop asynchronously, synchronised into clk_cfg and cleared from
+       there. The flag clears when deskew starts, and a loss before up restarts deskew.
+     - clk_rx_idle's 3.5 ns stop. The logic bench's gaps of 10 ns before and after up and of
+       6 ns after up, on one lane and on eight. The training testbench's losses in deskew and
+       while up.
+   * - R47
+     - With a setup multicycle of two, a load one cycle after the word clock's rise, or on the
+       wrong edge in one half-word phase, leaves the failing path untimed.
+     - serious
+     - The load enable is decoded from word_clk's divider (word_edge), so both half-word
+       phases load on the edge that raises word_clk.
+     - The training testbench counts every slip and half load and fails on one away from a
+       word_clk rise.
+   * - R48
+     - Per-lane run bounds lose the common run of two good lanes two codes apart, because runs
+       repeat every UI.
+     - serious
+     - One mask a sweep, the AND over the lanes still in, carried into the next sweep. Two
+       sweeps are accepted only with the same lanes and the same run.
+     - The logic bench's cases with lanes two codes apart at code 0 and at code 127, a lane at
+       1e-3 and a lane dead, at every corner's parameters.
+   * - R49
+     - A drift table at three temperatures interpolated linearly misses the curved delay at ss.
+     - serious
+     - Five temperatures and three supplies, with one point off the grid checked.
+     - Not built yet, as R36.
+   * - R50
+     - The eight-lane flow would take about 5,200 CPU seconds and push a whole run past 41
+       minutes.
+     - serious
+     - The eight-lane build was routed once before it entered CI, and the flow bench's time-out
+       sits above that time.
+     - Route of commit 65d966c: 30 min 30 s and 5,313 CPU seconds on four cores. The flow
+       bench's time-out is 90 minutes, and the README records each CI run's wall time and CPU
+       by bench.
