@@ -215,6 +215,10 @@ def lanes(run):
         + per_corner(run, "blocks", "eight_lane_table_margin_ui", form=lambda v: f"{v:.3f} UI"),
         ["PRBS7 decisions in error, 4096 bits a lane in the noiseless model"]
         + per_corner(run, "blocks", "eight_lane_prbs_errors", form=lambda v: f"{v:.0f}"),
+        ["Word alignment around the eight-lane logic, worst of 16 offsets"]
+        + per_corner(run, "blocks", "align_word_clocks", form=lambda v: f"{v:.0f} word clocks"),
+        ["Latency around the eight-lane logic, worst lane and alignment"]
+        + per_corner(run, "blocks", "model_latency_ns", form=lambda v: f"{v:.2f} ns"),
     ]
     return table(["Figure, model estimate", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
 
@@ -341,6 +345,10 @@ def main():
             "logic_failures": f"{run.one('logic', 'typical', 'failures'):.0f}",
             "reset_unknown": f"{run.one('logic', 'typical', 'reset_unknown_bits'):.0f}",
             "reset_checked": f"{run.one('logic', 'typical', 'reset_checked_bits'):.0f}",
+            "reset_wrong": f"{run.one('logic', 'typical', 'reset_wrong_bits'):.0f}",
+            "train_cases": f"{run.one('logic', 'typical', 'train_cases'):.0f}",
+            "train_failures": f"{run.one('logic', 'typical', 'train_failures'):.0f}",
+            "insertion_slow": f"{run.one('flow', 'typical', 'clock_insertion_slow_ns'):.3f}",
         }
         template = arguments.template.read_text()
         text = template.format(**values)

@@ -6,9 +6,10 @@ rail. A low-swing NMOS-over-NMOS driver sends 2 Gb/s NRZ data and its half-rate 
 both clock edges with two StrongARM comparators and deserialises it through a transistor 1:2
 flip-flop tree to 8 bits at 250 MHz. Word alignment slips the 500 MHz divided clock by 2 UI with
 a skip circuit (a break-before-make choice between ck2 and its complement), so the deserialiser
-keeps one fixed, short latency for every alignment. The logic (SystemVerilog in `rtl/`) makes the
-final 8:16 step with its bit swap and half-word phase, trains the deskew code and the alignment, and
-checks PRBS7. A bit-by-bit C++ model in `model/` runs two dies, each around its own Verilated copy
+keeps one fixed, short latency for every alignment. The logic (SystemVerilog in `rtl/`) carries
+eight data lanes on the one forwarded clock (a LANES parameter, eight in the product), makes each
+lane's final 8:16 step with its bit swap, slip and half-word phase into a 128-bit word at 125 MHz,
+trains the shared deskew code and alignment, and checks PRBS7 on every lane. A bit-by-bit C++ model in `model/` runs two dies, each around its own Verilated copy
 of the logic, with every parameter taken from block simulations at the corner being run, and the
 transistor lane then applies the codes that the logic found on the model. The model also
 estimates eight data lanes on the one forwarded clock from the single lane's block parameters
@@ -195,10 +196,10 @@ listed in `signoff/pending`.
 
 | Logic | File | Function |
 |---|---|---|
-| robslip_logic | rtl/robslip_logic.sv | top: three clocks (clk_hw, clk_cfg, clk_tx) and their synchronisers |
-| rx_word | rtl/rx_word.sv | bit swap, half-word phase, 16-bit word register and word_clk |
-| deskew | rtl/deskew.sv, rtl/dly_limiter.sv | sweeps, run choice, two-sweep acceptance, one-code-per-word-clock decrease limit |
-| align | rtl/align.sv | rotation match, swap, half-word phase and up to three slips |
+| robslip_logic | rtl/robslip_logic.sv | top, LANES lanes (eight in the product): three clocks (clk_hw, clk_cfg, clk_tx), their synchronisers, the clock-lost flag set by present's fall, and the word_clk port's copies of dly and skp |
+| rx_word, slip_select | rtl/rx_word.sv, rtl/slip_select.sv | each lane's slip of 0, 1 or 2 UI from one-hot bits, bit swap, half-word phase, the word register and word_clk |
+| deskew | rtl/deskew.sv, rtl/dly_limiter.sv | sweeps with one mask over the lanes still in and each lane's fails inside the last common run, lanes left out, run choice, two-sweep acceptance, one-code-per-word-clock decrease limit |
+| align | rtl/align.sv, rtl/rotation_match.sv | rotation match on every lane, shared skips and half-word phase from the earliest lane, each lane's swap and slip |
 | seq, regs | rtl/seq.sv, rtl/regs.sv | sequencer with time-outs and clock-present detector, register block on clk_cfg |
 | tx_pattern, prbs | rtl/tx_pattern.sv, rtl/prbs_generator.sv, rtl/prbs_checker.sv | training word, PRBS7 on clk_tx, self-synchronising checker |
 
@@ -248,11 +249,11 @@ nothing beside it runs every check with the lock comparison given as N/A.
 |---|---|---|
 | lane | benches/lane.py lane | the model's training at this corner on the committed parameter file (`tests/cases/params_<corner>.txt`, held to the fresh measurement by the blocks bench's params_change and params_level_change), then the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
 | blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's drift, then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin), and beside them a lane transient of 128 UI at that code whose power is split by block on copies of rx_slice and tx_slice with each group's supply behind a zero-volt source (power_*_mw, energy_one_lane_pj_per_bit), the clock pins' switched capacitance, a clock spine of clk_buf stages and the energy of eight lanes on one clock path (energy_eight_lanes_pj_per_bit); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
-| logic | benches/logic.py | the model's cases around the Verilated logic (cases, failures) and the Icarus reset test (reset_unknown_bits, reset_checked_bits) |
+| logic | benches/logic.py | the model's cases around the Verilated one-lane and eight-lane logic (cases, failures), the training testbench (train_cases, train_failures) and the Icarus reset test, which compares every output bit of the eight-lane top with its reset value (reset_unknown_bits, reset_wrong_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
 | code_latch | benches/code_latch.sp | spread_ps, the spread of the code bits at the deskew line across the 63/64 carry with bit 6 300 ps ahead of and behind the others at the inputs, and setup_margin_ps |
 | clk_rx_idle | benches/clk_rx_idle.sp | the receive slice with the clock pad held low and then high under seeded noise (tests/cases/clk_rx_idle_noise.sp, written by benches/clk_rx_idle_noise.py), then a clock that stops low for 20 ns, high for 20 ns and low for 3.5 ns and restarts each time: idle_edges and stopped_edges at ck_out, start_periods, the restart periods, present's fall after a stop, idle_current_ua |
-| flow | flow/run.py | the logic through the OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners: setup and hold slack, route_violations, derate_pct, clock_period_ns, unconstrained_endpoints, max_delay_ends, cells, core_area_um2, clock insertion and dly's spread at the ports at slow and fast |
+| flow | flow/run.py | the eight-lane logic through the OpenROAD flow on sky130hd on four cores, timed at the slow and fast Liberty corners: setup and hold slack, route_violations, derate_pct, clock_period_ns, unconstrained_endpoints, max_delay_ends against the routed handshake flops, cells, core_area_um2, clock insertion, dly's spread at the ports and dly's latest arrival against the word_clk port's earliest fall at slow and fast |
 | skip | benches/skip.sp | slip_ui for each of 12 skp toggles, min_pulse_ns, ck2_skew_ps (the largest crossing skew of ck2 and ck2b at the skip_sel inputs), in both configurations |
 | slicer | benches/slicer.sp | offset_mv, over 10 mismatch samples |
 | channel | benches/channel.sp | loss_db, fext_db, next_db |
