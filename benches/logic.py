@@ -90,6 +90,20 @@ def training_cases(folder):
     run = subprocess.run([str(build / "Vtrain_test")], capture_output=True, text=True, cwd=folder)
     (folder / "train_test.log").write_text(run.stdout + run.stderr)
     found = dict(FIGURE.findall(run.stdout))
+
+    # an assertion in the logic stops the simulation before its totals; that is a failure of the
+    # logic, counted with the cases run up to it, and not a testbench that could not run
+    stopped = [line for line in (run.stdout + run.stderr).splitlines()
+               if line.startswith("%Error") and "Assertion failed" in line]
+    if run.returncode != 0 and stopped and "cases" not in found:
+        ran = [line for line in run.stdout.splitlines() if line.startswith("case ")]
+        failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
+        for line in ran + failed:
+            print(f"training {line}", flush=True)
+        print(f"training stopped after {len(ran)} case lines by an assertion in the logic: {stopped[0]}",
+              flush=True)
+        return len(ran), len(failed) + 1
+
     if "cases" not in found or "failures" not in found:
         raise BenchError(f"the eight-lane training testbench printed no totals (exit {run.returncode})")
     failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]

@@ -142,32 +142,42 @@ int run_offsets(const robslip::Parameters& p)
     // a lane a UI late or early makes the others take a slip of 2, which adds a UI
     std::vector<std::vector<double>> apart;
     std::vector<std::string> apart_rows;
+    int apart_failed = 0;
     for (const char* kind : {"ui_late", "ui_early"})
         for (int framing = 0; framing < 16; ++framing) {
             std::string name = std::string("eight_lanes_lane_") + kind + "_offset_" + std::to_string(framing);
             CaseResult result = guarded(name, [&] { return run_case(p, name); }, broke);
             print_verdict(result);
-            if (!result.pass)
+            if (!result.pass) {
+                ++apart_failed;
                 continue;
+            }
             std::vector<double> row;
             for (int k = 0; k < lanes; ++k)
                 row.push_back(figure_of(result, "a_to_b_lane" + std::to_string(k) + "_latency_ns") * 1e-9);
             apart.push_back(row);
             apart_rows.push_back(name);
         }
-    try {
-        WorstLatency latency = worst_latency(apart);
-        std::printf("latency with a lane a UI late or early is worst at %s lane %zu\n",
-                    apart_rows[latency.alignment].c_str(), latency.lane);
-        std::printf("latency_ui_apart_ns = %.4f\n", latency.latency_s * 1e9);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "robslip_link: no latency with a lane a UI apart: %s\n", error.what());
-        broke = true;
+    std::printf("ui_apart_failures = %d\n", apart_failed);
+
+    // a lane that never comes up has no latency, which is a failed case and not a broken run
+    if (apart.empty()) {
+        std::printf("no case with a lane a UI late or early came up, so it gives no latency\n");
+    } else {
+        try {
+            WorstLatency latency = worst_latency(apart);
+            std::printf("latency with a lane a UI late or early is worst at %s lane %zu\n",
+                        apart_rows[latency.alignment].c_str(), latency.lane);
+            std::printf("latency_ui_apart_ns = %.4f\n", latency.latency_s * 1e9);
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "robslip_link: no latency with a lane a UI apart: %s\n", error.what());
+            broke = true;
+        }
     }
-    // a case that could not run is no figure: exit 2, apart from offsets that ran and failed (exit 1)
+    // a case that could not run is no figure: exit 2, apart from cases that ran and failed (exit 1)
     if (broke)
         return 2;
-    return failed == 0 ? 0 : 1;
+    return failed == 0 && apart_failed == 0 ? 0 : 1;
 }
 
 int run_all(const robslip::Parameters& p)
