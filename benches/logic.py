@@ -94,7 +94,7 @@ def training_cases(folder):
     # an assertion in the logic stops the simulation before its totals; that is a failure of the
     # logic, counted with the cases run up to it, and not a testbench that could not run
     stopped = [line for line in (run.stdout + run.stderr).splitlines()
-               if line.startswith("%Error") and "Assertion failed" in line]
+               if "%Error" in line and "Assertion failed" in line]
     if run.returncode != 0 and stopped and "cases" not in found:
         ran = [line for line in run.stdout.splitlines() if line.startswith("case ")]
         failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL ")]
