@@ -34,82 +34,91 @@ Every transistor figure is from ngspice with the SKY130 models, on the schematic
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
 the Icarus reset test or the OpenROAD flow, as the table says, and `doc/datasheet.rst` gives them
-with their terms. The figures are from `bash .ci/run` on a clean clone of commit 91f506e with an
-empty HOME (8 cores, 2387 s of wall time in all: the clock block's configuration took 462 s of
-spec beside the lane's 1925 s of spec, then 403 s of faults; `doc/notes/lane-cpu-time.md` gives
-where the time goes). `signoff/clock.toml` gave SIGNOFF PASS, and `signoff/robslip.toml` gave
-SIGNOFF OPEN: 40 of its 41 spec rows met, with slicer_resolution_cold open and listed in
-`signoff/pending`, and every planted fault caught. A second run, on commit 9a42a05 after the
-margin's eye search was shared with the eight-lane estimate, passed in 2326 s (1867 s of spec and
-416 s of faults for the lane's configuration). That commit also gave slicer_resolution_cold
-out_of_reach records as text, which signoff reported as missing files, so they were taken out
-again and the row stays listed in `signoff/pending`.
+with their terms. The figures are from `bash .ci/run` on a clean clone of commit 18812f7 with an
+empty HOME and `../shared` beside it (8 cores, 3240 s of wall time). `signoff/clock.toml` gave
+SIGNOFF PASS. In `signoff/robslip.toml` 41 of its 44 spec rows were met, and the three open ones
+are listed in `signoff/pending` (setup_slack_slow and flow_clock_insertion on the eight-lane
+route, and slicer_resolution_cold). That run's verdict was SIGNOFF FAIL, because two planted
+faults made their benches stop instead of moving a figure: under limiter_jumps the training
+testbench stopped at the logic's own assertion, and under vref_wrong_tap the model found no
+latency with a lane a UI apart. Both benches now report those as failures (commits 8619f34 and
+356e084), and the run of 356e084 is named below.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic, clock extracted |
 | Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic, clock extracted, and logic |
-| Latency, worst of 16 alignments (lane) | 13.41 ns | 13.62 ns | 13.26 ns | at most 24 ns | schematic, clock extracted, and logic |
-| Eye height at the slicer input (lane) | 166.8 mV | 170.0 mV | 157.7 mV | at least 100 mV at slow | schematic, clock extracted |
-| Eye width at the slicer input (lane) | 0.977 UI | 0.970 UI | 0.960 UI | at least 0.55 UI at slow | schematic, clock extracted |
-| Decision against the eye centre, aperture counted (lane) | -0.014 UI | -0.019 UI | -0.022 UI |  | schematic, clock extracted |
-| Model eye height error against the lane | 1.1% | 1.8% | 1.0% | within 20% | model |
-| Model eye width error against the lane | 0.9% | 0.3% | 0.1% | within 20% | model |
-| Energy per bit, every supply (lane) | 7.17 pJ | 6.28 pJ | 8.21 pJ | at most 14 pJ at typical | schematic, clock extracted |
-| Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.477 UI | at least 0.3 UI (stretch) | model |
-| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.495 UI | 0.441 UI | 0.445 UI |  | model |
-| Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks; signoff sim at typical on commit 8b409d5, not yet in a CI run) | 3.06 pJ | | |  | schematic power, clock extracted, estimated spine wire |
+| Latency, worst of 16 alignments, 1.6 ns of clk_hw insertion assumed (lane) | 14.01 ns | 14.22 ns | 13.86 ns | at most 24 ns | schematic, clock extracted, and logic |
+| Eye height at the slicer input (lane) | 167.0 mV | 170.0 mV | 157.6 mV | at least 100 mV at slow | schematic, clock extracted |
+| Eye width at the slicer input (lane) | 0.978 UI | 0.970 UI | 0.962 UI | at least 0.55 UI at slow | schematic, clock extracted |
+| Decision against the eye centre, aperture counted (lane) | -0.013 UI | -0.019 UI | -0.023 UI |  | schematic, clock extracted |
+| Model eye height error against the lane | 1.0% | 1.8% | 1.2% | within 20% | model |
+| Model eye width error against the lane | 1.0% | 0.3% | 0.6% | within 20% | model |
+| Energy per bit, every supply (lane) | 7.18 pJ | 6.28 pJ | 8.23 pJ | at most 14 pJ at typical | schematic, clock extracted |
+| Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.473 UI | at least 0.3 UI (stretch) | model |
+| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.495 UI | 0.441 UI | 0.440 UI |  | model |
+| Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks) | 3.06 pJ | | |  | schematic power, clock extracted, estimated spine wire |
 | Random jitter of the clock path at the trained code (blocks) | 1.03 ps rms | 1.49 ps rms | 0.74 ps rms |  | schematic |
-| vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 28 mV |  | model |
+| vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 27 mV |  | model |
 | Slicer resolution (blocks) | 1.5 mV | 3.4 mV | 1.8 mV | at most 5 mV (project row slicer_resolution) | schematic |
-| Word alignment, worst of 16 offsets (blocks) | 17 word clocks | 17 word clocks | 17 word clocks | at most 64 | model with the logic |
-| Deskew time (blocks) | 2387 word clocks | 2374 word clocks | 2397 word clocks |  | model with the logic |
-| Tree capture margin, smallest (blocks) | 267 ps | 165 ps | 338 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
-| Timing parameters, largest change against the committed files (blocks) | 0.1 ps | 0.1 ps | 0.06 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
+| Word alignment, worst of 16 offsets, eight lanes (blocks) | 17 word clocks | 17 word clocks | 17 word clocks | at most 64 | model with the eight-lane logic |
+| Deskew time, eight lanes (blocks) | 2387 word clocks | 2374 word clocks | 2397 word clocks |  | model with the eight-lane logic |
+| Latency, worst of eight lanes and 16 offsets, 1.6 ns of insertion (blocks) | 14.01 ns | 14.22 ns | 13.85 ns |  | model with the eight-lane logic |
+| Tree capture margin, smallest (blocks) | 267 ps | 165 ps | 337 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
+| Timing parameters, largest change against the committed files (blocks) | 0 ps | 0 ps | 0 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
 | Levels, largest change against the committed files (blocks) | 0 mV | 0 mV | 0 mV | at most 1 mV (project row params_level_change) | schematic, clock extracted |
 | clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.32% | 0.80% | 0.49% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
-| Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -2.39% | -2.74% | -1.11% |  | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -2.39% | -2.75% | -1.11% |  | schematic, clock extracted |
 | ck_out edges with no forwarded clock, pad noise (clk_rx_idle) | 0 | 0 | 0 | none (project row clk_rx_idle_edges) | schematic |
+| ck_out edges while a running clock is stopped low or high, pad noise (clk_rx_idle) | 0 | 0 | 0 | none (project row clk_rx_stop_edges) | schematic |
+| present's fall after a stop low, high (clk_rx_idle) | 1.91, 1.93 ns | 2.55, 2.55 ns | 1.37, 1.39 ns |  | schematic |
 | Forwarded clock periods until ck_out runs (clk_rx_idle) | 2.73 | 3.80 | 2.66 | at most 6 (project row clk_rx_start) | schematic |
-| Receive slice current with no forwarded clock (clk_rx_idle) | 1433 uA | 1229 uA | 1800 uA |  | schematic |
+| Receive slice current with no forwarded clock (clk_rx_idle) | 1431 uA | 1229 uA | 1800 uA |  | schematic |
 | Code bits' spread at the deskew line, 300 ps of input skew (code_latch) | 1.9 ps | 4.9 ps | 4.4 ps | at most 10 ps (project row code_spread) | schematic |
 | vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (vref_div target) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
 | Shortest phase of ck2s across skips (skip) | 0.995 ns | 0.992 ns | 0.990 ns | at least 0.4 ns | extracted |
 | Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 7.73 ps | 3.88 ps | 3.34 ps | at most 10 ps | extracted |
-| CPU time of the lane transients (lane) | 2.04 s/bit | 1.78 s/bit | 2.39 s/bit |  | schematic, clock extracted |
+| CPU time of the lane transients (lane) | 1.71 s/bit | 1.43 s/bit | 2.04 s/bit |  | schematic, clock extracted |
 | Skip slip, 12 toggles (skip) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | extracted |
 | Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.8 to 18.7 mV | | | within 25 mV | schematic |
-| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.41% to 0.99% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
-| Duty-cycle error at ck, sigma of 10 samples (clk_rx_duty) | 1.72% | | | | schematic, clock extracted |
-| Slicer resolution and timing margin at ss, 1.71 V, -40 C (blocks) | | 13.0 mV, 0.225 UI | | at most 5 mV (project row slicer_resolution_cold, listed) | schematic, clock extracted |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.40% to 0.95% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
+| Duty-cycle error at ck, sigma of 10 samples (clk_rx_duty) | 0.86% | | | | schematic, clock extracted |
+| Slicer resolution and timing margin at ss, 1.71 V, -40 C (blocks) | | 13.0 mV, 0.227 UI | | at most 5 mV (project row slicer_resolution_cold, listed) | schematic, clock extracted |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
-| Logic bench cases, failures | 114, 0 | | | at least 18, 0 | model with the logic |
-| Reset test, unknown of checked output bits | 0 of 67 | | | 0, at least 48 | Icarus |
+| Logic bench link cases, failures (41 one-lane and 57 eight-lane cases a corner) | 294, 0 | | | at least 18, 0 | model with the logic |
+| Training testbench cases, failures (eight lanes) | 71, 0 | | | 0 failures (project row logic_train_failures) | Verilator |
+| Reset test, unknown and wrong of checked output bits (eight lanes) | 0 and 0 of 291 | | | 0, at least 48 | Icarus |
 
-The flow bench routes the logic once and times it at the sky130hd ss 100 C 1.60 V and ff -40 C
-1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate early and late. The figures
-are from the same run.
+The flow bench routes the eight-lane logic once on four cores and times it at the sky130hd
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate
+early and late. The figures are from the same run. Every internal path meets at both corners.
+The one negative slack is the word_clk port at slow: clk_hw reaches the eight lanes' 407 sinks
+through three levels of clkbuf_16, so the port's divider copy leaves late against the 2.4 ns that
+the constraints give it. Both that row and flow_clock_insertion are listed in `signoff/pending`,
+with the four recorded routes in `doc/notes/logic-eight-lanes-flow.md`. The word bits carry the
+word register's setup multicycle of two, since it loads on every second clk_hw edge.
 
 | Flow figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack, clk_hw at 4 ns | 0.035 ns | 1.373 ns | at least 0 |
-| Worst hold slack | 0.152 ns | 0.085 ns | at least 0 |
-| clk_hw insertion to the word register | 0.679 ns | 0.272 ns | at most 1.0 ns at slow (project row flow_clock_insertion) |
-| Spread of dly's seven bits at the ports | 254 ps | 104 ps | at most 300 ps at slow (project row flow_dly_spread) |
+| Worst setup slack, clk_hw at 4 ns | -0.591 ns (the word_clk port, listed) | 1.275 ns | at least 0 |
+| Worst hold slack | 0.325 ns | 0.116 ns | at least 0 |
+| clk_hw insertion to the word register | 1.555 ns (listed) | 0.625 ns | at most 1.0 ns at slow (project row flow_clock_insertion) |
+| Spread of dly's seven bits at the ports | 276 ps | 111 ps | at most 300 ps at slow (project row flow_dly_spread) |
+| dly's latest arrival, the word_clk port's earliest fall | 5.243 ns, 6.698 ns | 1.916 ns, 4.990 ns | arrival before the fall |
 | Detailed-route violations, unconstrained endpoints | 0, 0 | | 0, 0 (project row flow_unconstrained) |
-| Maximum-delay path ends, handshake data bits | 78, 78 | | equal |
-| Cells, core area | 3536, 120448 um2 | | |
-| Wall time of the flow bench | about 1160 s beside the lanes in this run (632 s to 1795 s), 631 s alone on 3 cores with detailed route reusing global route's pin access (flow/run.py on commit 541f546, doc/notes/flow-runtime.md) | | |
+| Maximum-delay path ends, routed handshake data flops | 155, 155 | | equal |
+| Cells, core area | 13,946, 299,778 um2 | | |
+| Time of the flow bench | about 2,130 s of wall time and 5,000 CPU s in its flow steps (detailed route 985 s and 3,521 CPU s, global route 512 s and 953 CPU s) beside the lanes; the eight-lane route before CI took 1,830 s and 5,313 CPU s (flow/run.py on commit 65d966c) | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
 PRBS7 (taken at any rotation) and replays its tree outputs through the Verilated rx_word under the
 trained swap and half-word phase, counting 16-bit words equal to those sent with no rotation. The
 latency run steps skp through all four skip states, and `lane_words` replays each under both swap
-settings and both half-word phases, so the latency row is the worst of all 16 alignments (1 ns of
-logic clock insertion is assumed, which the routed clk_hw insertion at slow stays under). A short run proves no low error rate, and ngspice's devices
+settings and both half-word phases, so the latency row is the worst of all 16 alignments (1.6 ns of
+logic clock insertion is assumed, the eight-lane route's 1.569 ns at slow rounded up). A short run proves no low error rate, and ngspice's devices
 add no noise in a transient. The model's eye is measured on its own superposition of the
 transistor pulse and crosstalk responses, with the same eye measurement as the transistor eye.
 
@@ -124,11 +133,11 @@ The model also runs 57 cases on the eight-lane build of the logic at each corner
 lanes skewed across the skew budget, a dead lane, a lane at a bit error rate of 1e-3, a lane a UI
 late and a lane a UI early at each offset, lanes two codes apart at either end of the code range,
 and forwarded clock gaps shorter than the clock-present detector's window before and after up,
-with `present` driven as clk_rx drives it (the one-lane build runs the gaps too). On commit b8e79ee
-all 98 cases a corner passed, and the eight lanes' worst latency over lanes and offsets was 13.41,
-13.62 and 13.26 ns at typical, slow and fast (model with the logic, `model/README.md`).
+with `present` driven as clk_rx drives it (the one-lane build runs the gaps too). The logic bench
+also runs the eight-lane training testbench (71 cases) and the reset test. In the run above all
+98 link cases a corner passed, in 22.7, 19.2 and 19.7 CPU s at typical, slow and fast.
 
-Four planted faults, each a patch applied to a copy by signoff, are caught in the run above:
+Four planted faults, each a patch applied to a copy by signoff, are caught in the run of 356e084:
 
 | Fault | Patch | Check that fails |
 |---|---|---|
@@ -136,6 +145,17 @@ Four planted faults, each a patch applied to a copy by signoff, are caught in th
 | slicer input device on inn narrower than on inp | tests/faults/slicer_pair_width.patch | slicer_offset (slicer bench) |
 | deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
 | supply labels of the drawn clock cells swapped | tests/faults/layout_rail_labels.patch | lvs (clock configuration) |
+
+A whole CI run took 3,240 s of wall time on 8 cores (run of 18812f7), over the 30 minutes aimed
+at. Its CPU by bench, sampled from /proc every 3 s from the start of the sign-off runs (the model
+build and unit tests before that are not counted, and a process that ended between two samples
+lost up to 3 s): lane 4,226 s, blocks 3,342 s, the flow about 5,000 s in its flow steps (from
+ORFS's own logs), clk_rx_idle 1,864 s (794 s before its stops were added), clk_rx_duty 997 s,
+skip 595 s, code_latch 221 s, slicer 117 s and logic 56 s, and under the planted faults
+vref_wrong_tap 2,697 s, slicer_pair_width 157 s and limiter_jumps 62 s, about 19,400 CPU s in
+all. The spec stage took 2,686 s, ended by the flow, and the faults 491 s. That CPU alone needs
+40 minutes on 8 cores, so 30 minutes needs about a quarter less, most of it in the flow and the
+lane transients.
 
 `doc/corners.rst` gives the crossed corners, run outside CI: the die crossings through
 `signoff sim ... --at`, and the passive and rail crossings with `make crossed`. `make plots`
