@@ -49,3 +49,17 @@ The run took 30 min 30 s of wall time and 5,313 CPU s: 5_2_route 17 min 58 s (3,
 ## Open
 
 Every failing endpoint of the final route is an output on clk_hw: the 128 word bits and the word_clk port, which the SDC holds to leave within 60% of a clk_hw cycle. clk_hw reaches its 407 sinks, eight lanes of word registers and their copies, through three levels of clkbuf_16 at 1.57 ns at slow, against 0.68 ns for one lane, and that insertion is also what flow_clock_insertion holds at 1.0 ns for the lane's latency replay. The word registers need a clock branch of their own that stays within about one buffer of the port, or the latency budget and the output constraint must be set for eight lanes. Neither was done here.
+
+## Word bits and the CI route
+
+The word register loads only on the beat edge and holds each word for two clk_hw cycles, so the
+word bits now carry a setup multicycle of two and a hold of one from clk_hw. Timed again on the
+database of 65d966c with that change, the worst setup slack at slow moved from -0.567 ns on
+word[44] to -0.535 ns on the word_clk port, the only failing endpoint. The flow bench in the CI run
+of commit 18812f7 routed the build again with it: setup slack -0.591 ns at slow on the word_clk
+port alone and 1.275 ns at fast, hold 0.325 and 0.116 ns, clk_hw insertion 1.555 ns at slow, dly's
+spread 276 ps, no route violation or unconstrained endpoint, 155 maximum-delay ends for 155
+handshake flops, 13,946 cells. The word_clk port leaves from a dfrtp_1 copy of the divider
+(0.98 ns from its clock at slow) and a kept clkbuf_4 (0.42 ns), after the 1.55 ns of insertion,
+against 2.4 ns. A clock branch of the word registers' own is still the fix left, and the lane's
+latency replay and the model take 1.6 ns of insertion meanwhile.
