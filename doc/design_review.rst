@@ -448,8 +448,9 @@ eight lanes, and their last column says so.
        setup multicycle of two and a hold of one from the word clock. align's plan starts from
        registers (doc/notes/logic-eight-lanes-flow.md).
      - Flow bench on the eight-lane build: every internal path meets at slow and fast. The
-       word_clk port still misses at slow by 0.54 ns, from clk_hw's 1.57 ns insertion, and setup_slack_slow and
-       flow_clock_insertion are listed in signoff/pending.
+       word_clk port still misses at slow by 0.59 ns (CI run of 18812f7), from clk_hw's
+       1.56 ns insertion, and setup_slack_slow and flow_clock_insertion are listed in
+       signoff/pending.
    * - R40
      - The one-lane build ties the second slip bit, so the slip-of-2 path never reaches the
        flow, and the count check missed a constant bit.
