@@ -42,7 +42,8 @@ route, and slicer_resolution_cold). That run's verdict was SIGNOFF FAIL, because
 faults made their benches stop instead of moving a figure: under limiter_jumps the training
 testbench stopped at the logic's own assertion, and under vref_wrong_tap the model found no
 latency with a lane a UI apart. Both benches now report those as failures (commits 8619f34 and
-356e084), and the run of 356e084 is named below.
+356e084). The run of 356e084 (3806 s of wall time on a busier machine) gave the same spec rows with
+every planted fault caught: clock SIGNOFF PASS and robslip SIGNOFF OPEN, exit 0.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
