@@ -32,17 +32,18 @@ cload_ck4 ck4 vss 40f
 cload_ck4b ck4b vss 5f
 
 * skp from logic, rising and falling in turn
-* toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.80, 0.87 and 0.98 at fast,
+* toggle k crosses at 10 + 12k + phase ns, and ck2 rises near phase 0.81, 0.88 and 0.99 at fast,
 * typical and slow.
-* phases 0.20 0.50 0.818 0.789 1.20 1.50 0.882 0.853 1.65 1.65 0.945 0.919, where the pairs
-* 0.818 0.789, 0.882 0.853 and 0.945 0.919 sit within 1 ps of the synchroniser sampling point at
+* phases 0.20 0.50 0.825 0.796 1.20 1.50 0.889 0.861 1.65 1.65 0.950 0.923, where the pairs
+* 0.825 0.796, 0.889 0.861 and 0.950 0.923 sit within 1 ps of the synchroniser sampling point at
 * fast, typical and slow, for a rising and a falling skp. the other phases stay 100 ps clear of
-* every ck2 edge. the points move with the load on ck2 and the skip_sel sizes, so the phases must
-* be set again after either changes.
-vskp skp_src 0 pwl(0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.798n 0 34.838n {vdd}
-+ 46.769n {vdd} 46.809n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.862n 0 82.902n {vdd}
-+ 94.833n {vdd} 94.873n 0 107.630n 0 107.670n {vdd} 119.630n {vdd} 119.670n 0 130.925n 0
-+ 130.965n {vdd} 142.899n {vdd} 142.939n 0)
+* every ck2 edge. the points move with ck2's timing, its load and the skip_sel sizes, so the
+* phases must be set again after any of them changes. each point was found by moving one toggle
+* in a copy of this deck until sync1 moved a whole ck2 period later.
+vskp skp_src 0 pwl(0 0 10.180n 0 10.220n {vdd} 22.480n {vdd} 22.520n 0 34.805n 0 34.845n {vdd}
++ 46.776n {vdd} 46.816n 0 59.180n 0 59.220n {vdd} 71.480n {vdd} 71.520n 0 82.869n 0 82.909n {vdd}
++ 94.841n {vdd} 94.881n 0 107.630n 0 107.670n {vdd} 119.630n {vdd} 119.670n 0 130.930n 0
++ 130.970n {vdd} 142.903n {vdd} 142.943n 0)
 rskp skp_src skp 1k
 
 * start state: ck low, ck2 low, skp low, ena set, ck2s_n high
