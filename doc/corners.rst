@@ -96,29 +96,31 @@ in place of ``--samples 0``, one bench at a time.
 
 The figures below are from these commands on the working tree of commit c0fedb1, whose decks and
 cells are those of that commit, with div2 and skip_sel extracted and every other block
-schematic. Each row is judged by signoff against the project's limits. ``ck2_skew_ps`` is the
-drawn block's own row of ``signoff/clock.toml``, which this configuration does not judge, and
-its miss at ss_cold is the one listed in ``signoff/pending`` as ``clock_crossed``.
+schematic. The skip and code_latch rows are from the same commands on commit 668c1c7, after the
+resize of div2 (``doc/notes/div2-cold-crossing-skew.md``) and of code_latch
+(``doc/notes/code_latch-cold-spread.md``), with ``skip code_latch -j 2`` in place of the bench
+list. Each row is judged by signoff against the project's limits. ``ck2_skew_ps`` is the drawn
+block's own row of ``signoff/clock.toml``, which this configuration does not judge.
 
 =====================  ============  ===================  ================  ===============  ======
 Crossing               Bench         Figure               Value             Limit            Result
 =====================  ============  ===================  ================  ===============  ======
-ss_cold                skip          slip_ui              1.9994 to 2.0008  1.95 to 2.05     pass
-ss_cold                skip          min_pulse_ns         0.983             >= 0.4           pass
-ss_cold                skip          ck2_skew_ps          14.2              <= 10 (clock)    FAIL
+ss_cold                skip          slip_ui              1.9992 to 2.0009  1.95 to 2.05     pass
+ss_cold                skip          min_pulse_ns         0.986             >= 0.4           pass
+ss_cold                skip          ck2_skew_ps          6.15              <= 10 (clock)    pass
 ss_cold                slicer        offset_mv, nominal   0.117
 ss_cold                clk_rx_duty   duty_error_pct       2.111             within +-2       FAIL
 ss_cold                clk_rx_duty   duty_error_ck_pct    -1.698
-ss_cold                code_latch    spread_ps            11.29             <= 10            FAIL
+ss_cold                code_latch    spread_ps            0.82              <= 10            pass
 ss_cold                clk_rx_idle   idle_edges           0                 = 0              pass
 ss_cold                clk_rx_idle   start_periods        10.0              <= 6             FAIL
-ff_hot_low             skip          slip_ui              1.9995 to 2.0007  1.95 to 2.05     pass
+ff_hot_low             skip          slip_ui              1.9993 to 2.0008  1.95 to 2.05     pass
 ff_hot_low             skip          min_pulse_ns         0.994             >= 0.4           pass
-ff_hot_low             skip          ck2_skew_ps          5.93              <= 10 (clock)    pass
+ff_hot_low             skip          ck2_skew_ps          3.35              <= 10 (clock)    pass
 ff_hot_low             slicer        offset_mv, nominal   -0.820
 ff_hot_low             clk_rx_duty   duty_error_pct       0.605             within +-2       pass
 ff_hot_low             clk_rx_duty   duty_error_ck_pct    -0.315
-ff_hot_low             code_latch    spread_ps            0.36              <= 10            pass
+ff_hot_low             code_latch    spread_ps            1.33              <= 10            pass
 ff_hot_low             clk_rx_idle   idle_edges           0                 = 0              pass
 ff_hot_low             clk_rx_idle   start_periods        1.70              <= 6             pass
 =====================  ============  ===================  ================  ===============  ======
@@ -181,7 +183,10 @@ Results
 The ss_cold and ff_hot_low rows come from this script's own header, from runs made before those
 two crossings moved to ``signoff sim``, and the script no longer runs them. All figures are from
 schematic netlists, from the runs of ``benches/crossed.py`` made for this page, except the
-``skip`` rows, which are from a run on commit 6975992 with div2 and skip_sel extracted. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
+``skip`` rows, which are from runs with div2 and skip_sel extracted: those of ss_cold and
+ff_hot_low on commit 6975992, and those of ff_passives_high and ss_passives_low on commit 668c1c7
+(``--only ff_passives_high ss_passives_low --deck skip div2_check``, after ``make crossed``'s
+extraction), with the resized div2. The ``tx_driver_check``, ``vref_check`` and ``rails`` rows are from later runs of those decks
 alone (``--deck tx_driver_check vref_check`` and ``--deck rails``), made with the six-leg rx_term
 described in ``doc/notes/vref_div-crossed-passives.md``. The ``clk_rx_duty`` and
 ``clk_rx_check`` rows are from a run of those two decks at the four crossings on commit 22cb515,
@@ -228,9 +233,9 @@ ff_hot_low             tree_check       wrong_bits            0         = 0 (tar
 ff_hot_low             tx_driver_check  rout_ohm              47.42     45 to 55 (target)      2.415     pass
 ff_hot_low             tx_driver_check  rout_to_rterm_pct     0.77      within ±10 (target)    9.23      pass
 ff_hot_low             vref_check       vref_error_mv         1.202     within ±5 (target)     3.798     pass
-ff_passives_high       skip             slip_ui               2.001     1.95 to 2.05           0.04948   pass
-ff_passives_high       skip             min_pulse_ns          0.9917    >= 0.4                 0.5917    pass
-ff_passives_high       skip             ck2_skew_ps           1.512     <= 10 (target)         8.488     pass
+ff_passives_high       skip             slip_ui               2.001     1.95 to 2.05           0.04944   pass
+ff_passives_high       skip             min_pulse_ns          0.9907    >= 0.4                 0.5907    pass
+ff_passives_high       skip             ck2_skew_ps           3.058     <= 10 (target)         6.942     pass
 ff_passives_high       skip             skips_missed          0         = 0 (target)           0         pass
 ff_passives_high       slicer           offset_mv             0.4297    within ±25             24.57     pass
 ff_passives_high       clk_rx_duty      duty_error_pct        -0.07575  within ±2 (target)     1.924     pass
@@ -246,9 +251,9 @@ ff_passives_high       tree_check       wrong_bits            0         = 0 (tar
 ff_passives_high       tx_driver_check  rout_ohm              50.92     45 to 55 (target)      4.079     pass
 ff_passives_high       tx_driver_check  rout_to_rterm_pct     -2.686    within ±10 (target)    7.314     pass
 ff_passives_high       vref_check       vref_error_mv         -1.018    within ±5 (target)     3.982     pass
-ss_passives_low        skip             slip_ui               2.001     1.95 to 2.05           0.0495    pass
-ss_passives_low        skip             min_pulse_ns          0.9918    >= 0.4                 0.5918    pass
-ss_passives_low        skip             ck2_skew_ps           3.47      <= 10 (target)         6.53      pass
+ss_passives_low        skip             slip_ui               2.001     1.95 to 2.05           0.04886   pass
+ss_passives_low        skip             min_pulse_ns          0.9921    >= 0.4                 0.5921    pass
+ss_passives_low        skip             ck2_skew_ps           4.859     <= 10 (target)         5.141     pass
 ss_passives_low        skip             skips_missed          0         = 0 (target)           0         pass
 ss_passives_low        slicer           offset_mv             0.4297    within ±25             24.57     pass
 ss_passives_low        clk_rx_duty      duty_error_pct        -0.1144   within ±2 (target)     1.886     pass
@@ -310,12 +315,15 @@ within 1.6 mV of mid-swing and the driver within 3.6% of the termination at ever
 locked corner. ``doc/notes/vref_div-crossed-passives.md`` gives the cause, the fix and the figures
 before and after.
 
-**Crossing skew of ck2 and ck2b (ss_cold).** With div2 and skip_sel drawn and extracted, the
-skip deck gives a largest crossing skew of 14.2 ps at ss_cold against the 10 ps that the drawn
-block's own row holds at the locked corners (6.7, 3.5 and 1.5 ps at typical, slow and fast), and
-div2 alone gives 17.0 ps in ``div2_check``. The slave node that falls leads the one that rises, and
-at the cold, slow end the output inverters' low trip point no longer makes up for it. It is listed
-in ``signoff/pending`` as ``clock_crossed``. At the other three crossings the skew is 1.5 to 5.9 ps.
+**Crossing skew of ck2 and ck2b (ss_cold), mended.** With div2 and skip_sel drawn and
+extracted, the skip deck gave a largest crossing skew of 14.2 ps at ss_cold against the 10 ps that
+the drawn block's own row holds at the locked corners, and div2 alone gave 17.0 ps in
+``div2_check``. The slave node that falls led the one that rises by 52 ps there, and the output
+inverters' low trip point no longer made up for it. div2's slave tg now has a pmos twice as wide
+as its nmos, the master tg's pmos keeps ck's gate load equal to ckb's, and the output inverters
+are 5.04/3.8 um (``doc/notes/div2-cold-crossing-skew.md``). The skew is 6.15 ps at ss_cold,
+3.35 ps at ff_hot_low, 3.06 ps at ff_passives_high and 4.86 ps at ss_passives_low, and 2.42, 4.86
+and 3.06 ps at typical, slow and fast (``signoff run signoff/clock.toml``, commit 668c1c7).
 
 **Enable handover of skip_sel (ss_cold), mended.** Before its last resize the drawn skip_sel
 slipped 6 UI at ss_cold, first for every rising skp and, once the synchroniser had its own clock
@@ -329,19 +337,31 @@ through this script the locked slow and fast corners give 61.1 ohm and 39.6 ohm,
 target holds at typical only. Against the termination (54.3 ohm) it is 1.5% high.
 
 The drawn clock block's rows were run at the four crossings on its extracted netlists (commit
-6975992, ``--deck skip div2_check``). Every skip slips 2 UI with a shortest ck2s phase of at least
-0.983 ns, and div2 divides at 1.5 GHz or more at every crossing but ss_cold, where it divides at
-1 GHz and not at 1.5 GHz (at the locked slow corner it reaches 1.5 GHz).
+6975992, ``--deck skip div2_check``), and again with the resized div2 (commit 668c1c7) through
+``signoff sim`` at ss_cold and ff_hot_low and through this script at the two passive crossings.
+Every skip slips 2 UI with a shortest ck2s phase of at least 0.986 ns. With the resized div2,
+``div2_check`` gives a q and qb skew of 1.7 ps at ff_passives_high and 1.3 ps at ss_passives_low,
+and div2 divides at 2.5 and 1.5 GHz there. At ss_cold the same deck, run by hand on signoff's
+model header for the crossing and the extracted cells of commit a2d960b, gives 10.8 ps (17.0 ps
+before the resize) and divides at 1.5 GHz (1 GHz before). Its clock buffer carries 35 and 40 fF
+against the skip deck's 52 and 57 fF, so ckb leads ck by 13.5 ps there against 20 ps in the skip
+deck, and the rising slave node comes later. The row is judged on the skip deck, whose ck and ckb
+carry the slicers, the retiming latch and their wire besides div2.
 
-**clk_rx duty cycle, start-up and code_latch spread (ss_cold, through signoff), open.** Through
-``signoff sim`` at ss_cold, four project rows fail. ``clk_rx_duty`` gives 2.11% against 2%,
+**clk_rx duty cycle and start-up (ss_cold, through signoff), open.** Through
+``signoff sim`` at ss_cold, three project rows fail. ``clk_rx_duty`` gives 2.11% against 2%,
 where the earlier run of this script's own header on commit 22cb515 gave 1.80%
 (``doc/notes/clk_rx-cold-duty.md``). ``clk_rx_idle`` gives a start of 10.0 periods against 6.
 ck_out first rises 6.9 periods after the first clock edge at the pad and runs whole periods only
-from its third rise (``doc/notes/clk_rx-cold-start.md``). ``code_latch`` spreads the code bits
-by 11.29 ps against 10 ps (``doc/notes/code_latch-cold-spread.md``). Over 10 mismatch samples the
+from its third rise (``doc/notes/clk_rx-cold-start.md``). Over 10 mismatch samples the
 duty-cycle error reaches 4.30% (mean and 3 sigma) against the 2% of ``clk_rx_duty_mismatch``.
 ff_hot_low meets every row.
+
+**code_latch spread (ss_cold, through signoff), mended.** ``code_latch`` spread the code bits by
+11.29 ps against 10 ps at ss_cold, because dly fell 13 ps later than it rose there. With its
+complement inverters at 0.84/1.68 um and its output pfets at 1.35 um it gives 0.82 ps at ss_cold
+and 1.33 ps at ff_hot_low (commit 668c1c7), and 0.95, 6.87 and 6.50 ps at typical, slow and fast
+(commit 1667d40, ``doc/notes/code_latch-cold-spread.md``).
 
 No row of the locked specification failed at a crossing. ``delay_step_ps`` at ss_cold (28.3 ps)
 has the least margin, 1.7 ps.

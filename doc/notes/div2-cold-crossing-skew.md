@@ -30,4 +30,8 @@ The slave tg's pmos is 5.04 um, twice its nmos, which brings the rising node to 
 
 The figures are crossing skews in ps from the cut copies, which read 11.8 ps for the drawn cell at the cold crossing where the whole deck gives 12.52 ps. The 6.3 um pmos gains little more and puts another 2.5 um of gate on each clock.
 
-With the kept sizes drawn and extracted, `signoff run signoff/clock.toml -j 1` (commit a2d960b) passed DRC, LVS, extraction and every row, with ck2_skew_ps of 2.42 ps (typical), 4.86 ps (slow) and 3.06 ps (fast), slip_ui from 1.99898 to 2.00114 UI and min_pulse_ns of at least 0.9907 ns. ck2s follows ck by 309.4, 404.5 and 236.0 ps. `signoff sim signoff/robslip.toml skip --corner slow --at temp=-40` gives 6.00 ps, slip_ui from 1.9992 to 2.0009 UI and min_pulse_ns of 0.986 ns, and ck2s follows ck by 398 ps there against 426 ps before.
+With the kept sizes drawn and extracted, `signoff run signoff/clock.toml -j 1` on commit 668c1c7 passed DRC, LVS, extraction, the planted fault and every row, with ck2_skew_ps of 2.42 ps (typical), 4.86 ps (slow) and 3.06 ps (fast), slip_ui from 1.99898 to 2.00114 UI and min_pulse_ns of at least 0.9907 ns. ck2s follows ck by 309.4, 404.5 and 236.0 ps. At the cold crossing `signoff sim signoff/robslip.toml skip code_latch --corner slow --at temp=-40` on the same commit gives 6.15 ps, slip_ui from 1.9992 to 2.0009 UI and min_pulse_ns of 0.986 ns, and ck2s follows ck by 398 ps there against 426 ps before.
+
+ck2 now rises 5 to 13 ps earlier against the clock source, and the heavier tgs put ck's and ckb's edges about 2.5 ps later in the skip deck. The skip deck places two of its skp toggles on the synchroniser's sampling point at each locked corner, so those phases were found again on the resized cell by moving one toggle at a time in copies of the deck until sync1 moved a whole ck2 period later. They are now 0.825 and 0.796 ns (fast), 0.889 and 0.861 ns (typical) and 0.950 and 0.923 ns (slow) for a rising and a falling skp. The deck's earlier phases sat 5 to 8 ps ahead of these points, and 15 to 17 ps ahead of the drawn cell's own at fast, where the whole deck on commit 9605477 caught both toggles at the near ck2 rise with no lengthened delay.
+
+The result leans on the alignment of ck and ckb, because the slave pmos opens on ckb's fall. `benches/blocks/div2_check.sp`, run by hand at the cold crossing on signoff's model header and the extracted cells of commit a2d960b, gives a q and qb skew of 10.8 ps (17.0 ps with the cell as drawn before). Its clock buffer carries 35 and 40 fF against the skip deck's 52 and 57 fF, so ckb leads ck by 13.5 ps against 20 ps. The row is judged on the skip deck. The cell draws 390 uW at 1 GHz there against 361 uW before, and divides up to 1.5 GHz against 1 GHz.
