@@ -212,8 +212,8 @@ cells are simulated extracted everywhere. `doc/layout_clock.png` shows both cell
 
 The area and wiring figures are extracted (Magic, capacitance only, coupling included) in the CI
 run of commit 56905ad named under Results. The crossed corners of the drawn block are in
-`doc/corners.rst`, and its one miss there, a crossing skew of 14.2 ps at ss, 1.71 V and -40 C, is
-listed in `signoff/pending`.
+`doc/corners.rst`. Its crossing skew at ss, 1.71 V and -40 C, 14.2 ps before div2's tgs and
+output inverters were resized, is 6.15 ps (skip, commit 668c1c7, extracted).
 
 | Logic | File | Function |
 |---|---|---|

@@ -10,7 +10,7 @@ Every stage of the path slowed by 1.5 to 2.5 times. div2 made its own clock phas
 
 ## Fix
 
-div2 now takes ck and ckb from clk_buf (ports ck ckb q qb vdd vss), which clk_buf already drives for the slicers with matched edges. The ck4 divider takes both outputs of the clk_buf on ck2s. The slave tgs are 2.52 um, the mo and mob drivers 2.52/5.04 um and the output inverters 4/4 um. The tgs load ck and ckb equally (6.7 um of gate each).
+div2 now takes ck and ckb from clk_buf (ports ck ckb q qb vdd vss), which clk_buf already drives for the slicers with matched edges. The ck4 divider takes both outputs of the clk_buf on ck2s. The slave tgs are 2.52 um, the mo and mob drivers 2.52/5.04 um and the output inverters 4/4 um. The tgs load ck and ckb equally (6.7 um of gate each). The tgs' pmos and the output inverters were resized later for the crossing at ss, 1.71 V and -40 C, and ck and ckb now carry 11.8 um of gate each (`doc/notes/div2-cold-crossing-skew.md`).
 
 | Corner | ck2s_delay_ps, schematic before | first drawing | ck and ckb from clk_buf | and resized |
 |---|---|---|---|---|
