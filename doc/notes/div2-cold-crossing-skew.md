@@ -35,3 +35,5 @@ With the kept sizes drawn and extracted, `signoff run signoff/clock.toml -j 1` o
 ck2 now rises 5 to 13 ps earlier against the clock source, and the heavier tgs put ck's and ckb's edges about 2.5 ps later in the skip deck. The skip deck places two of its skp toggles on the synchroniser's sampling point at each locked corner, so those phases were found again on the resized cell by moving one toggle at a time in copies of the deck until sync1 moved a whole ck2 period later. They are now 0.825 and 0.796 ns (fast), 0.889 and 0.861 ns (typical) and 0.950 and 0.923 ns (slow) for a rising and a falling skp. The deck's earlier phases sat 5 to 8 ps ahead of these points, and 15 to 17 ps ahead of the drawn cell's own at fast, where the whole deck on commit 9605477 caught both toggles at the near ck2 rise with no lengthened delay.
 
 The result leans on the alignment of ck and ckb, because the slave pmos opens on ckb's fall. `benches/blocks/div2_check.sp`, run by hand at the cold crossing on signoff's model header and the extracted cells of commit a2d960b, gives a q and qb skew of 10.8 ps (17.0 ps with the cell as drawn before). Its clock buffer carries 35 and 40 fF against the skip deck's 52 and 57 fF, so ckb leads ck by 13.5 ps against 20 ps. The row is judged on the skip deck. The cell draws 390 uW at 1 GHz there against 361 uW before, and divides up to 1.5 GHz against 1 GHz.
+
+The heavier tgs move the model's timing parameters. `signoff sim signoff/robslip.toml blocks --corner slow -j 2` on commit 2c67cb2 stopped at its model step, because the model was not built in that tree, so it gave no row. Its block measurements had run before that and printed a smallest tree capture margin of 190 ps (the first stage's hold), clock_rise_delay and clock_fall_delay 2.5 and 3.4 ps later than in `tests/cases/params_slow.txt`, and tree_latency and skip_latency 49 and 31 ps earlier. The parameter files must be written again with `make params` before the blocks bench's params_change row can hold.
