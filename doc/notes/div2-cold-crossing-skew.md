@@ -6,7 +6,7 @@ With div2 and skip_sel extracted, the largest crossing skew of ck2 and ck2b at t
 
 ## Cause
 
-At every ck rise one slave node falls and the other rises. The falling node passes through the slave tg's nmos as soon as ck rises, while the rising node passes through its pmos alone, since the nmos stops a threshold below the supply. With 2.52 um on both sides the rising node crossed mid-rail 33 to 35 ps after the falling one at the locked corners and 52 ps after it at the cold crossing, where the pfet's threshold is 0.89 V against the nfet's 0.82 V. Each output inverter is driven by the opposite slave node, so the output that rises follows the early node and the output that falls follows the late one. The output inverters (4/4 um) have a low trip point and a weak pull-up, which took back 43 ps at the cold crossing, and ck2 rose up to 11.8 ps before ck2b fell.
+At every ck rise one slave node falls and the other rises. The falling node passes through the slave tg's nmos as soon as ck rises, while the rising node passes through its pmos alone, since the nmos stops a threshold below the supply. With 2.52 um on both sides the rising node crossed mid-rail 33 to 35 ps after the falling one at the locked corners and 52 ps after it at the cold crossing, where the pfet's threshold is 0.89 V against the nfet's 0.82 V. Each output inverter is driven by the opposite slave node, so the output that rises follows the early node and the output that falls follows the late one. The output inverters (4/4 um) have a low trip point and a weak pull-up, which took back 43 ps at the cold crossing, and the rising output led the falling one by up to 11.8 ps.
 
 The times were read in copies of the skip deck cut to 12 ns with skp held low, on signoff's model header of each corner and the cells of the signoff run (div2 and skip_sel extracted), with the device widths changed in the extracted div2. The layout's wiring was not redrawn for these copies. The table gives the larger of the two edge pairs at each corner.
 
