@@ -5,7 +5,7 @@
 * threshold low-pass
 * about 5.3 kohm and 0.4 pF, tau near 2 ns, so ref settles within 20 ns of start-up
 xrf pad ref vss sky130_fd_pr__res_high_po w=1 l=15
-xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bias
 * 24.5 kohm sets 23 uA at typical (20 uA at slow, 27 uA at fast)
@@ -36,13 +36,13 @@ xccb ob ib sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * the mean of each output follows its input, so vth mismatch still moves its duty cycle by about dvth/vdd
 * 3/6 um keep that term near 0.2% rms over the 10 typical samples
 * 80 uA each at the trip point (typical)
-xnsa ya ia vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpsa ya ia vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnsb yb ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpsb yb ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsa ya ia vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpsa ya ia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsb yb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpsb yb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 48 kohm with 145 fF and a loop gain near 7: the coupling settles within 20 ns of start-up
-xrfa ya ia vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrfb yb ib vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfa ya ia vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrfb yb ib vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * phase inverters
 * near the 3.36/6.72 cell: 22 and 23 ps into 10 fF at typical, 29 ps at slow (inverter_delay_tt.tsv and inverter_delay_ss.tsv)
@@ -97,10 +97,10 @@ xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.1
 * a running clock lifts a hold by at most 0.45 V between pulses (fast), half the level at which present falls
 xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xnhd hold_down out_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphd hold_down pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xchd hold_down vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xchd hold_down vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * clock seen while both holds are empty
 * lvt pull-downs against weak series pull-ups put the threshold near 0.7 V (0.9 V with regular nfets of 0.42 um)
