@@ -3,7 +3,8 @@
 * state nodes for .ic: p1 n1 hold_up hold_down enable disable (running: ck_out low when p1 is high, the squelch open)
 
 * threshold low-pass
-* about 5.3 kohm and 0.4 pF, tau near 2 ns, so ref settles within 20 ns of start-up
+* about 5.3 kohm and 0.2 pF, tau near 1.1 ns
+* the core follows ref as it settles from an idle level, so 0.4 pF held the start at ss, 1.71 V, -40 C to 6.8 periods
 xrf pad ref vss sky130_fd_pr__res_high_po w=1 l=15
 xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -32,20 +33,23 @@ xcca oa ia sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xccb ob ib sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * self-biased inverters
-* each input settles at its own inverter's trip point through 48 kohm, so their threshold mismatch cancels
+* each input settles at its own inverter's trip point through the feedback resistor, so their threshold mismatch cancels
 * the mean of each output follows its input, so vth mismatch still moves its duty cycle by about dvth/vdd
-* 3/6 um keep that term near 0.2% rms over the 10 typical samples
-* 80 uA each at the trip point (typical)
+* lvt, because the regular thresholds add up to the whole supply at ss, 1.71 V, -40 C, where 3/6 um carried 8 uA
+* 200 uA each at the trip point at typical, 83 uA at ss, 1.71 V, -40 C, 311 uA at fast
+* the pfet at l 0.35, the shortest that the kit models for pfet_01v8_lvt
 xnsa ya ia vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpsa ya ia vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnsb yb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpsb yb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 48 kohm with 145 fF and a loop gain near 7: the coupling settles within 20 ns of start-up
+* 94 kohm, twice the 48 kohm of the regular inverters, to keep the recentring after a stop as slow as their loop made it
+* with 48 kohm p1 drifted across mid-rail 2.2 ns after a stop low at ss, 1.71 V, -40 C, before present fell
 xrfa ya ia vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrfb yb ib vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * phase inverters
 * near the 3.36/6.72 cell: 22 and 23 ps into 10 fF at typical, 29 ps at slow (inverter_delay_tt.tsv and inverter_delay_ss.tsv)
+* regular devices: lvt here as well moved clk_rx_duty to 1.5% at slow
 xn7p p1 ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp7p p1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn7n n1 yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -67,7 +71,7 @@ xpxn p1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.487
 xrsa pad pad_up vss sky130_fd_pr__res_high_po w=1 l=3
 xrsb pad_up vdd vss sky130_fd_pr__res_high_po w=1 l=184
 * both means through 5.5 kohm and 0.2 pF, tau near 1.1 ns, so either idle level gives way to a clock's mean within two periods
-* with 0.4 pF, as in ref, a start from the driver's high level took two periods more at typical
+* with 0.4 pF a start from the driver's high level took two periods more at typical
 xrma pad mean vss sky130_fd_pr__res_high_po w=1 l=15
 xcma mean vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrmb pad mean_up vss sky130_fd_pr__res_high_po w=1 l=15
@@ -92,8 +96,9 @@ xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.1
 
 * squelch hold
 * lvt pumps, so a comparator pulse that reaches 0.5 V already empties its hold node
-* 7 uA into about 13 fF, so present falls 1.9 ns after a clock stops at typical (2.5 ns slow, 1.4 ns fast), before p1
-* drifts across mid-rail at 2.4 ns (2.9 ns, 1.8 ns)
+* 7 uA into about 10 fF, so present falls 1.6 ns after a clock stops at typical (2.1 ns slow, 1.1 ns fast)
+* at ss, 1.71 V, -40 C present falls at 2.4 ns and p1 drifts across mid-rail at 2.5 ns, the closest race
+* 1.5 um MIM squares: with 2 um squares present fell 3.0 ns after a stop at ss, 1.71 V, -40 C, after p1 had drifted
 * a running clock lifts a hold by at most 0.45 V between pulses (fast), half the level at which present falls
 xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

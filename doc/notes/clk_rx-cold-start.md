@@ -46,8 +46,36 @@ The bias reference is also lower (15.3 uA in the diode against 20.0 uA), because
 
 ## Fix
 
-Open. Both parts must be faster, and the core first, because it alone gives 10.0 periods.
+The self-biased inverters now use low-threshold devices (nfet_01v8_lvt at 3/0.15 um, pfet_01v8_lvt at 6/0.35 um, the shortest pfet_01v8_lvt that the kit models). In an operating point of one inverter with its input tied to its output (schematic) they carry 83 uA at their trip point at ss, 1.71 V and -40 C, against 8.2 uA with regular devices, and 200 uA at typical and 311 uA at ff, 1.89 V and -40 C. ya then swings from 0.07 to 1.64 V in a running period at the crossing, against 0.32 to 1.21 V. The phase inverters and the cross-coupled pair keep regular devices (doc/notes/clk_rx-cold-duty.md).
 
-The core's fix is not a sizing. The inverters sit at threshold at their trip point because the thresholds of the nfet and pfet together take the whole supply at this crossing, and widening them raises the current only in proportion while it loads the coupling capacitors (130 fF against about 15 fF of gate now) and the pair. Low-threshold devices for the self-biased and phase inverters (nfet_01v8_lvt and pfet_01v8_lvt) would address the cause, but they change clk_rx's duty cycle and mismatch at every corner and its current at fast, so clk_rx_duty, clk_rx_duty_mismatch, clk_rx_idle_edges and clk_rx_start would all have to be run again at the three locked corners and both die crossings. A faster ref (a smaller xcf) would shorten the disturbance, but it leaves more of the clock's ripple on ref and was not tried.
+The faster core uncovered two slower parts, and each was changed as well.
 
-The squelch's part is two sizings inside clk_rx. A wider lvt pump (xnhu, xnhd) or a smaller hold capacitor (xchu, xchd) empties hold_up in fewer pulses, and a stronger clock gate input (xngi, xpgi) would set enable in the first high phase of p1. The first shortens the opening at every corner but also lets noise empty a hold more easily, so clk_rx_idle_edges must be run again with it. Neither was simulated, and neither helps start_periods until the core settles sooner.
+- The start then followed ref. With the regular devices ref's settling from the idle high level was hidden behind the slow inverters. With the lvt inverters the start still took 6.76 periods, and a larger ref capacitor made it longer, so ref's filter capacitor was halved to a 10 um MIM square (about 0.2 pF, tau near 1.1 ns with the 5.3 kohm).
+- After a stop the lvt loop recentres faster, so p1 drifted across mid-rail 2.56 ns after the last pad fall, before present fell at 2.98 ns, and ck_out gave a pulse in the stop low. The feedback resistors went from 48 to 94 kohm (w 0.35, l 100), which slows the recentring about as much as the higher loop gain sped it up, and the hold capacitors from 2 to 1.5 um MIM squares, so that present falls sooner. 120 kohm gave a later drift but a start of 8.8 periods.
+
+The attempts were run in copies of the signoff run's cold deck (`signoff sim signoff/robslip.toml clk_rx_idle --corner slow --at temp=-40`, ss, 1.71 V, -40 C, res and cap high, schematic), cut at 80 ns after the first start and the stop low, with clk_rx's subcircuit put in place in the deck's cell file. Times after the stop are from the last pad fall.
+
+| clk_rx | start_periods | present falls (ns) | p1 crosses mid-rail (ns) | ck_out in the stop low |
+|---|---|---|---|---|
+| as drawn (commit 9605477) | 10.00 | 2.99 | not within 12 ns | low |
+| lvt self-biased and phase inverters (whole idle deck) | 6.79 | 2.99 | | rises and falls |
+| lvt self-biased inverters | 6.76 | 2.98 | 2.56 | rises to 1.75 V |
+| and 1.5 um holds, 6 um pumps | 6.77 | 2.67 | 2.56 | rises to 1.71 V |
+| and ref at 16 um | 8.76 | 2.67 | 2.62 | rises to 1.46 V |
+| lvt inverters, 1.5 um holds, ref at 10 um | 5.77 | 2.40 | 2.23 | rises to 1.67 V |
+| and 72 kohm feedback | 5.78 | 2.40 | 2.44 | peaks at 0.86 V |
+| and 94 kohm feedback (kept) | 5.79 | 2.40 | 2.52 | peaks at 0.27 V |
+| and 117 kohm feedback | 8.79 | 2.40 | 2.58 | peaks at 0.06 V |
+
+## Results
+
+Schematic, `signoff sim signoff/robslip.toml clk_rx_idle --corner CORNER` on commit 78f0061, and with `--corner slow --at temp=-40` for the crossing. The slice's idle current before the change is that of the CI run of commit 18812f7.
+
+| Corner | idle_edges | stopped_edges | start_periods | Restart from low, from high (periods) | present falls after a stop low, high (ns) | Idle current (uA), before / after |
+|---|---|---|---|---|---|---|
+| typical | 0 | 0 | 2.73 | 4.23, 2.71 | 1.57, 1.58 | 1431 / 1653 |
+| slow | 0 | 0 | 3.80 | 4.32, 3.80 | 2.08, 2.08 | 1229 / 1357 |
+| fast | 0 | 0 | 2.66 | 3.16, 2.65 | 1.14, 1.16 | 1800 / 2154 |
+| ss, 1.71 V, -40 C | 0 | 0 | 5.79 | 5.30, 5.79 | 2.40, 2.41 | not run / 919 |
+
+The rows clk_rx_idle_edges, clk_rx_stop_edges and clk_rx_start hold at every corner and at the crossing. The noise at the pad was 40.9, 46.4, 36.2 and 43.0 mV peak to peak. The fast corner, where the lvt inverters have the most gain, gave no idle edge. The start at the locked corners is set by the squelch as before and is unchanged to 0.01 periods. At the crossing the start leaves 0.21 periods, and p1 drifts across mid-rail about 0.1 ns after present falls in the stop low, against 0.4 to 0.6 ns at the locked corners before the change, so the cold end remains the tight case of both. p1's drift at the locked corners was not measured after the change.
