@@ -99,7 +99,7 @@ xndb out_down mir_down vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.1
 * 7 uA into about 10 fF, so present falls 1.6 ns after a clock stops at typical (2.1 ns slow, 1.1 ns fast)
 * at ss, 1.71 V, -40 C present falls at 2.4 ns and p1 drifts across mid-rail at 2.5 ns, the closest race
 * 1.5 um MIM squares: with 2 um squares present fell 3.0 ns after a stop at ss, 1.71 V, -40 C, after p1 had drifted
-* a running clock lifts a hold by at most 0.45 V between pulses (fast), half the level at which present falls
+* a running clock lifts a hold by at most 0.50 V between pulses (fast, 0.36 V typical), under the 0.9 V at which present falls
 xnhu hold_up out_up vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphu hold_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xchu hold_up vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

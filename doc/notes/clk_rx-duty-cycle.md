@@ -2,7 +2,7 @@
 
 ## Design
 
-clk_rx compares the clock pad with its own mean (ref, taken through 5.3 kohm of res_high_po and a 14 um MIM square) in a PMOS pair of 16/0.15 um per side, in its own n-well tied to the tail. The pair drives 3.0 kohm res_high_po loads. Each load is coupled through 130 fF of MIM into an inverter that biases itself at its own trip point through 48 kohm. The two phases then pass one 3/6 um inverter each, meet in a weak cross-coupled pair, and p1 drives ck_out.
+clk_rx compares the clock pad with its own mean (ref, taken through 5.3 kohm of res_high_po and a 14 um MIM square) in a PMOS pair of 16/0.15 um per side, in its own n-well tied to the tail. The pair drives 3.0 kohm res_high_po loads. Each load is coupled through 130 fF of MIM into an inverter that biases itself at its own trip point through 48 kohm. The two phases then pass one 3/6 um inverter each, meet in a weak cross-coupled pair, and p1 drives ck_out. Since the fix for the cold end (doc/notes/clk_rx-cold-start.md) ref's capacitor is a 10 um MIM square, and the self-biased inverters use lvt devices with 94 kohm of feedback. The results below are from the design before that change.
 
 The coupling capacitors remove the DC level at oa and ob, and each self-biased inverter slices its input at the mean of that input. The offset of the pair, the mismatch of the loads and the threshold mismatch of every inverter therefore do not reach the output. Two mismatch terms remain. The mean of each self-biased output follows its input, so its duty cycle moves by about its threshold error over vdd, and the two phases do this with opposite signs, which the cross-coupled pair averages. The drive mismatch of the phase inverters and of the output driver also moves the edges.
 
