@@ -53,7 +53,7 @@ The mismatch samples were not rerun. Their sigma of 0.75% at this crossing (from
 
 ## Fix
 
-The self-biased inverters now use low-threshold devices (nfet_01v8_lvt 3/0.15 um, pfet_01v8_lvt 6/0.35 um), which carry 83 uA at their trip point at this crossing against 8.2 uA (doc/notes/clk_rx-cold-start.md gives the bias and the changes to ref, the feedback resistors and the holds that came with it). ya then swings from 0.07 to 1.64 V in a running period at -40 C, so the phase inverter on the pad's side is driven with most of the supply and no longer loses its rise to the cross-coupled pair. The phase inverters, the pair and the output nor keep their regular devices and sizes.
+The self-biased inverters now use low-threshold devices (nfet_01v8_lvt 3/0.15 um, pfet_01v8_lvt 6/0.35 um), which carry 83 uA at their trip point at this crossing against 8.2 uA (doc/notes/clk_rx-cold-start.md gives the bias and the changes to ref, the feedback resistors and the holds that came with it). In the cold idle deck's running clock ya then swings from 0.07 to 1.64 V, against 0.32 to 1.21 V, so the phase inverter on the pad's side gets most of the supply as gate drive. The stage delays were not measured again. The phase inverters, the pair and the output nor keep their regular devices and sizes.
 
 The attempts, in copies of `signoff sim signoff/robslip.toml clk_rx_duty --corner CORNER --samples 0` (schematic, clock block extracted) with `--at temp=-40` for the crossing, the sizings on commit 12a250a and the device changes on commit 9605477, each figure the duty-cycle error at ckr and at ck:
 
@@ -74,4 +74,4 @@ Schematic, clock block extracted, on commit 78f0061. `signoff sim signoff/robsli
 
 The sigma at the crossing has come down to that of typical (0.24% against 0.22%). The error of about 0.9% at ckr is common to every corner and was left, because moving it down moves ck (-0.57% to -4.35% over the corners and the crossing) further from 50%.
 
-clk_rx's power from its own supply in the same decks (clock running, squelch open) is 2.47, 2.11, 3.04 and 1.54 mW before the change (commit 9605477, typical, slow, fast and the crossing) and 2.79, 2.28, 3.66 and 1.70 mW after it, most of the rise in the lvt self-biased inverters. The delay from the pad to ckr moved from 238, 311, 172 and 463 ps to 232, 310, 169 and 300 ps.
+clk_rx's power from its own supply in the same decks (clock running, squelch open) is 2.47, 2.11, 3.04 and 1.54 mW before the change (commit 9605477, typical, slow, fast and the crossing) and 2.79, 2.28, 3.66 and 1.70 mW after it. By the operating points of doc/notes/clk_rx-cold-start.md the two self-biased inverters draw 0.24 mA more at typical. The delay from the pad to ckr moved from 238, 311, 172 and 463 ps to 232, 310, 169 and 300 ps.

@@ -46,7 +46,7 @@ The bias reference is also lower (15.3 uA in the diode against 20.0 uA), because
 
 ## Fix
 
-The self-biased inverters now use low-threshold devices (nfet_01v8_lvt at 3/0.15 um, pfet_01v8_lvt at 6/0.35 um, the shortest pfet_01v8_lvt that the kit models). In an operating point of one inverter with its input tied to its output (schematic) they carry 83 uA at their trip point at ss, 1.71 V and -40 C, against 8.2 uA with regular devices, and 200 uA at typical and 311 uA at ff, 1.89 V and -40 C. ya then swings from 0.07 to 1.64 V in a running period at the crossing, against 0.32 to 1.21 V. The phase inverters and the cross-coupled pair keep regular devices (doc/notes/clk_rx-cold-duty.md).
+The self-biased inverters now use low-threshold devices (nfet_01v8_lvt at 3/0.15 um, pfet_01v8_lvt at 6/0.35 um, the shortest pfet_01v8_lvt that the kit models). In an operating point of one inverter with its input tied to its output (schematic) they carry 83 uA at their trip point at ss, 1.71 V and -40 C, against 8.2 uA with regular devices, and 200 uA at typical and 311 uA at ff, 1.89 V and -40 C. ya then swings from 0.07 to 1.64 V at the crossing, against 0.32 to 1.21 V, from 10 to 15 ns after the first clock edge in the copies of the idle deck below. The phase inverters and the cross-coupled pair keep regular devices (doc/notes/clk_rx-cold-duty.md).
 
 The faster core uncovered two slower parts, and each was changed as well.
 
