@@ -51,7 +51,7 @@ The self-biased inverters now use low-threshold devices (nfet_01v8_lvt at 3/0.15
 The faster core uncovered two slower parts, and each was changed as well.
 
 - The start then followed ref. With the regular devices ref's settling from the idle high level was hidden behind the slow inverters. With the lvt inverters the start still took 6.76 periods, and a larger ref capacitor made it longer, so ref's filter capacitor was halved to a 10 um MIM square (about 0.2 pF, tau near 1.1 ns with the 5.3 kohm).
-- After a stop the lvt loop recentres faster, so p1 drifted across mid-rail 2.56 ns after the last pad fall, before present fell at 2.98 ns, and ck_out gave a pulse in the stop low. The feedback resistors went from 48 to 94 kohm (w 0.35, l 100), which slows the recentring about as much as the higher loop gain sped it up, and the hold capacitors from 2 to 1.5 um MIM squares, so that present falls sooner. 120 kohm gave a later drift but a start of 8.8 periods.
+- After a stop the lvt loop recentres faster, so p1 drifted across mid-rail 2.56 ns after the last pad fall, before present fell at 2.98 ns, and ck_out gave a pulse in the stop low. The feedback resistors went from 48 to 94 kohm (w 0.35, l 100), which moved the drift to 2.52 ns against 2.23 ns with 48 kohm, and the hold capacitors from 2 to 1.5 um MIM squares, so that present falls sooner. 117 kohm gave a later drift but a start of 8.8 periods.
 
 The attempts were run in copies of the signoff run's cold deck (`signoff sim signoff/robslip.toml clk_rx_idle --corner slow --at temp=-40`, ss, 1.71 V, -40 C, res and cap high, schematic), cut at 80 ns after the first start and the stop low, with clk_rx's subcircuit put in place in the deck's cell file. Times after the stop are from the last pad fall.
 
