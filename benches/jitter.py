@@ -532,6 +532,40 @@ def noise_file(stage_index, side):
     return f"jitter_noise_{stage_index}_{side}.dat"
 
 
+# the combination
+
+def stage_jitter(stage, sides):
+    """One stage's jitter at each sampling edge in seconds, and the noise tail share behind it.
+    Each output's noise is divided by the slope of the edge that the pad's edge makes there,
+    rising or falling by the stage's sign; of two outputs that both time the slicer clock the
+    worse counts. `sides` holds noise_v, slope_rise_v_per_s, slope_fall_v_per_s and tail_share
+    for each output."""
+    if len(sides) != len(stage.outputs):
+        raise JitterError(f"{stage.name} has {len(stage.outputs)} outputs but {len(sides)} measured")
+    terms, tails = {}, {}
+    for edge, (pad_direction, path) in SAMPLING_EDGES.items():
+        candidates = range(len(sides)) if stage.mode == "sides" else [min(path, len(sides) - 1)]
+        worst, tail = 0.0, 0.0
+        for side in candidates:
+            direction = pad_direction * stage.signs[side]
+            slope = sides[side]["slope_rise_v_per_s" if direction > 0 else "slope_fall_v_per_s"]
+            if not slope > 0:
+                raise JitterError(f"{stage.name} has no slope at {stage.outputs[side]}")
+            if sides[side]["noise_v"] / slope >= worst:
+                worst, tail = sides[side]["noise_v"] / slope, sides[side].get("tail_share", 0.0)
+        terms[edge] = worst
+        tails[edge] = tail
+    return terms, tails
+
+
+def combined_jitter(stage_terms):
+    """The clock path's rms jitter at each sampling edge: the stages' noise is uncorrelated, so
+    their terms add in squares."""
+    if not stage_terms:
+        raise JitterError("no stage to combine")
+    return {edge: float(np.sqrt(sum(terms[edge] ** 2 for terms in stage_terms))) for edge in SAMPLING_EDGES}
+
+
 # the measurement
 
 def pad_mean_estimate(env):
@@ -599,23 +633,10 @@ def clock_jitter(env, code):
                           "spectrum_of": chain[shared.get(index, index)].name,
                           "slope_rise_v_per_s": slopes["rise"],
                           "slope_fall_v_per_s": slopes["fall"]})
-        terms = {}
-        tails = {}
-        for edge, (pad_direction, path) in SAMPLING_EDGES.items():
-            candidates = range(len(sides)) if stage.mode == "sides" else \
-                [min(path, len(sides) - 1)]
-            worst, tail = 0.0, 0.0
-            for side in candidates:
-                direction = pad_direction * stage.signs[side]
-                slope = sides[side]["slope_rise_v_per_s" if direction > 0 else "slope_fall_v_per_s"]
-                if sides[side]["noise_v"] / slope >= worst:
-                    worst, tail = sides[side]["noise_v"] / slope, sides[side]["tail_share"]
-            terms[edge] = worst
-            tails[edge] = tail
+        terms, tails = stage_jitter(stage, sides)
         results.append({"name": stage.name, "sides": sides, "jitter_s": terms, "tails": tails})
 
-    totals = {edge: float(np.sqrt(sum(stage["jitter_s"][edge] ** 2 for stage in results)))
-              for edge in SAMPLING_EDGES}
+    totals = combined_jitter([stage["jitter_s"] for stage in results])
     worse = max(totals, key=totals.get)
 
     # convergence of the sweep, judged on the total

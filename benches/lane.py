@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+import mismatch
 import params
 
 UI = 0.5e-9
@@ -22,6 +23,7 @@ CLOCK_PERIOD = 2 * UI
 SOURCE_EDGE = 40e-12
 START = 1e-9
 CODES = 128
+WORD_CLOCK = 16 * UI
 
 # far die's word framing: sent words start at bit FRAMING + 16k
 FRAMING = 5
@@ -46,13 +48,6 @@ LATENCY_STATE_FIRST = 64e-9
 LATENCY_STATE = 48e-9
 LATENCY_TAIL = 12e-9
 LATENCY_SETTLE_WORDS = 2
-
-# mismatch terms of the timing margin, from signoff's mismatch runs, which this bench can't see;
-# both from signoff sim at typical with the 32 um slicer tail, 10 samples each
-# slicer bench: mean and 3 sigma of offset_mv reach 18.7 mV
-SLICER_OFFSET_3SIGMA = 18.7e-3
-# clk_rx_duty bench: duty_error_ck_pct sigma 1.72%, so 3 sigma is 5.16% of the 1 ns period
-DUTY_MISMATCH_3SIGMA_PCT = 5.16
 
 # a clock path's rms jitter in seconds outside this range is taken for a failed measurement
 JITTER_RANGE = (1e-15, 50e-12)
@@ -524,9 +519,26 @@ def clock_jitter(env, code):
     return rms
 
 
-def timing_margin(env, parameter_file):
+def mismatch_terms(env):
+    """The slicer's offset and the duty cycle at ck over 10 mismatch samples at this corner, run
+    here because benches share no results: the offset's |mean| + 3 sigma and the duty's 3 sigma."""
+    header, _, _ = mismatch.without_supplies(Path(env["SIGNOFF_HEADER"]).read_text())
+    try:
+        result = mismatch.samples(env["dir"] / "samples", header, env["SIGNOFF_NETLIST"], env["vdd"], env["vddq"],
+                                  params.PARALLEL_RUNS)
+    except mismatch.SampleError as error:
+        raise BenchError(f"the mismatch samples: {error}") from error
+    lines, figures = mismatch.report(result)
+    for line in lines:
+        say(line)
+    for name, value in figures.items():
+        figure(name, value)
+    return result["offset"]["bound"], result["duty_ck"]["three_sigma"]
+
+
+def timing_margin(env, parameter_file, retrain_s):
     """The model's timing margin at 1e-12 at the code that training finds at this corner, with
-    the clock path's jitter measured at that code."""
+    the clock path's jitter measured at that code and the mismatch sampled at this corner."""
     trained = trained_state(env, parameter_file)
     code = trained["deskew_code"]
     try:
@@ -534,12 +546,14 @@ def timing_margin(env, parameter_file):
     except (params.MeasureError, KeyError) as error:
         raise BenchError(f"no slicer_resolution_v in {parameter_file}: {error}") from error
     say(f"slicer resolution {resolution * 1e3:.2f} mV, from {parameter_file}")
+    offset, duty = mismatch_terms(env)
     rms = clock_jitter(env, code)
 
-    terms = ["--clock-jitter-s", f"{rms:.6e}", "--slicer-offset-3sigma-v", f"{SLICER_OFFSET_3SIGMA:.6g}",
-             "--duty-mismatch-3sigma-pct", f"{DUTY_MISMATCH_3SIGMA_PCT:.6g}"]
-    arguments = ["--params", str(parameter_file), "--code", str(code), *terms,
-                 "--bathtub", str(env["dir"] / "bathtub.txt"), "--scans", str(env["dir"] / "margin_scans.txt")]
+    terms = ["--clock-jitter-s", f"{rms:.6e}", "--slicer-offset-3sigma-v", f"{offset:.6g}",
+             "--duty-mismatch-3sigma-pct", f"{duty:.6g}"]
+    arguments = ["--params", str(parameter_file), "--code", str(code), *terms, "--retrain-s", f"{retrain_s:.6g}",
+                 "--bathtub", str(env["dir"] / "bathtub.txt"), "--scans", str(env["dir"] / "margin_scans.txt"),
+                 "--grid", str(env["dir"] / "drift_grid.txt")]
     result = subprocess.run([tool("robslip_margin"), *arguments], capture_output=True, text=True)
     (env["dir"] / "margin.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -595,17 +609,18 @@ def blocks(env):
     parameter_change(env, parameter_file)
 
     aligned = align_offsets(env, parameter_file)
+    retrain = (aligned["deskew_word_clocks"] + aligned["align_word_clocks"]) * WORD_CLOCK
 
     # the margin is taken at the trained point, which a lane that can't align from every offset lacks
     # energy is held at typical alone, so the energy run is left out elsewhere to keep CI's CPU down
     if aligned["offsets_aligned"] == 16 and env["SIGNOFF_CORNER"] == "typical":
         with concurrent.futures.ThreadPoolExecutor(1) as pool:
             energy = pool.submit(energy_estimate, env, parameter_file)
-            timing_margin(env, parameter_file)
+            timing_margin(env, parameter_file, retrain)
             energy_report(env, energy.result())
     elif aligned["offsets_aligned"] == 16:
         say(f"the energy of eight lanes is estimated at typical alone, not at {env['SIGNOFF_CORNER']}")
-        timing_margin(env, parameter_file)
+        timing_margin(env, parameter_file, retrain)
     else:
         say(f"the model aligned from {aligned['offsets_aligned']:.0f} of 16 offsets, so the lane is not "
             "trained and neither the timing margin nor the energy of eight lanes is measured")

@@ -301,8 +301,11 @@ double JitterTerms::rms_s() const
 
 double supply_slope_s_per_v(const Parameters& p, int code)
 {
-    double share = static_cast<double>(checked_code(code)) / (code_count - 1);
-    return p.drift_vdd_s_per_v_code0 + share * (p.drift_vdd_s_per_v_code127 - p.drift_vdd_s_per_v_code0);
+    constexpr double half_span_v = 10e-3;
+    ClockPath path(p);
+    double high = path.drift(checked_code(code), p.temp_c, p.vdd_v + half_span_v);
+    double low = path.drift(code, p.temp_c, p.vdd_v - half_span_v);
+    return (high - low) / (2.0 * half_span_v);
 }
 
 JitterTerms jitter_terms(const Parameters& p, const MarginSettings& s, double vdd_noise_pp_v)
@@ -400,6 +403,13 @@ LevelCrossing level_crossing(const std::vector<ScanPoint>& scan, double level)
     return crossing;
 }
 
+LevelCrossing nearer_crossing(const LevelCrossing& a, const LevelCrossing& b)
+{
+    if (a.reached != b.reached)
+        return a.reached ? a : b;
+    return a.change <= b.change ? a : b;
+}
+
 std::vector<double> scan_steps(double end, double step)
 {
     if (!(step > 0.0) || !(end >= 0.0))
@@ -414,6 +424,210 @@ std::vector<double> scan_steps(double end, double step)
         steps.push_back(value);
     }
     return steps;
+}
+
+double MarginCurve::operator()(double sample_s) const
+{
+    if (points.empty())
+        throw std::invalid_argument("a margin curve without target points");
+    double smallest = std::numeric_limits<double>::infinity();
+    for (const auto& item : points)
+        smallest = std::min(smallest, margin_at(item, sample_s));
+    return smallest / ui_s;
+}
+
+MarginCurve margin_curve(const LinkMargin& margin, double ui_s)
+{
+    if (!(ui_s > 0.0))
+        throw std::invalid_argument("a margin curve needs a UI above zero");
+    MarginCurve curve;
+    curve.ui_s = ui_s;
+    for (const auto& item : margin.cases)
+        curve.points.push_back(item.points);
+    if (curve.points.empty())
+        throw std::invalid_argument("no eye to take a margin curve from");
+    return curve;
+}
+
+double margin_after(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained,
+                    const OperatingPoint& running)
+{
+    return margin(drift(running) - drift(trained));
+}
+
+namespace {
+
+std::vector<ScanPoint> one_side(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained,
+                                double reach, double step, double sign, bool temperature)
+{
+    std::vector<ScanPoint> points;
+    if (!(reach > 0.0))
+        return points;
+    for (double change : scan_steps(reach, step)) {
+        OperatingPoint running = trained;
+        if (temperature)
+            running.temp_c += sign * change;
+        else
+            running.vdd_v += sign * change;
+        points.push_back({change, margin_after(margin, drift, trained, running)});
+    }
+    return points;
+}
+
+}
+
+SidedScan temp_scan(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained, double lower_c,
+                    double higher_c, double step_c)
+{
+    SidedScan scan;
+    scan.lower = one_side(margin, drift, trained, lower_c, step_c, -1.0, true);
+    scan.higher = one_side(margin, drift, trained, higher_c, step_c, 1.0, true);
+    return scan;
+}
+
+SidedScan vdd_scan(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained, double lower_v,
+                   double higher_v, double step_v)
+{
+    SidedScan scan;
+    scan.lower = one_side(margin, drift, trained, lower_v, step_v, -1.0, false);
+    scan.higher = one_side(margin, drift, trained, higher_v, step_v, 1.0, false);
+    return scan;
+}
+
+SidedCrossing sided_crossing(const SidedScan& scan, double level)
+{
+    if (scan.lower.empty() && scan.higher.empty())
+        throw std::invalid_argument("a scan with neither side");
+    // a side left out takes the other's crossing, so that the nearer is the one scanned
+    SidedCrossing crossing;
+    crossing.lower = level_crossing(scan.lower.empty() ? scan.higher : scan.lower, level);
+    crossing.higher = level_crossing(scan.higher.empty() ? scan.lower : scan.higher, level);
+    return crossing;
+}
+
+std::vector<ScanPoint> noise_scan(const Parameters& p, const MarginSettings& settings, const std::vector<EyeCase>& eyes,
+                                  double sample_s, double end_v, double step_v)
+{
+    std::vector<ScanPoint> points;
+    for (double amplitude : scan_steps(end_v, step_v)) {
+        JitterTerms jitter = jitter_terms(p, settings, amplitude);
+        double margin = link_margin(eyes, jitter, sample_s, settings.density, settings.target).margin_s();
+        points.push_back({amplitude, margin / p.ui_s});
+    }
+    return points;
+}
+
+std::vector<double> RangeGrid::temps() const
+{
+    std::vector<double> values;
+    for (double change : scan_steps(temp_high_c - temp_low_c, temp_step_c))
+        values.push_back(temp_low_c + change);
+    return values;
+}
+
+std::vector<double> RangeGrid::vdds() const
+{
+    std::vector<double> values;
+    for (double change : scan_steps(vdd_high_v - vdd_low_v, vdd_step_v))
+        values.push_back(vdd_low_v + change);
+    return values;
+}
+
+namespace {
+
+ChangeLimit change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range, double level,
+                         bool temperature)
+{
+    ChangeLimit limit;
+    limit.crossing.change = temperature ? range.temp_high_c - range.temp_low_c : range.vdd_high_v - range.vdd_low_v;
+    for (double temp : range.temps()) {
+        for (double vdd : range.vdds()) {
+            OperatingPoint trained{temp, vdd};
+            SidedScan scan = temperature
+                                 ? temp_scan(margin, drift, trained, temp - range.temp_low_c,
+                                             range.temp_high_c - temp, range.temp_step_c)
+                                 : vdd_scan(margin, drift, trained, vdd - range.vdd_low_v, range.vdd_high_v - vdd,
+                                            range.vdd_step_v);
+            SidedCrossing crossing = sided_crossing(scan, level);
+            LevelCrossing nearer = crossing.nearer();
+            if (!nearer.reached)
+                continue;
+            if (!limit.crossing.reached || nearer.change < limit.crossing.change) {
+                limit.crossing = nearer;
+                limit.trained = trained;
+                limit.higher = scan.lower.empty() || !(crossing.lower.reached && crossing.lower.change == nearer.change);
+            }
+        }
+    }
+    return limit;
+}
+
+struct GridDrift {
+    std::vector<OperatingPoint> points;
+    std::vector<double> drift_s;
+};
+
+GridDrift grid_drift(const DriftOf& drift, const RangeGrid& range)
+{
+    GridDrift grid;
+    for (double temp : range.temps())
+        for (double vdd : range.vdds()) {
+            grid.points.push_back({temp, vdd});
+            grid.drift_s.push_back(drift({temp, vdd}));
+        }
+    return grid;
+}
+
+}
+
+ChangeLimit temp_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range, double level)
+{
+    return change_limit(margin, drift, range, level, true);
+}
+
+ChangeLimit vdd_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range, double level)
+{
+    return change_limit(margin, drift, range, level, false);
+}
+
+CombinedLimit combined_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range,
+                                    double level, double temp_scale_c, double vdd_scale_v)
+{
+    if (!(temp_scale_c > 0.0 && vdd_scale_v > 0.0))
+        throw std::invalid_argument("a combined change needs scales above zero");
+    GridDrift grid = grid_drift(drift, range);
+    CombinedLimit limit;
+    for (std::size_t a = 0; a < grid.points.size(); ++a)
+        for (std::size_t b = 0; b < grid.points.size(); ++b) {
+            double share = std::max(std::fabs(grid.points[b].temp_c - grid.points[a].temp_c) / temp_scale_c,
+                                    std::fabs(grid.points[b].vdd_v - grid.points[a].vdd_v) / vdd_scale_v);
+            if (limit.reached && share >= limit.share)
+                continue;
+            if (margin(grid.drift_s[b] - grid.drift_s[a]) > level)
+                continue;
+            limit.share = share;
+            limit.reached = true;
+            limit.trained = grid.points[a];
+            limit.running = grid.points[b];
+        }
+    return limit;
+}
+
+RangeWorst range_worst(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range)
+{
+    GridDrift grid = grid_drift(drift, range);
+    RangeWorst worst;
+    worst.margin_ui = std::numeric_limits<double>::infinity();
+    for (std::size_t a = 0; a < grid.points.size(); ++a)
+        for (std::size_t b = 0; b < grid.points.size(); ++b) {
+            double value = margin(grid.drift_s[b] - grid.drift_s[a]);
+            if (value < worst.margin_ui) {
+                worst.margin_ui = value;
+                worst.trained = grid.points[a];
+                worst.running = grid.points[b];
+            }
+        }
+    return worst;
 }
 
 }

@@ -103,7 +103,8 @@ struct JitterTerms {
     double rms_s() const;
 };
 
-// supply slope of the clock path at a code, interpolated as the model's drift is
+// supply slope of the clock path at a code at the corner's own temperature and supply, taken from
+// the model's drift over 10 mV either side
 double supply_slope_s_per_v(const Parameters& parameters, int code);
 JitterTerms jitter_terms(const Parameters& parameters, const MarginSettings& settings, double vdd_noise_pp_v);
 
@@ -155,6 +156,97 @@ struct LevelCrossing {
 
 LevelCrossing level_crossing(const std::vector<ScanPoint>& scan, double level);
 
+// the nearer of two crossings; one that is reached comes before one that is not
+LevelCrossing nearer_crossing(const LevelCrossing& a, const LevelCrossing& b);
+
 std::vector<double> scan_steps(double end, double step);
+
+// the margin in UI at a sampling point, each case's target points fixed
+struct MarginCurve {
+    std::vector<TargetPoints> points;
+    double ui_s = 0.0;
+    double operator()(double sample_s) const;
+};
+
+MarginCurve margin_curve(const LinkMargin& margin, double ui_s);
+
+struct OperatingPoint {
+    double temp_c = 0.0;
+    double vdd_v = 0.0;
+};
+
+// the clock path's delay at the trained code, from the corner's own conditions
+using DriftOf = std::function<double(const OperatingPoint&)>;
+
+// the margin of a lane trained at one point and run at another
+double margin_after(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained,
+                    const OperatingPoint& running);
+
+// one variable moved each way from training, up to `lower` and `higher` from it
+struct SidedScan {
+    std::vector<ScanPoint> lower;
+    std::vector<ScanPoint> higher;
+};
+
+SidedScan temp_scan(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained, double lower_c,
+                    double higher_c, double step_c);
+SidedScan vdd_scan(const MarginCurve& margin, const DriftOf& drift, const OperatingPoint& trained, double lower_v,
+                   double higher_v, double step_v);
+
+struct SidedCrossing {
+    LevelCrossing lower;
+    LevelCrossing higher;
+    LevelCrossing nearer() const { return nearer_crossing(lower, higher); }
+};
+
+SidedCrossing sided_crossing(const SidedScan& scan, double level);
+
+// the margin in UI against the vdd noise amplitude, at a fixed sampling point
+std::vector<ScanPoint> noise_scan(const Parameters& parameters, const MarginSettings& settings,
+                                  const std::vector<EyeCase>& eyes, double sample_s, double end_v, double step_v);
+
+// the datasheet's range of temperature and supply, and the steps that cover it
+struct RangeGrid {
+    double temp_low_c = -40.0;
+    double temp_high_c = 105.0;
+    double vdd_low_v = 1.71;
+    double vdd_high_v = 1.89;
+    double temp_step_c = 1.0;
+    double vdd_step_v = 2.5e-3;
+    std::vector<double> temps() const;
+    std::vector<double> vdds() const;
+};
+
+// the smallest change of one variable, over every training point of the range, at which the margin
+// falls to a level; not reached when no training point gets there inside the range
+struct ChangeLimit {
+    LevelCrossing crossing;
+    OperatingPoint trained;
+    bool higher = false;
+};
+
+ChangeLimit temp_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range, double level);
+ChangeLimit vdd_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range, double level);
+
+// both variables together: the smallest share of the two scales that a change needs, over every pair
+// of training and running points of the range, to bring the margin to a level
+struct CombinedLimit {
+    double share = 0.0;
+    bool reached = false;
+    OperatingPoint trained;
+    OperatingPoint running;
+};
+
+CombinedLimit combined_change_limit(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range,
+                                    double level, double temp_scale_c, double vdd_scale_v);
+
+// the least margin over every pair of training and running points of the range
+struct RangeWorst {
+    double margin_ui = 0.0;
+    OperatingPoint trained;
+    OperatingPoint running;
+};
+
+RangeWorst range_worst(const MarginCurve& margin, const DriftOf& drift, const RangeGrid& range);
 
 }

@@ -249,3 +249,53 @@ def test_line_without_its_stages_raises():
         jitter.line_selects(".subckt clk_buf in ck ckb vdd vss\n.ends clk_buf\n")
     with pytest.raises(jitter.JitterError):
         jitter.unit_states(("g6", "g5", "dly4"), 64)
+
+
+# the combination
+
+def measured(noise, rise, fall):
+    return {"noise_v": noise, "slope_rise_v_per_s": rise, "slope_fall_v_per_s": fall, "tail_share": 0.01}
+
+
+def test_two_stages_add_in_squares_on_their_own_edges():
+    # ck falls after the pad falls and ckb after it rises; the first stage follows the pad and the
+    # second inverts, so ck's fall is the first stage's fall and the second stage's rise
+    first = jitter.Stage("first", [("pad_c", None)], ("a",), (1,))
+    second = jitter.Stage("second", [("a", "b")], ("b",), (-1,))
+    first_terms, _ = jitter.stage_jitter(first, [measured(300e-6, 20e9, 5e9)])
+    second_terms, _ = jitter.stage_jitter(second, [measured(400e-6, 10e9, 40e9)])
+    assert first_terms["ck_fall"] == pytest.approx(60e-15)
+    assert first_terms["ckb_fall"] == pytest.approx(15e-15)
+    assert second_terms["ck_fall"] == pytest.approx(40e-15)
+    assert second_terms["ckb_fall"] == pytest.approx(10e-15)
+
+    totals = jitter.combined_jitter([first_terms, second_terms])
+    assert totals["ck_fall"] == pytest.approx(math.hypot(60e-15, 40e-15), rel=1e-9)
+    assert totals["ckb_fall"] == pytest.approx(math.hypot(15e-15, 10e-15), rel=1e-9)
+
+
+def test_two_outputs_give_the_worse_side_or_their_own_path():
+    sides = [measured(200e-6, 10e9, 20e9), measured(200e-6, 40e9, 8e9)]
+    both = jitter.Stage("pair", [("x", None)], ("p", "n"), (1, -1), "sides")
+    terms, _ = jitter.stage_jitter(both, sides)
+    # ck_fall: p falls (20 V/ns, 10 fs) and n rises (40 V/ns, 5 fs); ckb_fall: p rises (20 fs), n falls (25 fs)
+    assert terms["ck_fall"] == pytest.approx(10e-15)
+    assert terms["ckb_fall"] == pytest.approx(25e-15)
+    paths = jitter.Stage("split", [("x", None)], ("p", "n"), (1, -1), "paths")
+    terms, _ = jitter.stage_jitter(paths, sides)
+    assert terms["ck_fall"] == pytest.approx(10e-15)
+    assert terms["ckb_fall"] == pytest.approx(25e-15)
+    sides = [measured(200e-6, 40e9, 8e9), measured(200e-6, 10e9, 20e9)]
+    terms, _ = jitter.stage_jitter(paths, sides)
+    assert terms["ck_fall"] == pytest.approx(200e-6 / 8e9)
+    assert terms["ckb_fall"] == pytest.approx(200e-6 / 20e9)
+
+
+def test_a_stage_without_its_measurements_raises():
+    stage = jitter.Stage("pair", [("x", None)], ("p", "n"), (1, -1), "sides")
+    with pytest.raises(jitter.JitterError):
+        jitter.stage_jitter(stage, [measured(1e-4, 1e9, 1e9)])
+    with pytest.raises(jitter.JitterError):
+        jitter.stage_jitter(stage, [measured(1e-4, 1e9, 1e9), measured(1e-4, 0.0, 1e9)])
+    with pytest.raises(jitter.JitterError):
+        jitter.combined_jitter([])
