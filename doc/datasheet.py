@@ -150,14 +150,26 @@ def performance(run):
     return table(["Row", "Typical", "Slow", "Fast", "Limit", "Source"], rows, (30, 12, 12, 12, 16, 18))
 
 
+MARGIN_COLUMNS = ("Typical", "Slow", "Fast", "ss, 1.71 V, -40 C")
+
+
+def margin_folders(run):
+    return [*CORNERS, run.crossing("blocks", "slow_temp_-40")]
+
+
 def margin(run):
     terms = [
         ("Threshold moved by vref's error with the rails 5% apart", "vref_rails_apart_mv", "mV"),
         ("vddq noise through the divider, 10 mV peak to peak", "vddq_noise_threshold_mv", "mV"),
-        ("Slicer offset, 3 sigma of the mismatch run, before trim", "slicer_offset_3sigma_mv", "mV"),
+        ("Slicer offset over 10 mismatch samples at the corner, mean", "sampled_offset_mean_mv", "mV"),
+        ("Slicer offset over the same samples, 3 sigma", "sampled_offset_3sigma_mv", "mV"),
+        ("Slicer offset taken, the mean's size and 3 sigma, before trim", "slicer_offset_3sigma_mv", "mV"),
         ("Slicer resolution, taken as a band about the threshold", "slicer_resolution_mv", "mV"),
-        ("Threshold shift in the worse direction, all of the above", "threshold_shift_mv", "mV"),
-        ("Duty-cycle error at ck, 3 sigma of mismatch", "duty_mismatch_ps", "ps"),
+        ("Threshold shift in the worse direction, all of the above but the resolution", "threshold_shift_mv",
+         "mV"),
+        ("Duty-cycle error at ck over 10 mismatch samples at the corner, mean", "sampled_duty_ck_mean_pct", "%"),
+        ("Duty-cycle error at ck over the same samples, 3 sigma", "sampled_duty_ck_3sigma_pct", "%"),
+        ("Duty-cycle mismatch taken, 3 sigma at full weight", "duty_mismatch_ps", "ps"),
         ("Clock path's vdd sensitivity at the trained code", "supply_slope_ps_per_mv", "ps/mV"),
         ("Supply-induced jitter, 20 mV peak to peak on vdd", "supply_jitter_pp_ps", "ps"),
         ("Random jitter of the clock path at the trained code, rms", "clock_jitter_rms_ps", "ps"),
@@ -170,34 +182,61 @@ def margin(run):
     rows = []
     for label, name, unit in terms:
         cells = []
-        for corner in CORNERS:
-            value = run.one("blocks", corner, name)
+        for folder in margin_folders(run):
+            value = run.one("blocks", folder, name)
             cells.append(f"{value:.0f}" if name == "margin_code" else f"{value:.3g} {unit}".strip())
         rows.append([label, *cells])
-    return table(["Term", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
+    return table(["Term", *MARGIN_COLUMNS], rows, (44, 14, 14, 14, 14))
 
 
 def allowed_change(run):
-    def reached(corner, name, end):
-        value = run.one("blocks", corner, name)
-        return f"{value:.0f} mV" + ("" if value < end else " (not reached)")
+    def log(folder):
+        return (run.spec / "blocks" / folder / "command.log").read_text(errors="replace")
 
+    def crossing(folder, name, unit, scale, places):
+        value = run.one("blocks", folder, name) * scale
+        ended = f"so {name} is its end" in log(folder)
+        return f"{value:.{places}f} {unit}" + (" (not reached)" if ended else "")
+
+    def in_range(folder, name, unit, places):
+        value = run.one("blocks", folder, name)
+        whole = f"so {name} is the range" in log(folder)
+        return f"{value:.{places}f} {unit}" + (" (the whole range)" if whole else "")
+
+    def combined(folder, name):
+        return (f"{run.one('blocks', folder, f'range_combined_{name}_c'):.0f} C with "
+                f"{run.one('blocks', folder, f'range_combined_{name}_mv'):.1f} mV")
+
+    def worst(folder):
+        value = run.one("blocks", folder, "range_worst_margin_ui")
+        verdict = "keeps 0.3 UI" if value >= 0.3 else ("retrain" if value < 0 else "retrain for 0.3 UI")
+        return f"{value:.2f} UI, {verdict}"
+
+    folders = margin_folders(run)
     rows = [
-        ["vdd change since training at which the margin falls to 0.3 UI"]
-        + [reached(c, "drift_vdd_0p3ui_mv", 100) for c in CORNERS],
-        ["vdd change since training at which the margin falls to zero"]
-        + [reached(c, "drift_vdd_zero_mv", 100) for c in CORNERS],
+        ["From the corner's own point: vdd change to 0.3 UI"]
+        + [crossing(f, "drift_vdd_0p3ui_mv", "mV", 1, 0) for f in folders],
+        ["From the corner's own point: vdd change to zero"]
+        + [crossing(f, "drift_vdd_zero_mv", "mV", 1, 0) for f in folders],
+        ["From the corner's own point: temperature change to 0.3 UI"]
+        + [crossing(f, "drift_temp_0p3ui_c", "C", 1, 0) for f in folders],
+        ["From the corner's own point: temperature change to zero"]
+        + [crossing(f, "drift_temp_zero_c", "C", 1, 0) for f in folders],
         ["Supply noise on vdd, peak to peak, at which the margin falls to 0.3 UI"]
-        + [reached(c, "noise_vdd_0p3ui_mv", 60) for c in CORNERS],
+        + [crossing(f, "noise_vdd_0p3ui_mv", "mV", 1, 0) for f in folders],
+        ["Trained anywhere in the range: temperature alone to 0.3 UI"]
+        + [in_range(f, "range_temp_0p3ui_c", "C", 0) for f in folders],
+        ["Trained anywhere in the range: temperature alone to zero"]
+        + [in_range(f, "range_temp_zero_c", "C", 0) for f in folders],
+        ["Trained anywhere in the range: vdd alone to 0.3 UI"]
+        + [in_range(f, "range_vdd_0p3ui_mv", "mV", 1) for f in folders],
+        ["Trained anywhere in the range: vdd alone to zero"]
+        + [in_range(f, "range_vdd_zero_mv", "mV", 1) for f in folders],
+        ["Trained anywhere in the range: both together to 0.3 UI"] + [combined(f, "0p3ui") for f in folders],
+        ["Trained anywhere in the range: both together to zero"] + [combined(f, "zero") for f in folders],
+        ["Least margin, trained at one point of the range and run at another"] + [worst(f) for f in folders],
     ]
-    for kind, name in (("0.3 UI", "drift_temp_0p3ui_c"), ("zero", "drift_temp_zero_c")):
-        cells = []
-        for corner in CORNERS:
-            value = run.one("blocks", corner, name)
-            log = (run.spec / "blocks" / corner / "command.log").read_text(errors="replace")
-            cells.append(f"{value:.0f} C" + (" (not reached in the range)" if f"so {name} is its end" in log else ""))
-        rows.append([f"Temperature change since training at which the margin falls to {kind}", *cells])
-    return table(["Change", "Typical", "Slow", "Fast"], rows, (52, 16, 16, 16))
+    return table(["Change after training", *MARGIN_COLUMNS], rows, (44, 14, 14, 14, 14))
 
 
 def lanes(run):
@@ -318,7 +357,7 @@ def main():
             "align": ", ".join(f"{v:.0f}" for v in align),
             "deskew": ", ".join(f"{v:.0f}" for v in deskew),
             "deskew_us": ", ".join(f"{v * WORD_CLOCK_NS / 1000:.1f}" for v in deskew),
-            "retrain_us": f"{max(d + a for d, a in zip(deskew, align)) * WORD_CLOCK_NS / 1000:.0f}",
+            "retrain_us": f"{max(run.one('blocks', c, 'retrain_time_us') for c in CORNERS):.0f}",
             "idle": ", ".join(f"{run.one('clk_rx_idle', c, 'idle_current_ua'):.0f}" for c in CORNERS),
             "idle_edges": ", ".join(f"{run.one('clk_rx_idle', c, 'idle_edges'):.0f}" for c in CORNERS),
             "start": ", ".join(f"{run.one('clk_rx_idle', c, 'start_periods'):.1f}" for c in CORNERS),

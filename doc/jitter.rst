@@ -114,7 +114,9 @@ direction, and the stage's term is its rms noise over the slope of that edge. cl
 count the worse of their two sides, an upper bound because the b side reaches ck_out only through
 the cross-coupled pair. clk_buf's stages count the a chain for ck and the b chain for ckb. The
 terms are added in squares for each sampling edge, and ``clock_jitter_rms_s`` is the worse of the
-two.
+two. ``stage_jitter(stage, sides)`` gives one stage's terms and ``combined_jitter(terms)`` the
+totals, and ``tests/test_jitter.py`` holds both to a two-stage known answer with unequal rising and
+falling slopes, so stages added linearly, the slopes swapped or the wrong pad edge each fail it.
 
 ``clock_jitter(env, code)`` takes the environment of ``benches/lane.py`` (``SIGNOFF_HEADER``,
 ``SIGNOFF_NETLIST``, ``SIGNOFF_CORNER``, ``vdd``, ``vddq``, ``dir``) and a deskew code from 0 to

@@ -251,7 +251,12 @@ def test_line_without_its_stages_raises():
         jitter.unit_states(("g6", "g5", "dly4"), 64)
 
 
-# the combination
+# the combination, checked in femtoseconds, since pytest.approx's absolute tolerance of 1e-12 would
+# pass any answer in seconds
+
+def fs(terms):
+    return {edge: value * 1e15 for edge, value in terms.items()}
+
 
 def measured(noise, rise, fall):
     return {"noise_v": noise, "slope_rise_v_per_s": rise, "slope_fall_v_per_s": fall, "tail_share": 0.01}
@@ -264,31 +269,28 @@ def test_two_stages_add_in_squares_on_their_own_edges():
     second = jitter.Stage("second", [("a", "b")], ("b",), (-1,))
     first_terms, _ = jitter.stage_jitter(first, [measured(300e-6, 20e9, 5e9)])
     second_terms, _ = jitter.stage_jitter(second, [measured(400e-6, 10e9, 40e9)])
-    assert first_terms["ck_fall"] == pytest.approx(60e-15)
-    assert first_terms["ckb_fall"] == pytest.approx(15e-15)
-    assert second_terms["ck_fall"] == pytest.approx(40e-15)
-    assert second_terms["ckb_fall"] == pytest.approx(10e-15)
+    assert fs(first_terms) == pytest.approx({"ck_fall": 60, "ckb_fall": 15}, rel=1e-9, abs=0)
+    assert fs(second_terms) == pytest.approx({"ck_fall": 40, "ckb_fall": 10}, rel=1e-9, abs=0)
 
-    totals = jitter.combined_jitter([first_terms, second_terms])
-    assert totals["ck_fall"] == pytest.approx(math.hypot(60e-15, 40e-15), rel=1e-9)
-    assert totals["ckb_fall"] == pytest.approx(math.hypot(15e-15, 10e-15), rel=1e-9)
+    totals = fs(jitter.combined_jitter([first_terms, second_terms]))
+    assert totals == pytest.approx({"ck_fall": math.hypot(60, 40), "ckb_fall": math.hypot(15, 10)},
+                                   rel=1e-9, abs=0)
 
 
 def test_two_outputs_give_the_worse_side_or_their_own_path():
     sides = [measured(200e-6, 10e9, 20e9), measured(200e-6, 40e9, 8e9)]
+
+    # ck_fall: p falls (10 fs) and n rises (5 fs); ckb_fall: p rises (20 fs) and n falls (25 fs)
     both = jitter.Stage("pair", [("x", None)], ("p", "n"), (1, -1), "sides")
     terms, _ = jitter.stage_jitter(both, sides)
-    # ck_fall: p falls (20 V/ns, 10 fs) and n rises (40 V/ns, 5 fs); ckb_fall: p rises (20 fs), n falls (25 fs)
-    assert terms["ck_fall"] == pytest.approx(10e-15)
-    assert terms["ckb_fall"] == pytest.approx(25e-15)
+    assert fs(terms) == pytest.approx({"ck_fall": 10, "ckb_fall": 25}, rel=1e-9, abs=0)
+
+    # p leads to ck and n to ckb
     paths = jitter.Stage("split", [("x", None)], ("p", "n"), (1, -1), "paths")
     terms, _ = jitter.stage_jitter(paths, sides)
-    assert terms["ck_fall"] == pytest.approx(10e-15)
-    assert terms["ckb_fall"] == pytest.approx(25e-15)
-    sides = [measured(200e-6, 40e9, 8e9), measured(200e-6, 10e9, 20e9)]
-    terms, _ = jitter.stage_jitter(paths, sides)
-    assert terms["ck_fall"] == pytest.approx(200e-6 / 8e9)
-    assert terms["ckb_fall"] == pytest.approx(200e-6 / 20e9)
+    assert fs(terms) == pytest.approx({"ck_fall": 10, "ckb_fall": 25}, rel=1e-9, abs=0)
+    terms, _ = jitter.stage_jitter(paths, list(reversed(sides)))
+    assert fs(terms) == pytest.approx({"ck_fall": 25, "ckb_fall": 10}, rel=1e-9, abs=0)
 
 
 def test_a_stage_without_its_measurements_raises():

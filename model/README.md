@@ -206,15 +206,16 @@ The model has no noise, so the timing margin at a BER of 1e-12 is an estimate. `
 ```
 bin/robslip_margin --params FILE --code C --clock-jitter-s S --slicer-offset-3sigma-v V
                    --duty-mismatch-3sigma-pct P [--drift-vdd-v V] [--drift-temp-c C]
-                   [--bathtub FILE] [--scans FILE]
+                   [--retrain-s S] [--bathtub FILE] [--scans FILE] [--grid FILE]
 ```
 
 | Input | Meaning | Source in the blocks bench |
 |---|---|---|
 | `--code` | Trained deskew code | the lane case of `robslip_link` at the corner |
 | `--clock-jitter-s` | Random jitter of the clock path at that code, s rms | `clock_jitter` in `benches/jitter.py` |
-| `--slicer-offset-3sigma-v` | Slicer offset under mismatch, 3 sigma, V | slicer bench, kept in `benches/lane.py` |
-| `--duty-mismatch-3sigma-pct` | Duty-cycle error at ck under mismatch, 3 sigma, % of the clock period | clk_rx_duty bench, kept in `benches/lane.py` |
+| `--slicer-offset-3sigma-v` | Slicer offset under mismatch, the mean's size and 3 sigma, V | 10 samples of `benches/slicer.sp` at the bench's own corner (`benches/mismatch.py`) |
+| `--duty-mismatch-3sigma-pct` | Duty-cycle error at ck under mismatch, 3 sigma, % of the clock period | 10 samples of a lighter copy of `benches/clk_rx_duty.sp` at the bench's own corner |
+| `--retrain-s` | Retraining time, printed as `retrain_time_us` | deskew and alignment word clocks of the worst of the 16 offsets, 8 ns each |
 | `slicer_resolution_v` | Smallest slicer input that gives a full decision | the parameter file |
 | `--drift-vdd-v`, `--drift-temp-c` | Change of the receiving die's vdd and temperature since training | 0 by default |
 
@@ -258,10 +259,10 @@ where `x` is the 3-sigma offset. The rails enter through `s_tx`, `s_rx` and `L` 
 The bounded terms are peak to peak and narrow each side of the eye by half their sum `J`:
 
     duty_mismatch = P / 100 * 2 UI
-    supply_jitter_pp = |b0 + c/127 (b127 - b0)| * A_vdd
+    supply_jitter_pp = |drift(c, temp_c, vdd_v + 10 mV) - drift(c, temp_c, vdd_v - 10 mV)| / 20 mV * A_vdd
     tL = left + J / 2,   tR = right - J / 2
 
-where `b0`, `b127` are the vdd drifts of the parameter file and `A_vdd` the vdd noise. The duty-cycle term counts half of the 3-sigma spread of fall against rise on each edge. The Gaussian terms add in squares, the far die's jitter reaching the slicer through the clock path's delay as the difference of two edges:
+where `drift` is the clock path's drift of the model and `A_vdd` the vdd noise. The duty-cycle term counts half of the 3-sigma spread of fall against rise on each edge. The Gaussian terms add in squares, the far die's jitter reaching the slicer through the clock path's delay as the difference of two edges:
 
     sigma = sqrt(sigma_clock^2 + (sqrt(2) * 2 ps)^2)
 
@@ -279,11 +280,25 @@ The scans start from the trained sampling instant with the assumed amplitudes, a
 
 | Scan | Range | Step | Figures |
 |---|---|---|---|
-| vdd change since training, the worse sign at each step | 0 to 100 mV | 1 mV | `drift_vdd_0p3ui_mv`, `drift_vdd_zero_mv` |
-| Temperature change since training, each direction within -40 to 105 C | from `temp_c` to either end | 1 C | `drift_temp_hot_0p3ui_c`, `drift_temp_cold_0p3ui_c`, the same for zero, and `drift_temp_0p3ui_c`, `drift_temp_zero_c`, the smaller of the two directions |
+| vdd change since training, each sign | 0 to 100 mV | 1 mV | `drift_vdd_lower_0p3ui_mv`, `drift_vdd_higher_0p3ui_mv`, the same for zero, and `drift_vdd_0p3ui_mv`, `drift_vdd_zero_mv`, the nearer of the two |
+| Temperature change since training, each direction within -40 to 105 C | from `temp_c` to either end | 1 C | `drift_temp_hot_0p3ui_c`, `drift_temp_cold_0p3ui_c`, the same for zero, and `drift_temp_0p3ui_c`, `drift_temp_zero_c`, the nearer of the two |
 | vdd noise | 0 to 60 mV peak to peak | 1 mV | `noise_vdd_0p3ui_mv` |
 
-A direction with no room inside -40 to 105 C (hotter at slow, colder at fast) is left out with a line.
+A direction with no room inside -40 to 105 C (hotter at slow, colder at fast) is left out with a line. The nearer of two directions is the one reached, so a crossing reached on one side only is reported as reached (`nearer_crossing`).
+
+### Training anywhere in the range
+
+The lane may be trained anywhere in -40 to 105 C and 1.71 to 1.89 V and then run anywhere else in it. With the eye, jitter and noise terms of the corner held at every point, the margin of a lane trained at `P0` and run at `P1` is `timing_margin` at `s = drift(c, P1) - drift(c, P0)`, on a grid 1 C and 2.5 mV apart.
+
+| Figure | Meaning |
+|---|---|
+| `range_worst_margin_ui` | The least margin over every training and running point, with a line naming both |
+| `range_temp_0p3ui_c`, `range_temp_zero_c` | The smallest change of temperature alone, from any training point, at which the margin falls to 0.3 UI or zero; the span of the range, with a line, where none does |
+| `range_vdd_0p3ui_mv`, `range_vdd_zero_mv` | The same for vdd alone |
+| `range_combined_0p3ui_c`, `range_combined_0p3ui_mv`, and `_zero_` | Both together: the smallest share `k` of the two single limits (the span where a limit is not reached) such that some pair with `|dT| <= k dT_limit` and `|dV| <= k dV_limit` reaches the level, given as `k dT_limit` and `k dV_limit` |
+| `retrain_time_us` | The retraining time given by `--retrain-s` |
+
+A line says whether a change across the whole range keeps 0.3 UI or needs retraining. `--grid` writes the margin for training at each point of -40, -7, 27, 66 and 105 C by 1.71, 1.80 and 1.89 V and running at each.
 
 ### Output
 
