@@ -360,7 +360,7 @@ with `tau` counted from a rising source edge. Neighbour `j` applies `e` at each 
 | Slicer offset under mismatch, each slicer | `--slicer-offset-3sigma-v` | 3 sigma | normal | 100 N + 5 |
 | Slicer clock-to-output under mismatch, assumed | 10 ps | 3 sigma | not drawn | none |
 
-The first three values are those of the table of lane-to-lane skew in the robslip architecture (section Eight lanes). Layout terms are taken as bounds and mismatch terms as 3 sigma. The slicer offset's 3 sigma is the slicer bench's 18.7 mV (typical, 10 samples) in the blocks bench and in the results below. Driver delay, aperture and clock-to-output mismatch are not measured, and the tool prints them as assumed. Clock-to-output mismatch changes when the tree takes a decision and not which bit is decided, so it enters no eye and is left to the tree's own setup and hold.
+The first three values are those of the table of lane-to-lane skew in the robslip architecture (section Eight lanes). Layout terms are taken as bounds and mismatch terms as 3 sigma. The slicer offset's 3 sigma is the blocks bench's own 10 samples at its corner (`benches/mismatch.py`, the mean's size and 3 sigma), and the slicer bench's 18.7 mV (typical, 10 samples) in the results below. Driver delay, aperture and clock-to-output mismatch are not measured, and the tool prints them as assumed. Clock-to-output mismatch changes when the tree takes a decision and not which bit is decided, so it enters no eye and is left to the tree's own setup and hold.
 
 Each drawn term has its own mt19937_64, seeded with 100 N plus the term's number, and draws in lane order with the rising slicer first. A uniform draw is the top 53 bits of one output, and a normal draw comes from the Box-Muller transform of two uniform draws, so the draws depend only on the generator that the C++ standard defines. The default seeds are 101 to 105.
 
