@@ -4,7 +4,7 @@ CORNER ?= typical
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params logic crossed flow
+.PHONY: all model layout lane blocks skip channel slicer test unit tables plots clean rtl reset-test train-test model-speed params drift logic crossed flow
 
 all: model
 
@@ -51,6 +51,13 @@ model-speed: model
 # model parameters at the three corners, from the blocks bench
 params: model layout
 	$(PYTHON) benches/make_params.py
+
+# the clock path's drift tables, tests/cases/drift_<corner>.txt, from the drift bench at 15 points
+# of temperature and supply a corner, each table copied into its corner's parameter file; the
+# bench needs the model (drift_table) and the drawn clock block's GDS, so model and layout come first
+DRIFT_JOBS ?= 3
+drift: model layout
+	$(PYTHON) benches/make_drift.py -j $(DRIFT_JOBS)
 
 logic: model layout
 	signoff sim $(CONFIG) logic

@@ -805,6 +805,10 @@ def error_pct(model, transistors):
 
 
 def lane(env, parameter_file):
+    # a crossing run trains at the corner's own point and runs at the crossing, so both are named
+    values = params.read_parameters(parameter_file)
+    say(f"trained on {parameter_file.relative_to(ROOT)} ({values['corner']}, {values['temp_c']:g} C, "
+        f"{values['vdd_v']:.3f} V) and run at {params.corner_temperature():g} C, {env['vdd']:.3f} V")
     trained = trained_state(env, parameter_file)
     code = trained["deskew_code"]
     slips = trained["slips"]
@@ -823,7 +827,6 @@ def lane(env, parameter_file):
     bits_file = env["dir"] / "sent.bits"
     bits_file.write_text(sent + "\n")
 
-    values = params.read_parameters(parameter_file)
     reference = float(values["midswing_v"])
     aperture = float(values["slicer_aperture_s"])
     cpu = run_side_by_side(env, [
@@ -1209,7 +1212,7 @@ def main():
                 raise BenchError(f"{parameter_file.relative_to(ROOT)} is missing")
             say(f"model parameters read from {parameter_file.relative_to(ROOT)}")
             lane(env, parameter_file)
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, params.MeasureError, OSError, ValueError, KeyError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/params_<corner>.txt from one blocks run at each corner (make params)."""
+"""Writes tests/cases/params_<corner>.txt from one blocks run at each corner (make params), with the
+committed drift table of the corner copied in."""
 
 import subprocess
 import sys
@@ -21,6 +22,21 @@ def revision():
     if text.endswith("-dirty"):
         return f"commit {text[:-6]} with uncommitted changes"
     return f"commit {text}"
+
+
+def merge_drift(corner):
+    """Replaces the drift table in tests/cases/params_<corner>.txt with the committed
+    tests/cases/drift_<corner>.txt, so that a new table needs no new blocks run."""
+    source = ROOT / "tests" / "cases" / f"drift_{corner}.txt"
+    target = ROOT / "tests" / "cases" / f"params_{corner}.txt"
+    table = params.read_drift_table(source)
+    kept = [line for line in target.read_text().splitlines()
+            if not line.split("=", 1)[0].strip().startswith("drift_")
+            and not line.startswith("# drift table copied from")]
+    kept += [f"# drift table copied from {source.relative_to(ROOT)}"] + params.drift_table_lines(table)
+    target.write_text("\n".join(kept) + "\n")
+    params.read_parameters(target)
+    print(f"copied {source.relative_to(ROOT)} into {target.relative_to(ROOT)}", flush=True)
 
 
 def generate(corner):
@@ -47,8 +63,8 @@ def generate(corner):
     target = ROOT / "tests" / "cases" / f"params_{corner}.txt"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join([first] + lines) + "\n")
-    params.read_parameters(target)
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
+    merge_drift(corner)
 
 
 def main():

@@ -6,6 +6,7 @@ netlist pieces and start state, and BenchError.
 
 import concurrent.futures
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -18,11 +19,13 @@ PULSE_BIT = 8
 CROSSTALK_STEP = 5e-12
 CROSSTALK_PERIODS = 4
 
-# the datasheet's range, which the drift runs stay inside
-TEMP_RANGE = (-40.0, 105.0)
-VDD_RANGE = (1.71, 1.89)
-DRIFT_TEMP = 10.0
-DRIFT_VDD = 0.02
+# the drift table's grid over the datasheet's range, and its codes, all in one clock deck
+DRIFT_CODES = (0, 32, 64, 96, 127)
+DRIFT_TEMPS = (-40.0, -7.0, 27.0, 66.0, 105.0)
+DRIFT_VDDS = (1.71, 1.80, 1.89)
+# the blocks bench's point between the grid's temperatures and supplies, held to the model's
+# interpolation of the table
+DRIFT_OFF_GRID = (46.0, 1.755)
 CLOCK_START = -0.45e-9
 CLOCK_STOP = 15.5e-9
 # the off units of the deskew line float, and at code 0 the line still creeps by a few ps at
@@ -57,14 +60,16 @@ TREE_SETTLED = 8e-9
 TREE_STROBE_AFTER = 20e-9
 TREE_MARGIN_MIN = 150e-12
 
+DRIFT_GRID_KEYS = ("drift_codes", "drift_temps_c", "drift_vdds_v")
+DRIFT_KEYS = DRIFT_GRID_KEYS + tuple(f"drift_delay_code{code}_s" for code in DRIFT_CODES)
+
 KEYS = ("corner", "vdd_v", "vddq_v", "temp_c", "ui_s", "start_s", "level_zero_v", "pulse_step_s",
         "pulse_start_s", "pulse_v", "crosstalk_step_s", "crosstalk_v", "midswing_v", "vref_v",
         "vref_error_v", "clock_rise_delay_s", "clock_fall_delay_s", "duty_cycle_error_pct",
-        "code_delay_s", "code_delay_fall_s", "drift_temp_s_per_c_code0",
-        "drift_temp_s_per_c_code127", "drift_vdd_s_per_v_code0", "drift_vdd_s_per_v_code127",
+        "code_delay_s", "code_delay_fall_s",
         "slicer_aperture_s", "slicer_offset_v", "slicer_clk_to_q_s", "slicer_clk_to_q_small_s",
         "slicer_resolution_v", "tree_strobe_s", "tree_strobe_edge", "skip_latency_s", "skip_slip_ui",
-        "tree_latency_s")
+        "tree_latency_s") + DRIFT_KEYS
 
 
 class MeasureError(Exception):
@@ -262,7 +267,8 @@ def divider_state(bench, instance):
 
 
 def clock_deck(bench, env, name, codes, temp, vdd_rx, reference, stop):
-    clock = steps(clock_changes(bench, stop, CLOCK_START), 0.0, bench.SOURCE_EDGE)
+    """The clock path from the driver to ck at each code, both dies at vdd_rx."""
+    clock = steps(clock_changes(bench, stop, CLOCK_START, "{vdd_rx}"), 0.0, bench.SOURCE_EDGE)
     tails = []
     states = []
     saves = ["v(pad_c)", "v(ckr)"]
@@ -273,14 +279,14 @@ def clock_deck(bench, env, name, codes, temp, vdd_rx, reference, stop):
             for bit in range(7))
         tails.append(f"{sources}\nxtail{index} ckr ck{index} ckb{index} pad_d vref {bits} vdd_rx "
                      "clock_tail")
-        states.append(divider_state(bench, f"xtail{index}.xdiv2"))
+        states.append(divider_state(bench, f"xtail{index}.xdiv2").replace("{vdd}", "{vdd_rx}"))
         saves += [f"v(ck{index})"]
     return f"""robslip clock path at {env['SIGNOFF_CORNER']}, {temp:g} C, receiver at {vdd_rx:.4f} V
 {bench.preamble(env)}
 .temp {temp:.6g}
 .param vdd_rx={vdd_rx:.6g}
 {clock_tail_subcircuit()}
-{transmitter(bench, "dc 0", clock)}
+{transmitter(bench, "dc 0", clock).replace("{vdd}", "{vdd_rx}")}
 xchannel tx_d tx_c pad_d pad_c 0 package_pair
 
 {receiving_die("{vdd_rx}")}
@@ -290,7 +296,7 @@ xchannel tx_d tx_c pad_d pad_c 0 package_pair
 * and the coupling capacitors behind the input pair start charged as they run, and the clock
 * starts at once, so that the filter has no idle time to droop
 .ic v(pad_c)={reference:.6g} v(xclkrx.ref)={reference:.6g}
-{bench.clock_receiver_state("xclkrx")}
+{bench.clock_receiver_state("xclkrx").replace("{vdd}", "{vdd_rx}")}
 {chr(10).join(states)}
 
 * with the filter held off its dc value the operating point can fail to converge at the cold
@@ -1127,89 +1133,168 @@ def clock_run(bench, env, levels, reference, name, codes, temp, vdd_rx):
     return clock_path(bench, time, wave, middle, env["vdd"], len(codes), CLOCK_START, CLOCK_STOP)
 
 
-def drift_window(centre, step, low, high):
-    """Two points 2 * step apart, centred on `centre` where the range allows and moved inward at
-    its ends, so that neither leaves the range."""
-    lower = max(centre - step, low)
-    upper = min(lower + 2 * step, high)
-    lower = max(upper - 2 * step, low)
-    if upper - lower < 2 * step - 1e-9 or not lower - 1e-9 <= centre <= upper + 1e-9:
-        raise MeasureError(f"{centre:g} is outside the range {low:g} to {high:g} or the range is too narrow")
-    return lower, upper
+# the drift table
+
+def grid_index(table, temp, vdd):
+    """(temperature index, supply index) of a grid point, or None off the grid."""
+    temps = np.flatnonzero(np.abs(table["temps"] - temp) < 1e-6)
+    vdds = np.flatnonzero(np.abs(table["vdds"] - vdd) < 1e-9)
+    if not len(temps) or not len(vdds):
+        return None
+    return int(temps[0]), int(vdds[0])
 
 
-def drift_runs(temp, vdd):
-    """(name, temperature, receiving die's vdd) of the three clock-path runs. The hot run is at the
-    corner's supply and the two cold runs DRIFT_VDD * 2 apart; every run stays inside the
-    datasheet's range, so at its ends the steps go inward only."""
-    cold, hot = drift_window(temp, DRIFT_TEMP, *TEMP_RANGE)
-    low, high = drift_window(vdd, DRIFT_VDD, *VDD_RANGE)
-    return (("hot", hot, vdd), ("cold_high", cold, high), ("cold_low", cold, low))
+def inside_grid(table, temp, vdd):
+    return (table["temps"][0] - 1e-6 <= temp <= table["temps"][-1] + 1e-6
+            and table["vdds"][0] - 1e-9 <= vdd <= table["vdds"][-1] + 1e-9)
 
 
-def counted(values, reference, period):
-    """The runs' values of one delay with each moved by whole clock periods to within half a period
-    of the reference run's. The deskew line can swallow or split its first pulse in one run and
-    not in another, which shifts that run's edge count by a period, while 20 C and 40 mV move the
-    clock path by far less than half a period."""
-    base = values[reference]
-    return {name: base + (value - base + period / 2) % period - period / 2 for name, value in values.items()}
+def bilinear_delays(table, temp, vdd):
+    """Each code's delay at (temp, vdd), straight between the nearest grid points."""
+    if not inside_grid(table, temp, vdd):
+        raise MeasureError(f"{temp:g} C and {vdd:g} V lie outside the drift table")
+    result = []
+    for delays in table["delays"]:
+        by_vdd = [np.interp(temp, table["temps"], delays[:, column]) for column in range(len(table["vdds"]))]
+        result.append(float(np.interp(vdd, table["vdds"], by_vdd)))
+    return np.array(result)
 
 
-def drift_fit(values, conditions):
-    """Temperature and supply slopes of one quantity of the three drift runs, taken linear in both,
-    and a function giving it at any (temperature, vdd). The cold value at the hot run's supply is
-    interpolated between the two cold runs, since at a supply end the hot run shares one of their
-    supplies."""
-    hot_temp, hot_vdd = conditions["hot"]
-    cold_temp, high_vdd = conditions["cold_high"]
-    other_temp, low_vdd = conditions["cold_low"]
-    if other_temp != cold_temp or hot_temp <= cold_temp or high_vdd <= low_vdd:
-        raise MeasureError("the drift runs need two cold runs at one temperature and a hot run above it")
-    vdd_slope = (values["cold_high"] - values["cold_low"]) / (high_vdd - low_vdd)
-    cold = values["cold_low"] + vdd_slope * (hot_vdd - low_vdd)
-    temp_slope = (values["hot"] - cold) / (hot_temp - cold_temp)
-
-    def at(temp, vdd):
-        return values["hot"] + temp_slope * (temp - hot_temp) + vdd_slope * (vdd - hot_vdd)
-    return temp_slope, vdd_slope, at
+def drift_table_values(table):
+    """The table as parameter-file values, each code's delays temperature by temperature, the
+    supplies in order within each."""
+    values = {"drift_codes": np.array(table["codes"], dtype=float), "drift_temps_c": np.array(table["temps"]),
+              "drift_vdds_v": np.array(table["vdds"])}
+    for code, delays in zip(table["codes"], table["delays"]):
+        values[f"drift_delay_code{code}_s"] = np.asarray(delays).reshape(-1)
+    return values
 
 
-def nearest_run(conditions, temp, vdd):
-    return min(conditions, key=lambda name: abs(conditions[name][0] - temp) / DRIFT_TEMP
-               + abs(conditions[name][1] - vdd) / DRIFT_VDD)
+def drift_table_from(values, source):
+    """The table of parameter-file values, checked: the project's codes, at least five
+    temperatures and three supplies in rising order, and a positive delay at every grid point."""
+    codes = [float(code) for code in values["drift_codes"]]
+    if codes != [float(code) for code in DRIFT_CODES]:
+        raise MeasureError(f"{source}: drift_codes must be {' '.join(str(code) for code in DRIFT_CODES)}")
+    temps = np.asarray(values["drift_temps_c"], dtype=float)
+    vdds = np.asarray(values["drift_vdds_v"], dtype=float)
+    if len(temps) < 5 or len(vdds) < 3:
+        raise MeasureError(f"{source}: the drift table needs at least five temperatures and three supplies")
+    if np.any(np.diff(temps) <= 0) or np.any(np.diff(vdds) <= 0):
+        raise MeasureError(f"{source}: the drift table's temperatures and supplies must rise")
+    delays = []
+    for code in DRIFT_CODES:
+        key = f"drift_delay_code{code}_s"
+        row = np.asarray(values[key], dtype=float)
+        if row.size != temps.size * vdds.size:
+            raise MeasureError(f"{source}: {key} holds {row.size} values, not {temps.size * vdds.size}")
+        if np.any(row <= 0):
+            raise MeasureError(f"{source}: {key} must be positive")
+        delays.append(row.reshape(temps.size, vdds.size))
+    return {"codes": list(DRIFT_CODES), "temps": temps, "vdds": vdds, "delays": np.array(delays)}
 
 
-def drift(runs, conditions, period):
-    """Slopes of the receive clock path's delay from its pad, codes 0 and 127, mean of both edges."""
-    result = {}
-    for index, code in enumerate((0, 127)):
-        fits = [drift_fit(counted({run: runs[run][index][name] for run in runs}, "hot", period), conditions)
-                for name in ("pad_rise", "pad_fall")]
-        result[(code, "temp")] = float(np.mean([fit[0] for fit in fits]))
-        result[(code, "vdd")] = float(np.mean([fit[1] for fit in fits]))
-    return result
+def drift_table_lines(table):
+    lines = []
+    for key, value in drift_table_values(table).items():
+        text = " ".join(str(int(item)) for item in value) if key == "drift_codes" else \
+            " ".join(number(item) for item in value)
+        lines.append(f"{key} = {text}")
+    return lines
 
 
-def corner_delays(runs, conditions, temp, vdd, period):
-    """Code 0 delays from the source at the corner itself, from the three drift runs, counted as
-    the run nearest the corner counts its edges."""
-    reference = nearest_run(conditions, temp, vdd)
-    return {kind: float(drift_fit(counted({run: runs[run][0][kind] for run in runs}, reference, period),
-                                  conditions)[2](temp, vdd))
-            for kind in ("rise", "fall")}
+def read_drift_table(path):
+    """A drift table file (tests/cases/drift_<corner>.txt): a comment naming its generator, then
+    the drift keys alone."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise MeasureError(f"{path}: the first line must be a comment")
+    values = {}
+    for number_, line in enumerate(lines, start=1):
+        content = line.split("#", 1)[0].strip()
+        if not content:
+            continue
+        if "=" not in content:
+            raise MeasureError(f"{path}:{number_}: no '=' in '{content}'")
+        key, text = (part.strip() for part in content.split("=", 1))
+        if key not in DRIFT_KEYS or key in values:
+            raise MeasureError(f"{path}:{number_}: {key} is unknown or given twice")
+        try:
+            values[key] = [float(item) for item in text.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number_}: {key} is not numeric") from None
+    missing = [key for key in DRIFT_KEYS if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {missing}")
+    return drift_table_from(values, path)
 
 
-def recounted_runs(runs, period):
-    """Names of the runs whose code 0 or code 127 delay moved by a whole period against the hot run."""
-    moved = []
-    for name in runs:
-        for index in (0, 1):
-            for kind in ("pad_rise", "pad_fall"):
-                values = {run: runs[run][index][kind] for run in runs}
-                if abs(counted(values, "hot", period)[name] - values[name]) > period / 2:
-                    moved.append(name)
-    return sorted(set(moved))
+def period_change(fresh, kept, period):
+    """fresh - kept with each moved by whole clock periods to within half a period, and the whole
+    periods taken off. A run that counts its ck edges a period apart measures the same circuit:
+    the deskew line can swallow or split its first pulse in one run and not in another."""
+    fresh = np.asarray(fresh, dtype=float)
+    kept = np.asarray(kept, dtype=float)
+    change = (fresh - kept + period / 2) % period - period / 2
+    return change, np.round((fresh - kept - change) / period).astype(int)
+
+
+def counted_means(runs, reference, period):
+    """Each code's mean of the rising and falling delays from the clock pad, each edge first moved
+    by whole periods to within half a period of the reference (a table's delays), and the
+    periods moved, both edges added."""
+    rise, rise_moved = period_change([run["pad_rise"] for run in runs], reference, period)
+    fall, fall_moved = period_change([run["pad_fall"] for run in runs], reference, period)
+    return np.asarray(reference, dtype=float) + (rise + fall) / 2, rise_moved + fall_moved
+
+
+def model_delays(bench, table_path, temp, vdd):
+    """The model's interpolation of a drift table file at (temp, vdd), one delay a code."""
+    result = subprocess.run([bench.tool("drift_table"), "--table", str(table_path), "--temp-c", f"{temp:.9g}",
+                             "--vdd-v", f"{vdd:.9g}"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError("drift_table failed: " + (result.stderr.strip() or result.stdout[-400:]))
+    found = dict(re.findall(r"^(delay_code\d+_s)\s*=\s*(\S+)$", result.stdout, re.M))
+    names = [f"delay_code{code}_s" for code in DRIFT_CODES]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("drift_table printed no " + ", ".join(missing))
+    return np.array([float(found[name]) for name in names])
+
+
+def mean_delays(runs):
+    """Each code's mean of the rising and falling delays from the clock pad."""
+    return np.array([(run["pad_rise"] + run["pad_fall"]) / 2 for run in runs])
+
+
+def drift_check(bench, table_path, runs, temp, vdd):
+    """Fresh clock-path delays at (temp, vdd) against a drift table: at a grid point against its
+    own entry, elsewhere against the model's interpolation. Returns the figures, each a largest
+    change in seconds, and a line for each code."""
+    table = read_drift_table(table_path)
+    index = grid_index(table, temp, vdd)
+    lines = []
+    if index is not None:
+        kept = table["delays"][:, index[0], index[1]]
+        fresh, moved = counted_means(runs, kept, bench.CLOCK_PERIOD)
+        change = fresh - kept
+        for code, value, periods in zip(DRIFT_CODES, change, moved):
+            lines.append(f"code {code}: {value * 1e12:+.2f} ps against the table's entry at {temp:g} C and "
+                         f"{vdd:.3f} V" + (f", edges counted {periods:+d} periods apart" if periods else ""))
+        return {"drift_table_change": float(np.max(np.abs(change)))}, lines
+
+    # off the grid, with the bilinear interpolation beside the model's for comparison
+    interpolated = model_delays(bench, table_path, temp, vdd)
+    fresh, moved = counted_means(runs, interpolated, bench.CLOCK_PERIOD)
+    change = fresh - interpolated
+    linear = fresh - bilinear_delays(table, temp, vdd)
+    for code, value, straight, periods in zip(DRIFT_CODES, change, linear, moved):
+        lines.append(f"code {code}: {value * 1e12:+.2f} ps against the model's interpolation at {temp:g} C and "
+                     f"{vdd:.3f} V, {straight * 1e12:+.2f} ps against a bilinear one"
+                     + (f", edges counted {periods:+d} periods apart" if periods else ""))
+    return {"drift_interpolation": float(np.max(np.abs(change))), "drift_bilinear": float(np.max(np.abs(linear)))}, lines
 
 
 def slicers(bench, env, levels):
@@ -1462,12 +1547,16 @@ def number(value):
     return f"{value:.9g}"
 
 
-def parameter_lines(values):
+def parameter_lines(values, drift_source=None):
     lines = []
     for key in KEYS:
+        if key == DRIFT_KEYS[0] and drift_source:
+            lines.append(f"# drift table copied from {drift_source}")
         value = values[key]
         if isinstance(value, str):
             text = value
+        elif key == "drift_codes":
+            text = " ".join(str(int(item)) for item in value)
         elif np.ndim(value):
             text = " ".join(number(item) for item in value)
         else:
@@ -1476,11 +1565,11 @@ def parameter_lines(values):
     return lines
 
 
-def write_parameters(path, values, header):
+def write_parameters(path, values, header, drift_source=None):
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise MeasureError("parameters not measured: " + ", ".join(missing))
-    path.write_text("\n".join([f"# {line}" for line in header] + parameter_lines(values)) + "\n")
+    path.write_text("\n".join([f"# {line}" for line in header] + parameter_lines(values, drift_source)) + "\n")
     read_parameters(path)
 
 
@@ -1534,30 +1623,31 @@ def read_parameters(path):
         raise MeasureError(f"{path}: tree_strobe_edge must be a whole number")
     if result["slicer_resolution_v"] <= 0:
         raise MeasureError(f"{path}: slicer_resolution_v must be positive")
+    if not inside_grid(drift_table_from(result, path), result["temp_c"], result["vdd_v"]):
+        raise MeasureError(f"{path}: temp_c and vdd_v lie outside the drift table")
     return result
 
 
-LIST_KEYS = ("pulse_v", "crosstalk_v", "code_delay_s", "code_delay_fall_s")
-
-# drift slopes count as the delay change they give across the datasheet's range
-DRIFT_SPANS = {"drift_temp_s_per_c_code0": 145.0, "drift_temp_s_per_c_code127": 145.0,
-               "drift_vdd_s_per_v_code0": 0.18, "drift_vdd_s_per_v_code127": 0.18}
+LIST_KEYS = ("pulse_v", "crosstalk_v", "code_delay_s", "code_delay_fall_s") + DRIFT_KEYS
 
 
 def timing_change(fresh, committed):
     """Largest change of any timing parameter between two read_parameters() results, in seconds,
-    with its key. Every time, each element of the code tables, the skip's slip and the drift
-    slopes across the range count."""
+    with its key. Every time, each element of the code tables and of the drift table, and the
+    skip's slip count; the drift tables must share their grid."""
     if fresh["corner"] != committed["corner"]:
         raise MeasureError(f"corners differ: {fresh['corner']} and {committed['corner']}")
+    for key in DRIFT_GRID_KEYS:
+        if np.shape(fresh[key]) != np.shape(committed[key]) or np.any(fresh[key] != committed[key]):
+            raise MeasureError(f"{key} differs, so the drift tables can't be compared")
     changes = {}
     for key in KEYS[1:]:
-        if key.endswith("_s") or key in DRIFT_SPANS:
+        if key.endswith("_s"):
             new = np.atleast_1d(fresh[key])
             old = np.atleast_1d(committed[key])
             if new.shape != old.shape:
                 raise MeasureError(f"{key} has {new.size} values against {old.size}")
-            changes[key] = float(np.max(np.abs(new - old))) * DRIFT_SPANS.get(key, 1.0)
+            changes[key] = float(np.max(np.abs(new - old)))
     changes["skip_slip_ui"] = abs(fresh["skip_slip_ui"] - committed["skip_slip_ui"]) * committed["ui_s"]
     key = max(changes, key=changes.get)
     return changes[key], key
@@ -1591,11 +1681,17 @@ def corner_temperature():
     return float(text)
 
 
+def drift_table_path(bench, corner):
+    return bench.ROOT / "tests" / "cases" / f"drift_{corner}.txt"
+
+
 def measure(env, bench, code_table):
     """Every block measurement at this corner, four ngspice runs at a time, `code_table` (the
     deskew code run) among them. Prints the figures and returns the parameter file and the code table."""
     temp = corner_temperature()
     vdd = env["vdd"]
+    table_path = drift_table_path(bench, env["SIGNOFF_CORNER"])
+    drift_table = read_drift_table(table_path)
     pool = concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS)
     try:
         table_job = pool.submit(code_table)
@@ -1604,14 +1700,17 @@ def measure(env, bench, code_table):
         slicer_job = pool.submit(slicers, bench, env, levels)
         capture_job = pool.submit(captures, bench, env)
         response = channel_job.result()
-        conditions = {name: (run_temp, run_vdd) for name, run_temp, run_vdd in drift_runs(temp, vdd)}
-        clock_jobs = {name: pool.submit(clock_run, bench, env, levels, response["reference"],
-                                        f"clock_{name}", (0, 127), run_temp, run_vdd)
+
+        # the corner's own grid point and one off the grid, as the drift bench runs them
+        middle = (levels["pad_c_low"] + levels["pad_c_high"]) / 2
+        conditions = {"corner": (temp, vdd), "off_grid": DRIFT_OFF_GRID}
+        clock_jobs = {name: pool.submit(clock_run, bench, env, levels, middle, f"clock_{name}", DRIFT_CODES,
+                                        run_temp, run_vdd)
                       for name, (run_temp, run_vdd) in conditions.items()}
         skip_job = pool.submit(skip, bench, env)
         resolution_job = pool.submit(resolution, bench, env, levels)
         runs = {name: job.result() for name, job in clock_jobs.items()}
-        estimate = corner_delays(runs, conditions, temp, vdd, bench.CLOCK_PERIOD)
+        estimate = {kind: runs["corner"][0][kind] for kind in ("rise", "fall")}
         slicer = slicer_job.result()
         needed = capture_job.result()
         tree = pool.submit(receiver, bench, env, levels, estimate, slicer, needed).result()
@@ -1623,17 +1722,21 @@ def measure(env, bench, code_table):
         raise
     pool.shutdown()
 
-    values = parameters(bench, env, temp, levels, response, runs, conditions, slicer, resolved, slips, tree,
-                        table)
+    values = parameters(bench, env, temp, levels, response, slicer, resolved, slips, tree, table, drift_table)
     path = env["dir"] / "params.txt"
+    source = table_path.relative_to(bench.ROOT)
     write_parameters(path, values, [
         f"generated by benches/params.py (python3 benches/lane.py blocks) at the {env['SIGNOFF_CORNER']} "
         f"corner, {netlist_sources(env)}",
-        "clock delays and the tree strobe are at deskew code 0; drift is taken from the clock pad"])
+        "clock delays and the tree strobe are at deskew code 0; the drift table is from the clock pad"], source)
     write_resolution(env["dir"] / "slicer_resolution.txt", resolved)
-    report(bench, values, levels, response, conditions, slicer, slips, tree, needed, estimate)
-    for name in recounted_runs(runs, bench.CLOCK_PERIOD):
-        bench.say(f"clock_{name} counted its edges a whole period apart from clock_hot, and was moved back")
+    report(bench, values, levels, response, slicer, slips, tree, needed, estimate)
+    for name, (run_temp, run_vdd) in conditions.items():
+        figures, lines = drift_check(bench, table_path, runs[name], run_temp, run_vdd)
+        for line in lines:
+            bench.say(line)
+        for figure, change in figures.items():
+            bench.figure(f"{figure}_ps", change * 1e12)
     return path, table
 
 
@@ -1646,9 +1749,8 @@ def netlist_sources(env):
     return f"schematic netlists, {' and '.join(extracted)} extracted"
 
 
-def parameters(bench, env, temp, levels, response, runs, conditions, slicer, resolved, slips, tree, table):
+def parameters(bench, env, temp, levels, response, slicer, resolved, slips, tree, table, drift_table):
     ui = bench.UI
-    slopes = drift(runs, conditions, bench.CLOCK_PERIOD)
     midswing = (levels["pad_d_low"] + levels["pad_d_high"]) / 2
     rise = tree["delays"]["rise"]
     fall = tree["delays"]["fall"]
@@ -1662,27 +1764,24 @@ def parameters(bench, env, temp, levels, response, runs, conditions, slicer, res
         "duty_cycle_error_pct": 100 * (fall - rise) / (2 * ui),
         "code_delay_s": table["rising"] - table["rising"][0],
         "code_delay_fall_s": table["falling"] - table["falling"][0],
-        "drift_temp_s_per_c_code0": slopes[(0, "temp")], "drift_temp_s_per_c_code127": slopes[(127, "temp")],
-        "drift_vdd_s_per_v_code0": slopes[(0, "vdd")], "drift_vdd_s_per_v_code127": slopes[(127, "vdd")],
         "slicer_aperture_s": float(np.mean(list(slicer["aperture"].values()))),
         "slicer_offset_v": float(np.mean(list(slicer["offset"].values()))),
         "slicer_clk_to_q_s": tree["clk_to_q"], "slicer_clk_to_q_small_s": tree["clk_to_q_small"],
         "slicer_resolution_v": resolved["resolution"],
         "tree_strobe_s": tree["strobe"], "tree_strobe_edge": int(tree["strobe_edge"]),
         "skip_latency_s": slips["latency"], "skip_slip_ui": slips["slip"], "tree_latency_s": tree["latency"],
+        **drift_table_values(drift_table),
     }
 
 
-def report(bench, values, levels, response, conditions, slicer, slips, tree, needed, estimate):
+def report(bench, values, levels, response, slicer, slips, tree, needed, estimate):
     figure = bench.figure
     say = bench.say
-    say("clock-path runs at " + ", ".join(f"{temp:g} C and {vdd:.3f} V ({name})"
-                                          for name, (temp, vdd) in conditions.items()))
     say(f"slicer offsets {slicer['offset']['even'] * 1e3:.2f} mV (even) and {slicer['offset']['odd'] * 1e3:.2f} mV "
         f"(odd), apertures {slicer['aperture']['even'] * 1e12:.1f} ps and {slicer['aperture']['odd'] * 1e12:.1f} ps")
     say(f"skip latency {slips['latency_min'] * 1e9:.2f} to {slips['latency_max'] * 1e9:.2f} ns over the toggles")
     say(f"ck at code 0 in the receiver run: rise {values['clock_rise_delay_s'] * 1e12:.1f} ps, "
-        f"fall {values['clock_fall_delay_s'] * 1e12:.1f} ps after the source; the clock-path runs give "
+        f"fall {values['clock_fall_delay_s'] * 1e12:.1f} ps after the source; the clock-path run gives "
         f"{estimate['rise'] * 1e12:.1f} ps and {estimate['fall'] * 1e12:.1f} ps at the corner; data moves single "
         f"edges by up to "
         f"{max(tree['delays']['rise_spread'], tree['delays']['fall_spread']) * 1e12:.1f} ps")
@@ -1706,10 +1805,6 @@ def report(bench, values, levels, response, conditions, slicer, slips, tree, nee
     figure("level_zero_mv", values["level_zero_v"] * 1e3)
     figure("pulse_peak_mv", float(np.max(values["pulse_v"])) * 1e3)
     figure("crosstalk_pp_mv", float(np.ptp(values["crosstalk_v"])) * 1e3)
-    figure("drift_temp_code0_ps_per_c", values["drift_temp_s_per_c_code0"] * 1e12)
-    figure("drift_temp_code127_ps_per_c", values["drift_temp_s_per_c_code127"] * 1e12)
-    figure("drift_vdd_code0_ps_per_10mv", values["drift_vdd_s_per_v_code0"] * 1e10)
-    figure("drift_vdd_code127_ps_per_10mv", values["drift_vdd_s_per_v_code127"] * 1e10)
     figure("slicer_offset_mv", values["slicer_offset_v"] * 1e3)
     figure("slicer_aperture_ps", values["slicer_aperture_s"] * 1e12)
     figure("slicer_clk_to_q_ps", values["slicer_clk_to_q_s"] * 1e12)

@@ -14,6 +14,19 @@ fast, one corner after the other, and keeps each file as ``tests/cases/params_<c
 The measurements are made by ``benches/params.py``. Its runs go four at a time, the deskew code
 run (``benches/blocks/deskew_codes.sp``) among them, each ngspice on one thread.
 
+The drift table is too costly for every run: 15 clock-path runs a corner. ``make drift``
+(``benches/make_drift.py``) runs the command bench ``drift`` (``benches/drift.py``) at every
+temperature and supply of the grid through ``signoff sim ... --at``, writes
+``tests/cases/drift_<corner>.txt`` with a first line naming the command and the commit, and
+copies the table into the corner's parameter file. ``make params`` copies the committed table
+in again, so either may run first. No row names the drift bench, so ``signoff run`` leaves it
+out. The blocks bench runs the same clock-path deck at the corner's own temperature and supply,
+which is a point of the grid, and at 46 C and 1.755 V, which lies between the grid's
+temperatures and supplies, and holds the first to the table's entry (``drift_table_change_ps``,
+project row drift_table_change, at most 3 ps) and the second to the model's interpolation of the
+table (``drift_interpolation_ps``, project row drift_interpolation, at most 3 ps). It prints the
+bilinear interpolation's error beside it (``drift_bilinear_ps``).
+
 File format
 -----------
 
@@ -66,12 +79,13 @@ vref.
    * - code_delay_s, code_delay_fall_s
      - delay of each of the 128 codes less that of code 0, rising and falling edges
      - deskew_codes
-   * - drift_temp_s_per_c_code0, drift_temp_s_per_c_code127
-     - slope of the clock path's delay with temperature, codes 0 and 127
-     - clock_hot, clock_cold_high, clock_cold_low
-   * - drift_vdd_s_per_v_code0, drift_vdd_s_per_v_code127
-     - slope of the clock path's delay with the receiving die's vdd, codes 0 and 127
-     - clock_cold_high, clock_cold_low
+   * - drift_codes, drift_temps_c, drift_vdds_v, drift_delay_code<c>_s
+     - the drift table: the delay from the clock pad to ck, mean of both edges, at codes 0, 32,
+       64, 96 and 127, at -40, -7, 27, 66 and 105 C and at 1.71, 1.80 and 1.89 V, each code's
+       line temperature by temperature with the supplies in rising order within each. It is
+       copied from ``tests/cases/drift_<corner>.txt`` with a comment naming that file, and the
+       bench checks it against clock_corner and clock_off_grid
+     - make drift
    * - slicer_aperture_s
      - effective sampling instant less the ck crossing that makes the slicer decide, mean of the
        two slicers
@@ -135,20 +149,14 @@ and each is loaded by its next stage.
        before each decision moves by 3 ps from one decision to the next, from 20 ps before to
        100 ps after the expected ck crossing. The step's crossing at the pad is compared with the
        measured ck crossing. The even slicer sees rising steps and the odd one falling steps.
-   * - clock_hot, clock_cold_high, clock_cold_low
-     - tx_slice, package pair, both rx_term, vref_div and clk_rx, then two copies of the deskew
-       line, one at code 0 and one at code 127, each with clk_buf, both slicers, the retiming
-       latch and div2. The hot run is 10 C above the corner's temperature at its supply, and the
-       two cold runs are 10 C below it with the receiving die's vdd 20 mV above and below it.
-       Every run stays inside the datasheet's range (-40 C to 105 C, vdd 1.71 V to 1.89 V), so at
-       an end of either range both points move inward and keep their 20 C and 40 mV spans: at
-       -40 C the runs are at -40 C and -20 C, at 105 C at 85 C and 105 C, and at 1.71 V the cold
-       runs are at 1.71 V and 1.75 V. The supply slope is taken between the two cold runs, and the
-       temperature slope between the hot run and the cold delay at the hot run's supply,
-       interpolated between the cold runs. The transmitting die stays at the corner's supply.
-       Delays are taken from the clock pad's crossing at its mid-level, since the transmitter's
-       own drift is shared with the data. The receiver run's sampling instants use the code 0
-       delays of these runs taken linearly to the corner itself.
+   * - clock_corner, clock_off_grid
+     - tx_slice, package pair, both rx_term, vref_div and clk_rx, then five copies of the deskew
+       line, at codes 0, 32, 64, 96 and 127, each with clk_buf, both slicers, the retiming latch
+       and div2. Both dies run at the run's temperature and supply: the corner's own in
+       clock_corner, 46 C and 1.755 V in clock_off_grid. Delays are taken from the clock pad's
+       crossing at its mid-level, since the transmitter's own drift is shared with the data. The
+       drift bench runs the same deck at each point of the grid. The receiver run's sampling
+       instants use the code 0 delays from the source of clock_corner.
    * - slicer_resolution
      - The circuit of slicer_ramp, with a demux12 on each stream (clocked by ck2) as the SR
        latches' load in rx_slice. Every decision is at vref + x or vref - x, where vref is its dc
@@ -188,22 +196,24 @@ ck edge 13.5 ps later with a 20 ps step than with 10 ps, and 17 ps later than wi
 parameters share this error with the lane.
 
 The operating point of the clock-path runs holds the clock pad and clk_rx's threshold filter at the
-pad's mean found in channel_zero, and p1 and n1 of clk_rx at a low ck_out, so that the filter and
+middle of the clock pad's levels from the levels run, which is the mean of a clock of equal
+halves, and p1 and n1 of clk_rx at a low ck_out, so that the filter and
 the coupling capacitors behind the input pair start at their running charge
 (``doc/notes/clk_rx-coupling-start.md``). The clock starts at once, and the delays are taken from
 the last 4.2 ns of 15.5 ns runs. Their operating point needs a 1 Tohm shunt on every node to
 converge at the cold corner, which moved the delays by under 2 ps in a comparison at fast. At code 0
 the off units of the deskew line float, and the line's delay still creeps by a few picoseconds at
-the end of these runs. The creep is shared by the runs of each difference.
+the end of these runs. The blocks bench and the drift bench run the same deck, so the creep is
+the same in the table and in its checks.
 
 The deskew line can swallow its first pulse in one clock-path run and not in another. At ss and
--40 C the hot run's line at code 0 passed no edge for the first receiver edge, so counting the
-edges put that run's delays a whole clock period later than the cold runs', and the temperature
-slope came out as 48 ps per degree (``signoff sim signoff/robslip.toml blocks --corner slow --at
-temp=-40``). Since 20 C and 40 mV move the clock path by far less than half a period, every run's
-delays are moved by whole periods to within half a period of one run's: the hot run's for the
-slopes, and for the receiver run's estimate the run nearest the corner. The bench says which runs
-it moved.
+-40 C a run's line at code 0 passed no edge for the first receiver edge, so counting the edges
+put that run's delays a whole clock period later (``signoff sim signoff/robslip.toml blocks
+--corner slow --at temp=-40``, with the earlier slope runs). Each edge's delay is therefore moved
+by whole periods to within half a period of a reference before the mean is taken: of the table's
+entry or interpolation in the blocks bench, and of the neighbouring grid point in
+``make drift``, which goes out from the corner's own point. Neighbours lie 33 to 39 C or 90 mV
+apart, which moves the path by far less than half a period. Both say which points they moved.
 
 The receiver run starts from the lane's start state, with the same clk_rx state at the data pad's
 mean (``doc/notes/lane-clock-start.md``), and opens with a run-in of four clock periods, as the lane does, so
@@ -212,10 +222,7 @@ START + 12 ns. The data moves single ck edges there by a few picoseconds, throug
 clock loads, and the bench prints the largest move. The tree measurement picks a phase of PRBS7
 whose toggles fall at least a UI after START + 8 ns, where the edge map of ck begins.
 
-Supply drift dominates. At typical the clock path moves by 16 ps per 10 mV of vdd at code 0 and
-by 33 ps at code 127, against 0.4 ps per degree or less. Earlier forms of the difference at typical (four
-runs, or three runs with 5 C steps) gave temperature slopes within 0.12 ps per degree of each
-other and of the final ones, which is the accuracy of these small slopes.
+The drift tables and what they show are given in ``doc/corners.rst``.
 
 Results
 -------
@@ -270,22 +277,6 @@ names in ``benches/params.py``.
      - 3.46
      - 3.55
      - 2.76
-   * - drift_temp_s_per_c_code0 (ps per C)
-     - 0.39
-     - 0.16
-     - 0.54
-   * - drift_temp_s_per_c_code127 (ps per C)
-     - -0.21
-     - -1.50
-     - 0.42
-   * - drift_vdd_s_per_v_code0 (ps per 10 mV)
-     - -16.3
-     - -21.3
-     - -11.5
-   * - drift_vdd_s_per_v_code127 (ps per 10 mV)
-     - -32.7
-     - -46.5
-     - -21.0
    * - slicer_offset_v (mV)
      - -2.00
      - -1.88

@@ -5,9 +5,9 @@ AR = ar
 BIN = bin
 OBJ = $(BIN)/obj
 
-LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp margin.cpp lanes.cpp \
+LIBRARY_SOURCES = eye.cpp prbs.cpp command_line.cpp drift.cpp parameters.cpp channel.cpp lane.cpp model_eye.cpp latency.cpp margin.cpp lanes.cpp \
                   word_check.cpp
-TOOLS = eye_measure prbs_compare prbs_gen model_eye_dump robslip_margin robslip_lanes
+TOOLS = eye_measure prbs_compare prbs_gen model_eye_dump robslip_margin robslip_lanes drift_table
 TEST_SOURCES = $(wildcard tests/*.cpp)
 
 LIBRARY = $(BIN)/librobslip_model.a

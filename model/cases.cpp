@@ -671,69 +671,85 @@ CaseResult retrain_after_drift(const Parameters& p)
     return result;
 }
 
-CaseResult drift_across_range(const Parameters& p)
+// trains both dies at one corner of the drift table's range, ramps both to the opposite corner with
+// no retraining, and adds where errors begin on each lane to the result
+std::string drift_leg(const Parameters& p, CaseResult& result, const std::string& leg, double from_c, double from_v,
+                      double to_c, double to_v, std::string& fault)
 {
-    CaseResult result;
-    result.name = "drift_across_range";
-    constexpr double cold_c = -40.0;
-    constexpr double hot_c = 105.0;
-    constexpr double high_v = 1.89;
-    constexpr double low_v = 1.71;
     constexpr double ramp_s = 40e-6;
-
     DieSetup a = die_setup(die_a, 5);
     DieSetup b = die_setup(die_b, 11);
-    a.conditions = Conditions::steady(cold_c, high_v);
-    b.conditions = Conditions::steady(cold_c, high_v);
+    a.conditions = Conditions::steady(from_c, from_v);
+    b.conditions = Conditions::steady(from_c, from_v);
     Link link(p, a, b);
 
-    std::string fault = bring_up(link, training_limit_s);
-    if (fault.empty()) {
+    std::string found = bring_up(link, training_limit_s);
+    if (found.empty()) {
         run_prbs(link, checked_bits);
-        fault = prbs_faults(link, checked_bits);
-        if (!fault.empty())
-            fault = "at -40 C and 1.89 V: " + fault;
+        found = prbs_faults(link, checked_bits);
+        if (!found.empty())
+            found = format("at %.0f C and %.2f V: ", from_c, from_v) + found;
     }
 
-    // both dies ramp together, with no retraining
     double from = link.now();
-    if (fault.empty()) {
+    if (found.empty()) {
         for (int d : {die_a, die_b}) {
-            link.conditions_of(d).knots.push_back({from, cold_c, high_v, 0.0});
-            link.conditions_of(d).knots.push_back({from + ramp_s, hot_c, low_v, 0.0});
+            link.conditions_of(d).knots.push_back({from, from_c, from_v, 0.0});
+            link.conditions_of(d).knots.push_back({from + ramp_s, to_c, to_v, 0.0});
             link.die(d).check().start(from);
         }
         link.run_to(from + ramp_s + 1e-6);
         for (int d : {die_a, die_b})
             link.die(d).check().stop();
     }
-    fault += hazards(link);
+    found += hazards(link);
 
     std::string points;
     for (int near : {die_b, die_a}) {
         Die& receiver = link.die(near);
-        std::string prefix = std::string(lane_name(near)) + "_";
+        std::string prefix = leg + "_" + lane_name(near) + "_";
         double first = receiver.check().first_error_time();
-        bool seen = fault.empty() && first != never;
+        bool seen = found.empty() && first != never;
+        int code = lane_figures(link, near).deskew_code;
         result.add(prefix + "errors_seen", seen);
-        result.add(prefix + "deskew_code", lane_figures(link, near).deskew_code);
+        result.add(prefix + "deskew_code", code);
+        const ClockPath& path = link.path_into(near);
+        double total = path.drift(code, to_c, to_v) - path.drift(code, from_c, from_v);
+        result.add(prefix + "clock_drift_ps", total * 1e12);
         if (seen) {
             Conditions::Knot at = link.conditions_of(near).at(first);
-            int code = lane_figures(link, near).deskew_code;
-            double moved = link.path_into(near).drift(code, at.temp_c, at.vdd_v)
-                           - link.path_into(near).drift(code, cold_c, high_v);
+            double moved = path.drift(code, at.temp_c, at.vdd_v) - path.drift(code, from_c, from_v);
             result.add(prefix + "errors_begin_temp_c", at.temp_c);
             result.add(prefix + "errors_begin_vdd_v", at.vdd_v);
             result.add(prefix + "clock_drift_at_errors_ps", moved * 1e12);
             points += format("%s%s from %.1f C and %.3f V (clock path %+.0f ps)", points.empty() ? "" : ", ",
                              lane_name(near), at.temp_c, at.vdd_v, moved * 1e12);
-        } else if (fault.empty()) {
-            points += format("%s%s none up to 105 C and 1.71 V", points.empty() ? "" : ", ", lane_name(near));
+        } else if (found.empty()) {
+            points += format("%s%s none up to %.0f C and %.2f V (clock path %+.0f ps)", points.empty() ? "" : ", ",
+                             lane_name(near), to_c, to_v, total * 1e12);
         }
     }
-    result.simulated_s = link.now();
+    result.simulated_s += link.now();
+    fault += found.empty() ? "" : leg + ": " + found;
+    return format("trained at %.0f C and %.2f V, errors begin: ", from_c, from_v) + points;
+}
+
+CaseResult drift_across_range(const Parameters& p)
+{
+    CaseResult result;
+    result.name = "drift_across_range";
+    const DriftTable& table = p.drift_table;
+    double cold_c = table.temps_c.front();
+    double hot_c = table.temps_c.back();
+    double low_v = table.vdds_v.front();
+    double high_v = table.vdds_v.back();
+
+    // the fast end of the range to the slow end, and back
+    std::string fault;
+    std::string up = drift_leg(p, result, "cold_to_hot", cold_c, high_v, hot_c, low_v, fault);
+    std::string down = drift_leg(p, result, "hot_to_cold", hot_c, low_v, cold_c, high_v, fault);
     result.pass = fault.empty();
-    result.reason = result.pass ? "trained at -40 C and 1.89 V, errors begin: " + points : fault;
+    result.reason = result.pass ? up + "; " + down : fault;
     return result;
 }
 

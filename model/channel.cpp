@@ -102,12 +102,16 @@ double ClockPath::delay(bool rising, int code) const
 
 double ClockPath::drift(int code, double temp_c, double vdd_v) const
 {
-    double share = static_cast<double>(checked_code(code)) / (code_count - 1);
-    double per_c = p_.drift_temp_s_per_c_code0
-                   + share * (p_.drift_temp_s_per_c_code127 - p_.drift_temp_s_per_c_code0);
-    double per_v = p_.drift_vdd_s_per_v_code0
-                   + share * (p_.drift_vdd_s_per_v_code127 - p_.drift_vdd_s_per_v_code0);
-    return (temp_c - p_.temp_c) * per_c + (vdd_v - p_.vdd_v) * per_v;
+    // a lane's conditions change slowly against its clock, so the last answer is kept
+    if (code == last_code_ && temp_c == last_temp_c_ && vdd_v == last_vdd_v_)
+        return last_drift_s_;
+    const DriftTable& table = p_.drift_table;
+    double drift = table_delay(table, checked_code(code), temp_c, vdd_v) - table_delay(table, code, p_.temp_c, p_.vdd_v);
+    last_code_ = code;
+    last_temp_c_ = temp_c;
+    last_vdd_v_ = vdd_v;
+    last_drift_s_ = drift;
+    return drift;
 }
 
 bool rising_edge(long edge)

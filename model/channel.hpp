@@ -48,11 +48,17 @@ public:
 
     double code_delay(bool rising, int code) const;
     double delay(bool rising, int code) const;
+    // the drift table's interpolated delay at (temp_c, vdd_v) less that at the parameter file's own
+    // temp_c and vdd_v; outside the table's grid it throws std::out_of_range
     double drift(int code, double temp_c, double vdd_v) const;
 
 private:
     const Parameters& p_;
     double code_scale_;
+    mutable int last_code_ = -1;
+    mutable double last_temp_c_ = 0.0;
+    mutable double last_vdd_v_ = 0.0;
+    mutable double last_drift_s_ = 0.0;
 };
 
 bool rising_edge(long edge);

@@ -301,8 +301,7 @@ double JitterTerms::rms_s() const
 
 double supply_slope_s_per_v(const Parameters& p, int code)
 {
-    double share = static_cast<double>(checked_code(code)) / (code_count - 1);
-    return p.drift_vdd_s_per_v_code0 + share * (p.drift_vdd_s_per_v_code127 - p.drift_vdd_s_per_v_code0);
+    return table_vdd_slope(p.drift_table, checked_code(code), p.temp_c, p.vdd_v);
 }
 
 JitterTerms jitter_terms(const Parameters& p, const MarginSettings& s, double vdd_noise_pp_v)

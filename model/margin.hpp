@@ -103,7 +103,7 @@ struct JitterTerms {
     double rms_s() const;
 };
 
-// supply slope of the clock path at a code, interpolated as the model's drift is
+// supply slope of the drift table at a code, at the parameter file's own temperature and supply
 double supply_slope_s_per_v(const Parameters& parameters, int code);
 JitterTerms jitter_terms(const Parameters& parameters, const MarginSettings& settings, double vdd_noise_pp_v);
 

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -94,9 +95,7 @@ private:
     std::string source_;
 };
 
-}
-
-Parameters read_parameters(std::istream& input, const std::string& source)
+std::map<std::string, Entry> read_entries(std::istream& input, const std::string& source)
 {
     std::map<std::string, Entry> entries;
     std::string line;
@@ -138,8 +137,32 @@ Parameters read_parameters(std::istream& input, const std::string& source)
         throw std::runtime_error(source + ": read failed");
     if (line_number == 0)
         throw std::runtime_error(source + ": empty file");
+    return entries;
+}
 
-    Reader reader(std::move(entries), source);
+DriftTable drift_table_from(const Reader& reader)
+{
+    std::vector<int> codes;
+    for (double code : reader.list("drift_codes")) {
+        if (code != std::floor(code) || code < 0.0 || code > 1e6)
+            throw reader.error("drift_codes", "must hold whole codes");
+        codes.push_back(static_cast<int>(code));
+    }
+    std::vector<std::vector<double>> delays;
+    for (int code : codes)
+        delays.push_back(reader.list("drift_delay_code" + std::to_string(code) + "_s"));
+    try {
+        return make_drift_table(codes, reader.list("drift_temps_c"), reader.list("drift_vdds_v"), delays);
+    } catch (const std::runtime_error& error) {
+        throw reader.error("drift_codes", std::string("starts a table that is not usable: ") + error.what());
+    }
+}
+
+}
+
+Parameters read_parameters(std::istream& input, const std::string& source)
+{
+    Reader reader(read_entries(input, source), source);
     Parameters p;
     p.corner = reader.text("corner");
 
@@ -163,10 +186,6 @@ Parameters read_parameters(std::istream& input, const std::string& source)
         {"clock_rise_delay_s", &Parameters::clock_rise_delay_s},
         {"clock_fall_delay_s", &Parameters::clock_fall_delay_s},
         {"duty_cycle_error_pct", &Parameters::duty_cycle_error_pct},
-        {"drift_temp_s_per_c_code0", &Parameters::drift_temp_s_per_c_code0},
-        {"drift_temp_s_per_c_code127", &Parameters::drift_temp_s_per_c_code127},
-        {"drift_vdd_s_per_v_code0", &Parameters::drift_vdd_s_per_v_code0},
-        {"drift_vdd_s_per_v_code127", &Parameters::drift_vdd_s_per_v_code127},
         {"slicer_aperture_s", &Parameters::slicer_aperture_s},
         {"slicer_offset_v", &Parameters::slicer_offset_v},
         {"slicer_clk_to_q_s", &Parameters::slicer_clk_to_q_s},
@@ -184,6 +203,7 @@ Parameters read_parameters(std::istream& input, const std::string& source)
     p.crosstalk_v = reader.list("crosstalk_v");
     p.code_delay_s = reader.list("code_delay_s");
     p.code_delay_fall_s = reader.list("code_delay_fall_s");
+    p.drift_table = drift_table_from(reader);
 
     double edge = reader.scalar("tree_strobe_edge");
     if (edge != std::floor(edge) || edge < 0.0 || edge > 1e6)
@@ -218,6 +238,10 @@ Parameters read_parameters(std::istream& input, const std::string& source)
     double whole = std::round(p.skip_slip_ui);
     if (std::fabs(p.skip_slip_ui - whole) > 0.25 || whole < 0.0 || whole > 4.0)
         throw reader.error("skip_slip_ui", "is not a whole slip of 0 to 4 UI");
+    const DriftTable& table = p.drift_table;
+    if (p.temp_c < table.temps_c.front() || p.temp_c > table.temps_c.back() || p.vdd_v < table.vdds_v.front() - 1e-9
+        || p.vdd_v > table.vdds_v.back() + 1e-9)
+        throw reader.error("temp_c", "and vdd_v must lie inside the drift table's grid");
     return p;
 }
 
@@ -227,6 +251,29 @@ Parameters read_parameters_file(const std::string& path)
     if (!input)
         throw std::runtime_error(path + ": cannot open");
     return read_parameters(input, path);
+}
+
+DriftTable read_drift_table(std::istream& input, const std::string& source)
+{
+    auto entries = read_entries(input, source);
+    Reader reader(entries, source);
+    DriftTable table = drift_table_from(reader);
+    std::set<std::string> known = {"drift_codes", "drift_temps_c", "drift_vdds_v"};
+    for (int code : table.codes)
+        known.insert("drift_delay_code" + std::to_string(code) + "_s");
+    for (const auto& [key, entry] : entries)
+        if (known.count(key) == 0)
+            throw std::runtime_error(source + ":" + std::to_string(entry.line) + ": " + key
+                                     + " is not a key of the drift table");
+    return table;
+}
+
+DriftTable read_drift_table_file(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error(path + ": cannot open");
+    return read_drift_table(input, path);
 }
 
 }

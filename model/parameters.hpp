@@ -1,5 +1,7 @@
 #pragma once
 
+#include "drift.hpp"
+
 #include <istream>
 #include <string>
 #include <vector>
@@ -31,10 +33,7 @@ struct Parameters {
     double duty_cycle_error_pct = 0.0;
     std::vector<double> code_delay_s;
     std::vector<double> code_delay_fall_s;
-    double drift_temp_s_per_c_code0 = 0.0;
-    double drift_temp_s_per_c_code127 = 0.0;
-    double drift_vdd_s_per_v_code0 = 0.0;
-    double drift_vdd_s_per_v_code127 = 0.0;
+    DriftTable drift_table;
 
     double slicer_aperture_s = 0.0;
     double slicer_offset_v = 0.0;
@@ -51,5 +50,9 @@ struct Parameters {
 
 Parameters read_parameters(std::istream& input, const std::string& source);
 Parameters read_parameters_file(const std::string& path);
+
+// the drift table's keys alone, as make drift writes them
+DriftTable read_drift_table(std::istream& input, const std::string& source);
+DriftTable read_drift_table_file(const std::string& path);
 
 }

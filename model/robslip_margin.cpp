@@ -157,17 +157,26 @@ int run(const Parameters& p, const MarginSettings& settings, double drift_vdd_v,
         write_bathtub(bathtub_path, p, settings.code, margin);
 
     // scans from the trained sampling instant
+    // the drift table holds the supply range alone, so each sign stops at its end
     std::vector<ScanPoint> vdd_scan, vdd_signed;
     int lower_worse = 0;
+    const std::vector<double>& supplies = p.drift_table.vdds_v;
     for (double change : scan_steps(drift_vdd_scan_v, drift_vdd_step_v)) {
-        double up = setup.margin_ui(setup.drift_s(0.0, change), settings.vdd_noise_pp_v);
-        double down = setup.margin_ui(setup.drift_s(0.0, -change), settings.vdd_noise_pp_v);
-        lower_worse += down < up ? 1 : (up < down ? -1 : 0);
+        bool up_inside = p.vdd_v + change <= supplies.back() + 1e-9;
+        bool down_inside = p.vdd_v - change >= supplies.front() - 1e-9;
+        if (!up_inside && !down_inside)
+            break;
+        double up = up_inside ? setup.margin_ui(setup.drift_s(0.0, change), settings.vdd_noise_pp_v) : HUGE_VAL;
+        double down = down_inside ? setup.margin_ui(setup.drift_s(0.0, -change), settings.vdd_noise_pp_v) : HUGE_VAL;
+        if (up_inside && down_inside)
+            lower_worse += down < up ? 1 : (up < down ? -1 : 0);
         vdd_scan.push_back({change, std::min(up, down)});
-        vdd_signed.push_back({change, up});
-        if (change > 0.0)
+        if (up_inside)
+            vdd_signed.push_back({change, up});
+        if (down_inside && change > 0.0)
             vdd_signed.insert(vdd_signed.begin(), {-change, down});
     }
+    std::printf("the vdd scan stays within the drift table's %.3f to %.3f V\n", supplies.front(), supplies.back());
     std::printf("the margin falls faster with vdd %s than at training\n", lower_worse >= 0 ? "lower" : "higher");
     print_crossing("drift_vdd_0p3ui_mv", level_crossing(vdd_scan, margin_level_ui), "mV", 1e3,
                    "a margin of 0.3 UI");

@@ -40,7 +40,8 @@ TEST_CASE(parameters_read_every_key)
     CHECK_NEAR(p.clock_fall_delay_s - p.clock_rise_delay_s, 5e-12, 1e-18);
     CHECK(p.tree_strobe_edge == 28);
     CHECK_NEAR(p.tree_strobe_s, 21.2e-9, 1e-18);
-    CHECK_NEAR(p.drift_vdd_s_per_v_code127, -400e-12, 1e-20);
+    CHECK(p.drift_table.codes.size() == 5 && p.drift_table.temps_c.size() == 5 && p.drift_table.vdds_v.size() == 3);
+    CHECK_NEAR(p.drift_table.delay_s[4][14], 1.9e-9 + 127 * 15e-12 + 78 * 2e-12 + 0.09 * -400e-12, 1e-18);
     CHECK_NEAR(p.slicer_resolution_v, 2e-3, 1e-15);
 }
 

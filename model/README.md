@@ -31,9 +31,19 @@ Source edge `n` of the far die is sampled by the near die's slicers at
 
     D(n) = clock_rise_delay_s for odd n, clock_fall_delay_s for even n
     d(n, c) = code_delay_s[c] or code_delay_fall_s[c], times a case's code scale
-    drift(c, T, V) = (T - temp_c) * (a0 + c/127 * (a127 - a0)) + (V - vdd_v) * (b0 + c/127 * (b127 - b0))
+    drift(c, T, V) = G(c, T, V) - G(c, temp_c, vdd_v)
 
-where `a0`, `a127` are `drift_temp_s_per_c_code0` and `_code127`, and `b0`, `b127` the vdd drifts. `T`, `V` and `shift` are the near die's temperature, supply and an added clock-path delay, which a case can ramp linearly in time. The code `c` for edge `n` is the last value of dly that appeared at or before `t_n + clock_rise_delay_s`, so a change of dly takes effect from the clk_hw edge at which it appears.
+where `G` is the drift table's delay from the clock pad to ck, interpolated as below. `T`, `V` and `shift` are the near die's temperature, supply and an added clock-path delay, which a case can ramp linearly in time. The code `c` for edge `n` is the last value of dly that appeared at or before `t_n + clock_rise_delay_s`, so a change of dly takes effect from the clk_hw edge at which it appears.
+
+### Drift table
+
+The table (`drift_codes`, `drift_temps_c`, `drift_vdds_v` and one `drift_delay_code<c>_s` line for each code) holds the mean of the rising and falling delays from the clock pad to ck at every grid point, temperature by temperature with the supplies in rising order within each. `make drift` measures it with both dies at each temperature and supply, at codes 0, 32, 64, 96 and 127, -40, -7, 27, 66 and 105 C, and 1.71, 1.80 and 1.89 V (`tests/cases/drift_<corner>.txt`), and each parameter file carries a copy. `G(c, T, V)` is built in three steps:
+
+1. At each table code and supply, a cubic spline over the temperatures with not-a-knot ends, which follows a quadratic exactly. Straight lines over the 33 to 39 C between grid points miss a bowl such as slow's at code 0 (-2.2 ps/C at -40 C, a minimum near 95 C) by about 3 ps.
+2. At each table code, the quadratic through the three supplies (the three nearest, were there more).
+3. Straight between the two table codes around `c`.
+
+A point outside the grid's temperatures or supplies, or a code outside 0 to 127, throws, and so does a table with fewer than five temperatures or three supplies, codes that do not run from 0 to 127, a row of the wrong length or a delay that is not positive. `temp_c` and `vdd_v` must lie inside the grid. The supply slope that the timing margin uses is the slope of `G` against `V` at `temp_c` and `vdd_v`. `drift_table --table FILE --temp-c T --vdd-v V` prints `G` and its supply slope at each table code, which the blocks bench holds at 46 C and 1.755 V to a fresh measurement (row drift_interpolation).
 
 ## Tree and strobes
 
@@ -120,7 +130,7 @@ Die A sends to die B in every case. Unless stated, both dies leave reset at 100 
 | timer_during_prbs | Retrain timer at 1,024 clk_cfg cycles on both dies, 25 us of PRBS7 | Default, retrain due set on both, up never dropped |
 | dly_override | After training, B's dly_set is written 12 codes below its trained code (not below its run's low edge + 2) with the override on | dly reaches the code in 1 us with B up, then the default |
 | retrain_after_drift | After training, B's clock path slews over 2 us until its samples sit on the eye's crossings | Errors seen in 4 us; after A is set to the training word and B's train bit written, B up again and the default |
-| drift_across_range | Both dies at -40 C and 1.89 V, trained, then ramped to 105 C and 1.71 V over 40 us on the corner's drift coefficients, with no retraining | Trained and error-free at -40 C; the case reports the temperature, vdd and clock-path drift at the first error on each lane, or none |
+| drift_across_range | Both dies at -40 C and 1.89 V, trained, then ramped to 105 C and 1.71 V over 40 us on the corner's drift table, with no retraining; then a second link trained at 105 C and 1.71 V and ramped to -40 C and 1.89 V | Trained and error-free at the start of each leg; the case reports for each leg and lane the clock path's drift over the whole ramp and the temperature, vdd and drift at the first error, or none |
 | clock_gap_10ns_before_up | Die A's forwarded clock off for 10 ns at 8 us, in B's first sweep, with 4 edges uncounted after it | Default, B's clock-lost flag seen, B up only after the gap |
 | clock_gap_10ns_after_up, clock_gap_6ns_after_up | Die A's forwarded clock off for 10 or 6 ns at 35 us, after training and PRBS7, with 4 edges uncounted after it. 6 ns leaves present low for about 4 ns | B down within 2 us with its clock-lost flag; after both dies are set to the training word and B's train bit written, B up again no sooner than one sweep (9.2 us), then the default |
 
@@ -258,10 +268,10 @@ where `x` is the 3-sigma offset. The rails enter through `s_tx`, `s_rx` and `L` 
 The bounded terms are peak to peak and narrow each side of the eye by half their sum `J`:
 
     duty_mismatch = P / 100 * 2 UI
-    supply_jitter_pp = |b0 + c/127 (b127 - b0)| * A_vdd
+    supply_jitter_pp = |dG/dV (c, temp_c, vdd_v)| * A_vdd
     tL = left + J / 2,   tR = right - J / 2
 
-where `b0`, `b127` are the vdd drifts of the parameter file and `A_vdd` the vdd noise. The duty-cycle term counts half of the 3-sigma spread of fall against rise on each edge. The Gaussian terms add in squares, the far die's jitter reaching the slicer through the clock path's delay as the difference of two edges:
+where `dG/dV` is the drift table's supply slope at the trained code and `A_vdd` the vdd noise. The duty-cycle term counts half of the 3-sigma spread of fall against rise on each edge. The Gaussian terms add in squares, the far die's jitter reaching the slicer through the clock path's delay as the difference of two edges:
 
     sigma = sqrt(sigma_clock^2 + (sqrt(2) * 2 ps)^2)
 
@@ -279,7 +289,7 @@ The scans start from the trained sampling instant with the assumed amplitudes, a
 
 | Scan | Range | Step | Figures |
 |---|---|---|---|
-| vdd change since training, the worse sign at each step | 0 to 100 mV | 1 mV | `drift_vdd_0p3ui_mv`, `drift_vdd_zero_mv` |
+| vdd change since training, the worse sign at each step that stays inside the drift table's supplies | 0 to 100 mV | 1 mV | `drift_vdd_0p3ui_mv`, `drift_vdd_zero_mv` |
 | Temperature change since training, each direction within -40 to 105 C | from `temp_c` to either end | 1 C | `drift_temp_hot_0p3ui_c`, `drift_temp_cold_0p3ui_c`, the same for zero, and `drift_temp_0p3ui_c`, `drift_temp_zero_c`, the smaller of the two directions |
 | vdd noise | 0 to 60 mV peak to peak | 1 mV | `noise_vdd_0p3ui_mv` |
 
@@ -453,7 +463,7 @@ A missing or garbled file, a skip state that jumps, or a record that does not st
 
 ## Parameters
 
-The parameter file is read by `read_parameters` (`parameters.hpp`). Every key of the contract must be present once with a number (or `corner`, a name), the first line must be a comment, and unknown keys are ignored. Lists must have their lengths: `pulse_v` 12 UI or more at a step of at most 5 ps, `crosstalk_v` one clock period, the two code tables 128 values starting at 0. `tree_strobe_edge` must be a whole number.
+The parameter file is read by `read_parameters` (`parameters.hpp`). Every key of the contract must be present once with a number (or `corner`, a name), the first line must be a comment, and unknown keys are ignored. `read_drift_table` reads a drift table file alone and refuses any other key. Lists must have their lengths: `pulse_v` 12 UI or more at a step of at most 5 ps, `crosstalk_v` one clock period, the two code tables 128 values starting at 0. `tree_strobe_edge` must be a whole number.
 
 | Key | Used for |
 |---|---|
@@ -463,7 +473,7 @@ The parameter file is read by `read_parameters` (`parameters.hpp`). Every key of
 | `crosstalk_step_s`, `crosstalk_v` | Slicer input |
 | `vref_v` | Rail scaling |
 | `clock_rise_delay_s`, `clock_fall_delay_s`, `code_delay_s`, `code_delay_fall_s` | Sampling instants |
-| `drift_*` | Drift terms |
+| `drift_codes`, `drift_temps_c`, `drift_vdds_v`, `drift_delay_code<c>_s` | The drift table |
 | `slicer_aperture_s`, `slicer_offset_v` | Sampling instant and decision |
 | `tree_strobe_s`, `tree_strobe_edge` | Strobe times and the edge of each q |
 | `midswing_v`, `slicer_resolution_v` | Timing margin only |
