@@ -301,11 +301,7 @@ double JitterTerms::rms_s() const
 
 double supply_slope_s_per_v(const Parameters& p, int code)
 {
-    constexpr double half_span_v = 10e-3;
-    ClockPath path(p);
-    double high = path.drift(checked_code(code), p.temp_c, p.vdd_v + half_span_v);
-    double low = path.drift(code, p.temp_c, p.vdd_v - half_span_v);
-    return (high - low) / (2.0 * half_span_v);
+    return table_vdd_slope(p.drift_table, checked_code(code), p.temp_c, p.vdd_v);
 }
 
 JitterTerms jitter_terms(const Parameters& p, const MarginSettings& s, double vdd_noise_pp_v)

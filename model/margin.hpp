@@ -103,8 +103,7 @@ struct JitterTerms {
     double rms_s() const;
 };
 
-// supply slope of the clock path at a code at the corner's own temperature and supply, taken from
-// the model's drift over 10 mV either side
+// supply slope of the drift table at a code, at the parameter file's own temperature and supply
 double supply_slope_s_per_v(const Parameters& parameters, int code);
 JitterTerms jitter_terms(const Parameters& parameters, const MarginSettings& settings, double vdd_noise_pp_v);
 

@@ -274,13 +274,27 @@ int run(const Parameters& p, const MarginSettings& settings, double drift_vdd_v,
     MarginCurve curve = margin_curve(margin, ui);
     DriftOf drift = [&](const OperatingPoint& at) { return ClockPath(p).drift(settings.code, at.temp_c, at.vdd_v); };
     OperatingPoint trained{p.temp_c, p.vdd_v};
-    SidedScan vdd_sides = vdd_scan(curve, drift, trained, drift_vdd_scan_v, drift_vdd_scan_v, drift_vdd_step_v);
+
+    // the drift table holds the supply range alone, so each sign stops at its end
+    const std::vector<double>& supplies = p.drift_table.vdds_v;
+    auto room = [](double reach, double end) { return reach > 1e-9 ? std::min(reach, end) : 0.0; };
+    double lower_reach = room(p.vdd_v - supplies.front(), drift_vdd_scan_v);
+    double higher_reach = room(supplies.back() - p.vdd_v, drift_vdd_scan_v);
+    if (lower_reach <= 0.0 && higher_reach <= 0.0)
+        throw std::runtime_error("the drift table leaves no room for a vdd scan");
+    std::printf("the vdd scan stays within the drift table's %.3f to %.3f V\n", supplies.front(), supplies.back());
+    SidedScan vdd_sides = vdd_scan(curve, drift, trained, lower_reach, higher_reach, drift_vdd_step_v);
+    for (auto [side, reach] : {std::pair{"lower", lower_reach}, std::pair{"higher", higher_reach}})
+        if (reach <= 0.0)
+            std::printf("no room %s than %.3f V within the drift table, so that scan is left out\n", side, p.vdd_v);
     for (double level : {margin_level_ui, 0.0}) {
         SidedCrossing crossing = sided_crossing(vdd_sides, level);
         std::string name = level > 0.0 ? "0p3ui" : "zero";
         std::string what = level > 0.0 ? "a margin of 0.3 UI" : "a margin of zero";
-        print_crossing("drift_vdd_lower_" + name + "_mv", crossing.lower, "mV", 1e3, what + " with vdd lower");
-        print_crossing("drift_vdd_higher_" + name + "_mv", crossing.higher, "mV", 1e3, what + " with vdd higher");
+        if (!vdd_sides.lower.empty())
+            print_crossing("drift_vdd_lower_" + name + "_mv", crossing.lower, "mV", 1e3, what + " with vdd lower");
+        if (!vdd_sides.higher.empty())
+            print_crossing("drift_vdd_higher_" + name + "_mv", crossing.higher, "mV", 1e3, what + " with vdd higher");
         print_crossing("drift_vdd_" + name + "_mv", crossing.nearer(), "mV", 1e3, what);
     }
 

@@ -175,34 +175,51 @@ def stub_jitter(monkeypatch, rms):
     return asked
 
 
+def stub_mismatch(monkeypatch, offset_v, duty_pct):
+    monkeypatch.setattr(lane, "mismatch_terms", lambda env: (offset_v, duty_pct))
+
+
 def test_timing_margin_runs_the_tool_at_the_trained_code(tmp_path, monkeypatch, capsys, trained_at_50):
     asked = stub_jitter(monkeypatch, 1e-12)
+    stub_mismatch(monkeypatch, 21.5e-3, 3.25)
     monkeypatch.setattr(lane, "PRINTED", {"slicer_resolution_mv"})
-    lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+    lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path), 19e-6)
     assert asked == [50]
     values = lane.printed_values(capsys.readouterr().out)
     assert 0 < values["timing_margin_ui"] < 1
     assert values["margin_code"] == 50
     assert values["clock_jitter_rms_ps"] == pytest.approx(1.0)
-    assert values["slicer_offset_3sigma_mv"] == pytest.approx(lane.SLICER_OFFSET_3SIGMA * 1e3)
-    assert values["duty_mismatch_ps"] == pytest.approx(lane.DUTY_MISMATCH_3SIGMA_PCT / 100 * 2 * lane.UI * 1e12)
+    assert values["slicer_offset_3sigma_mv"] == pytest.approx(21.5)
+    assert values["duty_mismatch_ps"] == pytest.approx(3.25 / 100 * 2 * lane.UI * 1e12)
+    assert values["retrain_time_us"] == pytest.approx(19.0)
     assert "slicer_resolution_mv" not in values
     assert (tmp_path / "bathtub.txt").is_file() and (tmp_path / "margin_scans.txt").is_file()
+    assert (tmp_path / "drift_grid.txt").is_file()
 
 
 def test_timing_margin_fails_without_a_term(tmp_path, monkeypatch, trained_at_50):
+    stub_mismatch(monkeypatch, 21.5e-3, 3.25)
     monkeypatch.setitem(sys.modules, "jitter", None)
     with pytest.raises(lane.BenchError):
-        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path), 19e-6)
 
     for rms in (0.0, None):
         stub_jitter(monkeypatch, rms)
         with pytest.raises(lane.BenchError):
-            lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path))
+            lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path), 19e-6)
 
     stub_jitter(monkeypatch, 1e-12)
     with pytest.raises(lane.BenchError):
-        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path, resolution=None))
+        lane.timing_margin({"dir": tmp_path}, margin_parameters(tmp_path, resolution=None), 19e-6)
+
+
+def test_failed_mismatch_samples_fail_the_bench(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* no mismatch switch\n.temp 27\n")
+    env = {"dir": tmp_path, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "vdd": 1.8, "vddq": 0.5}
+    with pytest.raises(lane.BenchError):
+        lane.mismatch_terms(env)
 
 
 def test_code_table_figures_on_a_known_line():

@@ -595,7 +595,7 @@ TEST_CASE(tool_robslip_margin_scans_each_side)
     MarginCurve curve = margin_curve(margin, p.ui_s);
     DriftOf drift = [&](const OperatingPoint& at) { return ClockPath(p).drift(62, at.temp_c, at.vdd_v); };
     OperatingPoint trained{p.temp_c, p.vdd_v};
-    SidedCrossing vdd = sided_crossing(vdd_scan(curve, drift, trained, 0.1, 0.1, 1e-3), 0.3);
+    SidedCrossing vdd = sided_crossing(vdd_scan(curve, drift, trained, 0.09, 0.09, 1e-3), 0.3);
     CHECK(vdd.lower.reached && vdd.higher.reached);
     CHECK(std::fabs(vdd.lower.change - vdd.higher.change) > 1e-3);
     CHECK_NEAR(run.figure("drift_vdd_lower_0p3ui_mv"), vdd.lower.change * 1e3, 1e-3);
