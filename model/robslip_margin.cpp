@@ -126,14 +126,20 @@ void range_figures(const MarginCurve& curve, const DriftOf& drift, double retrai
         std::string what = level > 0.0 ? "0.3 UI" : "zero";
         ChangeLimit temp = temp_change_limit(curve, drift, range, level);
         ChangeLimit vdd = vdd_change_limit(curve, drift, range, level);
-        if (temp.crossing.reached)
+        if (temp.crossing.reached && temp.crossing.change <= 0.0)
+            std::printf("temperature alone: the margin is at or below %s at training already, at %s\n",
+                        what.c_str(), point_text(temp.trained).c_str());
+        else if (temp.crossing.reached)
             std::printf("temperature alone: the margin falls to %s %g C %s than training at %s\n", what.c_str(),
                         temp.crossing.change, temp.higher ? "hotter" : "colder", point_text(temp.trained).c_str());
         else
             std::printf("temperature alone: the margin stays above %s for any change across the range, so %s is "
                         "the range\n", what.c_str(), ("range_temp_" + name + "_c").c_str());
         figure("range_temp_" + name + "_c", temp.crossing.change);
-        if (vdd.crossing.reached)
+        if (vdd.crossing.reached && vdd.crossing.change <= 0.0)
+            std::printf("vdd alone: the margin is at or below %s at training already, at %s\n", what.c_str(),
+                        point_text(vdd.trained).c_str());
+        else if (vdd.crossing.reached)
             std::printf("vdd alone: the margin falls to %s %.1f mV %s than training at %s\n", what.c_str(),
                         vdd.crossing.change * 1e3, vdd.higher ? "higher" : "lower", point_text(vdd.trained).c_str());
         else
