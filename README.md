@@ -269,7 +269,7 @@ nothing beside it runs every check with the lock comparison given as N/A.
 | Bench | File | Figures |
 |---|---|---|
 | lane | benches/lane.py lane | the model's training at this corner on the committed parameter file (`tests/cases/params_<corner>.txt`, held to the fresh measurement by the blocks bench's params_change and params_level_change), then the whole lane on transistors with the codes it found: prbs_errors, prbs_bits, aligned_words, latency_ns, eye_height_mv, eye_width_ui, energy_pj_per_bit, eye_height_error_pct, eye_width_error_pct |
-| blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's delay at the corner and at 46 C and 1.755 V against the committed drift table and its interpolation (drift_table_change_ps, drift_interpolation_ps), then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin), and beside them a lane transient of 128 UI at that code whose power is split by block on copies of rx_slice and tx_slice with each group's supply behind a zero-volt source (power_*_mw, energy_one_lane_pj_per_bit), the clock pins' switched capacitance, a clock spine of clk_buf stages and the energy of eight lanes on one clock path (energy_eight_lanes_pj_per_bit); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
+| blocks | benches/lane.py blocks, benches/params.py, benches/jitter.py, benches/mismatch.py | the model's parameters on transistors (doc/model_parameters.rst), the deskew line over all 128 codes (delay_step_ps, delay_range_ps), the tree's capture margins (tree_margin_ps), the slicer's resolution (slicer_resolution_mv), duty-cycle and vref errors, the clock path's delay at the corner and at 46 C and 1.755 V against the committed drift table and its interpolation (drift_table_change_ps, drift_interpolation_ps), then the model with the logic from the 16 offsets (align_word_clocks), and at the code that training finds the clock path's random jitter stage by stage and the model's timing margin at 1e-12 with every term and its drift and noise scans (timing_margin_ui, model/robslip_margin), with the slicer's offset and the duty cycle at ck from 10 mismatch samples at the bench's own corner (benches/mismatch.py, about 800 CPU s), and the change after training for training anywhere in the range (range_*, retrain_time_us), and beside them a lane transient of 128 UI at that code whose power is split by block on copies of rx_slice and tx_slice with each group's supply behind a zero-volt source (power_*_mw, energy_one_lane_pj_per_bit), the clock pins' switched capacitance, a clock spine of clk_buf stages and the energy of eight lanes on one clock path (energy_eight_lanes_pj_per_bit); also at ss, 1.71 V and -40 C for the row slicer_resolution_cold |
 | drift | benches/drift.py, run by benches/make_drift.py (make drift) | the delay from the clock pad to ck at codes 0, 32, 64, 96 and 127 at one temperature and supply, which `make drift` runs at -40, -7, 27, 66 and 105 C and 1.71, 1.80 and 1.89 V at each corner to write `tests/cases/drift_<corner>.txt`; no row names it, so `signoff run` leaves it out |
 | logic | benches/logic.py | the model's cases around the Verilated one-lane and eight-lane logic (cases, failures), the training testbench (train_cases, train_failures) and the Icarus reset test, which compares every output bit of the eight-lane top with its reset value (reset_unknown_bits, reset_wrong_bits, reset_checked_bits) |
 | clk_rx_duty | benches/clk_rx_duty.sp | duty_error_pct of the forwarded clock at clk_rx's output, through the driver and package and loaded by the deskew line and clk_buf, nominal and over 10 mismatch samples |
