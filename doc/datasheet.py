@@ -165,8 +165,8 @@ def margin(run):
         ("Slicer offset over the same samples, 3 sigma", "sampled_offset_3sigma_mv", "mV"),
         ("Slicer offset taken, the mean's size and 3 sigma, before trim", "slicer_offset_3sigma_mv", "mV"),
         ("Slicer resolution, taken as a band about the threshold", "slicer_resolution_mv", "mV"),
-        ("Threshold shift in the worse direction, all of the above but the resolution", "threshold_shift_mv",
-         "mV"),
+        ("Threshold shift in the worse direction: the rails, the vddq noise and the offset taken",
+         "threshold_shift_mv", "mV"),
         ("Duty-cycle error at ck over 10 mismatch samples at the corner, mean", "sampled_duty_ck_mean_pct", "%"),
         ("Duty-cycle error at ck over the same samples, 3 sigma", "sampled_duty_ck_3sigma_pct", "%"),
         ("Duty-cycle mismatch taken, 3 sigma at full weight", "duty_mismatch_ps", "ps"),
@@ -196,12 +196,14 @@ def allowed_change(run):
     def crossing(folder, name, unit, scale, places):
         value = run.one("blocks", folder, name) * scale
         ended = f"so {name} is its end" in log(folder)
-        return f"{value:.{places}f} {unit}" + (" (not reached)" if ended else "")
+        note = " (not reached)" if ended else (" (at training)" if value == 0 else "")
+        return f"{value:.{places}f} {unit}" + note
 
     def in_range(folder, name, unit, places):
         value = run.one("blocks", folder, name)
         whole = f"so {name} is the range" in log(folder)
-        return f"{value:.{places}f} {unit}" + (" (the whole range)" if whole else "")
+        note = " (the whole range)" if whole else (" (at training)" if value == 0 else "")
+        return f"{value:.{places}f} {unit}" + note
 
     def combined(folder, name):
         return (f"{run.one('blocks', folder, f'range_combined_{name}_c'):.0f} C with "
