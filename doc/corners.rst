@@ -381,40 +381,232 @@ Clock path drift
 ----------------
 
 Data reaches the slicers straight from the pad, while the clock passes clk_rx, the deskew line
-and clk_buf, about 1.9 ns at typical. The blocks bench measures that path's drift about each
-locked corner from the clock pad's crossing, at codes 0 and 127, and the model interpolates by
-code. The figures below are from the parameter files of ``make params`` (schematic), each named in
-its first line.
+and clk_buf, about 1.7 ns at typical and code 0. The delay from the clock pad to ck is measured
+at each process corner over the datasheet's range by ``make drift``: codes 0, 32, 64, 96 and 127
+in one deck, at -40, -7, 27, 66 and 105 C and at 1.71, 1.80 and 1.89 V, both dies at the point's
+temperature and supply, with the corner's own process, res and cap. The table holds the mean of
+the rising and falling delays. The model interpolates it (``model/README.md``, Drift table) and
+takes the drift since training from it. The tables in ``tests/cases/drift_<corner>.txt`` come
+from ``make drift`` on the working tree of commit 9605477 with the changes of bb2fc20, which
+committed them (schematic, div2 and skip_sel extracted), and each names its command in its first
+line. Each corner took about 2,100 CPU s and 1,100 s of wall time on three cores, 15 clock-path
+runs of about 140 CPU s.
+
+The change of delay from 105 C to -40 C at each supply, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Delay at the corner's own point
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+   * - typical, 0
+     - 1679.2
+     - +23.5
+     - -60.0
+     - -118.9
+   * - typical, 32
+     - 2001.2
+     - +76.6
+     - -24.1
+     - -92.0
+   * - typical, 64
+     - 2382.1
+     - +111.2
+     - +0.7
+     - -76.3
+   * - typical, 96
+     - 2780.2
+     - +137.4
+     - +11.8
+     - -73.4
+   * - typical, 127
+     - 3173.8
+     - +154.4
+     - +17.9
+     - -76.1
+   * - slow, 0
+     - 3185.6
+     - +109.4
+     - -21.1
+     - -98.9
+   * - slow, 32
+     - 3635.3
+     - +206.6
+     - +51.3
+     - -46.7
+   * - slow, 64
+     - 4218.4
+     - +283.0
+     - +103.5
+     - -10.2
+   * - slow, 96
+     - 4845.7
+     - +328.4
+     - +127.2
+     - -1.3
+   * - slow, 127
+     - 5452.0
+     - +364.2
+     - +142.9
+     - -1.4
+   * - fast, 0
+     - 1293.2
+     - -40.7
+     - -88.5
+     - -132.1
+   * - fast, 32
+     - 1510.3
+     - -13.5
+     - -70.8
+     - -117.7
+   * - fast, 64
+     - 1749.0
+     - +4.7
+     - -60.2
+     - -112.3
+   * - fast, 96
+     - 1995.8
+     - +15.7
+     - -56.0
+     - -113.3
+   * - fast, 127
+     - 2239.6
+     - +23.9
+     - -54.3
+     - -116.9
+
+The supply term dominates. From 1.89 V to 1.71 V the delay grows by 175 to 1034 ps, most at
+slow, code 127 and -40 C. Between neighbouring grid points the temperature coefficient lies
+within -1.87 to +1.25 ps/C at typical, -3.73 to +1.12 ps/C at slow and -0.71 to +1.41 ps/C at
+fast, the most negative at 1.71 V between -40 and -7 C at code 127. The supply coefficient lies
+within -4.51 to -1.07 ps/mV at typical, -6.57 to -1.43 ps/mV at slow and -2.94 to -0.84 ps/mV at
+fast, the largest at -40 C between 1.71 and 1.80 V at code 127. Both curve. At 1.71 V the
+temperature slope changes sign inside the range (slow, code 0: -2.0 ps/C from -40 to -7 C,
++0.1 ps/C from 66 to 105 C), and the delay at 1.80 V lies 7.5 to 74.5 ps under the straight line
+between 1.71 and 1.89 V.
+
+The interpolation follows that curvature: a cubic spline over the five temperatures, through
+the three supplies a hyperbola (a + b / (V - p), the form of a gate delay), straight between
+codes. Leaving one inner temperature out of each column, a cubic through the other four found it
+within 2.96 ps at typical and 7.17 ps at slow, and straight lines between the neighbours within
+9.65 and 18.07 ps, over twice the grid's spacing. A quadratic through the three supplies was
+tried first. Fresh runs of the drift bench off the grid (``signoff sim signoff/robslip.toml
+drift --corner C --at temp=T --at vdd=V -j 1``, working tree of bb2fc20) against the table's
+interpolation gave, as the largest of the five codes in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, point
+     - Spline and hyperbola
+     - Spline and quadratic
+     - Bilinear
+   * - typical, 46 C and 1.755 V
+     - 1.48
+     - 1.60
+     - 10.74
+   * - slow, 46 C and 1.755 V
+     - 0.94
+     - 2.83
+     - 15.40
+   * - fast, 46 C and 1.755 V
+     - 6.70 (listed)
+     - 6.90
+     - 10.43
+   * - slow, -40 C and 1.755 V
+     - 0.56
+     - 4.91
+     - 23.23
+   * - slow, 105 C and 1.755 V
+     - 0.52
+     - 2.05
+     - 10.84
+   * - slow, 27 C and 1.845 V
+     - 1.93
+     -
+     - 9.73
+   * - fast, 46 C and 1.80 V
+     - 1.39
+     - 1.39
+     - 1.93
+   * - fast, 27 C and 1.755 V
+     - 7.47
+     -
+     - 9.88
+
+The runs at the grid's temperatures chose the hyperbola, and the rows at 46 C and 1.755 V are the
+blocks bench's own check (row drift_interpolation, at most 3 ps). At fast the measured delay at
+1.755 V lies 3.5 to 7.5 ps under the interpolation at 27 C and at 46 C, and the most at code 0,
+while at 46 C and 1.80 V the spline holds within 1.39 ps. The bend lies between 1.71 and 1.80 V,
+which three supplies cannot place, so that row is listed in ``signoff/pending``; a fix needs
+1.755 and 1.845 V in the grid, 25 runs a corner. The figures are the mean of four rising and four
+falling edges, which scatter by about 2 ps from edge to edge with ngspice's 20 ps output step,
+so a table entry carries about 1 ps of its own.
+
+A trained lane does not track, so it holds only while the drift stays inside its timing margin.
+The logic bench's case drift_across_range trains both dies at one corner of the range and ramps
+both to the opposite corner over 40 us with no retraining (``robslip_link --case
+drift_across_range`` on the committed parameter files, with the hyperbola over the supplies,
+model with the logic).
+Errors begin on both lanes at the same point, with the clock path's drift since training:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ps per C, code 0
-     - ps per C, code 127
-     - ps per 10 mV of vdd, code 0
-     - ps per 10 mV of vdd, code 127
+     - Trained at -40 C and 1.89 V, ramped to 105 C and 1.71 V
+     - Trained at 105 C and 1.71 V, ramped to -40 C and 1.89 V
    * - typical
-     - 0.35
-     - -0.24
-     - -16.3
-     - -32.3
+     - 58.2 C and 1.768 V, +244 ps
+     - 24.9 C and 1.809 V, -217 ps
    * - slow
-     - 0.18
-     - -1.50
-     - -21.0
-     - -46.8
+     - 42.3 C and 1.788 V, +245 ps
+     - 32.0 C and 1.801 V, -225 ps
    * - fast
-     - 0.57
-     - 0.36
-     - -11.0
-     - -20.3
+     - 60.7 C and 1.765 V, +244 ps
+     - 20.7 C and 1.815 V, -226 ps
 
-The supply term dominates. Trained at -40 C and 1.89 V and carried without retraining towards
-105 C and 1.71 V (both moving together over 40 us), the model with the logic (logic bench case
-drift_across_range, parameter files of commit 0bf1058) first makes errors at 58.4 C and 1.768 V
-with the typical parameters, at 60.7 C and 1.765 V with the fast ones, and at 34.7 C and 1.797 V
-with the slow ones, after 242 to 261 ps of clock path drift. A trained lane therefore holds for a
-supply change of about 90 mV together with about 75 C, and must be retrained by register beyond
-that. Deskew and alignment take about 2,400 word clocks (19 us). Continuous tracking is the first
-addition beyond the specification and is listed in signoff/pending.
+The clock path has then moved by about half a UI, where the noiseless model's sampler leaves the
+eye. A trained lane therefore holds for a supply change of about 90 mV together with about 75 C,
+and must be retrained by register beyond that. Deskew and alignment take about 2,400 word clocks
+(19 us). Continuous tracking is the first addition beyond the specification and is listed in
+``signoff/pending``.
+
+Lane trained hot and run cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is the case that needs retraining. The lane bench at ss, 1.71 V and -40 C trains on the slow
+corner's committed parameter file, measured at 105 C, and runs the transistor lane in the cold
+(``signoff sim signoff/robslip.toml lane --corner slow --at temp=-40 -j 3``, working tree of
+commit bb2fc20, schematic with div2 and skip_sel extracted, 1,605 CPU s and 1,206 s of wall
+time). The bench says which file it trained on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - trained on
+     - tests/cases/params_slow.txt (ss, 105 C, 1.71 V), code 38, one slip, swap
+   * - PRBS7 errors
+     - 11 of 280 bits
+   * - sampling point from the eye centre
+     - 0.433 UI
+   * - eye at the slicer input
+     - 163.8 mV, 0.974 UI
+   * - words equal to those sent, trained alignment
+     - 11 of 19 replayed
+   * - alignments replayed
+     - 4 of 16 (the bench stops there)
+
+The model predicts it from the table: from 105 C to -40 C at 1.71 V the clock path at code 38
+grows by 221 ps, 0.44 UI (``drift_table --table tests/cases/drift_slow.txt``), and
+``robslip_margin --params tests/cases/params_slow.txt --code 38 --drift-temp-c -145`` with the
+blocks bench's terms at slow (1.49 ps rms of clock jitter, 18.7 mV of 3-sigma slicer offset,
+5.16% of duty mismatch) puts the sampling point 0.442 UI late and the timing margin at
+-0.31 UI. It gives 0.3 UI after 78.2 C of cooling and zero after 118.3 C. The slopes of the earlier
+parameter files promised more than 0.3 UI after the whole 145 C. A lane trained at the hot end
+must therefore be retrained once it has cooled by about 80 C at 1.71 V.

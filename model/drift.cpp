@@ -115,39 +115,77 @@ std::vector<double> at_temperature(const DriftTable& table, std::size_t code_ind
     return result;
 }
 
-// value or slope of the quadratic through the three supplies nearest vdd_v
+// value or slope of the quadratic through three supplies
+double quadratic(const double* v, const double* y, double vdd_v, bool slope)
+{
+    double sum = 0.0;
+    for (int i = 0; i < 3; ++i) {
+        double denominator = 1.0;
+        for (int j = 0; j < 3; ++j)
+            if (j != i)
+                denominator *= v[i] - v[j];
+        double term = 0.0;
+        if (slope) {
+            for (int j = 0; j < 3; ++j) {
+                if (j == i)
+                    continue;
+                double product = 1.0;
+                for (int k = 0; k < 3; ++k)
+                    if (k != i && k != j)
+                        product *= vdd_v - v[k];
+                term += product;
+            }
+        } else {
+            term = 1.0;
+            for (int j = 0; j < 3; ++j)
+                if (j != i)
+                    term *= vdd_v - v[j];
+        }
+        sum += y[i] * term / denominator;
+    }
+    return sum;
+}
+
+// value or slope of a + b / (v - pole) through the three supplies nearest vdd_v, where the delay
+// falls and bows under its chord as a gate delay does, and of the quadratic elsewhere. At ss and
+// 1.755 V the quadratic missed the measured delay by up to 4.9 ps, the hyperbola by 0.5 ps.
 double across_supplies(const std::vector<double>& vdds, const std::vector<double>& values, double vdd_v,
                        bool slope)
 {
     std::size_t first = 0;
     while (first + 3 < vdds.size() && vdd_v - vdds[first] > vdds[first + 3] - vdd_v)
         ++first;
-    double sum = 0.0;
-    for (std::size_t i = first; i < first + 3; ++i) {
-        double denominator = 1.0;
-        for (std::size_t j = first; j < first + 3; ++j)
-            if (j != i)
-                denominator *= vdds[i] - vdds[j];
-        double term = 0.0;
-        if (slope) {
-            for (std::size_t j = first; j < first + 3; ++j) {
-                if (j == i)
-                    continue;
-                double product = 1.0;
-                for (std::size_t k = first; k < first + 3; ++k)
-                    if (k != i && k != j)
-                        product *= vdd_v - vdds[k];
-                term += product;
-            }
-        } else {
-            term = 1.0;
-            for (std::size_t j = first; j < first + 3; ++j)
-                if (j != i)
-                    term *= vdd_v - vdds[j];
-        }
-        sum += values[i] * term / denominator;
+    const double* v = &vdds[first];
+    const double* y = &values[first];
+    double chord = y[0] + (y[2] - y[0]) * (v[1] - v[0]) / (v[2] - v[0]);
+    double straight = 1e-9 * (y[0] - y[2]);
+    if (!(y[0] > y[1] && y[1] > y[2] && y[1] < chord - straight))
+        return quadratic(v, y, vdd_v, slope);
+
+    // the pole by bisection: far below the supplies the hyperbola is the chord, just under the
+    // lowest it turns a sharp corner
+    double a = 0.0;
+    double b = 0.0;
+    auto miss = [&](double pole) {
+        double near = 1.0 / (v[0] - pole);
+        double far = 1.0 / (v[2] - pole);
+        b = (y[0] - y[2]) / (near - far);
+        a = y[0] - b * near;
+        return a + b / (v[1] - pole) - y[1];
+    };
+    double low = v[0] - 1000.0;
+    double high = v[0] - 1e-9 * (v[2] - v[0]);
+    for (int step = 0; step < 200; ++step) {
+        double middle = 0.5 * (low + high);
+        if (miss(middle) > 0.0)
+            low = middle;
+        else
+            high = middle;
     }
-    return sum;
+    double pole = 0.5 * (low + high);
+    miss(pole);
+    double distance = vdd_v - pole;
+    return slope ? -b / (distance * distance) : a + b / distance;
 }
 
 double interpolated(const DriftTable& table, int code, double temp_c, double vdd_v, bool slope)

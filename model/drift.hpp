@@ -21,7 +21,8 @@ struct DriftTable {
 DriftTable make_drift_table(std::vector<int> codes, std::vector<double> temps_c, std::vector<double> vdds_v,
                             std::vector<std::vector<double>> delay_s);
 
-// cubic spline over temperature (not-a-knot ends), quadratic through the three nearest supplies,
+// cubic spline over temperature (not-a-knot ends), then through the three nearest supplies a
+// hyperbola a + b / (v - pole) where the delay falls and bows under its chord, else a quadratic,
 // straight between the table's codes; a point outside the grid throws std::out_of_range
 double table_delay(const DriftTable& table, int code, double temp_c, double vdd_v);
 

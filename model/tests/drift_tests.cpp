@@ -35,21 +35,24 @@ DriftTable table_of(const Law& law, std::vector<double> temperatures = temps, st
 }
 
 // shaped as the slow corner's clock path at code 0 (-2.2 ps/C at -40 C, a minimum near 95 C), with
-// a supply slope and bow; every term scales with the code as a longer line would
+// a supply term of a gate delay, -3.5 ps/mV at 1.80 V; every term scales with the code as a longer
+// line would
+constexpr double pole_v = 1.2;
+constexpr double supply_s_v = 1.26e-9;
 double bowl(int code, double temp, double vdd)
 {
     double scale = 1.0 + code / 127.0;
-    double dv = vdd - 1.8;
-    return scale * (2e-9 + 8.15e-15 * (temp - 95.0) * (temp - 95.0) - 350e-12 / 0.1 * dv + 1500e-12 * dv * dv);
+    return scale * (0.2e-9 + 8.15e-15 * (temp - 95.0) * (temp - 95.0) + supply_s_v / (vdd - pole_v));
 }
 
-// the bowl and a cubic term in the supply, which a quadratic through three supplies misses by exactly
-// cubic * (V - 1.71) (V - 1.80) (V - 1.89)
+// a delay that rises with the supply, which no gate gives, is taken by the quadratic through three
+// supplies, which misses its cubic term by exactly cubic * (V - 1.71) (V - 1.80) (V - 1.89)
 constexpr double cubic = 4000e-12;
-double bowl_and_cubic(int code, double temp, double vdd)
+double rising_with_cubic(int code, double temp, double vdd)
 {
     double dv = vdd - 1.8;
-    return bowl(code, temp, vdd) + cubic * dv * dv * dv;
+    return (1.0 + code / 127.0) * (2e-9 + 8.15e-15 * (temp - 95.0) * (temp - 95.0)) + 350e-12 / 0.1 * dv
+           + 1500e-12 * dv * dv + cubic * dv * dv * dv;
 }
 
 // a knee at the cold end that no polynomial of low order follows
@@ -103,7 +106,7 @@ TEST_CASE(drift_table_exact_at_the_grid)
 
 TEST_CASE(drift_table_follows_a_bowl_between_the_grid)
 {
-    // a quadratic in both, which the spline and the quadratic over supplies follow exactly
+    // a quadratic in temperature and a hyperbola in the supply, which the interpolation follows exactly
     DriftTable table = table_of(bowl);
     for (double temp : {-40.0, -23.5, 10.0, 46.0, 85.0, 100.0})
         for (double vdd : {1.71, 1.72, 1.755, 1.8, 1.845, 1.89})
@@ -111,21 +114,35 @@ TEST_CASE(drift_table_follows_a_bowl_between_the_grid)
                 CHECK_NEAR(table_delay(table, code, temp, vdd), bowl(code, temp, vdd), 1e-18);
 
     // straight lines over 33 to 39 C of the bowl miss by up to 3.1 ps at code 0
-    CHECK(std::fabs(bilinear_in_temperature(bowl, 0, 46.0, 1.8) - bowl(0, 46.0, 1.8)) > 2.5e-12);
+    CHECK(std::fabs(bilinear_in_temperature(bowl, 0, 46.0, 1.8) - bowl(0, 46.0, 1.8)) > 3e-12);
 }
 
-TEST_CASE(drift_table_misses_a_supply_cubic_by_its_closed_form)
+TEST_CASE(drift_table_quadratic_where_the_delay_rises_with_the_supply)
 {
-    DriftTable table = table_of(bowl_and_cubic);
+    DriftTable table = table_of(rising_with_cubic);
     for (double vdd : {1.72, 1.755, 1.8, 1.83, 1.88})
         for (int code : {0, 127}) {
             double missed = cubic * (vdd - 1.71) * (vdd - 1.80) * (vdd - 1.89);
-            CHECK_NEAR(bowl_and_cubic(code, 46.0, vdd) - table_delay(table, code, 46.0, vdd), missed, 1e-18);
+            CHECK_NEAR(rising_with_cubic(code, 46.0, vdd) - table_delay(table, code, 46.0, vdd), missed, 1e-18);
         }
 
     // at 1.755 V the miss is 1.09 ps, in the sign of the closed form
-    double missed = bowl_and_cubic(0, 46.0, 1.755) - table_delay(table, 0, 46.0, 1.755);
+    double missed = rising_with_cubic(0, 46.0, 1.755) - table_delay(table, 0, 46.0, 1.755);
     CHECK_NEAR(missed, 1.0935e-12, 1e-16);
+}
+
+TEST_CASE(drift_table_hyperbola_where_the_delay_bows)
+{
+    // the quadratic through the bowl's three supplies lies 1.3 ps above it at 1.755 V, code 0,
+    // and the interpolation follows the bowl
+    DriftTable table = table_of(bowl);
+    auto at = [](double vdd) { return bowl(0, 27.0, vdd); };
+    double v0 = 1.71, v1 = 1.80, v2 = 1.89, x = 1.755;
+    double quadratic = at(v0) * (x - v1) * (x - v2) / ((v0 - v1) * (v0 - v2))
+                       + at(v1) * (x - v0) * (x - v2) / ((v1 - v0) * (v1 - v2))
+                       + at(v2) * (x - v0) * (x - v1) / ((v2 - v0) * (v2 - v1));
+    CHECK(quadratic - at(x) > 1e-12);
+    CHECK_NEAR(table_delay(table, 0, 27.0, x), at(x), 1e-18);
 }
 
 TEST_CASE(drift_table_within_its_stated_error_at_a_cold_knee)
@@ -160,11 +177,17 @@ TEST_CASE(drift_table_straight_between_codes)
 
 TEST_CASE(drift_table_supply_slope)
 {
-    // d/dV of the bowl: -3.5 ps/mV and 2 * 1.5 ns/V^2 of bow, doubled at code 127
+    // d/dV of the bowl: -3.5 ps/mV at 1.80 V, -4.6 at 1.71 V, doubled at code 127
     DriftTable table = table_of(bowl);
-    CHECK_NEAR(table_vdd_slope(table, 0, 27.0, 1.8), -350e-12 / 0.1, 1e-18);
-    CHECK_NEAR(table_vdd_slope(table, 0, 105.0, 1.71), -350e-12 / 0.1 + 2 * 1500e-12 * -0.09, 1e-17);
-    CHECK_NEAR(table_vdd_slope(table, 127, -40.0, 1.89), 2.0 * (-350e-12 / 0.1 + 2 * 1500e-12 * 0.09), 1e-17);
+    auto slope = [](double vdd) { return -supply_s_v / ((vdd - pole_v) * (vdd - pole_v)); };
+    CHECK_NEAR(table_vdd_slope(table, 0, 27.0, 1.8), slope(1.8), 1e-15);
+    CHECK_NEAR(table_vdd_slope(table, 0, 105.0, 1.71), slope(1.71), 1e-15);
+    CHECK_NEAR(table_vdd_slope(table, 127, -40.0, 1.89), 2.0 * slope(1.89), 1e-15);
+    CHECK_NEAR(slope(1.8), -3.5e-9, 1e-15);
+
+    // the quadratic's slope where the delay rises with the supply, less the cubic's share
+    DriftTable rising = table_of(rising_with_cubic);
+    CHECK_NEAR(table_vdd_slope(rising, 0, 27.0, 1.8), 350e-12 / 0.1 + cubic * 0.09 * 0.09, 1e-16);
 }
 
 TEST_CASE(drift_table_refuses_points_outside_its_grid)

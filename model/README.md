@@ -40,7 +40,7 @@ where `G` is the drift table's delay from the clock pad to ck, interpolated as b
 The table (`drift_codes`, `drift_temps_c`, `drift_vdds_v` and one `drift_delay_code<c>_s` line for each code) holds the mean of the rising and falling delays from the clock pad to ck at every grid point, temperature by temperature with the supplies in rising order within each. `make drift` measures it with both dies at each temperature and supply, at codes 0, 32, 64, 96 and 127, -40, -7, 27, 66 and 105 C, and 1.71, 1.80 and 1.89 V (`tests/cases/drift_<corner>.txt`), and each parameter file carries a copy. `G(c, T, V)` is built in three steps:
 
 1. At each table code and supply, a cubic spline over the temperatures with not-a-knot ends, which follows a quadratic exactly. Straight lines over the 33 to 39 C between grid points miss a bowl such as slow's at code 0 (-2.2 ps/C at -40 C, a minimum near 95 C) by about 3 ps.
-2. At each table code, the quadratic through the three supplies (the three nearest, were there more).
+2. At each table code, through the three supplies (the three nearest, were there more), the hyperbola `a + b / (V - p)` where the delay falls with the supply and lies under the chord at the middle one, as a gate delay does, and the quadratic elsewhere. The pole `p` lies below the lowest supply and is found by bisection. Against fresh runs at ss and 1.755 V (at -40 and 105 C) the hyperbola missed by at most 0.56 ps and the quadratic by up to 4.9 ps, since the delay at 1.80 V lies 7.5 to 74.5 ps under the chord.
 3. Straight between the two table codes around `c`.
 
 A point outside the grid's temperatures or supplies, or a code outside 0 to 127, throws, and so does a table with fewer than five temperatures or three supplies, codes that do not run from 0 to 127, a row of the wrong length or a delay that is not positive. `temp_c` and `vdd_v` must lie inside the grid. The supply slope that the timing margin uses is the slope of `G` against `V` at `temp_c` and `vdd_v`. `drift_table --table FILE --temp-c T --vdd-v V` prints `G` and its supply slope at each table code, which the blocks bench holds at 46 C and 1.755 V to a fresh measurement (row drift_interpolation).

@@ -6,7 +6,7 @@ The lane bench at ss, 1.71 V and -40 C (`signoff sim signoff/robslip.toml lane -
 
 ## Cause
 
-The clock path's delay is not straight in temperature or supply. At ss and code 0 the blocks bench gave +0.16 ps/C at 105 C and -2.2 ps/C at the -40 C crossing, so a slope taken at 105 C put the drift to -40 C near -23 ps where it is over +100 ps. The supply term bows as much: the drift tables below put the delay at 1.80 V 16 to 75 ps under the straight line between 1.71 and 1.89 V, depending on corner, code and temperature.
+The clock path's delay is not straight in temperature or supply. At ss and code 0 the blocks bench gave +0.16 ps/C at 105 C and -2.2 ps/C at the -40 C crossing, so a slope taken at 105 C put the drift to -40 C near -23 ps where it is over +100 ps. The supply term bows as much: the drift tables below put the delay at 1.80 V 7.5 to 74.5 ps under the straight line between 1.71 and 1.89 V, depending on corner, code and temperature.
 
 ## Fix
 
