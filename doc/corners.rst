@@ -481,7 +481,7 @@ The change of delay from 105 C to -40 C at each supply, in ps:
 The supply term dominates. From 1.89 V to 1.71 V the delay grows by 175 to 1034 ps, most at
 slow, code 127 and -40 C. Between neighbouring grid points the temperature coefficient lies
 within -1.87 to +1.25 ps/C at typical, -3.73 to +1.12 ps/C at slow and -0.71 to +1.41 ps/C at
-fast, the most negative at 1.71 V between -40 and -7 C at code 127. The supply coefficient lies
+fast, the most negative at typical and slow at 1.71 V between -40 and -7 C at code 127. The supply coefficient lies
 within -4.51 to -1.07 ps/mV at typical, -6.57 to -1.43 ps/mV at slow and -2.94 to -0.84 ps/mV at
 fast, the largest at -40 C between 1.71 and 1.80 V at code 127. Both curve. At 1.71 V the
 temperature slope changes sign inside the range (slow, code 0: -2.0 ps/C from -40 to -7 C,
@@ -494,8 +494,9 @@ codes. Leaving one inner temperature out of each column, a cubic through the oth
 within 2.96 ps at typical and 7.17 ps at slow, and straight lines between the neighbours within
 9.65 and 18.07 ps, over twice the grid's spacing. A quadratic through the three supplies was
 tried first. Fresh runs of the drift bench off the grid (``signoff sim signoff/robslip.toml
-drift --corner C --at temp=T --at vdd=V -j 1``, working tree of bb2fc20) against the table's
-interpolation gave, as the largest of the five codes in ps:
+drift --corner C --at temp=T --at vdd=V -j 1``, working tree of bb2fc20, whose model had the
+quadratic) against the table's interpolation gave, as the largest of the five codes in ps, with
+the hyperbola's column from the same runs' delays held to the model of commit 0c2defb:
 
 .. list-table::
    :header-rows: 1

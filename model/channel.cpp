@@ -1,5 +1,6 @@
 #include "channel.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -102,15 +103,21 @@ double ClockPath::delay(bool rising, int code) const
 
 double ClockPath::drift(int code, double temp_c, double vdd_v) const
 {
-    // a lane's conditions change slowly against its clock, so the last answer is kept
-    if (code == last_code_ && temp_c == last_temp_c_ && vdd_v == last_vdd_v_)
-        return last_drift_s_;
-    const DriftTable& table = p_.drift_table;
-    double drift = table_delay(table, checked_code(code), temp_c, vdd_v) - table_delay(table, code, p_.temp_c, p_.vdd_v);
-    last_code_ = code;
-    last_temp_c_ = temp_c;
-    last_vdd_v_ = vdd_v;
-    last_drift_s_ = drift;
+    // a lane's conditions change slowly against its clock, so the answers at the last conditions
+    // are kept for every code
+    if (temp_c != last_temp_c_ || vdd_v != last_vdd_v_) {
+        std::fill(drift_s_.begin(), drift_s_.end(), std::nan(""));
+        last_temp_c_ = temp_c;
+        last_vdd_v_ = vdd_v;
+    }
+    double& drift = drift_s_[checked_code(code)];
+    if (std::isnan(drift)) {
+        const DriftTable& table = p_.drift_table;
+        double& reference = reference_s_[code];
+        if (std::isnan(reference))
+            reference = table_delay(table, code, p_.temp_c, p_.vdd_v);
+        drift = table_delay(table, code, temp_c, vdd_v) - reference;
+    }
     return drift;
 }
 

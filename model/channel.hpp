@@ -2,6 +2,7 @@
 
 #include "parameters.hpp"
 
+#include <cmath>
 #include <cstdint>
 #include <vector>
 
@@ -55,10 +56,10 @@ public:
 private:
     const Parameters& p_;
     double code_scale_;
-    mutable int last_code_ = -1;
-    mutable double last_temp_c_ = 0.0;
-    mutable double last_vdd_v_ = 0.0;
-    mutable double last_drift_s_ = 0.0;
+    mutable std::vector<double> reference_s_ = std::vector<double>(code_count, std::nan(""));
+    mutable std::vector<double> drift_s_ = std::vector<double>(code_count, std::nan(""));
+    mutable double last_temp_c_ = std::nan("");
+    mutable double last_vdd_v_ = std::nan("");
 };
 
 bool rising_edge(long edge);

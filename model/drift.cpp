@@ -175,7 +175,7 @@ double across_supplies(const std::vector<double>& vdds, const std::vector<double
     };
     double low = v[0] - 1000.0;
     double high = v[0] - 1e-9 * (v[2] - v[0]);
-    for (int step = 0; step < 200; ++step) {
+    for (int step = 0; step < 64; ++step) {
         double middle = 0.5 * (low + high);
         if (miss(middle) > 0.0)
             low = middle;
