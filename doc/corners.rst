@@ -547,6 +547,11 @@ which three supplies cannot place, so that row is listed in ``signoff/pending``;
 falling edges, which scatter by about 2 ps from edge to edge with ngspice's 20 ps output step,
 so a table entry carries about 1 ps of its own.
 
+In CI the blocks bench runs the table's deck at the corner's own point and at 46 C and 1.755 V in
+place of its three earlier slope runs, two runs of about 140 CPU s a corner. A drift bench run
+at typical's own point took 160 CPU s with signoff's set-up and gave 0.00 ps against the table
+(``signoff sim signoff/robslip.toml drift --corner typical -j 1`` on commit 0c2defb).
+
 A trained lane does not track, so it holds only while the drift stays inside its timing margin.
 The logic bench's case drift_across_range trains both dies at one corner of the range and ramps
 both to the opposite corner over 40 us with no retraining (``robslip_link --case
