@@ -545,7 +545,10 @@ while at 46 C and 1.80 V the spline holds within 1.39 ps. The bend lies between 
 which three supplies cannot place, so that row is listed in ``signoff/pending``; a fix needs
 1.755 and 1.845 V in the grid, 25 runs a corner. The figures are the mean of four rising and four
 falling edges, which scatter by about 2 ps from edge to edge with ngspice's 20 ps output step,
-so a table entry carries about 1 ps of its own.
+so a table entry carries about 1 ps of its own. The blocks bench at fast (``signoff sim
+signoff/robslip.toml blocks --corner fast`` on the working tree of ea2dd3a, its runs two at a
+time in place of four) gave 0.00 ps against the table at the corner's own point and 6.38 ps at
+46 C and 1.755 V, where its pad levels are the corner's.
 
 In CI the blocks bench runs the table's deck at the corner's own point and at 46 C and 1.755 V in
 place of its three earlier slope runs, two runs of about 140 CPU s a corner. A drift bench run
