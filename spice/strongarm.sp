@@ -1,8 +1,8 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * tail switch
-* 32 um, with the sr_latch nand pull-ups at 3 um: slicer resolution 3.4 mV at ss and 105 C and
-* 13.0 mV at ss and -40 C, against 8.1 and 23.1 mV with 16 um and 2 um (doc/notes/strongarm-resolution.md)
+* 32 um sets how soon xp and xn cross the second stage's threshold after clk falls, and so the
+* aperture; 16 um and 24 um left a few mV of kickback from the other slicer inside it
 xmt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * input pair
@@ -11,29 +11,53 @@ xmt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd
 xm1 xn inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 xm2 xp inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
-* cross-coupled pmos
-* second offset term: 0.29 mV at the input per mV of vth here (own sweep, tt)
-xm3 outp outn xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 outn outp xn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first stage reset
+* 1 um empties xp and xn within the cold, slow reset phase, so the second stage starts precharged
+xmr1 xp clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2 xn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage inputs
+* the faster of xp and xn pulls its own side down, so the latch starts near vdd where its nmos
+* pair has full overdrive; at ss and -40 C a latch resolving around mid-rail has almost no gain
+xmi1 lp xn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi2 ln xp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled nmos
-* standard vt: an lvt pair here took the estimated 3-sigma offset from 15 to 19 mV
-xm5 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt: regenerates from about 0.4 V of gate drive at the cold, slow end; its mismatch is divided
+* by the first stage's gain
+xmc1 ap an lp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 an ap ln vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset while clk is high
-xmr1 outp clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmr2 outn clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmr3 xp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmr4 xn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* cross-coupled pmos
+* lvt at its shortest length, and narrow, so that it restores the losing side without loading the fall
+xmc3 ap an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc4 an ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* precharge while xp and xn are low
+* released by the same node that pulls the side down, so the release adds to the differential
+xmh1 ap xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh2 an xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh3 lp xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh4 ln xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output inverters
+* outp rises when an falls; they give the latch nodes equal loads whatever the sr_latch holds,
+* since a nand input loads its node by the latch's state and left several mV of offset
+xmo1 outp an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2 outp an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3 outn ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo4 outn ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 * 15 um across the input pair fingers
 cw_tail tail vss 1.5f
-* 10 um pair to latch
+* 10 um pair to second stage
 cw_xp xp vss 1f
 cw_xn xn vss 1f
-* 15 um latch to sr_latch inputs
+* 5 um inside the second stage
+cw_ap ap vss 0.5f
+cw_an an vss 0.5f
+* 15 um inverters to sr_latch inputs
 cw_outp outp vss 1.5f
 cw_outn outn vss 1.5f
 
