@@ -178,7 +178,7 @@ named above.
 | deskew_line | spice/deskew_line.sp | inverter stages loaded by binary groups of identical switched MIM units, 128 codes |
 | code_latch | spice/code_latch.sp | a pair of latches for each deskew code bit, open while word_clk is low, so the seven bits reach the line together at word_clk's fall |
 | clk_buf | spice/clk_buf.sp | complementary clocks with matched edges |
-| strongarm | spice/strongarm.sp | PMOS-input StrongARM, evaluates while clk is low |
+| strongarm | spice/strongarm.sp | PMOS-input double-tail comparator (a StrongARM input stage into a precharged latch stage), evaluates while clk is low |
 | sr_latch | spice/sr_latch.sp | NAND latch holding each decision for a clock period |
 | dlatch, dff | spice/dlatch.sp, spice/dff.sp | transmission-gate latch and flip-flop |
 | demux12 | spice/demux12.sp | 1:2 demux, master-slave and master-slave-master paths |
