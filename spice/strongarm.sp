@@ -1,8 +1,8 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * tail switch
-* 32 um sets how soon xp and xn cross the second stage's threshold after clk falls, and so the
-* aperture; 16 um and 24 um left a few mV of kickback from the other slicer inside it
+* 32 um, as before: it sets how soon xp and xn cross the second stage's threshold after clk
+* falls, and so the aperture; 8 um decided 5 mV 54 ps later at ss and -40 C
 xmt tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * input pair

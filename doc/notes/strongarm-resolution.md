@@ -93,8 +93,8 @@ The slicer is now the double-tail comparator described above. The latch stage st
 where its lvt NMOS cross pair has its full gate drive, and its mismatch is divided by the first
 stage's gain. The PMOS input pair and its 32 um tail are as before, so the load on ck and ckb and
 the pair's share of the offset are unchanged, and the reset devices on clk total 2 um against
-2.5 um before. Note that the aperture of the first stage is set by how soon xp and xn cross the
-latch stage's threshold, so a smaller tail lets the other slicer's reset kick fall inside it.
+2.5 um before. Note that the aperture is set by how soon xp and xn cross the latch stage's
+threshold, so the tail switch sets it.
 
 The figures below are from signoff's blocks runs of commit 0d5c022 (schematic, div2 and skip_sel
 extracted), `signoff sim signoff/robslip.toml blocks --corner typical` and `--corner slow
