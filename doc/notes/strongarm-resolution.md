@@ -97,24 +97,24 @@ the pair's share of the offset are unchanged, and the reset devices on clk total
 threshold, so the tail switch sets it.
 
 The figures below are from signoff's blocks runs of commit 0d5c022 (schematic, div2 and skip_sel
-extracted), `signoff sim signoff/robslip.toml blocks --corner typical` and `--corner slow
---at temp=-40` for the crossing. The figures before are, at the crossing, from the same run on
-commit 9605477, and at the corners the resolution, tree margin and timing margin of the CI run of
-18812f7 and the slicer parameters of the committed parameter files. The blocks run at slow had
-not finished when this note was written, and the one at fast was not run. The resolution runs of
-the attempts table gave 2.1 and 0.9 mV there on the committed cells. The typical run also gave
-0.8 mV at typical and -40 C. Its timing margin is 0.038 UI below that of the CI run, which is of
-an earlier commit, and the cause was not traced.
+extracted), `signoff sim signoff/robslip.toml blocks --corner typical`, `--corner slow` and
+`--corner slow --at temp=-40` for the crossing. The figures before are, at the crossing, from the
+same run on commit 9605477, and at the corners the resolution, tree margin and timing margin of
+the CI run of 18812f7 and the slicer parameters of the committed parameter files. The blocks run
+at fast was not finished when this note was written, and the resolution run of the attempts
+table gave 0.9 mV there on the committed cells. The typical and slow runs also gave 0.8 and
+1.7 mV at -40 C. The typical run's timing margin is 0.038 UI below that of the CI run, which is
+of an earlier commit, and the cause was not traced.
 
 | Figure, now (before) | Typical | Slow | Fast | ss, 1.71 V, -40 C |
 |---|---|---|---|---|
-| Slicer resolution | 0.5 mV (1.5 mV) | not finished (3.4 mV) | not run (1.8 mV) | 1.7 mV (13.0 mV) |
-| Slicer offset, no mismatch | -0.9 mV (-2.0 mV) | not finished (-1.9 mV) | not run (-2.1 mV) | 1.0 mV (2.9 mV) |
-| Slicer aperture | 42.8 ps (39.8 ps) | not finished (30.3 ps) | not run (33.7 ps) | 62.6 ps (60.0 ps) |
-| Clock to q, 100 mV | 235.7 ps (248.2 ps) | not finished (291.5 ps) | not run (198.7 ps) | 313.4 ps (340.6 ps) |
-| Clock to q, 10 mV | 255.6 ps (320.9 ps) | not finished (392.9 ps) | not run (253.9 ps) | 325.5 ps (552.1 ps) |
-| Tree capture margin, smallest | 265.8 ps (267.4 ps) | not finished (164.8 ps) | not run (338.3 ps) | 179.1 ps (178.5 ps) |
-| Timing margin at 1e-12, estimate | 0.494 UI (0.532 UI) | not finished (0.469 UI) | not run (0.473 UI) | 0.338 UI (0.227 UI) |
+| Slicer resolution | 0.5 mV (1.5 mV) | 2.1 mV (3.4 mV) | not run (1.8 mV) | 1.7 mV (13.0 mV) |
+| Slicer offset, no mismatch | -0.9 mV (-2.0 mV) | -2.4 mV (-1.9 mV) | not run (-2.1 mV) | 1.0 mV (2.9 mV) |
+| Slicer aperture | 42.8 ps (39.8 ps) | 46.7 ps (30.3 ps) | not run (33.7 ps) | 62.6 ps (60.0 ps) |
+| Clock to q, 100 mV | 235.7 ps (248.2 ps) | 288.8 ps (291.5 ps) | not run (198.7 ps) | 313.4 ps (340.6 ps) |
+| Clock to q, 10 mV | 255.6 ps (320.9 ps) | 326.7 ps (392.9 ps) | not run (253.9 ps) | 325.5 ps (552.1 ps) |
+| Tree capture margin, smallest | 265.8 ps (267.4 ps) | 165.1 ps (164.8 ps) | not run (338.3 ps) | 179.1 ps (178.5 ps) |
+| Timing margin at 1e-12, estimate | 0.494 UI (0.532 UI) | 0.479 UI (0.469 UI) | not run (0.473 UI) | 0.338 UI (0.227 UI) |
 
 At typical the one-lane energy estimate of the blocks bench is 7.22 pJ/bit, with 0.92 mW in
 both slicers and their SR latches, and the eight-lane estimate 3.15 pJ/bit (3.06 pJ/bit in the
