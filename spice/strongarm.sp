@@ -19,22 +19,24 @@ xmr2 xn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * second stage inputs
 * the faster of xp and xn pulls its own side down, so the latch starts near vdd where its nmos
 * pair has full overdrive; at ss and -40 C a latch resolving around mid-rail has almost no gain
+* 4 um: 2 um decided 5 mV 17 ps later at ss and -40 C, and 1 um missed it
 xmi1 lp xn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi2 ln xp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled nmos
-* lvt: regenerates from about 0.4 V of gate drive at the cold, slow end; its mismatch is divided
-* by the first stage's gain
+* lvt, so that it keeps its gate drive once both sides have fallen towards mid-rail at the cold,
+* slow end; its mismatch is divided by the first stage's gain
 xmc1 ap an lp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc2 an ap ln vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pmos
-* lvt at its shortest length, and narrow, so that it restores the losing side without loading the fall
+* lvt at its shortest length; 0.5 um restores the losing side, and 1 um and 2 um slowed the fall
 xmc3 ap an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmc4 an ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * precharge while xp and xn are low
 * released by the same node that pulls the side down, so the release adds to the differential
+* 1 um: 2 um and 4 um fought the fall 14 and 30 ps longer at 5 mV at ss and -40 C
 xmh1 ap xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh2 an xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh3 lp xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,6 +45,7 @@ xmh4 ln xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * output inverters
 * outp rises when an falls; they give the latch nodes equal loads whatever the sr_latch holds,
 * since a nand input loads its node by the latch's state and left several mV of offset
+* half these widths decided 5 mV 38 ps later at ss and -40 C
 xmo1 outp an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo2 outp an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo3 outn ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
