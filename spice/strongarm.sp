@@ -36,7 +36,7 @@ xmc4 an ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.1
 
 * precharge while xp and xn are low
 * released by the same node that pulls the side down, so the release adds to the differential
-* 1 um: 2 um and 4 um fought the fall 14 and 30 ps longer at 5 mV at ss and -40 C
+* 1 um: 2 um and 4 um fought the fall 13 and 31 ps longer at 5 mV at ss and -40 C
 xmh1 ap xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh2 an xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh3 lp xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
