@@ -375,10 +375,14 @@ before the transistor lane.
      - The smallest input that gives a full decision within the evaluation phase is measured at
        every corner and carried in the margin as a band about the threshold. The slicer's tail
        went from 16 to 32 um and the SR latch's NAND pull-ups from 2 to 3 um, which took the
-       cold crossing from 23.1 to 13.0 mV (doc/notes/strongarm-resolution.md).
+       cold crossing from 23.1 to 13.0 mV. Sizing stopped there, so the slicer became a
+       double-tail comparator: the PMOS pair charges two nodes that drive a precharged lvt latch
+       of its own, which starts regenerating near vdd where its NMOS pair has full drive
+       (doc/notes/strongarm-resolution.md).
      - Project rows slicer_resolution (at most 5 mV, every corner) and slicer_resolution_cold
-       (the same at ss, 1.71 V and -40 C, which the blocks bench runs in CI). The cold row is
-       unmet and listed in signoff/pending with its attempts.
+       (the same at ss, 1.71 V and -40 C, which the blocks bench runs in CI). The double-tail
+       slicer gave 0.5, 2.1, 0.9 and 1.7 mV at typical, slow, fast and the cold crossing in
+       blocks runs of commit 0d5c022, and the README's CI record gives the CI figures.
    * - R34
      - The drift runs stepped 10 C and 20 mV beyond the corner, so at a -40 C corner they ran at
        -50 C and 1.69 V, outside the datasheet range, and the blocks bench stopped there.
@@ -397,8 +401,8 @@ schematic, clock block extracted). R36 to R38 came from rebuilding the slow marg
 running the margin tools on changed inputs and on broken copies of their code. R39 to R44 came
 from routing the first eight-lane logic's one-lane build once and timing its database, and R45
 from the lane bench at ss, 1.71 V and -40 C. R46 to R50 were worked by hand through the plan with
-the fixes above. R36 to R38, R45 and R49 belong to the drift and margin work that follows the
-eight lanes, and their last column says so.
+the fixes above. R36 to R38, R45 and R49 were built with the drift table and the
+per-corner margin terms that followed the eight lanes.
 
 .. list-table::
    :header-rows: 1
@@ -426,19 +430,26 @@ eight lanes, and their last column says so.
    * - R36
      - The margin takes typical's slicer offset and duty mismatch at every corner.
      - serious
-     - Each corner's own mismatch samples feed its margin.
-     - Not built yet. The drift and margin work that follows the eight lanes carries it, and
+     - Each corner's own mismatch samples feed its margin. The blocks bench runs 10 samples
+       (seeds 1 to 10) of the slicer's offset and of the duty cycle at ck at its own corner
+       (benches/mismatch.py), and the duty mismatch is a bounded term at full weight.
+     - The blocks bench prints both terms at every corner and at the cold crossing (runs of
+       commit 111bcd3 at slow and at the crossing, about 800 CPU s of samples a run), and
+       tests/test_mismatch.py and the margin tests take unequal per-corner terms.
        signoff/pending lists cold_margin.
    * - R37
      - The jitter total and the change-after-training figures are never checked for value.
      - moderate
      - Known-answer tests of the stage combination and the scans.
-     - Not built yet, as R36.
+     - tests/test_jitter.py (two stages, unequal rise and fall slopes, compared in femtoseconds)
+       and model/tests/margin_tests.cpp (closed forms on a trapezoid eye with 35 mV of supply
+       noise). Each of the nine deliberate bugs listed in the failing case was run once against
+       them, and every one failed a test (doc/notes/margin-tests-mutations.md).
    * - R38
      - The temperature summary prefers a scan's end to a real crossing.
      - minor
      - A reached crossing is preferred.
-     - Not built yet, as R36.
+     - A margin test with a crossing on one side only, reported as reached.
    * - R39
      - The one-lane build missed setup at slow by 0.093 ns from align's slip register on the
        word clock to swap_hw on clk_hw. The word clock's tree lags clk_hw, and eight lanes
@@ -488,8 +499,13 @@ eight lanes, and their last column says so.
      - A lane trained at ss and 105 C and run at -40 C samples 0.43 UI from the eye centre and
        errs, while the datasheet promised 0.3 UI after that change.
      - serious
-     - A drift table over the whole range in place of fitted slopes.
-     - Not built yet, as R36. signoff/pending lists tracking.
+     - A drift table over the whole range in place of fitted slopes (make drift), and the
+       datasheet's allowed change after training taken from it for training anywhere in the
+       range.
+     - The lane bench at ss, 1.71 V and -40 C trained on the slow corner's file (commit
+       bb2fc20): 11 PRBS7 errors in 280 bits and 4 of 16 alignments, where the table predicts
+       221 ps of drift at code 38 and a margin of -0.31 UI (doc/corners.rst). The logic
+       bench's drift_across_range case on the tables. signoff/pending lists tracking.
    * - R46
      - present is low for only a few nanoseconds after a short stop, which a two-flop
        synchroniser on clk_cfg catches about 40% of the time, and a flag set before up left a
@@ -520,7 +536,12 @@ eight lanes, and their last column says so.
      - A drift table at three temperatures interpolated linearly misses the curved delay at ss.
      - serious
      - Five temperatures and three supplies, with one point off the grid checked.
-     - Not built yet, as R36.
+     - Project rows drift_table_change and drift_interpolation in the blocks bench (46 C and
+       1.755 V). With the merged design's tables the off-grid point lies within 1.2, 2.0 and
+       2.2 ps of the interpolation at typical, slow and fast (blocks runs of make params on
+       commit f32bd96, held against the regenerated tables). Before clk_rx's low-threshold
+       inverters the fast delay bent between 1.71 and 1.80 V and missed by 6.38 ps under three
+       interpolations (doc/corners.rst).
    * - R50
      - The eight-lane flow would take about 5,200 CPU seconds and push a whole run past 41
        minutes.

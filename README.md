@@ -246,7 +246,7 @@ make test     # unit tests, the layout, then signoff run on every configuration 
 `make blocks`, `make logic` and `make flow` run one bench. `make params` writes the model's parameter files
 from the blocks bench at the three corners, `make model-speed` times the model, `make rtl` lints
 and synthesises the logic, `make reset-test` and `make train-test` run its own testbenches, and
-`make crossed` runs the short block decks at the crossed corners. `make drift` writes the clock path's drift tables (about 15 clock-path runs a corner, three at a time) and copies each into its corner's parameter file. `make layout` writes the drawn
+`make crossed` runs the short block decks at the crossed corners. `make drift` writes the clock path's drift tables (15 clock-path runs a corner, three at a time) and copies each into its corner's parameter file. A five-code clock-path run holds about 1.5 GB, so on a 23 GB machine the drift runs and blocks benches must not all run at once: run beside three blocks benches and their twins, they lost six points and three blocks runs to the kernel's out-of-memory killer. `make layout` writes the drawn
 clock block's GDS to `build/gds/`, and `make plots` the plots in `doc/`. The figures of a run are printed and kept, with its decks and logs,
 under `build/signoff/`. `bash .ci/run` installs what the tests use, runs `make test`, fails unless
 each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints `signoff/pending`.
