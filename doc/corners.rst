@@ -406,10 +406,12 @@ at each process corner over the datasheet's range by ``make drift``: codes 0, 32
 in one deck, at -40, -7, 27, 66 and 105 C and at 1.71, 1.80 and 1.89 V, both dies at the point's
 temperature and supply, with the corner's own process, res and cap. The table holds the mean of
 the rising and falling delays. The model interpolates it (``model/README.md``, Drift table) and
-takes the drift since training from it. The tables in ``tests/cases/drift_<corner>.txt`` come
-from ``make drift`` on the working tree of commit 9605477 with the changes of bb2fc20, which
-committed them (schematic, div2 and skip_sel extracted), and each names its command in its first
-line. Each corner took about 2,100 CPU s and 1,100 s of wall time on three cores, 15 clock-path
+takes the drift since training from it. The tables in ``tests/cases/drift_<corner>.txt`` come from ``make drift`` on commit f32bd96, the
+merged design with clk_rx's low-threshold self-biased inverters and the double-tail slicer
+(schematic, div2 and skip_sel extracted), and each names its command in its first line. The
+out-of-memory killer stopped the runs at -40 C and 1.71 and 1.80 V at every corner while three
+blocks benches ran beside them, so those six points were run again alone and the tables were
+written from the run folders (commit 52c3a76). A corner took about 2,100 CPU s, 15 clock-path
 runs of about 140 CPU s.
 
 The change of delay from 105 C to -40 C at each supply, in ps:
@@ -418,95 +420,98 @@ The change of delay from 105 C to -40 C at each supply, in ps:
    :header-rows: 1
 
    * - Corner, code
-     - Delay at the corner's own point
+     - Delay at 105 C and 1.80 V
      - 1.71 V
      - 1.80 V
      - 1.89 V
    * - typical, 0
-     - 1679.2
-     - +23.5
-     - -60.0
-     - -118.9
+     - 1745.7
+     - -85.3
+     - -121.8
+     - -159.2
    * - typical, 32
-     - 2001.2
-     - +76.6
-     - -24.1
-     - -92.0
+     - 2051.2
+     - -30.6
+     - -84.3
+     - -130.0
    * - typical, 64
-     - 2382.1
-     - +111.2
-     - +0.7
-     - -76.3
+     - 2417.9
+     - +5.4
+     - -60.0
+     - -114.8
    * - typical, 96
-     - 2780.2
-     - +137.4
-     - +11.8
-     - -73.4
+     - 2811.3
+     - +30.1
+     - -50.0
+     - -112.9
    * - typical, 127
-     - 3173.8
-     - +154.4
-     - +17.9
-     - -76.1
+     - 3201.6
+     - +47.9
+     - -44.0
+     - -115.6
    * - slow, 0
-     - 3185.6
-     - +109.4
-     - -21.1
-     - -98.9
+     - 3029.7
+     - -60.0
+     - -117.6
+     - -161.5
    * - slow, 32
-     - 3635.3
-     - +206.6
-     - +51.3
-     - -46.7
+     - 3431.2
+     - +36.2
+     - -46.8
+     - -108.5
    * - slow, 64
-     - 4218.4
-     - +283.0
-     - +103.5
-     - -10.2
+     - 3958.6
+     - +112.3
+     - +3.8
+     - -72.2
    * - slow, 96
-     - 4845.7
-     - +328.4
-     - +127.2
-     - -1.3
+     - 4531.9
+     - +157.2
+     - +27.4
+     - -63.4
    * - slow, 127
-     - 5452.0
-     - +364.2
-     - +142.9
-     - -1.4
+     - 5094.5
+     - +193.0
+     - +44.8
+     - -63.9
    * - fast, 0
-     - 1293.2
-     - -40.7
-     - -88.5
-     - -132.1
+     - 1519.5
+     - -99.4
+     - -121.6
+     - -158.8
    * - fast, 32
-     - 1510.3
-     - -13.5
-     - -70.8
-     - -117.7
+     - 1739.3
+     - -72.2
+     - -103.2
+     - -143.9
    * - fast, 64
-     - 1749.0
-     - +4.7
-     - -60.2
-     - -112.3
+     - 1990.8
+     - -53.3
+     - -94.3
+     - -138.4
    * - fast, 96
-     - 1995.8
-     - +15.7
-     - -56.0
-     - -113.3
+     - 2256.3
+     - -41.3
+     - -89.1
+     - -138.6
    * - fast, 127
-     - 2239.6
-     - +23.9
-     - -54.3
-     - -116.9
+     - 2521.5
+     - -32.5
+     - -88.2
+     - -141.9
 
-The supply term dominates. From 1.89 V to 1.71 V the delay grows by 175 to 1034 ps, most at
+The supply term dominates. From 1.89 V to 1.71 V the delay grows by 166 to 909 ps, most at
 slow, code 127 and -40 C. Between neighbouring grid points the temperature coefficient lies
-within -1.87 to +1.25 ps/C at typical, -3.73 to +1.12 ps/C at slow and -0.71 to +1.41 ps/C at
-fast, the most negative at typical and slow at 1.71 V between -40 and -7 C at code 127. The supply coefficient lies
-within -4.51 to -1.07 ps/mV at typical, -6.57 to -1.43 ps/mV at slow and -2.94 to -0.84 ps/mV at
-fast, the largest at -40 C between 1.71 and 1.80 V at code 127. Both curve. At 1.71 V the
-temperature slope changes sign inside the range (slow, code 0: -2.0 ps/C from -40 to -7 C,
-+0.1 ps/C from 66 to 105 C), and the delay at 1.80 V lies 7.5 to 74.5 ps under the straight line
-between 1.71 and 1.89 V.
+within -0.52 to +1.36 ps/C at typical, -1.53 to +1.33 ps/C at slow and -0.02 to +1.56 ps/C at
+fast, the most negative at 1.71 V between -40 and -7 C at code 127 and the most positive at
+1.89 V between 66 and 105 C at code 0. The supply coefficient lies within -3.94 to -1.01 ps/mV
+at typical, -5.65 to -1.35 ps/mV at slow and -2.65 to -0.75 ps/mV at fast, the largest at -40 C
+between 1.71 and 1.80 V at code 127. The delay at 1.80 V lies 5.9 to 54.4 ps under the straight
+line between 1.71 and 1.89 V. The tables of the clock receiver before its cold change (commit
+bb2fc20) moved far more with temperature at 1.71 V: at slow and code 127 the delay grew by
+364 ps from 105 C to -40 C, against 193 ps now, and the slope at code 0 changed sign inside the
+range (-2.0 ps/C from -40 to -7 C, +0.1 ps/C from 66 to 105 C), where the low-threshold
+inverters keep it between +0.23 and +0.60 ps/C.
 
 The interpolation follows that curvature: a cubic spline over the five temperatures, through
 the three supplies a hyperbola (a + b / (V - p), the form of a gate delay), straight between
@@ -559,16 +564,15 @@ the hyperbola's column from the same runs' delays held to the model of commit 0c
      - 9.88
 
 The runs at the grid's temperatures chose the hyperbola, and the rows at 46 C and 1.755 V are the
-blocks bench's own check (row drift_interpolation, at most 3 ps). At fast the measured delay at
-1.755 V lies 3.5 to 7.5 ps under the interpolation at 27 C and at 46 C, and the most at code 0,
-while at 46 C and 1.80 V the spline holds within 1.39 ps. The bend lies between 1.71 and 1.80 V,
-which three supplies cannot place, so that row is listed in ``signoff/pending``; a fix needs
-1.755 and 1.845 V in the grid, 25 runs a corner. The figures are the mean of four rising and four
+blocks bench's own check (row drift_interpolation, at most 3 ps). With the clock receiver of
+bb2fc20 the measured delay at fast and 1.755 V lay 3.5 to 7.5 ps under the interpolation at 27 C
+and at 46 C, a bend between 1.71 and 1.80 V that three supplies cannot place. The low-threshold
+inverters took that bend out: the blocks runs that wrote the merged design's parameter files
+(make params on commit f32bd96), held against the tables above, give 0.0 ps at every corner's
+own point and at most 1.2, 2.0 and 2.2 ps at 46 C and 1.755 V at typical, slow and fast, and
+2.5 ps at the ss, 1.71 V, -40 C crossing. The figures are the mean of four rising and four
 falling edges, which scatter by about 2 ps from edge to edge with ngspice's 20 ps output step,
-so a table entry carries about 1 ps of its own. The blocks bench at fast (``signoff sim
-signoff/robslip.toml blocks --corner fast`` on the working tree of ea2dd3a, its runs two at a
-time in place of four) gave 0.00 ps against the table at the corner's own point and 6.38 ps at
-46 C and 1.755 V, where its pad levels are the corner's.
+so a table entry carries about 1 ps of its own.
 
 In CI the blocks bench runs the table's deck at the corner's own point and at 46 C and 1.755 V in
 place of its three earlier slope runs, two runs of about 140 CPU s a corner. A drift bench run
@@ -578,8 +582,8 @@ at typical's own point took 160 CPU s with signoff's set-up and gave 0.00 ps aga
 A trained lane does not track, so it holds only while the drift stays inside its timing margin.
 The logic bench's case drift_across_range trains both dies at one corner of the range and ramps
 both to the opposite corner over 40 us with no retraining (``robslip_link --case
-drift_across_range`` on the committed parameter files, with the hyperbola over the supplies,
-model with the logic).
+drift_across_range`` on the committed parameter files of commit 52c3a76, run by ``signoff sim
+signoff/robslip.toml logic``, model with the logic).
 Errors begin on both lanes at the same point, with the clock path's drift since training:
 
 .. list-table::
@@ -589,14 +593,14 @@ Errors begin on both lanes at the same point, with the clock path's drift since 
      - Trained at -40 C and 1.89 V, ramped to 105 C and 1.71 V
      - Trained at 105 C and 1.71 V, ramped to -40 C and 1.89 V
    * - typical
-     - 58.2 C and 1.768 V, +244 ps
-     - 24.9 C and 1.809 V, -217 ps
+     - 53.0 C and 1.775 V, +251 ps
+     - 28.2 C and 1.805 V, -221 ps
    * - slow
-     - 42.3 C and 1.788 V, +245 ps
-     - 32.0 C and 1.801 V, -225 ps
+     - 30.7 C and 1.802 V, +239 ps
+     - 35.7 C and 1.796 V, -230 ps
    * - fast
-     - 60.7 C and 1.765 V, +244 ps
-     - 20.7 C and 1.815 V, -226 ps
+     - 54.9 C and 1.772 V, +239 ps
+     - 24.9 C and 1.809 V, -225 ps
 
 The clock path has then moved by about half a UI, where the noiseless model's sampler leaves the
 eye. A trained lane therefore holds for a supply change of about 90 mV together with about 75 C,
@@ -607,8 +611,9 @@ and must be retrained by register beyond that. Deskew and alignment take about 2
 Lane trained hot and run cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is the case that needs retraining. The lane bench at ss, 1.71 V and -40 C trains on the slow
-corner's committed parameter file, measured at 105 C, and runs the transistor lane in the cold
+With the clock receiver before its cold change this was the case that needed retraining. The lane
+bench at ss, 1.71 V and -40 C trains on the slow corner's committed parameter file, measured at
+105 C, and runs the transistor lane in the cold
 (``signoff sim signoff/robslip.toml lane --corner slow --at temp=-40 -j 3``, working tree of
 commit bb2fc20, schematic with div2 and skip_sel extracted, 1,605 CPU s and 1,206 s of wall
 time). The bench says which file it trained on.
@@ -639,3 +644,13 @@ blocks bench's terms at slow (1.49 ps rms of clock jitter, 18.7 mV of 3-sigma sl
 -0.31 UI. It gives 0.3 UI after 78.2 C of cooling and zero after 118.3 C. The slopes of the earlier
 parameter files promised more than 0.3 UI after the whole 145 C. A lane trained at the hot end
 must therefore be retrained once it has cooled by about 80 C at 1.71 V.
+
+The merged design's low-threshold inverters in clk_rx flatten the temperature term. With the
+tables of commit 52c3a76 the slow corner's committed file trains to code 37, where the clock path
+grows by only 48 ps (0.096 UI) from 105 C to -40 C at 1.71 V, and ``robslip_margin --params
+tests/cases/params_slow.txt --code 37 --drift-temp-c -145`` with the slow blocks run's terms
+(1.49 ps rms of clock jitter, 15.7 mV of slicer offset, 5.18% of duty mismatch, all from that
+run) gives 0.387 UI, so a temperature change alone across the range no longer needs retraining at
+slow. The supply does: the least margin over the range comes from training at -40 C and 1.71 V
+and running at 1.89 V, and the datasheet gives the change after training at which the margin
+falls to 0.3 UI and to zero.
