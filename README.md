@@ -34,59 +34,67 @@ Every transistor figure is from ngspice with the SKY130 models, on the schematic
 every block but div2 and skip_sel, which are simulated as extracted from their drawn layout
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
 the Icarus reset test or the OpenROAD flow, as the table says, and `doc/datasheet.rst` gives them
-with their terms. The figures are from `bash .ci/run` on a clean clone of commit 18812f7 with an
-empty HOME and `../shared` beside it (8 cores, 3240 s of wall time). `signoff/clock.toml` gave
-SIGNOFF PASS. In `signoff/robslip.toml` 41 of its 44 spec rows were met, and the three open ones
-are listed in `signoff/pending` (setup_slack_slow and flow_clock_insertion on the eight-lane
-route, and slicer_resolution_cold). That run's verdict was SIGNOFF FAIL, because two planted
-faults made their benches stop instead of moving a figure: under limiter_jumps the training
-testbench stopped at the logic's own assertion, and under vref_wrong_tap the model found no
-latency with a lane a UI apart. Both benches now report those as failures (commits 8619f34 and
-356e084). The run of 356e084 (3806 s of wall time on a busier machine) gave the same spec rows with
-every planted fault caught: clock SIGNOFF PASS and robslip SIGNOFF OPEN, exit 0.
+with their terms. The figures below are from the merged design of the cold-end work (clk_rx with
+low-threshold self-biased inverters, the double-tail slicer, the resized div2 and code_latch).
+`bash .ci/run` on a clean clone of commit 52c3a76 (empty HOME, `../shared` beside it) ran every
+transistor bench of that design, but signoff stopped its blocks bench at typical, slow and fast
+at the default time-out of 30 minutes while it ran its own mismatch samples beside the lanes,
+so that run could not pass and was ended before its faults; commit 4a22fec gives the blocks
+bench 90 minutes and clk_rx_idle 60. The lane, skip, clk_rx_duty, code_latch, logic and channel
+figures and every figure at the ss, 1.71 V, -40 C crossing come from that run, clk_rx_idle at fast
+from `signoff sim` on commit 78f0061, and the blocks figures at the three locked corners from the
+blocks runs of `make params` on commit f32bd96 (the same circuits), with the timing margin
+recomputed by `robslip_margin` on the committed parameter files of 52c3a76, whose drift tables
+were regenerated after those runs. A whole CI run of 4a22fec was started but had not ended when
+this record was written, and `doc/datasheet.rst` is still generated from the run of 356e084 with
+the earlier design. The flow figures are from the CI run of 18812f7 (the logic has not changed).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared (lane) | 0 of 280 | 0 of 280 | 0 of 280 | 0, at least 254 | schematic, clock extracted |
 | Words equal to those sent, trained alignment (lane) | 18 | 19 | 17 | at least 8 | schematic, clock extracted, and logic |
-| Latency, worst of 16 alignments, 1.6 ns of clk_hw insertion assumed (lane) | 14.01 ns | 14.22 ns | 13.86 ns | at most 24 ns | schematic, clock extracted, and logic |
-| Eye height at the slicer input (lane) | 167.0 mV | 170.0 mV | 157.6 mV | at least 100 mV at slow | schematic, clock extracted |
-| Eye width at the slicer input (lane) | 0.978 UI | 0.970 UI | 0.962 UI | at least 0.55 UI at slow | schematic, clock extracted |
-| Decision against the eye centre, aperture counted (lane) | -0.013 UI | -0.019 UI | -0.023 UI |  | schematic, clock extracted |
-| Model eye height error against the lane | 1.0% | 1.8% | 1.2% | within 20% | model |
-| Model eye width error against the lane | 1.0% | 0.3% | 0.6% | within 20% | model |
-| Energy per bit, every supply (lane) | 7.18 pJ | 6.28 pJ | 8.23 pJ | at most 14 pJ at typical | schematic, clock extracted |
-| Timing margin at 1e-12, estimate (blocks) | 0.532 UI | 0.469 UI | 0.473 UI | at least 0.3 UI (stretch) | model |
-| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.495 UI | 0.441 UI | 0.440 UI |  | model |
-| Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks) | 3.06 pJ | | |  | schematic power, clock extracted, estimated spine wire |
-| Random jitter of the clock path at the trained code (blocks) | 1.03 ps rms | 1.49 ps rms | 0.74 ps rms |  | schematic |
-| vdd change after training to 0.3 UI of margin (blocks) | 25 mV | 15 mV | 27 mV |  | model |
-| Slicer resolution (blocks) | 1.5 mV | 3.4 mV | 1.8 mV | at most 5 mV (project row slicer_resolution) | schematic |
+| Latency, worst of 16 alignments, 1.6 ns of clk_hw insertion assumed (lane) | 13.97 ns | 14.16 ns | 13.85 ns | at most 24 ns | schematic, clock extracted, and logic |
+| Eye height at the slicer input (lane) | 167.2 mV | 170.5 mV | 154.0 mV | at least 100 mV at slow | schematic, clock extracted |
+| Eye width at the slicer input (lane) | 0.978 UI | 0.972 UI | 0.960 UI | at least 0.55 UI at slow | schematic, clock extracted |
+| Decision against the eye centre, aperture counted (lane) | -0.042 UI | -0.013 UI | -0.005 UI |  | schematic, clock extracted |
+| Model eye height error against the lane | 0.8% | 1.5% | 3.6% | within 20% | model |
+| Model eye width error against the lane | 1.1% | 0.2% | 0.7% | within 20% | model |
+| Energy per bit, every supply (lane) | 7.46 pJ | 6.49 pJ | 8.69 pJ | at most 14 pJ at typical | schematic, clock extracted |
+| Timing margin at 1e-12, estimate (blocks) | 0.560 UI | 0.518 UI | 0.628 UI | at least 0.3 UI (stretch) | model |
+| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.517 UI | 0.485 UI | 0.595 UI |  | model |
+| Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks) | 3.18 pJ | | |  | schematic power, clock extracted, estimated spine wire |
+| Random jitter of the clock path at the trained code (blocks) | 1.00 ps rms | 1.49 ps rms | 0.71 ps rms |  | schematic |
+| vdd change after training to 0.3 UI of margin (blocks) | 33 mV | 21 mV | 71 mV |  | model |
+| Slicer resolution (blocks) | 0.5 mV | 2.0 mV | 0.9 mV | at most 5 mV (project row slicer_resolution) | schematic |
 | Word alignment, worst of 16 offsets, eight lanes (blocks) | 17 word clocks | 17 word clocks | 17 word clocks | at most 64 | model with the eight-lane logic |
 | Deskew time, eight lanes (blocks) | 2387 word clocks | 2374 word clocks | 2397 word clocks |  | model with the eight-lane logic |
 | Latency, worst of eight lanes and 16 offsets, 1.6 ns of insertion (blocks) | 14.01 ns | 14.22 ns | 13.85 ns |  | model with the eight-lane logic |
-| Tree capture margin, smallest (blocks) | 267 ps | 165 ps | 337 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
+| Tree capture margin, smallest (blocks) | 290 ps | 191 ps | 351 ps | at least 150 ps (project row tree_margin) | schematic, clock extracted |
 | Timing parameters, largest change against the committed files (blocks) | 0 ps | 0 ps | 0 ps | at most 3 ps (project row params_change) | schematic, clock extracted |
 | Levels, largest change against the committed files (blocks) | 0 mV | 0 mV | 0 mV | at most 1 mV (project row params_level_change) | schematic, clock extracted |
-| clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.32% | 0.80% | 0.49% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
-| Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -2.39% | -2.75% | -1.11% |  | schematic, clock extracted |
+| clk_rx duty-cycle error, nominal (clk_rx_duty) | 0.81% | 1.00% | 0.89% | within 2% (project row clk_rx_duty) | schematic, clock extracted |
+| Clock path duty-cycle error at ck, code 64 (clk_rx_duty) | -1.75% | -2.54% | -0.62% |  | schematic, clock extracted |
 | ck_out edges with no forwarded clock, pad noise (clk_rx_idle) | 0 | 0 | 0 | none (project row clk_rx_idle_edges) | schematic |
 | ck_out edges while a running clock is stopped low or high, pad noise (clk_rx_idle) | 0 | 0 | 0 | none (project row clk_rx_stop_edges) | schematic |
-| present's fall after a stop low, high (clk_rx_idle) | 1.91, 1.93 ns | 2.55, 2.55 ns | 1.37, 1.39 ns |  | schematic |
+| present's fall after a stop low, high (clk_rx_idle) | 1.57, 1.58 ns | 2.08, 2.08 ns | 1.14 ns after a stop low |  | schematic |
 | Forwarded clock periods until ck_out runs (clk_rx_idle) | 2.73 | 3.80 | 2.66 | at most 6 (project row clk_rx_start) | schematic |
-| Receive slice current with no forwarded clock (clk_rx_idle) | 1431 uA | 1229 uA | 1800 uA |  | schematic |
-| Code bits' spread at the deskew line, 300 ps of input skew (code_latch) | 1.9 ps | 4.9 ps | 4.4 ps | at most 10 ps (project row code_spread) | schematic |
+| Receive slice current with no forwarded clock (clk_rx_idle) | 1653 uA | 1357 uA | 2154 uA |  | schematic |
+| Code bits' spread at the deskew line, 300 ps of input skew (code_latch) | 0.95 ps | 6.87 ps | 6.50 ps | at most 10 ps (project row code_spread) | schematic |
 | vref error from mid-swing (blocks) | 0.19 mV | 0.54 mV | -1.36 mV | within 5 mV (vref_div target) | schematic |
 | Deskew step, largest (blocks) | 15.6 ps | 23.4 ps | 9.7 ps | at most 30 ps | schematic |
 | Deskew range (blocks) | 1494 ps | 2268 ps | 945 ps | at least 500 ps | schematic |
-| Shortest phase of ck2s across skips (skip) | 0.995 ns | 0.992 ns | 0.990 ns | at least 0.4 ns | extracted |
-| Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 7.73 ps | 3.88 ps | 3.34 ps | at most 10 ps | extracted |
-| CPU time of the lane transients (lane) | 1.71 s/bit | 1.43 s/bit | 2.04 s/bit |  | schematic, clock extracted |
-| Skip slip, 12 toggles (skip) | 1.9999 to 2.0007 UI | 1.9996 to 2.0005 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | extracted |
-| Slicer offset, mean and 3 sigma of 10 samples (slicer) | -15.8 to 18.7 mV | | | within 25 mV | schematic |
-| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | -0.40% to 0.95% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
-| Duty-cycle error at ck, sigma of 10 samples (clk_rx_duty) | 0.86% | | | | schematic, clock extracted |
-| Slicer resolution and timing margin at ss, 1.71 V, -40 C (blocks) | | 13.0 mV, 0.227 UI | | at most 5 mV (project row slicer_resolution_cold, listed) | schematic, clock extracted |
+| Shortest phase of ck2s across skips (skip) | 0.998 ns | 0.992 ns | 0.991 ns | at least 0.4 ns | extracted |
+| Crossing skew of ck2 and ck2b at the skip_sel inputs (skip) | 2.42 ps | 4.86 ps | 3.06 ps | at most 10 ps | extracted |
+| CPU time of the lane transients (lane) | 2.01 s/bit | 1.74 s/bit | 2.58 s/bit |  | schematic, clock extracted |
+| Skip slip, 12 toggles (skip) | 1.9997 to 2.0008 UI | 1.9990 to 2.0011 UI | 1.9994 to 2.0006 UI | 1.95 to 2.05 UI | extracted |
+| Slicer offset, mean and 3 sigma of 10 samples (slicer) | -11.6 to 14.7 mV | | | within 25 mV | schematic |
+| clk_rx duty-cycle error, mean and 3 sigma of 10 samples (clk_rx_duty) | 0.06% to 1.39% | | | within 2% (project row clk_rx_duty_mismatch) | schematic, clock extracted |
+| Duty-cycle error at ck, sigma of 10 samples (clk_rx_duty) | 1.07% | | | | schematic, clock extracted |
+| Slicer resolution, timing margin and eight-lane margin at ss, 1.71 V, -40 C (blocks) | | 1.6 mV, 0.457 UI, 0.423 UI | | at most 5 mV (project row slicer_resolution_cold) | schematic, clock extracted; model |
+| Slicer offset and duty mismatch at ck, the blocks bench's own 10 samples, 3 sigma (blocks) | 13.1 mV, 3.21% | 14.2 mV, 5.18% | 12.4 mV, 1.90% | | schematic; 11.8 mV and 5.26% at the cold crossing |
+| Drift table against a fresh run, corner's point and 46 C, 1.755 V (blocks) | 0.0, 1.2 ps | 0.0, 2.0 ps | 0.0, 2.2 ps | at most 3 ps (project rows drift_table_change, drift_interpolation) | schematic, clock extracted |
+| Change after training to 0.3 UI, training anywhere in the range: temperature alone, vdd alone (robslip_margin) | 63.6 C, 22.1 mV | 66.7 C, 14.5 mV | 64.6 C, 38.7 mV | | model |
+| Least margin over the range, training and running anywhere in it (robslip_margin) | -1.18 UI | -1.62 UI | -0.89 UI | retraining needed | model |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench link cases, failures (41 one-lane and 57 eight-lane cases a corner) | 294, 0 | | | at least 18, 0 | model with the logic |
 | Training testbench cases, failures (eight lanes) | 71, 0 | | | 0 failures (project row logic_train_failures) | Verilator |
@@ -94,7 +102,7 @@ every planted fault caught: clock SIGNOFF PASS and robslip SIGNOFF OPEN, exit 0.
 
 The flow bench routes the eight-lane logic once on four cores and times it at the sky130hd
 ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate
-early and late. The figures are from the same run. Every internal path meets at both corners.
+early and late. The figures are from the CI run of 18812f7. Every internal path meets at both corners.
 The one negative slack is the word_clk port at slow: clk_hw reaches the eight lanes' 407 sinks
 through three levels of clkbuf_16, so the port's divider copy leaves late against the 2.4 ns that
 the constraints give it. Both that row and flow_clock_insertion are listed in `signoff/pending`,
@@ -138,7 +146,10 @@ with `present` driven as clk_rx drives it (the one-lane build runs the gaps too)
 also runs the eight-lane training testbench (71 cases) and the reset test. In the run above all
 98 link cases a corner passed, in 22.7, 19.2 and 19.7 CPU s at typical, slow and fast.
 
-Four planted faults, each a patch applied to a copy by signoff, are caught in the run of 356e084:
+Four planted faults, each a patch applied to a copy by signoff, were caught in the run of 356e084.
+slicer_pair_width's context lines were moved to the double-tail slicer with the same slip (one
+narrower input device; 62.6 mV of nominal offset in one run of benches/slicer.sp at typical), and
+no whole run has applied it to the new slicer yet:
 
 | Fault | Patch | Check that fails |
 |---|---|---|
@@ -147,7 +158,13 @@ Four planted faults, each a patch applied to a copy by signoff, are caught in th
 | deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
 | supply labels of the drawn clock cells swapped | tests/faults/layout_rail_labels.patch | lvs (clock configuration) |
 
-A whole CI run took 3,240 s of wall time on 8 cores (run of 18812f7), over the 30 minutes aimed
+In the run of 52c3a76 the spec stage's CPU, sampled the same way, was the flow about 2,900 s
+up to detailed route, blocks 2,260, 1,835 and 2,027 s at typical, slow and fast before the
+time-out and 2,088 s at the cold crossing, lane 1,634, 1,416 and 2,101 s, clk_rx_idle 735, 674
+and 689 s (fast stopped), and clk_rx_duty about 1,100 s; the blocks bench's own mismatch samples
+cost about 800 CPU s a corner. Its machine ran close to its 23 GB of memory: a five-code clock-path
+run holds 1.5 GB and a lane transient 1.2 GB, and MemAvailable fell to 3.5 GB. A whole CI run took
+3,240 s of wall time on 8 cores (run of 18812f7), over the 30 minutes aimed
 at. Its CPU by bench, sampled from /proc every 3 s from the start of the sign-off runs (the model
 build and unit tests before that are not counted, and a process that ended between two samples
 lost up to 3 s): lane 4,226 s, blocks 3,342 s, the flow about 5,000 s in its flow steps (from
