@@ -504,8 +504,11 @@ per-corner margin terms that followed the eight lanes.
        range.
      - The lane bench at ss, 1.71 V and -40 C trained on the slow corner's file (commit
        bb2fc20): 11 PRBS7 errors in 280 bits and 4 of 16 alignments, where the table predicts
-       221 ps of drift at code 38 and a margin of -0.31 UI (doc/corners.rst). The logic
-       bench's drift_across_range case on the tables. signoff/pending lists tracking.
+       221 ps of drift at code 38 and a margin of -0.31 UI (doc/corners.rst). With clk_rx's
+       low-threshold inverters the regenerated tables give 48 ps and 0.387 UI for that change,
+       so the supply is now the change that needs retraining; the lane was not run at the
+       crossing again. The logic bench's drift_across_range case on the tables.
+       signoff/pending lists tracking.
    * - R46
      - present is low for only a few nanoseconds after a short stop, which a two-flop
        synchroniser on clk_cfg catches about 40% of the time, and a flag set before up left a
