@@ -61,7 +61,7 @@ the earlier design. The flow figures are from the CI run of 18812f7 (the logic h
 | Model eye width error against the lane | 1.1% | 0.2% | 0.7% | within 20% | model |
 | Energy per bit, every supply (lane) | 7.46 pJ | 6.49 pJ | 8.69 pJ | at most 14 pJ at typical | schematic, clock extracted |
 | Timing margin at 1e-12, estimate (blocks) | 0.560 UI | 0.518 UI | 0.628 UI | at least 0.3 UI (stretch) | model |
-| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.517 UI | 0.485 UI | 0.595 UI |  | model |
+| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks; typical and slow from the blocks bench in the CI run of 4a22fec, fast from the make params run with the earlier drift table) | 0.524 UI | 0.490 UI | 0.595 UI |  | model |
 | Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks) | 3.18 pJ | | |  | schematic power, clock extracted, estimated spine wire |
 | Random jitter of the clock path at the trained code (blocks) | 1.00 ps rms | 1.49 ps rms | 0.71 ps rms |  | schematic |
 | vdd change after training to 0.3 UI of margin (blocks) | 33 mV | 21 mV | 71 mV |  | model |
