@@ -1203,9 +1203,8 @@ def drift_table_lines(table):
     return lines
 
 
-def read_drift_table(path):
-    """A drift table file (tests/cases/drift_<corner>.txt): a comment naming its generator, then
-    the drift keys alone."""
+def key_values(path):
+    """The `key = values` lines of a parameter or drift table file, whose first line is a comment."""
     if not Path(path).is_file():
         raise MeasureError(f"{path} is missing")
     lines = Path(path).read_text().splitlines()
@@ -1219,12 +1218,25 @@ def read_drift_table(path):
         if "=" not in content:
             raise MeasureError(f"{path}:{number_}: no '=' in '{content}'")
         key, text = (part.strip() for part in content.split("=", 1))
-        if key not in DRIFT_KEYS or key in values:
-            raise MeasureError(f"{path}:{number_}: {key} is unknown or given twice")
+        if key in values:
+            raise MeasureError(f"{path}:{number_}: {key} given twice")
+        if not text:
+            raise MeasureError(f"{path}:{number_}: {key} has no value")
+        values[key] = text.split()
+    return values
+
+
+def read_drift_table(path):
+    """A drift table file (tests/cases/drift_<corner>.txt): a comment naming its generator, then
+    the drift keys alone."""
+    values = {}
+    for key, items in key_values(path).items():
+        if key not in DRIFT_KEYS:
+            raise MeasureError(f"{path}: {key} is unknown")
         try:
-            values[key] = [float(item) for item in text.split()]
+            values[key] = [float(item) for item in items]
         except ValueError:
-            raise MeasureError(f"{path}:{number_}: {key} is not numeric") from None
+            raise MeasureError(f"{path}: {key} is not numeric") from None
     missing = [key for key in DRIFT_KEYS if key not in values]
     if missing:
         raise MeasureError(f"{path}: missing {missing}")
@@ -1575,24 +1587,7 @@ def write_parameters(path, values, header, drift_source=None):
 
 def read_parameters(path):
     """The parameter file as a dict, checked as the model reads it."""
-    if not Path(path).is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise MeasureError(f"{path}: the first line must be a comment")
-    values = {}
-    for number_, line in enumerate(lines, start=1):
-        content = line.split("#", 1)[0].strip()
-        if not content:
-            continue
-        if "=" not in content:
-            raise MeasureError(f"{path}:{number_}: no '=' in '{content}'")
-        key, text = (part.strip() for part in content.split("=", 1))
-        if key in values:
-            raise MeasureError(f"{path}:{number_}: {key} given twice")
-        if not text:
-            raise MeasureError(f"{path}:{number_}: {key} has no value")
-        values[key] = text.split()
+    values = key_values(path)
     missing = [key for key in KEYS if key not in values]
     unknown = [key for key in values if key not in KEYS]
     if missing or unknown:
