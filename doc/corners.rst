@@ -608,49 +608,77 @@ and must be retrained by register beyond that. Deskew and alignment take about 2
 (19 us). Continuous tracking is the first addition beyond the specification and is listed in
 ``signoff/pending``.
 
-Lane trained hot and run cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane trained at one end of the range and run at the other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the clock receiver before its cold change this was the case that needed retraining. The lane
-bench at ss, 1.71 V and -40 C trains on the slow corner's committed parameter file, measured at
-105 C, and runs the transistor lane in the cold
-(``signoff sim signoff/robslip.toml lane --corner slow --at temp=-40 -j 3``, working tree of
-commit bb2fc20, schematic with div2 and skip_sel extracted, 1,605 CPU s and 1,206 s of wall
-time). The bench says which file it trained on.
+The lane bench run at another point than its corner's trains on the corner's committed parameter
+file and runs the transistor lane at the point it is given, and it says which file it trained on.
+At slow that file is measured at ss, 105 C and 1.71 V. Three runs, each schematic with div2 and
+skip_sel extracted:
+
+- A: the clock receiver before its cold change, run at -40 C and 1.71 V
+  (``signoff sim signoff/robslip.toml lane --corner slow --at temp=-40 -j 3``, working tree of
+  commit bb2fc20, 1,605 CPU s and 1,206 s of wall time);
+- B: the merged design, run at -40 C and 1.71 V (the same command on commit f8daea4, 856 CPU s
+  of lane transient and 462 s of wall time);
+- C: the merged design, run at -40 C and 1.89 V, the far corner of the range
+  (``... --at temp=-40 --at vdd=1.89 -j 3`` on commit f8daea4, 952 CPU s and 505 s).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - trained on
-     - tests/cases/params_slow.txt (ss, 105 C, 1.71 V), code 38, one slip, swap
-   * - PRBS7 errors
-     - 11 of 280 bits
-   * - sampling point from the eye centre
+     - A
+     - B
+     - C
+   * - trained on (tests/cases/params_slow.txt, ss, 105 C, 1.71 V)
+     - code 38, one slip, swap
+     - code 37, one slip, swap
+     - code 37, one slip, swap
+   * - clock path's drift from training, drift table at the trained code (model)
+     - +221 ps, 0.44 UI
+     - +48 ps, 0.096 UI
+     - -487 ps, -0.97 UI
+   * - timing margin at 1e-12 after that drift, ``robslip_margin`` (model, estimate)
+     - -0.31 UI
+     - 0.387 UI
+     - -1.43 UI
+   * - sampling point from the nearest eye centre (lane)
      - 0.433 UI
-   * - eye at the slicer input
+     - 0.093 UI
+     - 0.034 UI
+   * - eye at the slicer input (lane)
      - 163.8 mV, 0.974 UI
-   * - words equal to those sent, trained alignment
+     - 164.2 mV, 0.970 UI
+     - 162.8 mV, 0.965 UI
+   * - PRBS7 errors (lane)
+     - 11 of 280 bits
+     - 0 of 280 bits
+     - 0 of 280 bits
+   * - words equal to those sent, trained alignment (lane)
      - 11 of 19 replayed
-   * - alignments replayed
+     - 19 of 19
+     - 0 of 19
+   * - alignments replayed (lane)
      - 4 of 16 (the bench stops there)
+     - 16 of 16
+     - 16 of 16
 
-The model predicts it from the table: from 105 C to -40 C at 1.71 V the clock path at code 38
-grows by 221 ps, 0.44 UI (``drift_table --table tests/cases/drift_slow.txt``), and
-``robslip_margin --params tests/cases/params_slow.txt --code 38 --drift-temp-c -145`` with the
-blocks bench's terms at slow (1.49 ps rms of clock jitter, 18.7 mV of 3-sigma slicer offset,
-5.16% of duty mismatch) puts the sampling point 0.442 UI late and the timing margin at
--0.31 UI. It gives 0.3 UI after 78.2 C of cooling and zero after 118.3 C. The slopes of the earlier
-parameter files promised more than 0.3 UI after the whole 145 C. A lane trained at the hot end
-must therefore be retrained once it has cooled by about 80 C at 1.71 V.
+The model's margins come from ``robslip_margin --params tests/cases/params_slow.txt --code 37
+--drift-temp-c -145`` (code 38 for A, and ``--drift-vdd-v 0.18`` added for C) with the slow blocks
+run's terms of each design: for A 1.49 ps rms of clock jitter, 18.7 mV of slicer offset and 5.16% of
+duty mismatch; for B and C 1.49 ps rms, 15.7 mV (the mean's size and 3 sigma) and 5.18%, from the
+slow blocks run of make params on commit f32bd96. In A the sampling point sat 0.43 UI from the
+centre, at the eye's edge, and the slopes of the earlier parameter files had promised more than 0.3
+UI after the whole 145 C. The merged design's low-threshold inverters in clk_rx flatten the
+temperature term, and B keeps the trained alignment with the sampling point 0.093 UI from the
+centre, where the table put 0.096 UI: a temperature change alone across the range no longer needs
+retraining at slow.
 
-The merged design's low-threshold inverters in clk_rx flatten the temperature term. With the
-tables of commit 52c3a76 the slow corner's committed file trains to code 37, where the clock path
-grows by only 48 ps (0.096 UI) from 105 C to -40 C at 1.71 V, and ``robslip_margin --params
-tests/cases/params_slow.txt --code 37 --drift-temp-c -145`` with the slow blocks run's terms
-(1.49 ps rms of clock jitter, 15.7 mV of slicer offset, 5.18% of duty mismatch, all from that
-run) gives 0.387 UI, so a temperature change alone across the range no longer needs retraining at
-slow. The supply does: the least margin over the range comes from training at -40 C and 1.71 V
-and running at 1.89 V, and the datasheet gives the change after training at which the margin
-falls to 0.3 UI and to zero.
+The supply does. In C the clock path's delay falls by 487 ps, within 0.03 UI of one UI, so each
+slicer takes the neighbouring bit near its centre. The PRBS7 comparison, which finds the sequence at
+any phase, counts no error, but every word is one bit off and none of the 19 words replayed at the
+trained alignment equals the one sent. That is the case the datasheet names for retraining: the
+least margin over the range comes from a change of vdd across its 5%, and the datasheet gives the
+change after training at which the margin falls to 0.3 UI and to zero. A retraining takes the deskew
+and alignment time, about 19 us.

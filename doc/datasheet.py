@@ -8,6 +8,9 @@ import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import params  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
 UI_NS = 0.5
 WORD_CLOCK_NS = 8.0
@@ -16,6 +19,9 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
 
 class RunError(Exception):
     pass
+
+
+DRIFT_SHOWN_CODES = (0, 64, 127)
 
 
 def figures(folder):
@@ -241,6 +247,41 @@ def allowed_change(run):
     return table(["Change after training", *MARGIN_COLUMNS], rows, (44, 14, 14, 14, 14))
 
 
+def drift(run, root):
+    """The committed drift tables at each corner's grid and the blocks bench's checks of them."""
+    tables = {}
+    for corner in CORNERS:
+        try:
+            tables[corner] = params.read_drift_table(root / "tests" / "cases" / f"drift_{corner}.txt")
+        except params.MeasureError as error:
+            raise RunError(str(error)) from error
+
+    def at(table, code, temp, vdd):
+        t = list(table["temps"]).index(temp)
+        v = list(table["vdds"]).index(vdd)
+        return table["delays"][table["codes"].index(code)][t, v]
+
+    rows = []
+    for code in DRIFT_SHOWN_CODES:
+        rows.append([f"Delay from the clock pad to ck at code {code}, 27 C and 1.80 V on the corner's process"]
+                    + [f"{at(tables[c], code, 27.0, 1.80) * 1e9:.3f} ns" for c in CORNERS])
+    for code in DRIFT_SHOWN_CODES:
+        rows.append([f"Change from -40 C to 105 C at 1.80 V, code {code}"]
+                    + [f"{(at(tables[c], code, 105.0, 1.80) - at(tables[c], code, -40.0, 1.80)) * 1e12:+.0f} ps"
+                       for c in CORNERS])
+    for code in DRIFT_SHOWN_CODES:
+        rows.append([f"Change from 1.71 V to 1.89 V at 27 C, code {code}"]
+                    + [f"{(at(tables[c], code, 27.0, 1.89) - at(tables[c], code, 27.0, 1.71)) * 1e12:+.0f} ps"
+                       for c in CORNERS])
+    rows.append(["Corner's own point measured again against the table, largest change (blocks)"]
+                + per_corner(run, "blocks", "drift_table_change_ps", form=lambda v: f"{v:.2f} ps"))
+    rows.append(["46 C and 1.755 V measured against the interpolation, largest difference (blocks)"]
+                + per_corner(run, "blocks", "drift_interpolation_ps", form=lambda v: f"{v:.2f} ps"))
+    cold = run.crossing("blocks", "slow_temp_-40")
+    cold_interpolation = f"{run.one('blocks', cold, 'drift_interpolation_ps'):.2f}"
+    return table(["Clock path drift", "Typical (tt)", "Slow (ss)", "Fast (ff)"], rows, (52, 16, 16, 16)), cold_interpolation
+
+
 def lanes(run):
     rows = [
         ["Common deskew run of the eight lanes"]
@@ -343,6 +384,7 @@ def main():
         duty_mean, duty_sigma = run.samples("clk_rx_duty", "duty_error_pct")
         cold = run.crossing("blocks", "slow_temp_-40")
         deskew = [run.one("blocks", c, "deskew_word_clocks") for c in CORNERS]
+        drift_table, drift_cold = drift(run, Path(__file__).resolve().parents[1])
         align = [run.one("blocks", c, "align_word_clocks") for c in CORNERS]
         values = {
             "commit": arguments.commit,
@@ -350,6 +392,8 @@ def main():
             "performance": performance(run),
             "margin": margin(run),
             "allowed": allowed_change(run),
+            "drift": drift_table,
+            "drift_cold": drift_cold,
             "energy": energy(run),
             "lanes_energy": lanes_energy(run),
             "lane_energy": f"{run.one('lane', 'typical', 'energy_pj_per_bit'):.2f}",

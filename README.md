@@ -95,6 +95,7 @@ the earlier design. The flow figures are from the CI run of 18812f7 (the logic h
 | Drift table against a fresh run, corner's point and 46 C, 1.755 V (blocks) | 0.0, 1.2 ps | 0.0, 2.0 ps | 0.0, 2.2 ps | at most 3 ps (project rows drift_table_change, drift_interpolation) | schematic, clock extracted |
 | Change after training to 0.3 UI, training anywhere in the range: temperature alone, vdd alone (robslip_margin) | 63.6 C, 22.1 mV | 66.7 C, 14.5 mV | 64.6 C, 38.7 mV | | model |
 | Least margin over the range, training and running anywhere in it (robslip_margin) | -1.18 UI | -1.62 UI | -0.89 UI | retraining needed | model |
+| Lane trained at ss, 105 C, 1.71 V and run at -40 C, 1.71 V; and at -40 C, 1.89 V: PRBS7 errors, words equal at the trained alignment (lane at slow with --at, commit f8daea4, outside CI) | | 0 of 280, 19 of 19; 0 of 280, 0 of 19 (one bit off) | | | schematic, clock extracted; doc/corners.rst |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench link cases, failures (41 one-lane and 57 eight-lane cases a corner) | 294, 0 | | | at least 18, 0 | model with the logic |
 | Training testbench cases, failures (eight lanes) | 71, 0 | | | 0 failures (project row logic_train_failures) | Verilator |
