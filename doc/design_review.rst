@@ -506,8 +506,10 @@ per-corner margin terms that followed the eight lanes.
        bb2fc20): 11 PRBS7 errors in 280 bits and 4 of 16 alignments, where the table predicts
        221 ps of drift at code 38 and a margin of -0.31 UI (doc/corners.rst). With clk_rx's
        low-threshold inverters the regenerated tables give 48 ps and 0.387 UI for that change,
-       so the supply is now the change that needs retraining; the lane was not run at the
-       crossing again. The logic bench's drift_across_range case on the tables.
+       so the supply is now the change that needs retraining. Run again on commit f8daea4,
+       the lane trained on that file kept 19 of 19 words at -40 C and 1.71 V (0.093 UI from
+       the centre) and matched none of 19 at -40 C and 1.89 V, one bit off (doc/corners.rst).
+       The logic bench's drift_across_range case on the tables.
        signoff/pending lists tracking.
    * - R46
      - present is low for only a few nanoseconds after a short stop, which a two-flop

@@ -35,19 +35,13 @@ every block but div2 and skip_sel, which are simulated as extracted from their d
 (tagged "schematic, clock extracted" below). The other figures are from the model with the logic,
 the Icarus reset test or the OpenROAD flow, as the table says, and `doc/datasheet.rst` gives them
 with their terms. The figures below are from the merged design of the cold-end work (clk_rx with
-low-threshold self-biased inverters, the double-tail slicer, the resized div2 and code_latch).
-`bash .ci/run` on a clean clone of commit 52c3a76 (empty HOME, `../shared` beside it) ran every
-transistor bench of that design, but signoff stopped its blocks bench at typical, slow and fast
-at the default time-out of 30 minutes while it ran its own mismatch samples beside the lanes,
-so that run could not pass and was ended before its faults; commit 4a22fec gives the blocks
-bench 90 minutes and clk_rx_idle 60. The lane, skip, clk_rx_duty, code_latch, logic and channel
-figures and every figure at the ss, 1.71 V, -40 C crossing come from that run, clk_rx_idle at fast
-from `signoff sim` on commit 78f0061, and the blocks figures at the three locked corners from the
-blocks runs of `make params` on commit f32bd96 (the same circuits), with the timing margin
-recomputed by `robslip_margin` on the committed parameter files of 52c3a76, whose drift tables
-were regenerated after those runs. A whole CI run of 4a22fec was started but had not ended when
-this record was written, and `doc/datasheet.rst` is still generated from the run of 356e084 with
-the earlier design. The flow figures are from the CI run of 18812f7 (the logic has not changed).
+low-threshold self-biased inverters, the double-tail slicer, the resized div2 and code_latch), and
+all but one row come from `bash .ci/run` on a clean clone of commit 534eb1c (empty HOME,
+`../shared` beside it), which exited 0 after 2,428 s: signoff/clock.toml SIGNOFF PASS, and
+signoff/robslip.toml SIGNOFF OPEN with 44 of 46 rows met (the two flow rows in
+`signoff/pending` open) and 3 of 3 planted faults caught. `doc/datasheet.rst` is generated from
+the same run. The row of the lane trained at one end of the range and run at the other comes from
+the lane bench run outside CI with `signoff sim ... --at` on commit f8daea4 (the same circuits).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -61,7 +55,7 @@ the earlier design. The flow figures are from the CI run of 18812f7 (the logic h
 | Model eye width error against the lane | 1.1% | 0.2% | 0.7% | within 20% | model |
 | Energy per bit, every supply (lane) | 7.46 pJ | 6.49 pJ | 8.69 pJ | at most 14 pJ at typical | schematic, clock extracted |
 | Timing margin at 1e-12, estimate (blocks) | 0.560 UI | 0.518 UI | 0.628 UI | at least 0.3 UI (stretch) | model |
-| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks; typical and slow from the blocks bench in the CI run of 4a22fec, fast from the make params run with the earlier drift table) | 0.524 UI | 0.490 UI | 0.595 UI |  | model |
+| Eight lanes on one clock path, timing margin at 1e-12 of the worst lane, estimate (blocks) | 0.524 UI | 0.490 UI | 0.599 UI |  | model |
 | Eight lanes on one clock path, energy per bit at 16 Gb/s with a clock spine, estimate (blocks) | 3.18 pJ | | |  | schematic power, clock extracted, estimated spine wire |
 | Random jitter of the clock path at the trained code (blocks) | 1.00 ps rms | 1.49 ps rms | 0.71 ps rms |  | schematic |
 | vdd change after training to 0.3 UI of margin (blocks) | 33 mV | 21 mV | 71 mV |  | model |
@@ -103,7 +97,8 @@ the earlier design. The flow figures are from the CI run of 18812f7 (the logic h
 
 The flow bench routes the eight-lane logic once on four cores and times it at the sky130hd
 ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners, with parasitics from OpenRCX and a 5% derate
-early and late. The figures are from the CI run of 18812f7. Every internal path meets at both corners.
+early and late. The figures are from the CI run of 534eb1c, equal to those of 18812f7 (the logic
+has not changed since). Every internal path meets at both corners.
 The one negative slack is the word_clk port at slow: clk_hw reaches the eight lanes' 407 sinks
 through three levels of clkbuf_16, so the port's divider copy leaves late against the 2.4 ns that
 the constraints give it. Both that row and flow_clock_insertion are listed in `signoff/pending`,
@@ -120,7 +115,7 @@ word register's setup multicycle of two, since it loads on every second clk_hw e
 | Detailed-route violations, unconstrained endpoints | 0, 0 | | 0, 0 (project row flow_unconstrained) |
 | Maximum-delay path ends, routed handshake data flops | 155, 155 | | equal |
 | Cells, core area | 13,946, 299,778 um2 | | |
-| Time of the flow bench | about 2,130 s of wall time and 5,000 CPU s in its flow steps (detailed route 985 s and 3,521 CPU s, global route 512 s and 953 CPU s) beside the lanes; the eight-lane route before CI took 1,830 s and 5,313 CPU s (flow/run.py on commit 65d966c) | | |
+| Time of the flow bench | 1,721 s of wall time and 3,112 CPU s in its flow steps (detailed route 571 s and 1,918 CPU s, global route 359 s and 581 CPU s) beside the lanes in the run of 534eb1c; about 2,130 s and 5,000 CPU s in the run of 18812f7; the eight-lane route before CI took 1,830 s and 5,313 CPU s (flow/run.py on commit 65d966c) | | |
 
 Each corner's lane runs two transistor transients side by side. The PRBS run settles for 50 ns,
 in which skp toggles as often as the trained slips ask, and then compares at least 254 bits of
@@ -147,10 +142,11 @@ with `present` driven as clk_rx drives it (the one-lane build runs the gaps too)
 also runs the eight-lane training testbench (71 cases) and the reset test. In the run above all
 98 link cases a corner passed, in 22.7, 19.2 and 19.7 CPU s at typical, slow and fast.
 
-Four planted faults, each a patch applied to a copy by signoff, were caught in the run of 356e084.
-slicer_pair_width's context lines were moved to the double-tail slicer with the same slip (one
-narrower input device; 62.6 mV of nominal offset in one run of benches/slicer.sp at typical), and
-no whole run has applied it to the new slicer yet:
+Four planted faults, each a patch applied to a copy by signoff, were caught in the run of 534eb1c
+(the clock configuration's one and the lane's three, 309 s for the lane's): vref_wrong_tap left
+the logic unable to align (7,500 word clocks at every corner), slicer_pair_width, whose context
+lines follow the double-tail slicer, gave 78.3 mV of 3-sigma offset, and limiter_jumps failed 3
+logic cases.
 
 | Fault | Patch | Check that fails |
 |---|---|---|
@@ -159,22 +155,20 @@ no whole run has applied it to the new slicer yet:
 | deskew code limiter takes a decrease in one step | tests/faults/limiter_jumps.patch | logic_failures (logic bench) |
 | supply labels of the drawn clock cells swapped | tests/faults/layout_rail_labels.patch | lvs (clock configuration) |
 
-In the run of 52c3a76 the spec stage's CPU, sampled the same way, was the flow about 2,900 s
-up to detailed route, blocks 2,260, 1,835 and 2,027 s at typical, slow and fast before the
-time-out and 2,088 s at the cold crossing, lane 1,634, 1,416 and 2,101 s, clk_rx_idle 735, 674
-and 689 s (fast stopped), and clk_rx_duty about 1,100 s; the blocks bench's own mismatch samples
-cost about 800 CPU s a corner. Its machine ran close to its 23 GB of memory: a five-code clock-path
-run holds 1.5 GB and a lane transient 1.2 GB, and MemAvailable fell to 3.5 GB. A whole CI run took
-3,240 s of wall time on 8 cores (run of 18812f7), over the 30 minutes aimed
-at. Its CPU by bench, sampled from /proc every 3 s from the start of the sign-off runs (the model
-build and unit tests before that are not counted, and a process that ended between two samples
-lost up to 3 s): lane 4,226 s, blocks 3,342 s, the flow about 5,000 s in its flow steps (from
-ORFS's own logs), clk_rx_idle 1,864 s (794 s before its stops were added), clk_rx_duty 997 s,
-skip 595 s, code_latch 221 s, slicer 117 s and logic 56 s, and under the planted faults
-vref_wrong_tap 2,697 s, slicer_pair_width 157 s and limiter_jumps 62 s, about 19,400 CPU s in
-all. The spec stage took 2,686 s, ended by the flow, and the faults 491 s. That CPU alone needs
-40 minutes on 8 cores, so 30 minutes needs about a quarter less, most of it in the flow and the
-lane transients.
+The run of 534eb1c took 2,428 s of wall time on 8 cores, over the 30 minutes aimed at: the model
+build and unit tests, then the spec stage in 2,006 s, ended by the flow, and the faults in 309 s.
+Its CPU by bench, from each bench's own count where it prints one (blocks_cpu_s, lane_cpu_s for
+the lane transients), from ORFS's logs for the flow, and otherwise sampled from /proc every 3 s
+from the start of the sign-off runs (a process that ended between two samples lost up to 3 s):
+blocks 1,413, 1,110 and 1,392 s at typical, slow and fast and 1,135 s at the ss, 1.71 V, -40 C
+crossing (5,050 s, with their own mismatch samples), lane 1,091, 961 and 1,332 s (3,384 s), the
+flow 3,112 s in its flow steps, clk_rx_idle 1,268 s, clk_rx_duty 493 s, skip 165 s in each
+configuration, slicer 106 s, code_latch 102 s and logic 35 s, and under the planted faults
+vref_wrong_tap 1,449 s, slicer_pair_width 86 s and limiter_jumps 22 s, about 15,400 CPU s in all.
+That CPU alone needs 32 minutes on 8 cores. The machine ran close to its 23 GB of memory: a
+five-code clock-path run holds 1.5 GB and a lane transient 1.2 GB, and MemAvailable fell to
+4.0 GB in that run. The earlier record, run of 18812f7 with the design before the cold-end work:
+3,240 s of wall time and about 19,400 CPU s.
 
 `doc/corners.rst` gives the crossed corners, run outside CI: the die crossings through
 `signoff sim ... --at`, and the passive and rail crossings with `make crossed`. `make plots`
