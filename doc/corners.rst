@@ -675,10 +675,14 @@ temperature term, and B keeps the trained alignment with the sampling point 0.09
 centre, where the table put 0.096 UI: a temperature change alone across the range no longer needs
 retraining at slow.
 
-The supply does. In C the clock path's delay falls by 487 ps, within 0.03 UI of one UI, so each
-slicer takes the neighbouring bit near its centre. The PRBS7 comparison, which finds the sequence at
-any phase, counts no error, but every word is one bit off and none of the 19 words replayed at the
-trained alignment equals the one sent. That is the case the datasheet names for retraining: the
-least margin over the range comes from a change of vdd across its 5%, and the datasheet gives the
-change after training at which the margin falls to 0.3 UI and to zero. A retraining takes the deskew
-and alignment time, about 19 us.
+The supply does. In C the drift table puts the clock path 487 ps earlier, within 0.03 UI of one UI,
+and the lane samples 0.034 UI from an eye centre, so each slicer takes the neighbouring bit near its
+centre. The PRBS7 comparison, which finds the sequence at any phase, counts no error, but none of
+the 19 words replayed at the trained alignment equals the one sent. The latency replay, which gives
+each of the 16 alignments' framing of the received bits, puts every alignment three bits from where
+it lay in B (framing 2 in place of 5 at the trained one slip and swap). The sampling point's move to
+the neighbouring bit accounts for one of those bits, and the other two were not traced. Both runs
+were repeated on commit edcf0a3 (documents changed only) with the same figures. That is the case the
+datasheet names for retraining: the least margin over the range comes from a change of vdd across
+its 5%, and the datasheet gives the change after training at which the margin falls to 0.3 UI and to
+zero. A retraining takes the deskew and alignment time, about 19 us.

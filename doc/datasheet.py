@@ -8,7 +8,8 @@ import statistics
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import params  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
@@ -247,39 +248,36 @@ def allowed_change(run):
     return table(["Change after training", *MARGIN_COLUMNS], rows, (44, 14, 14, 14, 14))
 
 
-def drift(run, root):
-    """The committed drift tables at each corner's grid and the blocks bench's checks of them."""
+def drift(run, cold):
+    """The committed drift tables on their grid, and the blocks bench's checks of them."""
     tables = {}
     for corner in CORNERS:
         try:
-            tables[corner] = params.read_drift_table(root / "tests" / "cases" / f"drift_{corner}.txt")
+            tables[corner] = params.read_drift_table(ROOT / "tests" / "cases" / f"drift_{corner}.txt")
         except params.MeasureError as error:
             raise RunError(str(error)) from error
 
-    def at(table, code, temp, vdd):
-        t = list(table["temps"]).index(temp)
-        v = list(table["vdds"]).index(vdd)
-        return table["delays"][table["codes"].index(code)][t, v]
+    def delay(corner, code, temp, vdd):
+        table = tables[corner]
+        return table["delays"][table["codes"].index(code)][list(table["temps"]).index(temp),
+                                                            list(table["vdds"]).index(vdd)]
 
-    rows = []
-    for code in DRIFT_SHOWN_CODES:
-        rows.append([f"Delay from the clock pad to ck at code {code}, 27 C and 1.80 V on the corner's process"]
-                    + [f"{at(tables[c], code, 27.0, 1.80) * 1e9:.3f} ns" for c in CORNERS])
-    for code in DRIFT_SHOWN_CODES:
-        rows.append([f"Change from -40 C to 105 C at 1.80 V, code {code}"]
-                    + [f"{(at(tables[c], code, 105.0, 1.80) - at(tables[c], code, -40.0, 1.80)) * 1e12:+.0f} ps"
-                       for c in CORNERS])
-    for code in DRIFT_SHOWN_CODES:
-        rows.append([f"Change from 1.71 V to 1.89 V at 27 C, code {code}"]
-                    + [f"{(at(tables[c], code, 27.0, 1.89) - at(tables[c], code, 27.0, 1.71)) * 1e12:+.0f} ps"
-                       for c in CORNERS])
+    def change(label, start, end):
+        return [[f"{label}, code {code}"]
+                + [f"{(delay(c, code, *end) - delay(c, code, *start)) * 1e12:+.0f} ps" for c in CORNERS]
+                for code in DRIFT_SHOWN_CODES]
+
+    rows = [[f"Delay from the clock pad to ck at code {code}, 27 C and 1.80 V on the corner's process"]
+            + [f"{delay(c, code, 27.0, 1.80) * 1e9:.3f} ns" for c in CORNERS] for code in DRIFT_SHOWN_CODES]
+    rows += change("Change from -40 C to 105 C at 1.80 V", (-40.0, 1.80), (105.0, 1.80))
+    rows += change("Change from 1.71 V to 1.89 V at 27 C", (27.0, 1.71), (27.0, 1.89))
     rows.append(["Corner's own point measured again against the table, largest change (blocks)"]
                 + per_corner(run, "blocks", "drift_table_change_ps", form=lambda v: f"{v:.2f} ps"))
-    rows.append(["46 C and 1.755 V measured against the interpolation, largest difference (blocks)"]
+    cold_check = run.one("blocks", cold, "drift_interpolation_ps")
+    rows.append([f"46 C and 1.755 V measured against the interpolation, largest difference (blocks; "
+                 f"{cold_check:.2f} ps at ss, 1.71 V and -40 C)"]
                 + per_corner(run, "blocks", "drift_interpolation_ps", form=lambda v: f"{v:.2f} ps"))
-    cold = run.crossing("blocks", "slow_temp_-40")
-    cold_interpolation = f"{run.one('blocks', cold, 'drift_interpolation_ps'):.2f}"
-    return table(["Clock path drift", "Typical (tt)", "Slow (ss)", "Fast (ff)"], rows, (52, 16, 16, 16)), cold_interpolation
+    return table(["Clock path drift", "Typical (tt)", "Slow (ss)", "Fast (ff)"], rows, (52, 16, 16, 16))
 
 
 def lanes(run):
@@ -384,7 +382,6 @@ def main():
         duty_mean, duty_sigma = run.samples("clk_rx_duty", "duty_error_pct")
         cold = run.crossing("blocks", "slow_temp_-40")
         deskew = [run.one("blocks", c, "deskew_word_clocks") for c in CORNERS]
-        drift_table, drift_cold = drift(run, Path(__file__).resolve().parents[1])
         align = [run.one("blocks", c, "align_word_clocks") for c in CORNERS]
         values = {
             "commit": arguments.commit,
@@ -392,8 +389,7 @@ def main():
             "performance": performance(run),
             "margin": margin(run),
             "allowed": allowed_change(run),
-            "drift": drift_table,
-            "drift_cold": drift_cold,
+            "drift": drift(run, cold),
             "energy": energy(run),
             "lanes_energy": lanes_energy(run),
             "lane_energy": f"{run.one('lane', 'typical', 'energy_pj_per_bit'):.2f}",

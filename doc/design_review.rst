@@ -508,7 +508,8 @@ per-corner margin terms that followed the eight lanes.
        low-threshold inverters the regenerated tables give 48 ps and 0.387 UI for that change,
        so the supply is now the change that needs retraining. Run again on commit f8daea4,
        the lane trained on that file kept 19 of 19 words at -40 C and 1.71 V (0.093 UI from
-       the centre) and matched none of 19 at -40 C and 1.89 V, one bit off (doc/corners.rst).
+       the centre) and matched none of 19 at -40 C and 1.89 V, three bits from the trained
+       framing (doc/corners.rst).
        The logic bench's drift_across_range case on the tables.
        signoff/pending lists tracking.
    * - R46

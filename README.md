@@ -39,8 +39,9 @@ low-threshold self-biased inverters, the double-tail slicer, the resized div2 an
 all but one row come from `bash .ci/run` on a clean clone of commit 534eb1c (empty HOME,
 `../shared` beside it), which exited 0 after 2,428 s: signoff/clock.toml SIGNOFF PASS, and
 signoff/robslip.toml SIGNOFF OPEN with 44 of 46 rows met (the two flow rows in
-`signoff/pending` open) and 3 of 3 planted faults caught. `doc/datasheet.rst` is generated from
-the same run. The row of the lane trained at one end of the range and run at the other comes from
+`signoff/pending` open) and 3 of 3 planted faults caught. A second run on edcf0a3 (documents
+changed only) gave the same verdicts and figures in 1,967 s, and `doc/datasheet.rst` is generated
+from it. The row of the lane trained at one end of the range and run at the other comes from
 the lane bench run outside CI with `signoff sim ... --at` on commit f8daea4 (the same circuits).
 
 | Figure | Typical | Slow | Fast | Limit | Source |
@@ -89,7 +90,7 @@ the lane bench run outside CI with `signoff sim ... --at` on commit f8daea4 (the
 | Drift table against a fresh run, corner's point and 46 C, 1.755 V (blocks) | 0.0, 1.2 ps | 0.0, 2.0 ps | 0.0, 2.2 ps | at most 3 ps (project rows drift_table_change, drift_interpolation) | schematic, clock extracted |
 | Change after training to 0.3 UI, training anywhere in the range: temperature alone, vdd alone (robslip_margin) | 63.6 C, 22.1 mV | 66.7 C, 14.5 mV | 64.6 C, 38.7 mV | | model |
 | Least margin over the range, training and running anywhere in it (robslip_margin) | -1.18 UI | -1.62 UI | -0.89 UI | retraining needed | model |
-| Lane trained at ss, 105 C, 1.71 V and run at -40 C, 1.71 V; and at -40 C, 1.89 V: PRBS7 errors, words equal at the trained alignment (lane at slow with --at, commit f8daea4, outside CI) | | 0 of 280, 19 of 19; 0 of 280, 0 of 19 (one bit off) | | | schematic, clock extracted; doc/corners.rst |
+| Lane trained at ss, 105 C, 1.71 V and run at -40 C, 1.71 V; and at -40 C, 1.89 V: PRBS7 errors, words equal at the trained alignment (lane at slow with --at, commit f8daea4 and again on edcf0a3, outside CI) | | 0 of 280, 19 of 19; 0 of 280, 0 of 19 (three bits from the trained framing) | | | schematic, clock extracted; doc/corners.rst |
 | Package loss at 1 GHz (channel) | 2.50 dB | | | 2.4 to 2.6 dB | model of the trace |
 | Logic bench link cases, failures (41 one-lane and 57 eight-lane cases a corner) | 294, 0 | | | at least 18, 0 | model with the logic |
 | Training testbench cases, failures (eight lanes) | 71, 0 | | | 0 failures (project row logic_train_failures) | Verilator |
